@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, by working concrete failing cases
+through it. A second set of cases came later from reading the plan and the
+specification. This table keeps every finding with its severity, the fix we made or
+the reason for none, and the test or run that covers it. A part that is not built yet
+names the row of ``signoff/pending`` that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - R1
+     - Power tables that name the delay ``lu_table_template`` make OpenSTA warn that the
+       template is not found, so signoff's ``liberty`` check fails on every cell.
+     - high
+     - The writer will emit a ``power_lut_template`` with the same index for
+       ``rise_power`` and ``fall_power``. The writer already refuses a power table on a
+       delay template.
+     - ``LibertyWriter.RefusesPowerTableOnDelayTemplate``. Power is not written yet
+       (``plan:power:internal``).
+   * - R2
+     - A C++ fault rebuilt with ``cmake --build build`` in signoff's copy rebuilds the
+       original sources, because the copied CMake cache names the original folders, so
+       the fault is never planted.
+     - high
+     - ``tests/faults/build-fault`` configures a fresh ``build/fault`` inside the copy and
+       builds only ``huceff``, with ``CCACHE_BASEDIR`` at the copy. The nand3_x2 fault
+       then rewrites its Liberty with ``huceff char --write-only``.
+     - signoff ``faults``, item ``nand3_rise_fall_exchanged``, caught by
+       ``arcs:nand3_x2/tt/delay/A-Y/fall`` (see the characterisation results).
+   * - R3
+     - One non-unate worst case for xor2_x1 B to X, and the worst side state of
+       aoi22_x1, are far slower than the state a path with constants sees, so the path
+       gate fails and early mode becomes late.
+     - high
+     - Side states are derived from the function, and a cell with several states gets
+       one conditional group per state with ``when`` and ``sdf_cond`` plus a default
+       group holding the maximum.
+     - ``Arcs.Xor2``, ``Arcs.Aoi22``, ``Arcs.Mux2``, ``WrittenValue.LargestOfTwoStatesInBothOrders``.
+       The cells and the path cases are not built yet (``plan:cells:xor2_x1``,
+       ``plan:cells:aoi22_x1``, ``plan:paths:cases``).
+   * - R4
+     - Two side states of xor2_x1 cross between index points. Each is nearly linear, so
+       per-state sweeps add no point, and the written maximum misses by 6.8 percent.
+     - high
+     - Refinement judges the written tables, the default group's maximum included.
+     - ``Judge.CrossingPlanesGainIndexPoint``, ``WrittenValue.CrossingStatesGainIndexPoint``.
+   * - R5
+     - CI on 2 cores needs 64 to 76 minutes when every session pays the model load and
+       every point runs at a fixed 1 ps step.
+     - high
+     - Jobs are chunks of a cell's points in one ngspice session, the refined grid is
+       committed in ``cells/grids.toml``, and the time step follows the ramp and the
+       output edge. Plots are destroyed after each point, which halved the cost of a
+       long session.
+     - ``.ci/run`` prints each step's wall time. The measured costs are in the
+       characterisation results.
+   * - R6
+     - Histograms read signoff's ``report.json`` before signoff has run, so the file is
+       missing on a clean clone or stale on a developer machine.
+     - medium
+     - The histogram step will run after ``signoff run`` and fail on a missing or
+       garbled report.
+     - Not built yet (``plan:model-checks:histograms``).
+   * - R7
+     - Plain substitution for Ceff on a strongly shielded net needs 76 steps, so a
+       well-defined stage fails its guard.
+     - high
+     - Ceff will be found by a bracketed solver on [C1, Ctotal] with a guard of 30
+       evaluations.
+     - Not built yet (``plan:ceff:solver``).
+   * - R8
+     - A zero-ohm ``*RES`` gives an infinite conductance, and a net with no ``*RES`` is
+       taken as disconnected.
+     - medium
+     - Resistances below 1 mOhm will merge their nodes, and a net without resistors will
+       be one lumped node.
+     - Not built yet (``plan:spef:reader``).
+   * - R9
+     - A ramp at the Ceff slew driving a long wire makes the stage about 23 percent short
+       and the receiver slew about 50 percent short.
+     - high
+     - The driver will be a Thevenin ramp behind Rd, fitted at each trial C and used for
+       the receivers too.
+     - Not built yet (``plan:ceff:solver``, ``plan:paths:gate``).
+   * - R10
+     - Path nets of up to 400 fF lie beyond the twins' top loads, so path figures would
+       rest on extrapolated lookups.
+     - medium
+     - The path generator will keep every stage inside its cell's index.
+     - Not built yet (``plan:paths:cases``).
+   * - R11
+     - The shipped tt Liberty holds ``scalar`` tables without a template, and the CCS
+       noise files hold ``vector`` tables of three and four dimensions. Of the 68 scalar
+       tables of the tt file, 42 are power tables and 26 are transition tables.
+     - medium
+     - A ``scalar`` table is read as a single value. Groups the typed model does not use
+       stay in the attribute tree and are listed as skipped.
+     - ``LibertyKit.ReadsEveryShippedLibrary``, ``LibertyKit.TtScalarTablesHoldOneValue``,
+       ``LibertyKit.CcsnoiseSkippedListNamesVectorGroups``.
+   * - R12
+     - The plain ``pfet_01v8`` at the twin's widths was expected to push inv_x1's twin
+       median to 27 to 30 percent.
+     - high (claimed)
+     - None needed. Our run gives 7.11 percent for inv_x1 over 196 entries, so the sizes
+       stay as the twins'.
+     - ``huceff twin`` in every CI run, ``reports/twin_tt.md``.
+   * - C1
+     - Inside one grid cell of a default group, two states of 200+60x and 200+60y ps make
+       every edge linear, so no sweep along a grid line finds the 15 ps miss at the
+       centre.
+     - high
+     - Refinement also simulates the centre of every grid cell and judges the written
+       tables there.
+     - ``Judge.CrossingPlanesGainIndexPoint``.
+   * - C2
+     - Result lines that carry only slew and load let a failed measurement shift the
+       results of the other arcs of a chunk onto the wrong arc.
+     - high
+     - Every line carries a key of arc, edge, side state, slew and load. The reader
+       matches by key and rejects an unknown or repeated key, and a missing key is a
+       failed point of its own.
+     - ``Results.MatchedByKeyWhateverTheOrder``, ``Results.UnknownKeyThrows``,
+       ``Results.RepeatedKeyThrows``.
+   * - C3
+     - A cell that misses the twin median is already in the library when it is judged,
+       and a file from an earlier good run stays when a later run fails.
+     - high
+     - Liberty is written to a staging folder and compared with the twin there. Only a
+       passing cell is copied into ``build/lib``, and the older file of a failing cell
+       is removed.
+     - ``Staging.*`` in ``tests/unit/test_staging.cpp``.
+   * - C4
+     - A default group is dropped when a conditional group matches under case analysis,
+       although a state that only the default covers can still occur, so late mode is
+       optimistic.
+     - high
+     - The default group will be dropped only where the conditional groups cover every
+       sensitising state the constants allow.
+     - Not built yet (``plan:timing:default-group-coverage``).

@@ -1,0 +1,40 @@
+// huceff char: characterise our cells into Liberty
+#include "app/commands.h"
+#include "char/characterise.h"
+
+#include <thread>
+
+namespace huceff::app {
+
+void add_char_command(CLI::App& app) {
+    auto* command = app.add_subcommand("char", "Characterise the cells of cells.toml with ngspice into Liberty");
+    static characterise::CharOptions options;
+    options.workers = int(std::max(1u, std::thread::hardware_concurrency()));
+
+    command->add_option("cells", options.only, "cells to characterise (default: all)");
+    command->add_option("--cells-file", options.cells, "cell list")->capture_default_str();
+    command->add_option("--grids", options.grids, "committed grids")->capture_default_str();
+    command->add_option("--templates", options.templates, "deck templates")->capture_default_str();
+    command->add_option("--corner", options.corner, "kit corner")->capture_default_str();
+    command->add_option("--kit-lib", options.kit_lib, "kit Liberty of the corner (default: from $PDK_ROOT)");
+    command->add_option("--out", options.out, "run folders")->capture_default_str();
+    command->add_option("--lib-dir", options.lib_dir, "written libraries, one folder per corner")->capture_default_str();
+    command->add_option("--pending", options.pending, "pending list")->capture_default_str();
+    command->add_option("--limits", options.limits, "specification's limits, for --check-grid")->capture_default_str();
+    command->add_option("-j,--jobs", options.workers, "parallel ngspice runs")->capture_default_str();
+    command->add_option("--retries", options.retries, "retries of a failed point")->capture_default_str();
+    command->add_option("--step-scale", options.step_scale, "time step limit as a share of the usual, for a step study")
+        ->capture_default_str()
+        ->check(CLI::Range(0.01, 1.0));
+    command->add_flag("--refine", options.refine, "refine the grid and write it to --grids");
+    command->add_flag("--write-only", options.write_only, "write Liberty from the run folders without simulating");
+    command->add_option("--check-grid", options.check_grid, "repeat the refinement sweep on CELL's committed grid");
+    command->callback([] {
+        if (options.refine + options.write_only + !options.check_grid.empty() > 1)
+            throw CLI::ValidationError("--refine, --write-only and --check-grid exclude each other");
+        int status = characterise::run_char(options);
+        if (status) throw CLI::RuntimeError(status);
+    });
+}
+
+}  // namespace huceff::app

@@ -1,0 +1,113 @@
+// huceff twin
+#include "app/commands.h"
+
+#include "char/cell_config.h"
+#include "char/kit.h"
+#include "char/pending.h"
+#include "char/twin.h"
+
+#include <filesystem>
+#include <fmt/format.h>
+#include <fstream>
+#include <iostream>
+#include <memory>
+#include <unistd.h>
+
+namespace huceff::app {
+
+namespace {
+
+struct TwinOptions {
+    std::string cells = "cells/cells.toml";
+    std::string lib_dir;
+    std::string kit_lib;
+    std::string corner = "tt_025C_1v80";
+    std::string report;
+    std::string pending = "signoff/pending";
+};
+
+void write_text(const std::string& path, const std::string& text) {
+    std::filesystem::path target(path);
+    if (target.has_parent_path())
+        std::filesystem::create_directories(target.parent_path());
+    std::string temporary = path + ".tmp." + std::to_string(getpid());
+    {
+        std::ofstream file(temporary);
+        file << text;
+        file.close();
+        if (!file) {
+            std::filesystem::remove(temporary);
+            throw std::runtime_error(path + ": cannot write");
+        }
+    }
+    std::filesystem::rename(temporary, path);
+}
+
+std::string line_for(const characterise::TwinResult& result) {
+    if (!result.error.empty())
+        return fmt::format("{}: error: {}", result.cell, result.error);
+    std::string line = fmt::format("{}: median {:.2f} % over {} entries, {}", result.cell, result.median_pct,
+                                   result.entries, result.pass ? "pass" : "FAIL");
+    for (const auto& table : result.tables)
+        line += fmt::format("; {} {} {:.2f} %", table.pin, table.table, table.median_pct);
+    return line;
+}
+
+void run_twin(TwinOptions options) {
+    using namespace characterise;
+
+    // Defaults that follow the corner
+    if (options.lib_dir.empty())
+        options.lib_dir = "build/char/" + options.corner + "/staging";
+    std::string kit_relative = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__" + options.corner + ".lib";
+    std::string kit_shown = options.kit_lib.empty() ? "$PDK_ROOT/" + kit_relative : options.kit_lib;
+    if (options.kit_lib.empty()) options.kit_lib = kit_path(kit_relative);
+    if (options.report.empty())
+        options.report = "reports/twin_" + options.corner.substr(0, options.corner.find('_')) + ".md";
+    std::string command_line = fmt::format("huceff twin --cells {} --lib-dir {} --kit-lib {} --corner {} --report {}",
+                                           options.cells, options.lib_dir, kit_shown, options.corner,
+                                           options.report);
+
+    std::vector<CellConfig> cells = read_cell_config(options.cells);
+    std::vector<TwinResult> results = compare_cells_with_twins(cells, options.lib_dir, options.kit_lib);
+    // A cell the pending list leaves out is reported, and its miss does not fail the run
+    auto rows = read_pending(options.pending);
+    bool all_pass = true;
+    for (const auto& result : results) {
+        bool listed = lists_cell_absent(rows, result.cell, options.corner);
+        std::cout << line_for(result) << (listed && !result.pass ? " (listed as not present)" : "") << "\n";
+        all_pass = all_pass && (result.pass || listed);
+    }
+
+    write_text(options.report, format_twin_report(results, options.corner, command_line));
+    std::cout << "report written to " << options.report << "\n";
+    if (!all_pass) {
+        std::cerr << "huceff twin: a cell missed the twin median or could not be compared\n";
+        throw CLI::RuntimeError(1);
+    }
+}
+
+}  // namespace
+
+void add_twin_command(CLI::App& app) {
+    auto options = std::make_shared<TwinOptions>();
+    CLI::App* command = app.add_subcommand("twin", "Compare our cells' delay and slew tables with their kit twins");
+    command->add_option("--cells", options->cells, "cell list")->capture_default_str();
+    command->add_option("--lib-dir", options->lib_dir, "folder of our <cell>.lib files (default the characteriser's staging folder)");
+    command->add_option("--kit-lib", options->kit_lib, "kit Liberty of the corner (default from $PDK_ROOT)");
+    command->add_option("--corner", options->corner, "corner name")->capture_default_str();
+    command->add_option("--pending", options->pending, "pending list")->capture_default_str();
+    command->add_option("--report", options->report, "Markdown report (default reports/twin_<process>.md)");
+    command->callback([options] {
+        try {
+            run_twin(*options);
+        } catch (const CLI::RuntimeError&) {
+            throw;
+        } catch (const std::exception& error) {
+            std::cerr << "huceff twin: " << error.what() << "\n";
+            throw CLI::RuntimeError(1);
+        }
+    });
+}
+
+}  // namespace huceff::app

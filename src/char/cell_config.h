@@ -1,0 +1,23 @@
+// Cell list read from cells/cells.toml
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace huceff::characterise {
+
+struct CellConfig {
+    std::string name;
+    std::string netlist;  // resolved against the folder of the configuration file
+    std::string twin;
+    std::vector<std::string> ports;
+    std::vector<std::string> inputs;
+    std::vector<std::string> outputs;
+    std::map<std::string, std::string> functions;  // output pin to Liberty function
+};
+
+// Cells in file order; throws std::runtime_error naming the file and key
+std::vector<CellConfig> read_cell_config(const std::string& path);
+
+}  // namespace huceff::characterise

@@ -1,0 +1,338 @@
+// Deck rendering, ngspice jobs and the measurement reader
+#include "char/jobs.h"
+
+#include <fmt/format.h>
+
+#include <algorithm>
+#include <atomic>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <mutex>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+#include <thread>
+
+namespace huceff::characterise {
+
+namespace {
+
+using Clock = std::chrono::steady_clock;
+
+// Output edge scale: a pessimistic drive resistance for x1 and x2 cells times the load,
+// plus the share of a slow input ramp that the output follows
+constexpr double drive_resistance_estimate = 12e3;  // ohm
+constexpr double self_capacitance_estimate = 2e-15;  // farad
+constexpr double settle_time = 50e-12;  // second, before the ramp
+constexpr double step_divisor = 200;  // time step limit per output edge
+
+std::string si(double value) {
+    return fmt::format("{:.6g}", value);
+}
+
+const Arc& find_arc(const DeckSetup& setup, const Point& point) {
+    for (const auto& arc : setup.arcs)
+        if (arc.related_pin == point.related_pin && arc.output_pin == point.output_pin) return arc;
+    throw std::runtime_error(fmt::format("{}: no arc {} to {}", setup.cell.name, point.related_pin, point.output_pin));
+}
+
+std::string read_text(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error(fmt::format("{}: cannot read", path));
+    std::stringstream buffer;
+    buffer << in.rdbuf();
+    return buffer.str();
+}
+
+void write_text(const std::string& path, const std::string& text) {
+    std::ofstream out(path);
+    out << text;
+    if (!out) throw std::runtime_error(fmt::format("{}: cannot write", path));
+}
+
+std::string lower(std::string text) {
+    for (auto& c : text) c = char(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+}  // namespace
+
+std::string fill_template(const std::string& text, const std::map<std::string, std::string>& values,
+                          const std::string& name) {
+    std::string out;
+    std::set<std::string> used;
+    size_t position = 0;
+    while (true) {
+        size_t open = text.find('{', position);
+        if (open == std::string::npos) break;
+        size_t close = text.find('}', open);
+        if (close == std::string::npos) throw std::runtime_error(fmt::format("{}: unclosed placeholder", name));
+
+        std::string key = text.substr(open + 1, close - open - 1);
+        auto found = values.find(key);
+        if (found == values.end()) throw std::runtime_error(fmt::format("{}: no value for {{{}}}", name, key));
+        out += text.substr(position, open - position) + found->second;
+        used.insert(key);
+        position = close + 1;
+    }
+    out += text.substr(position);
+
+    for (const auto& [key, unused] : values)
+        if (!used.count(key)) throw std::runtime_error(fmt::format("{}: placeholder {{{}}} is not in the template", name, key));
+    return out;
+}
+
+std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points, const std::string& job,
+                        double stop_scale) {
+    const auto& header = setup.header;
+    const auto& cell = setup.cell;
+
+    // Sources and parameters
+    std::string parameters = ".param";
+    std::string sources;
+    for (const auto& pin : cell.inputs) {
+        parameters += fmt::format(" lo_{0}=0 hi_{0}=0", lower(pin));
+        sources += fmt::format("V{0} {0} 0 pwl(0 'lo_{1}' 't0' 'lo_{1}' 't0+tramp' 'hi_{1}')\n", pin, lower(pin));
+    }
+    sources = parameters + "\n" + sources;
+
+    std::string instance = "Xdut";
+    for (const auto& port : cell.ports) {
+        if (port == "VPWR" || port == "VPB") instance += " vpwr";
+        else if (port == "VGND" || port == "VNB") instance += " vgnd";
+        else instance += " " + port;
+    }
+    instance += " " + cell.name;
+
+    // Points
+    std::string control;
+    int n = 0;
+    for (const auto& point : points) {
+        ++n;
+        const Arc& arc = find_arc(setup, point);
+        if (point.state < 0 || point.state >= int(arc.states.size()))
+            throw std::runtime_error(fmt::format("{}: point {} names no side state", cell.name, point.key()));
+        const SideState& state = arc.states[size_t(point.state)];
+
+        bool output_rise = point.output_edge == "rise";
+        bool input_rise = state.timing_sense == "positive_unate" ? output_rise : !output_rise;
+
+        double lower_pct = input_rise ? header.slew_lower_threshold_pct_rise : header.slew_lower_threshold_pct_fall;
+        double upper_pct = input_rise ? header.slew_upper_threshold_pct_rise : header.slew_upper_threshold_pct_fall;
+        double ramp = point.slew * setup.time_unit * header.slew_derate_from_library / ((upper_pct - lower_pct) / 100.0);
+        double load = point.load * setup.capacitance_unit;
+
+        double output_time = drive_resistance_estimate * (load + self_capacitance_estimate);
+        double edge = output_time + 0.05 * ramp + 5e-12;
+        double step = edge / step_divisor * setup.step_scale;
+        double stop = (settle_time + ramp + 3 * output_time + 0.2e-9) * stop_scale;
+
+        std::string alterparams;
+        for (const auto& pin : cell.inputs) {
+            double from, to;
+            if (pin == point.related_pin) {
+                from = input_rise ? 0 : setup.vdd;
+                to = input_rise ? setup.vdd : 0;
+            } else {
+                from = to = state.levels.at(pin) ? setup.vdd : 0;
+            }
+            alterparams += fmt::format("alterparam lo_{}={}\nalterparam hi_{}={}\n", lower(pin), si(from), lower(pin), si(to));
+        }
+        alterparams += fmt::format("alterparam tramp={}\nalterparam cload={}", si(ramp), si(load));
+
+        double input_pct = input_rise ? header.input_threshold_pct_rise : header.input_threshold_pct_fall;
+        double output_pct = output_rise ? header.output_threshold_pct_rise : header.output_threshold_pct_fall;
+        double slew_low = (output_rise ? header.slew_lower_threshold_pct_rise : header.slew_lower_threshold_pct_fall) / 100 * setup.vdd;
+        double slew_high = (output_rise ? header.slew_upper_threshold_pct_rise : header.slew_upper_threshold_pct_fall) / 100 * setup.vdd;
+
+        control += fill_template(setup.point_template,
+                                 {{"alterparams", alterparams},
+                                  {"step", si(step)},
+                                  {"stop", si(stop)},
+                                  {"n", std::to_string(n)},
+                                  {"related", lower(point.related_pin)},
+                                  {"output", lower(point.output_pin)},
+                                  {"input_threshold", si(input_pct / 100 * setup.vdd)},
+                                  {"output_threshold", si(output_pct / 100 * setup.vdd)},
+                                  {"input_edge", input_rise ? "rise" : "fall"},
+                                  {"output_edge", output_rise ? "rise" : "fall"},
+                                  {"slew_start", si(output_rise ? slew_low : slew_high)},
+                                  {"slew_end", si(output_rise ? slew_high : slew_low)},
+                                  {"key", point.key()}},
+                                 "templates/point.sp");
+    }
+
+    return fill_template(setup.chunk_template,
+                         {{"cell", cell.name},
+                          {"corner", setup.corner},
+                          {"job", job},
+                          {"models", setup.models},
+                          {"section", setup.section},
+                          {"netlist", setup.netlist},
+                          {"temperature", si(setup.temperature)},
+                          {"settle", si(settle_time)},
+                          {"vdd", si(setup.vdd)},
+                          {"sources", sources},
+                          {"instance", instance},
+                          {"output", lower(cell.outputs.front())},
+                          {"points", control}},
+                         "templates/chunk.sp");
+}
+
+Results parse_results(const std::string& log, const std::vector<Point>& points, double time_unit, double derate,
+                      std::vector<std::string>& failed) {
+    std::set<std::string> expected;
+    for (const auto& point : points) expected.insert(point.key());
+
+    Results results;
+    std::set<std::string> seen;
+    std::istringstream in(log);
+    std::string line;
+    while (std::getline(in, line)) {
+        if (line.rfind("point ", 0) != 0) continue;
+        std::istringstream fields(line.substr(6));
+        std::string key;
+        fields >> key;
+        if (!expected.count(key)) throw std::runtime_error(fmt::format("result for unknown point '{}'", key));
+        if (!seen.insert(key).second) throw std::runtime_error(fmt::format("two results for point '{}'", key));
+
+        double delay, slew, supply, input;
+        std::string rest;
+        if (!(fields >> delay >> slew >> supply >> input) || (fields >> rest) || !std::isfinite(delay) ||
+            !std::isfinite(slew) || !(slew > 0))
+            continue;
+        results[key] = Result{delay / time_unit, slew / time_unit / derate, supply, input};
+    }
+
+    for (const auto& key : expected)
+        if (!results.count(key)) failed.push_back(key);
+    return results;
+}
+
+JobReport run_job(const DeckSetup& setup, const Job& job, int retries) {
+    JobReport report{job.cell, job.name, job.folder, {}, {}, {}, 0, 0, 0};
+    std::filesystem::create_directories(job.folder);
+    write_text(job.folder + "/.spiceinit", setup.spiceinit);
+    auto start = Clock::now();
+
+    std::vector<Point> remaining = job.points;
+    double stop_scale = 1;
+    for (int attempt = 0; attempt <= retries && !remaining.empty(); ++attempt, stop_scale *= 2) {
+        std::string suffix = attempt == 0 ? "" : fmt::format(".retry{}", attempt);
+        std::string deck = "deck" + suffix + ".sp";
+        std::string log_name = "ngspice" + suffix + ".log";
+        write_text(job.folder + "/" + deck, render_deck(setup, remaining, job.name + suffix, stop_scale));
+
+        // One ngspice process on one thread; point lines are timed as they arrive
+        std::string command = fmt::format("cd '{}' && OMP_NUM_THREADS=1 exec stdbuf -oL ngspice -b {} 2>&1", job.folder, deck);
+        FILE* pipe = popen(command.c_str(), "r");
+        if (!pipe) throw std::runtime_error(fmt::format("{}: cannot start ngspice", job.folder));
+
+        std::string log;
+        char buffer[4096];
+        auto session_start = Clock::now();
+        auto last = session_start;
+        bool first = true;
+        while (fgets(buffer, sizeof buffer, pipe)) {
+            log += buffer;
+            if (std::string_view(buffer).rfind("point ", 0) != 0) continue;
+            auto now = Clock::now();
+            double seconds = std::chrono::duration<double>(now - last).count();
+            if (first && attempt == 0) report.load_seconds = seconds;
+            else if (!first) report.point_seconds.push_back(seconds);
+            first = false;
+            last = now;
+        }
+        int status = pclose(pipe);
+        ++report.sessions;
+        write_text(job.folder + "/" + log_name, log);
+        if (status == -1) throw std::runtime_error(fmt::format("{}: ngspice did not finish", job.folder));
+
+        std::vector<std::string> failed;
+        Results results = parse_results(log, remaining, setup.time_unit, setup.header.slew_derate_from_library, failed);
+        report.results.insert(results.begin(), results.end());
+
+        std::set<std::string> failed_keys(failed.begin(), failed.end());
+        std::vector<Point> next;
+        for (const auto& point : remaining)
+            if (failed_keys.count(point.key())) next.push_back(point);
+        remaining = next;
+    }
+    for (const auto& point : remaining) report.failed.push_back(point.key());
+
+    // Model load: the first point's time less a typical point
+    if (!report.point_seconds.empty()) {
+        auto costs = report.point_seconds;
+        std::nth_element(costs.begin(), costs.begin() + long(costs.size() / 2), costs.end());
+        report.load_seconds = std::max(0.0, report.load_seconds - costs[costs.size() / 2]);
+    }
+
+    write_results(job.folder + "/results.txt", report.results);
+    report.seconds = std::chrono::duration<double>(Clock::now() - start).count();
+    return report;
+}
+
+std::vector<JobReport> run_jobs(const std::map<std::string, DeckSetup>& setups, const std::vector<Job>& jobs,
+                                int workers, int retries, const Progress& progress) {
+    std::vector<JobReport> reports(jobs.size());
+    std::atomic<size_t> next{0};
+    std::mutex lock;
+    size_t done = 0;
+    std::string error;
+
+    auto work = [&] {
+        while (true) {
+            size_t i = next++;
+            if (i >= jobs.size()) return;
+            try {
+                reports[i] = run_job(setups.at(jobs[i].cell), jobs[i], retries);
+            } catch (const std::exception& e) {
+                std::lock_guard<std::mutex> guard(lock);
+                if (error.empty()) error = fmt::format("{}/{}: {}", jobs[i].cell, jobs[i].name, e.what());
+                continue;
+            }
+            std::lock_guard<std::mutex> guard(lock);
+            ++done;
+            progress(reports[i], done, jobs.size());
+        }
+    };
+
+    std::vector<std::thread> pool;
+    for (int w = 0; w < std::max(1, workers); ++w) pool.emplace_back(work);
+    for (auto& thread : pool) thread.join();
+    if (!error.empty()) throw std::runtime_error(error);
+    return reports;
+}
+
+void write_results(const std::string& path, const Results& results) {
+    std::string text = "# key delay slew supply_charge input_charge\n";
+    for (const auto& [key, result] : results)
+        text += fmt::format("{} {:.17g} {:.17g} {:.17g} {:.17g}\n", key, result.delay, result.slew, result.supply_charge,
+                            result.input_charge);
+    write_text(path, text);
+}
+
+Results read_results(const std::string& path) {
+    std::istringstream in(read_text(path));
+    Results results;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        if (line.empty() || line[0] == '#') continue;
+        std::istringstream fields(line);
+        std::string key, rest;
+        Result result;
+        if (!(fields >> key >> result.delay >> result.slew >> result.supply_charge >> result.input_charge) ||
+            (fields >> rest))
+            throw std::runtime_error(fmt::format("{}:{}: unreadable result line", path, number));
+        if (!results.emplace(key, result).second)
+            throw std::runtime_error(fmt::format("{}:{}: second result for {}", path, number, key));
+    }
+    return results;
+}
+
+}  // namespace huceff::characterise

@@ -1,0 +1,78 @@
+// Deck rendering, ngspice jobs and the measurement reader
+#pragma once
+
+#include "char/cell_config.h"
+#include "char/function.h"
+#include "char/point.h"
+#include "liberty/library.h"
+
+#include <functional>
+#include <string>
+#include <vector>
+
+namespace huceff::characterise {
+
+// All that a deck of one cell at one corner needs
+struct DeckSetup {
+    CellConfig cell;
+    std::vector<Arc> arcs;
+    liberty::Header header;
+    std::string corner;
+    std::string section;  // model library section, e.g. tt
+    std::string models;  // absolute path of the combined model library
+    std::string netlist;  // absolute path
+    double vdd = 0;
+    double temperature = 0;
+    double time_unit = 0;  // seconds per library time unit
+    double capacitance_unit = 0;  // farads per library capacitance unit
+    std::string chunk_template;
+    std::string point_template;
+    std::string spiceinit;
+    double step_scale = 1;  // time step limit as a share of the usual one
+};
+
+struct Job {
+    std::string cell;
+    std::string name;
+    std::string folder;
+    std::vector<Point> points;
+};
+
+struct JobReport {
+    std::string cell;
+    std::string name;
+    std::string folder;
+    Results results;
+    std::vector<std::string> failed;  // keys with no result after every retry
+    std::vector<double> point_seconds;  // cost of each point after the first of a session
+    double seconds = 0;
+    double load_seconds = 0;  // first session's time to its first point, less the median point
+    int sessions = 0;
+};
+
+// Deck text for the points; stop_scale stretches every stop time for a retry
+std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points, const std::string& job,
+                        double stop_scale);
+
+// Replaces {name} placeholders; a placeholder without value or a value never used is an error
+std::string fill_template(const std::string& text, const std::map<std::string, std::string>& values,
+                          const std::string& name);
+
+// Reads `point KEY delay slew supply_charge input_charge` lines. An unknown or repeated key
+// throws; a point with no line or an unreadable one goes to `failed`.
+Results parse_results(const std::string& log, const std::vector<Point>& points, double time_unit, double derate,
+                      std::vector<std::string>& failed);
+
+// One job with its retries: each retry simulates the failed points again with twice the stop time
+JobReport run_job(const DeckSetup& setup, const Job& job, int retries);
+
+// Jobs over a pool of workers; progress is called after each job
+using Progress = std::function<void(const JobReport&, size_t done, size_t total)>;
+std::vector<JobReport> run_jobs(const std::map<std::string, DeckSetup>& setups, const std::vector<Job>& jobs,
+                                int workers, int retries, const Progress& progress);
+
+// Parsed results kept in a run folder, so Liberty can be written again without simulating
+void write_results(const std::string& path, const Results& results);
+Results read_results(const std::string& path);
+
+}  // namespace huceff::characterise

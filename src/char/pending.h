@@ -1,0 +1,24 @@
+// signoff/pending: the one list of unmet figures
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace huceff::characterise {
+
+struct PendingRow {
+    std::string key;
+    std::string reason;
+    int line = 0;
+};
+
+// Rows of KEY then reason; blank lines and lines starting with # are skipped
+std::vector<PendingRow> read_pending(const std::string& path);
+
+// True where a row leaves the cell out at the corner (NAME:liberty:CELL/CORNER/present)
+bool lists_cell_absent(const std::vector<PendingRow>& rows, const std::string& cell, const std::string& corner);
+
+// Rows that name an accuracy check, which may never stand in the list
+std::vector<PendingRow> accuracy_rows(const std::vector<PendingRow>& rows);
+
+}  // namespace huceff::characterise

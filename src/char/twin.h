@@ -1,0 +1,61 @@
+// Comparison of our delay and slew tables with the twins' shipped tables
+#pragma once
+
+#include "char/cell_config.h"
+#include "liberty/library.h"
+
+#include <string>
+#include <vector>
+
+namespace huceff::characterise {
+
+struct TableMedian {
+    std::string pin;    // arc, e.g. "A->Y", with " when <state>" for a conditional group
+    std::string table;  // cell_rise, cell_fall, rise_transition or fall_transition
+    double median_pct;
+    int entries;
+};
+
+struct TwinResult {
+    std::string cell, twin;
+    double median_pct = 0;
+    int entries = 0;
+    std::vector<TableMedian> tables;
+    bool pass = false;
+    double limit_pct = 25.0;
+    std::string error;  // set when the comparison could not run; such a cell fails
+};
+
+// Error of one entry in percent of the twin's value; throws on a twin value of zero
+double entry_error_pct(double ours, double twin);
+
+// Median; the mean of the two middle values for an even count; throws when empty
+double median(std::vector<double> values);
+
+// Pointwise maximum of tables on one index; throws when the indexes differ
+liberty::Table pointwise_maximum(const std::vector<const liberty::Table*>& tables);
+
+// Compares every delay and slew table of our cell at the twin's index points.
+// A default group is paired with the pointwise maximum of the twin's groups of
+// the same related pin. A conditional group is paired with the twin's group of
+// equal `when`, or else of the same sense, or else with that maximum when the
+// twin has no group of its sense. The cell passes when the median of the
+// absolute entry errors is at most limit_pct. Throws std::runtime_error when the
+// twin cell, a pin, an arc, a table or a twin index point is missing, or when
+// several twin groups fit a conditional group equally.
+TwinResult compare_with_twin(const liberty::Cell& ours, const liberty::Library& kit,
+                             const std::string& twin_cell, double limit_pct = 25.0);
+
+// Throws when time or capacitance units differ, because entries would not compare
+void check_same_units(const liberty::Library& ours, const liberty::Library& kit);
+
+// Reads lib_dir/<cell>.lib for every cell and compares it with its twin in kit_lib.
+// A cell that cannot be compared carries its error and fails.
+std::vector<TwinResult> compare_cells_with_twins(const std::vector<CellConfig>& cells, const std::string& lib_dir,
+                                                 const std::string& kit_lib, double limit_pct = 25.0);
+
+// Short Markdown report naming the command that generated it
+std::string format_twin_report(const std::vector<TwinResult>& results, const std::string& corner,
+                               const std::string& command_line);
+
+}  // namespace huceff::characterise

@@ -1,0 +1,298 @@
+/* Liberty grammar: groups, simple and complex attributes, value expressions */
+%define api.pure full
+%define api.prefix {liberty_}
+%define api.token.prefix {LIBERTY_}
+%define api.value.type {huceff::liberty::detail::Token}
+%define parse.error custom
+%locations
+%param {yyscan_t scanner}
+%parse-param {huceff::liberty::detail::ParseState& state}
+
+%code requires {
+#include "liberty/library.h"
+
+#include <cstddef>
+#include <string>
+#include <vector>
+
+#ifndef YY_TYPEDEF_YY_SCANNER_T
+#define YY_TYPEDEF_YY_SCANNER_T
+typedef void* yyscan_t;
+#endif
+
+namespace huceff::liberty::detail {
+
+enum class TokenKind { Number, Word, String, Expression, Other };
+
+// Token text points into the scan buffer, which outlives the parse
+struct Token {
+    const char* text;
+    std::size_t length;
+    TokenKind kind;
+    double number;
+};
+
+struct Position {
+    int line = 1;
+    int column = 1;
+};
+
+// Tree under construction and scanner position for one file
+struct ParseState {
+    std::string file;
+    Group root;
+    bool have_root = false;
+    std::vector<Group*> open_groups;
+    std::vector<Value> pending;  // values of the statement being read
+    std::vector<std::string> outer_comments;  // before the library group
+
+    Position position;
+    Position token_start;
+    Position token_end;
+    Position previous_end;
+    Token token{};
+    bool open_statement = false;  // the last statement of the open group has no ';'
+
+    bool failed = false;
+    Location error_where;
+    std::string error_message;
+
+    Location location(int line, int column) const { return Location{file, line, column}; }
+    void fail(const Position& where, const std::string& message);
+    void add_comment(std::string text);
+};
+
+// Parses data[0, size), where data[size] and data[size + 1] must be NUL. Throws ReadError.
+Group parse_buffer(char* data, std::size_t size, const std::string& file);
+
+}  // namespace huceff::liberty::detail
+}
+
+%code {
+#include <algorithm>
+#include <iterator>
+#include <utility>
+
+int liberty_lex(LIBERTY_STYPE* value, LIBERTY_LTYPE* location, yyscan_t scanner);
+
+namespace {
+
+using huceff::liberty::Attribute;
+using huceff::liberty::Group;
+using huceff::liberty::Value;
+using huceff::liberty::detail::ParseState;
+using huceff::liberty::detail::Position;
+using huceff::liberty::detail::Token;
+using huceff::liberty::detail::TokenKind;
+
+void liberty_error(LIBERTY_LTYPE* location, yyscan_t, ParseState& state, const char* message) {
+    state.fail(Position{location->first_line, location->first_column}, message);
+}
+
+Token span(const Token& first, const Token& last, TokenKind kind) {
+    Token result = first;
+    result.length = static_cast<std::size_t>(last.text + last.length - first.text);
+    result.kind = kind;
+    return result;
+}
+
+void push_value(ParseState& state, const Token& token) {
+    Value value;
+    switch (token.kind) {
+    case TokenKind::Number:
+        value.kind = Value::Kind::Number;
+        value.number = token.number;
+        break;
+    case TokenKind::String:
+        value.kind = Value::Kind::String;
+        break;
+    case TokenKind::Word:
+        value.kind = Value::Kind::Word;
+        break;
+    default:
+        value.kind = Value::Kind::Expression;
+        break;
+    }
+    value.text.assign(token.text, token.length);
+    state.pending.push_back(std::move(value));
+}
+
+// Moves the pending values out, keeping the buffer's capacity for the next statement
+std::vector<Value> take_pending(ParseState& state) {
+    std::vector<Value> values(std::make_move_iterator(state.pending.begin()),
+                              std::make_move_iterator(state.pending.end()));
+    state.pending.clear();
+    return values;
+}
+
+void add_attribute(ParseState& state, const Token& name, const LIBERTY_LTYPE& where, bool complex) {
+    Group& group = *state.open_groups.back();
+    Attribute& attribute = group.attributes.emplace_back();
+    attribute.name.assign(name.text, name.length);
+    attribute.complex = complex;
+    attribute.values = take_pending(state);
+    attribute.where = state.location(where.first_line, where.first_column);
+}
+
+void open_group(ParseState& state, const Token& type, const LIBERTY_LTYPE& where) {
+    Group* group = nullptr;
+    if (state.open_groups.empty()) {
+        group = &state.root;
+        state.have_root = true;
+        group->comments = std::move(state.outer_comments);
+        state.outer_comments.clear();
+    } else {
+        group = &state.open_groups.back()->groups.emplace_back();
+    }
+    group->type.assign(type.text, type.length);
+    group->names.reserve(state.pending.size());
+    for (Value& value : state.pending)
+        group->names.push_back(std::move(value.text));
+    state.pending.clear();
+    group->where = state.location(where.first_line, where.first_column);
+    state.open_groups.push_back(group);
+}
+
+}  // namespace
+}
+
+%token END 0 "end of file"
+%token WORD "word"
+%token NUMBER "number"
+%token STRING "string"
+
+%left '+' '-'
+%left '*' '/'
+%precedence UNARY
+
+%%
+
+file
+    : group
+    | group ';'
+    ;
+
+group
+    : WORD '(' arguments ')' '{' { open_group(state, $1, @1); } body '}' {
+          state.open_groups.pop_back();
+          state.open_statement = false;
+      }
+    ;
+
+body
+    : statements
+    | statements open_statement
+    ;
+
+statements
+    : %empty
+    | statements closed_statement
+    ;
+
+/* A statement may leave out its ';' only when it is the last one of its group */
+closed_statement
+    : simple ';'
+    | complex ';'
+    | group
+    | group ';'
+    ;
+
+open_statement
+    : simple { state.open_statement = true; }
+    | complex { state.open_statement = true; }
+    ;
+
+simple
+    : WORD ':' value { add_attribute(state, $1, @1, false); }
+    ;
+
+complex
+    : WORD '(' arguments ')' { add_attribute(state, $1, @1, true); }
+    ;
+
+arguments
+    : %empty
+    | argument_list
+    ;
+
+argument_list
+    : value
+    | argument_list ',' value
+    ;
+
+value
+    : STRING { push_value(state, $1); }
+    | expression { push_value(state, $1); }
+    ;
+
+expression
+    : NUMBER
+    | WORD
+    | '(' expression ')' { $$ = span($1, $3, TokenKind::Expression); }
+    | expression '+' expression { $$ = span($1, $3, TokenKind::Expression); }
+    | expression '-' expression { $$ = span($1, $3, TokenKind::Expression); }
+    | expression '*' expression { $$ = span($1, $3, TokenKind::Expression); }
+    | expression '/' expression { $$ = span($1, $3, TokenKind::Expression); }
+    | '-' expression %prec UNARY {
+          $$ = span($1, $2, $2.kind == TokenKind::Number ? TokenKind::Number : TokenKind::Expression);
+          $$.number = -$2.number;
+      }
+    | '+' expression %prec UNARY {
+          $$ = span($1, $2, $2.kind == TokenKind::Number ? TokenKind::Number : TokenKind::Expression);
+          $$.number = $2.number;
+      }
+    ;
+
+%%
+
+namespace {
+
+std::string symbol_text(yysymbol_kind_t symbol) {
+    std::string name = yysymbol_name(symbol);
+    if (name.size() >= 2 && name.front() == '"' && name.back() == '"')
+        name = name.substr(1, name.size() - 2);
+    return name;
+}
+
+}  // namespace
+
+// Names the unexpected token with its text. A missing ';' is placed right after the attribute
+// that lacks it, rather than at the next line's first word.
+static int yyreport_syntax_error(const yypcontext_t* context, yyscan_t, ParseState& state) {
+    if (state.failed)
+        return 0;
+
+    yysymbol_kind_t expected[6];
+    int count = yypcontext_expected_tokens(context, expected, 6);
+    yysymbol_kind_t unexpected = yypcontext_token(context);
+    const LIBERTY_LTYPE& where = *yypcontext_location(context);
+
+    std::string found = symbol_text(unexpected);
+    const Token& token = state.token;
+    if (unexpected == YYSYMBOL_WORD || unexpected == YYSYMBOL_NUMBER)
+        found += " '" + std::string(token.text, std::min<std::size_t>(token.length, 40)) + "'";
+
+    if (state.open_statement && unexpected != YYSYMBOL_YYEOF) {
+        const Group& group = *state.open_groups.back();
+        state.fail(state.previous_end, "missing ';' after " + group.attributes.back().name + " (found " + found +
+                                           " at line " + std::to_string(where.first_line) + ", column " +
+                                           std::to_string(where.first_column) + ")");
+        return 0;
+    }
+
+    std::string message = "syntax error, unexpected " + found;
+    if (count > 0 && count <= 5) {
+        message += ", expecting ";
+        for (int i = 0; i < count; ++i) {
+            if (i > 0)
+                message += i + 1 == count ? " or " : ", ";
+            message += symbol_text(expected[i]);
+        }
+    }
+    if (unexpected == YYSYMBOL_YYEOF && !state.open_groups.empty()) {
+        const Group& open = *state.open_groups.back();
+        message += " (group " + open.type + " from line " + std::to_string(open.where.line) + " is not closed)";
+    }
+    state.fail(Position{where.first_line, where.first_column}, message);
+    return 0;
+}

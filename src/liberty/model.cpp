@@ -1,0 +1,632 @@
+// Typed library model built from the attribute tree.
+// Groups the model has no place for are listed in Library::skipped, each nested group on its own
+// line, and header items the file does not set are listed in Library::missing. Tables take their
+// variables and indexes from their template, and an index_N in the table replaces the template's.
+#include "liberty/library.h"
+
+#include <algorithm>
+#include <charconv>
+#include <cmath>
+#include <string_view>
+#include <system_error>
+
+namespace huceff::liberty {
+
+namespace {
+
+[[noreturn]] void fail(const Location& where, const std::string& message) {
+    throw ReadError(where, message);
+}
+
+std::string number_text(double number) {
+    char text[32];
+    auto result = std::to_chars(text, text + sizeof text, number);
+    return std::string(text, result.ptr);
+}
+
+bool is_space(char c) {
+    return c == ' ' || c == '\t' || c == '\n' || c == '\r' || c == '\f' || c == '\v';
+}
+
+bool parse_number(std::string_view text, double& number) {
+    while (!text.empty() && is_space(text.front()))
+        text.remove_prefix(1);
+    while (!text.empty() && is_space(text.back()))
+        text.remove_suffix(1);
+    if (text.size() > 1 && text.front() == '+' && text[1] != '-' && text[1] != '+')
+        text.remove_prefix(1);
+    if (text.empty())
+        return false;
+    auto [end, error] = std::from_chars(text.data(), text.data() + text.size(), number);
+    return error == std::errc() && end == text.data() + text.size() && std::isfinite(number);
+}
+
+// Numbers of one index or values string, separated by commas or blanks
+void append_numbers(const Attribute& attribute, const Value& value, std::vector<double>& numbers) {
+    if (value.kind == Value::Kind::Number) {
+        numbers.push_back(value.number);
+        return;
+    }
+    if (value.kind != Value::Kind::String)
+        fail(attribute.where, attribute.name + " holds '" + value.text + "' where a quoted list of numbers belongs");
+
+    const char* p = value.text.data();
+    const char* end = p + value.text.size();
+    for (;;) {
+        while (p != end && is_space(*p))
+            ++p;
+        const char* start = p;
+        while (p != end && *p != ',' && !is_space(*p))
+            ++p;
+        if (start == p)
+            fail(attribute.where, attribute.name + " has an empty entry in \"" + value.text + "\"");
+
+        double number = 0;
+        if (!parse_number(std::string_view(start, static_cast<std::size_t>(p - start)), number))
+            fail(attribute.where, attribute.name + " has '" + std::string(start, p) + "', which is not a number");
+        numbers.push_back(number);
+
+        while (p != end && is_space(*p))
+            ++p;
+        if (p == end)
+            break;
+        if (*p == ',')
+            ++p;
+    }
+}
+
+std::vector<double> numbers_of(const Attribute& attribute) {
+    std::size_t separators = 0;
+    for (const Value& value : attribute.values)
+        separators += 1 + static_cast<std::size_t>(std::count(value.text.begin(), value.text.end(), ','));
+    std::vector<double> numbers;
+    numbers.reserve(separators);
+    for (const Value& value : attribute.values)
+        append_numbers(attribute, value, numbers);
+    if (numbers.empty())
+        fail(attribute.where, attribute.name + " holds no numbers");
+    return numbers;
+}
+
+const Value& single_value(const Attribute& attribute) {
+    if (attribute.values.size() != 1)
+        fail(attribute.where, attribute.name + " expects one value, found " + std::to_string(attribute.values.size()));
+    return attribute.values.front();
+}
+
+double number_in(const Attribute& attribute, const Value& value) {
+    if (value.kind == Value::Kind::Number)
+        return value.number;
+    double number = 0;
+    if (value.kind == Value::Kind::String && parse_number(value.text, number))
+        return number;
+    fail(attribute.where, attribute.name + " expects a number, found '" + value.text + "'");
+}
+
+double number_of(const Attribute& attribute) {
+    return number_in(attribute, single_value(attribute));
+}
+
+const std::string& text_of(const Attribute& attribute) {
+    return single_value(attribute).text;
+}
+
+// Index of "index_3" or "variable_3" as 3, and 0 for any other name
+std::size_t numbered(const std::string& name, std::string_view prefix) {
+    if (name.size() <= prefix.size() || name.compare(0, prefix.size(), prefix) != 0)
+        return 0;
+    std::size_t number = 0;
+    auto [end, error] = std::from_chars(name.data() + prefix.size(), name.data() + name.size(), number);
+    if (error != std::errc() || end != name.data() + name.size())
+        return 0;
+    return number;
+}
+
+void check_increasing(const std::string& owner, const Attribute& attribute, const std::vector<double>& index) {
+    for (std::size_t i = 1; i < index.size(); ++i)
+        if (!(index[i] > index[i - 1]))
+            fail(attribute.where, owner + ": " + attribute.name + " is not strictly increasing (" +
+                                      number_text(index[i - 1]) + " then " + number_text(index[i]) + ")");
+}
+
+const char* const timing_tables[] = {
+    "cell_rise",       "cell_fall",       "rise_transition", "fall_transition",
+    "rise_constraint", "fall_constraint", "retaining_rise",  "retaining_fall",
+    "retain_rise_slew", "retain_fall_slew", "rise_propagation", "fall_propagation",
+};
+
+const char* const power_tables[] = {"rise_power", "fall_power", "power"};
+
+template <std::size_t N>
+bool listed(const char* const (&names)[N], const std::string& name) {
+    for (const char* listed_name : names)
+        if (name == listed_name)
+            return true;
+    return false;
+}
+
+struct NumberItem {
+    const char* name;
+    double Header::*field;
+};
+
+const NumberItem number_items[] = {
+    {"input_threshold_pct_rise", &Header::input_threshold_pct_rise},
+    {"input_threshold_pct_fall", &Header::input_threshold_pct_fall},
+    {"output_threshold_pct_rise", &Header::output_threshold_pct_rise},
+    {"output_threshold_pct_fall", &Header::output_threshold_pct_fall},
+    {"slew_lower_threshold_pct_rise", &Header::slew_lower_threshold_pct_rise},
+    {"slew_lower_threshold_pct_fall", &Header::slew_lower_threshold_pct_fall},
+    {"slew_upper_threshold_pct_rise", &Header::slew_upper_threshold_pct_rise},
+    {"slew_upper_threshold_pct_fall", &Header::slew_upper_threshold_pct_fall},
+    {"slew_derate_from_library", &Header::slew_derate_from_library},
+    {"nom_process", &Header::nom_process},
+    {"nom_voltage", &Header::nom_voltage},
+    {"nom_temperature", &Header::nom_temperature},
+};
+
+struct TextItem {
+    const char* name;
+    std::string Header::*field;
+};
+
+const TextItem text_items[] = {
+    {"time_unit", &Header::time_unit},
+    {"voltage_unit", &Header::voltage_unit},
+    {"current_unit", &Header::current_unit},
+    {"leakage_power_unit", &Header::leakage_power_unit},
+    {"default_operating_conditions", &Header::default_operating_conditions},
+};
+
+class Builder {
+public:
+    Library build(const Group& root);
+
+private:
+    void skip(const Group& group);
+    void read_header(const Group& root);
+    OperatingConditions read_operating_conditions(const Group& group);
+    TableTemplate read_template(const Group& group, bool power);
+    Table read_table(const Group& group, bool power);
+    Cell read_cell(const Group& group);
+    void read_pins(const Group& group, Cell& cell);
+    TimingGroup read_timing(const Group& group);
+    InternalPower read_internal_power(const Group& group);
+
+    Library library_;
+};
+
+void Builder::skip(const Group& group) {
+    std::string line = group.where.file + ":" + std::to_string(group.where.line) + " " + group.type;
+    for (std::size_t i = 0; i < group.names.size(); ++i)
+        line += (i == 0 ? " " : ",") + group.names[i];
+    library_.skipped.push_back(std::move(line));
+    for (const Group& child : group.groups)
+        skip(child);
+}
+
+Library Builder::build(const Group& root) {
+    if (root.type != "library")
+        fail(root.where, "expected a library group, found " + root.type);
+    if (root.names.size() != 1)
+        fail(root.where, "library needs one name");
+    library_.name = root.names.front();
+    library_.comments = root.comments;
+
+    read_header(root);
+
+    // Templates first, so a cell may come before the template it uses
+    for (const Group& group : root.groups) {
+        bool power = group.type == "power_lut_template";
+        if (!power && group.type != "lu_table_template")
+            continue;
+        TableTemplate table_template = read_template(group, power);
+        for (const TableTemplate& known : library_.templates)
+            if (known.power == power && known.name == table_template.name)
+                fail(group.where, group.type + " " + table_template.name + " is defined twice");
+        library_.templates.push_back(std::move(table_template));
+    }
+
+    for (const Group& group : root.groups) {
+        if (group.type == "lu_table_template" || group.type == "power_lut_template")
+            continue;
+        if (group.type == "operating_conditions") {
+            library_.header.operating_conditions.push_back(read_operating_conditions(group));
+        } else if (group.type == "cell") {
+            Cell cell = read_cell(group);
+            if (library_.find_cell(cell.name))
+                fail(group.where, "cell " + cell.name + " is defined twice");
+            library_.cells.push_back(std::move(cell));
+        } else {
+            skip(group);
+        }
+    }
+    if (library_.header.operating_conditions.empty())
+        library_.missing.push_back("operating_conditions");
+    return std::move(library_);
+}
+
+void Builder::read_header(const Group& root) {
+    Header& header = library_.header;
+    std::vector<std::string> seen;
+    auto first_time = [&](const Attribute& attribute) {
+        for (const std::string& name : seen)
+            if (name == attribute.name)
+                fail(attribute.where, attribute.name + " is set twice");
+        seen.push_back(attribute.name);
+    };
+
+    for (const Attribute& attribute : root.attributes) {
+        bool header_item = false;
+        for (const NumberItem& item : number_items) {
+            if (attribute.name == item.name) {
+                first_time(attribute);
+                header.*item.field = number_of(attribute);
+                header_item = true;
+            }
+        }
+        for (const TextItem& item : text_items) {
+            if (attribute.name == item.name) {
+                first_time(attribute);
+                header.*item.field = text_of(attribute);
+                header_item = true;
+            }
+        }
+        if (header_item)
+            continue;
+
+        if (attribute.name == "capacitive_load_unit") {
+            first_time(attribute);
+            if (attribute.values.size() != 2)
+                fail(attribute.where, "capacitive_load_unit expects a scale and a unit");
+            header.capacitive_load_scale = number_in(attribute, attribute.values[0]);
+            header.capacitive_load_unit = attribute.values[1].text;
+        } else if (attribute.name == "voltage_map") {
+            if (attribute.values.size() != 2)
+                fail(attribute.where, "voltage_map expects a name and a voltage");
+            library_.voltage_map.emplace_back(attribute.values[0].text, number_in(attribute, attribute.values[1]));
+        }
+    }
+
+    for (const TextItem& item : text_items)
+        if (!root.find_attribute(item.name))
+            library_.missing.push_back(item.name);
+    if (!root.find_attribute("capacitive_load_unit"))
+        library_.missing.push_back("capacitive_load_unit");
+    for (const NumberItem& item : number_items)
+        if (!root.find_attribute(item.name))
+            library_.missing.push_back(item.name);
+}
+
+OperatingConditions Builder::read_operating_conditions(const Group& group) {
+    OperatingConditions conditions;
+    if (group.names.size() != 1)
+        fail(group.where, "operating_conditions needs one name");
+    conditions.name = group.names.front();
+
+    const char* const items[] = {"process", "voltage", "temperature", "tree_type"};
+    for (const char* item : items)
+        if (!group.find_attribute(item))
+            library_.missing.push_back("operating_conditions " + conditions.name + " " + item);
+
+    for (const Attribute& attribute : group.attributes) {
+        if (attribute.name == "process")
+            conditions.process = number_of(attribute);
+        else if (attribute.name == "voltage")
+            conditions.voltage = number_of(attribute);
+        else if (attribute.name == "temperature")
+            conditions.temperature = number_of(attribute);
+        else if (attribute.name == "tree_type")
+            conditions.tree_type = text_of(attribute);
+    }
+    for (const Group& child : group.groups)
+        skip(child);
+    return conditions;
+}
+
+TableTemplate Builder::read_template(const Group& group, bool power) {
+    TableTemplate result;
+    result.power = power;
+    if (group.names.size() != 1)
+        fail(group.where, group.type + " needs one name");
+    result.name = group.names.front();
+    const std::string owner = group.type + " " + result.name;
+
+    std::vector<const Attribute*> variables;
+    std::vector<const Attribute*> indexes;
+    auto place = [](std::vector<const Attribute*>& slots, std::size_t number, const Attribute& attribute) {
+        if (slots.size() < number)
+            slots.resize(number, nullptr);
+        if (slots[number - 1])
+            fail(attribute.where, attribute.name + " is set twice");
+        slots[number - 1] = &attribute;
+    };
+    for (const Attribute& attribute : group.attributes) {
+        if (std::size_t number = numbered(attribute.name, "variable_"))
+            place(variables, number, attribute);
+        else if (std::size_t number = numbered(attribute.name, "index_"))
+            place(indexes, number, attribute);
+    }
+
+    for (std::size_t i = 0; i < variables.size(); ++i) {
+        if (!variables[i])
+            fail(group.where, owner + " has no variable_" + std::to_string(i + 1));
+        result.variables.push_back(text_of(*variables[i]));
+    }
+    result.indexes.resize(variables.size());
+    for (std::size_t i = 0; i < indexes.size(); ++i) {
+        if (!indexes[i])
+            continue;
+        if (i >= variables.size())
+            fail(indexes[i]->where, owner + ": " + indexes[i]->name + " has no variable_" + std::to_string(i + 1));
+        result.indexes[i] = numbers_of(*indexes[i]);
+        check_increasing(owner, *indexes[i], result.indexes[i]);
+    }
+    for (const Group& child : group.groups)
+        skip(child);
+    return result;
+}
+
+Table Builder::read_table(const Group& group, bool power) {
+    Table table;
+    table.name = group.type;
+    table.where = group.where;
+    if (group.names.size() != 1)
+        fail(group.where, group.type + " needs one template name");
+    table.template_name = group.names.front();
+
+    std::vector<const Attribute*> overrides;
+    const Attribute* values = nullptr;
+    for (const Attribute& attribute : group.attributes) {
+        if (std::size_t number = numbered(attribute.name, "index_")) {
+            if (overrides.size() < number)
+                overrides.resize(number, nullptr);
+            if (overrides[number - 1])
+                fail(attribute.where, table.name + ": " + attribute.name + " is set twice");
+            overrides[number - 1] = &attribute;
+        } else if (attribute.name == "values") {
+            if (values)
+                fail(attribute.where, table.name + ": values is set twice");
+            values = &attribute;
+        }
+    }
+
+    if (table.template_name == "scalar") {
+        for (const Attribute* index : overrides)
+            if (index)
+                fail(index->where, table.name + ": a scalar table has no " + index->name);
+    } else {
+        const TableTemplate* found = nullptr;
+        for (const TableTemplate& candidate : library_.templates)
+            if (candidate.power == power && candidate.name == table.template_name)
+                found = &candidate;
+        if (!found) {
+            std::string wanted = power ? "power_lut_template" : "lu_table_template";
+            std::string message = table.name + ": no " + wanted + " named " + table.template_name;
+            for (const TableTemplate& candidate : library_.templates)
+                if (candidate.name == table.template_name)
+                    message += " (there is a " +
+                               std::string(candidate.power ? "power_lut_template" : "lu_table_template") +
+                               " of that name)";
+            fail(group.where, message);
+        }
+        table.variables = found->variables;
+        for (std::size_t i = table.variables.size(); i < overrides.size(); ++i)
+            if (overrides[i])
+                fail(overrides[i]->where, table.name + ": " + overrides[i]->name + " but template " +
+                                              table.template_name + " has " +
+                                              std::to_string(table.variables.size()) + " variables");
+
+        table.indexes.resize(table.variables.size());
+        for (std::size_t i = 0; i < table.indexes.size(); ++i) {
+            if (i < overrides.size() && overrides[i]) {
+                table.indexes[i] = numbers_of(*overrides[i]);
+                check_increasing(table.name, *overrides[i], table.indexes[i]);
+            } else {
+                table.indexes[i] = found->indexes[i];
+            }
+            if (table.indexes[i].empty())
+                fail(group.where, table.name + ": neither the table nor template " + table.template_name +
+                                      " gives index_" + std::to_string(i + 1));
+        }
+    }
+
+    if (!values)
+        fail(group.where, table.name + " has no values");
+    table.values = numbers_of(*values);
+
+    std::size_t expected = 1;
+    std::string sizes;
+    for (const std::vector<double>& index : table.indexes) {
+        expected *= index.size();
+        sizes += (sizes.empty() ? "" : " x ") + std::to_string(index.size());
+    }
+    if (table.values.size() != expected)
+        fail(values->where, table.name + ": values holds " + std::to_string(table.values.size()) +
+                                " numbers, but " +
+                                (sizes.empty() ? std::string("a scalar table holds 1")
+                                               : "the indexes give " + sizes + " = " + std::to_string(expected)));
+
+    for (const Group& child : group.groups)
+        skip(child);
+    return table;
+}
+
+Cell Builder::read_cell(const Group& group) {
+    Cell cell;
+    if (group.names.size() != 1)
+        fail(group.where, "cell needs one name");
+    cell.name = group.names.front();
+    cell.comments = group.comments;
+
+    for (const Attribute& attribute : group.attributes) {
+        if (attribute.name == "area")
+            cell.area = number_of(attribute);
+        else if (attribute.name == "cell_leakage_power")
+            cell.cell_leakage_power = number_of(attribute);
+    }
+
+    for (const Group& child : group.groups) {
+        if (child.type == "leakage_power") {
+            LeakagePower leakage;
+            const Attribute* value = child.find_attribute("value");
+            if (!value)
+                fail(child.where, "leakage_power has no value");
+            leakage.value = number_of(*value);
+            if (const Attribute* when = child.find_attribute("when"))
+                leakage.when = text_of(*when);
+            for (const Group& inner : child.groups)
+                skip(inner);
+            cell.leakage_power.push_back(std::move(leakage));
+        } else if (child.type == "pg_pin") {
+            if (child.names.size() != 1)
+                fail(child.where, "pg_pin needs one name");
+            PgPin pin;
+            pin.name = child.names.front();
+            if (const Attribute* type = child.find_attribute("pg_type"))
+                pin.pg_type = text_of(*type);
+            if (const Attribute* voltage = child.find_attribute("voltage_name"))
+                pin.voltage_name = text_of(*voltage);
+            for (const Group& inner : child.groups)
+                skip(inner);
+            cell.pg_pins.push_back(std::move(pin));
+        } else if (child.type == "pin") {
+            read_pins(child, cell);
+        } else {
+            skip(child);
+        }
+    }
+    return cell;
+}
+
+// A pin group may name several pins that share its contents
+void Builder::read_pins(const Group& group, Cell& cell) {
+    if (group.names.empty())
+        fail(group.where, "pin needs a name");
+
+    Pin pin;
+    for (const Attribute& attribute : group.attributes) {
+        const std::string& name = attribute.name;
+        if (name == "direction")
+            pin.direction = text_of(attribute);
+        else if (name == "function")
+            pin.function = text_of(attribute);
+        else if (name == "capacitance")
+            pin.capacitance = number_of(attribute);
+        else if (name == "rise_capacitance")
+            pin.rise_capacitance = number_of(attribute);
+        else if (name == "fall_capacitance")
+            pin.fall_capacitance = number_of(attribute);
+        else if (name == "max_transition")
+            pin.max_transition = number_of(attribute);
+        else if (name == "max_capacitance")
+            pin.max_capacitance = number_of(attribute);
+        else if (name == "related_power_pin")
+            pin.related_power_pin = text_of(attribute);
+        else if (name == "related_ground_pin")
+            pin.related_ground_pin = text_of(attribute);
+    }
+    for (const Group& child : group.groups) {
+        if (child.type == "timing")
+            pin.timing.push_back(read_timing(child));
+        else if (child.type == "internal_power")
+            pin.internal_power.push_back(read_internal_power(child));
+        else
+            skip(child);
+    }
+
+    for (std::size_t i = 0; i < group.names.size(); ++i) {
+        const std::string& name = group.names[i];
+        if (cell.find_pin(name))
+            fail(group.where, "pin " + name + " of cell " + cell.name + " is defined twice");
+        if (i + 1 == group.names.size())
+            cell.pins.push_back(std::move(pin));
+        else
+            cell.pins.push_back(pin);
+        cell.pins.back().name = name;
+    }
+}
+
+TimingGroup Builder::read_timing(const Group& group) {
+    TimingGroup timing;
+    for (const Attribute& attribute : group.attributes) {
+        const std::string& name = attribute.name;
+        if (name == "related_pin")
+            timing.related_pin = text_of(attribute);
+        else if (name == "timing_sense")
+            timing.timing_sense = text_of(attribute);
+        else if (name == "timing_type")
+            timing.timing_type = text_of(attribute);
+        else if (name == "when")
+            timing.when = text_of(attribute);
+        else if (name == "sdf_cond")
+            timing.sdf_cond = text_of(attribute);
+    }
+    for (const Group& child : group.groups) {
+        if (!listed(timing_tables, child.type)) {
+            skip(child);
+            continue;
+        }
+        if (timing.find_table(child.type))
+            fail(child.where, child.type + " appears twice in one timing group");
+        timing.tables.push_back(read_table(child, false));
+    }
+    return timing;
+}
+
+InternalPower Builder::read_internal_power(const Group& group) {
+    InternalPower power;
+    for (const Attribute& attribute : group.attributes) {
+        if (attribute.name == "related_pin")
+            power.related_pin = text_of(attribute);
+        else if (attribute.name == "when")
+            power.when = text_of(attribute);
+    }
+    for (const Group& child : group.groups) {
+        if (!listed(power_tables, child.type)) {
+            skip(child);
+            continue;
+        }
+        for (const Table& table : power.tables)
+            if (table.name == child.type)
+                fail(child.where, child.type + " appears twice in one internal_power group");
+        power.tables.push_back(read_table(child, true));
+    }
+    return power;
+}
+
+}  // namespace
+
+Library build_library(const Group& root) {
+    return Builder().build(root);
+}
+
+const Table* TimingGroup::find_table(const std::string& table_name) const {
+    for (const Table& table : tables)
+        if (table.name == table_name)
+            return &table;
+    return nullptr;
+}
+
+const Pin* Cell::find_pin(const std::string& pin_name) const {
+    for (const Pin& pin : pins)
+        if (pin.name == pin_name)
+            return &pin;
+    return nullptr;
+}
+
+const Cell* Library::find_cell(const std::string& cell_name) const {
+    for (const Cell& cell : cells)
+        if (cell.name == cell_name)
+            return &cell;
+    return nullptr;
+}
+
+const TableTemplate* Library::find_template(const std::string& template_name) const {
+    for (const TableTemplate& table_template : templates)
+        if (table_template.name == template_name)
+            return &table_template;
+    return nullptr;
+}
+
+}  // namespace huceff::liberty

@@ -1,0 +1,9 @@
+{alterparams}
+reset
+tran {step} {stop} 0 {step}
+meas tran p{n}_d trig v({related}) val={input_threshold} {input_edge}=1 targ v({output}) val={output_threshold} {output_edge}=1
+meas tran p{n}_s trig v({output}) val={slew_start} {output_edge}=1 targ v({output}) val={slew_end} {output_edge}=1
+meas tran p{n}_q integ i(vvpwr) from=0 to={stop}
+meas tran p{n}_i integ i(v{related}) from=0 to={stop}
+echo point {key} $&p{n}_d $&p{n}_s $&p{n}_q $&p{n}_i
+destroy all

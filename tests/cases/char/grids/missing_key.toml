@@ -1,0 +1,3 @@
+# index_2 left out
+[tt_025C_1v80.inv_x1]
+index_1 = [0.01, 0.1, 1.5]

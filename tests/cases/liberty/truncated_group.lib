@@ -1,0 +1,8 @@
+/* Truncated: the file ends inside cell inv */
+library (truncated) {
+  time_unit : "1ns";
+  cell (inv) {
+    area : 3.75;
+    pin (A) {
+      direction : input;
+    }

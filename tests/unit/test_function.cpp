@@ -1,0 +1,206 @@
+// Liberty functions, arcs and side states
+#include "char/function.h"
+
+#include <gtest/gtest.h>
+
+using namespace huceff::characterise;
+
+namespace {
+
+CellConfig make_cell(const std::vector<std::string>& inputs, const std::string& output, const std::string& function) {
+    CellConfig cell;
+    cell.name = "test_cell";
+    cell.inputs = inputs;
+    cell.outputs = {output};
+    cell.ports = inputs;
+    cell.ports.push_back(output);
+    cell.functions[output] = function;
+    return cell;
+}
+
+bool eval(const std::string& text, const std::map<std::string, bool>& levels) {
+    return Function(text).evaluate(levels);
+}
+
+}  // namespace
+
+TEST(Function, Operators) {
+    std::map<std::string, bool> levels = {{"A", true}, {"B", false}, {"C", true}};
+    EXPECT_FALSE(eval("!A", levels));
+    EXPECT_FALSE(eval("A'", levels));
+    EXPECT_TRUE(eval("A''", levels));
+    EXPECT_FALSE(eval("A&B", levels));
+    EXPECT_FALSE(eval("A*B", levels));
+    EXPECT_FALSE(eval("A B", levels));
+    EXPECT_TRUE(eval("A C", levels));
+    EXPECT_TRUE(eval("A|B", levels));
+    EXPECT_TRUE(eval("B+C", levels));
+    EXPECT_TRUE(eval("A^B", levels));
+    EXPECT_FALSE(eval("A^C", levels));
+    EXPECT_TRUE(eval("1", levels));
+    EXPECT_FALSE(eval("0", levels));
+    EXPECT_TRUE(eval("!(B)&(A|0)", levels));
+    EXPECT_TRUE(eval("(A&B)'", levels));
+    EXPECT_TRUE(eval("A[0]&C", {{"A[0]", true}, {"C", true}}));
+}
+
+TEST(Function, Precedence) {
+    // OR below AND: A | (B & C)
+    std::map<std::string, bool> levels = {{"A", true}, {"B", false}, {"C", false}};
+    EXPECT_TRUE(eval("A|B&C", levels));
+    EXPECT_TRUE(eval("B&C|A", levels));
+
+    // XOR above AND: A & (B ^ C)
+    levels = {{"A", false}, {"B", true}, {"C", false}};
+    EXPECT_FALSE(eval("A&B^C", levels));
+    EXPECT_TRUE(eval("(A&B)^C", {{"A", true}, {"B", true}, {"C", false}}));
+    EXPECT_TRUE(eval("B^C&A", {{"A", true}, {"B", true}, {"C", false}}));
+    EXPECT_FALSE(eval("B^C&A", {{"A", false}, {"B", true}, {"C", false}}));
+
+    // Inversion first
+    EXPECT_TRUE(eval("!A&B", {{"A", false}, {"B", true}}));
+    EXPECT_FALSE(eval("!(A&B)", {{"A", true}, {"B", true}}));
+}
+
+TEST(Function, PinsInOrderOfUse) {
+    Function function("(A0&!S)|(A1&S)");
+    EXPECT_EQ(function.pins(), (std::vector<std::string>{"A0", "S", "A1"}));
+}
+
+TEST(Function, MissingLevelThrows) {
+    EXPECT_THROW(eval("A&B", {{"A", true}}), std::runtime_error);
+}
+
+TEST(Function, GarbledTextThrowsWithPosition) {
+    try {
+        Function("A&#B");
+        FAIL() << "no exception";
+    } catch (const std::runtime_error& error) {
+        EXPECT_NE(std::string(error.what()).find("'#'"), std::string::npos) << error.what();
+        EXPECT_NE(std::string(error.what()).find("position 3"), std::string::npos) << error.what();
+    }
+    try {
+        Function("!(A&B");
+        FAIL() << "no exception";
+    } catch (const std::runtime_error& error) {
+        EXPECT_NE(std::string(error.what()).find("position 2"), std::string::npos) << error.what();
+    }
+    EXPECT_THROW(Function("A&B)"), std::runtime_error);
+    EXPECT_THROW(Function("(A&B"), std::runtime_error);
+    EXPECT_THROW(Function("A&"), std::runtime_error);
+    EXPECT_THROW(Function(""), std::runtime_error);
+    EXPECT_THROW(Function("  "), std::runtime_error);
+    EXPECT_THROW(Function("A&()"), std::runtime_error);
+    EXPECT_THROW(Function("2A"), std::runtime_error);
+}
+
+TEST(Function, Equivalence) {
+    EXPECT_TRUE(equivalent(Function("!B"), Function("B'")));
+    EXPECT_TRUE(equivalent(Function("!(A&B)"), Function("!A|!B")));
+    EXPECT_FALSE(equivalent(Function("A&!B"), Function("!A&B")));
+}
+
+TEST(Arcs, Inverter) {
+    std::vector<Arc> arcs = derive_arcs(make_cell({"A"}, "Y", "!A"));
+    ASSERT_EQ(arcs.size(), 1u);
+    EXPECT_EQ(arcs[0].related_pin, "A");
+    EXPECT_EQ(arcs[0].output_pin, "Y");
+    EXPECT_EQ(arcs[0].timing_sense, "negative_unate");
+    ASSERT_EQ(arcs[0].states.size(), 1u);
+    EXPECT_TRUE(arcs[0].states[0].levels.empty());
+    EXPECT_EQ(arcs[0].states[0].when, "");
+    EXPECT_EQ(arcs[0].states[0].timing_sense, "negative_unate");
+}
+
+TEST(Arcs, Nand3) {
+    std::vector<Arc> arcs = derive_arcs(make_cell({"A", "B", "C"}, "Y", "!(A&B&C)"));
+    ASSERT_EQ(arcs.size(), 3u);
+    const std::vector<std::string> whens = {"B&C", "A&C", "A&B"};
+    for (size_t i = 0; i < arcs.size(); ++i) {
+        EXPECT_EQ(arcs[i].related_pin, std::string(1, static_cast<char>('A' + i)));
+        EXPECT_EQ(arcs[i].timing_sense, "negative_unate");
+        ASSERT_EQ(arcs[i].states.size(), 1u);
+        EXPECT_EQ(arcs[i].states[0].when, whens[i]);
+        for (const auto& [pin, level] : arcs[i].states[0].levels)
+            EXPECT_TRUE(level) << pin;
+        EXPECT_EQ(arcs[i].states[0].levels.size(), 2u);
+    }
+}
+
+TEST(Arcs, Aoi22) {
+    std::vector<Arc> arcs = derive_arcs(make_cell({"A1", "A2", "B1", "B2"}, "Y", "!((A1&A2)|(B1&B2))"));
+    ASSERT_EQ(arcs.size(), 4u);
+    for (const auto& arc : arcs) {
+        EXPECT_EQ(arc.timing_sense, "negative_unate");
+        ASSERT_EQ(arc.states.size(), 3u) << arc.related_pin;
+        for (const auto& state : arc.states)
+            EXPECT_EQ(state.timing_sense, "negative_unate");
+    }
+    EXPECT_EQ(arcs[0].related_pin, "A1");
+    EXPECT_EQ(arcs[0].states[0].when, "A2&!B1&!B2");
+    EXPECT_EQ(arcs[0].states[1].when, "A2&!B1&B2");
+    EXPECT_EQ(arcs[0].states[2].when, "A2&B1&!B2");
+    EXPECT_EQ(arcs[3].related_pin, "B2");
+    EXPECT_EQ(arcs[3].states[0].when, "!A1&!A2&B1");
+    EXPECT_EQ(arcs[3].states[1].when, "!A1&A2&B1");
+    EXPECT_EQ(arcs[3].states[2].when, "A1&!A2&B1");
+}
+
+TEST(Arcs, Xor2) {
+    std::vector<Arc> arcs = derive_arcs(make_cell({"A", "B"}, "X", "A^B"));
+    ASSERT_EQ(arcs.size(), 2u);
+    for (const auto& arc : arcs) {
+        EXPECT_EQ(arc.timing_sense, "non_unate");
+        ASSERT_EQ(arc.states.size(), 2u);
+        EXPECT_EQ(arc.states[0].timing_sense, "positive_unate");
+        EXPECT_EQ(arc.states[1].timing_sense, "negative_unate");
+    }
+    EXPECT_EQ(arcs[0].states[0].when, "!B");
+    EXPECT_EQ(arcs[0].states[1].when, "B");
+    EXPECT_EQ(arcs[1].states[0].when, "!A");
+    EXPECT_EQ(arcs[1].states[1].when, "A");
+}
+
+TEST(Arcs, Mux2) {
+    std::vector<Arc> arcs = derive_arcs(make_cell({"A0", "A1", "S"}, "X", "(A0&!S)|(A1&S)"));
+    ASSERT_EQ(arcs.size(), 3u);
+
+    // A0 passes while S is low, whatever A1
+    EXPECT_EQ(arcs[0].related_pin, "A0");
+    EXPECT_EQ(arcs[0].timing_sense, "positive_unate");
+    ASSERT_EQ(arcs[0].states.size(), 2u);
+    EXPECT_EQ(arcs[0].states[0].when, "!A1&!S");
+    EXPECT_EQ(arcs[0].states[1].when, "A1&!S");
+    EXPECT_EQ(arcs[0].states[0].levels, (std::map<std::string, bool>{{"A1", false}, {"S", false}}));
+
+    // A1 passes while S is high
+    EXPECT_EQ(arcs[1].related_pin, "A1");
+    EXPECT_EQ(arcs[1].timing_sense, "positive_unate");
+    ASSERT_EQ(arcs[1].states.size(), 2u);
+    EXPECT_EQ(arcs[1].states[0].when, "!A0&S");
+    EXPECT_EQ(arcs[1].states[1].when, "A0&S");
+
+    // S matters only when the data inputs differ
+    EXPECT_EQ(arcs[2].related_pin, "S");
+    EXPECT_EQ(arcs[2].timing_sense, "non_unate");
+    ASSERT_EQ(arcs[2].states.size(), 2u);
+    EXPECT_EQ(arcs[2].states[0].when, "!A0&A1");
+    EXPECT_EQ(arcs[2].states[0].timing_sense, "positive_unate");
+    EXPECT_EQ(arcs[2].states[1].when, "A0&!A1");
+    EXPECT_EQ(arcs[2].states[1].timing_sense, "negative_unate");
+}
+
+TEST(Arcs, InputWithoutEffectHasNoArc) {
+    std::vector<Arc> arcs = derive_arcs(make_cell({"A", "B"}, "Y", "!A|(B&!B)"));
+    ASSERT_EQ(arcs.size(), 1u);
+    EXPECT_EQ(arcs[0].related_pin, "A");
+}
+
+TEST(Arcs, GarbledFunctionFails) {
+    EXPECT_THROW(derive_arcs(make_cell({"A", "B"}, "Y", "!(A&B")), std::runtime_error);
+    EXPECT_THROW(derive_arcs(make_cell({"A", "B"}, "Y", "A&%B")), std::runtime_error);
+}
+
+TEST(Arcs, FunctionNamingOtherPinFails) {
+    EXPECT_THROW(derive_arcs(make_cell({"A"}, "Y", "!(A&B)")), std::runtime_error);
+}

@@ -1,0 +1,434 @@
+// Grid file, sweep probes, refinement judgement and index growth
+#include "char/grid.h"
+
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <set>
+#include <unistd.h>
+#include <utility>
+
+using namespace huceff::characterise;
+
+namespace {
+
+const std::string cases = std::string(HUCEFF_SOURCE_DIR) + "/tests/cases/char/grids";
+const std::string corner = "tt_025C_1v80";
+
+std::string read_error(const std::string& path) {
+    try {
+        read_grids(path, corner);
+    } catch (const std::runtime_error& error) {
+        return error.what();
+    }
+    return "";
+}
+
+// Scratch folder removed at the end of the test
+class ScratchFolder {
+public:
+    explicit ScratchFolder(const std::string& name) {
+        path_ = (std::filesystem::temp_directory_path() / ("huceff_test_grid_" + std::to_string(::getpid()) + "_" + name))
+                    .string();
+        std::filesystem::create_directories(path_);
+    }
+    ~ScratchFolder() { std::filesystem::remove_all(path_); }
+    const std::string& path() const { return path_; }
+
+private:
+    std::string path_;
+};
+
+bool near(double a, double b) {
+    return std::fabs(a - b) <= 1e-12 * std::max(1.0, std::fabs(b));
+}
+
+std::set<int> axes_of(const std::vector<Miss>& misses) {
+    std::set<int> axes;
+    for (const auto& miss : misses) axes.insert(miss.axis);
+    return axes;
+}
+
+bool is_centre(const Miss& miss) {
+    return miss.table.size() >= 7 && miss.table.compare(miss.table.size() - 7, 7, " centre") == 0;
+}
+
+// A 4x4 grid whose spacing differs per interval, and a 3x3 one
+const Grid wide_grid{{0.01, 0.1, 0.5, 1.5}, {0.0005, 0.01, 0.05, 0.2}};
+const Grid three_grid{{0.1, 0.5, 1.5}, {0.01, 0.05, 0.2}};
+
+// A table constant at `base` except for `bump` at slew 0.2, a sweep point of index [0.1, 0.5]
+const Grid bump_grid{{0.1, 0.5}, {0.001, 0.01, 0.1}};
+std::vector<Miss> judge_bump(double base, double bump) {
+    auto value = [=](double slew, double) { return base + (near(slew, 0.2) ? bump : 0.0); };
+    return judge_table(bump_grid, value, Tolerance{}, 4, "bump");
+}
+
+Miss miss_at(int axis, double at, double excess) {
+    Miss miss;
+    miss.axis = axis;
+    miss.at = at;
+    miss.excess = excess;
+    miss.table = "hand";
+    return miss;
+}
+
+}  // namespace
+
+// Grid file
+
+TEST(GridFile, ReadsGoodFile) {
+    auto grids = read_grids(cases + "/good.toml", corner);
+    ASSERT_EQ(grids.size(), 2u);
+    EXPECT_EQ(grids.at("inv_x1").slews, (std::vector<double>{0.01, 0.1, 1.5}));
+    EXPECT_EQ(grids.at("inv_x1").loads, (std::vector<double>{0.0005, 0.01, 0.2}));
+    EXPECT_EQ(grids.at("nand3_x2").slews, (std::vector<double>{0.02, 0.5}));
+    EXPECT_EQ(grids.at("nand3_x2").loads, (std::vector<double>{1, 2, 4}));
+
+    // The other corner of the same file
+    auto slow = read_grids(cases + "/good.toml", "ss_100C_1v60");
+    ASSERT_EQ(slow.size(), 1u);
+    EXPECT_EQ(slow.at("inv_x1").slews, (std::vector<double>{0.03, 0.3}));
+}
+
+TEST(GridFile, MissingKeyFails) {
+    std::string error = read_error(cases + "/missing_key.toml");
+    EXPECT_NE(error.find(cases + "/missing_key.toml"), std::string::npos) << error;
+    EXPECT_NE(error.find("index_2"), std::string::npos) << error;
+
+    error = read_error(cases + "/empty_index.toml");
+    EXPECT_NE(error.find(cases + "/empty_index.toml"), std::string::npos) << error;
+    EXPECT_NE(error.find("index_1"), std::string::npos) << error;
+}
+
+TEST(GridFile, UnknownKeyFails) {
+    std::string error = read_error(cases + "/unknown_key.toml");
+    EXPECT_NE(error.find(cases + "/unknown_key.toml"), std::string::npos) << error;
+    EXPECT_NE(error.find("index_3"), std::string::npos) << error;
+}
+
+TEST(GridFile, NonIncreasingIndexFails) {
+    std::string error = read_error(cases + "/repeated_value.toml");
+    EXPECT_NE(error.find(cases + "/repeated_value.toml"), std::string::npos) << error;
+    EXPECT_NE(error.find("index_1 is not strictly increasing"), std::string::npos) << error;
+
+    error = read_error(cases + "/decreasing.toml");
+    EXPECT_NE(error.find(cases + "/decreasing.toml"), std::string::npos) << error;
+    EXPECT_NE(error.find("index_2 is not strictly increasing"), std::string::npos) << error;
+}
+
+TEST(GridFile, NonNumberFails) {
+    std::string error = read_error(cases + "/not_number.toml");
+    EXPECT_NE(error.find(cases + "/not_number.toml"), std::string::npos) << error;
+    EXPECT_NE(error.find("index_2"), std::string::npos) << error;
+
+    error = read_error(cases + "/not_table.toml");
+    EXPECT_NE(error.find(cases + "/not_table.toml"), std::string::npos) << error;
+    EXPECT_NE(error.find("inv_x1"), std::string::npos) << error;
+}
+
+TEST(GridFile, GarbledTomlFails) {
+    std::string error = read_error(cases + "/garbled.toml");
+    EXPECT_NE(error.find(cases + "/garbled.toml"), std::string::npos) << error;
+}
+
+// A negative slew or an infinite load cannot be simulated
+TEST(GridFile, NegativeSlewFails) {
+    std::string error = read_error(cases + "/negative.toml");
+    EXPECT_NE(error.find(cases + "/negative.toml"), std::string::npos) << error;
+    EXPECT_NE(error.find("index_1"), std::string::npos) << error;
+}
+
+TEST(GridFile, InfiniteLoadFails) {
+    std::string error = read_error(cases + "/infinite.toml");
+    EXPECT_NE(error.find(cases + "/infinite.toml"), std::string::npos) << error;
+    EXPECT_NE(error.find("index_2"), std::string::npos) << error;
+}
+
+// A run that cannot find its committed grids must say so rather than fall back to the twin's index
+TEST(GridFile, MissingFileFails) {
+    std::string error = read_error(cases + "/no_such_file.toml");
+    EXPECT_NE(error.find(cases + "/no_such_file.toml"), std::string::npos) << error;
+}
+
+TEST(GridFile, WriteReadRoundTrip) {
+    ScratchFolder folder("round_trip");
+    std::string path = folder.path() + "/grids.toml";
+    std::map<std::string, Grid> grids = {
+        {"inv_x1", {{0.0123456789, 0.1, 1.5}, {0.0005, 0.0131250000, 0.2}}},
+        {"nand3_x2", {{0.02, 0.5}, {1, 2, 4}}},
+    };
+    write_grids(path, corner, grids, "huceff char --refine");
+
+    std::ifstream in(path);
+    std::string first;
+    std::getline(in, first);
+    EXPECT_EQ(first.front(), '#');
+    EXPECT_NE(first.find("huceff char --refine"), std::string::npos) << first;
+
+    auto read = read_grids(path, corner);
+    ASSERT_EQ(read.size(), 2u);
+    for (const auto& [name, grid] : grids) {
+        EXPECT_EQ(read.at(name).slews, grid.slews) << name;
+        EXPECT_EQ(read.at(name).loads, grid.loads) << name;
+    }
+    EXPECT_FALSE(std::filesystem::exists(path + ".tmp"));
+}
+
+TEST(GridFile, WriteToMissingFolderFails) {
+    ScratchFolder folder("missing_folder");
+    std::string path = folder.path() + "/absent/grids.toml";
+    EXPECT_THROW(write_grids(path, corner, {{"inv_x1", wide_grid}}, "huceff char --refine"), std::runtime_error);
+    EXPECT_FALSE(std::filesystem::exists(path));
+}
+
+// Sweeps and probes
+
+TEST(Sweep, DensityFourGivesThreeBetween) {
+    auto values = sweep_values({1, 2, 4}, 4);
+    EXPECT_EQ(values, (std::vector<double>{1, 1.25, 1.5, 1.75, 2, 2.5, 3, 3.5, 4}));
+
+    // Ends included, spacing of each interval its own
+    values = sweep_values({0.01, 0.1, 1.5}, 4);
+    ASSERT_EQ(values.size(), 9u);
+    EXPECT_EQ(values.front(), 0.01);
+    EXPECT_EQ(values[4], 0.1);
+    EXPECT_EQ(values.back(), 1.5);
+    EXPECT_DOUBLE_EQ(values[1], 0.0325);
+    EXPECT_DOUBLE_EQ(values[5], 0.45);
+}
+
+TEST(Sweep, DensityOneGivesIndex) {
+    EXPECT_EQ(sweep_values({0.01, 0.1, 1.5}, 1), (std::vector<double>{0.01, 0.1, 1.5}));
+    EXPECT_EQ(sweep_values({0.3}, 4), (std::vector<double>{0.3}));
+}
+
+TEST(Probes, Counts) {
+    // 7x7: three lines of 25 along each axis and 36 centres
+    Grid seven{{0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.5}, {0.0005, 0.001, 0.003, 0.01, 0.03, 0.1, 0.2}};
+    EXPECT_EQ(refinement_probes(seven, 4).size(), 3u * 25 + 3u * 25 + 36);
+
+    // 2x3: three load lines of 5 slews, two slew lines of 9 loads, 2 centres
+    Grid small{{0.1, 0.5}, {0.001, 0.01, 0.1}};
+    auto probes = refinement_probes(small, 4);
+    EXPECT_EQ(probes.size(), 3u * 5 + 2u * 9 + 2);
+
+    // Every centre among them
+    for (auto [slew, load] : {std::pair{0.3, 0.0055}, std::pair{0.3, 0.055}}) {
+        auto found = std::find_if(probes.begin(), probes.end(),
+                                  [&](const Probe& probe) { return near(probe.slew, slew) && near(probe.load, load); });
+        EXPECT_NE(found, probes.end()) << slew << " " << load;
+    }
+}
+
+// judge_table may only ask for values that refinement_probes or the grid itself simulated
+TEST(Probes, JudgeAsksOnlyForProbesAndGridPoints) {
+    for (const Grid& grid : {wide_grid, bump_grid, Grid{{0.1, 0.5}, {0.001, 0.01}}, Grid{{0.2}, {0.001, 0.01, 0.1}}}) {
+        std::set<std::pair<double, double>> simulated;
+        for (const auto& probe : refinement_probes(grid, 4)) simulated.insert({probe.slew, probe.load});
+        for (double slew : grid.slews)
+            for (double load : grid.loads) simulated.insert({slew, load});
+
+        std::set<std::pair<double, double>> asked;
+        auto value = [&](double slew, double load) {
+            asked.insert({slew, load});
+            return 1.0 + slew * slew + load * load;
+        };
+        judge_table(grid, value, Tolerance{}, 4, "probe");
+        for (const auto& point : asked)
+            EXPECT_TRUE(simulated.count(point)) << "asked for " << point.first << " " << point.second;
+    }
+}
+
+// Judgement
+
+TEST(Judge, BilinearHasNoMiss) {
+    // Corners 0.02551, 0.623, 0.628 and 1.82 ns
+    auto value = [](double slew, double load) { return 0.02 + 0.4 * slew + 3 * load + 2 * slew * load; };
+    EXPECT_TRUE(judge_table(wide_grid, value, Tolerance{}, 4, "bilinear").empty());
+}
+
+TEST(Judge, SlewCurvatureMissesAlongSlewSweeps) {
+    auto value = [](double slew, double load) { return 0.02 + 0.3 * slew * slew + 3 * load; };
+    auto misses = judge_table(wide_grid, value, Tolerance{}, 4, "slew curvature");
+    ASSERT_FALSE(misses.empty());
+
+    std::vector<Miss> sweeps;
+    for (const auto& miss : misses)
+        if (!is_centre(miss)) sweeps.push_back(miss);
+    ASSERT_FALSE(sweeps.empty());
+    EXPECT_EQ(axes_of(sweeps), std::set<int>{0});
+}
+
+TEST(Judge, LoadCurvatureMissesAlongLoadSweeps) {
+    auto value = [](double slew, double load) { return 0.02 + 0.4 * slew + 30 * load * load; };
+    auto misses = judge_table(wide_grid, value, Tolerance{}, 4, "load curvature");
+    ASSERT_FALSE(misses.empty());
+
+    std::vector<Miss> sweeps;
+    for (const auto& miss : misses)
+        if (!is_centre(miss)) sweeps.push_back(miss);
+    ASSERT_FALSE(sweeps.empty());
+    EXPECT_EQ(axes_of(sweeps), std::set<int>{1});
+}
+
+// A centre miss is offered on both axes, so curvature along one axis also grows the other index
+TEST(Judge, SlewCurvatureMissesOnSlewAxisOnly) {
+    auto value = [](double slew, double load) { return 0.02 + 0.3 * slew * slew + 3 * load; };
+    auto misses = judge_table(wide_grid, value, Tolerance{}, 4, "slew curvature");
+    ASSERT_FALSE(misses.empty());
+    EXPECT_EQ(axes_of(misses), std::set<int>{0});
+
+    // With the slew budget used up, no load point is added for a slew curvature
+    const Grid start{{0.01, 0.5, 1.5}, wide_grid.loads};
+    Grid refined = refine_grid(wide_grid, misses, start, 1);
+    EXPECT_EQ(refined.loads, wide_grid.loads);
+}
+
+TEST(Judge, LoadCurvatureMissesOnLoadAxisOnly) {
+    auto value = [](double slew, double load) { return 0.02 + 0.4 * slew + 30 * load * load; };
+    auto misses = judge_table(wide_grid, value, Tolerance{}, 4, "load curvature");
+    ASSERT_FALSE(misses.empty());
+    EXPECT_EQ(axes_of(misses), std::set<int>{1});
+
+    const Grid start{wide_grid.slews, {0.0005, 0.05, 0.2}};
+    Grid refined = refine_grid(wide_grid, misses, start, 1);
+    EXPECT_EQ(refined.slews, wide_grid.slews);
+}
+
+TEST(Judge, DefaultTolerance) {
+    Tolerance tolerance;
+    EXPECT_EQ(tolerance.percent, 1.0);
+    EXPECT_EQ(tolerance.absolute, 0.0005);
+}
+
+TEST(Judge, PercentArm) {
+    // At 1 ns the 1 % arm (10 ps) is the larger; the bump is judged against the simulated value
+    auto past = judge_bump(1.0, 0.0102);
+    ASSERT_EQ(past.size(), 3u);
+    for (const auto& miss : past) {
+        EXPECT_EQ(miss.axis, 0);
+        EXPECT_DOUBLE_EQ(miss.at, 0.2);
+        EXPECT_DOUBLE_EQ(miss.simulated, 1.0102);
+        EXPECT_NEAR(miss.interpolated, 1.0, 1e-12);
+        EXPECT_NEAR(miss.excess, 0.0102 / 0.010102, 1e-9);
+        EXPECT_EQ(miss.table, "bump");
+    }
+    EXPECT_TRUE(judge_bump(1.0, 0.0098).empty());
+
+    // Below the line
+    EXPECT_EQ(judge_bump(1.0, -0.0102).size(), 3u);
+    EXPECT_TRUE(judge_bump(1.0, -0.0098).empty());
+}
+
+TEST(Judge, AbsoluteArm) {
+    // At 10 ps the 0.5 ps arm is the larger
+    EXPECT_EQ(judge_bump(0.010, 0.00051).size(), 3u);
+    EXPECT_TRUE(judge_bump(0.010, 0.00049).empty());
+    EXPECT_EQ(judge_bump(0.010, -0.00051).size(), 3u);
+    EXPECT_TRUE(judge_bump(0.010, -0.00049).empty());
+
+    // At 30 ps, 0.49 ps is past 1 % but inside 0.5 ps, so the larger arm lets it pass
+    EXPECT_TRUE(judge_bump(0.030, 0.00049).empty());
+}
+
+TEST(Judge, CrossingPlanesGainIndexPoint) {
+    // Two states 200 + 60x and 200 + 60y ps over one cell, x and y running from 0 to 1 across it
+    const Grid grid{{0.1, 0.5}, {0.01, 0.05}};
+    auto first = [](double slew, double) { return 0.200 + 0.060 * (slew - 0.1) / 0.4; };
+    auto second = [](double, double load) { return 0.200 + 0.060 * (load - 0.01) / 0.04; };
+    auto maximum = [&](double slew, double load) { return std::max(first(slew, load), second(slew, load)); };
+
+    // Each state alone is a plane
+    EXPECT_TRUE(judge_table(grid, first, Tolerance{}, 4, "first").empty());
+    EXPECT_TRUE(judge_table(grid, second, Tolerance{}, 4, "second").empty());
+
+    // Corners 200, 260, 260, 260 ps, centre 230 ps against 245 ps
+    EXPECT_NEAR(maximum(0.1, 0.01), 0.200, 1e-12);
+    EXPECT_NEAR(maximum(0.5, 0.01), 0.260, 1e-12);
+    EXPECT_NEAR(maximum(0.1, 0.05), 0.260, 1e-12);
+    EXPECT_NEAR(maximum(0.5, 0.05), 0.260, 1e-12);
+
+    auto misses = judge_table(grid, maximum, Tolerance{}, 4, "maximum");
+    ASSERT_EQ(misses.size(), 2u);
+    for (const auto& miss : misses) {
+        EXPECT_TRUE(is_centre(miss)) << miss.table;
+        EXPECT_NEAR(miss.simulated, 0.230, 1e-9);
+        EXPECT_NEAR(miss.interpolated, 0.245, 1e-9);
+    }
+    EXPECT_EQ(axes_of(misses), (std::set<int>{0, 1}));
+
+    // One point per round, at the centre on either axis
+    Grid refined = refine_grid(grid, misses, grid, 3);
+    const std::vector<double> slews{0.1, 0.3, 0.5};
+    const std::vector<double> loads{0.01, 0.03, 0.05};
+    bool slew_added = refined.slews == slews && refined.loads == grid.loads;
+    bool load_added = refined.slews == grid.slews && refined.loads == loads;
+    EXPECT_TRUE(slew_added || load_added);
+}
+
+// Index growth
+
+TEST(Refine, LargestMissInBothOrders) {
+    // Largest on the slew axis, then on the load axis
+    std::vector<Miss> slew_first = {miss_at(0, 0.3, 2.0), miss_at(0, 0.7, 5.0), miss_at(1, 0.02, 4.0),
+                                    miss_at(1, 0.06, 1.5)};
+    std::vector<Miss> load_first = {miss_at(0, 0.3, 2.0), miss_at(0, 0.7, 3.0), miss_at(1, 0.02, 4.0),
+                                    miss_at(1, 0.06, 1.5)};
+
+    for (bool reversed : {false, true}) {
+        if (reversed) {
+            std::reverse(slew_first.begin(), slew_first.end());
+            std::reverse(load_first.begin(), load_first.end());
+        }
+        Grid refined = refine_grid(three_grid, slew_first, three_grid, 3);
+        EXPECT_EQ(refined.slews, (std::vector<double>{0.1, 0.5, 0.7, 1.5})) << reversed;
+        EXPECT_EQ(refined.loads, three_grid.loads) << reversed;
+
+        refined = refine_grid(three_grid, load_first, three_grid, 3);
+        EXPECT_EQ(refined.slews, three_grid.slews) << reversed;
+        EXPECT_EQ(refined.loads, (std::vector<double>{0.01, 0.02, 0.05, 0.2})) << reversed;
+    }
+}
+
+TEST(Refine, NoMissNoPoint) {
+    Grid refined = refine_grid(three_grid, {}, three_grid, 3);
+    EXPECT_EQ(refined.slews, three_grid.slews);
+    EXPECT_EQ(refined.loads, three_grid.loads);
+}
+
+TEST(Refine, NoPointAlreadyOnIndex) {
+    // The largest misses sit on the index, so the next one is taken
+    std::vector<Miss> misses = {miss_at(0, 0.5, 9.0), miss_at(1, 0.05 * (1 + 1e-12), 8.0), miss_at(0, 0.7, 1.5)};
+    Grid refined = refine_grid(three_grid, misses, three_grid, 3);
+    EXPECT_EQ(refined.slews, (std::vector<double>{0.1, 0.5, 0.7, 1.5}));
+    EXPECT_EQ(refined.loads, three_grid.loads);
+
+    refined = refine_grid(three_grid, {miss_at(0, 1.5, 9.0), miss_at(1, 0.01, 9.0)}, three_grid, 3);
+    EXPECT_EQ(refined.slews, three_grid.slews);
+    EXPECT_EQ(refined.loads, three_grid.loads);
+}
+
+TEST(Refine, AxisBudget) {
+    std::vector<Miss> misses = {miss_at(0, 0.7, 5.0), miss_at(1, 0.02, 1.5)};
+
+    // One slew point gained of a budget of two: the slew axis still takes its largest miss
+    const Grid start{{0.1, 1.5}, {0.01, 0.05, 0.2}};
+    Grid refined = refine_grid(three_grid, misses, start, 2);
+    EXPECT_EQ(refined.slews, (std::vector<double>{0.1, 0.5, 0.7, 1.5}));
+    EXPECT_EQ(refined.loads, three_grid.loads);
+
+    // Budget of one used up: the load axis gains its point instead
+    refined = refine_grid(three_grid, misses, start, 1);
+    EXPECT_EQ(refined.slews, three_grid.slews);
+    EXPECT_EQ(refined.loads, (std::vector<double>{0.01, 0.02, 0.05, 0.2}));
+
+    // Both used up
+    const Grid both{{0.1, 1.5}, {0.01, 0.2}};
+    refined = refine_grid(three_grid, misses, both, 1);
+    EXPECT_EQ(refined.slews, three_grid.slews);
+    EXPECT_EQ(refined.loads, three_grid.loads);
+}

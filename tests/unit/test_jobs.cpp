@@ -1,0 +1,495 @@
+// Deck templates, rendered decks, the measurement reader and kept results
+#include "char/cell_config.h"
+#include "char/function.h"
+#include "char/jobs.h"
+
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <regex>
+#include <sstream>
+#include <unistd.h>
+
+using namespace huceff::characterise;
+
+namespace {
+
+const std::string source_dir = HUCEFF_SOURCE_DIR;
+const std::string results_cases = source_dir + "/tests/cases/char/results";
+
+std::string read_text(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("cannot read " + path);
+    std::stringstream buffer;
+    buffer << in.rdbuf();
+    return buffer.str();
+}
+
+CellConfig cell_named(const std::string& name) {
+    for (const auto& cell : read_cell_config(source_dir + "/cells/cells.toml"))
+        if (cell.name == name) return cell;
+    throw std::runtime_error("no cell " + name);
+}
+
+// Thresholds in percent: slew lower and upper, input and output, for each edge
+struct Thresholds {
+    double lower_rise = 20, upper_rise = 80, lower_fall = 20, upper_fall = 80;
+    double input_rise = 50, input_fall = 50, output_rise = 50, output_fall = 50;
+    double derate = 1;
+};
+
+huceff::liberty::Header make_header(const Thresholds& pct) {
+    huceff::liberty::Header header;
+    header.time_unit = "1ns";
+    header.voltage_unit = "1V";
+    header.current_unit = "1mA";
+    header.leakage_power_unit = "1nW";
+    header.capacitive_load_scale = 1;
+    header.capacitive_load_unit = "pf";
+    header.slew_lower_threshold_pct_rise = pct.lower_rise;
+    header.slew_upper_threshold_pct_rise = pct.upper_rise;
+    header.slew_lower_threshold_pct_fall = pct.lower_fall;
+    header.slew_upper_threshold_pct_fall = pct.upper_fall;
+    header.input_threshold_pct_rise = pct.input_rise;
+    header.input_threshold_pct_fall = pct.input_fall;
+    header.output_threshold_pct_rise = pct.output_rise;
+    header.output_threshold_pct_fall = pct.output_fall;
+    header.slew_derate_from_library = pct.derate;
+    header.nom_voltage = 1.8;
+    header.nom_temperature = 25;
+    header.nom_process = 1;
+    return header;
+}
+
+DeckSetup make_setup(const std::string& name, const Thresholds& pct) {
+    DeckSetup setup;
+    setup.cell = cell_named(name);
+    setup.arcs = derive_arcs(setup.cell);
+    setup.header = make_header(pct);
+    setup.corner = "tt_025C_1v80";
+    setup.section = "tt";
+    setup.models = "/models/combined/sky130.lib.spice";
+    setup.netlist = setup.cell.netlist;
+    setup.vdd = 1.8;
+    setup.temperature = 25;
+    setup.time_unit = 1e-9;
+    setup.capacitance_unit = 1e-12;
+    setup.chunk_template = read_text(source_dir + "/templates/chunk.sp");
+    setup.point_template = read_text(source_dir + "/templates/point.sp");
+    setup.spiceinit = read_text(source_dir + "/templates/spiceinit");
+    return setup;
+}
+
+struct Measure {
+    std::string trigger_node;
+    double trigger_value = 0;
+    std::string trigger_edge;
+    std::string target_node;
+    double target_value = 0;
+    std::string target_edge;
+};
+
+// One point's lines in the control section, up to its echo
+struct Block {
+    std::map<std::string, double> parameters;
+    Measure delay;
+    Measure slew;
+    std::vector<std::string> lines;
+    double stop = 0;
+};
+
+Measure parse_measure(const std::string& line) {
+    static const std::regex pattern(
+        R"(meas tran p\d+_[ds] trig v\((\w+)\) val=(\S+) (rise|fall)=1 targ v\((\w+)\) val=(\S+) (rise|fall)=1)");
+    std::smatch match;
+    if (!std::regex_match(line, match, pattern)) throw std::runtime_error("unexpected meas line: " + line);
+    return {match[1], std::stod(match[2]), match[3], match[4], std::stod(match[5]), match[6]};
+}
+
+// Blocks by point key; a key echoed twice throws
+std::map<std::string, Block> parse_deck(const std::string& deck) {
+    std::map<std::string, Block> blocks;
+    std::istringstream in(deck);
+    std::string line;
+    Block block;
+    while (std::getline(in, line)) {
+        block.lines.push_back(line);
+        std::istringstream words(line);
+        std::string first, second;
+        words >> first >> second;
+        if (first == "alterparam") {
+            auto equals = second.find('=');
+            block.parameters[second.substr(0, equals)] = std::stod(second.substr(equals + 1));
+        } else if (first == "tran") {
+            words >> block.stop;
+        } else if (first == "meas" && line.find("_d trig") != std::string::npos) {
+            block.delay = parse_measure(line);
+        } else if (first == "meas" && line.find("_s trig") != std::string::npos) {
+            block.slew = parse_measure(line);
+        } else if (first == "echo" && second == "point") {
+            std::string key;
+            words >> key;
+            if (!blocks.emplace(key, block).second) throw std::runtime_error("key echoed twice: " + key);
+            block = Block{};
+        }
+    }
+    return blocks;
+}
+
+void expect_relative(double actual, double expected, const std::string& what) {
+    EXPECT_NEAR(actual, expected, 1e-5 * std::fabs(expected)) << what;
+}
+
+void expect_measure(const Measure& measure, const std::string& trigger_node, double trigger_value,
+                    const std::string& trigger_edge, const std::string& target_node, double target_value,
+                    const std::string& target_edge) {
+    EXPECT_EQ(measure.trigger_node, trigger_node);
+    EXPECT_NEAR(measure.trigger_value, trigger_value, 1e-9);
+    EXPECT_EQ(measure.trigger_edge, trigger_edge);
+    EXPECT_EQ(measure.target_node, target_node);
+    EXPECT_NEAR(measure.target_value, target_value, 1e-9);
+    EXPECT_EQ(measure.target_edge, target_edge);
+}
+
+const Point inverter_rise{"A", "Y", "rise", 0, 0.3, 0.01};
+const Point inverter_fall{"A", "Y", "fall", 0, 0.3, 0.01};
+
+// Three arcs of nand3_x2 at one slew and load
+const std::vector<Point> nand3_points = {
+    {"A", "Y", "rise", 0, 0.2, 0.01},
+    {"B", "Y", "rise", 0, 0.2, 0.01},
+    {"C", "Y", "rise", 0, 0.2, 0.01},
+};
+
+std::string point_line(const Point& point, const std::string& fields) {
+    return "point " + point.key() + " " + fields + "\n";
+}
+
+}  // namespace
+
+// Templates
+
+TEST(Template, Fills) {
+    EXPECT_EQ(fill_template("a {x} b {y} c {x}", {{"x", "1"}, {"y", "two"}}, "t"), "a 1 b two c 1");
+    EXPECT_EQ(fill_template("no placeholder", {}, "t"), "no placeholder");
+
+    // A value holding braces is not filled again
+    EXPECT_EQ(fill_template("{x}", {{"x", "{y}"}}, "t"), "{y}");
+}
+
+TEST(Template, MissingValueFails) {
+    try {
+        fill_template("a {x} b {z}", {{"x", "1"}}, "point.sp");
+        FAIL() << "no error";
+    } catch (const std::runtime_error& error) {
+        EXPECT_NE(std::string(error.what()).find("point.sp"), std::string::npos) << error.what();
+        EXPECT_NE(std::string(error.what()).find("{z}"), std::string::npos) << error.what();
+    }
+}
+
+TEST(Template, UnusedValueFails) {
+    try {
+        fill_template("a {x}", {{"x", "1"}, {"unused", "2"}}, "chunk.sp");
+        FAIL() << "no error";
+    } catch (const std::runtime_error& error) {
+        EXPECT_NE(std::string(error.what()).find("chunk.sp"), std::string::npos) << error.what();
+        EXPECT_NE(std::string(error.what()).find("{unused}"), std::string::npos) << error.what();
+    }
+}
+
+TEST(Template, UnclosedBraceFails) {
+    EXPECT_THROW(fill_template("a {x} b {x", {{"x", "1"}}, "t"), std::runtime_error);
+    EXPECT_THROW(fill_template("a {", {}, "t"), std::runtime_error);
+}
+
+// Rendered decks
+
+TEST(Deck, InverterEdgesAndThresholds) {
+    DeckSetup setup = make_setup("inv_x1", Thresholds{});
+    Point slow{"A", "Y", "rise", 0, 1.5, 0.2};
+    std::string deck = render_deck(setup, {inverter_rise, inverter_fall, slow}, "j00", 1);
+    EXPECT_EQ(deck.find_first_of("{}"), std::string::npos) << "placeholder left in the deck";
+    EXPECT_EQ(deck.rfind("* huceff characterisation inv_x1 tt_025C_1v80 j00\n", 0), 0u);
+    EXPECT_NE(deck.find("Xdut A vgnd vgnd vpwr vpwr Y inv_x1\n"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("Vvpwr vpwr 0 1.8\n"), std::string::npos) << deck;
+
+    auto blocks = parse_deck(deck);
+    ASSERT_EQ(blocks.size(), 3u);
+
+    // Output rise: the input falls over a full ramp of 0.3 ns / 0.6
+    const Block& rise = blocks.at(inverter_rise.key());
+    EXPECT_EQ(rise.parameters.at("lo_a"), 1.8);
+    EXPECT_EQ(rise.parameters.at("hi_a"), 0);
+    expect_relative(rise.parameters.at("tramp"), 0.3e-9 / 0.6, "tramp");
+    expect_relative(rise.parameters.at("cload"), 0.01e-12, "cload");
+    expect_measure(rise.delay, "a", 0.9, "fall", "y", 0.9, "rise");
+    expect_measure(rise.slew, "y", 0.36, "rise", "y", 1.44, "rise");
+
+    // Output fall: the input rises
+    const Block& fall = blocks.at(inverter_fall.key());
+    EXPECT_EQ(fall.parameters.at("lo_a"), 0);
+    EXPECT_EQ(fall.parameters.at("hi_a"), 1.8);
+    expect_relative(fall.parameters.at("tramp"), 0.3e-9 / 0.6, "tramp");
+    expect_measure(fall.delay, "a", 0.9, "rise", "y", 0.9, "fall");
+    expect_measure(fall.slew, "y", 1.44, "fall", "y", 0.36, "fall");
+
+    // A slower ramp and a larger load run longer
+    const Block& long_block = blocks.at(slow.key());
+    expect_relative(long_block.parameters.at("tramp"), 1.5e-9 / 0.6, "tramp");
+    expect_relative(long_block.parameters.at("cload"), 0.2e-12, "cload");
+    EXPECT_GT(long_block.stop, rise.stop);
+    EXPECT_GT(long_block.stop, long_block.parameters.at("tramp"));
+}
+
+TEST(Deck, EveryKeyEchoedOnce) {
+    DeckSetup setup = make_setup("inv_x1", Thresholds{});
+    std::vector<Point> points;
+    for (const char* edge : {"rise", "fall"})
+        for (double slew : {0.01, 0.3, 1.5})
+            for (double load : {0.0005, 0.01}) points.push_back({"A", "Y", edge, 0, slew, load});
+    std::string deck = render_deck(setup, points, "j00", 1);
+
+    for (const auto& point : points) {
+        std::string echo = "echo point " + point.key() + " ";
+        size_t first = deck.find(echo);
+        ASSERT_NE(first, std::string::npos) << point.key();
+        EXPECT_EQ(deck.find(echo, first + 1), std::string::npos) << point.key();
+    }
+    EXPECT_EQ(parse_deck(deck).size(), points.size());
+}
+
+TEST(Deck, TenAndNinetyThresholds) {
+    Thresholds pct;
+    pct.lower_rise = pct.lower_fall = 10;
+    pct.upper_rise = pct.upper_fall = 90;
+    auto blocks = parse_deck(render_deck(make_setup("inv_x1", pct), {inverter_rise, inverter_fall}, "j00", 1));
+    expect_relative(blocks.at(inverter_rise.key()).parameters.at("tramp"), 0.3e-9 / 0.8, "tramp");
+    expect_relative(blocks.at(inverter_fall.key()).parameters.at("tramp"), 0.3e-9 / 0.8, "tramp");
+    expect_measure(blocks.at(inverter_rise.key()).slew, "y", 0.18, "rise", "y", 1.62, "rise");
+    expect_measure(blocks.at(inverter_fall.key()).slew, "y", 1.62, "fall", "y", 0.18, "fall");
+}
+
+TEST(Deck, DerateStretchesTheRamp) {
+    // Index slew times derate is the time between the thresholds
+    Thresholds pct;
+    pct.derate = 0.5;
+    auto blocks = parse_deck(render_deck(make_setup("inv_x1", pct), {inverter_rise}, "j00", 1));
+    expect_relative(blocks.at(inverter_rise.key()).parameters.at("tramp"), 0.3e-9 * 0.5 / 0.6, "tramp");
+}
+
+TEST(Deck, EachEdgeTakesItsOwnThresholds) {
+    // Rise 20/80 with 50 % input and output, fall 10/90 with 40 % input and 60 % output
+    Thresholds pct;
+    pct.lower_fall = 10;
+    pct.upper_fall = 90;
+    pct.input_fall = 40;
+    pct.output_fall = 60;
+    auto blocks = parse_deck(render_deck(make_setup("inv_x1", pct), {inverter_rise, inverter_fall}, "j00", 1));
+
+    // Output rise, input fall
+    const Block& rise = blocks.at(inverter_rise.key());
+    expect_relative(rise.parameters.at("tramp"), 0.3e-9 / 0.8, "tramp");
+    expect_measure(rise.delay, "a", 0.72, "fall", "y", 0.9, "rise");
+    expect_measure(rise.slew, "y", 0.36, "rise", "y", 1.44, "rise");
+
+    // Output fall, input rise
+    const Block& fall = blocks.at(inverter_fall.key());
+    expect_relative(fall.parameters.at("tramp"), 0.3e-9 / 0.6, "tramp");
+    expect_measure(fall.delay, "a", 0.9, "rise", "y", 1.08, "fall");
+    expect_measure(fall.slew, "y", 1.62, "fall", "y", 0.18, "fall");
+}
+
+TEST(Deck, RetryDoublesStopTime) {
+    DeckSetup setup = make_setup("inv_x1", Thresholds{});
+    auto once = parse_deck(render_deck(setup, {inverter_rise}, "j00", 1));
+    auto twice = parse_deck(render_deck(setup, {inverter_rise}, "j00.retry1", 2));
+    expect_relative(twice.at(inverter_rise.key()).stop, 2 * once.at(inverter_rise.key()).stop, "stop");
+}
+
+TEST(Deck, Nand3SideInputsHeldHigh) {
+    DeckSetup setup = make_setup("nand3_x2", Thresholds{});
+    std::string deck = render_deck(setup, nand3_points, "j00", 1);
+    EXPECT_NE(deck.find("Xdut A B C vgnd vgnd vpwr vpwr Y nand3_x2\n"), std::string::npos) << deck;
+
+    auto blocks = parse_deck(deck);
+    const auto& a = blocks.at(nand3_points[0].key()).parameters;
+    EXPECT_EQ(a.at("lo_a"), 1.8);
+    EXPECT_EQ(a.at("hi_a"), 0);
+    for (const char* side : {"lo_b", "hi_b", "lo_c", "hi_c"}) EXPECT_EQ(a.at(side), 1.8) << side;
+
+    const auto& b = blocks.at(nand3_points[1].key()).parameters;
+    EXPECT_EQ(b.at("lo_b"), 1.8);
+    EXPECT_EQ(b.at("hi_b"), 0);
+    for (const char* side : {"lo_a", "hi_a", "lo_c", "hi_c"}) EXPECT_EQ(b.at(side), 1.8) << side;
+    EXPECT_EQ(blocks.at(nand3_points[1].key()).delay.trigger_node, "b");
+}
+
+TEST(Deck, SideStatesOfXor) {
+    // A cell made up for the test: B low makes A positive, B high negative
+    DeckSetup setup = make_setup("inv_x1", Thresholds{});
+    setup.cell.name = "xor_test";
+    setup.cell.ports = {"A", "B", "VGND", "VNB", "VPB", "VPWR", "X"};
+    setup.cell.inputs = {"A", "B"};
+    setup.cell.outputs = {"X"};
+    setup.cell.functions = {{"X", "A^B"}};
+    setup.arcs = derive_arcs(setup.cell);
+
+    Point low{"A", "X", "rise", 0, 0.3, 0.01};
+    Point high{"A", "X", "rise", 1, 0.3, 0.01};
+    auto blocks = parse_deck(render_deck(setup, {low, high}, "j00", 1));
+
+    const Block& positive = blocks.at(low.key());
+    EXPECT_EQ(positive.parameters.at("lo_a"), 0);
+    EXPECT_EQ(positive.parameters.at("hi_a"), 1.8);
+    EXPECT_EQ(positive.parameters.at("lo_b"), 0);
+    EXPECT_EQ(positive.parameters.at("hi_b"), 0);
+    EXPECT_EQ(positive.delay.trigger_edge, "rise");
+
+    const Block& negative = blocks.at(high.key());
+    EXPECT_EQ(negative.parameters.at("lo_a"), 1.8);
+    EXPECT_EQ(negative.parameters.at("hi_a"), 0);
+    EXPECT_EQ(negative.parameters.at("lo_b"), 1.8);
+    EXPECT_EQ(negative.parameters.at("hi_b"), 1.8);
+    EXPECT_EQ(negative.delay.trigger_edge, "fall");
+    EXPECT_EQ(negative.delay.target_edge, "rise");
+}
+
+TEST(Deck, MissingSideStateOrArcFails) {
+    DeckSetup setup = make_setup("inv_x1", Thresholds{});
+    EXPECT_THROW(render_deck(setup, {{"A", "Y", "rise", 1, 0.3, 0.01}}, "j00", 1), std::runtime_error);
+    EXPECT_THROW(render_deck(setup, {{"A", "Y", "rise", -1, 0.3, 0.01}}, "j00", 1), std::runtime_error);
+    EXPECT_THROW(render_deck(setup, {inverter_rise, {"B", "Y", "rise", 0, 0.3, 0.01}}, "j00", 1), std::runtime_error);
+}
+
+// Measurement reader
+
+TEST(Results, ReadsLinesInLibraryUnits) {
+    std::string log = "Circuit: huceff characterisation inv_x1\n" +
+                      point_line(inverter_rise, "1.5E-10 2e-10 -2.5e-14 -3.6e-15") +
+                      "Note: Simulation executed from .control section\n" +
+                      point_line(inverter_fall, "1.25e-10 1e-10 -1.5e-14 3.6e-15");
+    std::vector<std::string> failed;
+    Results results = parse_results(log, {inverter_rise, inverter_fall}, 1e-9, 0.5, failed);
+    EXPECT_TRUE(failed.empty());
+    ASSERT_EQ(results.size(), 2u);
+
+    // Seconds to ns, and the slew divided by the derate
+    const Result& rise = results.at(inverter_rise.key());
+    EXPECT_NEAR(rise.delay, 0.15, 1e-12);
+    EXPECT_NEAR(rise.slew, 0.4, 1e-12);
+    EXPECT_EQ(rise.supply_charge, -2.5e-14);
+    EXPECT_EQ(rise.input_charge, -3.6e-15);
+
+    const Result& fall = results.at(inverter_fall.key());
+    EXPECT_NEAR(fall.delay, 0.125, 1e-12);
+    EXPECT_NEAR(fall.slew, 0.2, 1e-12);
+    EXPECT_EQ(fall.input_charge, 3.6e-15);
+
+    // Picoseconds as the library unit
+    results = parse_results(log, {inverter_rise, inverter_fall}, 1e-12, 1, failed);
+    EXPECT_NEAR(results.at(inverter_rise.key()).delay, 150, 1e-9);
+    EXPECT_NEAR(results.at(inverter_rise.key()).slew, 200, 1e-9);
+}
+
+TEST(Results, UnreadablePointsFail) {
+    std::vector<Point> points = {
+        {"A", "Y", "rise", 0, 0.1, 0.01}, {"A", "Y", "rise", 0, 0.2, 0.01}, {"A", "Y", "rise", 0, 0.3, 0.01},
+        {"A", "Y", "rise", 0, 0.4, 0.01}, {"A", "Y", "rise", 0, 0.5, 0.01}, {"A", "Y", "rise", 0, 0.6, 0.01},
+    };
+
+    // A failed meas leaves its field out of the echo line
+    std::string log = point_line(points[0], "1e-10 2e-10 -2.5e-14 -3.6e-15") +
+                      point_line(points[1], "2e-10 -2.5e-14 -3.6e-15") +
+                      point_line(points[2], "1e-10 abc -2.5e-14 -3.6e-15") +
+                      point_line(points[3], "1e-10 2e-10 -2.5e-14 -3.6e-15 7") +
+                      point_line(points[4], "1e-10 0 -2.5e-14 -3.6e-15") +
+                      point_line(points[5], "1e-10 2e-10 -2.5e-14 -3.6e-15x");
+    std::vector<std::string> failed;
+    Results results = parse_results(log, points, 1e-9, 1, failed);
+    ASSERT_EQ(results.size(), 1u);
+    EXPECT_TRUE(results.count(points[0].key()));
+    std::sort(failed.begin(), failed.end());
+    std::vector<std::string> expected;
+    for (size_t i = 1; i < points.size(); ++i) expected.push_back(points[i].key());
+    std::sort(expected.begin(), expected.end());
+    EXPECT_EQ(failed, expected);
+}
+
+TEST(Results, UnknownKeyThrows) {
+    Point other{"A", "Y", "rise", 0, 0.7, 0.01};
+    std::vector<std::string> failed;
+    EXPECT_THROW(parse_results(point_line(other, "1e-10 2e-10 -2.5e-14 -3.6e-15"), {inverter_rise}, 1e-9, 1, failed),
+                 std::runtime_error);
+}
+
+TEST(Results, RepeatedKeyThrows) {
+    std::string line = point_line(inverter_rise, "1e-10 2e-10 -2.5e-14 -3.6e-15");
+    std::vector<std::string> failed;
+    EXPECT_THROW(parse_results(line + line, {inverter_rise}, 1e-9, 1, failed), std::runtime_error);
+}
+
+TEST(Results, MatchedByKeyWhateverTheOrder) {
+    // Three arcs at one slew and load: the first has no line, the other two come in reverse order
+    std::string log = point_line(nand3_points[2], "3e-11 9e-11 -1e-14 -3e-15") +
+                      point_line(nand3_points[1], "2e-11 8e-11 -2e-14 -2e-15");
+    std::vector<std::string> failed;
+    Results results = parse_results(log, nand3_points, 1e-9, 1, failed);
+    ASSERT_EQ(results.size(), 2u);
+    EXPECT_NEAR(results.at(nand3_points[1].key()).delay, 0.02, 1e-12);
+    EXPECT_NEAR(results.at(nand3_points[1].key()).slew, 0.08, 1e-12);
+    EXPECT_NEAR(results.at(nand3_points[2].key()).delay, 0.03, 1e-12);
+    EXPECT_NEAR(results.at(nand3_points[2].key()).slew, 0.09, 1e-12);
+    EXPECT_EQ(failed, std::vector<std::string>{nand3_points[0].key()});
+}
+
+TEST(Results, NoLinesAllFail) {
+    std::vector<std::string> failed;
+    EXPECT_TRUE(parse_results("Error: no such vector\n", nand3_points, 1e-9, 1, failed).empty());
+    EXPECT_EQ(failed.size(), 3u);
+}
+
+// Kept results
+
+TEST(KeptResults, RoundTrip) {
+    std::string path = (std::filesystem::temp_directory_path() /
+                        ("huceff_test_jobs_" + std::to_string(::getpid()) + "_results.txt"))
+                           .string();
+    Results results = {
+        {inverter_rise.key(), {0.1 + 1.0 / 3, 0.2 / 7, -2.5e-14 / 3, -3.6e-15}},
+        {inverter_fall.key(), {-0.0123456789012345, 1.5, 1e-17, 3.6e-15 / 7}},
+    };
+    write_results(path, results);
+    Results read = read_results(path);
+    std::filesystem::remove(path);
+
+    ASSERT_EQ(read.size(), results.size());
+    for (const auto& [key, result] : results) {
+        EXPECT_EQ(read.at(key).delay, result.delay) << key;
+        EXPECT_EQ(read.at(key).slew, result.slew) << key;
+        EXPECT_EQ(read.at(key).supply_charge, result.supply_charge) << key;
+        EXPECT_EQ(read.at(key).input_charge, result.input_charge) << key;
+    }
+}
+
+TEST(KeptResults, ReadsCommittedCase) {
+    Results read = read_results(results_cases + "/good.txt");
+    ASSERT_EQ(read.size(), 2u);
+    EXPECT_EQ(read.at(Point{"A", "Y", "rise", 0, 0.1, 0.01}.key()).delay, 0.0625);
+    EXPECT_EQ(read.at(Point{"A", "Y", "fall", 0, 0.1, 0.01}.key()).input_charge, 3.6e-15);
+}
+
+TEST(KeptResults, GarbledFileFails) {
+    for (const char* name : {"too_few_fields.txt", "not_number.txt", "repeated_key.txt", "extra_field.txt"}) {
+        std::string path = results_cases + "/" + name;
+        try {
+            read_results(path);
+            ADD_FAILURE() << name << " read without error";
+        } catch (const std::runtime_error& error) {
+            EXPECT_NE(std::string(error.what()).find(path + ":"), std::string::npos) << error.what();
+        }
+    }
+    EXPECT_THROW(read_results(results_cases + "/no_such_file.txt"), std::runtime_error);
+}

@@ -1,0 +1,314 @@
+// Typed library model built from the attribute tree
+#include "liberty/library.h"
+
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <string>
+
+namespace huceff::liberty {
+namespace {
+
+const std::string cases = std::string(HUCEFF_SOURCE_DIR) + "/tests/cases/liberty/";
+
+// One library with two templates around the given cell text
+std::string with_cell(const std::string& cell) {
+    return "library (model) {\n"
+           "  lu_table_template (delay_2x3) {\n"
+           "    variable_1 : input_net_transition;\n"
+           "    variable_2 : total_output_net_capacitance;\n"
+           "    index_1 (\"1, 2\");\n"
+           "    index_2 (\"1, 2, 3\");\n"
+           "  }\n"
+           "  power_lut_template (power_2) {\n"
+           "    variable_1 : input_transition_time;\n"
+           "    index_1 (\"1, 2\");\n"
+           "  }\n" +
+           cell + "}\n";
+}
+
+// A cell whose Y pin holds one timing group with the given table text
+std::string with_table(const std::string& table) {
+    return with_cell("  cell (c) {\n    pin (Y) {\n      timing () {\n        related_pin : \"A\";\n" + table +
+                     "      }\n    }\n  }\n");
+}
+
+Library build(const std::string& text) {
+    return build_library(read_tree_text(text, "model.lib"));
+}
+
+std::string build_error(const std::string& text) {
+    try {
+        build(text);
+    } catch (const ReadError& error) {
+        return error.what();
+    }
+    return "no error";
+}
+
+const Table& first_table(const Library& library) {
+    return library.cells.at(0).find_pin("Y")->timing.at(0).tables.at(0);
+}
+
+TEST(LibertyModel, ReadsHeaderItems) {
+    Library library = read_library(cases + "syntax.lib");
+    const Header& header = library.header;
+    EXPECT_EQ(library.name, "syntax");
+    EXPECT_EQ(header.time_unit, "1ns");
+    EXPECT_EQ(header.voltage_unit, "1V");
+    EXPECT_EQ(header.current_unit, "1mA");
+    EXPECT_EQ(header.leakage_power_unit, "1nW");
+    EXPECT_EQ(header.capacitive_load_scale, 1.0);
+    EXPECT_EQ(header.capacitive_load_unit, "pf");
+    EXPECT_EQ(header.input_threshold_pct_rise, 50.0);
+    EXPECT_EQ(header.slew_lower_threshold_pct_fall, 20.0);
+    EXPECT_EQ(header.slew_upper_threshold_pct_rise, 80.0);
+    EXPECT_EQ(header.slew_derate_from_library, 1.0);
+    EXPECT_EQ(header.nom_voltage, 1.8);
+    EXPECT_EQ(header.nom_temperature, 25.0);
+    ASSERT_EQ(header.operating_conditions.size(), 1u);
+    EXPECT_EQ(header.operating_conditions[0].name, "typical");
+    EXPECT_EQ(header.operating_conditions[0].tree_type, "balanced_tree");
+    EXPECT_EQ(header.default_operating_conditions, "typical");
+    EXPECT_TRUE(library.missing.empty());
+
+    ASSERT_EQ(library.voltage_map.size(), 2u);
+    EXPECT_EQ(library.voltage_map[0].first, "VPWR");
+    EXPECT_EQ(library.voltage_map[0].second, 1.8);
+    EXPECT_EQ(library.voltage_map[1].second, 0.0);
+}
+
+TEST(LibertyModel, NotesMissingHeaderItemsAndKeepsTheirFields) {
+    Library library = build("library (bare) {\n  time_unit : \"1ps\";\n  nom_voltage : 1.2;\n}\n");
+    EXPECT_EQ(library.header.time_unit, "1ps");
+    EXPECT_EQ(library.header.nom_voltage, 1.2);
+    EXPECT_EQ(library.header.slew_derate_from_library, 1.0);
+
+    const auto noted = [&](const std::string& item) {
+        return std::find(library.missing.begin(), library.missing.end(), item) != library.missing.end();
+    };
+    EXPECT_FALSE(noted("time_unit"));
+    EXPECT_FALSE(noted("nom_voltage"));
+    for (const char* item : {"voltage_unit", "current_unit", "leakage_power_unit", "capacitive_load_unit",
+                             "slew_derate_from_library", "nom_temperature", "input_threshold_pct_rise",
+                             "slew_upper_threshold_pct_fall", "operating_conditions", "default_operating_conditions"})
+        EXPECT_TRUE(noted(item)) << item;
+}
+
+TEST(LibertyModel, HeaderItemSetTwiceFails) {
+    EXPECT_EQ(build_error("library (twice) {\n  nom_voltage : 1.2;\n  nom_voltage : 1.8;\n}\n"),
+              "model.lib:3:3: nom_voltage is set twice");
+}
+
+TEST(LibertyModel, HeaderNumberThatIsNotANumberFails) {
+    EXPECT_EQ(build_error("library (word) {\n  nom_voltage : VDD;\n}\n"),
+              "model.lib:2:3: nom_voltage expects a number, found 'VDD'");
+}
+
+TEST(LibertyModel, ReadsCellPinsAndPower) {
+    Library library = read_library(cases + "syntax.lib");
+    ASSERT_EQ(library.cells.size(), 1u);
+    const Cell& cell = library.cells[0];
+    EXPECT_EQ(cell.name, "inv");
+    EXPECT_EQ(cell.area, 3.75);
+    EXPECT_EQ(cell.cell_leakage_power, 1.25e-3);
+    ASSERT_EQ(cell.leakage_power.size(), 1u);
+    EXPECT_EQ(cell.leakage_power[0].when, "!A");
+    EXPECT_EQ(cell.leakage_power[0].value, 2e-3);
+    ASSERT_EQ(cell.comments.size(), 1u);
+    EXPECT_EQ(cell.comments[0], "area from the layout");
+
+    ASSERT_EQ(cell.pg_pins.size(), 2u);
+    EXPECT_EQ(cell.pg_pins[0].name, "VPWR");
+    EXPECT_EQ(cell.pg_pins[0].pg_type, "primary_power");
+    EXPECT_EQ(cell.pg_pins[1].voltage_name, "VGND");
+
+    const Pin* input = cell.find_pin("A");
+    ASSERT_NE(input, nullptr);
+    EXPECT_EQ(input->direction, "input");
+    EXPECT_EQ(input->capacitance, 0.0017);
+    EXPECT_EQ(input->rise_capacitance, 0.0018);
+    EXPECT_EQ(input->fall_capacitance, 0.0016);
+    EXPECT_FALSE(input->max_transition.has_value());
+    EXPECT_EQ(input->related_power_pin, "VPWR");
+    EXPECT_EQ(input->related_ground_pin, "VGND");
+
+    const Pin* output = cell.find_pin("Y");
+    ASSERT_NE(output, nullptr);
+    EXPECT_EQ(output->function, "(!A)");
+    EXPECT_EQ(output->max_capacitance, 0.2);
+    EXPECT_EQ(output->max_transition, 1.5);
+    ASSERT_EQ(output->timing.size(), 1u);
+    const TimingGroup& timing = output->timing[0];
+    EXPECT_EQ(timing.related_pin, "A");
+    EXPECT_EQ(timing.timing_sense, "negative_unate");
+    EXPECT_EQ(timing.timing_type, "combinational");
+    EXPECT_EQ(timing.when, "A&!B");
+    EXPECT_EQ(timing.sdf_cond, "A == 1'b1");
+    EXPECT_EQ(timing.tables.size(), 2u);
+
+    ASSERT_EQ(output->internal_power.size(), 1u);
+    EXPECT_EQ(output->internal_power[0].related_pin, "A");
+    const Table& power = output->internal_power[0].tables.at(0);
+    EXPECT_EQ(power.name, "rise_power");
+    EXPECT_EQ(power.template_name, "power_2x3");
+    EXPECT_EQ(power.indexes.at(0), (std::vector<double>{1, 2}));
+    EXPECT_EQ(power.indexes.at(1), (std::vector<double>{0.001, 0.01, 0.1}));
+}
+
+TEST(LibertyModel, TableOverridingTemplateIndexUsesItsOwn) {
+    Library library = read_library(cases + "syntax.lib");
+    const TimingGroup& timing = library.cells[0].find_pin("Y")->timing[0];
+
+    const Table* rise = timing.find_table("cell_rise");
+    ASSERT_NE(rise, nullptr);
+    EXPECT_EQ(rise->template_name, "delay_2x3");
+    EXPECT_EQ(rise->variables, (std::vector<std::string>{"input_net_transition", "total_output_net_capacitance"}));
+    EXPECT_EQ(rise->indexes.at(0), (std::vector<double>{0.01, 0.5}));
+    EXPECT_EQ(rise->indexes.at(1), (std::vector<double>{0.001, 0.01, 0.1}));
+    EXPECT_EQ(rise->values, (std::vector<double>{0.1, 0.2, 0.3, 0.4, 0.5, 0.6}));
+    EXPECT_EQ(rise->where.line, 94);
+
+    // cell_fall gives no index, so both come from the template
+    const Table* fall = timing.find_table("cell_fall");
+    ASSERT_NE(fall, nullptr);
+    EXPECT_EQ(fall->indexes.at(0), (std::vector<double>{1, 2}));
+    EXPECT_EQ(fall->indexes.at(1), (std::vector<double>{1, 2, 3}));
+    EXPECT_EQ(fall->values, (std::vector<double>{1, 2, 3, 4, 5, 6}));
+}
+
+TEST(LibertyModel, OverrideOfOneIndexKeepsTheOther) {
+    Library library = build(with_table("        cell_rise (delay_2x3) {\n          index_1 (\"0.5, 0.75\");\n"
+                                       "          values (\"1, 2, 3\", \"4, 5, 6\");\n        }\n"));
+    const Table& table = first_table(library);
+    EXPECT_EQ(table.indexes.at(0), (std::vector<double>{0.5, 0.75}));
+    EXPECT_EQ(table.indexes.at(1), (std::vector<double>{1, 2, 3}));
+}
+
+TEST(LibertyModel, ScalarTableGivesOneValue) {
+    Library library = read_library(cases + "syntax.lib");
+    const InternalPower& power = library.cells[0].find_pin("A")->internal_power.at(0);
+    ASSERT_EQ(power.tables.size(), 2u);
+    const Table& rise = power.tables[0];
+    EXPECT_EQ(rise.template_name, "scalar");
+    EXPECT_TRUE(rise.variables.empty());
+    EXPECT_TRUE(rise.indexes.empty());
+    EXPECT_EQ(rise.values, (std::vector<double>{0.25}));
+    EXPECT_EQ(power.tables[1].values, (std::vector<double>{-0.125}));
+}
+
+TEST(LibertyModel, ScalarTableWithTwoValuesFails) {
+    EXPECT_EQ(build_error(with_table("        cell_rise (scalar) {\n          values (\"1, 2\");\n        }\n")),
+              "model.lib:17:11: cell_rise: values holds 2 numbers, but a scalar table holds 1");
+}
+
+TEST(LibertyModel, ScalarTableWithIndexFails) {
+    EXPECT_EQ(build_error(with_table("        cell_rise (scalar) {\n          index_1 (\"1\");\n"
+                                     "          values (\"1\");\n        }\n")),
+              "model.lib:17:11: cell_rise: a scalar table has no index_1");
+}
+
+TEST(LibertyModel, ValueCountOneOffEitherWayFails) {
+    EXPECT_EQ(build_error(with_table("        cell_rise (delay_2x3) {\n          values (\"1, 2, 3\", \"4, 5\");\n"
+                                     "        }\n")),
+              "model.lib:17:11: cell_rise: values holds 5 numbers, but the indexes give 2 x 3 = 6");
+    EXPECT_EQ(build_error(with_table("        cell_rise (delay_2x3) {\n          values (\"1, 2, 3\", \"4, 5, 6, 7\");\n"
+                                     "        }\n")),
+              "model.lib:17:11: cell_rise: values holds 7 numbers, but the indexes give 2 x 3 = 6");
+}
+
+TEST(LibertyModel, IndexMustIncreaseStrictly) {
+    const auto table = [](const std::string& index) {
+        return with_table("        cell_rise (delay_2x3) {\n          index_1 (\"" + index +
+                          "\");\n          values (\"1, 2, 3\", \"4, 5, 6\");\n        }\n");
+    };
+    EXPECT_NO_THROW(build(table("0.1, 0.10000000000000002")));
+    EXPECT_EQ(build_error(table("0.1, 0.1")),
+              "model.lib:17:11: cell_rise: index_1 is not strictly increasing (0.1 then 0.1)");
+    EXPECT_EQ(build_error(table("0.2, 0.1")),
+              "model.lib:17:11: cell_rise: index_1 is not strictly increasing (0.2 then 0.1)");
+}
+
+TEST(LibertyModel, TemplateIndexMustIncreaseStrictly) {
+    EXPECT_EQ(build_error("library (t) {\n  lu_table_template (bad) {\n    variable_1 : input_net_transition;\n"
+                          "    index_1 (\"1, 3, 2\");\n  }\n}\n"),
+              "model.lib:4:5: lu_table_template bad: index_1 is not strictly increasing (3 then 2)");
+}
+
+TEST(LibertyModel, IndexEntryThatIsNotANumberFails) {
+    EXPECT_EQ(build_error(with_table("        cell_rise (delay_2x3) {\n          index_1 (\"0.1, 0.2x\");\n"
+                                     "          values (\"1, 2, 3\", \"4, 5, 6\");\n        }\n")),
+              "model.lib:17:11: index_1 has '0.2x', which is not a number");
+    EXPECT_EQ(build_error(with_table("        cell_rise (delay_2x3) {\n          index_1 (\"0.1,, 0.2\");\n"
+                                     "          values (\"1, 2, 3\", \"4, 5, 6\");\n        }\n")),
+              "model.lib:17:11: index_1 has an empty entry in \"0.1,, 0.2\"");
+    EXPECT_EQ(build_error(with_table("        cell_rise (delay_2x3) {\n          index_1 (\"0.1, nan\");\n"
+                                     "          values (\"1, 2, 3\", \"4, 5, 6\");\n        }\n")),
+              "model.lib:17:11: index_1 has 'nan', which is not a number");
+}
+
+TEST(LibertyModel, UnknownTemplateFails) {
+    EXPECT_EQ(build_error(with_table("        cell_rise (nokit_template) {\n          values (\"1\");\n        }\n")),
+              "model.lib:16:9: cell_rise: no lu_table_template named nokit_template");
+}
+
+TEST(LibertyModel, PowerTableNeedsPowerTemplate) {
+    EXPECT_EQ(build_error(with_cell("  cell (c) {\n    pin (Y) {\n      internal_power () {\n"
+                                    "        rise_power (delay_2x3) {\n          values (\"1, 2, 3\", \"4, 5, 6\");\n"
+                                    "        }\n      }\n    }\n  }\n")),
+              "model.lib:15:9: rise_power: no power_lut_template named delay_2x3 "
+              "(there is a lu_table_template of that name)");
+}
+
+TEST(LibertyModel, IndexBeyondTemplateVariablesFails) {
+    EXPECT_EQ(build_error(with_cell("  cell (c) {\n    pin (Y) {\n      internal_power () {\n"
+                                    "        rise_power (power_2) {\n          index_2 (\"1\");\n"
+                                    "          values (\"1, 2\");\n        }\n      }\n    }\n  }\n")),
+              "model.lib:16:11: rise_power: index_2 but template power_2 has 1 variables");
+}
+
+TEST(LibertyModel, IndexMissingFromTableAndTemplateFails) {
+    EXPECT_EQ(build_error("library (t) {\n  lu_table_template (open) {\n    variable_1 : input_net_transition;\n  }\n"
+                          "  cell (c) {\n    pin (Y) {\n      timing () {\n        cell_rise (open) {\n"
+                          "          values (\"1, 2\");\n        }\n      }\n    }\n  }\n}\n"),
+              "model.lib:8:9: cell_rise: neither the table nor template open gives index_1");
+}
+
+TEST(LibertyModel, ListsEverySkippedGroupOnce) {
+    const std::string path = cases + "syntax.lib";
+    Library library = read_library(path);
+    EXPECT_EQ(library.skipped, (std::vector<std::string>{path + ":32 input_voltage cmos",
+                                                         path + ":104 output_current_rise",
+                                                         path + ":105 vector ccs"}));
+}
+
+TEST(LibertyModel, PinGroupWithSeveralNames) {
+    Library library = build(with_cell("  cell (c) {\n    pin (A, B) {\n      direction : input;\n"
+                                      "      capacitance : 0.002;\n    }\n  }\n"));
+    const Cell& cell = library.cells.at(0);
+    ASSERT_EQ(cell.pins.size(), 2u);
+    EXPECT_EQ(cell.pins[0].name, "A");
+    EXPECT_EQ(cell.pins[1].name, "B");
+    EXPECT_EQ(cell.pins[1].capacitance, 0.002);
+}
+
+TEST(LibertyModel, DuplicatesFail) {
+    EXPECT_EQ(build_error(with_cell("  cell (c) {\n  }\n  cell (c) {\n  }\n")), "model.lib:14:3: cell c is defined twice");
+    EXPECT_EQ(build_error(with_cell("  cell (c) {\n    pin (A) {\n    }\n    pin (A) {\n    }\n  }\n")),
+              "model.lib:15:5: pin A of cell c is defined twice");
+    EXPECT_EQ(build_error(with_table("        cell_rise (scalar) {\n          values (\"1\");\n        }\n"
+                                     "        cell_rise (scalar) {\n          values (\"1\");\n        }\n")),
+              "model.lib:19:9: cell_rise appears twice in one timing group");
+}
+
+TEST(LibertyModel, TopGroupMustBeLibrary) {
+    EXPECT_EQ(build_error("cell (c) {\n}\n"), "model.lib:1:1: expected a library group, found cell");
+}
+
+TEST(LibertyModel, LeakageWithoutValueFails) {
+    EXPECT_EQ(build_error(with_cell("  cell (c) {\n    leakage_power () {\n      when : \"A\";\n    }\n  }\n")),
+              "model.lib:13:5: leakage_power has no value");
+}
+
+}  // namespace
+}  // namespace huceff::liberty

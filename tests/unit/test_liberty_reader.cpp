@@ -1,0 +1,303 @@
+// Liberty scanner, grammar and attribute tree
+#include "liberty/library.h"
+
+#include <gtest/gtest.h>
+
+#include <cctype>
+#include <string>
+
+namespace huceff::liberty {
+namespace {
+
+const std::string cases = std::string(HUCEFF_SOURCE_DIR) + "/tests/cases/liberty/";
+
+const Group& only_group(const Group& parent, const std::string& type) {
+    std::vector<const Group*> found = parent.find_groups(type);
+    EXPECT_EQ(found.size(), 1u) << type;
+    if (found.size() != 1)
+        throw std::runtime_error("no single " + type);
+    return *found.front();
+}
+
+const Group& named_group(const Group& parent, const std::string& type, const std::string& name) {
+    for (const Group* group : parent.find_groups(type))
+        if (!group->names.empty() && group->names.front() == name)
+            return *group;
+    throw std::runtime_error("no " + type + " " + name);
+}
+
+const Attribute& attribute(const Group& group, const std::string& name) {
+    const Attribute* found = group.find_attribute(name);
+    if (!found)
+        throw std::runtime_error("no attribute " + name);
+    return *found;
+}
+
+// The error text of a read that must fail, or a marker if it did not
+std::string read_error(const std::string& text) {
+    try {
+        read_tree_text(text, "text.lib");
+    } catch (const ReadError& error) {
+        return error.what();
+    }
+    return "no error";
+}
+
+TEST(LibertyTree, ReadsGroupsAndAttributeKinds) {
+    Group root = read_tree(cases + "syntax.lib");
+    EXPECT_EQ(root.type, "library");
+    ASSERT_EQ(root.names.size(), 1u);
+    EXPECT_EQ(root.names[0], "syntax");
+
+    const Attribute& define = attribute(root, "define");
+    EXPECT_TRUE(define.complex);
+    ASSERT_EQ(define.values.size(), 3u);
+    EXPECT_EQ(define.values[0].kind, Value::Kind::Word);
+    EXPECT_EQ(define.values[0].text, "note");
+    EXPECT_EQ(define.values[2].text, "string");
+
+    const Attribute& time_unit = attribute(root, "time_unit");
+    EXPECT_FALSE(time_unit.complex);
+    ASSERT_EQ(time_unit.values.size(), 1u);
+    EXPECT_EQ(time_unit.values[0].kind, Value::Kind::String);
+    EXPECT_EQ(time_unit.values[0].text, "1ns");
+
+    const Attribute& load_unit = attribute(root, "capacitive_load_unit");
+    ASSERT_EQ(load_unit.values.size(), 2u);
+    EXPECT_EQ(load_unit.values[0].kind, Value::Kind::Number);
+    EXPECT_EQ(load_unit.values[0].number, 1.0);
+    EXPECT_EQ(load_unit.values[1].kind, Value::Kind::Word);
+    EXPECT_EQ(load_unit.values[1].text, "pf");
+}
+
+TEST(LibertyTree, KeepsExpressionsAsWritten) {
+    Group root = read_tree(cases + "syntax.lib");
+    const Group& input = only_group(root, "input_voltage");
+
+    const Attribute& vil = attribute(input, "vil");
+    EXPECT_EQ(vil.values[0].kind, Value::Kind::Expression);
+    EXPECT_EQ(vil.values[0].text, "0.3 * VDD");
+    EXPECT_EQ(attribute(input, "vih").values[0].text, "VDD * 0.7");
+    EXPECT_EQ(attribute(input, "vimax").values[0].text, "VDD + 0.5");
+
+    const Value& vimin = attribute(input, "vimin").values[0];
+    EXPECT_EQ(vimin.kind, Value::Kind::Number);
+    EXPECT_EQ(vimin.number, -0.5);
+    EXPECT_EQ(vimin.text, "-0.5");
+
+    const Group& cell = only_group(root, "cell");
+    const Group& output = named_group(cell, "pin", "Y");
+    EXPECT_EQ(attribute(output, "function").values[0].text, "(!A)");
+    const Group& timing = only_group(output, "timing");
+    EXPECT_EQ(attribute(timing, "when").values[0].text, "A&!B");
+    EXPECT_EQ(attribute(timing, "sdf_cond").values[0].text, "A == 1'b1");
+}
+
+TEST(LibertyTree, JoinsContinuedLines) {
+    Group root = read_tree(cases + "syntax.lib");
+    const Group& timing = only_group(named_group(only_group(root, "cell"), "pin", "Y"), "timing");
+    const Group& rise = only_group(timing, "cell_rise");
+
+    const Attribute& index = attribute(rise, "index_2");
+    ASSERT_EQ(index.values.size(), 1u);
+    EXPECT_EQ(index.values[0].text, "0.001, 0.01, 0.1");
+
+    const Attribute& values = attribute(rise, "values");
+    ASSERT_EQ(values.values.size(), 2u);
+    EXPECT_EQ(values.values[0].text, "0.1, 0.2, 0.3");
+    EXPECT_EQ(values.values[1].text, "0.4, 0.5, 0.6");
+    EXPECT_EQ(values.where.line, 98);
+    EXPECT_EQ(values.where.column, 11);
+
+    // Lines after a continued string keep their numbers
+    const Group& fall = only_group(timing, "cell_fall");
+    EXPECT_EQ(fall.where.line, 101);
+    EXPECT_EQ(fall.where.column, 9);
+}
+
+TEST(LibertyTree, KeepsFileLineAndColumn) {
+    const std::string path = cases + "syntax.lib";
+    Group root = read_tree(path);
+    EXPECT_EQ(root.where.file, path);
+    EXPECT_EQ(root.where.line, 2);
+    EXPECT_EQ(root.where.column, 1);
+
+    const Group& cell = only_group(root, "cell");
+    EXPECT_EQ(cell.where.line, 50);
+    EXPECT_EQ(cell.where.column, 3);
+    const Attribute& area = attribute(cell, "area");
+    EXPECT_EQ(area.where.file, path);
+    EXPECT_EQ(area.where.line, 52);
+    EXPECT_EQ(area.where.column, 5);
+}
+
+TEST(LibertyTree, KeepsCommentsInTheirGroup) {
+    Group root = read_tree(cases + "syntax.lib");
+    ASSERT_EQ(root.comments.size(), 2u);
+    EXPECT_EQ(root.comments[0], "Syntax sample for the Liberty reader, written by hand");
+    EXPECT_EQ(root.comments[1], "thresholds of the input buffers");
+    const Group& cell = only_group(root, "cell");
+    ASSERT_EQ(cell.comments.size(), 1u);
+    EXPECT_EQ(cell.comments[0], "area from the layout");
+}
+
+TEST(LibertyTree, CommentsAroundTheLibraryBelongToIt) {
+    Group root = read_tree_text("/* before */\nlibrary (a) {\n  /* inside */\n}\n// after\n", "a.lib");
+    EXPECT_EQ(root.comments, (std::vector<std::string>{"before", "inside", "after"}));
+}
+
+TEST(LibertyTree, SemicolonOptionalOnlyBeforeClosingBrace) {
+    Group root = read_tree_text("library (a) {\n  cell (b) {\n    area : 2\n  }\n  time_unit : \"1ns\"\n}\n", "a.lib");
+    EXPECT_EQ(attribute(only_group(root, "cell"), "area").values[0].number, 2.0);
+    EXPECT_EQ(attribute(root, "time_unit").values[0].text, "1ns");
+
+    EXPECT_EQ(read_error("library (a) {\n  area : 2\n  time_unit : \"1ns\";\n}\n"),
+              "text.lib:2:11: missing ';' after area (found word 'time_unit' at line 3, column 3)");
+    EXPECT_EQ(read_error("library (a) {\n  index_1 (\"1\") time_unit : \"1ns\";\n}\n"),
+              "text.lib:2:16: missing ';' after index_1 (found word 'time_unit' at line 2, column 17)");
+}
+
+TEST(LibertyTree, ReadsNumberForms) {
+    Group root = read_tree_text(
+        "library (n) { a : 1; b : -2.5; c : +3; d : 1e-3; e : 2.5E+2; f : .5; g : 7.; h : 1ns; i : 1.0pf; }",
+        "n.lib");
+    const std::pair<const char*, double> numbers[] = {
+        {"a", 1}, {"b", -2.5}, {"c", 3}, {"d", 1e-3}, {"e", 250}, {"f", 0.5}, {"g", 7},
+    };
+    for (const auto& [name, number] : numbers) {
+        const Value& value = attribute(root, name).values[0];
+        EXPECT_EQ(value.kind, Value::Kind::Number) << name;
+        EXPECT_EQ(value.number, number) << name;
+    }
+    EXPECT_EQ(attribute(root, "h").values[0].kind, Value::Kind::Word);
+    EXPECT_EQ(attribute(root, "h").values[0].text, "1ns");
+    EXPECT_EQ(attribute(root, "i").values[0].text, "1.0pf");
+}
+
+TEST(LibertyTree, ReadsLineCommentsAndCarriageReturns) {
+    Group root = read_tree_text("library (c) { // first\r\n  a : 1; /* two\r\n lines */ b : \"x\" ;\r\n}\r\n", "c.lib");
+    EXPECT_EQ(attribute(root, "b").where.line, 3);
+    EXPECT_EQ(attribute(root, "b").where.column, 11);
+    ASSERT_EQ(root.comments.size(), 2u);
+    EXPECT_EQ(root.comments[0], "first");
+    EXPECT_EQ(root.comments[1], "two\r\n lines");
+}
+
+TEST(LibertyTree, ReadsTwoFilesInOneProcess) {
+    Group first = read_tree(cases + "syntax.lib");
+    Group second = read_tree_text("library (other) { a : 1; }", "other.lib");
+    Group third = read_tree(cases + "syntax.lib");
+    EXPECT_EQ(first.names[0], "syntax");
+    EXPECT_EQ(second.names[0], "other");
+    EXPECT_EQ(third.groups.size(), first.groups.size());
+}
+
+TEST(LibertyTree, GroupWithSeveralNames) {
+    Group root = read_tree_text("library (l) { cell (c) { ff (IQ, \"IQ_N\") { clocked_on : \"CLK\"; } } }", "l.lib");
+    const Group& ff = only_group(only_group(root, "cell"), "ff");
+    ASSERT_EQ(ff.names.size(), 2u);
+    EXPECT_EQ(ff.names[0], "IQ");
+    EXPECT_EQ(ff.names[1], "IQ_N");
+}
+
+// Each garbled sample fails at the place named in its first line
+struct BadCase {
+    const char* file;
+    int line;
+    int column;
+    const char* message;
+};
+
+class LibertyBadFile : public testing::TestWithParam<BadCase> {};
+
+TEST_P(LibertyBadFile, FailsWithFileLineAndColumn) {
+    const BadCase& bad = GetParam();
+    const std::string path = cases + bad.file;
+    try {
+        read_library(path);
+        FAIL() << bad.file << " was read without error";
+    } catch (const ReadError& error) {
+        const std::string place = path + ":" + std::to_string(bad.line) + ":" + std::to_string(bad.column) + ": ";
+        const std::string what = error.what();
+        EXPECT_EQ(what.substr(0, place.size()), place) << what;
+        EXPECT_NE(what.find(bad.message), std::string::npos) << what;
+        EXPECT_EQ(error.where.file, path);
+        EXPECT_EQ(error.where.line, bad.line);
+        EXPECT_EQ(error.where.column, bad.column);
+    }
+}
+
+INSTANTIATE_TEST_SUITE_P(
+    Cases, LibertyBadFile,
+    testing::Values(BadCase{"truncated_group.lib", 9, 1, "group cell from line 4 is not closed"},
+                    BadCase{"missing_semicolon.lib", 4, 16, "missing ';' after area"},
+                    BadCase{"missing_parenthesis.lib", 5, 20, "unexpected ';', expecting ')'"},
+                    BadCase{"unterminated_string.lib", 5, 18, "unterminated string"},
+                    BadCase{"unterminated_comment.lib", 4, 5, "unterminated comment"},
+                    BadCase{"garbage_bytes.lib", 4, 12, "unexpected byte 0x01"},
+                    BadCase{"value_count.lib", 19, 11, "values holds 5 numbers, but the indexes give 2 x 3 = 6"},
+                    BadCase{"index_not_increasing.lib", 20, 11, "index_2 is not strictly increasing (0.01 then 0.01)"}),
+    [](const testing::TestParamInfo<BadCase>& info) {
+        std::string name = info.param.file;
+        name = name.substr(0, name.find('.'));
+        std::string camel;
+        bool upper = true;
+        for (char c : name) {
+            if (c == '_') {
+                upper = true;
+                continue;
+            }
+            camel += upper ? static_cast<char>(std::toupper(static_cast<unsigned char>(c))) : c;
+            upper = false;
+        }
+        return camel;
+    });
+
+TEST(LibertyErrors, MissingFileFails) {
+    const std::string path = cases + "no_such_file.lib";
+    try {
+        read_tree(path);
+        FAIL() << "read a missing file";
+    } catch (const ReadError& error) {
+        EXPECT_EQ(std::string(error.what()).rfind(path + ":0:0: cannot open", 0), 0u) << error.what();
+    }
+}
+
+TEST(LibertyErrors, FolderIsNotAFile) {
+    EXPECT_THROW(read_tree(cases), ReadError);
+}
+
+TEST(LibertyErrors, EmptyTextFails) {
+    EXPECT_EQ(read_error(""), "text.lib:1:1: syntax error, unexpected end of file, expecting word");
+    EXPECT_EQ(read_error("/* only a comment */\n"),
+              "text.lib:2:1: syntax error, unexpected end of file, expecting word");
+}
+
+TEST(LibertyErrors, SecondTopGroupFails) {
+    EXPECT_EQ(read_error("library (a) { }\nlibrary (b) { }\n"),
+              "text.lib:2:1: syntax error, unexpected word 'library', expecting end of file");
+}
+
+TEST(LibertyErrors, BackslashNotAtLineEndFails) {
+    EXPECT_EQ(read_error("library (a) {\n  values (\"1\", \\ \"2\");\n}\n"), "text.lib:2:16: unexpected character '\\'");
+}
+
+TEST(LibertyErrors, NulByteFails) {
+    std::string text = "library (a) {\n  a : 1;";
+    text += '\0';
+    text += "\n}\n";
+    EXPECT_EQ(read_error(text), "text.lib:2:9: unexpected byte 0x00");
+}
+
+TEST(LibertyErrors, NumberOutOfRangeFails) {
+    EXPECT_EQ(read_error("library (a) {\n  a : 1e999;\n}\n"), "text.lib:2:7: number out of range '1e999'");
+}
+
+TEST(LibertyErrors, MissingClosingBraceOfNestedGroup) {
+    EXPECT_EQ(read_error("library (a) {\n  cell (b) {\n    area : 1;\n}\n"),
+              "text.lib:5:1: syntax error, unexpected end of file, expecting '}' "
+              "(group library from line 1 is not closed)");
+}
+
+}  // namespace
+}  // namespace huceff::liberty

@@ -1,0 +1,392 @@
+// huceff char --write-only: staging, the twin gate and the library folder
+#include "char/characterise.h"
+#include "char/kit.h"
+#include "char/point.h"
+#include "liberty/library.h"
+
+#include <fmt/format.h>
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+
+using namespace huceff::characterise;
+namespace liberty = huceff::liberty;
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::string source_dir = HUCEFF_SOURCE_DIR;
+const std::string cases = source_dir + "/tests/cases/staging";
+const std::string corner = "tt_025C_1v80";
+
+// 2 fF at 1.8 V in the kit's pF
+constexpr double input_charge = -3.6e-15;
+constexpr double supply_charge = -2e-14;
+
+// The kit file is 13 MB, so it is read once for all tests
+const liberty::Cell& twin() {
+    static const liberty::Library kit =
+        liberty::read_library(kit_path("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"));
+    const liberty::Cell* cell = kit.find_cell("sky130_fd_sc_hd__inv_1");
+    if (!cell) throw std::runtime_error("the kit's tt Liberty has no sky130_fd_sc_hd__inv_1");
+    return *cell;
+}
+
+const liberty::Table& twin_table(const std::string& name) {
+    const liberty::Pin* pin = twin().find_pin("Y");
+    if (!pin || pin->timing.size() != 1) throw std::runtime_error("twin pin Y has not exactly one timing group");
+    const liberty::Table* table = pin->timing.front().find_table(name);
+    if (!table || table->indexes.size() != 2 || table->variables.size() != 2)
+        throw std::runtime_error(fmt::format("twin has no two-axis {}", name));
+    return *table;
+}
+
+size_t slew_axis(const liberty::Table& table) {
+    if (table.variables[0] == "input_net_transition") return 0;
+    if (table.variables[1] == "input_net_transition") return 1;
+    throw std::runtime_error(fmt::format("twin {} has no input_net_transition axis", table.name));
+}
+
+// The twin's 7x7 index, from its cell_rise
+Grid twin_index() {
+    const auto& table = twin_table("cell_rise");
+    size_t axis = slew_axis(table);
+    return Grid{table.indexes[axis], table.indexes[1 - axis]};
+}
+
+double twin_value(const std::string& name, double slew, double load) {
+    const auto& table = twin_table(name);
+    size_t axis = slew_axis(table);
+    auto position = [&](size_t index_axis, double value) {
+        const auto& index = table.indexes[index_axis];
+        auto found = std::find(index.begin(), index.end(), value);
+        if (found == index.end()) throw std::runtime_error(fmt::format("twin {} has no index point {}", name, value));
+        return size_t(found - index.begin());
+    };
+    size_t slew_position = position(axis, slew);
+    size_t load_position = position(1 - axis, load);
+    size_t row = axis == 0 ? slew_position : load_position;
+    size_t column = axis == 0 ? load_position : slew_position;
+    return table.values.at(row * table.indexes[1].size() + column);
+}
+
+std::string line_of(const std::string& edge, double slew, double load, double delay, double transition) {
+    return fmt::format("{} {:.17g} {:.17g} {:.17g} {:.17g}", Point{"A", "Y", edge, 0, slew, load}.key(), delay,
+                       transition, supply_charge, input_charge);
+}
+
+// One results line per output edge and grid point, from the twin's tables times scale
+std::vector<std::string> fabricated_lines(const Grid& grid, double scale) {
+    std::vector<std::string> lines;
+    for (std::string edge : {"rise", "fall"})
+        for (double slew : grid.slews)
+            for (double load : grid.loads)
+                lines.push_back(line_of(edge, slew, load, scale * twin_value("cell_" + edge, slew, load),
+                                        scale * twin_value(edge + "_transition", slew, load)));
+    return lines;
+}
+
+void write_text(const std::string& path, const std::string& text) {
+    fs::create_directories(fs::path(path).parent_path());
+    std::ofstream out(path);
+    out << text;
+    if (!out) throw std::runtime_error(path + ": cannot write");
+}
+
+std::string index_text(const std::vector<double>& index) {
+    std::string text;
+    for (double value : index) text += fmt::format("{}{:.17g}", text.empty() ? "" : ", ", value);
+    return "[" + text + "]";
+}
+
+const liberty::Table& our_table(const liberty::Library& library, const std::string& name) {
+    const liberty::Cell* cell = library.find_cell("inv_x1");
+    if (!cell) throw std::runtime_error("no cell inv_x1");
+    const liberty::Pin* pin = cell->find_pin("Y");
+    if (!pin || pin->timing.size() != 1) throw std::runtime_error("inv_x1 pin Y has not exactly one timing group");
+    const liberty::Table* table = pin->timing.front().find_table(name);
+    if (!table) throw std::runtime_error("inv_x1 has no " + name);
+    return *table;
+}
+
+// Exit status, or -1 where the run threw, with the message and what it printed to stderr
+struct Outcome {
+    int status = 0;
+    std::string message;
+};
+
+Outcome run_captured(const CharOptions& options) {
+    Outcome outcome;
+    testing::internal::CaptureStderr();
+    try {
+        outcome.status = run_char(options);
+    } catch (const std::exception& error) {
+        outcome.status = -1;
+        outcome.message = error.what();
+    }
+    outcome.message += testing::internal::GetCapturedStderr();
+    return outcome;
+}
+
+class Staging : public ::testing::Test {
+protected:
+    void SetUp() override {
+        std::string pattern = (fs::temp_directory_path() / "huceff-staging.XXXXXX").string();
+        if (!mkdtemp(pattern.data())) FAIL() << "cannot make a temporary folder";
+        folder_ = pattern;
+
+        grid_ = twin_index();
+        ASSERT_EQ(grid_.slews.size(), 7u);
+        ASSERT_EQ(grid_.loads.size(), 7u);
+        write_text(folder_ + "/grids.toml", fmt::format("[{}.inv_x1]\nindex_1 = {}\nindex_2 = {}\n", corner,
+                                                        index_text(grid_.slews), index_text(grid_.loads)));
+
+        options_.cells = cases + "/cells.toml";
+        options_.grids = folder_ + "/grids.toml";
+        options_.templates = source_dir + "/templates";
+        options_.corner = corner;
+        options_.out = folder_ + "/char";
+        options_.lib_dir = folder_ + "/lib";
+        options_.pending = cases + "/pending_none";
+        options_.limits = source_dir + "/signoff/huceff_sky130.limits.toml";
+        options_.write_only = true;
+    }
+
+    void TearDown() override {
+        if (!folder_.empty()) fs::remove_all(folder_);
+    }
+
+    std::string staged() const { return options_.out + "/" + corner + "/staging/inv_x1.lib"; }
+    std::string target() const { return options_.lib_dir + "/" + corner + "/inv_x1.lib"; }
+    std::string results_path(const std::string& job) const {
+        return options_.out + "/" + corner + "/inv_x1/" + job + "/results.txt";
+    }
+
+    // The lines split over two jobs, as a run leaves them
+    void place_results(const std::vector<std::string>& lines) {
+        std::string first = "# key delay slew supply_charge input_charge\n", second = first;
+        for (size_t i = 0; i < lines.size(); ++i) (i < lines.size() / 2 ? first : second) += lines[i] + "\n";
+        write_text(results_path("j00"), first);
+        write_text(results_path("j01"), second);
+    }
+
+    void place_older_library() { write_text(target(), "library (older) {\n}\n"); }
+
+    std::string folder_;
+    Grid grid_;
+    CharOptions options_;
+};
+
+struct Side {
+    const char* name;
+    double scale;
+    bool passes;
+};
+
+void PrintTo(const Side& side, std::ostream* out) {
+    *out << side.name;
+}
+
+class StagingLimit : public Staging, public ::testing::WithParamInterface<Side> {};
+
+struct Garbling {
+    const char* name;
+    std::string (*garble)(const std::string& line);
+};
+
+void PrintTo(const Garbling& garbling, std::ostream* out) {
+    *out << garbling.name;
+}
+
+std::string key_of(const std::string& line) {
+    return line.substr(0, line.find(' '));
+}
+
+class StagingGarbled : public Staging, public ::testing::WithParamInterface<Garbling> {};
+
+class StagingRepeated : public Staging, public ::testing::WithParamInterface<bool> {};
+
+}  // namespace
+
+// Passing cell
+
+TEST_F(Staging, TwinValuesReachTheLibrary) {
+    place_results(fabricated_lines(grid_, 1.0));
+    place_older_library();
+
+    Outcome outcome = run_captured(options_);
+    ASSERT_EQ(outcome.status, 0) << outcome.message;
+    EXPECT_TRUE(fs::exists(staged()));
+    ASSERT_TRUE(fs::exists(target()));
+    EXPECT_FALSE(fs::exists(target() + ".tmp"));
+
+    // Read back, one unequal slew and load position so a transposition shows
+    liberty::Library written = liberty::read_library(target());
+    size_t i = 2, j = 5;
+    double slew = grid_.slews[i], load = grid_.loads[j];
+    for (std::string name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
+        const liberty::Table& table = our_table(written, name);
+        ASSERT_EQ(table.indexes.size(), 2u) << name;
+        EXPECT_EQ(table.indexes[0], grid_.slews) << name;
+        EXPECT_EQ(table.indexes[1], grid_.loads) << name;
+        ASSERT_EQ(table.values.size(), 49u) << name;
+        EXPECT_DOUBLE_EQ(table.values[i * 7 + j], twin_value(name, slew, load)) << name;
+    }
+
+    const liberty::Pin* input = written.find_cell("inv_x1")->find_pin("A");
+    ASSERT_NE(input, nullptr);
+    ASSERT_TRUE(input->capacitance.has_value());
+    EXPECT_NEAR(*input->capacitance, 0.002, 1e-12);
+}
+
+// Median over the limit
+
+TEST_F(Staging, MedianOverLimitLeavesNoLibraryFile) {
+    place_results(fabricated_lines(grid_, 1.30));
+    place_older_library();
+
+    Outcome outcome = run_captured(options_);
+    EXPECT_EQ(outcome.status, 1) << outcome.message;
+    EXPECT_NE(outcome.message.find("inv_x1"), std::string::npos) << outcome.message;
+    EXPECT_NE(outcome.message.find("30.0 %"), std::string::npos) << outcome.message;
+    EXPECT_FALSE(fs::exists(target()));
+    EXPECT_FALSE(fs::exists(target() + ".tmp"));
+
+    // The staged file stays for huceff twin
+    ASSERT_TRUE(fs::exists(staged()));
+    liberty::Library written = liberty::read_library(staged());
+    EXPECT_DOUBLE_EQ(our_table(written, "cell_rise").values[3 * 7 + 1],
+                     1.30 * twin_value("cell_rise", grid_.slews[3], grid_.loads[1]));
+}
+
+TEST_F(Staging, PendingRowExcusesAFailedCell) {
+    place_results(fabricated_lines(grid_, 1.30));
+    place_older_library();
+    options_.pending = cases + "/pending_present";
+
+    Outcome outcome = run_captured(options_);
+    EXPECT_EQ(outcome.status, 0) << outcome.message;
+    EXPECT_FALSE(fs::exists(target()));
+    EXPECT_TRUE(fs::exists(staged()));
+}
+
+TEST_F(Staging, PendingRowOfAnotherCellCornerOrCheckExcusesNothing) {
+    place_results(fabricated_lines(grid_, 1.30));
+    place_older_library();
+    options_.pending = cases + "/pending_elsewhere";
+
+    Outcome outcome = run_captured(options_);
+    EXPECT_EQ(outcome.status, 1) << outcome.message;
+    EXPECT_FALSE(fs::exists(target()));
+}
+
+// Both sides of the 25 % limit, above and below the twin
+
+TEST_P(StagingLimit, JustInsidePassesJustOutsideFails) {
+    place_results(fabricated_lines(grid_, GetParam().scale));
+    place_older_library();
+
+    Outcome outcome = run_captured(options_);
+    EXPECT_EQ(outcome.status, GetParam().passes ? 0 : 1) << outcome.message;
+    EXPECT_EQ(fs::exists(target()), GetParam().passes);
+    EXPECT_TRUE(fs::exists(staged()));
+}
+
+INSTANTIATE_TEST_SUITE_P(Staging, StagingLimit,
+                         ::testing::Values(Side{"slower_24_99", 1.2499, true}, Side{"slower_25_01", 1.2501, false},
+                                           Side{"faster_24_99", 0.7501, true}, Side{"faster_25_01", 0.7499, false}),
+                         [](const ::testing::TestParamInfo<Side>& info) { return std::string(info.param.name); });
+
+// Missing points
+
+TEST_F(Staging, MissingPointLeavesNoLibraryFile) {
+    auto lines = fabricated_lines(grid_, 1.0);
+    lines.erase(lines.begin() + 60);
+    place_results(lines);
+    place_older_library();
+    write_text(staged(), "library (older) {\n}\n");
+
+    Outcome outcome = run_captured(options_);
+    EXPECT_EQ(outcome.status, 1) << outcome.message;
+    EXPECT_FALSE(fs::exists(target()));
+    EXPECT_FALSE(fs::exists(staged()));
+}
+
+TEST_F(Staging, MissingPointExcusedByPendingRow) {
+    auto lines = fabricated_lines(grid_, 1.0);
+    lines.erase(lines.begin() + 10);
+    place_results(lines);
+    place_older_library();
+    options_.pending = cases + "/pending_present";
+
+    Outcome outcome = run_captured(options_);
+    EXPECT_EQ(outcome.status, 0) << outcome.message;
+    EXPECT_FALSE(fs::exists(target()));
+}
+
+TEST_F(Staging, NoResultsLeaveNoLibraryFile) {
+    place_older_library();
+
+    Outcome outcome = run_captured(options_);
+    EXPECT_EQ(outcome.status, 1) << outcome.message;
+    EXPECT_FALSE(fs::exists(target()));
+    EXPECT_FALSE(fs::exists(staged()));
+}
+
+// Garbled results
+
+TEST_P(StagingGarbled, RunFailsNamingTheFile) {
+    auto lines = fabricated_lines(grid_, 1.0);
+    lines[70] = GetParam().garble(lines[70]);
+    place_results(lines);
+
+    Outcome outcome = run_captured(options_);
+    EXPECT_NE(outcome.status, 0);
+    EXPECT_NE(outcome.message.find(results_path("j01")), std::string::npos) << outcome.message;
+    if (outcome.status != -1) {
+        EXPECT_FALSE(fs::exists(target()));
+    }
+}
+
+INSTANTIATE_TEST_SUITE_P(
+    Staging, StagingGarbled,
+    ::testing::Values(
+        Garbling{"not_a_number", [](const std::string& line) { return key_of(line) + " 0.05 fast -2e-14 -3.6e-15"; }},
+        Garbling{"too_few_fields", [](const std::string& line) { return key_of(line) + " 0.05 0.03"; }},
+        Garbling{"extra_field", [](const std::string& line) { return line + " 1"; }},
+        Garbling{"cut_short", [](const std::string& line) { return line.substr(0, line.size() / 2); }}),
+    [](const ::testing::TestParamInfo<Garbling>& info) { return std::string(info.param.name); });
+
+// A point in two jobs with unequal values must fail, whichever job holds the larger value
+// and whatever order the folders are listed in.
+TEST_P(StagingRepeated, PointInTwoJobsFails) {
+    auto lines = fabricated_lines(grid_, 1.0);
+    size_t i = 1, j = 4;
+    double slew = grid_.slews[i], load = grid_.loads[j];
+    std::string key = Point{"A", "Y", "rise", 0, slew, load}.key();
+    std::string larger = line_of("rise", slew, load, 1.1 * twin_value("cell_rise", slew, load),
+                                 twin_value("rise_transition", slew, load));
+    auto found = std::find_if(lines.begin(), lines.end(), [&](const std::string& line) { return key_of(line) == key; });
+    ASSERT_NE(found, lines.end());
+    ASSERT_LT(size_t(found - lines.begin()), lines.size() / 2);
+
+    // The first job has the key already; the second gets it too
+    if (GetParam()) *found = larger;
+    lines.push_back(GetParam() ? line_of("rise", slew, load, twin_value("cell_rise", slew, load),
+                                         twin_value("rise_transition", slew, load))
+                               : larger);
+    place_results(lines);
+    place_older_library();
+
+    Outcome outcome = run_captured(options_);
+    EXPECT_NE(outcome.status, 0);
+    EXPECT_NE(outcome.message.find(key), std::string::npos) << outcome.message;
+}
+
+INSTANTIATE_TEST_SUITE_P(Staging, StagingRepeated, ::testing::Values(false, true),
+                         [](const ::testing::TestParamInfo<bool>& info) {
+                             return std::string(info.param ? "larger_in_first_job" : "larger_in_second_job");
+                         });

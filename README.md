@@ -1,0 +1,74 @@
+# huceff
+
+huceff is a stage-delay calculator for NLDM libraries with effective-capacitance loads. One C++17 library serves two programs. The characteriser runs ngspice on our own sky130 cells and writes Liberty. The calculator reads Liberty, a gate-level Verilog netlist, SPEF and a small SDC, reduces each net to a pi model, finds one effective capacitance per stage and propagates arrival times and slews.
+
+Both halves are checked against transistor-level ngspice runs, the kit's shipped tables and OpenSTA reading the same files. The question behind the work is whether one lookup-plus-Ceff pass holds against transistor-level paths on resistive nets. Every number in a model or a report comes from our own ngspice runs. No table is copied from a shipped library, and a failed run never gets a default.
+
+## Design
+
+`huceff char` renders ngspice decks from `templates/` for the cells in `cells/` and runs them in a pool of workers. Each cell's tables are written to one Liberty file per corner, with the header items taken from the kit's Liberty for that corner. `huceff twin` compares our tables with those of each cell's twin in the kit, and `signoff run` compares them with fresh ngspice runs on and off the grid.
+
+```
+kit Liberty header ──┐
+cells/*.sp + cells.toml ─► huceff char ─► build/lib/<corner>/<cell>.lib ─► signoff run
+templates/*.sp ──────┘                               │
+                                                     └─► huceff twin (median against the twins)
+
+netlist.v + design.spef + design.sdc + *.lib ─► huceff time ─► stage report, SDF
+```
+
+On the calculator side `huceff time` reads the written libraries with a netlist, its SPEF and SDC. Its stage delays are compared with an ngspice run of the same path and with OpenSTA reading the same files.
+
+## Set-up and use
+
+Two commands do all the work. Both install the missing apt packages of the build (through `sudo` when not run as root), check the tools below and build with CMake into `build/`.
+
+| command | what it does after the build |
+|---|---|
+| `make` | characterises the cells at tt into `build/lib/tt_025C_1v80/`, lists the written files and prints the twin medians |
+| `make test` | runs the unit tests, characterises afresh on the committed grid, repeats the refinement sweep on nand3_x2, compares with the twins, maps two small designs onto our cells with Yosys, proves them equal to their source and times them with OpenSTA, runs `signoff run signoff/huceff_sky130.toml` and prints `signoff/pending`, failing when a row names an accuracy check |
+
+`make test` runs every step even after one fails, so the pending list is always printed, and it fails if any step failed. Each step prints its wall time. `JOBS` sets the parallel jobs of the build and of the characterisation, and it defaults to the number of cores. CI runs `.ci/run`, which calls `make test` with an empty home folder.
+
+The machine must have these tools, which the build does not install:
+
+| tool | use |
+|---|---|
+| ngspice 45 | characterisation and transistor-level path runs |
+| OpenSTA (`sta`) | reading our Liberty and timing the mapped designs |
+| Yosys with ABC | mapping the test designs onto our cells |
+| `signoff` | the project's sign-off command |
+| sky130A under `$PDK_ROOT` | models, twin netlists, Liberty headers and LEF |
+
+Only a last `signoff` line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that only items listed in `signoff/pending` failed.
+
+## Results
+
+Each run writes its Liberty to `build/lib/<corner>/<cell>.lib` and keeps the ngspice decks and logs in `build/char/<corner>/<cell>/`. Short reports (medians, histograms, findings) go to `reports/`, and the mapped designs with their Yosys and OpenSTA logs go to `build/mapping/`.
+
+The characterisation results and the runs that produced them are described in `doc/characterisation.md`.
+
+## Repository layout
+
+| path | contents |
+|---|---|
+| `src/liberty/` | flex/bison Liberty reader, library model, Liberty writer |
+| `src/char/` | deck rendering, worker pool, measurement reader, grid refinement, twin comparison |
+| `src/app/` | the `huceff` command and its subcommands |
+| `templates/` | ngspice deck templates |
+| `cells/` | our cell netlists (`<cell>.sp`), `cells.toml` and the committed grids `grids.toml` |
+| `lib/` | small committed Liberty samples, each marked as generated and by which command |
+| `sta/` | Tcl scripts for OpenSTA |
+| `scripts/` | package set-up, tool check, step timer and the mapping test |
+| `signoff/` | `huceff_sky130.toml`, the locked `huceff_sky130.limits.toml`, `pending` |
+| `tests/unit/` | GoogleTest suites |
+| `tests/cases/` | inputs we write ourselves (nets, paths, SDC, garbled files, mapping designs) |
+| `tests/fixtures/` | files taken from elsewhere (none from the kit's Liberty) |
+| `tests/faults/` | deliberate test bugs as patches |
+| `doc/` | design notes and results with the run that made them |
+| `reports/` | short generated reports |
+| `.ci/run` | the CI entry, calling `make test` |
+
+The table lookup, SPEF reader, RC reduction, Ceff, timing and path parts of the design are not built yet. `signoff/pending` lists each of them.
+
+Kit files are read where they lie under `$PDK_ROOT` and are never copied into the repository.
