@@ -40,14 +40,6 @@ constexpr size_t points_per_axis = refinement_rounds / 2;  // each axis keeps ha
 
 const char* const edges[] = {"rise", "fall"};
 
-std::string read_text(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw std::runtime_error(fmt::format("{}: cannot read", path));
-    std::stringstream buffer;
-    buffer << in.rdbuf();
-    return buffer.str();
-}
-
 // "1ns" to seconds
 double time_unit_seconds(const std::string& unit) {
     static const std::map<std::string, double> scales = {{"1ns", 1e-9}, {"1ps", 1e-12}, {"10ps", 1e-11}, {"100ps", 1e-10}};

@@ -39,20 +39,6 @@ const Arc& find_arc(const DeckSetup& setup, const Point& point) {
     throw std::runtime_error(fmt::format("{}: no arc {} to {}", setup.cell.name, point.related_pin, point.output_pin));
 }
 
-std::string read_text(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw std::runtime_error(fmt::format("{}: cannot read", path));
-    std::stringstream buffer;
-    buffer << in.rdbuf();
-    return buffer.str();
-}
-
-void write_text(const std::string& path, const std::string& text) {
-    std::ofstream out(path);
-    out << text;
-    if (!out) throw std::runtime_error(fmt::format("{}: cannot write", path));
-}
-
 std::string lower(std::string text) {
     for (auto& c : text) c = char(std::tolower(static_cast<unsigned char>(c)));
     return text;
@@ -305,6 +291,20 @@ std::vector<JobReport> run_jobs(const std::map<std::string, DeckSetup>& setups, 
     for (auto& thread : pool) thread.join();
     if (!error.empty()) throw std::runtime_error(error);
     return reports;
+}
+
+std::string read_text(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error(fmt::format("{}: cannot read", path));
+    std::stringstream buffer;
+    buffer << in.rdbuf();
+    return buffer.str();
+}
+
+void write_text(const std::string& path, const std::string& text) {
+    std::ofstream out(path);
+    out << text;
+    if (!out) throw std::runtime_error(fmt::format("{}: cannot write", path));
 }
 
 void write_results(const std::string& path, const Results& results) {

@@ -71,6 +71,10 @@ using Progress = std::function<void(const JobReport&, size_t done, size_t total)
 std::vector<JobReport> run_jobs(const std::map<std::string, DeckSetup>& setups, const std::vector<Job>& jobs,
                                 int workers, int retries, const Progress& progress);
 
+// Whole text files; a file that cannot be read or written throws
+std::string read_text(const std::string& path);
+void write_text(const std::string& path, const std::string& text);
+
 // Parsed results kept in a run folder, so Liberty can be written again without simulating
 void write_results(const std::string& path, const Results& results);
 Results read_results(const std::string& path);

@@ -89,7 +89,7 @@ std::vector<std::string> fabricated_lines(const Grid& grid, double scale) {
     return lines;
 }
 
-void write_text(const std::string& path, const std::string& text) {
+void write_file(const std::string& path, const std::string& text) {
     fs::create_directories(fs::path(path).parent_path());
     std::ofstream out(path);
     out << text;
@@ -141,7 +141,7 @@ protected:
         grid_ = twin_index();
         ASSERT_EQ(grid_.slews.size(), 7u);
         ASSERT_EQ(grid_.loads.size(), 7u);
-        write_text(folder_ + "/grids.toml", fmt::format("[{}.inv_x1]\nindex_1 = {}\nindex_2 = {}\n", corner,
+        write_file(folder_ + "/grids.toml", fmt::format("[{}.inv_x1]\nindex_1 = {}\nindex_2 = {}\n", corner,
                                                         index_text(grid_.slews), index_text(grid_.loads)));
 
         options_.cells = cases + "/cells.toml";
@@ -169,11 +169,11 @@ protected:
     void place_results(const std::vector<std::string>& lines) {
         std::string first = "# key delay slew supply_charge input_charge\n", second = first;
         for (size_t i = 0; i < lines.size(); ++i) (i < lines.size() / 2 ? first : second) += lines[i] + "\n";
-        write_text(results_path("j00"), first);
-        write_text(results_path("j01"), second);
+        write_file(results_path("j00"), first);
+        write_file(results_path("j01"), second);
     }
 
-    void place_older_library() { write_text(target(), "library (older) {\n}\n"); }
+    void place_older_library() { write_file(target(), "library (older) {\n}\n"); }
 
     std::string folder_;
     Grid grid_;
@@ -307,7 +307,7 @@ TEST_F(Staging, MissingPointLeavesNoLibraryFile) {
     lines.erase(lines.begin() + 60);
     place_results(lines);
     place_older_library();
-    write_text(staged(), "library (older) {\n}\n");
+    write_file(staged(), "library (older) {\n}\n");
 
     Outcome outcome = run_captured(options_);
     EXPECT_EQ(outcome.status, 1) << outcome.message;
