@@ -18,10 +18,8 @@
 #include <chrono>
 #include <cmath>
 #include <filesystem>
-#include <fstream>
 #include <iostream>
 #include <set>
-#include <sstream>
 #include <stdexcept>
 
 namespace fs = std::filesystem;
@@ -421,18 +419,17 @@ int run_char(const CharOptions& options) {
         // Any probe beyond the specification's arc limit fails, whatever the index budget
         Tolerance limit = specification_limit(options.limits, setup.time_unit);
         int beyond = 0;
+        double worst_share = 0;
         for (const auto& miss : misses) {
             double allowed = std::max(limit.percent / 100 * std::fabs(miss.simulated), limit.absolute);
-            if (std::fabs(miss.interpolated - miss.simulated) > allowed) {
+            double share = std::fabs(miss.interpolated - miss.simulated) / allowed;
+            worst_share = std::max(worst_share, share);
+            if (share > 1) {
                 ++beyond;
                 std::cout << fmt::format("[char]   beyond the specification's {} % or {} ps: {} at {}\n", limit.percent,
                                          limit.absolute * setup.time_unit / 1e-12, miss.table, format_value(miss.at));
             }
         }
-        double worst_share = 0;
-        for (const auto& miss : misses)
-            worst_share = std::max(worst_share, std::fabs(miss.interpolated - miss.simulated) /
-                                                    std::max(limit.percent / 100 * std::fabs(miss.simulated), limit.absolute));
         std::cout << fmt::format("[char] largest miss is {:.2f} of the specification's arc limit\n", worst_share);
 
         Grid refined = refine_grid(grid, misses, twin_grid(kit, setup.cell.twin), points_per_axis);
@@ -447,6 +444,13 @@ int run_char(const CharOptions& options) {
     std::map<std::string, Results> results;
     std::map<std::string, std::vector<std::string>> failures;
     std::map<std::string, std::string> unreadable;
+    auto collect = [&](const std::vector<JobReport>& reports) {
+        for (const auto& report : reports) {
+            results[report.cell].insert(report.results.begin(), report.results.end());
+            auto& list = failures[report.cell];
+            list.insert(list.end(), report.failed.begin(), report.failed.end());
+        }
+    };
     if (options.write_only) {
         for (const auto& cell : cells) {
             try {
@@ -464,11 +468,7 @@ int run_char(const CharOptions& options) {
             auto cell_jobs = chunk_jobs(cell.name, folder, "j", points, devices.at(cell.name));
             jobs.insert(jobs.end(), cell_jobs.begin(), cell_jobs.end());
         }
-        for (const auto& report : run(jobs)) {
-            results[report.cell].insert(report.results.begin(), report.results.end());
-            auto& list = failures[report.cell];
-            list.insert(list.end(), report.failed.begin(), report.failed.end());
-        }
+        collect(run(jobs));
     } else {
         // Refinement rounds: grid, sweeps and centres, judged on the written tables
         for (const auto& cell : cells) fs::remove_all(corner_folder + "/" + cell.name);
@@ -488,11 +488,7 @@ int run_char(const CharOptions& options) {
                 auto cell_jobs = chunk_jobs(name, corner_folder + "/" + name, fmt::format("r{}j", round), points, devices.at(name));
                 jobs.insert(jobs.end(), cell_jobs.begin(), cell_jobs.end());
             }
-            for (const auto& report : run(jobs)) {
-                results[report.cell].insert(report.results.begin(), report.results.end());
-                auto& list = failures[report.cell];
-                list.insert(list.end(), report.failed.begin(), report.failed.end());
-            }
+            collect(run(jobs));
 
             std::set<std::string> next;
             for (const auto& name : growing) {
@@ -519,11 +515,7 @@ int run_char(const CharOptions& options) {
             auto cell_jobs = chunk_jobs(cell.name, corner_folder + "/" + cell.name, "final", points, devices.at(cell.name));
             jobs.insert(jobs.end(), cell_jobs.begin(), cell_jobs.end());
         }
-        for (const auto& report : run(jobs)) {
-            results[report.cell].insert(report.results.begin(), report.results.end());
-            auto& list = failures[report.cell];
-            list.insert(list.end(), report.failed.begin(), report.failed.end());
-        }
+        collect(run(jobs));
 
         auto all = fs::exists(options.grids) ? read_grids(options.grids, options.corner) : std::map<std::string, Grid>{};
         for (const auto& cell : cells) all[cell.name] = cell_grids[cell.name];
