@@ -12,6 +12,7 @@ int main(int argc, char** argv) {
     huceff::app::add_twin_command(app);
     huceff::app::add_liberty_command(app);
     huceff::app::add_pending_command(app);
+    huceff::app::add_lookup_command(app);
 
     try {
         app.parse(argc, argv);

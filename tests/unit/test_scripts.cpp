@@ -1,4 +1,6 @@
 // Set-up and mapping scripts
+#include "command.h"
+
 #include <gtest/gtest.h>
 
 #include <array>
@@ -14,30 +16,6 @@ namespace {
 namespace fs = std::filesystem;
 
 const std::string source_dir = HUCEFF_SOURCE_DIR;
-
-struct ScriptResult {
-    int status = -1;
-    std::string output;
-};
-
-// Run a shell command with stderr folded into the output
-ScriptResult run_command(const std::string& command) {
-    ScriptResult result;
-    FILE* pipe = popen((command + " 2>&1").c_str(), "r");
-    if (pipe == nullptr) {
-        return result;
-    }
-    std::array<char, 4096> buffer{};
-    size_t count = 0;
-    while ((count = fread(buffer.data(), 1, buffer.size(), pipe)) > 0) {
-        result.output.append(buffer.data(), count);
-    }
-    const int status = pclose(pipe);
-    if (WIFEXITED(status)) {
-        result.status = WEXITSTATUS(status);
-    }
-    return result;
-}
 
 class TemporaryFolder {
 public:
@@ -71,7 +49,7 @@ std::string script(const std::string& name) { return source_dir + "/scripts/" + 
 // scripts/step
 
 TEST(ScriptStep, PrintsNameAndTimeAndPassesStatus) {
-    const ScriptResult result = run_command(script("step") + " demo sh -c 'echo inside; exit 3'");
+    const CommandResult result = run_command(script("step") + " demo sh -c 'echo inside; exit 3'");
     EXPECT_EQ(result.status, 3);
     EXPECT_NE(result.output.find("== demo\ninside\n"), std::string::npos) << result.output;
     EXPECT_NE(result.output.find("== demo: "), std::string::npos) << result.output;
@@ -79,15 +57,15 @@ TEST(ScriptStep, PrintsNameAndTimeAndPassesStatus) {
 }
 
 TEST(ScriptStep, PassingCommandGivesZero) {
-    const ScriptResult result = run_command(script("step") + " quiet true");
+    const CommandResult result = run_command(script("step") + " quiet true");
     EXPECT_EQ(result.status, 0);
     EXPECT_NE(result.output.find("(exit 0)"), std::string::npos) << result.output;
 }
 
 TEST(ScriptStep, MissingCommandFails) {
-    const ScriptResult without_command = run_command(script("step") + " lonely");
+    const CommandResult without_command = run_command(script("step") + " lonely");
     EXPECT_EQ(without_command.status, 2);
-    const ScriptResult unknown_command = run_command(script("step") + " unknown /nonexistent/command");
+    const CommandResult unknown_command = run_command(script("step") + " unknown /nonexistent/command");
     EXPECT_EQ(unknown_command.status, 127);
     EXPECT_NE(unknown_command.output.find("(exit 127)"), std::string::npos);
 }
@@ -95,13 +73,13 @@ TEST(ScriptStep, MissingCommandFails) {
 // scripts/require-tools
 
 TEST(ScriptRequireTools, MissingKitFailsWithItsPath) {
-    const ScriptResult result = run_command("PDK_ROOT=/nonexistent/nokit " + script("require-tools"));
+    const CommandResult result = run_command("PDK_ROOT=/nonexistent/nokit " + script("require-tools"));
     EXPECT_NE(result.status, 0);
     EXPECT_NE(result.output.find("/nonexistent/nokit/sky130A"), std::string::npos) << result.output;
 }
 
 TEST(ScriptRequireTools, UnsetPdkRootFails) {
-    const ScriptResult result = run_command("env -u PDK_ROOT " + script("require-tools"));
+    const CommandResult result = run_command("env -u PDK_ROOT " + script("require-tools"));
     EXPECT_NE(result.status, 0);
     EXPECT_NE(result.output.find("PDK_ROOT is not set"), std::string::npos) << result.output;
 }
@@ -109,7 +87,7 @@ TEST(ScriptRequireTools, UnsetPdkRootFails) {
 TEST(ScriptRequireTools, MissingToolsAreNamed) {
     TemporaryFolder empty_path;
     ASSERT_FALSE(empty_path.path().empty());
-    const ScriptResult result = run_command("PATH=" + empty_path.path().string() + " /bin/bash " + script("require-tools"));
+    const CommandResult result = run_command("PATH=" + empty_path.path().string() + " /bin/bash " + script("require-tools"));
     EXPECT_NE(result.status, 0);
     for (const char* tool : {"ngspice", "sta", "yosys", "signoff"}) {
         EXPECT_NE(result.output.find(std::string(tool) + " not found"), std::string::npos)
@@ -125,7 +103,7 @@ protected:
         ASSERT_FALSE(libraries_.path().empty());
         ASSERT_FALSE(output_.path().empty());
     }
-    ScriptResult map(const fs::path& folder) {
+    CommandResult map(const fs::path& folder) {
         return run_command("MAPPING_OUTPUT=" + output_.path().string() + " " + script("mapping-test") + " " +
                    folder.string());
     }
@@ -134,27 +112,27 @@ protected:
 };
 
 TEST_F(ScriptMapping, MissingFolderFails) {
-    const ScriptResult result = map(libraries_.path() / "absent");
+    const CommandResult result = map(libraries_.path() / "absent");
     EXPECT_NE(result.status, 0);
     EXPECT_NE(result.output.find("not found"), std::string::npos) << result.output;
 }
 
 TEST_F(ScriptMapping, EmptyFolderFails) {
-    const ScriptResult result = map(libraries_.path());
+    const CommandResult result = map(libraries_.path());
     EXPECT_NE(result.status, 0);
     EXPECT_NE(result.output.find("no Liberty files"), std::string::npos) << result.output;
 }
 
 TEST_F(ScriptMapping, EmptyLibraryFails) {
     write_file(libraries_.path() / "inv_x1.lib", "");
-    const ScriptResult result = map(libraries_.path());
+    const CommandResult result = map(libraries_.path());
     EXPECT_NE(result.status, 0);
     EXPECT_NE(result.output.find("inv_x1.lib is empty"), std::string::npos) << result.output;
 }
 
 TEST_F(ScriptMapping, MissingMappedCellFails) {
     write_file(libraries_.path() / "inv_x1.lib", "library (partial) { }\n");
-    const ScriptResult result = map(libraries_.path());
+    const CommandResult result = map(libraries_.path());
     EXPECT_NE(result.status, 0);
     EXPECT_NE(result.output.find("nand3_x2.lib is missing"), std::string::npos) << result.output;
 }
@@ -162,7 +140,7 @@ TEST_F(ScriptMapping, MissingMappedCellFails) {
 TEST_F(ScriptMapping, GarbledLibraryFails) {
     write_file(libraries_.path() / "inv_x1.lib", "library (garbled) {\n  cell (inv_x1) {\n");
     write_file(libraries_.path() / "nand3_x2.lib", "library (garbled) {\n  cell (nand3_x2) {\n");
-    const ScriptResult result = map(libraries_.path());
+    const CommandResult result = map(libraries_.path());
     EXPECT_NE(result.status, 0);
     EXPECT_NE(result.output.find("FAIL"), std::string::npos) << result.output;
     EXPECT_EQ(result.output.find("PASS"), std::string::npos) << result.output;

@@ -1,0 +1,25 @@
+/* Lookup case: 2 x 3 indexes with five values */
+library (value_count) {
+  time_unit : "1ns";
+  capacitive_load_unit (1, pf);
+  lu_table_template (t) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+  }
+  cell (c) {
+    pin (A) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        cell_rise (t) {
+          index_1 ("0.1, 0.3");
+          index_2 ("0.002, 0.006, 0.010");
+          values ("1, 2, 3", "4, 5");
+        }
+      }
+    }
+  }
+}

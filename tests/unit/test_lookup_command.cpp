@@ -1,0 +1,99 @@
+// huceff lookup on our own case files
+#include "command.h"
+
+#include <gtest/gtest.h>
+
+#include <string>
+
+namespace {
+
+const std::string cases = std::string(HUCEFF_SOURCE_DIR) + "/tests/cases/nldm/";
+
+CommandResult huceff_lookup(const std::string& file, const std::string& arguments) {
+    return run_command(quoted(HUCEFF_COMMAND) + " lookup " + quoted(cases + file) + " " + arguments);
+}
+
+bool has(const CommandResult& result, const std::string& text) {
+    return result.output.find(text) != std::string::npos;
+}
+
+TEST(LookupCommand, PrintsValueEntriesWeightsAndFlags) {
+    // slew 0.15 and load 0.003 lie a quarter into the first intervals (hand value in test_lookup.cpp)
+    const CommandResult result =
+        huceff_lookup("four_corners.lib", "usual --from A --to Y --table cell_rise --slew 0.15 --load 0.003");
+    ASSERT_EQ(result.status, 0) << result.output;
+    EXPECT_TRUE(has(result, "value 0.1203125\n")) << result.output;
+    EXPECT_TRUE(has(result, "entry index_1[0] = 0.1, index_2[0] = 0.002: value 0.1, weight 0.562500\n")) << result.output;
+    EXPECT_TRUE(has(result, "entry index_1[1] = 0.3, index_2[1] = 0.006: value 0.185, weight 0.062500\n")) << result.output;
+    EXPECT_TRUE(has(result, "extrapolation: slew none, load none\n")) << result.output;
+}
+
+TEST(LookupCommand, TransposedTableNamesItsOwnIndexes) {
+    const CommandResult result =
+        huceff_lookup("four_corners.lib", "transposed --from A --to Y --table cell_rise --slew 0.15 --load 0.003");
+    ASSERT_EQ(result.status, 0) << result.output;
+    EXPECT_TRUE(has(result, "value 0.1203125\n")) << result.output;
+    EXPECT_TRUE(has(result, "entry index_1[0] = 0.002, index_2[0] = 0.1: value 0.1, weight 0.562500\n")) << result.output;
+}
+
+TEST(LookupCommand, ExtrapolationIsPrinted) {
+    const CommandResult result =
+        huceff_lookup("four_corners.lib", "usual --from A --to Y --table cell_rise --slew 0.05 --load 0.03");
+    ASSERT_EQ(result.status, 0) << result.output;
+    EXPECT_TRUE(has(result, "value 0.425\n")) << result.output;
+    EXPECT_TRUE(has(result, "extrapolation: slew below, load above\n")) << result.output;
+}
+
+TEST(LookupCommand, ConditionalGroupByWhen) {
+    const CommandResult result =
+        huceff_lookup("conditional.lib", "c --from A --to Y --table cell_rise --slew 0.1 --load 0.01 --when '!B'");
+    ASSERT_EQ(result.status, 0) << result.output;
+    EXPECT_TRUE(has(result, "value 0.3\n")) << result.output;
+}
+
+TEST(LookupCommand, MissingPartsAreNamed) {
+    const std::string point = " --slew 0.1 --load 0.01";
+    const struct {
+        std::string arguments;
+        std::string message;
+    } missing[] = {
+        {"nokit_cell --from A --to Y --table cell_rise", "library four_corners has no cell nokit_cell"},
+        {"usual --from B --to Y --table cell_rise", "cell usual has no pin B"},
+        {"usual --from A --to Z --table cell_rise", "cell usual has no pin Z"},
+        {"usual --from Y --to Y --table cell_rise", "cell usual has no arc from Y to Y"},
+        {"usual --from A --to Y --table fall_transition", "arc A to Y of usual has no fall_transition table"},
+    };
+    for (const auto& item : missing) {
+        const CommandResult result = huceff_lookup("four_corners.lib", item.arguments + point);
+        EXPECT_EQ(result.status, 1) << item.arguments << "\n" << result.output;
+        EXPECT_TRUE(has(result, "huceff lookup: " + item.message)) << item.arguments << "\n" << result.output;
+    }
+}
+
+TEST(LookupCommand, BadArgumentOrFileFails) {
+    const CommandResult negative =
+        huceff_lookup("four_corners.lib", "usual --from A --to Y --table cell_rise --slew 0.1 --load -0.01");
+    EXPECT_EQ(negative.status, 1) << negative.output;
+    EXPECT_TRUE(has(negative, "four_corners.lib:25: cell_rise: lookup at a negative load (-0.01)")) << negative.output;
+
+    const CommandResult nan =
+        huceff_lookup("four_corners.lib", "usual --from A --to Y --table cell_rise --slew nan --load 0.01");
+    EXPECT_NE(nan.status, 0) << nan.output;
+    EXPECT_TRUE(has(nan, "not a number")) << nan.output;
+
+    const CommandResult garbled =
+        huceff_lookup("value_count.lib", "c --from A --to Y --table cell_rise --slew 0.1 --load 0.01");
+    EXPECT_EQ(garbled.status, 1) << garbled.output;
+    EXPECT_TRUE(has(garbled, "value_count.lib:20:")) << garbled.output;
+
+    const CommandResult absent =
+        huceff_lookup("nokit.lib", "c --from A --to Y --table cell_rise --slew 0.1 --load 0.01");
+    EXPECT_EQ(absent.status, 1) << absent.output;
+    EXPECT_TRUE(has(absent, "nokit.lib")) << absent.output;
+
+    const CommandResult no_load = huceff_lookup("four_corners.lib", "usual --from A --to Y --table cell_rise --slew 0.1");
+    EXPECT_NE(no_load.status, 0) << no_load.output;
+    EXPECT_TRUE(has(no_load, "--load")) << no_load.output;
+}
+
+}  // namespace
