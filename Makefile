@@ -1,6 +1,7 @@
 # huceff build, characterisation and tests
 #   make        install, build, characterise the cells at tt, compare with the twins
 #   make test   install, build, run every test and the sign-off
+#   make benchmark  install, build, time the table lookup and the Liberty reader against OpenSTA
 
 JOBS ?= $(shell nproc)
 CORNER := tt_025C_1v80
@@ -17,7 +18,7 @@ endif
 # Fault builds in signoff's copy hash paths relative to their root, as this build does
 export CCACHE_BASEDIR := $(CURDIR)
 
-.PHONY: all deps tools build test
+.PHONY: all deps tools build test benchmark
 .NOTPARALLEL:
 
 all: build
@@ -50,3 +51,8 @@ test: build
 	run pending $(HUCEFF) pending signoff/pending; \
 	if [ $$status -ne 0 ]; then echo "make test: failed steps:$$failed"; fi; \
 	exit $$status
+
+# Timings for doc/performance.md, not a pass or fail test of speed
+benchmark: build
+	$(STEP) lookup-benchmark build/bin/lookup_benchmark
+	$(STEP) read-benchmark scripts/read-benchmark

@@ -43,6 +43,10 @@ struct ParseState {
     Group root;
     bool have_root = false;
     std::vector<Group*> open_groups;
+    // Attributes and child groups of each open group by depth, moved into the group when it
+    // closes, so that each group holds them in one allocation of the exact size
+    std::vector<std::vector<Attribute>> open_attributes;
+    std::vector<std::vector<Group>> open_children;
     std::vector<Value> pending;  // values of the statement being read
     std::vector<std::string> outer_comments;  // before the library group
 
@@ -126,8 +130,7 @@ std::vector<Value> take_pending(ParseState& state) {
 }
 
 void add_attribute(ParseState& state, const Token& name, const LIBERTY_LTYPE& where, bool complex) {
-    Group& group = *state.open_groups.back();
-    Attribute& attribute = group.attributes.emplace_back();
+    Attribute& attribute = state.open_attributes[state.open_groups.size() - 1].emplace_back();
     attribute.name.assign(name.text, name.length);
     attribute.complex = complex;
     attribute.values = take_pending(state);
@@ -142,7 +145,7 @@ void open_group(ParseState& state, const Token& type, const LIBERTY_LTYPE& where
         group->comments = std::move(state.outer_comments);
         state.outer_comments.clear();
     } else {
-        group = &state.open_groups.back()->groups.emplace_back();
+        group = &state.open_children[state.open_groups.size() - 1].emplace_back();
     }
     group->type.assign(type.text, type.length);
     group->names.reserve(state.pending.size());
@@ -151,6 +154,25 @@ void open_group(ParseState& state, const Token& type, const LIBERTY_LTYPE& where
     state.pending.clear();
     group->where = state.location(where.first_line, where.first_column);
     state.open_groups.push_back(group);
+    if (state.open_attributes.size() < state.open_groups.size()) {
+        state.open_attributes.emplace_back();
+        state.open_children.emplace_back();
+    }
+}
+
+template <typename Item>
+void move_items(std::vector<Item>& from, std::vector<Item>& to) {
+    to.assign(std::make_move_iterator(from.begin()), std::make_move_iterator(from.end()));
+    from.clear();
+}
+
+void close_group(ParseState& state) {
+    const std::size_t depth = state.open_groups.size() - 1;
+    Group& group = *state.open_groups.back();
+    move_items(state.open_attributes[depth], group.attributes);
+    move_items(state.open_children[depth], group.groups);
+    state.open_groups.pop_back();
+    state.open_statement = false;
 }
 
 }  // namespace
@@ -173,10 +195,7 @@ file
     ;
 
 group
-    : WORD '(' arguments ')' '{' { open_group(state, $1, @1); } body '}' {
-          state.open_groups.pop_back();
-          state.open_statement = false;
-      }
+    : WORD '(' arguments ')' '{' { open_group(state, $1, @1); } body '}' { close_group(state); }
     ;
 
 body
@@ -273,8 +292,8 @@ static int yyreport_syntax_error(const yypcontext_t* context, yyscan_t, ParseSta
         found += " '" + std::string(token.text, std::min<std::size_t>(token.length, 40)) + "'";
 
     if (state.open_statement && unexpected != YYSYMBOL_YYEOF) {
-        const Group& group = *state.open_groups.back();
-        state.fail(state.previous_end, "missing ';' after " + group.attributes.back().name + " (found " + found +
+        const Attribute& last = state.open_attributes[state.open_groups.size() - 1].back();
+        state.fail(state.previous_end, "missing ';' after " + last.name + " (found " + found +
                                            " at line " + std::to_string(where.first_line) + ", column " +
                                            std::to_string(where.first_column) + ")");
         return 0;

@@ -4,7 +4,6 @@
 // variables and indexes from their template, and an index_N in the table replaces the template's.
 #include "liberty/library.h"
 
-#include <algorithm>
 #include <charconv>
 #include <cmath>
 #include <string_view>
@@ -41,7 +40,8 @@ bool parse_number(std::string_view text, double& number) {
     return error == std::errc() && end == text.data() + text.size() && std::isfinite(number);
 }
 
-// Numbers of one index or values string, separated by commas or blanks
+// Numbers of one index or values string, separated by commas or blanks.
+// from_chars takes neither, so a number is whole when it stops at a separator or the end.
 void append_numbers(const Attribute& attribute, const Value& value, std::vector<double>& numbers) {
     if (value.kind == Value::Kind::Number) {
         numbers.push_back(value.number);
@@ -55,16 +55,24 @@ void append_numbers(const Attribute& attribute, const Value& value, std::vector<
     for (;;) {
         while (p != end && is_space(*p))
             ++p;
-        const char* start = p;
-        while (p != end && *p != ',' && !is_space(*p))
-            ++p;
-        if (start == p)
+        if (p == end || *p == ',')
             fail(attribute.where, attribute.name + " has an empty entry in \"" + value.text + "\"");
 
+        // Leading '+' as parse_number takes it
+        const char* start = p;
+        if (end - start > 1 && *start == '+' && start[1] != '+' && start[1] != '-')
+            ++p;
+
         double number = 0;
-        if (!parse_number(std::string_view(start, static_cast<std::size_t>(p - start)), number))
+        auto [stop, error] = std::from_chars(p, end, number);
+        if (error != std::errc() || (stop != end && *stop != ',' && !is_space(*stop)) || !std::isfinite(number)) {
+            p = start;
+            while (p != end && *p != ',' && !is_space(*p))
+                ++p;
             fail(attribute.where, attribute.name + " has '" + std::string(start, p) + "', which is not a number");
+        }
         numbers.push_back(number);
+        p = stop;
 
         while (p != end && is_space(*p))
             ++p;
@@ -75,17 +83,15 @@ void append_numbers(const Attribute& attribute, const Value& value, std::vector<
     }
 }
 
-std::vector<double> numbers_of(const Attribute& attribute) {
-    std::size_t separators = 0;
+// Numbers of all values of the attribute. They are gathered in scratch, which keeps its
+// capacity from table to table, so the result is allocated once at its final size.
+std::vector<double> numbers_of(const Attribute& attribute, std::vector<double>& scratch) {
+    scratch.clear();
     for (const Value& value : attribute.values)
-        separators += 1 + static_cast<std::size_t>(std::count(value.text.begin(), value.text.end(), ','));
-    std::vector<double> numbers;
-    numbers.reserve(separators);
-    for (const Value& value : attribute.values)
-        append_numbers(attribute, value, numbers);
-    if (numbers.empty())
+        append_numbers(attribute, value, scratch);
+    if (scratch.empty())
         fail(attribute.where, attribute.name + " holds no numbers");
-    return numbers;
+    return std::vector<double>(scratch.begin(), scratch.end());
 }
 
 const Value& single_value(const Attribute& attribute) {
@@ -194,6 +200,7 @@ private:
     InternalPower read_internal_power(const Group& group);
 
     Library library_;
+    std::vector<double> numbers_;  // scratch of numbers_of
 };
 
 void Builder::skip(const Group& group) {
@@ -359,7 +366,7 @@ TableTemplate Builder::read_template(const Group& group, bool power) {
             continue;
         if (i >= variables.size())
             fail(indexes[i]->where, owner + ": " + indexes[i]->name + " has no variable_" + std::to_string(i + 1));
-        result.indexes[i] = numbers_of(*indexes[i]);
+        result.indexes[i] = numbers_of(*indexes[i], numbers_);
         check_increasing(owner, *indexes[i], result.indexes[i]);
     }
     for (const Group& child : group.groups)
@@ -420,7 +427,7 @@ Table Builder::read_table(const Group& group, bool power) {
         table.indexes.resize(table.variables.size());
         for (std::size_t i = 0; i < table.indexes.size(); ++i) {
             if (i < overrides.size() && overrides[i]) {
-                table.indexes[i] = numbers_of(*overrides[i]);
+                table.indexes[i] = numbers_of(*overrides[i], numbers_);
                 check_increasing(table.name, *overrides[i], table.indexes[i]);
             } else {
                 table.indexes[i] = found->indexes[i];
@@ -433,7 +440,7 @@ Table Builder::read_table(const Group& group, bool power) {
 
     if (!values)
         fail(group.where, table.name + " has no values");
-    table.values = numbers_of(*values);
+    table.values = numbers_of(*values, numbers_);
 
     std::size_t expected = 1;
     std::string sizes;
