@@ -5,7 +5,8 @@ The plan was reviewed once before any design work, by working concrete failing c
 through it. A second set of cases came later from reading the plan and the
 specification. This table keeps every finding with its severity, the fix we made or
 the reason for none, and the test or run that covers it. A part that is not built yet
-names the row of ``signoff/pending`` that holds it.
+names the row of ``signoff/pending`` that holds it. The rows L1 to L5 came from
+building the table lookup.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +105,8 @@ names the row of ``signoff/pending`` that holds it.
      - A ``scalar`` table is read as a single value. Groups the typed model does not use
        stay in the attribute tree and are listed as skipped.
      - ``LibertyKit.ReadsEveryShippedLibrary``, ``LibertyKit.TtScalarTablesHoldOneValue``,
-       ``LibertyKit.CcsnoiseSkippedListNamesVectorGroups``.
+       ``LibertyKit.CcsnoiseSkippedListNamesVectorGroups``, and for the lookup
+       ``LookupShapes.ScalarTableGivesItsValue``.
    * - R12
      - The plain ``pfet_01v8`` at the twin's widths was expected to push inv_x1's twin
        median to 27 to 30 percent.
@@ -145,3 +147,51 @@ names the row of ``signoff/pending`` that holds it.
      - The default group will be dropped only where the conditional groups cover every
        sensitising state the constants allow.
      - Not built yet (``plan:timing:default-group-coverage``).
+   * - L1
+     - A template whose ``variable_1`` is ``total_output_net_capacitance`` is looked up
+       as if index_1 were the slew, so the load is searched on the slew index and every
+       value is wrong without an error.
+     - high
+     - The lookup maps each table variable to the slew or the load and searches each
+       index with its own quantity. A variable that is neither, or both variables
+       naming one quantity, is an error with the table's file and line.
+     - ``FourCorners.TransposedTemplateGivesTheSameValue``,
+       ``LookupCommand.TransposedTableNamesItsOwnIndexes``,
+       ``LookupErrors.GarbledTablesFailWithFileAndLine``, and signoff ``faults``, item
+       ``lookup_index_transposed``, which plants the swap and runs the ``FourCorners``
+       tests.
+   * - L2
+     - A lookup outside the index extrapolates linearly, which can give a negative slew
+       (nonlinear delay model reference, section "Extrapolation is not safe"), and
+       nothing would show that it happened.
+     - high
+     - Every lookup returns a flag per axis, below or above, set only outside the index
+       and clear on its end points. ``huceff lookup`` prints both flags.
+     - ``LookupFlags.SetBelowAndAboveEachAxisClearInside``,
+       ``FourCorners.ExtrapolatedBelowSlewAboveLoad``,
+       ``LookupCommand.ExtrapolationIsPrinted``. Counting flagged uses in the timing
+       report is not built yet (``plan:timing:propagation``).
+   * - L3
+     - A ``Lookup`` keeps a pointer to its table, so one built from a temporary table
+       reads freed memory. One of our own error bound tests crashed this way.
+     - medium
+     - The constructor from a temporary table is deleted, so such code does not compile.
+     - The build of ``lookup_tests``.
+   * - L4
+     - OpenSTA's slew on an output pin is the worst over every arc into the pin. With
+       and2_0's B left as a port of zero slew, both slews on X came out larger than the
+       A arc's own, so a comparison of one arc with huceff would mix in another arc.
+     - medium
+     - The seed's netlist ties B to ``1'b1``, so OpenSTA disables the B arc by constant
+       propagation and the pin slew is the A arc's.
+     - ``SeedFigure.OpenStaMatchesHuceffOnTheArc``, ``SeedFigure.ArcScriptFailsWithoutEdge``.
+   * - L5
+     - A NaN or negative slew or load, an index that is not strictly increasing or a
+       value count that does not match the indexes would give a number from whatever
+       entries the search lands on.
+     - high
+     - Each is an error with the table's file and line. The reader refuses the index and
+       the value count, and the lookup checks a table built in code the same way.
+     - ``LookupErrors.NanOrNegativeArgumentNamesTheTable``,
+       ``LookupErrors.GarbledTablesFailWithFileAndLine``,
+       ``LookupErrors.TableBuiltInCodeIsCheckedToo``, ``LookupCommand.BadArgumentOrFileFails``.

@@ -26,7 +26,7 @@ Two commands do all the work. Both install the missing apt packages of the build
 | command | what it does after the build |
 |---|---|
 | `make` | characterises the cells at tt into `build/lib/tt_025C_1v80/`, lists the written files and prints the twin medians |
-| `make test` | runs the unit tests, characterises afresh on the committed grid, repeats the refinement sweep on nand3_x2, compares with the twins, maps two small designs onto our cells with Yosys, proves them equal to their source and times them with OpenSTA, runs `signoff run signoff/huceff_sky130.toml` and prints `signoff/pending`, failing when a row names an accuracy check |
+| `make test` | runs the unit tests (the lookup and the seed's and2_0 figure beside OpenSTA among them), characterises afresh on the committed grid, repeats the refinement sweep on nand3_x2, compares with the twins, maps two small designs onto our cells with Yosys, proves them equal to their source and times them with OpenSTA, runs `signoff run signoff/huceff_sky130.toml` and prints `signoff/pending`, failing when a row names an accuracy check |
 
 `make test` runs every step even after one fails, so the pending list is always printed, and it fails if any step failed. Each step prints its wall time. `JOBS` sets the parallel jobs of the build and of the characterisation, and it defaults to the number of cores. CI runs `.ci/run`, which calls `make test` with an empty home folder.
 
@@ -35,12 +35,42 @@ The machine must have these tools, which the build does not install:
 | tool | use |
 |---|---|
 | ngspice 45 | characterisation and transistor-level path runs |
-| OpenSTA (`sta`) | reading our Liberty and timing the mapped designs |
+| OpenSTA (`sta`) | reading our Liberty, timing the mapped designs and the seed's and2_0 arc |
 | Yosys with ABC | mapping the test designs onto our cells |
 | `signoff` | the project's sign-off command |
-| sky130A under `$PDK_ROOT` | models, twin netlists, Liberty headers and LEF |
+| sky130A under `$PDK_ROOT` | models, twin netlists, Liberty headers and LEF, and the shipped tt Liberty of the seed's figure |
 
 Only a last `signoff` line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that only items listed in `signoff/pending` failed.
+
+## Table lookup
+
+`huceff lookup` looks one arc's table up at an input slew and a load, given in the library's own time and capacitance units. It prints the value, the four table entries with their weights and a flag per axis that says whether the point lay below or above the index.
+
+The lookup maps the slew and the load onto the table's own variables, so a template with `variable_1 : total_output_net_capacitance` is read as well as the usual order. It interpolates bilinearly inside the index and extrapolates linearly from the edge interval outside it. An axis of one point is constant, a one-dimensional table is looked up on its variable alone, and a `scalar` table gives its single value.
+
+```
+huceff lookup LIB CELL --from PIN --to PIN --table cell_rise --slew S --load C [--when COND]
+```
+
+On our test table `tests/cases/nldm/four_corners.lib`, a point a quarter into the first interval of each axis gives the following.
+
+```
+$ huceff lookup tests/cases/nldm/four_corners.lib usual --from A --to Y --table cell_rise --slew 0.15 --load 0.003
+usual A to Y cell_rise (slew_by_load, tests/cases/nldm/four_corners.lib:25)
+slew 0.15 (1ns), load 0.003 (1pf)
+value 0.1203125
+entry index_1[0] = 0.1, index_2[0] = 0.002: value 0.1, weight 0.562500
+entry index_1[0] = 0.1, index_2[1] = 0.006: value 0.15, weight 0.187500
+entry index_1[1] = 0.3, index_2[0] = 0.002: value 0.13, weight 0.187500
+entry index_1[1] = 0.3, index_2[1] = 0.006: value 0.185, weight 0.062500
+extrapolation: slew none, load none
+```
+
+On the kit's tt Liberty, read where it lies, the `cell_rise` of `sky130_fd_sc_hd__and2_0` from A to X at 0.0716 ns and 0.0100 pF is 0.1906 ns. The unit test `SeedFigure.OpenStaMatchesHuceffOnTheArc` runs `sta/arc_figures.tcl` on `tests/cases/seed/` and compares OpenSTA's delay and slew of both edges of this arc with ours to 0.0001 ns.
+
+An arc with several timing groups takes the group without `when`, or the one that `--when` names exactly as written in the file. A missing cell, pin, arc, table or condition is an error that names it, and so are a NaN or negative slew or load, an index that is not strictly increasing and a value count that does not match the indexes, each with the table's file and line.
+
+`make benchmark` times the lookup and compares the whole-process time of our Liberty reader with OpenSTA's. `doc/performance.md` gives the figures.
 
 ## Results
 
@@ -53,6 +83,7 @@ The characterisation results and the runs that produced them are described in `d
 | path | contents |
 |---|---|
 | `src/liberty/` | flex/bison Liberty reader, library model, Liberty writer |
+| `src/nldm/` | table lookup and arc selection |
 | `src/char/` | deck rendering, worker pool, measurement reader, grid refinement, twin comparison |
 | `src/app/` | the `huceff` command and its subcommands |
 | `templates/` | ngspice deck templates |
@@ -62,6 +93,7 @@ The characterisation results and the runs that produced them are described in `d
 | `scripts/` | package set-up, tool check, step timer and the mapping test |
 | `signoff/` | `huceff_sky130.toml`, the locked `huceff_sky130.limits.toml`, `pending` |
 | `tests/unit/` | GoogleTest suites |
+| `tests/bench/` | Google Benchmark timings, run by `make benchmark` |
 | `tests/cases/` | inputs we write ourselves (nets, paths, SDC, garbled files, mapping designs) |
 | `tests/fixtures/` | files taken from elsewhere (none from the kit's Liberty) |
 | `tests/faults/` | deliberate test bugs as patches |
@@ -69,6 +101,6 @@ The characterisation results and the runs that produced them are described in `d
 | `reports/` | short generated reports |
 | `.ci/run` | the CI entry, calling `make test` |
 
-The table lookup, SPEF reader, RC reduction, Ceff, timing and path parts of the design are not built yet. `signoff/pending` lists each of them.
+The SPEF reader, RC reduction, Ceff, timing and path parts of the design are not built yet. `signoff/pending` lists each of them.
 
 Kit files are read where they lie under `$PDK_ROOT` and are never copied into the repository.
