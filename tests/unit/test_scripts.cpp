@@ -95,6 +95,48 @@ TEST(ScriptRequireTools, MissingToolsAreNamed) {
     }
 }
 
+// scripts/read-benchmark
+
+TEST(ScriptReadBenchmark, RunCountBelowOneOrNotANumberIsUsage) {
+    for (const char* runs : {"0", "-1", "abc", "2x"}) {
+        const CommandResult result = run_command(script("read-benchmark") + " " + runs);
+        EXPECT_EQ(result.status, 2) << runs << "\n" << result.output;
+        EXPECT_NE(result.output.find("usage: scripts/read-benchmark"), std::string::npos) << result.output;
+    }
+}
+
+TEST(ScriptReadBenchmark, MissingKitFails) {
+    const CommandResult result = run_command("PDK_ROOT=/nonexistent/nokit " + script("read-benchmark") + " 1");
+    EXPECT_EQ(result.status, 1) << result.output;
+    EXPECT_NE(result.output.find("/nonexistent/nokit/sky130A"), std::string::npos) << result.output;
+}
+
+// sta lies in /usr/local/bin here, and the script needs the system's own tools
+TEST(ScriptReadBenchmark, MissingStaFails) {
+    ASSERT_FALSE(fs::exists("/usr/bin/sta") || fs::exists("/bin/sta")) << "sta is in the system's own folders";
+    const CommandResult result = run_command("PATH=/usr/bin:/bin " + script("read-benchmark") + " 1");
+    EXPECT_EQ(result.status, 1) << result.output;
+    EXPECT_NE(result.output.find("sta not found"), std::string::npos) << result.output;
+}
+
+TEST(ScriptReadBenchmark, GarbledLibraryFails) {
+    TemporaryFolder kit;
+    ASSERT_FALSE(kit.path().empty());
+    const fs::path folder = kit.path() / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib";
+    fs::create_directories(folder);
+    write_file(folder / "sky130_fd_sc_hd__tt_025C_1v80.lib", "library (garbled) { cell ( }\n");
+    const CommandResult result = run_command("PDK_ROOT=" + kit.path().string() + " " + script("read-benchmark") + " 1");
+    EXPECT_EQ(result.status, 1) << result.output;
+    EXPECT_NE(result.output.find("read-benchmark: huceff failed"), std::string::npos) << result.output;
+}
+
+TEST(ScriptReadBenchmark, OnePairGivesItsRatio) {
+    const CommandResult result = run_command(script("read-benchmark") + " 1");
+    ASSERT_EQ(result.status, 0) << result.output;
+    EXPECT_NE(result.output.find("read-benchmark: median ratio sta / huceff "), std::string::npos) << result.output;
+    EXPECT_NE(result.output.find(" over 1 pairs"), std::string::npos) << result.output;
+}
+
 // scripts/mapping-test
 
 class ScriptMapping : public ::testing::Test {
