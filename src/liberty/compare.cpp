@@ -1,17 +1,9 @@
 // Exact comparison of two typed libraries
 #include "liberty/library.h"
 
-#include <charconv>
-
 namespace huceff::liberty {
 
 namespace {
-
-std::string number_text(double number) {
-    char text[32];
-    auto result = std::to_chars(text, text + sizeof text, number);
-    return std::string(text, result.ptr);
-}
 
 class Comparer {
 public:

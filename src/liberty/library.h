@@ -24,6 +24,9 @@ public:
     Location where;
 };
 
+std::string place_text(const Location& where);  // "file:line:column: ", empty when there is no file
+std::string number_text(double number);  // shortest text that reads back as the same number
+
 // Generic attribute tree
 struct Value {
     enum class Kind { Number, String, Word, Expression };

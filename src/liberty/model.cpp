@@ -17,12 +17,6 @@ namespace {
     throw ReadError(where, message);
 }
 
-std::string number_text(double number) {
-    char text[32];
-    auto result = std::to_chars(text, text + sizeof text, number);
-    return std::string(text, result.ptr);
-}
-
 bool is_space(char c) {
     return c == ' ' || c == '\t' || c == '\n' || c == '\r' || c == '\f' || c == '\v';
 }

@@ -3,6 +3,7 @@
 #include "liberty_parser.hpp"
 
 #include <cerrno>
+#include <charconv>
 #include <cstdio>
 #include <cstring>
 #include <memory>
@@ -11,16 +12,20 @@
 
 namespace huceff::liberty {
 
-namespace {
-
-std::string place(const Location& where) {
+std::string place_text(const Location& where) {
+    if (where.file.empty())
+        return "";
     return where.file + ":" + std::to_string(where.line) + ":" + std::to_string(where.column) + ": ";
 }
 
-}  // namespace
+std::string number_text(double number) {
+    char text[32];
+    auto result = std::to_chars(text, text + sizeof text, number);
+    return std::string(text, result.ptr);
+}
 
 ReadError::ReadError(const Location& where_, const std::string& message)
-    : std::runtime_error(place(where_) + message), where(where_) {}
+    : std::runtime_error(place_text(where_) + message), where(where_) {}
 
 const Attribute* Group::find_attribute(const std::string& name) const {
     for (const Attribute& attribute : attributes)

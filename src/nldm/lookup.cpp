@@ -4,24 +4,11 @@
 #include "nldm/lookup.h"
 
 #include <algorithm>
-#include <charconv>
 #include <cmath>
 
 namespace huceff::nldm {
 
 namespace {
-
-std::string place(const liberty::Location& where) {
-    if (where.file.empty())
-        return "";
-    return where.file + ":" + std::to_string(where.line) + ": ";
-}
-
-std::string number_text(double number) {
-    char text[32];
-    auto result = std::to_chars(text, text + sizeof text, number);
-    return std::string(text, result.ptr);
-}
 
 // Interval of x on the index and its weight t, with t outside [0, 1] beyond the ends
 struct Position {
@@ -56,7 +43,7 @@ void check_argument(const liberty::Table& table, const char* what, double x) {
     if (std::isnan(x))
         throw LookupError(table.where, table.name + ": lookup at a " + what + " that is not a number");
     if (x < 0)
-        throw LookupError(table.where, table.name + ": lookup at a negative " + what + " (" + number_text(x) + ")");
+        throw LookupError(table.where, table.name + ": lookup at a negative " + what + " (" + liberty::number_text(x) + ")");
     if (std::isinf(x))
         throw LookupError(table.where, table.name + ": lookup at an infinite " + what);
 }
@@ -64,7 +51,7 @@ void check_argument(const liberty::Table& table, const char* what, double x) {
 }  // namespace
 
 LookupError::LookupError(const liberty::Location& where_, const std::string& message)
-    : std::runtime_error(place(where_) + message), where(where_) {}
+    : std::runtime_error(liberty::place_text(where_) + message), where(where_) {}
 
 Quantity quantity_of(const std::string& variable) {
     if (variable == "input_net_transition")
@@ -120,7 +107,7 @@ Lookup::Lookup(const liberty::Table& table) : table_(&table) {
                 throw LookupError(table.where, owner + ": " + name + " holds a number that is not finite");
             if (i > 0 && !(index[i] > index[i - 1]))
                 throw LookupError(table.where, owner + ": " + name + " is not strictly increasing (" +
-                                                   number_text(index[i - 1]) + " then " + number_text(index[i]) + ")");
+                                                   liberty::number_text(index[i - 1]) + " then " + liberty::number_text(index[i]) + ")");
         }
         expected *= index.size();
     }

@@ -306,7 +306,8 @@ TEST(LookupShapes, ScalarTableGivesItsValue) {
 
 TEST(LookupErrors, NanOrNegativeArgumentNamesTheTable) {
     const liberty::Table& table = table_of(four_corners(), "usual");
-    const std::string place = table.where.file + ":" + std::to_string(table.where.line) + ": ";
+    const std::string place = table.where.file + ":" + std::to_string(table.where.line) + ":" +
+                              std::to_string(table.where.column) + ": ";
     const double nan = std::numeric_limits<double>::quiet_NaN();
     EXPECT_EQ(lookup_error(table, nan, 0.01), place + "cell_rise: lookup at a slew that is not a number");
     EXPECT_EQ(lookup_error(table, 0.1, nan), place + "cell_rise: lookup at a load that is not a number");

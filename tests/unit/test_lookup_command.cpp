@@ -74,7 +74,7 @@ TEST(LookupCommand, BadArgumentOrFileFails) {
     const CommandResult negative =
         huceff_lookup("four_corners.lib", "usual --from A --to Y --table cell_rise --slew 0.1 --load -0.01");
     EXPECT_EQ(negative.status, 1) << negative.output;
-    EXPECT_TRUE(has(negative, "four_corners.lib:25: cell_rise: lookup at a negative load (-0.01)")) << negative.output;
+    EXPECT_TRUE(has(negative, "four_corners.lib:25:9: cell_rise: lookup at a negative load (-0.01)")) << negative.output;
 
     const CommandResult nan =
         huceff_lookup("four_corners.lib", "usual --from A --to Y --table cell_rise --slew nan --load 0.01");
