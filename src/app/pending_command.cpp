@@ -1,6 +1,6 @@
 // huceff pending: print the list of unmet figures
 #include "app/commands.h"
-#include "char/pending.h"
+#include "checks/pending.h"
 
 #include <iostream>
 
@@ -12,11 +12,11 @@ void add_pending_command(CLI::App& app) {
     command->add_option("file", path, "pending list")->capture_default_str();
 
     command->callback([] {
-        auto rows = characterise::read_pending(path);
+        auto rows = checks::read_pending(path);
         std::cout << "pending (" << rows.size() << " rows, " << path << "):\n";
         for (const auto& row : rows) std::cout << "  " << row.key << "  " << row.reason << "\n";
 
-        auto bad = characterise::accuracy_rows(rows);
+        auto bad = checks::accuracy_rows(rows);
         for (const auto& row : bad)
             std::cerr << path << ":" << row.line << ": accuracy check '" << row.key
                       << "' may not stand in the pending list\n";

@@ -2,8 +2,8 @@
 #include "app/commands.h"
 
 #include "char/cell_config.h"
-#include "char/kit.h"
-#include "char/pending.h"
+#include "kit/kit.h"
+#include "checks/pending.h"
 #include "char/twin.h"
 
 #include <filesystem>
@@ -61,7 +61,7 @@ void run_twin(TwinOptions options) {
         options.lib_dir = "build/char/" + options.corner + "/staging";
     std::string kit_relative = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__" + options.corner + ".lib";
     std::string kit_shown = options.kit_lib.empty() ? "$PDK_ROOT/" + kit_relative : options.kit_lib;
-    if (options.kit_lib.empty()) options.kit_lib = kit_path(kit_relative);
+    if (options.kit_lib.empty()) options.kit_lib = kit::kit_path(kit_relative);
     if (options.report.empty())
         options.report = "reports/twin_" + options.corner.substr(0, options.corner.find('_')) + ".md";
     std::string command_line = fmt::format("huceff twin --cells {} --lib-dir {} --kit-lib {} --corner {} --report {}",
@@ -71,10 +71,10 @@ void run_twin(TwinOptions options) {
     std::vector<CellConfig> cells = read_cell_config(options.cells);
     std::vector<TwinResult> results = compare_cells_with_twins(cells, options.lib_dir, options.kit_lib);
     // A cell the pending list leaves out is reported, and its miss does not fail the run
-    auto rows = read_pending(options.pending);
+    auto rows = checks::read_pending(options.pending);
     bool all_pass = true;
     for (const auto& result : results) {
-        bool listed = lists_cell_absent(rows, result.cell, options.corner);
+        bool listed = checks::lists_cell_absent(rows, result.cell, options.corner);
         std::cout << line_for(result) << (listed && !result.pass ? " (listed as not present)" : "") << "\n";
         all_pass = all_pass && (result.pass || listed);
     }

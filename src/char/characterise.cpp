@@ -7,9 +7,10 @@
 #include "char/characterise.h"
 
 #include "char/cell_config.h"
-#include "char/kit.h"
-#include "char/pending.h"
 #include "char/twin.h"
+#include "checks/pending.h"
+#include "common/text.h"
+#include "kit/kit.h"
 
 #include <fmt/format.h>
 #include <toml++/toml.hpp>
@@ -47,29 +48,10 @@ double time_unit_seconds(const std::string& unit) {
 }
 
 double capacitance_unit_farads(const liberty::Header& header) {
-    std::string unit = header.capacitive_load_unit;
-    for (auto& c : unit) c = char(std::tolower(static_cast<unsigned char>(c)));
+    std::string unit = lower(header.capacitive_load_unit);
     if (unit == "pf") return header.capacitive_load_scale * 1e-12;
     if (unit == "ff") return header.capacitive_load_scale * 1e-15;
     throw std::runtime_error(fmt::format("capacitive_load_unit '{}' is not supported", header.capacitive_load_unit));
-}
-
-// The twin's index, the union over its delay and slew tables
-Grid twin_grid(const liberty::Library& kit, const std::string& twin) {
-    const liberty::Cell* cell = kit.find_cell(twin);
-    if (!cell) throw std::runtime_error(fmt::format("twin {} is not in the kit's Liberty", twin));
-
-    std::set<double> slews, loads;
-    for (const auto& pin : cell->pins)
-        for (const auto& group : pin.timing)
-            for (const auto& table : group.tables) {
-                if (table.indexes.size() != 2 || table.variables.size() != 2) continue;
-                bool slew_first = table.variables[0] == "input_net_transition";
-                for (double v : table.indexes[slew_first ? 0 : 1]) slews.insert(std::stod(format_value(v)));
-                for (double v : table.indexes[slew_first ? 1 : 0]) loads.insert(std::stod(format_value(v)));
-            }
-    if (slews.size() < 2 || loads.size() < 2) throw std::runtime_error(fmt::format("twin {} has no two-axis timing table", twin));
-    return Grid{{slews.begin(), slews.end()}, {loads.begin(), loads.end()}};
 }
 
 // arc_error_pct and arc_error_ps of the locked limits, the latter in the library time unit
@@ -135,13 +117,6 @@ Results read_cell_results(const std::string& folder) {
         }
     }
     return results;
-}
-
-double median_of(std::vector<double> values) {
-    if (values.empty()) return 0;
-    std::sort(values.begin(), values.end());
-    size_t n = values.size();
-    return n % 2 ? values[n / 2] : (values[n / 2 - 1] + values[n / 2]) / 2;
 }
 
 const Result& result_at(const Results& results, const Point& point) {
@@ -309,7 +284,7 @@ int run_char(const CharOptions& options) {
     }
 
     std::string kit_lib = options.kit_lib.empty()
-        ? kit_path(fmt::format("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{}.lib", options.corner))
+        ? kit::kit_path(fmt::format("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{}.lib", options.corner))
         : options.kit_lib;
     liberty::Library kit = liberty::read_library(kit_lib);
     const liberty::OperatingConditions* conditions = nullptr;
@@ -318,8 +293,8 @@ int run_char(const CharOptions& options) {
     if (!conditions) throw std::runtime_error(fmt::format("{}: no operating_conditions {}", kit_lib, options.corner));
 
     std::string corner_folder = options.out + "/" + options.corner;
-    std::string models = kit_path("sky130A/libs.tech/combined/sky130.lib.spice");
-    std::string lef = kit_path("sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef");
+    std::string models = kit::kit_path("sky130A/libs.tech/combined/sky130.lib.spice");
+    std::string lef = kit::kit_path("sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef");
     // The first refinement starts from the twins' index; every other run needs the committed grid
     std::map<std::string, Grid> grids;
     if (!options.refine || fs::exists(options.grids)) grids = read_grids(options.grids, options.corner);
@@ -345,7 +320,7 @@ int run_char(const CharOptions& options) {
         setup.point_template = read_text(options.templates + "/point.sp");
         setup.spiceinit = read_text(options.templates + "/spiceinit");
         setup.step_scale = options.step_scale;
-        devices[cell.name] = read_subckt_devices(setup.netlist, cell.name).size();
+        devices[cell.name] = kit::read_subckt_devices(setup.netlist, cell.name).size();
         setups[cell.name] = setup;
         if (grids.count(cell.name)) {
             cell_grids[cell.name] = grids[cell.name];
@@ -524,7 +499,7 @@ int run_char(const CharOptions& options) {
     }
 
     // Liberty to staging, then the twin gate
-    auto pending = fs::exists(options.pending) ? read_pending(options.pending) : std::vector<PendingRow>{};
+    auto pending = fs::exists(options.pending) ? checks::read_pending(options.pending) : std::vector<checks::PendingRow>{};
     std::string staging = corner_folder + "/staging";
     std::string library_folder = options.lib_dir + "/" + options.corner;
     fs::create_directories(staging);
@@ -536,7 +511,7 @@ int run_char(const CharOptions& options) {
         std::string staged = staging + "/" + cell.name + ".lib";
         std::string target = library_folder + "/" + cell.name + ".lib";
         fs::remove(staged);
-        bool listed = lists_cell_absent(pending, cell.name, options.corner);
+        bool listed = checks::lists_cell_absent(pending, cell.name, options.corner);
 
         std::string reason = unreadable.count(cell.name) ? "results unreadable: " + unreadable[cell.name] : "";
         const Grid& grid = cell_grids[cell.name];
@@ -547,7 +522,7 @@ int run_char(const CharOptions& options) {
         if (reason.empty() && !missing.empty()) {
             reason = fmt::format("{} points have no result", missing.size());
         } else if (reason.empty()) {
-            auto library = build_cell_library(setups[cell.name], grid, results[cell.name], lef_area_um2(lef, cell.twin), cell.twin);
+            auto library = build_cell_library(setups[cell.name], grid, results[cell.name], kit::lef_area_um2(lef, cell.twin), cell.twin);
             liberty::write_library(library, staged);
             liberty::Library written = liberty::read_library(staged);
             TwinResult twin = compare_with_twin(written.cells.front(), kit, cell.twin);
@@ -580,9 +555,9 @@ int run_char(const CharOptions& options) {
         std::string jobs;
         for (const auto& [name, seconds] : job_seconds[cell]) jobs += fmt::format(" {}={:.1f}s", name, seconds);
         std::cout << fmt::format("[char] cost {}: median {:.3f} s, largest {:.3f} s per point over {} points; jobs{}\n", cell,
-                                 median_of(sorted), sorted.back(), sorted.size(), jobs);
+                                 median(sorted), sorted.back(), sorted.size(), jobs);
     }
-    if (!loads.empty()) std::cout << fmt::format("[char] model load: median {:.1f} s over {} jobs\n", median_of(loads), loads.size());
+    if (!loads.empty()) std::cout << fmt::format("[char] model load: median {:.1f} s over {} jobs\n", median(loads), loads.size());
     std::cout << fmt::format("[char] wall time {:.1f} s with {} workers\n",
                              std::chrono::duration<double>(Clock::now() - run_start).count(), options.workers);
     return status;

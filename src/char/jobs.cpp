@@ -1,6 +1,8 @@
 // Deck rendering, ngspice jobs and the measurement reader
 #include "char/jobs.h"
 
+#include "common/text.h"
+
 #include <fmt/format.h>
 
 #include <algorithm>
@@ -37,11 +39,6 @@ const Arc& find_arc(const DeckSetup& setup, const Point& point) {
     for (const auto& arc : setup.arcs)
         if (arc.related_pin == point.related_pin && arc.output_pin == point.output_pin) return arc;
     throw std::runtime_error(fmt::format("{}: no arc {} to {}", setup.cell.name, point.related_pin, point.output_pin));
-}
-
-std::string lower(std::string text) {
-    for (auto& c : text) c = char(std::tolower(static_cast<unsigned char>(c)));
-    return text;
 }
 
 }  // namespace

@@ -2,10 +2,14 @@
 #include "char/twin.h"
 
 #include "char/function.h"
+#include "char/point.h"
+#include "common/text.h"
+
+#include <fmt/format.h>
 
 #include <algorithm>
 #include <cmath>
-#include <fmt/format.h>
+#include <set>
 #include <stdexcept>
 
 namespace huceff::characterise {
@@ -127,16 +131,6 @@ double entry_error_pct(double ours, double twin) {
     return 100.0 * (ours - twin) / twin;
 }
 
-double median(std::vector<double> values) {
-    if (values.empty())
-        throw std::runtime_error("median of no values");
-    std::sort(values.begin(), values.end());
-    size_t middle = values.size() / 2;
-    if (values.size() % 2 == 1)
-        return values[middle];
-    return 0.5 * (values[middle - 1] + values[middle]);
-}
-
 liberty::Table pointwise_maximum(const std::vector<const liberty::Table*>& tables) {
     if (tables.empty())
         throw std::runtime_error("maximum of no tables");
@@ -156,6 +150,23 @@ liberty::Table pointwise_maximum(const std::vector<const liberty::Table*>& table
             result.values[i] = std::max(result.values[i], table.values[i]);
     }
     return result;
+}
+
+Grid twin_grid(const liberty::Library& kit, const std::string& twin) {
+    const liberty::Cell* cell = kit.find_cell(twin);
+    if (!cell) throw std::runtime_error(fmt::format("twin {} is not in the kit's Liberty", twin));
+
+    std::set<double> slews, loads;
+    for (const auto& pin : cell->pins)
+        for (const auto& group : pin.timing)
+            for (const auto& table : group.tables) {
+                if (table.indexes.size() != 2 || table.variables.size() != 2) continue;
+                bool slew_first = table.variables[0] == "input_net_transition";
+                for (double v : table.indexes[slew_first ? 0 : 1]) slews.insert(std::stod(format_value(v)));
+                for (double v : table.indexes[slew_first ? 1 : 0]) loads.insert(std::stod(format_value(v)));
+            }
+    if (slews.size() < 2 || loads.size() < 2) throw std::runtime_error(fmt::format("twin {} has no two-axis timing table", twin));
+    return Grid{{slews.begin(), slews.end()}, {loads.begin(), loads.end()}};
 }
 
 TwinResult compare_with_twin(const liberty::Cell& ours, const liberty::Library& kit, const std::string& twin_cell,

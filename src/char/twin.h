@@ -2,6 +2,7 @@
 #pragma once
 
 #include "char/cell_config.h"
+#include "char/grid.h"
 #include "liberty/library.h"
 
 #include <string>
@@ -29,11 +30,11 @@ struct TwinResult {
 // Error of one entry in percent of the twin's value; throws on a twin value of zero
 double entry_error_pct(double ours, double twin);
 
-// Median; the mean of the two middle values for an even count; throws when empty
-double median(std::vector<double> values);
-
 // Pointwise maximum of tables on one index; throws when the indexes differ
 liberty::Table pointwise_maximum(const std::vector<const liberty::Table*>& tables);
+
+// The twin's index, the union over its delay and slew tables
+Grid twin_grid(const liberty::Library& kit, const std::string& twin);
 
 // Compares every delay and slew table of our cell at the twin's index points.
 // A default group is paired with the pointwise maximum of the twin's groups of

@@ -1,6 +1,6 @@
 // Cell list, kit readers and the device check of our cells against their twins
 #include "char/cell_config.h"
-#include "char/kit.h"
+#include "kit/kit.h"
 
 #include <gtest/gtest.h>
 
@@ -11,6 +11,7 @@
 #include <unistd.h>
 
 using namespace huceff::characterise;
+using namespace huceff::kit;
 
 namespace {
 

@@ -1,9 +1,9 @@
 // The pending list: rows, absent cells and accuracy rows
-#include "char/pending.h"
+#include "checks/pending.h"
 
 #include <gtest/gtest.h>
 
-using namespace huceff::characterise;
+using namespace huceff::checks;
 
 namespace {
 

@@ -41,6 +41,9 @@ void write_file(const fs::path& path, const std::string& text) {
 
 std::string script(const std::string& name) { return source_dir + "/scripts/" + name; }
 
+// read-benchmark with the huceff of this build
+std::string read_benchmark() { return "HUCEFF=" + quoted(HUCEFF_COMMAND) + " " + script("read-benchmark"); }
+
 }  // namespace
 
 // scripts/step
@@ -96,14 +99,14 @@ TEST(ScriptRequireTools, MissingToolsAreNamed) {
 
 TEST(ScriptReadBenchmark, RunCountBelowOneOrNotANumberIsUsage) {
     for (const char* runs : {"0", "-1", "abc", "2x"}) {
-        const CommandResult result = run_command(script("read-benchmark") + " " + runs);
+        const CommandResult result = run_command(read_benchmark() + " " + runs);
         EXPECT_EQ(result.status, 2) << runs << "\n" << result.output;
         EXPECT_NE(result.output.find("usage: scripts/read-benchmark"), std::string::npos) << result.output;
     }
 }
 
 TEST(ScriptReadBenchmark, MissingKitFails) {
-    const CommandResult result = run_command("PDK_ROOT=/nonexistent/nokit " + script("read-benchmark") + " 1");
+    const CommandResult result = run_command("PDK_ROOT=/nonexistent/nokit " + read_benchmark() + " 1");
     EXPECT_EQ(result.status, 1) << result.output;
     EXPECT_NE(result.output.find("/nonexistent/nokit/sky130A"), std::string::npos) << result.output;
 }
@@ -111,7 +114,7 @@ TEST(ScriptReadBenchmark, MissingKitFails) {
 // sta lies in /usr/local/bin here, and the script needs the system's own tools
 TEST(ScriptReadBenchmark, MissingStaFails) {
     ASSERT_FALSE(fs::exists("/usr/bin/sta") || fs::exists("/bin/sta")) << "sta is in the system's own folders";
-    const CommandResult result = run_command("PATH=/usr/bin:/bin " + script("read-benchmark") + " 1");
+    const CommandResult result = run_command("PATH=/usr/bin:/bin " + read_benchmark() + " 1");
     EXPECT_EQ(result.status, 1) << result.output;
     EXPECT_NE(result.output.find("sta not found"), std::string::npos) << result.output;
 }
@@ -122,13 +125,13 @@ TEST(ScriptReadBenchmark, GarbledLibraryFails) {
     const fs::path folder = kit.path() / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib";
     fs::create_directories(folder);
     write_file(folder / "sky130_fd_sc_hd__tt_025C_1v80.lib", "library (garbled) { cell ( }\n");
-    const CommandResult result = run_command("PDK_ROOT=" + kit.path().string() + " " + script("read-benchmark") + " 1");
+    const CommandResult result = run_command("PDK_ROOT=" + kit.path().string() + " " + read_benchmark() + " 1");
     EXPECT_EQ(result.status, 1) << result.output;
     EXPECT_NE(result.output.find("read-benchmark: huceff failed"), std::string::npos) << result.output;
 }
 
 TEST(ScriptReadBenchmark, OnePairGivesItsRatio) {
-    const CommandResult result = run_command(script("read-benchmark") + " 1");
+    const CommandResult result = run_command(read_benchmark() + " 1");
     ASSERT_EQ(result.status, 0) << result.output;
     EXPECT_NE(result.output.find("read-benchmark: median ratio sta / huceff "), std::string::npos) << result.output;
     EXPECT_NE(result.output.find(" over 1 pairs"), std::string::npos) << result.output;

@@ -1,6 +1,6 @@
 // huceff char --write-only: staging, the twin gate and the library folder
 #include "char/characterise.h"
-#include "char/kit.h"
+#include "kit/kit.h"
 #include "char/point.h"
 #include "liberty/library.h"
 
@@ -13,6 +13,7 @@
 #include <fstream>
 
 using namespace huceff::characterise;
+using huceff::kit::kit_path;
 namespace liberty = huceff::liberty;
 namespace fs = std::filesystem;
 

@@ -1,12 +1,15 @@
 // Twin comparison on small hand-written libraries
-#include "char/kit.h"
+#include "kit/kit.h"
 #include "char/twin.h"
+#include "common/text.h"
 
 #include <gtest/gtest.h>
 
 #include <algorithm>
 
 using namespace huceff::characterise;
+using huceff::kit::kit_path;
+using huceff::median;
 using huceff::liberty::Cell;
 using huceff::liberty::Library;
 

@@ -1,5 +1,7 @@
 // Kit SPICE and LEF readers
-#include "char/kit.h"
+#include "kit/kit.h"
+
+#include "common/text.h"
 
 #include <algorithm>
 #include <cctype>
@@ -12,15 +14,9 @@
 #include <sstream>
 #include <stdexcept>
 
-namespace huceff::characterise {
+namespace huceff::kit {
 
 namespace {
-
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
-}
 
 std::vector<std::string> split(const std::string& line) {
     std::istringstream stream(line);
@@ -368,4 +364,4 @@ std::string kit_path(const std::string& relative) {
     return std::string(root) + "/" + tail;
 }
 
-}  // namespace huceff::characterise
+}  // namespace huceff::kit

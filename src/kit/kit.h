@@ -4,7 +4,7 @@
 #include <string>
 #include <vector>
 
-namespace huceff::characterise {
+namespace huceff::kit {
 
 // Sizes are in the kit's scaled units. The kit's models set `.option scale=1.0u`,
 // so a W or L number counts in micrometres once its SPICE suffix is applied.
@@ -41,4 +41,4 @@ double lef_area_um2(const std::string& lef_path, const std::string& macro);
 // $PDK_ROOT/<relative>; throws when PDK_ROOT is unset or empty
 std::string kit_path(const std::string& relative);
 
-}  // namespace huceff::characterise
+}  // namespace huceff::kit

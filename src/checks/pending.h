@@ -4,7 +4,7 @@
 #include <string>
 #include <vector>
 
-namespace huceff::characterise {
+namespace huceff::checks {
 
 struct PendingRow {
     std::string key;
@@ -21,4 +21,4 @@ bool lists_cell_absent(const std::vector<PendingRow>& rows, const std::string& c
 // Rows that name an accuracy check, which may never stand in the list
 std::vector<PendingRow> accuracy_rows(const std::vector<PendingRow>& rows);
 
-}  // namespace huceff::characterise
+}  // namespace huceff::checks

@@ -1,5 +1,5 @@
 // signoff/pending reader
-#include "char/pending.h"
+#include "checks/pending.h"
 
 #include <fmt/format.h>
 
@@ -7,7 +7,7 @@
 #include <regex>
 #include <stdexcept>
 
-namespace huceff::characterise {
+namespace huceff::checks {
 
 namespace {
 
@@ -81,4 +81,4 @@ std::vector<PendingRow> accuracy_rows(const std::vector<PendingRow>& rows) {
     return found;
 }
 
-}  // namespace huceff::characterise
+}  // namespace huceff::checks
