@@ -7,7 +7,7 @@
 namespace huceff::app {
 
 void add_pending_command(CLI::App& app) {
-    auto* command = app.add_subcommand("pending", "Print signoff/pending; fail where a row names an accuracy check");
+    auto* command = app.add_subcommand("pending", "Print the pending list, and fail where a row names an accuracy check");
     static std::string path = "signoff/pending";
     command->add_option("file", path, "pending list")->capture_default_str();
 

@@ -11,19 +11,47 @@ namespace huceff::checks {
 
 namespace {
 
-std::vector<std::string> split_key(const std::string& key) {
-    std::vector<std::string> parts;
-    std::string part;
-    for (char c : key) {
-        if (c == ':') {
-            parts.push_back(part);
-            part.clear();
+struct KeyParts {
+    std::string name;
+    std::string check;
+    std::string item;
+};
+
+// NAME:CHECK:ITEM, where ITEM keeps any further colons as signoff reads it
+KeyParts split_key(const std::string& key) {
+    KeyParts parts;
+    auto first = key.find(':');
+    parts.name = key.substr(0, first);
+    if (first == std::string::npos) return parts;
+
+    auto second = key.find(':', first + 1);
+    parts.check = key.substr(first + 1, second == std::string::npos ? std::string::npos : second - first - 1);
+    if (second != std::string::npos) parts.item = key.substr(second + 1);
+    return parts;
+}
+
+// A * stands for any text, '/' and ':' included, as in signoff's rows
+bool matches(const std::string& pattern, const std::string& text) {
+    std::size_t at = 0;
+    std::size_t place = 0;
+    std::size_t star = std::string::npos;
+    std::size_t resume = 0;
+    while (place < text.size()) {
+        if (at < pattern.size() && pattern[at] == '*') {
+            star = at++;
+            resume = place;
+        } else if (at < pattern.size() && pattern[at] == text[place]) {
+            ++at;
+            ++place;
+        } else if (star != std::string::npos) {
+            at = star + 1;
+            place = ++resume;
         } else {
-            part += c;
+            return false;
         }
     }
-    parts.push_back(part);
-    return parts;
+    while (at < pattern.size() && pattern[at] == '*') ++at;
+    return at == pattern.size();
 }
 
 }  // namespace
@@ -51,8 +79,12 @@ std::vector<PendingRow> read_pending(const std::string& path) {
         while (!row.reason.empty() && (row.reason.back() == '\r' || row.reason.back() == ' ')) row.reason.pop_back();
 
         auto parts = split_key(row.key);
-        if (parts.size() < 2 || parts[1].empty())
+        if (parts.check.empty())
             throw std::runtime_error(fmt::format("{}:{}: key '{}' has no CHECK part", path, number, row.key));
+        if (parts.check.find('*') != std::string::npos)
+            throw std::runtime_error(
+                fmt::format("{}:{}: key '{}' has * in its CHECK part, which signoff allows in NAME and ITEM only", path,
+                            number, row.key));
         if (row.reason.empty())
             throw std::runtime_error(fmt::format("{}:{}: row '{}' gives no reason", path, number, row.key));
         rows.push_back(row);
@@ -63,19 +95,19 @@ std::vector<PendingRow> read_pending(const std::string& path) {
 bool lists_cell_absent(const std::vector<PendingRow>& rows, const std::string& cell, const std::string& corner) {
     for (const auto& row : rows) {
         auto parts = split_key(row.key);
-        if (parts.size() == 3 && parts[1] == "liberty" && parts[2] == cell + "/" + corner + "/present") return true;
+        if (parts.check == "liberty" && !parts.item.empty() && matches(parts.item, cell + "/" + corner + "/present"))
+            return true;
     }
     return false;
 }
 
 std::vector<PendingRow> accuracy_rows(const std::vector<PendingRow>& rows) {
-    // A plan row holds a part not built yet, and a tool row a fault of signoff itself
-    static const std::regex accuracy(R"((^|[:/_-])(arcs|reference|twin|median|path-gate|paths|accuracy)([:/_-]|$))");
+    // A plan row holds a part not built yet. A tool: reason exempts nothing, and a * ends a word
+    // so that a star beside a check's name cannot hide it.
+    static const std::regex accuracy(R"((^|[:/_*-])(arcs|reference|twin|median|path-gate|paths|accuracy)([:/_*-]|$))");
     std::vector<PendingRow> found;
     for (const auto& row : rows) {
-        auto parts = split_key(row.key);
-        if (parts[0] == "plan") continue;
-        if (row.reason.rfind("tool:", 0) == 0) continue;
+        if (split_key(row.key).name == "plan") continue;
         if (std::regex_search(row.key, accuracy)) found.push_back(row);
     }
     return found;

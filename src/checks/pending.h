@@ -12,13 +12,13 @@ struct PendingRow {
     int line = 0;
 };
 
-// Rows of KEY then reason; blank lines and lines starting with # are skipped
+// Rows of KEY and reason. Blank lines and # comments are skipped, and a * in CHECK is an error.
 std::vector<PendingRow> read_pending(const std::string& path);
 
-// True where a row leaves the cell out at the corner (NAME:liberty:CELL/CORNER/present)
+// True where a row leaves the cell out at the corner (NAME:liberty:CELL/CORNER/present, where a * in ITEM matches any text)
 bool lists_cell_absent(const std::vector<PendingRow>& rows, const std::string& cell, const std::string& corner);
 
-// Rows that name an accuracy check, which may never stand in the list
+// Rows that name an accuracy check, which may never stand in the list whatever their reason
 std::vector<PendingRow> accuracy_rows(const std::vector<PendingRow>& rows);
 
 }  // namespace huceff::checks

@@ -1,5 +1,6 @@
 // The pending list: rows, absent cells and accuracy rows
 #include "checks/pending.h"
+#include "command.h"
 
 #include <gtest/gtest.h>
 
@@ -7,7 +8,7 @@ using namespace huceff::checks;
 
 namespace {
 
-const std::string cases = std::string(HUCEFF_SOURCE_DIR) + "/tests/cases/char/pending";
+const std::string cases = std::string(HUCEFF_SOURCE_DIR) + "/tests/cases/pending";
 
 std::string read_error(const std::string& path) {
     try {
@@ -26,6 +27,14 @@ std::vector<std::string> keys_of(const std::vector<PendingRow>& rows) {
     std::vector<std::string> keys;
     for (const auto& found : rows) keys.push_back(found.key);
     return keys;
+}
+
+CommandResult huceff_pending(const std::string& file) {
+    return run_command(quoted(HUCEFF_COMMAND) + " pending " + quoted(cases + "/" + file));
+}
+
+bool has(const CommandResult& result, const std::string& text) {
+    return result.output.find(text) != std::string::npos;
 }
 
 }  // namespace
@@ -71,6 +80,21 @@ TEST(Pending, RowWithEmptyCheckFails) {
     EXPECT_NE(error.find(cases + "/empty_check:2:"), std::string::npos) << error;
 }
 
+TEST(Pending, ReadsStarsInNameAndItem) {
+    EXPECT_EQ(keys_of(read_pending(cases + "/stars")),
+              (std::vector<std::string>{"huceff_*:liberty:nand3_x2/tt_025C_1v80/present",
+                                        "huceff_sky130:liberty:*/tt_025C_1v80/present", "huceff_*:arcs:*"}));
+}
+
+// signoff allows * in NAME and ITEM only
+TEST(Pending, StarInCheckFails) {
+    for (const char* place : {"/star_check:3:", "/star_inside_check:2:"}) {
+        std::string file = std::string(place).substr(0, std::string(place).find(':'));
+        std::string error = read_error(cases + file);
+        EXPECT_NE(error.find(cases + place), std::string::npos) << error;
+    }
+}
+
 TEST(Pending, MissingFileFails) {
     std::string error = read_error(cases + "/no_such_file");
     EXPECT_NE(error.find(cases + "/no_such_file"), std::string::npos) << error;
@@ -102,6 +126,30 @@ TEST(Pending, CellAbsentOnlyForThatCellAndCorner) {
     EXPECT_TRUE(lists_cell_absent(several, "inv_x1", "tt_025C_1v80"));
 }
 
+TEST(Pending, CellAbsentThroughStars) {
+    for (const char* key : {"huceff_*:liberty:nand3_x2/tt_025C_1v80/present",
+                            "*:liberty:nand3_x2/tt_025C_1v80/present",
+                            "huceff_sky130:liberty:*/tt_025C_1v80/present",
+                            "huceff_sky130:liberty:nand3_*/tt_025C_1v80/present",
+                            "huceff_sky130:liberty:nand3_x2*/tt_025C_1v80/present",
+                            "huceff_sky130:liberty:nand3_x2/*/present", "huceff_sky130:liberty:*present",
+                            "huceff_sky130:liberty:*"})
+        EXPECT_TRUE(lists_cell_absent({row(key)}, "nand3_x2", "tt_025C_1v80")) << key;
+
+    // Just past each star
+    for (const char* key : {"huceff_sky130:liberty:*/ss_100C_1v60/present",
+                            "huceff_sky130:liberty:inv_*/tt_025C_1v80/present",
+                            "huceff_sky130:liberty:*/tt_025C_1v80/presen",
+                            "huceff_sky130:liberty:*/tt_025C_1v80/present/extra",
+                            "huceff_sky130:liberty:nand3_x2/*/present/extra", "huceff_*:arcs:*",
+                            "huceff_*:liberty"})
+        EXPECT_FALSE(lists_cell_absent({row(key)}, "nand3_x2", "tt_025C_1v80")) << key;
+
+    std::vector<PendingRow> ending = {row("huceff_sky130:liberty:*x2/tt_025C_1v80/present")};
+    EXPECT_TRUE(lists_cell_absent(ending, "nand3_x2", "tt_025C_1v80"));
+    EXPECT_FALSE(lists_cell_absent(ending, "inv_x1", "tt_025C_1v80"));
+}
+
 // Accuracy rows
 
 TEST(Pending, AccuracyRowsFlagged) {
@@ -117,8 +165,73 @@ TEST(Pending, AccuracyRowsFlagged) {
     };
     EXPECT_EQ(keys_of(accuracy_rows(rows)),
               (std::vector<std::string>{"huceff_sky130:arcs:nand3_x2/tt_025C_1v80/A", "miss:twin-median",
-                                        "huceff_sky130:reference", "huceff_sky130:arcs"}));
+                                        "huceff_sky130:reference", "huceff_sky130:arcs",
+                                        "huceff_sky130:arcs:inv_x1"}));
+}
 
-    // The real list holds none
+// A tool: reason exempts no accuracy check
+TEST(Pending, ToolReasonOnAccuracyRowFlagged) {
+    const std::string tool = "tool: signoff takes the wrong slew threshold";
+    std::vector<PendingRow> rows = {row("huceff_sky130:arcs:nand3_x2/tt_025C_1v80/A", tool),
+                                    row("huceff_sky130:reference", tool), row("miss:twin-median", tool),
+                                    row("miss:paths:stage3", tool)};
+    EXPECT_EQ(keys_of(accuracy_rows(rows)), keys_of(rows));
+}
+
+// A cell left out of the library stands with its measured figure
+TEST(Pending, LibraryPresentRowMayStand) {
+    std::vector<PendingRow> rows = {
+        row("huceff_sky130:liberty:nand3_x2/tt_025C_1v80/present", "twin median 17.83 % against the limit of 10 %"),
+        row("huceff_sky130:liberty:inv_x1/tt_025C_1v80/present", "tool: signoff reads the wrong corner"),
+        row("plan:paths:gate", "tool: not built yet"),
+    };
+    EXPECT_TRUE(accuracy_rows(rows).empty());
+}
+
+TEST(Pending, AccuracyRowsBehindStars) {
+    std::vector<PendingRow> hidden = {row("huceff_*:arcs:*"),    row("*:arcs"),     row("*:reference:nand3_x2"),
+                                      row("miss:*median"),        row("miss:twin*"), row("*:paths:gate"),
+                                      row("pla*:paths:gate")};
+    EXPECT_EQ(keys_of(accuracy_rows(hidden)), keys_of(hidden));
+
+    // Just past: no accuracy word, or a plan row
+    std::vector<PendingRow> allowed = {row("miss:*medians"), row("huceff_*:liberty:*"), row("plan:paths:*"),
+                                       row("miss:mapping:*"), row("huceff_sky130:liberty:*/tt_025C_1v80/present")};
+    EXPECT_TRUE(accuracy_rows(allowed).empty());
+}
+
+TEST(Pending, CommittedListHoldsNoAccuracyRow) {
     EXPECT_TRUE(accuracy_rows(read_pending(std::string(HUCEFF_SOURCE_DIR) + "/signoff/pending")).empty());
+}
+
+// huceff pending
+
+TEST(PendingCommand, PrintsEveryRowAndNamesTheAccuracyRow) {
+    const CommandResult result = huceff_pending("tool_arcs");
+    EXPECT_EQ(result.status, 1) << result.output;
+    for (const char* key : {"plan:paths:gate", "huceff_sky130:liberty:nand3_x2/tt_025C_1v80/present",
+                            "huceff_sky130:arcs:nand3_x2/tt_025C_1v80/A", "miss:mapping:abc-liberty"})
+        EXPECT_TRUE(has(result, std::string("  ") + key + "  ")) << key << "\n" << result.output;
+    EXPECT_TRUE(has(result, cases + "/tool_arcs:4: accuracy check 'huceff_sky130:arcs:nand3_x2/tt_025C_1v80/A'"))
+        << result.output;
+    EXPECT_FALSE(has(result, "tool_arcs:3:")) << result.output;
+}
+
+TEST(PendingCommand, AllowedRowsPass) {
+    const CommandResult result = huceff_pending("allowed");
+    EXPECT_EQ(result.status, 0) << result.output;
+    EXPECT_TRUE(has(result, "(4 rows,")) << result.output;
+    EXPECT_TRUE(has(result, "  huceff_*:liberty:*/ss_100C_1v60/present  ")) << result.output;
+}
+
+TEST(PendingCommand, StarForCheckFailsWithItsLine) {
+    const CommandResult result = huceff_pending("star_check");
+    EXPECT_NE(result.status, 0) << result.output;
+    EXPECT_TRUE(has(result, cases + "/star_check:3:")) << result.output;
+}
+
+TEST(PendingCommand, MissingFileFails) {
+    const CommandResult result = huceff_pending("no_such_file");
+    EXPECT_NE(result.status, 0) << result.output;
+    EXPECT_TRUE(has(result, cases + "/no_such_file")) << result.output;
 }
