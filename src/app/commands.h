@@ -11,5 +11,6 @@ void add_twin_command(CLI::App& app);
 void add_liberty_command(CLI::App& app);
 void add_pending_command(CLI::App& app);
 void add_lookup_command(CLI::App& app);
+void add_merge_command(CLI::App& app);
 
 }  // namespace huceff::app

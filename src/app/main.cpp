@@ -13,6 +13,7 @@ int main(int argc, char** argv) {
     huceff::app::add_liberty_command(app);
     huceff::app::add_pending_command(app);
     huceff::app::add_lookup_command(app);
+    huceff::app::add_merge_command(app);
 
     try {
         app.parse(argc, argv);
