@@ -1,9 +1,7 @@
-# Time a Yosys-mapped netlist with our libraries
-# MAP_LIBRARIES (a Tcl list), MAP_NETLIST and MAP_TOP come from the environment
+# Time a Yosys-mapped netlist with our merged library
+# MAP_LIBRARY, MAP_NETLIST and MAP_TOP come from the environment
 
-foreach library $env(MAP_LIBRARIES) {
-    read_liberty $library
-}
+read_liberty $env(MAP_LIBRARY)
 read_verilog $env(MAP_NETLIST)
 link_design $env(MAP_TOP)
 
