@@ -158,12 +158,28 @@ Grid twin_grid(const liberty::Library& kit, const std::string& twin) {
 
     std::set<double> slews, loads;
     for (const auto& pin : cell->pins)
-        for (const auto& group : pin.timing)
-            for (const auto& table : group.tables) {
-                if (table.indexes.size() != 2 || table.variables.size() != 2) continue;
-                bool slew_first = table.variables[0] == "input_net_transition";
-                for (double v : table.indexes[slew_first ? 0 : 1]) slews.insert(std::stod(format_value(v)));
-                for (double v : table.indexes[slew_first ? 1 : 0]) loads.insert(std::stod(format_value(v)));
+        for (size_t g = 0; g < pin.timing.size(); ++g)
+            for (const auto& table : pin.timing[g].tables) {
+                std::string where = fmt::format("{}twin {} pin {} timing group {} (related pin {}) table {}",
+                                                liberty::place_text(table.where), twin, pin.name, g + 1,
+                                                pin.timing[g].related_pin, table.name);
+
+                // Axes by variable name, in either order
+                if (table.indexes.size() != 2 || table.variables.size() != 2)
+                    throw std::runtime_error(fmt::format("{} has {} axes, not input slew and output load", where,
+                                                         table.indexes.size()));
+                auto axis_of = [&](const std::string& variable) {
+                    auto found = std::find(table.variables.begin(), table.variables.end(), variable);
+                    if (found == table.variables.end())
+                        throw std::runtime_error(fmt::format("{} has variables {} and {}, not input slew and output load",
+                                                             where, table.variables[0], table.variables[1]));
+                    return static_cast<size_t>(found - table.variables.begin());
+                };
+                size_t slew_axis = axis_of("input_net_transition");
+                size_t load_axis = axis_of("total_output_net_capacitance");
+
+                for (double v : table.indexes[slew_axis]) slews.insert(std::stod(format_value(v)));
+                for (double v : table.indexes[load_axis]) loads.insert(std::stod(format_value(v)));
             }
     if (slews.size() < 2 || loads.size() < 2) throw std::runtime_error(fmt::format("twin {} has no two-axis timing table", twin));
     return Grid{{slews.begin(), slews.end()}, {loads.begin(), loads.end()}};

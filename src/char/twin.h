@@ -33,7 +33,9 @@ double entry_error_pct(double ours, double twin);
 // Pointwise maximum of tables on one index; throws when the indexes differ
 liberty::Table pointwise_maximum(const std::vector<const liberty::Table*>& tables);
 
-// The twin's index, the union over its delay and slew tables
+// The twin's index, the union over its timing tables. Axes are read by variable
+// name in either order. Throws on a table whose axes are not input_net_transition
+// and total_output_net_capacitance, naming the cell, pin, group and table.
 Grid twin_grid(const liberty::Library& kit, const std::string& twin);
 
 // Compares every delay and slew table of our cell at the twin's index points.

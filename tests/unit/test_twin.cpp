@@ -212,6 +212,50 @@ TEST(Twin, PointwiseMaximumNeedsOneIndex) {
     EXPECT_THROW(pointwise_maximum({}), std::runtime_error);
 }
 
+// The twin's index
+
+namespace {
+
+const Library& grid_kit() {
+    static const Library library = huceff::liberty::read_library(cases + "/grid_kit.lib");
+    return library;
+}
+
+void expect_grid_error(const std::string& twin, const std::vector<std::string>& parts) {
+    try {
+        twin_grid(grid_kit(), twin);
+        FAIL() << "no exception for " << twin;
+    } catch (const std::runtime_error& error) {
+        std::string text = error.what();
+        for (const auto& part : parts)
+            EXPECT_NE(text.find(part), std::string::npos) << part << " in " << text;
+    }
+}
+
+}  // namespace
+
+TEST(TwinGrid, BothOrdersOfVariables) {
+    for (const std::string twin : {"twin_slew_first", "twin_load_first", "twin_mixed_orders"}) {
+        Grid grid = twin_grid(grid_kit(), twin);
+        EXPECT_EQ(grid.slews, (std::vector<double>{0.01, 0.1})) << twin;
+        EXPECT_EQ(grid.loads, (std::vector<double>{0.001, 0.01, 0.1})) << twin;
+    }
+}
+
+TEST(TwinGrid, OtherVariableFailsNamingTheTable) {
+    expect_grid_error("twin_other_variable", {"grid_kit.lib:", "twin_other_variable", "pin Y", "timing group 1",
+                                              "rise_transition", "output_net_length"});
+}
+
+TEST(TwinGrid, OneAxisTableFails) {
+    expect_grid_error("twin_one_axis", {"grid_kit.lib:", "twin_one_axis", "pin Y", "timing group 1",
+                                        "fall_transition", "1 axes"});
+}
+
+TEST(TwinGrid, MissingTwinFails) {
+    EXPECT_THROW(twin_grid(grid_kit(), "twin_nosuch"), std::runtime_error);
+}
+
 // Whole runs over a list of cells
 
 TEST(TwinRun, ErrorsFailTheirCellOnly) {
