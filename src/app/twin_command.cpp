@@ -43,16 +43,6 @@ void write_text(const std::string& path, const std::string& text) {
     std::filesystem::rename(temporary, path);
 }
 
-std::string line_for(const characterise::TwinResult& result) {
-    if (!result.error.empty())
-        return fmt::format("{}: error: {}", result.cell, result.error);
-    std::string line = fmt::format("{}: median {:.2f} % over {} entries, {}", result.cell, result.median_pct,
-                                   result.entries, result.pass ? "pass" : "FAIL");
-    for (const auto& table : result.tables)
-        line += fmt::format("; {} {} {:.2f} %", table.pin, table.table, table.median_pct);
-    return line;
-}
-
 void run_twin(TwinOptions options) {
     using namespace characterise;
 
@@ -75,7 +65,7 @@ void run_twin(TwinOptions options) {
     bool all_pass = true;
     for (const auto& result : results) {
         bool listed = checks::lists_cell_absent(rows, result.cell, options.corner);
-        std::cout << line_for(result) << (listed && !result.pass ? " (listed as not present)" : "") << "\n";
+        std::cout << format_twin_line(result) << (listed && !result.pass ? " (listed as not present)" : "") << "\n";
         all_pass = all_pass && (result.pass || listed);
     }
 

@@ -22,42 +22,95 @@ bool same_point(double first, double second) {
     return std::fabs(first - second) <= 1e-6 * std::max(std::fabs(first), std::fabs(second));
 }
 
-std::string arc_label(const liberty::TimingGroup& group, const std::string& output) {
-    std::string label = group.related_pin + "->" + output;
+std::string twin_group_label(const liberty::TimingGroup& group) {
+    std::string label = group.timing_sense.empty() ? "no sense" : group.timing_sense;
     if (!group.when.empty())
         label += " when " + group.when;
     return label;
 }
 
-// Twin groups that a group of ours is compared with
-std::vector<const liberty::TimingGroup*> reference_groups(const liberty::TimingGroup& ours,
-                                                          const std::vector<const liberty::TimingGroup*>& candidates,
-                                                          const std::string& where) {
-    if (ours.when.empty())
-        return candidates;
+std::string our_group_label(const liberty::TimingGroup& group) {
+    return group.when.empty() ? "default" : "when " + group.when;
+}
 
-    // Same condition
-    Function condition(ours.when);
-    std::vector<const liberty::TimingGroup*> same_when;
-    for (const auto* group : candidates)
-        if (!group->when.empty() && equivalent(condition, Function(group->when)))
-            same_when.push_back(group);
-    if (same_when.size() == 1)
-        return same_when;
-    if (same_when.size() > 1)
-        throw std::runtime_error(where + ": twin has several groups with this condition");
+std::string joined_label(const std::vector<const liberty::TimingGroup*>& groups,
+                         std::string (*label)(const liberty::TimingGroup&)) {
+    if (groups.size() == 1)
+        return label(*groups.front());
+    std::string text = "maximum of ";
+    for (size_t i = 0; i < groups.size(); ++i)
+        text += (i ? ", " : "") + label(*groups[i]);
+    return text;
+}
 
-    // Same sense
-    std::vector<const liberty::TimingGroup*> same_sense;
-    for (const auto* group : candidates)
-        if (group->timing_sense == ours.timing_sense)
-            same_sense.push_back(group);
-    if (same_sense.empty())
-        return candidates;
-    if (same_sense.size() > 1)
-        throw std::runtime_error(where + ": twin has several groups of sense " + ours.timing_sense +
-                                 " and none with this condition");
-    return same_sense;
+bool same_condition(const std::string& first, const std::string& second) {
+    if (first.empty() || second.empty())
+        return first.empty() && second.empty();
+    return equivalent(Function(first), Function(second));
+}
+
+// Twin groups and our groups whose pointwise maxima are compared
+struct Pairing {
+    std::vector<const liberty::TimingGroup*> twin_groups;
+    std::vector<const liberty::TimingGroup*> our_groups;
+};
+
+// Pairings of one arc, so that every twin group enters exactly once
+std::vector<Pairing> pair_groups(const std::vector<const liberty::TimingGroup*>& twin_groups,
+                                 const std::vector<const liberty::TimingGroup*>& our_groups,
+                                 const std::string& where) {
+    // Our default and conditional groups
+    std::vector<const liberty::TimingGroup*> defaults, conditionals;
+    for (const auto* group : our_groups)
+        (group->when.empty() ? defaults : conditionals).push_back(group);
+    if (defaults.size() > 1)
+        throw std::runtime_error(where + ": our cell has several default groups");
+
+    // Twin groups that nothing tells apart
+    std::set<std::string> twin_senses;
+    for (size_t i = 0; i < twin_groups.size(); ++i) {
+        twin_senses.insert(twin_groups[i]->timing_sense);
+        for (size_t j = 0; j < i; ++j)
+            if (twin_groups[i]->timing_sense == twin_groups[j]->timing_sense &&
+                same_condition(twin_groups[i]->when, twin_groups[j]->when))
+                throw std::runtime_error(where + ": twin has several groups of sense " + twin_groups[i]->timing_sense +
+                                         " and the same condition");
+    }
+    bool twin_split = twin_senses.size() > 1;
+
+    // Our default group alone meets the pointwise maximum of a split twin
+    if (twin_split && conditionals.empty())
+        return {{twin_groups, defaults}};
+
+    std::vector<Pairing> pairings;
+    for (const auto* twin : twin_groups) {
+        Pairing pairing{{twin}, {}};
+
+        // Equal condition first
+        if (!twin->when.empty())
+            for (const auto* group : conditionals)
+                if (same_condition(twin->when, group->when))
+                    pairing.our_groups.push_back(group);
+        if (pairing.our_groups.size() > 1)
+            throw std::runtime_error(where + ": our cell has several groups of the twin's condition " + twin->when);
+
+        // Then our groups of the same sense, or our default group
+        if (pairing.our_groups.empty() && twin_split) {
+            for (const auto* group : conditionals)
+                if (group->timing_sense == twin->timing_sense)
+                    pairing.our_groups.push_back(group);
+            if (pairing.our_groups.empty())
+                throw std::runtime_error(where + ": our cell has no conditional group of sense " +
+                                         twin->timing_sense);
+        } else if (pairing.our_groups.empty()) {
+            if (defaults.empty())
+                throw std::runtime_error(where + ": our cell has no default group for the twin's " +
+                                         twin_group_label(*twin));
+            pairing.our_groups = defaults;
+        }
+        pairings.push_back(pairing);
+    }
+    return pairings;
 }
 
 // Absolute errors of our table at the twin's index points
@@ -196,49 +249,78 @@ TwinResult compare_with_twin(const liberty::Cell& ours, const liberty::Library& 
     if (!twin)
         throw std::runtime_error(ours.name + ": twin cell " + twin_cell + " not found in the kit's Liberty");
 
-    std::vector<double> all_errors;
-    for (const auto& pin : ours.pins) {
-        if (pin.timing.empty())
-            continue;
-        const liberty::Pin* twin_pin = twin->find_pin(pin.name);
-        if (!twin_pin)
-            throw std::runtime_error(ours.name + ": twin " + twin_cell + " has no pin " + pin.name);
-
+    // Every arc of ours must be one of the twin's
+    for (const auto& pin : ours.pins)
         for (const auto& group : pin.timing) {
-            std::string label = arc_label(group, pin.name);
-            std::string where = ours.name + " " + label;
+            const liberty::Pin* twin_pin = twin->find_pin(pin.name);
+            bool found = twin_pin && std::any_of(twin_pin->timing.begin(), twin_pin->timing.end(),
+                                                 [&](const auto& other) { return other.related_pin == group.related_pin; });
+            if (!found)
+                throw std::runtime_error(ours.name + ": twin " + twin_cell + " has no arc " + group.related_pin + "->" +
+                                         pin.name);
+        }
 
-            // Twin groups of the same related pin
-            std::vector<const liberty::TimingGroup*> candidates;
-            for (const auto& twin_group : twin_pin->timing)
-                if (twin_group.related_pin == group.related_pin)
-                    candidates.push_back(&twin_group);
-            if (candidates.empty())
-                throw std::runtime_error(where + ": twin " + twin_cell + " has no arc " + group.related_pin +
-                                         "->" + pin.name);
-            std::vector<const liberty::TimingGroup*> references = reference_groups(group, candidates, where);
+    std::vector<double> all_errors;
+    for (const auto& twin_pin : twin->pins) {
+        if (twin_pin.timing.empty())
+            continue;
+        const liberty::Pin* pin = ours.find_pin(twin_pin.name);
+        if (!pin)
+            throw std::runtime_error(ours.name + ": our cell has no pin " + twin_pin.name + " of twin " + twin_cell);
 
-            for (const auto& name : compared_tables) {
-                const liberty::Table* our_table = group.find_table(name);
-                if (!our_table)
-                    throw std::runtime_error(where + ": our group has no " + name);
-                std::vector<const liberty::Table*> twin_tables;
-                for (const auto* reference : references) {
-                    const liberty::Table* table = reference->find_table(name);
-                    if (!table)
-                        throw std::runtime_error(where + ": twin group has no " + name);
-                    twin_tables.push_back(table);
+        // Related pins in the twin's order
+        std::vector<std::string> related_pins;
+        for (const auto& group : twin_pin.timing)
+            if (std::find(related_pins.begin(), related_pins.end(), group.related_pin) == related_pins.end())
+                related_pins.push_back(group.related_pin);
+
+        for (const auto& related_pin : related_pins) {
+            std::string arc = related_pin + "->" + twin_pin.name;
+            std::string where = ours.name + " " + arc;
+
+            // Groups of this arc on both sides
+            std::vector<const liberty::TimingGroup*> twin_groups, our_groups;
+            for (const auto& group : twin_pin.timing)
+                if (group.related_pin == related_pin)
+                    twin_groups.push_back(&group);
+            for (const auto& group : pin->timing)
+                if (group.related_pin == related_pin)
+                    our_groups.push_back(&group);
+            if (our_groups.empty())
+                throw std::runtime_error(where + ": our cell has no timing group of the twin's arc");
+
+            for (const auto& pairing : pair_groups(twin_groups, our_groups, where)) {
+                std::string twin_label = joined_label(pairing.twin_groups, twin_group_label);
+                std::string our_label = joined_label(pairing.our_groups, our_group_label);
+                std::string pair_where = where + " (twin " + twin_label + ", ours " + our_label + ")";
+
+                for (const auto& name : compared_tables) {
+                    std::vector<const liberty::Table*> twin_tables, our_tables;
+                    for (const auto* group : pairing.twin_groups) {
+                        const liberty::Table* table = group->find_table(name);
+                        if (!table)
+                            throw std::runtime_error(pair_where + ": twin group has no " + name);
+                        twin_tables.push_back(table);
+                    }
+                    for (const auto* group : pairing.our_groups) {
+                        const liberty::Table* table = group->find_table(name);
+                        if (!table)
+                            throw std::runtime_error(pair_where + ": our group has no " + name);
+                        our_tables.push_back(table);
+                    }
+                    liberty::Table twin_table, our_table;
+                    try {
+                        twin_table = pointwise_maximum(twin_tables);
+                        our_table = pointwise_maximum(our_tables);
+                    } catch (const std::runtime_error& error) {
+                        throw std::runtime_error(pair_where + ": " + error.what());
+                    }
+
+                    std::vector<double> errors = table_errors(our_table, twin_table, pair_where + " " + name);
+                    result.tables.push_back({arc, twin_label, our_label, name, median(errors),
+                                             static_cast<int>(errors.size())});
+                    all_errors.insert(all_errors.end(), errors.begin(), errors.end());
                 }
-                liberty::Table twin_table;
-                try {
-                    twin_table = pointwise_maximum(twin_tables);
-                } catch (const std::runtime_error& error) {
-                    throw std::runtime_error(where + ": twin " + error.what());
-                }
-
-                std::vector<double> errors = table_errors(*our_table, twin_table, where + " " + name);
-                result.tables.push_back({label, name, median(errors), static_cast<int>(errors.size())});
-                all_errors.insert(all_errors.end(), errors.begin(), errors.end());
             }
         }
     }
@@ -299,16 +381,35 @@ std::vector<TwinResult> compare_cells_with_twins(const std::vector<CellConfig>& 
     return results;
 }
 
+std::string percent_text(double percent) {
+    return fmt::format("{:.2f} %", percent);
+}
+
+std::string format_twin_line(const TwinResult& result) {
+    if (!result.error.empty())
+        return fmt::format("{}: error: {}", result.cell, result.error);
+    std::string line = fmt::format("{}: median {} over {} entries, {}", result.cell, percent_text(result.median_pct),
+                                   result.entries, result.pass ? "pass" : "FAIL");
+    for (const auto& table : result.tables)
+        line += fmt::format("; {} {} (twin {}, ours {}) {}", table.arc, table.table, table.twin_group,
+                            table.our_group, percent_text(table.median_pct));
+    return line;
+}
+
 std::string format_twin_report(const std::vector<TwinResult>& results, const std::string& corner,
                                const std::string& command_line) {
     std::string text;
     text += "# Twin comparison at " + corner + "\n\n";
     text += "This file is generated by `" + command_line + "`. Run the command again rather than editing it.\n\n";
     double limit = results.empty() ? 25.0 : results.front().limit_pct;
-    text += fmt::format("Each delay and slew entry of our cells is compared with the twin's shipped table at the "
-                        "twin's own index points. The error of an entry is (ours - twin) / twin, and a cell passes "
-                        "when the median of the absolute errors over all its delay and slew entries is at most "
-                        "{} %.\n\n", limit);
+    text += fmt::format("Each delay and slew entry of the twin's shipped tables is compared once with our table at "
+                        "the same index point. The error of an entry is (ours - twin) / twin, and a cell passes "
+                        "when the median of the absolute errors over all its entries is at most {} %.\n\n", limit);
+    text += "A twin group with a `when` is compared with our group of an equivalent `when` where we have one. "
+            "Otherwise a twin group that is not split by sense is compared with our default group, and a twin group "
+            "split by sense with our conditional group of that sense (the pointwise maximum when we have several). "
+            "Where the twin splits by sense and we have no conditional group, our default group is compared with "
+            "the pointwise maximum of the twin's groups.\n\n";
 
     // Cells
     text += "| cell | twin | entries | median | result |\n|---|---|---|---|---|\n";
@@ -316,19 +417,21 @@ std::string format_twin_report(const std::vector<TwinResult>& results, const std
         if (!result.error.empty())
             text += fmt::format("| {} | {} | | | error |\n", result.cell, result.twin);
         else
-            text += fmt::format("| {} | {} | {} | {:.2f} % | {} |\n", result.cell, result.twin, result.entries,
-                                result.median_pct, result.pass ? "pass" : "fail");
+            text += fmt::format("| {} | {} | {} | {} | {} |\n", result.cell, result.twin, result.entries,
+                                percent_text(result.median_pct), result.pass ? "pass" : "fail");
     }
 
     // Tables
     bool any_tables = std::any_of(results.begin(), results.end(),
                                   [](const TwinResult& result) { return !result.tables.empty(); });
     if (any_tables) {
-        text += "\n## Medians per table\n\n| cell | arc | table | entries | median |\n|---|---|---|---|---|\n";
+        text += "\n## Medians per table\n\n| cell | arc | table | twin group | our group | entries | median |\n"
+                "|---|---|---|---|---|---|---|\n";
         for (const auto& result : results)
             for (const auto& table : result.tables)
-                text += fmt::format("| {} | {} | {} | {} | {:.2f} % |\n", result.cell, table.pin, table.table,
-                                    table.entries, table.median_pct);
+                text += fmt::format("| {} | {} | {} | {} | {} | {} | {} |\n", result.cell, table.arc, table.table,
+                                    table.twin_group, table.our_group, table.entries,
+                                    percent_text(table.median_pct));
     }
 
     // Errors

@@ -11,8 +11,10 @@
 namespace huceff::characterise {
 
 struct TableMedian {
-    std::string pin;    // arc, e.g. "A->Y", with " when <state>" for a conditional group
-    std::string table;  // cell_rise, cell_fall, rise_transition or fall_transition
+    std::string arc;         // e.g. "A->Y"
+    std::string twin_group;  // sense and condition, e.g. "positive_unate"
+    std::string our_group;   // "default" or "when !B", or "maximum of ..." over several
+    std::string table;       // cell_rise, cell_fall, rise_transition or fall_transition
     double median_pct;
     int entries;
 };
@@ -38,14 +40,18 @@ liberty::Table pointwise_maximum(const std::vector<const liberty::Table*>& table
 // and total_output_net_capacitance, naming the cell, pin, group and table.
 Grid twin_grid(const liberty::Library& kit, const std::string& twin);
 
-// Compares every delay and slew table of our cell at the twin's index points.
-// A default group is paired with the pointwise maximum of the twin's groups of
-// the same related pin. A conditional group is paired with the twin's group of
-// equal `when`, or else of the same sense, or else with that maximum when the
-// twin has no group of its sense. The cell passes when the median of the
-// absolute entry errors is at most limit_pct. Throws std::runtime_error when the
-// twin cell, a pin, an arc, a table or a twin index point is missing, or when
-// several twin groups fit a conditional group equally.
+// Compares our cell with its twin so that each entry of the twin's delay and slew
+// tables enters the median once. A twin group with a `when` is paired first with
+// our group of an equivalent `when`. Otherwise a twin group of an arc that the twin
+// does not split by sense is paired with our default group, and one split by sense
+// with our conditional group of that sense. Several of ours of that sense enter as
+// their pointwise maximum, which is what the twin's group over those states holds.
+// Where the twin splits by sense and we keep only a default group, that group is
+// compared with the pointwise maximum of the twin's groups. The cell passes when
+// the median of the absolute entry errors is at most limit_pct.
+// Throws std::runtime_error when the twin cell, a pin, an arc, a table, a twin
+// index point or a paired group is missing, or when two twin groups of an arc
+// have the same sense and condition.
 TwinResult compare_with_twin(const liberty::Cell& ours, const liberty::Library& kit,
                              const std::string& twin_cell, double limit_pct = 25.0);
 
@@ -56,6 +62,12 @@ void check_same_units(const liberty::Library& ours, const liberty::Library& kit)
 // A cell that cannot be compared carries its error and fails.
 std::vector<TwinResult> compare_cells_with_twins(const std::vector<CellConfig>& cells, const std::string& lib_dir,
                                                  const std::string& kit_lib, double limit_pct = 25.0);
+
+// A percentage as both the printout and the report give it
+std::string percent_text(double percent);
+
+// The printout line of one cell, with its medians per table
+std::string format_twin_line(const TwinResult& result);
 
 // Short Markdown report naming the command that generated it
 std::string format_twin_report(const std::vector<TwinResult>& results, const std::string& corner,

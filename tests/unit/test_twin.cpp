@@ -1,4 +1,4 @@
-// Twin comparison on small hand-written libraries
+// Twin comparison on the small libraries of tests/cases/twin
 #include "kit/kit.h"
 #include "char/twin.h"
 #include "common/text.h"
@@ -67,7 +67,7 @@ TEST(Twin, TableEntryByHand) {
     EXPECT_NEAR(table_of(result, "cell_rise").median_pct, 10.0, 1e-9);
     EXPECT_EQ(table_of(result, "cell_rise").entries, 4);
     EXPECT_NEAR(table_of(result, "cell_fall").median_pct, 0.0, 1e-12);
-    EXPECT_EQ(table_of(result, "cell_rise").pin, "A->Y");
+    EXPECT_EQ(table_of(result, "cell_rise").arc, "A->Y");
 
     // Four entries at 10 % and twelve at 0 % over the cell
     EXPECT_EQ(result.entries, 16);
@@ -173,29 +173,124 @@ TEST(Twin, DefaultGroupAgainstMaximumInBothOrders) {
 }
 
 TEST(Twin, ConditionalGroupsAgainstSameSense) {
+    // Twin groups of two senses, 16 entries each, against our group of that sense only
     for (const std::string twin : {"twin_xor_pn", "twin_xor_np"}) {
         TwinResult result = compare_with_twin(ours("xor_conditional"), kit(), twin);
-        EXPECT_EQ(result.entries, 48) << twin;
-        EXPECT_EQ(result.tables.size(), 12u) << twin;
-        for (const auto& table : result.tables)
-            EXPECT_NEAR(table.median_pct, 0.0, 1e-9) << twin << " " << table.pin << " " << table.table;
+        EXPECT_EQ(result.entries, 32) << twin;
+        EXPECT_EQ(result.tables.size(), 8u) << twin;
+        for (const auto& table : result.tables) {
+            EXPECT_EQ(table.our_group, table.twin_group == "positive_unate" ? "when !B" : "when B") << twin;
+            EXPECT_NEAR(table.median_pct, 0.0, 1e-9) << twin << " " << table.twin_group << " " << table.table;
+        }
     }
 }
 
 TEST(Twin, ConditionalGroupPrefersSameCondition) {
+    // The twin's B' group pairs with our !B by condition although the senses differ
     TwinResult result = compare_with_twin(ours("cond_when"), kit(), "twin_when");
-    for (const auto& table : result.tables)
-        EXPECT_NEAR(table.median_pct, 0.0, 1e-9) << table.table;
-}
+    EXPECT_EQ(result.entries, 32);
+    for (const auto& table : result.tables) {
+        EXPECT_EQ(table.our_group, "when !B") << table.twin_group;
+        if (table.twin_group == "negative_unate when B'") {
+            EXPECT_NEAR(table.median_pct, 0.0, 1e-9) << table.table;
+        }
+    }
 
-TEST(Twin, ConditionalGroupWithoutTwinOfItsSenseUsesMaximum) {
-    // Conditional cell_rise 0.1, 0.2, 0.3, 0.4 against the maximum 0.2, 0.2, 0.4, 0.4
-    TwinResult result = compare_with_twin(ours("xor_conditional"), kit(), "twin_xor_max");
+    // The twin's B group has no equal condition, so it pairs by sense with our positive !B.
+    // cell_rise errors 100, 50, 33.3 and 25 % give a median of (50 + 33.3) / 2 = 41.7 %.
     auto found = std::find_if(result.tables.begin(), result.tables.end(), [](const TableMedian& table) {
-        return table.pin == "A->X when !B" && table.table == "cell_rise";
+        return table.twin_group == "positive_unate when B" && table.table == "cell_rise";
     });
     ASSERT_NE(found, result.tables.end());
-    EXPECT_NEAR(found->median_pct, 12.5, 1e-9);
+    EXPECT_NEAR(found->median_pct, 125.0 / 3, 1e-9);
+}
+
+TEST(Twin, UnsplitTwinCountsOurDefaultOnly) {
+    // Our conditional groups would give 12.5 % on cell_rise, the default 0 %
+    TwinResult result = compare_with_twin(ours("xor_conditional"), kit(), "twin_xor_max");
+    EXPECT_EQ(result.entries, 16);
+    for (const auto& table : result.tables) {
+        EXPECT_EQ(table.our_group, "default") << table.table;
+        EXPECT_NEAR(table.median_pct, 0.0, 1e-9) << table.table;
+    }
+}
+
+TEST(Twin, SplitTwinCountsEachEntryOnceWithItsSense) {
+    // Ours is 10 % above the twin's positive group and 20 % above its negative
+    // group, and the default group is over 100 % above both. 16 entries at 10 %
+    // and 16 at 20 % give a median of 15 %, and the default group would add 16 more.
+    for (const std::string twin : {"twin_xor_pn", "twin_xor_np"}) {
+        TwinResult result = compare_with_twin(ours("xor_counted"), kit(), twin);
+        EXPECT_EQ(result.entries, 32) << twin;
+        EXPECT_NEAR(result.median_pct, 15.0, 1e-9) << twin;
+        ASSERT_EQ(result.tables.size(), 8u) << twin;
+        for (const auto& table : result.tables) {
+            bool positive = table.twin_group == "positive_unate";
+            EXPECT_EQ(table.our_group, positive ? "when !B" : "when B") << twin;
+            EXPECT_NEAR(table.median_pct, positive ? 10.0 : 20.0, 1e-9) << twin << " " << table.table;
+            EXPECT_EQ(table.entries, 4);
+        }
+    }
+}
+
+TEST(Twin, SeveralGroupsOfOneSenseEnterAsMaximum) {
+    // Each of our two groups per sense is 20 % under the twin at two entries, so
+    // either alone gives 15 % and their minimum 20 %. The maximum is 10 % above
+    // the positive group and 20 % above the negative group everywhere.
+    TwinResult result = compare_with_twin(ours("xor3_maximum"), kit(), "twin_xor3_pn");
+    EXPECT_EQ(result.entries, 32);
+    EXPECT_NEAR(result.median_pct, 15.0, 1e-9);
+    for (const auto& table : result.tables) {
+        bool positive = table.twin_group == "positive_unate";
+        EXPECT_EQ(table.our_group, positive ? "maximum of when !B&!C, when B&C" : "maximum of when !B&C, when B&!C");
+        EXPECT_NEAR(table.median_pct, positive ? 10.0 : 20.0, 1e-9) << table.twin_group << " " << table.table;
+    }
+}
+
+TEST(Twin, AoiLikeCountsDefaultOnly) {
+    // Three conditional groups of one sense at 50 % and a default group at 10 %
+    TwinResult result = compare_with_twin(ours("aoi_default"), kit(), "twin_aoi");
+    EXPECT_EQ(result.entries, 16);
+    EXPECT_NEAR(result.median_pct, 10.0, 1e-9);
+    ASSERT_EQ(result.tables.size(), 4u);
+    for (const auto& table : result.tables) {
+        EXPECT_EQ(table.twin_group, "negative_unate");
+        EXPECT_EQ(table.our_group, "default");
+    }
+}
+
+TEST(Twin, SplitTwinWithoutOurGroupOfItsSenseFails) {
+    // Our cell keeps the positive !B group only
+    Cell cell = ours("xor_counted");
+    auto& timing = cell.pins.back().timing;
+    timing.erase(timing.begin() + 1);
+    try {
+        compare_with_twin(cell, kit(), "twin_xor_pn");
+        FAIL() << "no exception";
+    } catch (const std::runtime_error& error) {
+        EXPECT_NE(std::string(error.what()).find("no conditional group of sense negative_unate"), std::string::npos)
+            << error.what();
+    }
+}
+
+TEST(Twin, UnsplitTwinWithoutOurDefaultFails) {
+    Cell cell = ours("aoi_default");
+    cell.pins.back().timing.pop_back();
+    EXPECT_THROW(compare_with_twin(cell, kit(), "twin_aoi"), std::runtime_error);
+}
+
+TEST(Twin, SeveralOfOurGroupsForOneConditionFail) {
+    Cell cell = ours("cond_when");
+    auto& timing = cell.pins.back().timing;
+    timing.push_back(timing.front());
+    EXPECT_THROW(compare_with_twin(cell, kit(), "twin_when"), std::runtime_error);
+}
+
+TEST(Twin, SeveralDefaultGroupsFail) {
+    Cell cell = ours("aoi_default");
+    auto& timing = cell.pins.back().timing;
+    timing.push_back(timing.back());
+    EXPECT_THROW(compare_with_twin(cell, kit(), "twin_aoi"), std::runtime_error);
 }
 
 TEST(Twin, AmbiguousTwinGroupsFail) {
@@ -296,6 +391,41 @@ TEST(TwinRun, ReportNamesCommandAndResults) {
     EXPECT_NE(report.find("| inv_over | twin_inv | 16 | 25.01 % | fail |"), std::string::npos) << report;
     EXPECT_NE(report.find("| garbled | twin_inv | | | error |"), std::string::npos) << report;
     EXPECT_NE(report.find("## Errors"), std::string::npos) << report;
+}
+
+TEST(TwinRun, LineAndReportGiveTheSameFigures) {
+    // 18.305 and 25.205 lie just under their halves in binary, so both round down once
+    TwinResult result;
+    result.cell = "nand3_like";
+    result.twin = "twin_nand3";
+    result.median_pct = 17.825;
+    result.entries = 8;
+    result.pass = true;
+    result.tables = {{"B->Y", "negative_unate", "default", "rise_transition", 18.305, 4},
+                     {"C->Y", "negative_unate", "default", "cell_rise", 25.205, 4}};
+    std::string line = format_twin_line(result);
+    std::string report = format_twin_report({result}, "tt_025C_1v80", "huceff twin");
+
+    EXPECT_EQ(percent_text(18.305), "18.30 %");
+    EXPECT_EQ(percent_text(25.205), "25.20 %");
+    EXPECT_NE(line.find("median 17.82 % over 8 entries"), std::string::npos) << line;
+    EXPECT_NE(line.find("B->Y rise_transition (twin negative_unate, ours default) 18.30 %"), std::string::npos) << line;
+    EXPECT_NE(line.find("C->Y cell_rise (twin negative_unate, ours default) 25.20 %"), std::string::npos) << line;
+    EXPECT_NE(report.find("| nand3_like | twin_nand3 | 8 | 17.82 % | pass |"), std::string::npos) << report;
+    EXPECT_NE(report.find("| nand3_like | B->Y | rise_transition | negative_unate | default | 4 | 18.30 % |"),
+              std::string::npos) << report;
+    EXPECT_NE(report.find("| nand3_like | C->Y | cell_rise | negative_unate | default | 4 | 25.20 % |"),
+              std::string::npos) << report;
+}
+
+TEST(TwinRun, ReportNamesOurGroups) {
+    std::vector<TwinResult> results = {compare_with_twin(ours("xor_counted"), kit(), "twin_xor_pn")};
+    std::string report = format_twin_report(results, "tt_025C_1v80", "huceff twin");
+    EXPECT_NE(report.find("| xor_counted | A->X | cell_rise | positive_unate | when !B | 4 | 10.00 % |"),
+              std::string::npos) << report;
+    EXPECT_NE(report.find("| xor_counted | A->X | cell_rise | negative_unate | when B | 4 | 20.00 % |"),
+              std::string::npos) << report;
+    EXPECT_EQ(report.find("| default |"), std::string::npos) << report;
 }
 
 // The kit's own tables, read where they lie and kept in memory
