@@ -6,6 +6,7 @@
 #include "checks/pending.h"
 #include "char/twin.h"
 
+#include <cstdlib>
 #include <filesystem>
 #include <fmt/format.h>
 #include <fstream>
@@ -43,6 +44,15 @@ void write_text(const std::string& path, const std::string& text) {
     std::filesystem::rename(temporary, path);
 }
 
+// Kit path through $PDK_ROOT, so the command in the header gives the same header
+std::string shown_kit_path(const std::string& path) {
+    const char* root = std::getenv("PDK_ROOT");
+    std::string prefix = root && *root ? std::string(root) + "/" : "";
+    if (!prefix.empty() && path.rfind(prefix, 0) == 0)
+        return "$PDK_ROOT/" + path.substr(prefix.size());
+    return path;
+}
+
 void run_twin(TwinOptions options) {
     using namespace characterise;
 
@@ -50,12 +60,11 @@ void run_twin(TwinOptions options) {
     if (options.lib_dir.empty())
         options.lib_dir = "build/char/" + options.corner + "/staging";
     std::string kit_relative = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__" + options.corner + ".lib";
-    std::string kit_shown = options.kit_lib.empty() ? "$PDK_ROOT/" + kit_relative : options.kit_lib;
     if (options.kit_lib.empty()) options.kit_lib = kit::kit_path(kit_relative);
     if (options.report.empty())
         options.report = "reports/twin_" + options.corner.substr(0, options.corner.find('_')) + ".md";
     std::string command_line = fmt::format("huceff twin --cells {} --lib-dir {} --kit-lib {} --corner {} --report {}",
-                                           options.cells, options.lib_dir, kit_shown, options.corner,
+                                           options.cells, options.lib_dir, shown_kit_path(options.kit_lib), options.corner,
                                            options.report);
 
     std::vector<CellConfig> cells = read_cell_config(options.cells);

@@ -1,4 +1,5 @@
 // Twin comparison on the small libraries of tests/cases/twin
+#include "command.h"
 #include "kit/kit.h"
 #include "char/twin.h"
 #include "common/text.h"
@@ -6,6 +7,9 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <fstream>
+#include <regex>
+#include <sstream>
 
 using namespace huceff::characterise;
 using huceff::kit::kit_path;
@@ -426,6 +430,42 @@ TEST(TwinRun, ReportNamesOurGroups) {
     EXPECT_NE(report.find("| xor_counted | A->X | cell_rise | negative_unate | when B | 4 | 20.00 % |"),
               std::string::npos) << report;
     EXPECT_EQ(report.find("| default |"), std::string::npos) << report;
+}
+
+TEST(TwinCommand, PrintoutAndReportAgree) {
+    std::string report_path = ::testing::TempDir() + "/twin_command_report.md";
+    CommandResult result = run_command("PDK_ROOT=" + quoted(cases) + " " + quoted(HUCEFF_COMMAND) + " twin --cells " +
+                                       quoted(cases + "/cells.toml") + " --lib-dir " + quoted(cases + "/ours") +
+                                       " --kit-lib " + quoted(cases + "/kit.lib") + " --pending /dev/null --report " +
+                                       quoted(report_path));
+    ASSERT_EQ(result.status, 0) << result.output;
+    std::ifstream file(report_path);
+    std::string report((std::istreambuf_iterator<char>(file)), std::istreambuf_iterator<char>());
+    EXPECT_NE(report.find("--kit-lib $PDK_ROOT/kit.lib "), std::string::npos) << report;
+
+    // Every figure of the printout stands in the report as the same text
+    std::regex cell_figure(R"((\w+): median ([0-9.]+ %) over (\d+) entries, pass)");
+    std::regex table_figure(R"(; (\S+) (\w+) \(twin ([^,]+), ours ([^)]+)\) ([0-9.]+ %))");
+    int cells = 0, tables = 0;
+    std::istringstream lines(result.output);
+    for (std::string line; std::getline(lines, line);) {
+        std::smatch cell;
+        if (!std::regex_search(line, cell, cell_figure))
+            continue;
+        ++cells;
+        std::string name = cell[1];
+        EXPECT_NE(report.find(" | " + std::string(cell[3]) + " | " + std::string(cell[2]) + " | pass |"),
+                  std::string::npos) << line;
+        for (std::sregex_iterator it(line.begin(), line.end(), table_figure), end; it != end; ++it, ++tables) {
+            const std::smatch& table = *it;
+            std::string row = "| " + name + " | " + std::string(table[1]) + " | " + std::string(table[2]) + " | " +
+                              std::string(table[3]) + " | " + std::string(table[4]) + " | 4 | " +
+                              std::string(table[5]) + " |";
+            EXPECT_NE(report.find(row), std::string::npos) << row;
+        }
+    }
+    EXPECT_EQ(cells, 2) << result.output;
+    EXPECT_EQ(tables, 12) << result.output;
 }
 
 // The kit's own tables, read where they lie and kept in memory
