@@ -31,7 +31,7 @@ constexpr double self_capacitance_estimate = 2e-15;  // farad
 constexpr double settle_time = 50e-12;  // second, before the ramp
 constexpr double step_divisor = 200;  // time step limit per output edge
 
-std::string si(double value) {
+std::string spice_number(double value) {
     return fmt::format("{:.6g}", value);
 }
 
@@ -103,9 +103,9 @@ std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points
         bool output_rise = point.output_edge == "rise";
         bool input_rise = state.timing_sense == "positive_unate" ? output_rise : !output_rise;
 
-        double lower_pct = input_rise ? header.slew_lower_threshold_pct_rise : header.slew_lower_threshold_pct_fall;
-        double upper_pct = input_rise ? header.slew_upper_threshold_pct_rise : header.slew_upper_threshold_pct_fall;
-        double ramp = point.slew * setup.time_unit * header.slew_derate_from_library / ((upper_pct - lower_pct) / 100.0);
+        double lower_percent = input_rise ? header.slew_lower_threshold_pct_rise : header.slew_lower_threshold_pct_fall;
+        double upper_percent = input_rise ? header.slew_upper_threshold_pct_rise : header.slew_upper_threshold_pct_fall;
+        double ramp = point.slew * setup.time_unit * header.slew_derate_from_library / ((upper_percent - lower_percent) / 100.0);
         double load = point.load * setup.capacitance_unit;
 
         double output_time = drive_resistance_estimate * (load + self_capacitance_estimate);
@@ -122,28 +122,28 @@ std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points
             } else {
                 from = to = state.levels.at(pin) ? setup.vdd : 0;
             }
-            alterparams += fmt::format("alterparam lo_{}={}\nalterparam hi_{}={}\n", lower(pin), si(from), lower(pin), si(to));
+            alterparams += fmt::format("alterparam lo_{}={}\nalterparam hi_{}={}\n", lower(pin), spice_number(from), lower(pin), spice_number(to));
         }
-        alterparams += fmt::format("alterparam tramp={}\nalterparam cload={}", si(ramp), si(load));
+        alterparams += fmt::format("alterparam tramp={}\nalterparam cload={}", spice_number(ramp), spice_number(load));
 
-        double input_pct = input_rise ? header.input_threshold_pct_rise : header.input_threshold_pct_fall;
-        double output_pct = output_rise ? header.output_threshold_pct_rise : header.output_threshold_pct_fall;
+        double input_percent = input_rise ? header.input_threshold_pct_rise : header.input_threshold_pct_fall;
+        double output_percent = output_rise ? header.output_threshold_pct_rise : header.output_threshold_pct_fall;
         double slew_low = (output_rise ? header.slew_lower_threshold_pct_rise : header.slew_lower_threshold_pct_fall) / 100 * setup.vdd;
         double slew_high = (output_rise ? header.slew_upper_threshold_pct_rise : header.slew_upper_threshold_pct_fall) / 100 * setup.vdd;
 
         control += fill_template(setup.point_template,
                                  {{"alterparams", alterparams},
-                                  {"step", si(step)},
-                                  {"stop", si(stop)},
+                                  {"step", spice_number(step)},
+                                  {"stop", spice_number(stop)},
                                   {"n", std::to_string(n)},
                                   {"related", lower(point.related_pin)},
                                   {"output", lower(point.output_pin)},
-                                  {"input_threshold", si(input_pct / 100 * setup.vdd)},
-                                  {"output_threshold", si(output_pct / 100 * setup.vdd)},
+                                  {"input_threshold", spice_number(input_percent / 100 * setup.vdd)},
+                                  {"output_threshold", spice_number(output_percent / 100 * setup.vdd)},
                                   {"input_edge", input_rise ? "rise" : "fall"},
                                   {"output_edge", output_rise ? "rise" : "fall"},
-                                  {"slew_start", si(output_rise ? slew_low : slew_high)},
-                                  {"slew_end", si(output_rise ? slew_high : slew_low)},
+                                  {"slew_start", spice_number(output_rise ? slew_low : slew_high)},
+                                  {"slew_end", spice_number(output_rise ? slew_high : slew_low)},
                                   {"key", point.key()}},
                                  "templates/point.sp");
     }
@@ -155,9 +155,9 @@ std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points
                           {"models", setup.models},
                           {"section", setup.section},
                           {"netlist", setup.netlist},
-                          {"temperature", si(setup.temperature)},
-                          {"settle", si(settle_time)},
-                          {"vdd", si(setup.vdd)},
+                          {"temperature", spice_number(setup.temperature)},
+                          {"settle", spice_number(settle_time)},
+                          {"vdd", spice_number(setup.vdd)},
                           {"sources", sources},
                           {"instance", instance},
                           {"output", lower(cell.outputs.front())},
@@ -209,11 +209,12 @@ JobReport run_job(const DeckSetup& setup, const Job& job, int retries) {
         std::string log_name = "ngspice" + suffix + ".log";
         write_text(job.folder + "/" + deck, render_deck(setup, remaining, job.name + suffix, stop_scale));
 
-        // One ngspice process on one thread; point lines are timed as they arrive
+        // One thread per ngspice run
         std::string command = fmt::format("cd '{}' && OMP_NUM_THREADS=1 exec stdbuf -oL ngspice -b {} 2>&1", job.folder, deck);
         FILE* pipe = popen(command.c_str(), "r");
         if (!pipe) throw std::runtime_error(fmt::format("{}: cannot start ngspice", job.folder));
 
+        // Point costs as lines arrive
         std::string log;
         char buffer[4096];
         auto session_start = Clock::now();

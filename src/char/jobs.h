@@ -12,7 +12,7 @@
 
 namespace huceff::characterise {
 
-// All that a deck of one cell at one corner needs
+// Deck inputs of one cell and corner
 struct DeckSetup {
     CellConfig cell;
     std::vector<Arc> arcs;
@@ -50,7 +50,7 @@ struct JobReport {
     int sessions = 0;
 };
 
-// Deck text for the points; stop_scale stretches every stop time for a retry
+// Deck text of the points, with every stop time times stop_scale
 std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points, const std::string& job,
                         double stop_scale);
 
@@ -66,16 +66,16 @@ Results parse_results(const std::string& log, const std::vector<Point>& points, 
 // One job with its retries: each retry simulates the failed points again with twice the stop time
 JobReport run_job(const DeckSetup& setup, const Job& job, int retries);
 
-// Jobs over a pool of workers; progress is called after each job
+// Jobs over a worker pool
 using Progress = std::function<void(const JobReport&, size_t done, size_t total)>;
 std::vector<JobReport> run_jobs(const std::map<std::string, DeckSetup>& setups, const std::vector<Job>& jobs,
                                 int workers, int retries, const Progress& progress);
 
-// Whole text files; a file that cannot be read or written throws
+// Whole text files
 std::string read_text(const std::string& path);
 void write_text(const std::string& path, const std::string& text);
 
-// Parsed results kept in a run folder, so Liberty can be written again without simulating
+// Results kept in a run folder
 void write_results(const std::string& path, const Results& results);
 Results read_results(const std::string& path);
 

@@ -41,7 +41,7 @@ struct Thresholds {
     double derate = 1;
 };
 
-huceff::liberty::Header make_header(const Thresholds& pct) {
+huceff::liberty::Header make_header(const Thresholds& thresholds) {
     huceff::liberty::Header header;
     header.time_unit = "1ns";
     header.voltage_unit = "1V";
@@ -49,26 +49,26 @@ huceff::liberty::Header make_header(const Thresholds& pct) {
     header.leakage_power_unit = "1nW";
     header.capacitive_load_scale = 1;
     header.capacitive_load_unit = "pf";
-    header.slew_lower_threshold_pct_rise = pct.lower_rise;
-    header.slew_upper_threshold_pct_rise = pct.upper_rise;
-    header.slew_lower_threshold_pct_fall = pct.lower_fall;
-    header.slew_upper_threshold_pct_fall = pct.upper_fall;
-    header.input_threshold_pct_rise = pct.input_rise;
-    header.input_threshold_pct_fall = pct.input_fall;
-    header.output_threshold_pct_rise = pct.output_rise;
-    header.output_threshold_pct_fall = pct.output_fall;
-    header.slew_derate_from_library = pct.derate;
+    header.slew_lower_threshold_pct_rise = thresholds.lower_rise;
+    header.slew_upper_threshold_pct_rise = thresholds.upper_rise;
+    header.slew_lower_threshold_pct_fall = thresholds.lower_fall;
+    header.slew_upper_threshold_pct_fall = thresholds.upper_fall;
+    header.input_threshold_pct_rise = thresholds.input_rise;
+    header.input_threshold_pct_fall = thresholds.input_fall;
+    header.output_threshold_pct_rise = thresholds.output_rise;
+    header.output_threshold_pct_fall = thresholds.output_fall;
+    header.slew_derate_from_library = thresholds.derate;
     header.nom_voltage = 1.8;
     header.nom_temperature = 25;
     header.nom_process = 1;
     return header;
 }
 
-DeckSetup make_setup(const std::string& name, const Thresholds& pct) {
+DeckSetup make_setup(const std::string& name, const Thresholds& thresholds) {
     DeckSetup setup;
     setup.cell = cell_named(name);
     setup.arcs = derive_arcs(setup.cell);
-    setup.header = make_header(pct);
+    setup.header = make_header(thresholds);
     setup.corner = "tt_025C_1v80";
     setup.section = "tt";
     setup.models = "/models/combined/sky130.lib.spice";
@@ -262,10 +262,10 @@ TEST(Deck, EveryKeyEchoedOnce) {
 }
 
 TEST(Deck, TenAndNinetyThresholds) {
-    Thresholds pct;
-    pct.lower_rise = pct.lower_fall = 10;
-    pct.upper_rise = pct.upper_fall = 90;
-    auto blocks = parse_deck(render_deck(make_setup("inv_x1", pct), {inverter_rise, inverter_fall}, "j00", 1));
+    Thresholds thresholds;
+    thresholds.lower_rise = thresholds.lower_fall = 10;
+    thresholds.upper_rise = thresholds.upper_fall = 90;
+    auto blocks = parse_deck(render_deck(make_setup("inv_x1", thresholds), {inverter_rise, inverter_fall}, "j00", 1));
     expect_relative(blocks.at(inverter_rise.key()).parameters.at("tramp"), 0.3e-9 / 0.8, "tramp");
     expect_relative(blocks.at(inverter_fall.key()).parameters.at("tramp"), 0.3e-9 / 0.8, "tramp");
     expect_measure(blocks.at(inverter_rise.key()).slew, "y", 0.18, "rise", "y", 1.62, "rise");
@@ -274,20 +274,20 @@ TEST(Deck, TenAndNinetyThresholds) {
 
 TEST(Deck, DerateStretchesTheRamp) {
     // Index slew times derate is the time between the thresholds
-    Thresholds pct;
-    pct.derate = 0.5;
-    auto blocks = parse_deck(render_deck(make_setup("inv_x1", pct), {inverter_rise}, "j00", 1));
+    Thresholds thresholds;
+    thresholds.derate = 0.5;
+    auto blocks = parse_deck(render_deck(make_setup("inv_x1", thresholds), {inverter_rise}, "j00", 1));
     expect_relative(blocks.at(inverter_rise.key()).parameters.at("tramp"), 0.3e-9 * 0.5 / 0.6, "tramp");
 }
 
 TEST(Deck, EachEdgeTakesItsOwnThresholds) {
     // Rise 20/80 with 50 % input and output, fall 10/90 with 40 % input and 60 % output
-    Thresholds pct;
-    pct.lower_fall = 10;
-    pct.upper_fall = 90;
-    pct.input_fall = 40;
-    pct.output_fall = 60;
-    auto blocks = parse_deck(render_deck(make_setup("inv_x1", pct), {inverter_rise, inverter_fall}, "j00", 1));
+    Thresholds thresholds;
+    thresholds.lower_fall = 10;
+    thresholds.upper_fall = 90;
+    thresholds.input_fall = 40;
+    thresholds.output_fall = 60;
+    auto blocks = parse_deck(render_deck(make_setup("inv_x1", thresholds), {inverter_rise, inverter_fall}, "j00", 1));
 
     // Output rise, input fall
     const Block& rise = blocks.at(inverter_rise.key());
