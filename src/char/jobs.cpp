@@ -45,18 +45,29 @@ const Arc& find_arc(const DeckSetup& setup, const Point& point) {
 
 std::string fill_template(const std::string& text, const std::map<std::string, std::string>& values,
                           const std::string& name) {
+    auto place = [&](size_t at) {
+        size_t line_start = text.rfind('\n', at);
+        line_start = line_start == std::string::npos ? 0 : line_start + 1;
+        size_t line = size_t(std::count(text.begin(), text.begin() + long(at), '\n')) + 1;
+        return fmt::format("{}:{}:{}", name, line, at - line_start + 1);
+    };
+
     std::string out;
     std::set<std::string> used;
     size_t position = 0;
     while (true) {
-        size_t open = text.find('{', position);
+        size_t open = text.find_first_of("{}", position);
         if (open == std::string::npos) break;
-        size_t close = text.find('}', open);
-        if (close == std::string::npos) throw std::runtime_error(fmt::format("{}: unclosed placeholder", name));
+        if (text[open] == '}') throw std::runtime_error(fmt::format("{}: stray }}", place(open)));
+
+        // A placeholder ends on its own line, before any other brace
+        size_t close = text.find_first_of("{}\n", open + 1);
+        if (close == std::string::npos || text[close] != '}')
+            throw std::runtime_error(fmt::format("{}: {{ without a closing brace", place(open)));
 
         std::string key = text.substr(open + 1, close - open - 1);
         auto found = values.find(key);
-        if (found == values.end()) throw std::runtime_error(fmt::format("{}: no value for {{{}}}", name, key));
+        if (found == values.end()) throw std::runtime_error(fmt::format("{}: no value for {{{}}}", place(open), key));
         out += text.substr(position, open - position) + found->second;
         used.insert(key);
         position = close + 1;

@@ -54,7 +54,8 @@ struct JobReport {
 std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points, const std::string& job,
                         double stop_scale);
 
-// Replaces {name} placeholders; a placeholder without value or a value never used is an error
+// Fills {name} placeholders. A placeholder without value, a value never used, a stray } and
+// a { without its closing brace are errors naming the template, the brace ones with line and column.
 std::string fill_template(const std::string& text, const std::map<std::string, std::string>& values,
                           const std::string& name);
 

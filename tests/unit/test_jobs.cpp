@@ -19,6 +19,7 @@ namespace {
 
 const std::string source_dir = HUCEFF_SOURCE_DIR;
 const std::string results_cases = source_dir + "/tests/cases/char/results";
+const std::string template_cases = source_dir + "/tests/cases/char/templates";
 
 std::string read_text(const std::string& path) {
     std::ifstream in(path);
@@ -200,9 +201,42 @@ TEST(Template, UnusedValueFails) {
     }
 }
 
+std::string template_error(const std::string& text, const std::map<std::string, std::string>& values) {
+    try {
+        fill_template(text, values, "templates/point.sp");
+    } catch (const std::runtime_error& error) {
+        return error.what();
+    }
+    return "";
+}
+
 TEST(Template, UnclosedBraceFails) {
-    EXPECT_THROW(fill_template("a {x} b {x", {{"x", "1"}}, "t"), std::runtime_error);
-    EXPECT_THROW(fill_template("a {", {}, "t"), std::runtime_error);
+    EXPECT_EQ(template_error("a {x} b {x", {{"x", "1"}}), "templates/point.sp:1:9: { without a closing brace");
+    EXPECT_EQ(template_error("a {", {}), "templates/point.sp:1:3: { without a closing brace");
+
+    // The brace closes on a later line or after another brace
+    EXPECT_EQ(template_error("a {x\n} b", {{"x", "1"}}), "templates/point.sp:1:3: { without a closing brace");
+    EXPECT_EQ(template_error("{x}\na {b{x}", {{"x", "1"}}), "templates/point.sp:2:3: { without a closing brace");
+}
+
+TEST(Template, BraceCasesFail) {
+    std::map<std::string, std::string> values = {{"step", "1p"}, {"stop", "1n"}, {"n", "1"}};
+    for (const auto& [name, message] : std::vector<std::pair<std::string, std::string>>{
+             {"stray_brace.sp", ":2:49: stray }"}, {"unclosed_brace.sp", ":2:43: { without a closing brace"}}) {
+        std::string path = template_cases + "/" + name;
+        try {
+            fill_template(huceff::characterise::read_text(path), values, path);
+            ADD_FAILURE() << name << " filled without error";
+        } catch (const std::runtime_error& error) {
+            EXPECT_EQ(error.what(), path + message);
+        }
+    }
+}
+
+TEST(Template, StrayClosingBraceFails) {
+    EXPECT_EQ(template_error("a } {x}", {{"x", "1"}}), "templates/point.sp:1:3: stray }");
+    EXPECT_EQ(template_error("{x}\nmeas {x}}\n", {{"x", "1"}}), "templates/point.sp:2:9: stray }");
+    EXPECT_EQ(template_error("}", {}), "templates/point.sp:1:1: stray }");
 }
 
 // Rendered decks
