@@ -18,6 +18,8 @@
 #include <stdexcept>
 #include <thread>
 
+#include <sys/wait.h>
+
 namespace huceff::characterise {
 
 namespace {
@@ -243,12 +245,23 @@ JobReport run_job(const DeckSetup& setup, const Job& job, int retries) {
         }
         int status = pclose(pipe);
         ++report.sessions;
-        write_text(job.folder + "/" + log_name, log);
-        if (status == -1) throw std::runtime_error(fmt::format("{}: ngspice did not finish", job.folder));
+        if (status == -1) {
+            write_text(job.folder + "/" + log_name, log);
+            throw std::runtime_error(fmt::format("{}: ngspice did not finish", job.folder));
+        }
 
+        // A session that ended badly fails all its points, whatever lines it printed
         std::vector<std::string> failed;
-        Results results = parse_results(log, remaining, setup.time_unit, setup.header.slew_derate_from_library, failed);
-        report.results.insert(results.begin(), results.end());
+        if (WIFEXITED(status) && WEXITSTATUS(status) == 0) {
+            Results results = parse_results(log, remaining, setup.time_unit, setup.header.slew_derate_from_library,
+                                            failed);
+            report.results.insert(results.begin(), results.end());
+        } else {
+            log += WIFSIGNALED(status) ? fmt::format("huceff: ngspice ended on signal {}\n", WTERMSIG(status))
+                                       : fmt::format("huceff: ngspice exited with status {}\n", WEXITSTATUS(status));
+            for (const auto& point : remaining) failed.push_back(point.key());
+        }
+        write_text(job.folder + "/" + log_name, log);
 
         std::set<std::string> failed_keys(failed.begin(), failed.end());
         std::vector<Point> next;

@@ -64,7 +64,8 @@ std::string fill_template(const std::string& text, const std::map<std::string, s
 Results parse_results(const std::string& log, const std::vector<Point>& points, double time_unit, double derate,
                       std::vector<std::string>& failed);
 
-// One job with its retries: each retry simulates the failed points again with twice the stop time
+// One job and its retries. A retry simulates the failed points again with twice the stop time,
+// and a session that exits non-zero fails all its points.
 JobReport run_job(const DeckSetup& setup, const Job& job, int retries);
 
 // Jobs over a worker pool

@@ -20,14 +20,7 @@ namespace {
 const std::string source_dir = HUCEFF_SOURCE_DIR;
 const std::string results_cases = source_dir + "/tests/cases/char/results";
 const std::string template_cases = source_dir + "/tests/cases/char/templates";
-
-std::string read_text(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw std::runtime_error("cannot read " + path);
-    std::stringstream buffer;
-    buffer << in.rdbuf();
-    return buffer.str();
-}
+const std::string deck_cases = source_dir + "/tests/cases/char/decks";
 
 CellConfig cell_named(const std::string& name) {
     for (const auto& cell : read_cell_config(source_dir + "/cells/cells.toml"))
@@ -169,6 +162,28 @@ std::string point_line(const Point& point, const std::string& fields) {
     return "point " + point.key() + " " + fields + "\n";
 }
 
+std::string replace(std::string text, const std::string& from, const std::string& to) {
+    size_t at = text.find(from);
+    if (at == std::string::npos) throw std::runtime_error("no " + from);
+    return text.replace(at, from.size(), to);
+}
+
+// Run folder of the test, removed at the end
+class ScratchFolder {
+public:
+    explicit ScratchFolder(const std::string& name) {
+        path_ = (std::filesystem::temp_directory_path() /
+                 ("huceff_test_jobs_" + std::to_string(::getpid()) + "_" + name))
+                    .string();
+        std::filesystem::remove_all(path_);
+    }
+    ~ScratchFolder() { std::filesystem::remove_all(path_); }
+    const std::string& path() const { return path_; }
+
+private:
+    std::string path_;
+};
+
 }  // namespace
 
 // Templates
@@ -225,7 +240,7 @@ TEST(Template, BraceCasesFail) {
              {"stray_brace.sp", ":2:49: stray }"}, {"unclosed_brace.sp", ":2:43: { without a closing brace"}}) {
         std::string path = template_cases + "/" + name;
         try {
-            fill_template(huceff::characterise::read_text(path), values, path);
+            fill_template(read_text(path), values, path);
             ADD_FAILURE() << name << " filled without error";
         } catch (const std::runtime_error& error) {
             EXPECT_EQ(error.what(), path + message);
@@ -483,6 +498,33 @@ TEST(Results, NoLinesAllFail) {
     std::vector<std::string> failed;
     EXPECT_TRUE(parse_results("Error: no such vector\n", nand3_points, 1e-9, 1, failed).empty());
     EXPECT_EQ(failed.size(), 3u);
+}
+
+// ngspice sessions
+
+TEST(Sessions, NonZeroExitFailsItsPoints) {
+    DeckSetup setup = make_setup("inv_x1", Thresholds{});
+    setup.netlist = deck_cases + "/inverter_source.sp";
+    std::string chunk = read_text(deck_cases + "/exit_status.sp");
+    ScratchFolder folder("exit_status");
+
+    // Exit status 0: both points measured
+    setup.chunk_template = replace(chunk, "quit 1\n", "quit 0\n");
+    JobReport good = run_job(setup, {"inv_x1", "j00", folder.path() + "/good", {inverter_rise, inverter_fall}}, 2);
+    EXPECT_TRUE(good.failed.empty());
+    EXPECT_EQ(good.results.size(), 2u);
+    EXPECT_EQ(good.sessions, 1);
+
+    // Exit status 1: the same lines, but no point passes any of the three sessions
+    setup.chunk_template = chunk;
+    JobReport bad = run_job(setup, {"inv_x1", "j00", folder.path() + "/bad", {inverter_rise, inverter_fall}}, 2);
+    EXPECT_TRUE(bad.results.empty());
+    EXPECT_EQ(bad.failed, (std::vector<std::string>{inverter_rise.key(), inverter_fall.key()}));
+    EXPECT_EQ(bad.sessions, 3);
+    std::string log = read_text(folder.path() + "/bad/ngspice.retry2.log");
+    EXPECT_NE(log.find("point " + inverter_rise.key() + " "), std::string::npos) << log;
+    EXPECT_NE(log.find("huceff: ngspice exited with status 1\n"), std::string::npos) << log;
+    EXPECT_TRUE(read_results(folder.path() + "/bad/results.txt").empty());
 }
 
 // Kept results
