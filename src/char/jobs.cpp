@@ -32,6 +32,7 @@ constexpr double drive_resistance_estimate = 12e3;  // ohm
 constexpr double self_capacitance_estimate = 2e-15;  // farad
 constexpr double settle_time = 50e-12;  // second, before the ramp
 constexpr double step_divisor = 200;  // time step limit per output edge
+constexpr double settle_share = 0.01;  // of the swing, largest distance of the final level from its rail
 
 std::string spice_number(double value) {
     return fmt::format("{:.6g}", value);
@@ -179,9 +180,9 @@ std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points
 }
 
 Results parse_results(const std::string& log, const std::vector<Point>& points, double time_unit, double derate,
-                      std::vector<std::string>& failed) {
-    std::set<std::string> expected;
-    for (const auto& point : points) expected.insert(point.key());
+                      double vdd, std::vector<std::string>& failed) {
+    std::map<std::string, const Point*> expected;
+    for (const auto& point : points) expected[point.key()] = &point;
 
     Results results;
     std::set<std::string> seen;
@@ -192,18 +193,24 @@ Results parse_results(const std::string& log, const std::vector<Point>& points, 
         std::istringstream fields(line.substr(6));
         std::string key;
         fields >> key;
-        if (!expected.count(key)) throw std::runtime_error(fmt::format("result for unknown point '{}'", key));
+        auto found = expected.find(key);
+        if (found == expected.end()) throw std::runtime_error(fmt::format("result for unknown point '{}'", key));
         if (!seen.insert(key).second) throw std::runtime_error(fmt::format("two results for point '{}'", key));
 
-        double delay, slew, supply, input;
+        double delay, slew, supply, input, final_level;
         std::string rest;
-        if (!(fields >> delay >> slew >> supply >> input) || (fields >> rest) || !std::isfinite(delay) ||
-            !std::isfinite(slew) || !(slew > 0))
+        if (!(fields >> delay >> slew >> supply >> input >> final_level) || (fields >> rest) ||
+            !std::isfinite(delay) || !std::isfinite(slew) || !(slew > 0))
             continue;
+
+        // Output settled on its rail
+        double rail = found->second->output_edge == "rise" ? vdd : 0;
+        if (!(std::fabs(final_level - rail) <= settle_share * vdd)) continue;
+
         results[key] = Result{delay / time_unit, slew / time_unit / derate, supply, input};
     }
 
-    for (const auto& key : expected)
+    for (const auto& [key, point] : expected)
         if (!results.count(key)) failed.push_back(key);
     return results;
 }
@@ -254,7 +261,7 @@ JobReport run_job(const DeckSetup& setup, const Job& job, int retries) {
         std::vector<std::string> failed;
         if (WIFEXITED(status) && WEXITSTATUS(status) == 0) {
             Results results = parse_results(log, remaining, setup.time_unit, setup.header.slew_derate_from_library,
-                                            failed);
+                                            setup.vdd, failed);
             report.results.insert(results.begin(), results.end());
         } else {
             log += WIFSIGNALED(status) ? fmt::format("huceff: ngspice ended on signal {}\n", WTERMSIG(status))

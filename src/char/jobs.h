@@ -59,10 +59,11 @@ std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points
 std::string fill_template(const std::string& text, const std::map<std::string, std::string>& values,
                           const std::string& name);
 
-// Reads `point KEY delay slew supply_charge input_charge` lines. An unknown or repeated key
-// throws; a point with no line or an unreadable one goes to `failed`.
+// Reads `point KEY delay slew supply_charge input_charge final_level` lines. An unknown or
+// repeated key throws. A point goes to `failed` when it has no line, an unreadable one, or a
+// final output level more than 1 % of vdd from the rail of its edge.
 Results parse_results(const std::string& log, const std::vector<Point>& points, double time_unit, double derate,
-                      std::vector<std::string>& failed);
+                      double vdd, std::vector<std::string>& failed);
 
 // One job and its retries. A retry simulates the failed points again with twice the stop time,
 // and a session that exits non-zero fails all its points.

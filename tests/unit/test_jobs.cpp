@@ -2,6 +2,7 @@
 #include "char/cell_config.h"
 #include "char/function.h"
 #include "char/jobs.h"
+#include "kit/kit.h"
 
 #include <gtest/gtest.h>
 
@@ -93,6 +94,7 @@ struct Block {
     Measure slew;
     std::vector<std::string> lines;
     double stop = 0;
+    std::string final_node;  // output whose last value is echoed
 };
 
 Measure parse_measure(const std::string& line) {
@@ -123,6 +125,12 @@ std::map<std::string, Block> parse_deck(const std::string& deck) {
             block.delay = parse_measure(line);
         } else if (first == "meas" && line.find("_s trig") != std::string::npos) {
             block.slew = parse_measure(line);
+        } else if (first == "let") {
+            static const std::regex pattern(R"(let p\d+_f = v\((\w+)\)\[length\(v\((\w+)\)\) - 1\])");
+            std::smatch match;
+            if (!std::regex_match(line, match, pattern) || match[1] != match[2])
+                throw std::runtime_error("unexpected let line: " + line);
+            block.final_node = match[1];
         } else if (first == "echo" && second == "point") {
             std::string key;
             words >> key;
@@ -276,6 +284,7 @@ TEST(Deck, InverterEdgesAndThresholds) {
     expect_relative(rise.parameters.at("cload"), 0.01e-12, "cload");
     expect_measure(rise.delay, "a", 0.9, "fall", "y", 0.9, "rise");
     expect_measure(rise.slew, "y", 0.36, "rise", "y", 1.44, "rise");
+    EXPECT_EQ(rise.final_node, "y");
 
     // Output fall: the input rises
     const Block& fall = blocks.at(inverter_fall.key());
@@ -417,11 +426,11 @@ TEST(Deck, MissingSideStateOrArcFails) {
 
 TEST(Results, ReadsLinesInLibraryUnits) {
     std::string log = "Circuit: huceff characterisation inv_x1\n" +
-                      point_line(inverter_rise, "1.5E-10 2e-10 -2.5e-14 -3.6e-15") +
+                      point_line(inverter_rise, "1.5E-10 2e-10 -2.5e-14 -3.6e-15 1.8") +
                       "Note: Simulation executed from .control section\n" +
-                      point_line(inverter_fall, "1.25e-10 1e-10 -1.5e-14 3.6e-15");
+                      point_line(inverter_fall, "1.25e-10 1e-10 -1.5e-14 3.6e-15 1.2e-05");
     std::vector<std::string> failed;
-    Results results = parse_results(log, {inverter_rise, inverter_fall}, 1e-9, 0.5, failed);
+    Results results = parse_results(log, {inverter_rise, inverter_fall}, 1e-9, 0.5, 1.8, failed);
     EXPECT_TRUE(failed.empty());
     ASSERT_EQ(results.size(), 2u);
 
@@ -438,7 +447,7 @@ TEST(Results, ReadsLinesInLibraryUnits) {
     EXPECT_EQ(fall.input_charge, 3.6e-15);
 
     // Picoseconds as the library unit
-    results = parse_results(log, {inverter_rise, inverter_fall}, 1e-12, 1, failed);
+    results = parse_results(log, {inverter_rise, inverter_fall}, 1e-12, 1, 1.8, failed);
     EXPECT_NEAR(results.at(inverter_rise.key()).delay, 150, 1e-9);
     EXPECT_NEAR(results.at(inverter_rise.key()).slew, 200, 1e-9);
 }
@@ -450,14 +459,14 @@ TEST(Results, UnreadablePointsFail) {
     };
 
     // A failed meas leaves its field out of the echo line
-    std::string log = point_line(points[0], "1e-10 2e-10 -2.5e-14 -3.6e-15") +
-                      point_line(points[1], "2e-10 -2.5e-14 -3.6e-15") +
-                      point_line(points[2], "1e-10 abc -2.5e-14 -3.6e-15") +
-                      point_line(points[3], "1e-10 2e-10 -2.5e-14 -3.6e-15 7") +
-                      point_line(points[4], "1e-10 0 -2.5e-14 -3.6e-15") +
-                      point_line(points[5], "1e-10 2e-10 -2.5e-14 -3.6e-15x");
+    std::string log = point_line(points[0], "1e-10 2e-10 -2.5e-14 -3.6e-15 1.8") +
+                      point_line(points[1], "2e-10 -2.5e-14 -3.6e-15 1.8") +
+                      point_line(points[2], "1e-10 abc -2.5e-14 -3.6e-15 1.8") +
+                      point_line(points[3], "1e-10 2e-10 -2.5e-14 -3.6e-15 1.8 7") +
+                      point_line(points[4], "1e-10 0 -2.5e-14 -3.6e-15 1.8") +
+                      point_line(points[5], "1e-10 2e-10 -2.5e-14 -3.6e-15 1.8x");
     std::vector<std::string> failed;
-    Results results = parse_results(log, points, 1e-9, 1, failed);
+    Results results = parse_results(log, points, 1e-9, 1, 1.8, failed);
     ASSERT_EQ(results.size(), 1u);
     EXPECT_TRUE(results.count(points[0].key()));
     std::sort(failed.begin(), failed.end());
@@ -467,25 +476,69 @@ TEST(Results, UnreadablePointsFail) {
     EXPECT_EQ(failed, expected);
 }
 
+TEST(Results, FinalLevelWithinOnePercentOfTheRail) {
+    // 1 % of 1.8 V is 18 mV: a rising output settles on 1.8 V, a falling one on 0 V
+    struct Case {
+        std::string edge;
+        std::string final_level;
+        bool passes;
+    };
+    std::vector<Case> cases = {
+        {"rise", "1.7821", true}, {"rise", "1.7819", false}, {"rise", "1.8179", true}, {"rise", "1.8181", false},
+        {"fall", "0.0179", true}, {"fall", "0.0181", false}, {"fall", "-0.0179", true}, {"fall", "-0.0181", false},
+    };
+    for (const auto& test : cases) {
+        Point point{"A", "Y", test.edge, 0, 0.3, 0.01};
+        std::vector<std::string> failed;
+        Results results =
+            parse_results(point_line(point, "1e-10 2e-10 -2.5e-14 -3.6e-15 " + test.final_level), {point}, 1e-9, 1, 1.8, failed);
+        EXPECT_EQ(results.count(point.key()), test.passes ? 1u : 0u) << test.edge << " " << test.final_level;
+        EXPECT_EQ(failed.size(), test.passes ? 0u : 1u) << test.edge << " " << test.final_level;
+    }
+}
+
+TEST(Results, RailFollowsTheSupply) {
+    // At 1.6 V the rising rail is 1.6 V and 1 % is 16 mV
+    std::vector<std::string> failed;
+    EXPECT_EQ(parse_results(point_line(inverter_rise, "1e-10 2e-10 -2.5e-14 -3.6e-15 1.5841"), {inverter_rise}, 1e-9, 1,
+                            1.6, failed).size(), 1u);
+    EXPECT_TRUE(parse_results(point_line(inverter_rise, "1e-10 2e-10 -2.5e-14 -3.6e-15 1.5839"), {inverter_rise}, 1e-9, 1,
+                              1.6, failed).empty());
+    EXPECT_TRUE(parse_results(point_line(inverter_rise, "1e-10 2e-10 -2.5e-14 -3.6e-15 1.8"), {inverter_rise}, 1e-9, 1,
+                              1.6, failed).empty());
+}
+
+TEST(Results, MissingOrGarbledFinalLevelFails) {
+    // A failed find leaves its field out of the echo line
+    for (const char* fields : {"1e-10 2e-10 -2.5e-14 -3.6e-15", "1e-10 2e-10 -2.5e-14 -3.6e-15 abc",
+                               "1e-10 2e-10 -2.5e-14 -3.6e-15 nan", "1e-10 2e-10 -2.5e-14 -3.6e-15 1.8v"}) {
+        std::vector<std::string> failed;
+        EXPECT_TRUE(parse_results(point_line(inverter_rise, fields), {inverter_rise}, 1e-9, 1, 1.8, failed).empty())
+            << fields;
+        EXPECT_EQ(failed, std::vector<std::string>{inverter_rise.key()}) << fields;
+    }
+}
+
 TEST(Results, UnknownKeyThrows) {
     Point other{"A", "Y", "rise", 0, 0.7, 0.01};
     std::vector<std::string> failed;
-    EXPECT_THROW(parse_results(point_line(other, "1e-10 2e-10 -2.5e-14 -3.6e-15"), {inverter_rise}, 1e-9, 1, failed),
+    EXPECT_THROW(parse_results(point_line(other, "1e-10 2e-10 -2.5e-14 -3.6e-15 1.8"), {inverter_rise}, 1e-9, 1, 1.8,
+                               failed),
                  std::runtime_error);
 }
 
 TEST(Results, RepeatedKeyThrows) {
-    std::string line = point_line(inverter_rise, "1e-10 2e-10 -2.5e-14 -3.6e-15");
+    std::string line = point_line(inverter_rise, "1e-10 2e-10 -2.5e-14 -3.6e-15 1.8");
     std::vector<std::string> failed;
-    EXPECT_THROW(parse_results(line + line, {inverter_rise}, 1e-9, 1, failed), std::runtime_error);
+    EXPECT_THROW(parse_results(line + line, {inverter_rise}, 1e-9, 1, 1.8, failed), std::runtime_error);
 }
 
 TEST(Results, MatchedByKeyWhateverTheOrder) {
     // Three arcs at one slew and load: the first has no line, the other two come in reverse order
-    std::string log = point_line(nand3_points[2], "3e-11 9e-11 -1e-14 -3e-15") +
-                      point_line(nand3_points[1], "2e-11 8e-11 -2e-14 -2e-15");
+    std::string log = point_line(nand3_points[2], "3e-11 9e-11 -1e-14 -3e-15 1.8") +
+                      point_line(nand3_points[1], "2e-11 8e-11 -2e-14 -2e-15 1.8");
     std::vector<std::string> failed;
-    Results results = parse_results(log, nand3_points, 1e-9, 1, failed);
+    Results results = parse_results(log, nand3_points, 1e-9, 1, 1.8, failed);
     ASSERT_EQ(results.size(), 2u);
     EXPECT_NEAR(results.at(nand3_points[1].key()).delay, 0.02, 1e-12);
     EXPECT_NEAR(results.at(nand3_points[1].key()).slew, 0.08, 1e-12);
@@ -496,7 +549,7 @@ TEST(Results, MatchedByKeyWhateverTheOrder) {
 
 TEST(Results, NoLinesAllFail) {
     std::vector<std::string> failed;
-    EXPECT_TRUE(parse_results("Error: no such vector\n", nand3_points, 1e-9, 1, failed).empty());
+    EXPECT_TRUE(parse_results("Error: no such vector\n", nand3_points, 1e-9, 1, 1.8, failed).empty());
     EXPECT_EQ(failed.size(), 3u);
 }
 
@@ -525,6 +578,41 @@ TEST(Sessions, NonZeroExitFailsItsPoints) {
     EXPECT_NE(log.find("point " + inverter_rise.key() + " "), std::string::npos) << log;
     EXPECT_NE(log.find("huceff: ngspice exited with status 1\n"), std::string::npos) << log;
     EXPECT_TRUE(read_results(folder.path() + "/bad/results.txt").empty());
+}
+
+TEST(Sessions, CutStopTimeFailsTheSettleCheck) {
+    DeckSetup setup = make_setup("inv_x1", Thresholds{});
+    setup.models = huceff::kit::kit_path("sky130A/libs.tech/combined/sky130.lib.spice");
+    ScratchFolder folder("cut_stop");
+    std::filesystem::create_directories(folder.path());
+    write_text(folder.path() + "/.spiceinit", setup.spiceinit);
+
+    // Half the usual stop time: the small load settles, the large one is still rising
+    Point settled{"A", "Y", "fall", 0, 0.01, 0.0005};
+    Point cut{"A", "Y", "rise", 0, 0.01, 0.2};
+    write_text(folder.path() + "/deck.sp", render_deck(setup, {settled, cut}, "cut", 0.5));
+    std::string command = "cd '" + folder.path() + "' && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1";
+    ASSERT_EQ(std::system(command.c_str()), 0);
+    std::string log = read_text(folder.path() + "/ngspice.log");
+
+    // The cut point has its delay and slew, and a final level past 1.44 V but short of 1.782 V
+    std::string start = "point " + cut.key() + " ";
+    size_t at = log.find(start);
+    ASSERT_NE(at, std::string::npos) << log;
+    std::istringstream fields(log.substr(at + start.size(), log.find('\n', at) - at - start.size()));
+    std::vector<double> values;
+    for (double value; fields >> value;) values.push_back(value);
+    ASSERT_EQ(values.size(), 5u) << log.substr(at);
+    EXPECT_GT(values[0], 0);
+    EXPECT_GT(values[1], 0);
+    EXPECT_GT(values[4], 1.44);
+    EXPECT_LT(values[4], 1.782);
+
+    std::vector<std::string> failed;
+    Results results = parse_results(log, {settled, cut}, setup.time_unit, 1, setup.vdd, failed);
+    EXPECT_EQ(results.size(), 1u);
+    EXPECT_TRUE(results.count(settled.key()));
+    EXPECT_EQ(failed, std::vector<std::string>{cut.key()});
 }
 
 // Kept results
