@@ -93,6 +93,15 @@ public:
             if (!in_ports(pin))
                 fail(where + ".outputs", pin + " is not in ports");
 
+        // The deck loads one output only
+        if (cell.outputs.size() > 1) {
+            std::string names;
+            for (const auto& pin : cell.outputs)
+                names += (names.empty() ? "" : ", ") + pin;
+            fail(where + ".outputs",
+                 "cell " + name + " has outputs " + names + ", and we characterise cells of one output only");
+        }
+
         // Functions
         const toml::node* functions = table->get("function");
         if (!functions)

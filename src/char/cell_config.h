@@ -17,7 +17,7 @@ struct CellConfig {
     std::map<std::string, std::string> functions;  // output pin to Liberty function
 };
 
-// Cells in file order; throws std::runtime_error naming the file and key
+// Cells in file order. Errors name the file and key, and a cell of several outputs is refused.
 std::vector<CellConfig> read_cell_config(const std::string& path);
 
 }  // namespace huceff::characterise

@@ -4,6 +4,7 @@
 #include "common/text.h"
 
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 
 #include <algorithm>
 #include <atomic>
@@ -86,6 +87,9 @@ std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points
                         double stop_scale) {
     const auto& header = setup.header;
     const auto& cell = setup.cell;
+    if (cell.outputs.size() != 1)
+        throw std::runtime_error(fmt::format("{}: outputs {}: the deck loads exactly one output", cell.name,
+                                             fmt::join(cell.outputs, ", ")));
 
     // Sources and parameters
     std::string parameters = ".param";

@@ -50,7 +50,8 @@ struct JobReport {
     int sessions = 0;
 };
 
-// Deck text of the points, with every stop time times stop_scale
+// Deck text of the points, with every stop time times stop_scale.
+// A cell with other than one output is refused, as the deck loads one output only.
 std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points, const std::string& job,
                         double stop_scale);
 

@@ -127,6 +127,17 @@ TEST(CellConfig, PinsMustBePorts) {
     EXPECT_NE(config_error(replace(good_cell, "Y = \"!A\"", "Y = \"!A\", Z = \"A\"")), "");
 }
 
+TEST(CellConfig, SeveralOutputsFail) {
+    std::string path = source_dir + "/tests/cases/char/cells/two_outputs.toml";
+    try {
+        read_cell_config(path);
+        FAIL() << "no error";
+    } catch (const std::runtime_error& error) {
+        EXPECT_EQ(std::string(error.what()), path + ": cell.inv_buf_x1.outputs: cell inv_buf_x1 has outputs X, Y, "
+                                                    "and we characterise cells of one output only");
+    }
+}
+
 TEST(CellConfig, MissingOrGarbledFileFails) {
     EXPECT_THROW(read_cell_config(source_dir + "/cells/no_such_file.toml"), std::runtime_error);
     std::string error = config_error("[cell.inv_x1\nnetlist = 1\n");

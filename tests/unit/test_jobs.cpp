@@ -415,6 +415,22 @@ TEST(Deck, SideStatesOfXor) {
     EXPECT_EQ(negative.delay.target_edge, "rise");
 }
 
+TEST(Deck, SeveralOutputsFail) {
+    // A cell made up for the test: the deck would load X alone
+    DeckSetup setup = make_setup("inv_x1", Thresholds{});
+    setup.cell.name = "inv_buf_test";
+    setup.cell.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "X", "Y"};
+    setup.cell.outputs = {"X", "Y"};
+    setup.cell.functions = {{"X", "A"}, {"Y", "!A"}};
+    setup.arcs = derive_arcs(setup.cell);
+    try {
+        render_deck(setup, {{"A", "Y", "rise", 0, 0.3, 0.01}}, "j00", 1);
+        FAIL() << "no error";
+    } catch (const std::runtime_error& error) {
+        EXPECT_EQ(std::string(error.what()), "inv_buf_test: outputs X, Y: the deck loads exactly one output");
+    }
+}
+
 TEST(Deck, MissingSideStateOrArcFails) {
     DeckSetup setup = make_setup("inv_x1", Thresholds{});
     EXPECT_THROW(render_deck(setup, {{"A", "Y", "rise", 1, 0.3, 0.01}}, "j00", 1), std::runtime_error);
