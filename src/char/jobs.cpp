@@ -4,6 +4,7 @@
 #include "common/text.h"
 
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 
 #include <algorithm>
 #include <atomic>
@@ -18,6 +19,8 @@
 #include <stdexcept>
 #include <thread>
 
+#include <sys/wait.h>
+
 namespace huceff::characterise {
 
 namespace {
@@ -30,8 +33,9 @@ constexpr double drive_resistance_estimate = 12e3;  // ohm
 constexpr double self_capacitance_estimate = 2e-15;  // farad
 constexpr double settle_time = 50e-12;  // second, before the ramp
 constexpr double step_divisor = 200;  // time step limit per output edge
+constexpr double settle_share = 0.01;  // of the swing, largest distance of the final level from its rail
 
-std::string si(double value) {
+std::string spice_number(double value) {
     return fmt::format("{:.6g}", value);
 }
 
@@ -45,18 +49,29 @@ const Arc& find_arc(const DeckSetup& setup, const Point& point) {
 
 std::string fill_template(const std::string& text, const std::map<std::string, std::string>& values,
                           const std::string& name) {
+    auto place = [&](size_t at) {
+        size_t line_start = text.rfind('\n', at);
+        line_start = line_start == std::string::npos ? 0 : line_start + 1;
+        size_t line = size_t(std::count(text.begin(), text.begin() + long(at), '\n')) + 1;
+        return fmt::format("{}:{}:{}", name, line, at - line_start + 1);
+    };
+
     std::string out;
     std::set<std::string> used;
     size_t position = 0;
     while (true) {
-        size_t open = text.find('{', position);
+        size_t open = text.find_first_of("{}", position);
         if (open == std::string::npos) break;
-        size_t close = text.find('}', open);
-        if (close == std::string::npos) throw std::runtime_error(fmt::format("{}: unclosed placeholder", name));
+        if (text[open] == '}') throw std::runtime_error(fmt::format("{}: stray }}", place(open)));
+
+        // A placeholder ends on its own line, before any other brace
+        size_t close = text.find_first_of("{}\n", open + 1);
+        if (close == std::string::npos || text[close] != '}')
+            throw std::runtime_error(fmt::format("{}: {{ without a closing brace", place(open)));
 
         std::string key = text.substr(open + 1, close - open - 1);
         auto found = values.find(key);
-        if (found == values.end()) throw std::runtime_error(fmt::format("{}: no value for {{{}}}", name, key));
+        if (found == values.end()) throw std::runtime_error(fmt::format("{}: no value for {{{}}}", place(open), key));
         out += text.substr(position, open - position) + found->second;
         used.insert(key);
         position = close + 1;
@@ -72,6 +87,9 @@ std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points
                         double stop_scale) {
     const auto& header = setup.header;
     const auto& cell = setup.cell;
+    if (cell.outputs.size() != 1)
+        throw std::runtime_error(fmt::format("{}: outputs {}: the deck loads exactly one output", cell.name,
+                                             fmt::join(cell.outputs, ", ")));
 
     // Sources and parameters
     std::string parameters = ".param";
@@ -103,9 +121,9 @@ std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points
         bool output_rise = point.output_edge == "rise";
         bool input_rise = state.timing_sense == "positive_unate" ? output_rise : !output_rise;
 
-        double lower_pct = input_rise ? header.slew_lower_threshold_pct_rise : header.slew_lower_threshold_pct_fall;
-        double upper_pct = input_rise ? header.slew_upper_threshold_pct_rise : header.slew_upper_threshold_pct_fall;
-        double ramp = point.slew * setup.time_unit * header.slew_derate_from_library / ((upper_pct - lower_pct) / 100.0);
+        double lower_percent = input_rise ? header.slew_lower_threshold_pct_rise : header.slew_lower_threshold_pct_fall;
+        double upper_percent = input_rise ? header.slew_upper_threshold_pct_rise : header.slew_upper_threshold_pct_fall;
+        double ramp = point.slew * setup.time_unit * header.slew_derate_from_library / ((upper_percent - lower_percent) / 100.0);
         double load = point.load * setup.capacitance_unit;
 
         double output_time = drive_resistance_estimate * (load + self_capacitance_estimate);
@@ -122,28 +140,28 @@ std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points
             } else {
                 from = to = state.levels.at(pin) ? setup.vdd : 0;
             }
-            alterparams += fmt::format("alterparam lo_{}={}\nalterparam hi_{}={}\n", lower(pin), si(from), lower(pin), si(to));
+            alterparams += fmt::format("alterparam lo_{}={}\nalterparam hi_{}={}\n", lower(pin), spice_number(from), lower(pin), spice_number(to));
         }
-        alterparams += fmt::format("alterparam tramp={}\nalterparam cload={}", si(ramp), si(load));
+        alterparams += fmt::format("alterparam tramp={}\nalterparam cload={}", spice_number(ramp), spice_number(load));
 
-        double input_pct = input_rise ? header.input_threshold_pct_rise : header.input_threshold_pct_fall;
-        double output_pct = output_rise ? header.output_threshold_pct_rise : header.output_threshold_pct_fall;
+        double input_percent = input_rise ? header.input_threshold_pct_rise : header.input_threshold_pct_fall;
+        double output_percent = output_rise ? header.output_threshold_pct_rise : header.output_threshold_pct_fall;
         double slew_low = (output_rise ? header.slew_lower_threshold_pct_rise : header.slew_lower_threshold_pct_fall) / 100 * setup.vdd;
         double slew_high = (output_rise ? header.slew_upper_threshold_pct_rise : header.slew_upper_threshold_pct_fall) / 100 * setup.vdd;
 
         control += fill_template(setup.point_template,
                                  {{"alterparams", alterparams},
-                                  {"step", si(step)},
-                                  {"stop", si(stop)},
+                                  {"step", spice_number(step)},
+                                  {"stop", spice_number(stop)},
                                   {"n", std::to_string(n)},
                                   {"related", lower(point.related_pin)},
                                   {"output", lower(point.output_pin)},
-                                  {"input_threshold", si(input_pct / 100 * setup.vdd)},
-                                  {"output_threshold", si(output_pct / 100 * setup.vdd)},
+                                  {"input_threshold", spice_number(input_percent / 100 * setup.vdd)},
+                                  {"output_threshold", spice_number(output_percent / 100 * setup.vdd)},
                                   {"input_edge", input_rise ? "rise" : "fall"},
                                   {"output_edge", output_rise ? "rise" : "fall"},
-                                  {"slew_start", si(output_rise ? slew_low : slew_high)},
-                                  {"slew_end", si(output_rise ? slew_high : slew_low)},
+                                  {"slew_start", spice_number(output_rise ? slew_low : slew_high)},
+                                  {"slew_end", spice_number(output_rise ? slew_high : slew_low)},
                                   {"key", point.key()}},
                                  "templates/point.sp");
     }
@@ -155,9 +173,9 @@ std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points
                           {"models", setup.models},
                           {"section", setup.section},
                           {"netlist", setup.netlist},
-                          {"temperature", si(setup.temperature)},
-                          {"settle", si(settle_time)},
-                          {"vdd", si(setup.vdd)},
+                          {"temperature", spice_number(setup.temperature)},
+                          {"settle", spice_number(settle_time)},
+                          {"vdd", spice_number(setup.vdd)},
                           {"sources", sources},
                           {"instance", instance},
                           {"output", lower(cell.outputs.front())},
@@ -166,9 +184,9 @@ std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points
 }
 
 Results parse_results(const std::string& log, const std::vector<Point>& points, double time_unit, double derate,
-                      std::vector<std::string>& failed) {
-    std::set<std::string> expected;
-    for (const auto& point : points) expected.insert(point.key());
+                      double vdd, std::vector<std::string>& failed) {
+    std::map<std::string, const Point*> expected;
+    for (const auto& point : points) expected[point.key()] = &point;
 
     Results results;
     std::set<std::string> seen;
@@ -179,18 +197,24 @@ Results parse_results(const std::string& log, const std::vector<Point>& points, 
         std::istringstream fields(line.substr(6));
         std::string key;
         fields >> key;
-        if (!expected.count(key)) throw std::runtime_error(fmt::format("result for unknown point '{}'", key));
+        auto found = expected.find(key);
+        if (found == expected.end()) throw std::runtime_error(fmt::format("result for unknown point '{}'", key));
         if (!seen.insert(key).second) throw std::runtime_error(fmt::format("two results for point '{}'", key));
 
-        double delay, slew, supply, input;
+        double delay, slew, supply, input, final_level;
         std::string rest;
-        if (!(fields >> delay >> slew >> supply >> input) || (fields >> rest) || !std::isfinite(delay) ||
-            !std::isfinite(slew) || !(slew > 0))
+        if (!(fields >> delay >> slew >> supply >> input >> final_level) || (fields >> rest) ||
+            !std::isfinite(delay) || !std::isfinite(slew) || !(slew > 0))
             continue;
+
+        // Output settled on its rail
+        double rail = found->second->output_edge == "rise" ? vdd : 0;
+        if (!(std::fabs(final_level - rail) <= settle_share * vdd)) continue;
+
         results[key] = Result{delay / time_unit, slew / time_unit / derate, supply, input};
     }
 
-    for (const auto& key : expected)
+    for (const auto& [key, point] : expected)
         if (!results.count(key)) failed.push_back(key);
     return results;
 }
@@ -209,11 +233,12 @@ JobReport run_job(const DeckSetup& setup, const Job& job, int retries) {
         std::string log_name = "ngspice" + suffix + ".log";
         write_text(job.folder + "/" + deck, render_deck(setup, remaining, job.name + suffix, stop_scale));
 
-        // One ngspice process on one thread; point lines are timed as they arrive
+        // One thread per ngspice run
         std::string command = fmt::format("cd '{}' && OMP_NUM_THREADS=1 exec stdbuf -oL ngspice -b {} 2>&1", job.folder, deck);
         FILE* pipe = popen(command.c_str(), "r");
         if (!pipe) throw std::runtime_error(fmt::format("{}: cannot start ngspice", job.folder));
 
+        // Point costs as lines arrive
         std::string log;
         char buffer[4096];
         auto session_start = Clock::now();
@@ -231,12 +256,23 @@ JobReport run_job(const DeckSetup& setup, const Job& job, int retries) {
         }
         int status = pclose(pipe);
         ++report.sessions;
-        write_text(job.folder + "/" + log_name, log);
-        if (status == -1) throw std::runtime_error(fmt::format("{}: ngspice did not finish", job.folder));
+        if (status == -1) {
+            write_text(job.folder + "/" + log_name, log);
+            throw std::runtime_error(fmt::format("{}: ngspice did not finish", job.folder));
+        }
 
+        // A session that ended badly fails all its points, whatever lines it printed
         std::vector<std::string> failed;
-        Results results = parse_results(log, remaining, setup.time_unit, setup.header.slew_derate_from_library, failed);
-        report.results.insert(results.begin(), results.end());
+        if (WIFEXITED(status) && WEXITSTATUS(status) == 0) {
+            Results results = parse_results(log, remaining, setup.time_unit, setup.header.slew_derate_from_library,
+                                            setup.vdd, failed);
+            report.results.insert(results.begin(), results.end());
+        } else {
+            log += WIFSIGNALED(status) ? fmt::format("huceff: ngspice ended on signal {}\n", WTERMSIG(status))
+                                       : fmt::format("huceff: ngspice exited with status {}\n", WEXITSTATUS(status));
+            for (const auto& point : remaining) failed.push_back(point.key());
+        }
+        write_text(job.folder + "/" + log_name, log);
 
         std::set<std::string> failed_keys(failed.begin(), failed.end());
         std::vector<Point> next;

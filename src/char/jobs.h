@@ -12,7 +12,7 @@
 
 namespace huceff::characterise {
 
-// All that a deck of one cell at one corner needs
+// Deck inputs of one cell and corner
 struct DeckSetup {
     CellConfig cell;
     std::vector<Arc> arcs;
@@ -50,32 +50,36 @@ struct JobReport {
     int sessions = 0;
 };
 
-// Deck text for the points; stop_scale stretches every stop time for a retry
+// Deck text of the points, with every stop time times stop_scale.
+// A cell with other than one output is refused, as the deck loads one output only.
 std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points, const std::string& job,
                         double stop_scale);
 
-// Replaces {name} placeholders; a placeholder without value or a value never used is an error
+// Fills {name} placeholders. A placeholder without value, a value never used, a stray } and
+// a { without its closing brace are errors naming the template, the brace ones with line and column.
 std::string fill_template(const std::string& text, const std::map<std::string, std::string>& values,
                           const std::string& name);
 
-// Reads `point KEY delay slew supply_charge input_charge` lines. An unknown or repeated key
-// throws; a point with no line or an unreadable one goes to `failed`.
+// Reads `point KEY delay slew supply_charge input_charge final_level` lines. An unknown or
+// repeated key throws. A point goes to `failed` when it has no line, an unreadable one, or a
+// final output level more than 1 % of vdd from the rail of its edge.
 Results parse_results(const std::string& log, const std::vector<Point>& points, double time_unit, double derate,
-                      std::vector<std::string>& failed);
+                      double vdd, std::vector<std::string>& failed);
 
-// One job with its retries: each retry simulates the failed points again with twice the stop time
+// One job and its retries. A retry simulates the failed points again with twice the stop time,
+// and a session that exits non-zero fails all its points.
 JobReport run_job(const DeckSetup& setup, const Job& job, int retries);
 
-// Jobs over a pool of workers; progress is called after each job
+// Jobs over a worker pool
 using Progress = std::function<void(const JobReport&, size_t done, size_t total)>;
 std::vector<JobReport> run_jobs(const std::map<std::string, DeckSetup>& setups, const std::vector<Job>& jobs,
                                 int workers, int retries, const Progress& progress);
 
-// Whole text files; a file that cannot be read or written throws
+// Whole text files
 std::string read_text(const std::string& path);
 void write_text(const std::string& path, const std::string& text);
 
-// Parsed results kept in a run folder, so Liberty can be written again without simulating
+// Results kept in a run folder
 void write_results(const std::string& path, const Results& results);
 Results read_results(const std::string& path);
 

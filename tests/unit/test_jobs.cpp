@@ -2,6 +2,7 @@
 #include "char/cell_config.h"
 #include "char/function.h"
 #include "char/jobs.h"
+#include "kit/kit.h"
 
 #include <gtest/gtest.h>
 
@@ -19,14 +20,8 @@ namespace {
 
 const std::string source_dir = HUCEFF_SOURCE_DIR;
 const std::string results_cases = source_dir + "/tests/cases/char/results";
-
-std::string read_text(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw std::runtime_error("cannot read " + path);
-    std::stringstream buffer;
-    buffer << in.rdbuf();
-    return buffer.str();
-}
+const std::string template_cases = source_dir + "/tests/cases/char/templates";
+const std::string deck_cases = source_dir + "/tests/cases/char/decks";
 
 CellConfig cell_named(const std::string& name) {
     for (const auto& cell : read_cell_config(source_dir + "/cells/cells.toml"))
@@ -41,7 +36,7 @@ struct Thresholds {
     double derate = 1;
 };
 
-huceff::liberty::Header make_header(const Thresholds& pct) {
+huceff::liberty::Header make_header(const Thresholds& thresholds) {
     huceff::liberty::Header header;
     header.time_unit = "1ns";
     header.voltage_unit = "1V";
@@ -49,26 +44,26 @@ huceff::liberty::Header make_header(const Thresholds& pct) {
     header.leakage_power_unit = "1nW";
     header.capacitive_load_scale = 1;
     header.capacitive_load_unit = "pf";
-    header.slew_lower_threshold_pct_rise = pct.lower_rise;
-    header.slew_upper_threshold_pct_rise = pct.upper_rise;
-    header.slew_lower_threshold_pct_fall = pct.lower_fall;
-    header.slew_upper_threshold_pct_fall = pct.upper_fall;
-    header.input_threshold_pct_rise = pct.input_rise;
-    header.input_threshold_pct_fall = pct.input_fall;
-    header.output_threshold_pct_rise = pct.output_rise;
-    header.output_threshold_pct_fall = pct.output_fall;
-    header.slew_derate_from_library = pct.derate;
+    header.slew_lower_threshold_pct_rise = thresholds.lower_rise;
+    header.slew_upper_threshold_pct_rise = thresholds.upper_rise;
+    header.slew_lower_threshold_pct_fall = thresholds.lower_fall;
+    header.slew_upper_threshold_pct_fall = thresholds.upper_fall;
+    header.input_threshold_pct_rise = thresholds.input_rise;
+    header.input_threshold_pct_fall = thresholds.input_fall;
+    header.output_threshold_pct_rise = thresholds.output_rise;
+    header.output_threshold_pct_fall = thresholds.output_fall;
+    header.slew_derate_from_library = thresholds.derate;
     header.nom_voltage = 1.8;
     header.nom_temperature = 25;
     header.nom_process = 1;
     return header;
 }
 
-DeckSetup make_setup(const std::string& name, const Thresholds& pct) {
+DeckSetup make_setup(const std::string& name, const Thresholds& thresholds) {
     DeckSetup setup;
     setup.cell = cell_named(name);
     setup.arcs = derive_arcs(setup.cell);
-    setup.header = make_header(pct);
+    setup.header = make_header(thresholds);
     setup.corner = "tt_025C_1v80";
     setup.section = "tt";
     setup.models = "/models/combined/sky130.lib.spice";
@@ -99,6 +94,7 @@ struct Block {
     Measure slew;
     std::vector<std::string> lines;
     double stop = 0;
+    std::string final_node;  // output whose last value is echoed
 };
 
 Measure parse_measure(const std::string& line) {
@@ -129,6 +125,12 @@ std::map<std::string, Block> parse_deck(const std::string& deck) {
             block.delay = parse_measure(line);
         } else if (first == "meas" && line.find("_s trig") != std::string::npos) {
             block.slew = parse_measure(line);
+        } else if (first == "let") {
+            static const std::regex pattern(R"(let p\d+_f = v\((\w+)\)\[length\(v\((\w+)\)\) - 1\])");
+            std::smatch match;
+            if (!std::regex_match(line, match, pattern) || match[1] != match[2])
+                throw std::runtime_error("unexpected let line: " + line);
+            block.final_node = match[1];
         } else if (first == "echo" && second == "point") {
             std::string key;
             words >> key;
@@ -168,6 +170,28 @@ std::string point_line(const Point& point, const std::string& fields) {
     return "point " + point.key() + " " + fields + "\n";
 }
 
+std::string replace(std::string text, const std::string& from, const std::string& to) {
+    size_t at = text.find(from);
+    if (at == std::string::npos) throw std::runtime_error("no " + from);
+    return text.replace(at, from.size(), to);
+}
+
+// Run folder of the test, removed at the end
+class ScratchFolder {
+public:
+    explicit ScratchFolder(const std::string& name) {
+        path_ = (std::filesystem::temp_directory_path() /
+                 ("huceff_test_jobs_" + std::to_string(::getpid()) + "_" + name))
+                    .string();
+        std::filesystem::remove_all(path_);
+    }
+    ~ScratchFolder() { std::filesystem::remove_all(path_); }
+    const std::string& path() const { return path_; }
+
+private:
+    std::string path_;
+};
+
 }  // namespace
 
 // Templates
@@ -200,9 +224,42 @@ TEST(Template, UnusedValueFails) {
     }
 }
 
+std::string template_error(const std::string& text, const std::map<std::string, std::string>& values) {
+    try {
+        fill_template(text, values, "templates/point.sp");
+    } catch (const std::runtime_error& error) {
+        return error.what();
+    }
+    return "";
+}
+
 TEST(Template, UnclosedBraceFails) {
-    EXPECT_THROW(fill_template("a {x} b {x", {{"x", "1"}}, "t"), std::runtime_error);
-    EXPECT_THROW(fill_template("a {", {}, "t"), std::runtime_error);
+    EXPECT_EQ(template_error("a {x} b {x", {{"x", "1"}}), "templates/point.sp:1:9: { without a closing brace");
+    EXPECT_EQ(template_error("a {", {}), "templates/point.sp:1:3: { without a closing brace");
+
+    // The brace closes on a later line or after another brace
+    EXPECT_EQ(template_error("a {x\n} b", {{"x", "1"}}), "templates/point.sp:1:3: { without a closing brace");
+    EXPECT_EQ(template_error("{x}\na {b{x}", {{"x", "1"}}), "templates/point.sp:2:3: { without a closing brace");
+}
+
+TEST(Template, BraceCasesFail) {
+    std::map<std::string, std::string> values = {{"step", "1p"}, {"stop", "1n"}, {"n", "1"}};
+    for (const auto& [name, message] : std::vector<std::pair<std::string, std::string>>{
+             {"stray_brace.sp", ":2:49: stray }"}, {"unclosed_brace.sp", ":2:43: { without a closing brace"}}) {
+        std::string path = template_cases + "/" + name;
+        try {
+            fill_template(read_text(path), values, path);
+            ADD_FAILURE() << name << " filled without error";
+        } catch (const std::runtime_error& error) {
+            EXPECT_EQ(error.what(), path + message);
+        }
+    }
+}
+
+TEST(Template, StrayClosingBraceFails) {
+    EXPECT_EQ(template_error("a } {x}", {{"x", "1"}}), "templates/point.sp:1:3: stray }");
+    EXPECT_EQ(template_error("{x}\nmeas {x}}\n", {{"x", "1"}}), "templates/point.sp:2:9: stray }");
+    EXPECT_EQ(template_error("}", {}), "templates/point.sp:1:1: stray }");
 }
 
 // Rendered decks
@@ -227,6 +284,7 @@ TEST(Deck, InverterEdgesAndThresholds) {
     expect_relative(rise.parameters.at("cload"), 0.01e-12, "cload");
     expect_measure(rise.delay, "a", 0.9, "fall", "y", 0.9, "rise");
     expect_measure(rise.slew, "y", 0.36, "rise", "y", 1.44, "rise");
+    EXPECT_EQ(rise.final_node, "y");
 
     // Output fall: the input rises
     const Block& fall = blocks.at(inverter_fall.key());
@@ -262,10 +320,10 @@ TEST(Deck, EveryKeyEchoedOnce) {
 }
 
 TEST(Deck, TenAndNinetyThresholds) {
-    Thresholds pct;
-    pct.lower_rise = pct.lower_fall = 10;
-    pct.upper_rise = pct.upper_fall = 90;
-    auto blocks = parse_deck(render_deck(make_setup("inv_x1", pct), {inverter_rise, inverter_fall}, "j00", 1));
+    Thresholds thresholds;
+    thresholds.lower_rise = thresholds.lower_fall = 10;
+    thresholds.upper_rise = thresholds.upper_fall = 90;
+    auto blocks = parse_deck(render_deck(make_setup("inv_x1", thresholds), {inverter_rise, inverter_fall}, "j00", 1));
     expect_relative(blocks.at(inverter_rise.key()).parameters.at("tramp"), 0.3e-9 / 0.8, "tramp");
     expect_relative(blocks.at(inverter_fall.key()).parameters.at("tramp"), 0.3e-9 / 0.8, "tramp");
     expect_measure(blocks.at(inverter_rise.key()).slew, "y", 0.18, "rise", "y", 1.62, "rise");
@@ -274,20 +332,20 @@ TEST(Deck, TenAndNinetyThresholds) {
 
 TEST(Deck, DerateStretchesTheRamp) {
     // Index slew times derate is the time between the thresholds
-    Thresholds pct;
-    pct.derate = 0.5;
-    auto blocks = parse_deck(render_deck(make_setup("inv_x1", pct), {inverter_rise}, "j00", 1));
+    Thresholds thresholds;
+    thresholds.derate = 0.5;
+    auto blocks = parse_deck(render_deck(make_setup("inv_x1", thresholds), {inverter_rise}, "j00", 1));
     expect_relative(blocks.at(inverter_rise.key()).parameters.at("tramp"), 0.3e-9 * 0.5 / 0.6, "tramp");
 }
 
 TEST(Deck, EachEdgeTakesItsOwnThresholds) {
     // Rise 20/80 with 50 % input and output, fall 10/90 with 40 % input and 60 % output
-    Thresholds pct;
-    pct.lower_fall = 10;
-    pct.upper_fall = 90;
-    pct.input_fall = 40;
-    pct.output_fall = 60;
-    auto blocks = parse_deck(render_deck(make_setup("inv_x1", pct), {inverter_rise, inverter_fall}, "j00", 1));
+    Thresholds thresholds;
+    thresholds.lower_fall = 10;
+    thresholds.upper_fall = 90;
+    thresholds.input_fall = 40;
+    thresholds.output_fall = 60;
+    auto blocks = parse_deck(render_deck(make_setup("inv_x1", thresholds), {inverter_rise, inverter_fall}, "j00", 1));
 
     // Output rise, input fall
     const Block& rise = blocks.at(inverter_rise.key());
@@ -357,6 +415,22 @@ TEST(Deck, SideStatesOfXor) {
     EXPECT_EQ(negative.delay.target_edge, "rise");
 }
 
+TEST(Deck, SeveralOutputsFail) {
+    // A cell made up for the test: the deck would load X alone
+    DeckSetup setup = make_setup("inv_x1", Thresholds{});
+    setup.cell.name = "inv_buf_test";
+    setup.cell.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "X", "Y"};
+    setup.cell.outputs = {"X", "Y"};
+    setup.cell.functions = {{"X", "A"}, {"Y", "!A"}};
+    setup.arcs = derive_arcs(setup.cell);
+    try {
+        render_deck(setup, {{"A", "Y", "rise", 0, 0.3, 0.01}}, "j00", 1);
+        FAIL() << "no error";
+    } catch (const std::runtime_error& error) {
+        EXPECT_EQ(std::string(error.what()), "inv_buf_test: outputs X, Y: the deck loads exactly one output");
+    }
+}
+
 TEST(Deck, MissingSideStateOrArcFails) {
     DeckSetup setup = make_setup("inv_x1", Thresholds{});
     EXPECT_THROW(render_deck(setup, {{"A", "Y", "rise", 1, 0.3, 0.01}}, "j00", 1), std::runtime_error);
@@ -368,11 +442,11 @@ TEST(Deck, MissingSideStateOrArcFails) {
 
 TEST(Results, ReadsLinesInLibraryUnits) {
     std::string log = "Circuit: huceff characterisation inv_x1\n" +
-                      point_line(inverter_rise, "1.5E-10 2e-10 -2.5e-14 -3.6e-15") +
+                      point_line(inverter_rise, "1.5E-10 2e-10 -2.5e-14 -3.6e-15 1.8") +
                       "Note: Simulation executed from .control section\n" +
-                      point_line(inverter_fall, "1.25e-10 1e-10 -1.5e-14 3.6e-15");
+                      point_line(inverter_fall, "1.25e-10 1e-10 -1.5e-14 3.6e-15 1.2e-05");
     std::vector<std::string> failed;
-    Results results = parse_results(log, {inverter_rise, inverter_fall}, 1e-9, 0.5, failed);
+    Results results = parse_results(log, {inverter_rise, inverter_fall}, 1e-9, 0.5, 1.8, failed);
     EXPECT_TRUE(failed.empty());
     ASSERT_EQ(results.size(), 2u);
 
@@ -389,7 +463,7 @@ TEST(Results, ReadsLinesInLibraryUnits) {
     EXPECT_EQ(fall.input_charge, 3.6e-15);
 
     // Picoseconds as the library unit
-    results = parse_results(log, {inverter_rise, inverter_fall}, 1e-12, 1, failed);
+    results = parse_results(log, {inverter_rise, inverter_fall}, 1e-12, 1, 1.8, failed);
     EXPECT_NEAR(results.at(inverter_rise.key()).delay, 150, 1e-9);
     EXPECT_NEAR(results.at(inverter_rise.key()).slew, 200, 1e-9);
 }
@@ -401,14 +475,14 @@ TEST(Results, UnreadablePointsFail) {
     };
 
     // A failed meas leaves its field out of the echo line
-    std::string log = point_line(points[0], "1e-10 2e-10 -2.5e-14 -3.6e-15") +
-                      point_line(points[1], "2e-10 -2.5e-14 -3.6e-15") +
-                      point_line(points[2], "1e-10 abc -2.5e-14 -3.6e-15") +
-                      point_line(points[3], "1e-10 2e-10 -2.5e-14 -3.6e-15 7") +
-                      point_line(points[4], "1e-10 0 -2.5e-14 -3.6e-15") +
-                      point_line(points[5], "1e-10 2e-10 -2.5e-14 -3.6e-15x");
+    std::string log = point_line(points[0], "1e-10 2e-10 -2.5e-14 -3.6e-15 1.8") +
+                      point_line(points[1], "2e-10 -2.5e-14 -3.6e-15 1.8") +
+                      point_line(points[2], "1e-10 abc -2.5e-14 -3.6e-15 1.8") +
+                      point_line(points[3], "1e-10 2e-10 -2.5e-14 -3.6e-15 1.8 7") +
+                      point_line(points[4], "1e-10 0 -2.5e-14 -3.6e-15 1.8") +
+                      point_line(points[5], "1e-10 2e-10 -2.5e-14 -3.6e-15 1.8x");
     std::vector<std::string> failed;
-    Results results = parse_results(log, points, 1e-9, 1, failed);
+    Results results = parse_results(log, points, 1e-9, 1, 1.8, failed);
     ASSERT_EQ(results.size(), 1u);
     EXPECT_TRUE(results.count(points[0].key()));
     std::sort(failed.begin(), failed.end());
@@ -418,25 +492,69 @@ TEST(Results, UnreadablePointsFail) {
     EXPECT_EQ(failed, expected);
 }
 
+TEST(Results, FinalLevelWithinOnePercentOfTheRail) {
+    // 1 % of 1.8 V is 18 mV: a rising output settles on 1.8 V, a falling one on 0 V
+    struct Case {
+        std::string edge;
+        std::string final_level;
+        bool passes;
+    };
+    std::vector<Case> cases = {
+        {"rise", "1.7821", true}, {"rise", "1.7819", false}, {"rise", "1.8179", true}, {"rise", "1.8181", false},
+        {"fall", "0.0179", true}, {"fall", "0.0181", false}, {"fall", "-0.0179", true}, {"fall", "-0.0181", false},
+    };
+    for (const auto& test : cases) {
+        Point point{"A", "Y", test.edge, 0, 0.3, 0.01};
+        std::vector<std::string> failed;
+        Results results =
+            parse_results(point_line(point, "1e-10 2e-10 -2.5e-14 -3.6e-15 " + test.final_level), {point}, 1e-9, 1, 1.8, failed);
+        EXPECT_EQ(results.count(point.key()), test.passes ? 1u : 0u) << test.edge << " " << test.final_level;
+        EXPECT_EQ(failed.size(), test.passes ? 0u : 1u) << test.edge << " " << test.final_level;
+    }
+}
+
+TEST(Results, RailFollowsTheSupply) {
+    // At 1.6 V the rising rail is 1.6 V and 1 % is 16 mV
+    std::vector<std::string> failed;
+    EXPECT_EQ(parse_results(point_line(inverter_rise, "1e-10 2e-10 -2.5e-14 -3.6e-15 1.5841"), {inverter_rise}, 1e-9, 1,
+                            1.6, failed).size(), 1u);
+    EXPECT_TRUE(parse_results(point_line(inverter_rise, "1e-10 2e-10 -2.5e-14 -3.6e-15 1.5839"), {inverter_rise}, 1e-9, 1,
+                              1.6, failed).empty());
+    EXPECT_TRUE(parse_results(point_line(inverter_rise, "1e-10 2e-10 -2.5e-14 -3.6e-15 1.8"), {inverter_rise}, 1e-9, 1,
+                              1.6, failed).empty());
+}
+
+TEST(Results, MissingOrGarbledFinalLevelFails) {
+    // A failed find leaves its field out of the echo line
+    for (const char* fields : {"1e-10 2e-10 -2.5e-14 -3.6e-15", "1e-10 2e-10 -2.5e-14 -3.6e-15 abc",
+                               "1e-10 2e-10 -2.5e-14 -3.6e-15 nan", "1e-10 2e-10 -2.5e-14 -3.6e-15 1.8v"}) {
+        std::vector<std::string> failed;
+        EXPECT_TRUE(parse_results(point_line(inverter_rise, fields), {inverter_rise}, 1e-9, 1, 1.8, failed).empty())
+            << fields;
+        EXPECT_EQ(failed, std::vector<std::string>{inverter_rise.key()}) << fields;
+    }
+}
+
 TEST(Results, UnknownKeyThrows) {
     Point other{"A", "Y", "rise", 0, 0.7, 0.01};
     std::vector<std::string> failed;
-    EXPECT_THROW(parse_results(point_line(other, "1e-10 2e-10 -2.5e-14 -3.6e-15"), {inverter_rise}, 1e-9, 1, failed),
+    EXPECT_THROW(parse_results(point_line(other, "1e-10 2e-10 -2.5e-14 -3.6e-15 1.8"), {inverter_rise}, 1e-9, 1, 1.8,
+                               failed),
                  std::runtime_error);
 }
 
 TEST(Results, RepeatedKeyThrows) {
-    std::string line = point_line(inverter_rise, "1e-10 2e-10 -2.5e-14 -3.6e-15");
+    std::string line = point_line(inverter_rise, "1e-10 2e-10 -2.5e-14 -3.6e-15 1.8");
     std::vector<std::string> failed;
-    EXPECT_THROW(parse_results(line + line, {inverter_rise}, 1e-9, 1, failed), std::runtime_error);
+    EXPECT_THROW(parse_results(line + line, {inverter_rise}, 1e-9, 1, 1.8, failed), std::runtime_error);
 }
 
 TEST(Results, MatchedByKeyWhateverTheOrder) {
     // Three arcs at one slew and load: the first has no line, the other two come in reverse order
-    std::string log = point_line(nand3_points[2], "3e-11 9e-11 -1e-14 -3e-15") +
-                      point_line(nand3_points[1], "2e-11 8e-11 -2e-14 -2e-15");
+    std::string log = point_line(nand3_points[2], "3e-11 9e-11 -1e-14 -3e-15 1.8") +
+                      point_line(nand3_points[1], "2e-11 8e-11 -2e-14 -2e-15 1.8");
     std::vector<std::string> failed;
-    Results results = parse_results(log, nand3_points, 1e-9, 1, failed);
+    Results results = parse_results(log, nand3_points, 1e-9, 1, 1.8, failed);
     ASSERT_EQ(results.size(), 2u);
     EXPECT_NEAR(results.at(nand3_points[1].key()).delay, 0.02, 1e-12);
     EXPECT_NEAR(results.at(nand3_points[1].key()).slew, 0.08, 1e-12);
@@ -447,8 +565,70 @@ TEST(Results, MatchedByKeyWhateverTheOrder) {
 
 TEST(Results, NoLinesAllFail) {
     std::vector<std::string> failed;
-    EXPECT_TRUE(parse_results("Error: no such vector\n", nand3_points, 1e-9, 1, failed).empty());
+    EXPECT_TRUE(parse_results("Error: no such vector\n", nand3_points, 1e-9, 1, 1.8, failed).empty());
     EXPECT_EQ(failed.size(), 3u);
+}
+
+// ngspice sessions
+
+TEST(Sessions, NonZeroExitFailsItsPoints) {
+    DeckSetup setup = make_setup("inv_x1", Thresholds{});
+    setup.netlist = deck_cases + "/inverter_source.sp";
+    std::string chunk = read_text(deck_cases + "/exit_status.sp");
+    ScratchFolder folder("exit_status");
+
+    // Exit status 0: both points measured
+    setup.chunk_template = replace(chunk, "quit 1\n", "quit 0\n");
+    JobReport good = run_job(setup, {"inv_x1", "j00", folder.path() + "/good", {inverter_rise, inverter_fall}}, 2);
+    EXPECT_TRUE(good.failed.empty());
+    EXPECT_EQ(good.results.size(), 2u);
+    EXPECT_EQ(good.sessions, 1);
+
+    // Exit status 1: the same lines, but no point passes any of the three sessions
+    setup.chunk_template = chunk;
+    JobReport bad = run_job(setup, {"inv_x1", "j00", folder.path() + "/bad", {inverter_rise, inverter_fall}}, 2);
+    EXPECT_TRUE(bad.results.empty());
+    EXPECT_EQ(bad.failed, (std::vector<std::string>{inverter_rise.key(), inverter_fall.key()}));
+    EXPECT_EQ(bad.sessions, 3);
+    std::string log = read_text(folder.path() + "/bad/ngspice.retry2.log");
+    EXPECT_NE(log.find("point " + inverter_rise.key() + " "), std::string::npos) << log;
+    EXPECT_NE(log.find("huceff: ngspice exited with status 1\n"), std::string::npos) << log;
+    EXPECT_TRUE(read_results(folder.path() + "/bad/results.txt").empty());
+}
+
+TEST(Sessions, CutStopTimeFailsTheSettleCheck) {
+    DeckSetup setup = make_setup("inv_x1", Thresholds{});
+    setup.models = huceff::kit::kit_path("sky130A/libs.tech/combined/sky130.lib.spice");
+    ScratchFolder folder("cut_stop");
+    std::filesystem::create_directories(folder.path());
+    write_text(folder.path() + "/.spiceinit", setup.spiceinit);
+
+    // Half the usual stop time: the small load settles, the large one is still rising
+    Point settled{"A", "Y", "fall", 0, 0.01, 0.0005};
+    Point cut{"A", "Y", "rise", 0, 0.01, 0.2};
+    write_text(folder.path() + "/deck.sp", render_deck(setup, {settled, cut}, "cut", 0.5));
+    std::string command = "cd '" + folder.path() + "' && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1";
+    ASSERT_EQ(std::system(command.c_str()), 0);
+    std::string log = read_text(folder.path() + "/ngspice.log");
+
+    // The cut point has its delay and slew, and a final level past 1.44 V but short of 1.782 V
+    std::string start = "point " + cut.key() + " ";
+    size_t at = log.find(start);
+    ASSERT_NE(at, std::string::npos) << log;
+    std::istringstream fields(log.substr(at + start.size(), log.find('\n', at) - at - start.size()));
+    std::vector<double> values;
+    for (double value; fields >> value;) values.push_back(value);
+    ASSERT_EQ(values.size(), 5u) << log.substr(at);
+    EXPECT_GT(values[0], 0);
+    EXPECT_GT(values[1], 0);
+    EXPECT_GT(values[4], 1.44);
+    EXPECT_LT(values[4], 1.782);
+
+    std::vector<std::string> failed;
+    Results results = parse_results(log, {settled, cut}, setup.time_unit, 1, setup.vdd, failed);
+    EXPECT_EQ(results.size(), 1u);
+    EXPECT_TRUE(results.count(settled.key()));
+    EXPECT_EQ(failed, std::vector<std::string>{cut.key()});
 }
 
 // Kept results
