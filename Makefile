@@ -15,9 +15,6 @@ export CCACHE_DIR := $(CURDIR)/build/ccache
 endif
 endif
 
-# Fault builds in signoff's copy hash paths relative to their root, as this build does
-export CCACHE_BASEDIR := $(CURDIR)
-
 .PHONY: all deps tools build test benchmark
 .NOTPARALLEL:
 
