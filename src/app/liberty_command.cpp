@@ -46,7 +46,8 @@ void run_roundtrip(const RoundtripOptions& options) {
     liberty::Comparison comparison;
     try {
         liberty::Library original = liberty::read_library(options.input);
-        liberty::write_library(original, options.output);
+        // Exact numbers, as the kit's files hold values of seven and eight significant digits
+        liberty::write_library(original, options.output, liberty::NumberStyle::exact);
         liberty::Library again = liberty::read_library(options.output);
         comparison = liberty::compare_libraries(original, again);
         std::cout << options.input << " -> " << options.output << ": " << comparison.numbers

@@ -114,6 +114,7 @@ public:
         text(here + " name", expected.name, actual.name);
         texts(here + " comments", expected.comments, actual.comments);
         optional(here + " area", expected.area, actual.area);
+        text(here + " cell_footprint", expected.cell_footprint, actual.cell_footprint);
         optional(here + " cell_leakage_power", expected.cell_leakage_power, actual.cell_leakage_power);
         if (count(here + " leakage_power", expected.leakage_power.size(), actual.leakage_power.size())) {
             for (std::size_t i = 0; i < expected.leakage_power.size(); ++i) {
@@ -128,11 +129,38 @@ public:
                 text(group + " name", expected.pg_pins[i].name, actual.pg_pins[i].name);
                 text(group + " pg_type", expected.pg_pins[i].pg_type, actual.pg_pins[i].pg_type);
                 text(group + " voltage_name", expected.pg_pins[i].voltage_name, actual.pg_pins[i].voltage_name);
+                text(group + " related_bias_pin", expected.pg_pins[i].related_bias_pin,
+                     actual.pg_pins[i].related_bias_pin);
             }
         }
         if (count(here + " pins", expected.pins.size(), actual.pins.size()))
             for (std::size_t i = 0; i < expected.pins.size(); ++i)
                 pin(here, expected.pins[i], actual.pins[i]);
+        if (count(here + " state groups", expected.state_groups.size(), actual.state_groups.size()))
+            for (std::size_t i = 0; i < expected.state_groups.size(); ++i)
+                tree(here, expected.state_groups[i], actual.state_groups[i]);
+    }
+
+    // Type, names, attributes and inner groups, without comments or places
+    void tree(const std::string& where, const Group& expected, const Group& actual) {
+        const std::string here = where + " " + expected.type;
+        text(here + " type", expected.type, actual.type);
+        texts(here + " names", expected.names, actual.names);
+        if (count(here + " attributes", expected.attributes.size(), actual.attributes.size())) {
+            for (std::size_t i = 0; i < expected.attributes.size(); ++i) {
+                const Attribute& a = expected.attributes[i];
+                const Attribute& b = actual.attributes[i];
+                text(here + " attribute " + std::to_string(i + 1), a.name, b.name);
+                if (a.complex != b.complex)
+                    text(here + " " + a.name + " form", a.complex ? "complex" : "simple", b.complex ? "complex" : "simple");
+                if (count(here + " " + a.name + " values", a.values.size(), b.values.size()))
+                    for (std::size_t j = 0; j < a.values.size(); ++j)
+                        text(here + " " + a.name + " value " + std::to_string(j + 1), a.values[j].text, b.values[j].text);
+            }
+        }
+        if (count(here + " groups", expected.groups.size(), actual.groups.size()))
+            for (std::size_t i = 0; i < expected.groups.size(); ++i)
+                tree(here, expected.groups[i], actual.groups[i]);
     }
 
     void header(const Header& a, const Header& b) {

@@ -93,6 +93,7 @@ struct PgPin {
     std::string name;
     std::string pg_type;
     std::string voltage_name;
+    std::string related_bias_pin = {};  // initialised, so brace lists of the first three stay complete
 };
 
 struct Pin {
@@ -118,10 +119,12 @@ struct LeakagePower {
 struct Cell {
     std::string name;
     std::optional<double> area;
+    std::string cell_footprint;
     std::optional<double> cell_leakage_power;
     std::vector<PgPin> pg_pins;
     std::vector<Pin> pins;
     std::vector<LeakagePower> leakage_power;
+    std::vector<Group> state_groups;  // ff, latch and statetable, kept as read
     std::vector<std::string> comments;  // written as /* */ before the cell's items
 
     const Pin* find_pin(const std::string& name) const;
@@ -179,10 +182,15 @@ Group read_tree_text(const std::string& text, const std::string& name);  // thro
 Library build_library(const Group& root);  // throws ReadError
 Library read_library(const std::string& path);  // read_tree and build_library
 
+// Numbers are written at six significant digits. A rewrite that must keep every bit of its input
+// (huceff liberty roundtrip) writes the shortest text that reads back exactly instead.
+enum class NumberStyle { six_digits, exact };
+
 // Writing: temporary name then rename, so a failure leaves no file.
 // The target folder must exist, and it is not created.
-void write_library(const Library& library, const std::string& path);
-std::string format_library(const Library& library);  // throws std::runtime_error on a model it cannot write
+void write_library(const Library& library, const std::string& path, NumberStyle style = NumberStyle::six_digits);
+// Throws std::runtime_error on a model it cannot write
+std::string format_library(const Library& library, NumberStyle style = NumberStyle::six_digits);
 
 // Every number and name of two libraries, compared exactly
 struct Comparison {

@@ -463,6 +463,8 @@ Cell Builder::read_cell(const Group& group) {
     for (const Attribute& attribute : group.attributes) {
         if (attribute.name == "area")
             cell.area = number_of(attribute);
+        else if (attribute.name == "cell_footprint")
+            cell.cell_footprint = text_of(attribute);
         else if (attribute.name == "cell_leakage_power")
             cell.cell_leakage_power = number_of(attribute);
     }
@@ -488,11 +490,15 @@ Cell Builder::read_cell(const Group& group) {
                 pin.pg_type = text_of(*type);
             if (const Attribute* voltage = child.find_attribute("voltage_name"))
                 pin.voltage_name = text_of(*voltage);
+            if (const Attribute* bias = child.find_attribute("related_bias_pin"))
+                pin.related_bias_pin = text_of(*bias);
             for (const Group& inner : child.groups)
                 skip(inner);
             cell.pg_pins.push_back(std::move(pin));
         } else if (child.type == "pin") {
             read_pins(child, cell);
+        } else if (child.type == "ff" || child.type == "latch" || child.type == "statetable") {
+            cell.state_groups.push_back(child);
         } else {
             skip(child);
         }

@@ -20,6 +20,8 @@ namespace {
 
 class Writer {
 public:
+    explicit Writer(NumberStyle style) : style_(style) {}
+
     std::string text;
 
     void open(int depth, std::string_view type, const std::string& name);
@@ -30,8 +32,9 @@ public:
     void quoted(int depth, std::string_view name, const std::string& value);
     void quoted_if_set(int depth, std::string_view name, const std::string& value);
     void number_if_set(int depth, std::string_view name, const std::optional<double>& value);
-    void index(int depth, std::size_t number, const std::vector<double>& values);
+    void index(int depth, std::size_t number, const std::vector<double>& values, const std::string& owner);
     void table(int depth, const Table& table, const std::string& owner);
+    void group(int depth, const Group& group);
 
     void append_number(double value);
     void append_quoted(const std::string& value);
@@ -39,13 +42,24 @@ public:
 private:
     void indent(int depth) { text.append(static_cast<std::size_t>(depth) * 2, ' '); }
     void append_list(const double* begin, const double* end);
+    void append_value(const Value& value);
+    char* number_chars(double value, char (&digits)[32]) const;
+    double written_value(double value) const;
+
+    NumberStyle style_;
 };
 
-// Shortest text that reads back to the same double
+// Six significant digits, or the shortest text that reads back to the same double
+char* Writer::number_chars(double value, char (&digits)[32]) const {
+    auto result = style_ == NumberStyle::exact
+                      ? std::to_chars(digits, digits + sizeof digits, value, std::chars_format::general)
+                      : std::to_chars(digits, digits + sizeof digits, value, std::chars_format::general, 6);
+    return result.ptr;
+}
+
 void Writer::append_number(double value) {
     char digits[32];
-    auto result = std::to_chars(digits, digits + sizeof digits, value, std::chars_format::general);
-    text.append(digits, result.ptr);
+    text.append(digits, number_chars(value, digits));
 }
 
 void Writer::append_quoted(const std::string& value) {
@@ -120,11 +134,69 @@ void Writer::number_if_set(int depth, std::string_view name, const std::optional
         number(depth, name, *value);
 }
 
-void Writer::index(int depth, std::size_t number, const std::vector<double>& values) {
+void Writer::index(int depth, std::size_t number, const std::vector<double>& values, const std::string& owner) {
     indent(depth);
-    text += "index_" + std::to_string(number) + " (";
+    const std::string name = "index_" + std::to_string(number);
+    text += name + " (";
     append_list(values.data(), values.data() + values.size());
     text += ");\n";
+
+    // Two points closer than the sixth digit would be written as one, which no reader takes
+    for (std::size_t i = 1; i < values.size(); ++i)
+        if (!(written_value(values[i]) > written_value(values[i - 1])))
+            refuse(owner + " " + name + " has " + number_text(values[i - 1]) + " and " + number_text(values[i]) +
+                   ", which do not increase as written");
+}
+
+double Writer::written_value(double value) const {
+    char digits[32];
+    const char* end = number_chars(value, digits);
+    double read = 0;
+    std::from_chars(digits, end, read);
+    return read;
+}
+
+void Writer::append_value(const Value& value) {
+    if (value.kind == Value::Kind::String)
+        append_quoted(value.text);
+    else
+        text += value.text;
+}
+
+// A group the model keeps as read, with numbers in their own text
+void Writer::group(int depth, const Group& group) {
+    indent(depth);
+    text += group.type;
+    text += " (";
+    for (std::size_t i = 0; i < group.names.size(); ++i) {
+        if (i > 0)
+            text += ", ";
+        append_quoted(group.names[i]);
+    }
+    text += ") {\n";
+    for (const Attribute& attribute : group.attributes) {
+        indent(depth + 1);
+        text += attribute.name;
+        if (attribute.complex) {
+            text += " (";
+            for (std::size_t i = 0; i < attribute.values.size(); ++i) {
+                if (i > 0)
+                    text += ", ";
+                append_value(attribute.values[i]);
+            }
+            text += ");\n";
+        } else {
+            if (attribute.values.size() != 1)
+                refuse(group.type + " attribute " + attribute.name + " holds " +
+                       std::to_string(attribute.values.size()) + " values");
+            text += " : ";
+            append_value(attribute.values.front());
+            text += ";\n";
+        }
+    }
+    for (const Group& child : group.groups)
+        this->group(depth + 1, child);
+    close(depth);
 }
 
 // Rows run over the last index, one quoted string each
@@ -141,7 +213,7 @@ void Writer::table(int depth, const Table& table, const std::string& owner) {
 
     open(depth, table.name, table.template_name);
     for (std::size_t i = 0; i < table.indexes.size(); ++i)
-        index(depth + 1, i + 1, table.indexes[i]);
+        index(depth + 1, i + 1, table.indexes[i], owner + " " + table.name);
 
     const std::size_t row = table.indexes.empty() ? 1 : table.indexes.back().size();
     indent(depth + 1);
@@ -244,7 +316,7 @@ void write_templates(Writer& out, const Library& library) {
             out.quoted(2, "variable_" + std::to_string(i + 1), table_template.variables[i]);
         for (std::size_t i = 0; i < table_template.indexes.size(); ++i)
             if (!table_template.indexes[i].empty())
-                out.index(2, i + 1, table_template.indexes[i]);
+                out.index(2, i + 1, table_template.indexes[i], "template " + table_template.name);
         out.close(1);
     }
 }
@@ -295,6 +367,7 @@ void write_cell(Writer& out, const Library& library, const Cell& cell) {
     for (const std::string& comment : cell.comments)
         out.comment(2, comment);
     out.number_if_set(2, "area", cell.area);
+    out.quoted_if_set(2, "cell_footprint", cell.cell_footprint);
     out.number_if_set(2, "cell_leakage_power", cell.cell_leakage_power);
     for (const LeakagePower& leakage : cell.leakage_power) {
         out.open_unnamed(2, "leakage_power");
@@ -305,18 +378,21 @@ void write_cell(Writer& out, const Library& library, const Cell& cell) {
     for (const PgPin& pin : cell.pg_pins) {
         out.open(2, "pg_pin", pin.name);
         out.quoted_if_set(3, "pg_type", pin.pg_type);
+        out.quoted_if_set(3, "related_bias_pin", pin.related_bias_pin);
         out.quoted_if_set(3, "voltage_name", pin.voltage_name);
         out.close(2);
     }
     for (const Pin& pin : cell.pins)
         write_pin(out, library, cell, pin);
+    for (const Group& group : cell.state_groups)
+        out.group(2, group);
     out.close(1);
 }
 
 }  // namespace
 
-std::string format_library(const Library& library) {
-    Writer out;
+std::string format_library(const Library& library, NumberStyle style) {
+    Writer out(style);
     out.open(0, "library", library.name);
     for (const std::string& comment : library.comments)
         out.comment(1, comment);
@@ -328,9 +404,9 @@ std::string format_library(const Library& library) {
     return std::move(out.text);
 }
 
-void write_library(const Library& library, const std::string& path) {
+void write_library(const Library& library, const std::string& path, NumberStyle style) {
     // Whole text first, so a refused model leaves an old file alone
-    const std::string text = format_library(library);
+    const std::string text = format_library(library, style);
 
     std::filesystem::path folder = std::filesystem::path(path).parent_path();
     if (folder.empty())

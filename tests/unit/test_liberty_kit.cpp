@@ -1,12 +1,17 @@
 // Reader over the kit's shipped sky130_fd_sc_hd Liberty files, read where they lie
 #include "liberty/library.h"
+#include "command.h"
 
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
 #include <string>
+
+#include <unistd.h>
 
 namespace huceff::liberty {
 namespace {
@@ -184,7 +189,7 @@ TEST(LibertyKit, TtCellWrittenAndReadBackGivesTheSameNumbers) {
     Library one = kit;
     one.cells = {*nand};
     one.skipped.clear();
-    Library again = build_library(read_tree_text(format_library(one), "nand3_2.lib"));
+    Library again = build_library(read_tree_text(format_library(one, NumberStyle::exact), "nand3_2.lib"));
 
     Comparison comparison = compare_libraries(one, again);
     for (const std::string& difference : comparison.differences)
@@ -210,11 +215,122 @@ TEST(LibertyKit, TtCellWrittenAndReadBackGivesTheSameNumbers) {
 
 TEST(LibertyKit, WholeTtLibraryRoundTripsInMemory) {
     const Library& kit = tt_library();
-    Library again = build_library(read_tree_text(format_library(kit), "tt.lib"));
+    Library again = build_library(read_tree_text(format_library(kit, NumberStyle::exact), "tt.lib"));
     Comparison comparison = compare_libraries(kit, again);
     EXPECT_TRUE(comparison.differences.empty()) << comparison.differences.front();
     EXPECT_GT(comparison.numbers, 500000u);
-    EXPECT_TRUE(again.skipped.empty());
+    for (const std::string& group : again.skipped)
+        EXPECT_NE(group.find(" test_cell"), std::string::npos) << group;
+}
+
+double six_digits(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return std::strtod(text, nullptr);
+}
+
+void round_numbers(std::vector<double>& numbers) {
+    for (double& number : numbers)
+        number = six_digits(number);
+}
+
+void round_tables(std::vector<Table>& tables) {
+    for (Table& table : tables) {
+        for (std::vector<double>& index : table.indexes)
+            round_numbers(index);
+        round_numbers(table.values);
+    }
+}
+
+void round_optional(std::optional<double>& number) {
+    if (number)
+        number = six_digits(*number);
+}
+
+// The kit's numbers at six digits, the header items aside (they hold no more than three)
+Library rounded(Library library) {
+    for (TableTemplate& table_template : library.templates)
+        for (std::vector<double>& index : table_template.indexes)
+            round_numbers(index);
+    for (Cell& cell : library.cells) {
+        round_optional(cell.area);
+        round_optional(cell.cell_leakage_power);
+        for (LeakagePower& leakage : cell.leakage_power)
+            leakage.value = six_digits(leakage.value);
+        for (Pin& pin : cell.pins) {
+            round_optional(pin.capacitance);
+            round_optional(pin.rise_capacitance);
+            round_optional(pin.fall_capacitance);
+            round_optional(pin.max_transition);
+            round_optional(pin.max_capacitance);
+            for (TimingGroup& timing : pin.timing)
+                round_tables(timing.tables);
+            for (InternalPower& power : pin.internal_power)
+                round_tables(power.tables);
+        }
+    }
+    return library;
+}
+
+// The kit holds values such as 0.0230505800 and 0.0053266820, with seven significant digits
+TEST(LibertyKit, TtLibraryAtSixDigitsReadsBackAsItsRounding) {
+    const Library& kit = tt_library();
+    const std::string text = format_library(kit);
+    Library again = build_library(read_tree_text(text, "tt.lib"));
+
+    Comparison comparison = compare_libraries(rounded(kit), again);
+    EXPECT_TRUE(comparison.differences.empty()) << comparison.differences.front();
+    EXPECT_GT(comparison.numbers, 500000u);
+    EXPECT_NE(compare_libraries(kit, again).differences.size(), 0u);
+    EXPECT_EQ(format_library(again), text);
+}
+
+TEST(LibertyKit, TtDesignRulesAreRead) {
+    const Cell* inverter = tt_library().find_cell("sky130_fd_sc_hd__inv_1");
+    ASSERT_NE(inverter, nullptr);
+    EXPECT_EQ(inverter->cell_footprint, "sky130_fd_sc_hd__inv");
+    ASSERT_EQ(inverter->pg_pins.size(), 4u);
+    EXPECT_EQ(inverter->pg_pins[0].name, "VGND");
+    EXPECT_EQ(inverter->pg_pins[0].related_bias_pin, "VNB");
+    EXPECT_EQ(inverter->pg_pins[1].related_bias_pin, "");
+    EXPECT_EQ(inverter->pg_pins[3].name, "VPWR");
+    EXPECT_EQ(inverter->pg_pins[3].related_bias_pin, "VPB");
+    EXPECT_EQ(inverter->find_pin("Y")->max_capacitance, 0.181284);
+    EXPECT_EQ(inverter->find_pin("A")->max_transition, 1.5);
+}
+
+// OpenSTA crashed on the kit's flip-flop, latch and clock gate written without their state groups
+TEST(LibertyKit, RewrittenSequentialCellsReadInOpenStaWithoutWarning) {
+    const Library& kit = tt_library();
+    Library sequential = kit;
+    sequential.cells.clear();
+    for (const char* name : {"sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_1"}) {
+        const Cell* cell = kit.find_cell(name);
+        ASSERT_NE(cell, nullptr) << name;
+        ASSERT_EQ(cell->state_groups.size(), 1u) << name;
+        sequential.cells.push_back(*cell);
+    }
+    EXPECT_EQ(sequential.cells[0].state_groups[0].type, "ff");
+    EXPECT_EQ(sequential.cells[1].state_groups[0].type, "latch");
+    EXPECT_EQ(sequential.cells[2].state_groups[0].type, "statetable");
+
+    const fs::path folder = fs::temp_directory_path() / ("huceff_liberty_sequential_" + std::to_string(getpid()));
+    fs::create_directories(folder);
+    write_library(sequential, (folder / "sequential.lib").string());
+    std::ofstream(folder / "read.tcl") << "read_liberty " << (folder / "sequential.lib").string() << "\n"
+                                       << "report_lib_cell sky130_fd_sc_hd__tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1\n";
+    CommandResult result = run_command("sta -no_init -no_splash -exit " + quoted((folder / "read.tcl").string()));
+    std::error_code error;
+    fs::remove_all(folder, error);
+
+    EXPECT_EQ(result.status, 0) << result.output;
+    EXPECT_NE(result.output.find("CLK"), std::string::npos) << result.output;
+    EXPECT_EQ(result.output.find("Warning"), std::string::npos) << result.output;
+    EXPECT_EQ(result.output.find("Error"), std::string::npos) << result.output;
+
+    Library again = build_library(read_tree_text(format_library(sequential, NumberStyle::exact), "sequential.lib"));
+    Comparison comparison = compare_libraries(sequential, again);
+    EXPECT_TRUE(comparison.differences.empty()) << comparison.differences.front();
 }
 
 }  // namespace

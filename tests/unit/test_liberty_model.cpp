@@ -1,10 +1,15 @@
 // Typed library model built from the attribute tree
 #include "liberty/library.h"
+#include "command.h"
 
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <filesystem>
+#include <fstream>
 #include <string>
+
+#include <unistd.h>
 
 namespace huceff::liberty {
 namespace {
@@ -299,6 +304,49 @@ TEST(LibertyModel, DuplicatesFail) {
     EXPECT_EQ(build_error(with_table("        cell_rise (scalar) {\n          values (\"1\");\n        }\n"
                                      "        cell_rise (scalar) {\n          values (\"1\");\n        }\n")),
               "model.lib:19:9: cell_rise appears twice in one timing group");
+}
+
+TEST(LibertyModel, KeepsStateGroupsThroughARewrite) {
+    const std::string path = cases + "state_groups.lib";
+    Library library = read_library(path);
+    ASSERT_EQ(library.cells.size(), 3u);
+    const Group& ff = library.cells[0].state_groups.at(0);
+    EXPECT_EQ(ff.type, "ff");
+    EXPECT_EQ(ff.names, (std::vector<std::string>{"IQ", "IQ_N"}));
+    EXPECT_EQ(ff.find_attribute("next_state")->values.at(0).text, "D");
+    EXPECT_EQ(library.cells[1].state_groups.at(0).type, "latch");
+    EXPECT_EQ(library.cells[2].state_groups.at(0).names, (std::vector<std::string>{"CLK GATE", "M0"}));
+    EXPECT_TRUE(library.skipped.empty());
+
+    const std::string text = format_library(library);
+    EXPECT_NE(text.find("    ff (\"IQ\", \"IQ_N\") {\n      clocked_on : \"CLK\";\n      next_state : \"D\";\n    }\n"),
+              std::string::npos)
+        << text;
+    Comparison comparison = compare_libraries(library, build(text));
+    EXPECT_TRUE(comparison.differences.empty()) << comparison.differences.front();
+
+    Library changed = library;
+    changed.cells[0].state_groups[0].attributes[1].values[0].text = "!D";
+    EXPECT_EQ(compare_libraries(library, changed).differences,
+              (std::vector<std::string>{"cell flop ff next_state value 1: 'D' against '!D'"}));
+}
+
+// Without its ff, the flop's output names an unknown IQ and OpenSTA warns or crashes
+TEST(LibertyModel, OpenStaReadsRewrittenStateGroupsWithoutWarning) {
+    const std::filesystem::path folder =
+        std::filesystem::temp_directory_path() / ("huceff_liberty_state_" + std::to_string(getpid()));
+    std::filesystem::create_directories(folder);
+    write_library(read_library(cases + "state_groups.lib"), (folder / "state_groups.lib").string());
+    std::ofstream(folder / "read.tcl") << "read_liberty " << (folder / "state_groups.lib").string() << "\n"
+                                       << "report_lib_cell state_groups/flop\n";
+    CommandResult result = run_command("sta -no_init -no_splash -exit " + quoted((folder / "read.tcl").string()));
+    std::error_code error;
+    std::filesystem::remove_all(folder, error);
+
+    EXPECT_EQ(result.status, 0) << result.output;
+    EXPECT_NE(result.output.find("Cell flop"), std::string::npos) << result.output;
+    EXPECT_EQ(result.output.find("Warning"), std::string::npos) << result.output;
+    EXPECT_EQ(result.output.find("Error"), std::string::npos) << result.output;
 }
 
 TEST(LibertyModel, TopGroupMustBeLibrary) {

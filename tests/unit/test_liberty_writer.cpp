@@ -1,10 +1,13 @@
 // Liberty writer: text, exact read-back and failed writes
 #include "liberty/library.h"
+#include "command.h"
 
 #include <gtest/gtest.h>
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
+#include <cstdlib>
 #include <cstring>
 #include <filesystem>
 #include <fstream>
@@ -57,7 +60,7 @@ Library sample_library() {
     header.nom_temperature = 25;
     header.operating_conditions = {OperatingConditions{"typical", 1, 1.8, 25, "balanced_tree"}};
     header.default_operating_conditions = "typical";
-    library.voltage_map = {{"VPWR", 1.8}, {"VGND", 0}};
+    library.voltage_map = {{"VPWR", 1.8}, {"VGND", 0}, {"VPB", 1.8}, {"VNB", 0}};
 
     const std::vector<std::string> delay_variables = {"input_net_transition", "total_output_net_capacitance"};
     library.templates.push_back(TableTemplate{"delay_2x3", false, delay_variables, {{1, 2}, {1, 2, 3}}});
@@ -69,9 +72,11 @@ Library sample_library() {
     cell.name = "inv_x1";
     cell.comments = {"area is the footprint of the twin"};
     cell.area = 3.7536;
+    cell.cell_footprint = "sky130_fd_sc_hd__inv";
     cell.cell_leakage_power = 0.0012;
     cell.leakage_power = {LeakagePower{"A", 0.0021}, LeakagePower{"!A", 0.0003}};
-    cell.pg_pins = {PgPin{"VPWR", "primary_power", "VPWR"}, PgPin{"VGND", "primary_ground", "VGND"}};
+    cell.pg_pins = {PgPin{"VGND", "primary_ground", "VGND", "VNB"}, PgPin{"VNB", "pwell", "VNB"},
+                    PgPin{"VPB", "nwell", "VPB"}, PgPin{"VPWR", "primary_power", "VPWR", "VPB"}};
 
     Pin input;
     input.name = "A";
@@ -92,6 +97,7 @@ Library sample_library() {
     output.direction = "output";
     output.function = "(!A)";
     output.max_capacitance = 0.13;
+    output.max_transition = 1.5;
     output.related_power_pin = "VPWR";
     output.related_ground_pin = "VGND";
     TimingGroup timing;
@@ -178,10 +184,12 @@ TEST(LibertyWriter, WritesEveryItem) {
         "  default_operating_conditions : \"typical\";\n",
         "  lu_table_template (\"delay_2x3\") {\n    variable_1 : \"input_net_transition\";\n",
         "  power_lut_template (\"power_2x3\") {\n",
-        "  cell (\"inv_x1\") {\n    /* area is the footprint of the twin */\n    area : 3.7536;\n",
-        "    cell_leakage_power : 0.0012;\n",
+        "  cell (\"inv_x1\") {\n    /* area is the footprint of the twin */\n    area : 3.7536;\n"
+        "    cell_footprint : \"sky130_fd_sc_hd__inv\";\n    cell_leakage_power : 0.0012;\n",
         "    leakage_power () {\n      when : \"A\";\n      value : 0.0021;\n    }\n",
-        "    pg_pin (\"VPWR\") {\n      pg_type : \"primary_power\";\n      voltage_name : \"VPWR\";\n    }\n",
+        "    pg_pin (\"VPWR\") {\n      pg_type : \"primary_power\";\n      related_bias_pin : \"VPB\";\n"
+        "      voltage_name : \"VPWR\";\n    }\n",
+        "    pg_pin (\"VPB\") {\n      pg_type : \"nwell\";\n      voltage_name : \"VPB\";\n    }\n",
         "    pin (\"A\") {\n      direction : \"input\";\n      capacitance : 0.00236;\n",
         "      related_power_pin : \"VPWR\";\n      related_ground_pin : \"VGND\";\n",
         "      timing () {\n        related_pin : \"A\";\n        timing_sense : \"negative_unate\";\n"
@@ -214,28 +222,99 @@ TEST(LibertyWriter, ReadsBackToTheSameModel) {
     EXPECT_TRUE(again.skipped.empty());
 }
 
-TEST(LibertyWriter, NumbersReadBackBitForBit) {
-    const std::vector<double> awkward = {
-        0.1,
-        1.0 / 3.0,
-        -2.0 / 3.0,
-        1e-7,
-        6.02214076e23,
-        std::numeric_limits<double>::min(),
-        std::numeric_limits<double>::denorm_min(),
-        std::numeric_limits<double>::max(),
-        -0.0,
-        0.30000000000000004,
-        123456789.12345679,
-    };
+const std::vector<double> awkward_numbers = {
+    0.1,
+    1.0 / 3.0,
+    -2.0 / 3.0,
+    1e-7,
+    6.02214076e23,
+    std::numeric_limits<double>::min(),
+    std::numeric_limits<double>::denorm_min(),
+    std::numeric_limits<double>::max(),
+    -0.0,
+    0.30000000000000004,
+    123456789.12345679,
+    0.025828699999999996,
+    0.004285019444444445,
+    9.9999995,
+};
+
+double scalar_power(const Library& library) {
+    return library.cells.at(0).pins.at(0).internal_power.at(0).tables.at(1).values.at(0);
+}
+
+// The six-digit text of a number, read back
+double six_digits(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return std::strtod(text, nullptr);
+}
+
+TEST(LibertyWriter, WritesSixSignificantDigits) {
+    Library library = sample_library();
+    library.cells[0].pins[1].timing[0].tables[0].values = {0.025828699999999996, 0.004285019444444445, 9.9999995,
+                                                           123456.5, 1e-7, -0.0};
+    const std::string text = format_library(library);
+    EXPECT_TRUE(contains(text, "values (\"0.0258287, 0.00428502, 10\", \\\n                \"123456, 1e-07, -0\");"))
+        << text;
+    EXPECT_FALSE(contains(text, "0.025828699999999996"));
+}
+
+TEST(LibertyWriter, SixDigitTextReadsBackAsItsRoundingAndWritesAgainTheSame) {
     Library library = sample_library();
     Table& table = library.cells[0].pins[0].internal_power[0].tables[1];
-    for (double value : awkward) {
+    for (double value : awkward_numbers) {
         table.values.assign(1, value);
-        Library again = read_back(format_library(library));
-        const double read = again.cells.at(0).pins.at(0).internal_power.at(0).tables.at(1).values.at(0);
+        const std::string text = format_library(library);
+        Library again = read_back(text);
+        EXPECT_EQ(scalar_power(again), six_digits(value)) << value;
+        EXPECT_EQ(format_library(again), text) << value;
+    }
+}
+
+TEST(LibertyWriter, ExactNumbersReadBackBitForBit) {
+    Library library = sample_library();
+    Table& table = library.cells[0].pins[0].internal_power[0].tables[1];
+    for (double value : awkward_numbers) {
+        table.values.assign(1, value);
+        const double read = scalar_power(read_back(format_library(library, NumberStyle::exact)));
         EXPECT_EQ(std::memcmp(&read, &value, sizeof value), 0) << value << " read back as " << read;
     }
+}
+
+// 1.0000001 and 1.0000004 are both written as 1
+TEST(LibertyWriter, RefusesIndexThatStopsIncreasingAtSixDigits) {
+    Library library = sample_library();
+    library.cells[0].pins[1].timing[0].tables[0].indexes[0] = {1.0000001, 1.0000004};
+    EXPECT_EQ(format_error(library),
+              "cannot write Liberty: cell inv_x1 pin Y cell_rise index_1 has 1.0000001 and 1.0000004, which do not "
+              "increase as written");
+    EXPECT_NO_THROW(format_library(library, NumberStyle::exact));
+
+    library = sample_library();
+    library.templates[0].indexes[1] = {1, 2.0000001, 2.0000002};
+    EXPECT_EQ(format_error(library),
+              "cannot write Liberty: template delay_2x3 index_2 has 2.0000001 and 2.0000002, which do not increase as "
+              "written");
+}
+
+// The sample's when names pins the cell lacks, which OpenSTA would report
+TEST(LibertyWriter, OpenStaReadsDesignRulesWithoutWarning) {
+    Library sample = sample_library();
+    sample.cells[0].pins[1].timing[0].when.clear();
+    sample.cells[0].pins[1].timing[0].sdf_cond.clear();
+    ScratchFolder folder;
+    const fs::path library = folder.path() / "inv_x1.lib";
+    write_library(sample, library.string());
+    const fs::path script = folder.path() / "read.tcl";
+    std::ofstream(script) << "read_liberty " << library.string() << "\n"
+                          << "puts \"cells [llength [get_lib_cells sample/*]]\"\n";
+
+    CommandResult result = run_command("sta -no_init -no_splash -exit " + quoted(script.string()));
+    EXPECT_EQ(result.status, 0) << result.output;
+    EXPECT_TRUE(contains(result.output, "cells 1")) << result.output;
+    EXPECT_FALSE(contains(result.output, "Warning")) << result.output;
+    EXPECT_FALSE(contains(result.output, "Error")) << result.output;
 }
 
 TEST(LibertyWriter, RefusesTableWithUnknownTemplate) {
@@ -305,6 +384,13 @@ TEST(LibertyCompare, FindsEachKindOfDifference) {
     EXPECT_EQ(compare_libraries(library, changed).differences,
               (std::vector<std::string>{"time_unit: '1ns' against '1ps'",
                                         "cell inv_x1 pin A max_transition: 1.5 against unset"}));
+
+    changed = library;
+    changed.cells[0].cell_footprint = "sky130_fd_sc_hd__buf";
+    changed.cells[0].pg_pins[3].related_bias_pin.clear();
+    EXPECT_EQ(compare_libraries(library, changed).differences,
+              (std::vector<std::string>{"cell inv_x1 cell_footprint: 'sky130_fd_sc_hd__inv' against 'sky130_fd_sc_hd__buf'",
+                                        "cell inv_x1 pg_pin VPWR related_bias_pin: 'VPB' against ''"}));
 
     changed = library;
     changed.cells[0].pins.pop_back();
