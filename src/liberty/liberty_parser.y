@@ -40,6 +40,7 @@ struct Position {
 // Tree under construction and scanner position for one file
 struct ParseState {
     std::string file;
+    std::vector<std::string> chain;  // files being read through include_file, this one last
     Group root;
     bool have_root = false;
     std::vector<Group*> open_groups;
@@ -67,7 +68,13 @@ struct ParseState {
 };
 
 // Parses data[0, size), where data[size] and data[size + 1] must be NUL. Throws ReadError.
-Group parse_buffer(char* data, std::size_t size, const std::string& file);
+// The first column is below 1 when a prefix that is not in the file comes first.
+Group parse_buffer(char* data, std::size_t size, const std::string& file, std::vector<std::string> chain,
+                   int first_column = 1);
+
+// Statements of the file that include_file names, relative to the including file, in a group of
+// type include_file. Throws ReadError.
+Group read_included(const std::string& name, const Location& where, const std::vector<std::string>& chain);
 
 }  // namespace huceff::liberty::detail
 }
@@ -135,6 +142,31 @@ void add_attribute(ParseState& state, const Token& name, const LIBERTY_LTYPE& wh
     attribute.complex = complex;
     attribute.values = take_pending(state);
     attribute.where = state.location(where.first_line, where.first_column);
+}
+
+// The included statements go before the include_file attribute, which stays as a marker
+bool include_file(ParseState& state) {
+    const std::size_t depth = state.open_groups.size() - 1;
+    std::vector<Attribute>& attributes = state.open_attributes[depth];
+    const Attribute& include = attributes.back();
+    try {
+        if (include.values.size() != 1)
+            throw huceff::liberty::ReadError(include.where, "include_file expects one file name");
+        Group body = huceff::liberty::detail::read_included(include.values.front().text, include.where, state.chain);
+        attributes.insert(attributes.end() - 1, std::make_move_iterator(body.attributes.begin()),
+                          std::make_move_iterator(body.attributes.end()));
+        std::vector<Group>& children = state.open_children[depth];
+        children.insert(children.end(), std::make_move_iterator(body.groups.begin()),
+                        std::make_move_iterator(body.groups.end()));
+        std::vector<std::string>& comments = state.open_groups.back()->comments;
+        comments.insert(comments.end(), body.comments.begin(), body.comments.end());
+    } catch (const huceff::liberty::ReadError& error) {
+        state.failed = true;
+        state.error_where = error.where;
+        state.error_message = std::string(error.what()).substr(huceff::liberty::place_text(error.where).size());
+        return false;
+    }
+    return true;
 }
 
 void open_group(ParseState& state, const Token& type, const LIBERTY_LTYPE& where) {
@@ -226,7 +258,11 @@ simple
     ;
 
 complex
-    : WORD '(' arguments ')' { add_attribute(state, $1, @1, true); }
+    : WORD '(' arguments ')' {
+          add_attribute(state, $1, @1, true);
+          if ($1.length == 12 && std::equal($1.text, $1.text + 12, "include_file") && !include_file(state))
+              YYABORT;
+      }
     ;
 
 arguments
@@ -308,7 +344,11 @@ static int yyreport_syntax_error(const yypcontext_t* context, yyscan_t, ParseSta
             message += symbol_text(expected[i]);
         }
     }
-    if (unexpected == YYSYMBOL_YYEOF && !state.open_groups.empty()) {
+    // In an included file the closing brace that follows the text closes the file's last open group
+    const bool included = state.chain.size() > 1;
+    if (unexpected == YYSYMBOL_YYEOF && included && state.open_groups.size() == 1) {
+        message += " (a group of the included file is not closed)";
+    } else if (unexpected == YYSYMBOL_YYEOF && !state.open_groups.empty()) {
         const Group& open = *state.open_groups.back();
         message += " (group " + open.type + " from line " + std::to_string(open.where.line) + " is not closed)";
     }

@@ -111,6 +111,19 @@ const std::string& text_of(const Attribute& attribute) {
     return single_value(attribute).text;
 }
 
+// Simple attributes of a group the model reads, each once
+void check_once(const Group& group, const std::string& owner) {
+    const std::vector<Attribute>& attributes = group.attributes;
+    for (std::size_t i = 1; i < attributes.size(); ++i) {
+        if (attributes[i].complex)
+            continue;
+        for (std::size_t j = 0; j < i; ++j)
+            if (!attributes[j].complex && attributes[j].name == attributes[i].name)
+                fail(attributes[i].where, owner + ": " + attributes[i].name + " is set twice (first at line " +
+                                              std::to_string(attributes[j].where.line) + ")");
+    }
+}
+
 // Index of "index_3" or "variable_3" as 3, and 0 for any other name
 std::size_t numbered(const std::string& name, std::string_view prefix) {
     if (name.size() <= prefix.size() || name.compare(0, prefix.size(), prefix) != 0)
@@ -143,6 +156,68 @@ bool listed(const char* const (&names)[N], const std::string& name) {
         if (name == listed_name)
             return true;
     return false;
+}
+
+// Groups that Liberty defines in certain groups only, with those groups
+struct Placement {
+    const char* type;
+    const char* const* parents;
+};
+
+const char* const in_library[] = {"library", nullptr};
+const char* const in_cell[] = {"cell", "scaled_cell", "model", nullptr};
+const char* const in_cell_or_test_cell[] = {"cell", "scaled_cell", "model", "test_cell", nullptr};
+const char* const in_pin_holder[] = {"cell", "scaled_cell", "model", "test_cell", "bus", "bundle", nullptr};
+const char* const in_pin[] = {"pin", "bus", "bundle", nullptr};
+const char* const in_timing[] = {"timing", nullptr};
+const char* const in_internal_power[] = {"internal_power", nullptr};
+const char* const nowhere[] = {nullptr};
+
+const Placement placements[] = {
+    {"library", nowhere},
+    {"cell", in_library},
+    {"scaled_cell", in_library},
+    {"model", in_library},
+    {"lu_table_template", in_library},
+    {"power_lut_template", in_library},
+    {"operating_conditions", in_library},
+    {"wire_load", in_library},
+    {"pg_pin", in_cell},
+    {"bus", in_cell},
+    {"bundle", in_cell},
+    {"leakage_power", in_cell},
+    {"test_cell", in_cell},
+    {"ff", in_cell_or_test_cell},
+    {"latch", in_cell_or_test_cell},
+    {"statetable", in_cell_or_test_cell},
+    {"pin", in_pin_holder},
+    {"timing", in_pin},
+    {"internal_power", in_pin},
+    {"cell_rise", in_timing},
+    {"cell_fall", in_timing},
+    {"rise_transition", in_timing},
+    {"fall_transition", in_timing},
+    {"rise_constraint", in_timing},
+    {"fall_constraint", in_timing},
+    {"rise_power", in_internal_power},
+    {"fall_power", in_internal_power},
+};
+
+// A group that Liberty places elsewhere fails rather than being skipped
+void check_place(const Group& group, const std::string& parent) {
+    for (const Placement& placement : placements) {
+        if (group.type != placement.type)
+            continue;
+        std::string places;
+        for (const char* const* holder = placement.parents; *holder; ++holder) {
+            if (parent == *holder)
+                return;
+            places += (places.empty() ? "" : ", ") + std::string(*holder);
+        }
+        fail(group.where, group.type + " group inside " + parent +
+                              (places.empty() ? ", where Liberty has only the top group"
+                                              : ", where Liberty defines it in " + places));
+    }
 }
 
 struct NumberItem {
@@ -183,7 +258,7 @@ public:
     Library build(const Group& root);
 
 private:
-    void skip(const Group& group);
+    void skip(const Group& group, const std::string& parent);
     void read_header(const Group& root);
     OperatingConditions read_operating_conditions(const Group& group);
     TableTemplate read_template(const Group& group, bool power);
@@ -192,18 +267,22 @@ private:
     void read_pins(const Group& group, Cell& cell);
     TimingGroup read_timing(const Group& group);
     InternalPower read_internal_power(const Group& group);
+    void read_values(Table& table, const Attribute& values);
 
     Library library_;
-    std::vector<double> numbers_;  // scratch of numbers_of
+    std::vector<double> numbers_;  // scratch of numbers_of and read_values
+    std::vector<std::size_t> rows_;  // numbers in each row of values
 };
 
-void Builder::skip(const Group& group) {
+// The builder reads each group it knows in its place, so only skipped groups need their place checked
+void Builder::skip(const Group& group, const std::string& parent) {
+    check_place(group, parent);
     std::string line = group.where.file + ":" + std::to_string(group.where.line) + " " + group.type;
     for (std::size_t i = 0; i < group.names.size(); ++i)
         line += (i == 0 ? " " : ",") + group.names[i];
     library_.skipped.push_back(std::move(line));
     for (const Group& child : group.groups)
-        skip(child);
+        skip(child, group.type);
 }
 
 Library Builder::build(const Group& root) {
@@ -239,7 +318,7 @@ Library Builder::build(const Group& root) {
                 fail(group.where, "cell " + cell.name + " is defined twice");
             library_.cells.push_back(std::move(cell));
         } else {
-            skip(group);
+            skip(group, root.type);
         }
     }
     if (library_.header.operating_conditions.empty())
@@ -321,7 +400,7 @@ OperatingConditions Builder::read_operating_conditions(const Group& group) {
             conditions.tree_type = text_of(attribute);
     }
     for (const Group& child : group.groups)
-        skip(child);
+        skip(child, group.type);
     return conditions;
 }
 
@@ -333,11 +412,20 @@ TableTemplate Builder::read_template(const Group& group, bool power) {
     result.name = group.names.front();
     const std::string owner = group.type + " " + result.name;
 
-    std::vector<const Attribute*> variables;
-    std::vector<const Attribute*> indexes;
-    auto place = [](std::vector<const Attribute*>& slots, std::size_t number, const Attribute& attribute) {
-        if (slots.size() < number)
-            slots.resize(number, nullptr);
+    // Slots sized by the count of variables, so no number in a name sizes a list
+    std::size_t count = 0;
+    for (const Attribute& attribute : group.attributes)
+        if (numbered(attribute.name, "variable_"))
+            ++count;
+    std::vector<const Attribute*> variables(count, nullptr);
+    std::vector<const Attribute*> indexes(count, nullptr);
+    auto place = [&](std::vector<const Attribute*>& slots, std::size_t number, const Attribute& attribute) {
+        if (number > count) {
+            if (&slots == &indexes)
+                fail(attribute.where, owner + ": " + attribute.name + " has no variable_" + std::to_string(number));
+            fail(attribute.where, owner + ": " + attribute.name + " but the template has " + std::to_string(count) +
+                                      " variables");
+        }
         if (slots[number - 1])
             fail(attribute.where, attribute.name + " is set twice");
         slots[number - 1] = &attribute;
@@ -358,13 +446,11 @@ TableTemplate Builder::read_template(const Group& group, bool power) {
     for (std::size_t i = 0; i < indexes.size(); ++i) {
         if (!indexes[i])
             continue;
-        if (i >= variables.size())
-            fail(indexes[i]->where, owner + ": " + indexes[i]->name + " has no variable_" + std::to_string(i + 1));
         result.indexes[i] = numbers_of(*indexes[i], numbers_);
         check_increasing(owner, *indexes[i], result.indexes[i]);
     }
     for (const Group& child : group.groups)
-        skip(child);
+        skip(child, group.type);
     return result;
 }
 
@@ -376,28 +462,8 @@ Table Builder::read_table(const Group& group, bool power) {
         fail(group.where, group.type + " needs one template name");
     table.template_name = group.names.front();
 
-    std::vector<const Attribute*> overrides;
-    const Attribute* values = nullptr;
-    for (const Attribute& attribute : group.attributes) {
-        if (std::size_t number = numbered(attribute.name, "index_")) {
-            if (overrides.size() < number)
-                overrides.resize(number, nullptr);
-            if (overrides[number - 1])
-                fail(attribute.where, table.name + ": " + attribute.name + " is set twice");
-            overrides[number - 1] = &attribute;
-        } else if (attribute.name == "values") {
-            if (values)
-                fail(attribute.where, table.name + ": values is set twice");
-            values = &attribute;
-        }
-    }
-
-    if (table.template_name == "scalar") {
-        for (const Attribute* index : overrides)
-            if (index)
-                fail(index->where, table.name + ": a scalar table has no " + index->name);
-    } else {
-        const TableTemplate* found = nullptr;
+    const TableTemplate* found = nullptr;
+    if (table.template_name != "scalar") {
         for (const TableTemplate& candidate : library_.templates)
             if (candidate.power == power && candidate.name == table.template_name)
                 found = &candidate;
@@ -412,29 +478,62 @@ Table Builder::read_table(const Group& group, bool power) {
             fail(group.where, message);
         }
         table.variables = found->variables;
-        for (std::size_t i = table.variables.size(); i < overrides.size(); ++i)
-            if (overrides[i])
-                fail(overrides[i]->where, table.name + ": " + overrides[i]->name + " but template " +
-                                              table.template_name + " has " +
-                                              std::to_string(table.variables.size()) + " variables");
+    }
 
-        table.indexes.resize(table.variables.size());
-        for (std::size_t i = 0; i < table.indexes.size(); ++i) {
-            if (i < overrides.size() && overrides[i]) {
-                table.indexes[i] = numbers_of(*overrides[i], numbers_);
-                check_increasing(table.name, *overrides[i], table.indexes[i]);
-            } else {
-                table.indexes[i] = found->indexes[i];
-            }
-            if (table.indexes[i].empty())
-                fail(group.where, table.name + ": neither the table nor template " + table.template_name +
-                                      " gives index_" + std::to_string(i + 1));
+    // Index overrides, checked against the template before any list is sized
+    std::vector<const Attribute*> overrides(table.variables.size(), nullptr);
+    const Attribute* values = nullptr;
+    for (const Attribute& attribute : group.attributes) {
+        if (std::size_t number = numbered(attribute.name, "index_")) {
+            if (!found)
+                fail(attribute.where, table.name + ": a scalar table has no " + attribute.name);
+            if (number > overrides.size())
+                fail(attribute.where, table.name + ": " + attribute.name + " but template " + table.template_name +
+                                          " has " + std::to_string(table.variables.size()) + " variables");
+            if (overrides[number - 1])
+                fail(attribute.where, table.name + ": " + attribute.name + " is set twice");
+            overrides[number - 1] = &attribute;
+        } else if (attribute.name == "values") {
+            if (values)
+                fail(attribute.where, table.name + ": values is set twice");
+            values = &attribute;
         }
+    }
+
+    table.indexes.resize(table.variables.size());
+    for (std::size_t i = 0; i < table.indexes.size(); ++i) {
+        if (overrides[i]) {
+            table.indexes[i] = numbers_of(*overrides[i], numbers_);
+            check_increasing(table.name, *overrides[i], table.indexes[i]);
+        } else {
+            table.indexes[i] = found->indexes[i];
+        }
+        if (table.indexes[i].empty())
+            fail(group.where, table.name + ": neither the table nor template " + table.template_name +
+                                  " gives index_" + std::to_string(i + 1));
     }
 
     if (!values)
         fail(group.where, table.name + " has no values");
-    table.values = numbers_of(*values, numbers_);
+    read_values(table, *values);
+
+    for (const Group& child : group.groups)
+        skip(child, group.type);
+    return table;
+}
+
+// Each quoted row holds one number per point of the last index
+void Builder::read_values(Table& table, const Attribute& values) {
+    numbers_.clear();
+    rows_.clear();
+    for (const Value& value : values.values) {
+        const std::size_t before = numbers_.size();
+        append_numbers(values, value, numbers_);
+        rows_.push_back(numbers_.size() - before);
+    }
+    if (numbers_.empty())
+        fail(values.where, values.name + " holds no numbers");
+    table.values.assign(numbers_.begin(), numbers_.end());
 
     std::size_t expected = 1;
     std::string sizes;
@@ -443,14 +542,16 @@ Table Builder::read_table(const Group& group, bool power) {
         sizes += (sizes.empty() ? "" : " x ") + std::to_string(index.size());
     }
     if (table.values.size() != expected)
-        fail(values->where, table.name + ": values holds " + std::to_string(table.values.size()) +
-                                " numbers, but " +
-                                (sizes.empty() ? std::string("a scalar table holds 1")
-                                               : "the indexes give " + sizes + " = " + std::to_string(expected)));
+        fail(values.where, table.name + ": values holds " + std::to_string(table.values.size()) + " numbers, but " +
+                               (sizes.empty() ? std::string("a scalar table holds 1")
+                                              : "the indexes give " + sizes + " = " + std::to_string(expected)));
 
-    for (const Group& child : group.groups)
-        skip(child);
-    return table;
+    const std::size_t row = table.indexes.empty() ? 1 : table.indexes.back().size();
+    for (std::size_t i = 0; i < rows_.size(); ++i)
+        if (rows_[i] != row)
+            fail(values.where, table.name + ": values row " + std::to_string(i + 1) + " holds " +
+                                   std::to_string(rows_[i]) + " numbers, but index_" +
+                                   std::to_string(table.indexes.size()) + " has " + std::to_string(row));
 }
 
 Cell Builder::read_cell(const Group& group) {
@@ -459,6 +560,7 @@ Cell Builder::read_cell(const Group& group) {
         fail(group.where, "cell needs one name");
     cell.name = group.names.front();
     cell.comments = group.comments;
+    check_once(group, "cell " + cell.name);
 
     for (const Attribute& attribute : group.attributes) {
         if (attribute.name == "area")
@@ -479,13 +581,14 @@ Cell Builder::read_cell(const Group& group) {
             if (const Attribute* when = child.find_attribute("when"))
                 leakage.when = text_of(*when);
             for (const Group& inner : child.groups)
-                skip(inner);
+                skip(inner, child.type);
             cell.leakage_power.push_back(std::move(leakage));
         } else if (child.type == "pg_pin") {
             if (child.names.size() != 1)
                 fail(child.where, "pg_pin needs one name");
             PgPin pin;
             pin.name = child.names.front();
+            check_once(child, "pg_pin " + pin.name + " of cell " + cell.name);
             if (const Attribute* type = child.find_attribute("pg_type"))
                 pin.pg_type = text_of(*type);
             if (const Attribute* voltage = child.find_attribute("voltage_name"))
@@ -493,14 +596,14 @@ Cell Builder::read_cell(const Group& group) {
             if (const Attribute* bias = child.find_attribute("related_bias_pin"))
                 pin.related_bias_pin = text_of(*bias);
             for (const Group& inner : child.groups)
-                skip(inner);
+                skip(inner, child.type);
             cell.pg_pins.push_back(std::move(pin));
         } else if (child.type == "pin") {
             read_pins(child, cell);
         } else if (child.type == "ff" || child.type == "latch" || child.type == "statetable") {
             cell.state_groups.push_back(child);
         } else {
-            skip(child);
+            skip(child, group.type);
         }
     }
     return cell;
@@ -510,6 +613,7 @@ Cell Builder::read_cell(const Group& group) {
 void Builder::read_pins(const Group& group, Cell& cell) {
     if (group.names.empty())
         fail(group.where, "pin needs a name");
+    check_once(group, "pin " + group.names.front() + " of cell " + cell.name);
 
     Pin pin;
     for (const Attribute& attribute : group.attributes) {
@@ -539,7 +643,7 @@ void Builder::read_pins(const Group& group, Cell& cell) {
         else if (child.type == "internal_power")
             pin.internal_power.push_back(read_internal_power(child));
         else
-            skip(child);
+            skip(child, group.type);
     }
 
     for (std::size_t i = 0; i < group.names.size(); ++i) {
@@ -556,6 +660,7 @@ void Builder::read_pins(const Group& group, Cell& cell) {
 
 TimingGroup Builder::read_timing(const Group& group) {
     TimingGroup timing;
+    check_once(group, "timing");
     for (const Attribute& attribute : group.attributes) {
         const std::string& name = attribute.name;
         if (name == "related_pin")
@@ -571,7 +676,7 @@ TimingGroup Builder::read_timing(const Group& group) {
     }
     for (const Group& child : group.groups) {
         if (!listed(timing_tables, child.type)) {
-            skip(child);
+            skip(child, group.type);
             continue;
         }
         if (timing.find_table(child.type))
@@ -583,6 +688,7 @@ TimingGroup Builder::read_timing(const Group& group) {
 
 InternalPower Builder::read_internal_power(const Group& group) {
     InternalPower power;
+    check_once(group, "internal_power");
     for (const Attribute& attribute : group.attributes) {
         if (attribute.name == "related_pin")
             power.related_pin = text_of(attribute);
@@ -591,7 +697,7 @@ InternalPower Builder::read_internal_power(const Group& group) {
     }
     for (const Group& child : group.groups) {
         if (!listed(power_tables, child.type)) {
-            skip(child);
+            skip(child, group.type);
             continue;
         }
         for (const Table& table : power.tables)

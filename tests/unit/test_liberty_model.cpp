@@ -349,6 +349,58 @@ TEST(LibertyModel, OpenStaReadsRewrittenStateGroupsWithoutWarning) {
     EXPECT_EQ(result.output.find("Error"), std::string::npos) << result.output;
 }
 
+TEST(LibertyModel, GroupsOutOfPlaceFail) {
+    EXPECT_EQ(build_error(with_cell("  cell (c) {\n    timing () {\n    }\n  }\n")),
+              "model.lib:13:5: timing group inside cell, where Liberty defines it in pin, bus, bundle");
+    EXPECT_EQ(build_error(with_cell("  cell (c) {\n    cell (d) {\n    }\n  }\n")),
+              "model.lib:13:5: cell group inside cell, where Liberty defines it in library");
+    EXPECT_EQ(build_error(with_table("        cell_rise (scalar) {\n          values (\"1\");\n"
+                                     "          library (x) {\n          }\n        }\n")),
+              "model.lib:18:11: library group inside cell_rise, where Liberty has only the top group");
+    EXPECT_EQ(build_error(with_cell("  cell (c) {\n    pin (Y) {\n      internal_power () {\n"
+                                    "        cell_rise (scalar) {\n          values (\"1\");\n        }\n"
+                                    "      }\n    }\n  }\n")),
+              "model.lib:15:9: cell_rise group inside internal_power, where Liberty defines it in timing");
+}
+
+// The kit's scan flops hold pins and an ff in a test_cell, and unknown groups stay skipped
+TEST(LibertyModel, GroupsInTheirPlacesAreRead) {
+    Library library = build(with_cell("  cell (c) {\n    test_cell () {\n      pin (D) {\n      }\n"
+                                      "      ff (IQ, IQ_N) {\n      }\n    }\n    pin (Y) {\n"
+                                      "      nokit_group () {\n        vector (v) {\n        }\n      }\n    }\n  }\n"));
+    EXPECT_EQ(library.skipped.size(), 5u);
+    EXPECT_EQ(build_error(with_cell("  cell (c) {\n    pin (Y) {\n      nokit_group () {\n        pin (Z) {\n"
+                                    "        }\n      }\n    }\n  }\n")),
+              "model.lib:15:9: pin group inside nokit_group, where Liberty defines it in cell, scaled_cell, model, "
+              "test_cell, bus, bundle");
+}
+
+TEST(LibertyModel, AttributeSetTwiceFails) {
+    EXPECT_EQ(build_error(with_cell("  cell (c) {\n    area : 1;\n    area : 2;\n  }\n")),
+              "model.lib:14:5: cell c: area is set twice (first at line 13)");
+    EXPECT_EQ(build_error(with_cell("  cell (c) {\n    pin (A) {\n      direction : input;\n"
+                                    "      direction : output;\n    }\n  }\n")),
+              "model.lib:15:7: pin A of cell c: direction is set twice (first at line 14)");
+    EXPECT_EQ(build_error(with_table("        related_pin : \"B\";\n")),
+              "model.lib:16:9: timing: related_pin is set twice (first at line 15)");
+    EXPECT_EQ(build_error(with_cell("  cell (c) {\n    pg_pin (VPWR) {\n      pg_type : primary_power;\n"
+                                    "      pg_type : nwell;\n    }\n  }\n")),
+              "model.lib:15:7: pg_pin VPWR of cell c: pg_type is set twice (first at line 14)");
+}
+
+TEST(LibertyModel, RowsFollowTheLastIndex) {
+    const auto table = [](const std::string& values) {
+        return with_table("        cell_rise (delay_2x3) {\n          values (" + values + ");\n        }\n");
+    };
+    EXPECT_NO_THROW(build(table("\"1, 2, 3\", \"4, 5, 6\"")));
+    EXPECT_EQ(build_error(table("\"1, 2, 3, 4\", \"5, 6\"")),
+              "model.lib:17:11: cell_rise: values row 1 holds 4 numbers, but index_2 has 3");
+    EXPECT_EQ(build_error(table("\"1, 2, 3\", \"4\", \"5, 6\"")),
+              "model.lib:17:11: cell_rise: values row 2 holds 1 numbers, but index_2 has 3");
+    EXPECT_EQ(build_error(table("\"1, 2, 3, 4, 5, 6\"")),
+              "model.lib:17:11: cell_rise: values row 1 holds 6 numbers, but index_2 has 3");
+}
+
 TEST(LibertyModel, TopGroupMustBeLibrary) {
     EXPECT_EQ(build_error("cell (c) {\n}\n"), "model.lib:1:1: expected a library group, found cell");
 }

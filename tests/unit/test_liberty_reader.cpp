@@ -1,5 +1,6 @@
 // Liberty scanner, grammar and attribute tree
 #include "liberty/library.h"
+#include "command.h"
 
 #include <gtest/gtest.h>
 
@@ -236,7 +237,17 @@ INSTANTIATE_TEST_SUITE_P(
                     BadCase{"unterminated_comment.lib", 4, 5, "unterminated comment"},
                     BadCase{"garbage_bytes.lib", 4, 12, "unexpected byte 0x01"},
                     BadCase{"value_count.lib", 19, 11, "values holds 5 numbers, but the indexes give 2 x 3 = 6"},
-                    BadCase{"index_not_increasing.lib", 20, 11, "index_2 is not strictly increasing (0.01 then 0.01)"}),
+                    BadCase{"index_not_increasing.lib", 20, 11, "index_2 is not strictly increasing (0.01 then 0.01)"},
+                    BadCase{"uneven_rows.lib", 19, 11, "cell_rise: values row 1 holds 2 numbers, but index_2 has 3"},
+                    BadCase{"pin_attribute_twice.lib", 7, 7,
+                            "pin A of cell inv: capacitance is set twice (first at line 6)"},
+                    BadCase{"include_missing.lib", 4, 3, "no_such_cells.lib: cannot open: No such file or directory"},
+                    BadCase{"huge_index.lib", 13, 11, "cell_rise: index_4294967296 but template delay_2x3 has 2 variables"},
+                    BadCase{"large_index.lib", 13, 11, "cell_rise: index_268435456 but template delay_2x3 has 2 variables"},
+                    BadCase{"huge_variable.lib", 5, 5,
+                            "lu_table_template delay_2x3: variable_99999999999 but the template has 2 variables"},
+                    BadCase{"pin_in_pin.lib", 6, 7, "pin group inside pin, where Liberty defines it in cell,"},
+                    BadCase{"pg_pin_in_library.lib", 3, 3, "pg_pin group inside library, where Liberty defines it in cell"}),
     [](const testing::TestParamInfo<BadCase>& info) {
         std::string name = info.param.file;
         name = name.substr(0, name.find('.'));
@@ -252,6 +263,65 @@ INSTANTIATE_TEST_SUITE_P(
         }
         return camel;
     });
+
+// Statements of include_cells.lib take the place of the include_file attribute, which stays
+TEST(LibertyInclude, ReadsTheIncludedStatementsInPlace) {
+    const std::string path = cases + "include_main.lib";
+    Group root = read_tree(path);
+    ASSERT_EQ(root.groups.size(), 3u);
+    EXPECT_EQ(root.groups[0].type, "lu_table_template");
+    EXPECT_EQ(root.groups[1].names.at(0), "inv");
+    EXPECT_EQ(root.groups[1].where.file, cases + "include_cells.lib");
+    EXPECT_EQ(root.groups[1].where.line, 6);
+    EXPECT_EQ(root.groups[2].names.at(0), "buf");
+    EXPECT_EQ(root.groups[2].where.file, path);
+    ASSERT_EQ(root.attributes.size(), 2u);
+    EXPECT_EQ(root.attributes[1].name, "include_file");
+    EXPECT_EQ(root.comments.at(1), "Included by include_main.lib: a template and a cell, without a library group");
+
+    Library library = read_library(path);
+    ASSERT_EQ(library.cells.size(), 2u);
+    EXPECT_EQ(library.cells[0].area, 3.75);
+    ASSERT_NE(library.find_template("delay_2"), nullptr);
+}
+
+TEST(LibertyInclude, CycleFailsWhereItCloses) {
+    const std::string path = cases + "include_cycle.lib";
+    try {
+        read_tree(path);
+        FAIL() << "read an include cycle";
+    } catch (const ReadError& error) {
+        EXPECT_EQ(error.where.file, cases + "include_cycle_back.lib");
+        EXPECT_EQ(error.where.line, 2);
+        EXPECT_NE(std::string(error.what()).find("include_cycle.lib is already being read (an include cycle)"),
+                  std::string::npos)
+            << error.what();
+    }
+}
+
+TEST(LibertyInclude, ErrorInIncludedFileNamesThatFile) {
+    try {
+        read_tree(cases + "include_syntax.lib");
+        FAIL() << "read a broken included file";
+    } catch (const ReadError& error) {
+        EXPECT_EQ(std::string(error.what()), cases + "include_broken.lib:3:14: missing ';' after area "
+                                                     "(found word 'pin' at line 4, column 3)");
+    }
+}
+
+TEST(LibertyInclude, NeedsOneFileName) {
+    EXPECT_EQ(read_error("library (a) {\n  include_file (a.lib, b.lib);\n}\n"),
+              "text.lib:2:3: include_file expects one file name");
+}
+
+// The reader once sized a list of 268435456 entries (2.1 GB) before this error
+TEST(LibertyErrors, LargeIndexNumberFailsWithinAMemoryLimit) {
+    const std::string path = cases + "large_index.lib";
+    CommandResult result =
+        run_command("ulimit -v 1000000; " + quoted(HUCEFF_COMMAND) + " liberty read " + quoted(path));
+    EXPECT_EQ(result.status, 1) << result.output;
+    EXPECT_EQ(result.output.rfind(path + ":13:11: cell_rise: index_268435456", 0), 0u) << result.output;
+}
 
 TEST(LibertyErrors, MissingFileFails) {
     const std::string path = cases + "no_such_file.lib";
