@@ -1,7 +1,4 @@
-// Typed library model built from the attribute tree.
-// Groups the model has no place for are listed in Library::skipped, each nested group on its own
-// line, and header items the file does not set are listed in Library::missing. Tables take their
-// variables and indexes from their template, and an index_N in the table replaces the template's.
+// Typed library model built from the attribute tree
 #include "liberty/library.h"
 
 #include <charconv>
@@ -34,8 +31,7 @@ bool parse_number(std::string_view text, double& number) {
     return error == std::errc() && end == text.data() + text.size() && std::isfinite(number);
 }
 
-// Numbers of one index or values string, separated by commas or blanks.
-// from_chars takes neither, so a number is whole when it stops at a separator or the end.
+// Numbers of one quoted list. A number is whole only when from_chars stops at a comma, a blank or the end.
 void append_numbers(const Attribute& attribute, const Value& value, std::vector<double>& numbers) {
     if (value.kind == Value::Kind::Number) {
         numbers.push_back(value.number);
@@ -77,8 +73,7 @@ void append_numbers(const Attribute& attribute, const Value& value, std::vector<
     }
 }
 
-// Numbers of all values of the attribute. They are gathered in scratch, which keeps its
-// capacity from table to table, so the result is allocated once at its final size.
+// Numbers of all values, gathered in a scratch list that keeps its capacity between tables
 std::vector<double> numbers_of(const Attribute& attribute, std::vector<double>& scratch) {
     scratch.clear();
     for (const Value& value : attribute.values)
@@ -274,7 +269,7 @@ private:
     std::vector<std::size_t> rows_;  // numbers in each row of values
 };
 
-// The builder reads each group it knows in its place, so only skipped groups need their place checked
+// Groups the builder reads are in their place already, so only skipped ones are checked
 void Builder::skip(const Group& group, const std::string& parent) {
     check_place(group, parent);
     std::string line = group.where.file + ":" + std::to_string(group.where.line) + " " + group.type;

@@ -135,7 +135,7 @@ TEST(LibertyTree, KeepsFileLineAndColumn) {
 TEST(LibertyTree, KeepsCommentsInTheirGroup) {
     Group root = read_tree(cases + "syntax.lib");
     ASSERT_EQ(root.comments.size(), 2u);
-    EXPECT_EQ(root.comments[0], "Syntax sample for the Liberty reader, written by hand");
+    EXPECT_EQ(root.comments[0], "Syntax sample for the Liberty reader");
     EXPECT_EQ(root.comments[1], "thresholds of the input buffers");
     const Group& cell = only_group(root, "cell");
     ASSERT_EQ(cell.comments.size(), 1u);

@@ -1,4 +1,4 @@
-/* Syntax sample for the Liberty reader, written by hand */
+/* Syntax sample for the Liberty reader */
 library (syntax) {
   define (note, cell, string);
   delay_model : table_lookup;
