@@ -1,8 +1,10 @@
 // Typed library model built from the attribute tree
 #include "liberty/library.h"
 
+#include <algorithm>
 #include <charconv>
 #include <cmath>
+#include <iterator>
 #include <string_view>
 #include <system_error>
 
@@ -106,19 +108,6 @@ const std::string& text_of(const Attribute& attribute) {
     return single_value(attribute).text;
 }
 
-// Simple attributes of a group the model reads, each once
-void check_once(const Group& group, const std::string& owner) {
-    const std::vector<Attribute>& attributes = group.attributes;
-    for (std::size_t i = 1; i < attributes.size(); ++i) {
-        if (attributes[i].complex)
-            continue;
-        for (std::size_t j = 0; j < i; ++j)
-            if (!attributes[j].complex && attributes[j].name == attributes[i].name)
-                fail(attributes[i].where, owner + ": " + attributes[i].name + " is set twice (first at line " +
-                                              std::to_string(attributes[j].where.line) + ")");
-    }
-}
-
 // Index of "index_3" or "variable_3" as 3, and 0 for any other name
 std::size_t numbered(const std::string& name, std::string_view prefix) {
     if (name.size() <= prefix.size() || name.compare(0, prefix.size(), prefix) != 0)
@@ -214,6 +203,31 @@ void check_place(const Group& group, const std::string& parent) {
                                               : ", where Liberty defines it in " + places));
     }
 }
+
+// Attributes the model reads, each set once. Others may repeat, as always_on does in a pin of the
+// kit's sky130_fd_io pad libraries.
+template <std::size_t N>
+void check_once(const Group& group, const std::string& owner, const std::string_view (&names)[N]) {
+    const std::vector<Attribute>& attributes = group.attributes;
+    for (std::size_t i = 1; i < attributes.size(); ++i) {
+        const std::string_view name = attributes[i].name;
+        if (std::find(std::begin(names), std::end(names), name) == std::end(names))
+            continue;
+        for (std::size_t j = 0; j < i; ++j)
+            if (attributes[j].name == name)
+                fail(attributes[i].where, owner + ": " + attributes[i].name + " is set twice (first at line " +
+                                              std::to_string(attributes[j].where.line) + ")");
+    }
+}
+
+const std::string_view cell_items[] = {"area", "cell_footprint", "cell_leakage_power"};
+const std::string_view pg_pin_items[] = {"pg_type", "voltage_name", "related_bias_pin"};
+const std::string_view pin_items[] = {
+    "direction",       "function",       "capacitance",       "rise_capacitance",   "fall_capacitance",
+    "max_transition", "max_capacitance", "related_power_pin", "related_ground_pin",
+};
+const std::string_view timing_items[] = {"related_pin", "timing_sense", "timing_type", "when", "sdf_cond"};
+const std::string_view internal_power_items[] = {"related_pin", "when"};
 
 struct NumberItem {
     const char* name;
@@ -555,7 +569,7 @@ Cell Builder::read_cell(const Group& group) {
         fail(group.where, "cell needs one name");
     cell.name = group.names.front();
     cell.comments = group.comments;
-    check_once(group, "cell " + cell.name);
+    check_once(group, "cell " + cell.name, cell_items);
 
     for (const Attribute& attribute : group.attributes) {
         if (attribute.name == "area")
@@ -583,7 +597,7 @@ Cell Builder::read_cell(const Group& group) {
                 fail(child.where, "pg_pin needs one name");
             PgPin pin;
             pin.name = child.names.front();
-            check_once(child, "pg_pin " + pin.name + " of cell " + cell.name);
+            check_once(child, "pg_pin " + pin.name + " of cell " + cell.name, pg_pin_items);
             if (const Attribute* type = child.find_attribute("pg_type"))
                 pin.pg_type = text_of(*type);
             if (const Attribute* voltage = child.find_attribute("voltage_name"))
@@ -608,7 +622,7 @@ Cell Builder::read_cell(const Group& group) {
 void Builder::read_pins(const Group& group, Cell& cell) {
     if (group.names.empty())
         fail(group.where, "pin needs a name");
-    check_once(group, "pin " + group.names.front() + " of cell " + cell.name);
+    check_once(group, "pin " + group.names.front() + " of cell " + cell.name, pin_items);
 
     Pin pin;
     for (const Attribute& attribute : group.attributes) {
@@ -655,7 +669,7 @@ void Builder::read_pins(const Group& group, Cell& cell) {
 
 TimingGroup Builder::read_timing(const Group& group) {
     TimingGroup timing;
-    check_once(group, "timing");
+    check_once(group, "timing", timing_items);
     for (const Attribute& attribute : group.attributes) {
         const std::string& name = attribute.name;
         if (name == "related_pin")
@@ -683,7 +697,7 @@ TimingGroup Builder::read_timing(const Group& group) {
 
 InternalPower Builder::read_internal_power(const Group& group) {
     InternalPower power;
-    check_once(group, "internal_power");
+    check_once(group, "internal_power", internal_power_items);
     for (const Attribute& attribute : group.attributes) {
         if (attribute.name == "related_pin")
             power.related_pin = text_of(attribute);

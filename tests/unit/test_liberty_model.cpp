@@ -386,6 +386,10 @@ TEST(LibertyModel, AttributeSetTwiceFails) {
     EXPECT_EQ(build_error(with_cell("  cell (c) {\n    pg_pin (VPWR) {\n      pg_type : primary_power;\n"
                                     "      pg_type : nwell;\n    }\n  }\n")),
               "model.lib:15:7: pg_pin VPWR of cell c: pg_type is set twice (first at line 14)");
+
+    // The kit's pad libraries set always_on twice in a pin, which the model does not read
+    EXPECT_NO_THROW(build(with_cell("  cell (c) {\n    pin (A) {\n      always_on : true;\n"
+                                    "      always_on : true;\n    }\n  }\n")));
 }
 
 TEST(LibertyModel, RowsFollowTheLastIndex) {
