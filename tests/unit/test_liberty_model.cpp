@@ -1,10 +1,15 @@
 // Typed library model built from the attribute tree
 #include "liberty/library.h"
+#include "command.h"
 
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <filesystem>
+#include <fstream>
 #include <string>
+
+#include <unistd.h>
 
 namespace huceff::liberty {
 namespace {
@@ -299,6 +304,105 @@ TEST(LibertyModel, DuplicatesFail) {
     EXPECT_EQ(build_error(with_table("        cell_rise (scalar) {\n          values (\"1\");\n        }\n"
                                      "        cell_rise (scalar) {\n          values (\"1\");\n        }\n")),
               "model.lib:19:9: cell_rise appears twice in one timing group");
+}
+
+TEST(LibertyModel, KeepsStateGroupsThroughARewrite) {
+    const std::string path = cases + "state_groups.lib";
+    Library library = read_library(path);
+    ASSERT_EQ(library.cells.size(), 3u);
+    const Group& ff = library.cells[0].state_groups.at(0);
+    EXPECT_EQ(ff.type, "ff");
+    EXPECT_EQ(ff.names, (std::vector<std::string>{"IQ", "IQ_N"}));
+    EXPECT_EQ(ff.find_attribute("next_state")->values.at(0).text, "D");
+    EXPECT_EQ(library.cells[1].state_groups.at(0).type, "latch");
+    EXPECT_EQ(library.cells[2].state_groups.at(0).names, (std::vector<std::string>{"CLK GATE", "M0"}));
+    EXPECT_TRUE(library.skipped.empty());
+
+    const std::string text = format_library(library);
+    EXPECT_NE(text.find("    ff (\"IQ\", \"IQ_N\") {\n      clocked_on : \"CLK\";\n      next_state : \"D\";\n    }\n"),
+              std::string::npos)
+        << text;
+    Comparison comparison = compare_libraries(library, build(text));
+    EXPECT_TRUE(comparison.differences.empty()) << comparison.differences.front();
+
+    Library changed = library;
+    changed.cells[0].state_groups[0].attributes[1].values[0].text = "!D";
+    EXPECT_EQ(compare_libraries(library, changed).differences,
+              (std::vector<std::string>{"cell flop ff next_state value 1: 'D' against '!D'"}));
+}
+
+// Without its ff, the flop's output names an unknown IQ and OpenSTA warns or crashes
+TEST(LibertyModel, OpenStaReadsRewrittenStateGroupsWithoutWarning) {
+    const std::filesystem::path folder =
+        std::filesystem::temp_directory_path() / ("huceff_liberty_state_" + std::to_string(getpid()));
+    std::filesystem::create_directories(folder);
+    write_library(read_library(cases + "state_groups.lib"), (folder / "state_groups.lib").string());
+    std::ofstream(folder / "read.tcl") << "read_liberty " << (folder / "state_groups.lib").string() << "\n"
+                                       << "report_lib_cell state_groups/flop\n";
+    CommandResult result = run_command("sta -no_init -no_splash -exit " + quoted((folder / "read.tcl").string()));
+    std::error_code error;
+    std::filesystem::remove_all(folder, error);
+
+    EXPECT_EQ(result.status, 0) << result.output;
+    EXPECT_NE(result.output.find("Cell flop"), std::string::npos) << result.output;
+    EXPECT_EQ(result.output.find("Warning"), std::string::npos) << result.output;
+    EXPECT_EQ(result.output.find("Error"), std::string::npos) << result.output;
+}
+
+TEST(LibertyModel, GroupsOutOfPlaceFail) {
+    EXPECT_EQ(build_error(with_cell("  cell (c) {\n    timing () {\n    }\n  }\n")),
+              "model.lib:13:5: timing group inside cell, where Liberty defines it in pin, bus, bundle");
+    EXPECT_EQ(build_error(with_cell("  cell (c) {\n    cell (d) {\n    }\n  }\n")),
+              "model.lib:13:5: cell group inside cell, where Liberty defines it in library");
+    EXPECT_EQ(build_error(with_table("        cell_rise (scalar) {\n          values (\"1\");\n"
+                                     "          library (x) {\n          }\n        }\n")),
+              "model.lib:18:11: library group inside cell_rise, where Liberty has only the top group");
+    EXPECT_EQ(build_error(with_cell("  cell (c) {\n    pin (Y) {\n      internal_power () {\n"
+                                    "        cell_rise (scalar) {\n          values (\"1\");\n        }\n"
+                                    "      }\n    }\n  }\n")),
+              "model.lib:15:9: cell_rise group inside internal_power, where Liberty defines it in timing");
+}
+
+// The kit's scan flops hold pins and an ff in a test_cell, and unknown groups stay skipped
+TEST(LibertyModel, GroupsInTheirPlacesAreRead) {
+    Library library = build(with_cell("  cell (c) {\n    test_cell () {\n      pin (D) {\n      }\n"
+                                      "      ff (IQ, IQ_N) {\n      }\n    }\n    pin (Y) {\n"
+                                      "      nokit_group () {\n        vector (v) {\n        }\n      }\n    }\n  }\n"));
+    EXPECT_EQ(library.skipped.size(), 5u);
+    EXPECT_EQ(build_error(with_cell("  cell (c) {\n    pin (Y) {\n      nokit_group () {\n        pin (Z) {\n"
+                                    "        }\n      }\n    }\n  }\n")),
+              "model.lib:15:9: pin group inside nokit_group, where Liberty defines it in cell, scaled_cell, model, "
+              "test_cell, bus, bundle");
+}
+
+TEST(LibertyModel, AttributeSetTwiceFails) {
+    EXPECT_EQ(build_error(with_cell("  cell (c) {\n    area : 1;\n    area : 2;\n  }\n")),
+              "model.lib:14:5: cell c: area is set twice (first at line 13)");
+    EXPECT_EQ(build_error(with_cell("  cell (c) {\n    pin (A) {\n      direction : input;\n"
+                                    "      direction : output;\n    }\n  }\n")),
+              "model.lib:15:7: pin A of cell c: direction is set twice (first at line 14)");
+    EXPECT_EQ(build_error(with_table("        related_pin : \"B\";\n")),
+              "model.lib:16:9: timing: related_pin is set twice (first at line 15)");
+    EXPECT_EQ(build_error(with_cell("  cell (c) {\n    pg_pin (VPWR) {\n      pg_type : primary_power;\n"
+                                    "      pg_type : nwell;\n    }\n  }\n")),
+              "model.lib:15:7: pg_pin VPWR of cell c: pg_type is set twice (first at line 14)");
+
+    // The kit's pad libraries set always_on twice in a pin, which the model does not read
+    EXPECT_NO_THROW(build(with_cell("  cell (c) {\n    pin (A) {\n      always_on : true;\n"
+                                    "      always_on : true;\n    }\n  }\n")));
+}
+
+TEST(LibertyModel, RowsFollowTheLastIndex) {
+    const auto table = [](const std::string& values) {
+        return with_table("        cell_rise (delay_2x3) {\n          values (" + values + ");\n        }\n");
+    };
+    EXPECT_NO_THROW(build(table("\"1, 2, 3\", \"4, 5, 6\"")));
+    EXPECT_EQ(build_error(table("\"1, 2, 3, 4\", \"5, 6\"")),
+              "model.lib:17:11: cell_rise: values row 1 holds 4 numbers, but index_2 has 3");
+    EXPECT_EQ(build_error(table("\"1, 2, 3\", \"4\", \"5, 6\"")),
+              "model.lib:17:11: cell_rise: values row 2 holds 1 numbers, but index_2 has 3");
+    EXPECT_EQ(build_error(table("\"1, 2, 3, 4, 5, 6\"")),
+              "model.lib:17:11: cell_rise: values row 1 holds 6 numbers, but index_2 has 3");
 }
 
 TEST(LibertyModel, TopGroupMustBeLibrary) {
