@@ -2,6 +2,7 @@
 #include "app/commands.h"
 #include "char/characterise.h"
 
+#include <algorithm>
 #include <thread>
 
 namespace huceff::app {
@@ -28,10 +29,20 @@ void add_char_command(CLI::App& app) {
         ->check(CLI::Range(0.01, 1.0));
     command->add_flag("--refine", options.refine, "refine the grid and write it to --grids");
     command->add_flag("--write-only", options.write_only, "write Liberty from the run folders without simulating");
-    command->add_option("--check-grid", options.check_grid, "repeat the refinement sweep on CELL's committed grid");
-    command->callback([] {
-        if (options.refine + options.write_only + !options.check_grid.empty() > 1)
+    static std::vector<std::string> checked;
+    auto* check_grid = command->add_option("--check-grid", checked,
+                                           "repeat the refinement sweep on the committed grids of these cells (none or all: every cell)")
+                           ->expected(0, CLI::detail::expected_max_vector_size);
+    command->callback([check_grid] {
+        options.check_grid = check_grid->count() > 0;
+        if (options.refine + options.write_only + options.check_grid > 1)
             throw CLI::ValidationError("--refine, --write-only and --check-grid exclude each other");
+
+        // Cells named after --check-grid join the positional ones
+        bool every = std::find(checked.begin(), checked.end(), "all") != checked.end();
+        if (every && (checked.size() > 1 || !options.only.empty()))
+            throw CLI::ValidationError("--check-grid all takes no other cell");
+        if (!every) options.only.insert(options.only.end(), checked.begin(), checked.end());
         int status = characterise::run_char(options);
         if (status) throw CLI::RuntimeError(status);
     });

@@ -1,9 +1,6 @@
 // huceff char: characterisation of our cells into Liberty
 #pragma once
 
-#include "char/grid.h"
-#include "char/jobs.h"
-
 #include <string>
 #include <vector>
 
@@ -25,19 +22,10 @@ struct CharOptions {
     double step_scale = 1;
     bool refine = false;
     bool write_only = false;
-    std::string check_grid;  // cell whose committed grid the refinement sweep checks
+    bool check_grid = false;  // the refinement sweep on the committed grids of the chosen cells
 };
 
 // Runs what the options ask for and returns the exit status
 int run_char(const CharOptions& options);
-
-// The Liberty cell for one characterised cell, from its results on its grid.
-// Throws when a point of the grid has no result.
-liberty::Library build_cell_library(const DeckSetup& setup, const Grid& grid, const Results& results,
-                                    double area_um2, const std::string& twin);
-
-// Pointwise maximum over an arc's side states for one output edge, where the arc has several
-double written_value(const Arc& arc, const std::string& output_edge, bool delay, const Results& results, double slew,
-                     double load, int state);
 
 }  // namespace huceff::characterise

@@ -1,4 +1,4 @@
-// Grid file and refinement
+// Grid file, refinement and the limit check
 #include "char/grid.h"
 
 #include "char/point.h"
@@ -16,6 +16,16 @@
 namespace huceff::characterise {
 
 namespace {
+
+// A missing or garbled file throws, naming the file
+toml::table parse_toml(const std::string& path) {
+    if (!std::filesystem::exists(path)) throw std::runtime_error(fmt::format("{}: no such file", path));
+    try {
+        return toml::parse_file(path);
+    } catch (const toml::parse_error& e) {
+        throw std::runtime_error(fmt::format("{}: {}", path, e.description()));
+    }
+}
 
 std::vector<double> read_index(const toml::table& table, const std::string& key, const std::string& where) {
     const auto* array = table[key].as_array();
@@ -58,23 +68,11 @@ bool on_index(const std::vector<double>& index, double x) {
     return false;
 }
 
-double excess_of(double simulated, double interpolated, const Tolerance& tolerance) {
-    double allowed = std::max(tolerance.percent / 100.0 * std::fabs(simulated), tolerance.absolute);
-    return std::fabs(interpolated - simulated) / allowed;
-}
-
 }  // namespace
 
 std::map<std::string, Grid> read_grids(const std::string& path, const std::string& corner) {
     std::map<std::string, Grid> grids;
-    if (!std::filesystem::exists(path)) throw std::runtime_error(fmt::format("{}: no such file", path));
-
-    toml::table root;
-    try {
-        root = toml::parse_file(path);
-    } catch (const toml::parse_error& e) {
-        throw std::runtime_error(fmt::format("{}: {}", path, e.description()));
-    }
+    toml::table root = parse_toml(path);
 
     const auto* corner_table = root[corner].as_table();
     if (!corner_table) return grids;
@@ -111,6 +109,8 @@ void write_grids(const std::string& path, const std::string& corner, const std::
 }
 
 std::vector<double> sweep_values(const std::vector<double>& index, int density) {
+    if (density < 1) throw std::invalid_argument(fmt::format("sweep density {} is below 1", density));
+
     std::vector<double> values;
     for (size_t i = 0; i + 1 < index.size(); ++i)
         for (int k = 0; k < density; ++k) values.push_back(std::stod(format_value(index[i] + (index[i + 1] - index[i]) * k / density)));
@@ -137,51 +137,63 @@ std::vector<Probe> refinement_probes(const Grid& grid, int density) {
     return probes;
 }
 
-std::vector<Miss> judge_table(const Grid& grid, const TableValue& value, const Tolerance& tolerance, int density,
-                              const std::string& table) {
-    std::vector<Miss> misses;
+Tolerance refinement_tolerance(double time_unit) {
+    if (!(time_unit > 0)) throw std::invalid_argument(fmt::format("time unit of {} s", time_unit));
+    return Tolerance{1.0, 0.5e-12 / time_unit};
+}
+
+Tolerance specification_limit(const std::string& path, double time_unit) {
+    toml::table root = parse_toml(path);
+
+    auto read = [&](const char* key) {
+        auto number = root["limits"][key].value<double>();
+        if (!number) throw std::runtime_error(fmt::format("{}: limits.{} is missing or not a number", path, key));
+        if (!std::isfinite(*number) || !(*number > 0))
+            throw std::runtime_error(fmt::format("{}: limits.{} is {}, not a finite value above zero", path, key, *number));
+        return *number;
+    };
+    double percent = read("arc_error_pct");
+    double picoseconds = read("arc_error_ps");
+    return Tolerance{percent, picoseconds * 1e-12 / time_unit};
+}
+
+double error_share(double simulated, double interpolated, const Tolerance& tolerance) {
+    double allowed = std::max(tolerance.percent / 100.0 * std::fabs(simulated), tolerance.absolute);
+    return std::fabs(interpolated - simulated) / allowed;
+}
+
+std::vector<ProbeError> probe_errors(const Grid& grid, const TableValue& value, int density, const std::string& table) {
+    std::vector<ProbeError> probes;
     const auto& slews = grid.slews;
     const auto& loads = grid.loads;
 
-    auto check = [&](int axis, double at, double simulated, double interpolated) {
-        double excess = excess_of(simulated, interpolated, tolerance);
-        if (excess > 1.0) misses.push_back({axis, at, simulated, interpolated, excess, table});
-    };
-
     // Sweep along slew at three loads
     if (slews.size() >= 2) {
-        for (double load : {loads.front(), loads[loads.size() / 2], loads.back()}) {
+        for (double load : std::set<double>{loads.front(), loads[loads.size() / 2], loads.back()}) {
             for (double slew : sweep_values(slews, density)) {
                 if (on_index(slews, slew)) continue;
                 size_t i = interval(slews, slew);
-                check(0, slew, value(slew, load),
-                      interpolate(slew, slews[i], slews[i + 1], value(slews[i], load), value(slews[i + 1], load)));
+                probes.push_back({ProbeKind::slew_sweep, slew, load, value(slew, load),
+                                  interpolate(slew, slews[i], slews[i + 1], value(slews[i], load), value(slews[i + 1], load)),
+                                  table});
             }
         }
     }
 
     // Sweep along load at three slews
     if (loads.size() >= 2) {
-        for (double slew : {slews.front(), slews[slews.size() / 2], slews.back()}) {
+        for (double slew : std::set<double>{slews.front(), slews[slews.size() / 2], slews.back()}) {
             for (double load : sweep_values(loads, density)) {
                 if (on_index(loads, load)) continue;
                 size_t j = interval(loads, load);
-                check(1, load, value(slew, load),
-                      interpolate(load, loads[j], loads[j + 1], value(slew, loads[j]), value(slew, loads[j + 1])));
+                probes.push_back({ProbeKind::load_sweep, slew, load, value(slew, load),
+                                  interpolate(load, loads[j], loads[j + 1], value(slew, loads[j]), value(slew, loads[j + 1])),
+                                  table});
             }
         }
     }
 
-    // Largest sweep miss in each interval of each axis
-    std::map<size_t, double> slew_sweep, load_sweep;
-    for (const auto& miss : misses) {
-        auto& largest = miss.axis == 0 ? slew_sweep[interval(slews, miss.at)] : load_sweep[interval(loads, miss.at)];
-        largest = std::max(largest, miss.excess);
-    }
-
-    // Cell centres, where bilinear interpolation is the mean of the corners. A centre that
-    // misses no more than a sweep through its interval adds nothing that the sweep does not
-    // show, and would spend the other axis's budget on one axis's curvature.
+    // Cell centres, where bilinear interpolation is the mean of the corners
     for (size_t i = 0; i + 1 < slews.size(); ++i) {
         for (size_t j = 0; j + 1 < loads.size(); ++j) {
             double slew = std::stod(format_value((slews[i] + slews[i + 1]) / 2));
@@ -192,17 +204,61 @@ std::vector<Miss> judge_table(const Grid& grid, const TableValue& value, const T
                                   fx * (1 - fy) * value(slews[i + 1], loads[j]) +
                                   (1 - fx) * fy * value(slews[i], loads[j + 1]) +
                                   fx * fy * value(slews[i + 1], loads[j + 1]);
-            double simulated = value(slew, load);
-            double excess = excess_of(simulated, interpolated, tolerance);
-            double explained = std::max(slew_sweep.count(i) ? slew_sweep[i] : 0.0, load_sweep.count(j) ? load_sweep[j] : 0.0);
-            if (excess > 1.0 && excess > explained * (1 + 1e-6)) {
-                // A centre miss is a candidate on both axes
-                misses.push_back({0, slew, simulated, interpolated, excess, table + " centre"});
-                misses.push_back({1, load, simulated, interpolated, excess, table + " centre"});
-            }
+            probes.push_back({ProbeKind::centre, slew, load, value(slew, load), interpolated, table});
+        }
+    }
+    return probes;
+}
+
+LimitJudgement judge_against_limit(const std::vector<ProbeError>& probes, const Tolerance& limit) {
+    LimitJudgement judgement;
+    for (const auto& probe : probes) {
+        double share = error_share(probe.simulated, probe.interpolated, limit);
+        if (!std::isfinite(share))
+            throw std::runtime_error(fmt::format("{}: no finite error at slew {} and load {}", probe.table,
+                                                 format_value(probe.slew), format_value(probe.load)));
+        judgement.worst_share = std::max(judgement.worst_share, share);
+        if (share > 1) judgement.beyond.push_back(probe);
+    }
+    return judgement;
+}
+
+std::vector<Miss> refinement_misses(const Grid& grid, const std::vector<ProbeError>& probes, const Tolerance& tolerance) {
+    std::vector<Miss> misses;
+
+    // Sweeps
+    std::map<size_t, double> slew_sweep, load_sweep;
+    for (const auto& probe : probes) {
+        if (probe.kind == ProbeKind::centre) continue;
+        double excess = error_share(probe.simulated, probe.interpolated, tolerance);
+        if (!(excess > 1.0)) continue;
+        bool along_slew = probe.kind == ProbeKind::slew_sweep;
+        double at = along_slew ? probe.slew : probe.load;
+        misses.push_back({along_slew ? 0 : 1, at, probe.simulated, probe.interpolated, excess, probe.table});
+
+        // Largest sweep miss in each interval of each axis
+        auto& largest = along_slew ? slew_sweep[interval(grid.slews, at)] : load_sweep[interval(grid.loads, at)];
+        largest = std::max(largest, excess);
+    }
+
+    // Centres, each a candidate on both axes
+    for (const auto& probe : probes) {
+        if (probe.kind != ProbeKind::centre) continue;
+        double excess = error_share(probe.simulated, probe.interpolated, tolerance);
+        size_t i = interval(grid.slews, probe.slew);
+        size_t j = interval(grid.loads, probe.load);
+        double explained = std::max(slew_sweep.count(i) ? slew_sweep[i] : 0.0, load_sweep.count(j) ? load_sweep[j] : 0.0);
+        if (excess > 1.0 && excess > explained * (1 + 1e-6)) {
+            misses.push_back({0, probe.slew, probe.simulated, probe.interpolated, excess, probe.table + " centre"});
+            misses.push_back({1, probe.load, probe.simulated, probe.interpolated, excess, probe.table + " centre"});
         }
     }
     return misses;
+}
+
+std::vector<Miss> judge_table(const Grid& grid, const TableValue& value, const Tolerance& tolerance, int density,
+                              const std::string& table) {
+    return refinement_misses(grid, probe_errors(grid, value, density, table), tolerance);
 }
 
 Grid refine_grid(const Grid& grid, const std::vector<Miss>& misses, const Grid& start, size_t points_per_axis) {

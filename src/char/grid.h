@@ -1,4 +1,4 @@
-// Characterisation grids, their file and the refinement judgement
+// Characterisation grids, their file, the refinement judgement and the limit check
 #pragma once
 
 #include <functional>
@@ -18,7 +18,8 @@ std::map<std::string, Grid> read_grids(const std::string& path, const std::strin
 void write_grids(const std::string& path, const std::string& corner, const std::map<std::string, Grid>& grids,
                  const std::string& command);
 
-// Sweep coordinates along one index: the index points and `density - 1` points evenly between each pair
+// Sweep coordinates along one index: the index points and `density - 1` points evenly between each pair.
+// A density below 1 throws.
 std::vector<double> sweep_values(const std::vector<double>& index, int density);
 
 // Where a sweep or a cell centre is simulated for one written table
@@ -31,6 +32,43 @@ std::vector<Probe> refinement_probes(const Grid& grid, int density);
 // A written table's simulated value at any probe or grid point
 using TableValue = std::function<double(double slew, double load)>;
 
+// Allowed error, the larger of a share of the simulated value and an absolute time
+struct Tolerance {
+    double percent = 0;
+    double absolute = 0;  // library time unit
+};
+
+// 1 % or 0.5 ps, the aim of the refinement, in a library time unit of `time_unit` seconds
+Tolerance refinement_tolerance(double time_unit);
+
+// limits.arc_error_pct and arc_error_ps of the specification's limits file, in the library time unit
+Tolerance specification_limit(const std::string& path, double time_unit);
+
+// Interpolation error over the allowed error, above 1 where it fails
+double error_share(double simulated, double interpolated, const Tolerance& tolerance);
+
+enum class ProbeKind { slew_sweep, load_sweep, centre };
+
+// Simulated and interpolated value of one written table at one probe off the index
+struct ProbeError {
+    ProbeKind kind = ProbeKind::slew_sweep;
+    double slew = 0;
+    double load = 0;
+    double simulated = 0;
+    double interpolated = 0;
+    std::string table;
+};
+
+// Every sweep probe along three lines per axis and every cell centre
+std::vector<ProbeError> probe_errors(const Grid& grid, const TableValue& value, int density, const std::string& table);
+
+// Every probe against the specification's limit
+struct LimitJudgement {
+    double worst_share = 0;
+    std::vector<ProbeError> beyond;  // probes whose share is above 1
+};
+LimitJudgement judge_against_limit(const std::vector<ProbeError>& probes, const Tolerance& limit);
+
 struct Miss {
     int axis = 0;  // 0 adds a slew, 1 adds a load
     double at = 0;  // index value to add
@@ -40,12 +78,12 @@ struct Miss {
     std::string table;
 };
 
-struct Tolerance {
-    double percent = 1.0;
-    double absolute = 0.0005;  // library time unit (0.5 ps in ns)
-};
+// Refinement candidates among the probes over the tolerance. A centre that misses no more than
+// a sweep through its slew or load interval is left out, because it would spend the other axis's
+// budget on one axis's curvature.
+std::vector<Miss> refinement_misses(const Grid& grid, const std::vector<ProbeError>& probes, const Tolerance& tolerance);
 
-// Misses of one table along three lines per axis and at every cell centre
+// Refinement candidates of one table
 std::vector<Miss> judge_table(const Grid& grid, const TableValue& value, const Tolerance& tolerance, int density,
                               const std::string& table);
 

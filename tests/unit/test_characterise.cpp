@@ -1,7 +1,7 @@
 // Written tables: side-state maxima and the Liberty cell built from results
 #include "char/cell_config.h"
-#include "char/characterise.h"
 #include "char/function.h"
+#include "char/staging.h"
 
 #include <gtest/gtest.h>
 
@@ -62,6 +62,8 @@ DeckSetup inverter_setup() {
     setup.capacitance_unit = 1e-12;
     return setup;
 }
+
+const Tolerance nanosecond_tolerance = refinement_tolerance(1e-9);
 
 const Grid small_grid{{0.1, 0.5}, {0.001, 0.01, 0.05}};
 
@@ -155,11 +157,11 @@ TEST(WrittenValue, CrossingStatesGainIndexPoint) {
 
     for (int state : {0, 1}) {
         auto value = [&](double slew, double load) { return written_value(arc, "rise", true, results, slew, load, state); };
-        EXPECT_TRUE(judge_table(grid, value, Tolerance{}, 4, "state").empty()) << state;
+        EXPECT_TRUE(judge_table(grid, value, nanosecond_tolerance, 4, "state").empty()) << state;
     }
 
     auto maximum = [&](double slew, double load) { return written_value(arc, "rise", true, results, slew, load, -1); };
-    auto misses = judge_table(grid, maximum, Tolerance{}, 4, "default");
+    auto misses = judge_table(grid, maximum, nanosecond_tolerance, 4, "default");
     ASSERT_EQ(misses.size(), 2u);
     EXPECT_NEAR(misses.front().simulated, 0.230, 1e-9);
     EXPECT_NEAR(misses.front().interpolated, 0.245, 1e-9);

@@ -56,6 +56,9 @@ bool is_centre(const Miss& miss) {
     return miss.table.size() >= 7 && miss.table.compare(miss.table.size() - 7, 7, " centre") == 0;
 }
 
+// 1 % or 0.5 ps in a 1ns library
+const Tolerance nanosecond_tolerance = refinement_tolerance(1e-9);
+
 // A 4x4 grid whose spacing differs per interval, and a 3x3 one
 const Grid wide_grid{{0.01, 0.1, 0.5, 1.5}, {0.0005, 0.01, 0.05, 0.2}};
 const Grid three_grid{{0.1, 0.5, 1.5}, {0.01, 0.05, 0.2}};
@@ -64,7 +67,7 @@ const Grid three_grid{{0.1, 0.5, 1.5}, {0.01, 0.05, 0.2}};
 const Grid bump_grid{{0.1, 0.5}, {0.001, 0.01, 0.1}};
 std::vector<Miss> judge_bump(double base, double bump) {
     auto value = [=](double slew, double) { return base + (near(slew, 0.2) ? bump : 0.0); };
-    return judge_table(bump_grid, value, Tolerance{}, 4, "bump");
+    return judge_table(bump_grid, value, nanosecond_tolerance, 4, "bump");
 }
 
 Miss miss_at(int axis, double at, double excess) {
@@ -237,7 +240,7 @@ TEST(Probes, JudgeAsksOnlyForProbesAndGridPoints) {
             asked.insert({slew, load});
             return 1.0 + slew * slew + load * load;
         };
-        judge_table(grid, value, Tolerance{}, 4, "probe");
+        judge_table(grid, value, nanosecond_tolerance, 4, "probe");
         for (const auto& point : asked)
             EXPECT_TRUE(simulated.count(point)) << "asked for " << point.first << " " << point.second;
     }
@@ -248,12 +251,12 @@ TEST(Probes, JudgeAsksOnlyForProbesAndGridPoints) {
 TEST(Judge, BilinearHasNoMiss) {
     // Corners 0.02551, 0.623, 0.628 and 1.82 ns
     auto value = [](double slew, double load) { return 0.02 + 0.4 * slew + 3 * load + 2 * slew * load; };
-    EXPECT_TRUE(judge_table(wide_grid, value, Tolerance{}, 4, "bilinear").empty());
+    EXPECT_TRUE(judge_table(wide_grid, value, nanosecond_tolerance, 4, "bilinear").empty());
 }
 
 TEST(Judge, SlewCurvatureMissesAlongSlewSweeps) {
     auto value = [](double slew, double load) { return 0.02 + 0.3 * slew * slew + 3 * load; };
-    auto misses = judge_table(wide_grid, value, Tolerance{}, 4, "slew curvature");
+    auto misses = judge_table(wide_grid, value, nanosecond_tolerance, 4, "slew curvature");
     ASSERT_FALSE(misses.empty());
 
     std::vector<Miss> sweeps;
@@ -265,7 +268,7 @@ TEST(Judge, SlewCurvatureMissesAlongSlewSweeps) {
 
 TEST(Judge, LoadCurvatureMissesAlongLoadSweeps) {
     auto value = [](double slew, double load) { return 0.02 + 0.4 * slew + 30 * load * load; };
-    auto misses = judge_table(wide_grid, value, Tolerance{}, 4, "load curvature");
+    auto misses = judge_table(wide_grid, value, nanosecond_tolerance, 4, "load curvature");
     ASSERT_FALSE(misses.empty());
 
     std::vector<Miss> sweeps;
@@ -278,7 +281,7 @@ TEST(Judge, LoadCurvatureMissesAlongLoadSweeps) {
 // A centre miss is offered on both axes, so curvature along one axis also grows the other index
 TEST(Judge, SlewCurvatureMissesOnSlewAxisOnly) {
     auto value = [](double slew, double load) { return 0.02 + 0.3 * slew * slew + 3 * load; };
-    auto misses = judge_table(wide_grid, value, Tolerance{}, 4, "slew curvature");
+    auto misses = judge_table(wide_grid, value, nanosecond_tolerance, 4, "slew curvature");
     ASSERT_FALSE(misses.empty());
     EXPECT_EQ(axes_of(misses), std::set<int>{0});
 
@@ -290,7 +293,7 @@ TEST(Judge, SlewCurvatureMissesOnSlewAxisOnly) {
 
 TEST(Judge, LoadCurvatureMissesOnLoadAxisOnly) {
     auto value = [](double slew, double load) { return 0.02 + 0.4 * slew + 30 * load * load; };
-    auto misses = judge_table(wide_grid, value, Tolerance{}, 4, "load curvature");
+    auto misses = judge_table(wide_grid, value, nanosecond_tolerance, 4, "load curvature");
     ASSERT_FALSE(misses.empty());
     EXPECT_EQ(axes_of(misses), std::set<int>{1});
 
@@ -299,10 +302,16 @@ TEST(Judge, LoadCurvatureMissesOnLoadAxisOnly) {
     EXPECT_EQ(refined.slews, wide_grid.slews);
 }
 
-TEST(Judge, DefaultTolerance) {
-    Tolerance tolerance;
-    EXPECT_EQ(tolerance.percent, 1.0);
-    EXPECT_EQ(tolerance.absolute, 0.0005);
+// 0.5 ps is 0.0005 ns and 0.5 ps
+TEST(Judge, ToleranceInTheLibraryTimeUnit) {
+    EXPECT_EQ(nanosecond_tolerance.percent, 1.0);
+    EXPECT_EQ(nanosecond_tolerance.absolute, 0.0005);
+
+    Tolerance picosecond = refinement_tolerance(1e-12);
+    EXPECT_EQ(picosecond.percent, 1.0);
+    EXPECT_EQ(picosecond.absolute, 0.5);
+
+    EXPECT_THROW(refinement_tolerance(0), std::invalid_argument);
 }
 
 TEST(Judge, PercentArm) {
@@ -343,8 +352,8 @@ TEST(Judge, CrossingPlanesGainIndexPoint) {
     auto maximum = [&](double slew, double load) { return std::max(first(slew, load), second(slew, load)); };
 
     // Each state alone is a plane
-    EXPECT_TRUE(judge_table(grid, first, Tolerance{}, 4, "first").empty());
-    EXPECT_TRUE(judge_table(grid, second, Tolerance{}, 4, "second").empty());
+    EXPECT_TRUE(judge_table(grid, first, nanosecond_tolerance, 4, "first").empty());
+    EXPECT_TRUE(judge_table(grid, second, nanosecond_tolerance, 4, "second").empty());
 
     // Corners 200, 260, 260, 260 ps, centre 230 ps against 245 ps
     EXPECT_NEAR(maximum(0.1, 0.01), 0.200, 1e-12);
@@ -352,7 +361,7 @@ TEST(Judge, CrossingPlanesGainIndexPoint) {
     EXPECT_NEAR(maximum(0.1, 0.05), 0.260, 1e-12);
     EXPECT_NEAR(maximum(0.5, 0.05), 0.260, 1e-12);
 
-    auto misses = judge_table(grid, maximum, Tolerance{}, 4, "maximum");
+    auto misses = judge_table(grid, maximum, nanosecond_tolerance, 4, "maximum");
     ASSERT_EQ(misses.size(), 2u);
     for (const auto& miss : misses) {
         EXPECT_TRUE(is_centre(miss)) << miss.table;
@@ -431,4 +440,149 @@ TEST(Refine, AxisBudget) {
     refined = refine_grid(three_grid, misses, both, 1);
     EXPECT_EQ(refined.slews, three_grid.slews);
     EXPECT_EQ(refined.loads, three_grid.loads);
+}
+
+// Sweep density
+
+TEST(Sweep, DensityBelowOneFails) {
+    for (int density : {0, -1}) {
+        EXPECT_THROW(sweep_values({0.01, 0.1, 1.5}, density), std::invalid_argument) << density;
+        EXPECT_THROW(refinement_probes(three_grid, density), std::invalid_argument) << density;
+        EXPECT_THROW(judge_table(three_grid, [](double, double) { return 1.0; }, nanosecond_tolerance, density, "flat"),
+                     std::invalid_argument)
+            << density;
+    }
+}
+
+// The specification's limit
+
+namespace {
+
+const std::string limits_cases = std::string(HUCEFF_SOURCE_DIR) + "/tests/cases/char/limits";
+const std::string limits_file = std::string(HUCEFF_SOURCE_DIR) + "/signoff/huceff_sky130.limits.toml";
+
+// 5 % or 2 ps in ns
+const Tolerance arc_limit{5, 0.002};
+
+ProbeError probe_at(double simulated, double interpolated) {
+    ProbeError probe;
+    probe.kind = ProbeKind::centre;
+    probe.slew = 0.3;
+    probe.load = 0.0055;
+    probe.simulated = simulated;
+    probe.interpolated = interpolated;
+    probe.table = "hand";
+    return probe;
+}
+
+std::string limit_error(const std::string& path) {
+    try {
+        specification_limit(path, 1e-9);
+    } catch (const std::runtime_error& error) {
+        return error.what();
+    }
+    return "";
+}
+
+}  // namespace
+
+TEST(Limit, ReadFromTheLimitsFile) {
+    Tolerance limit = specification_limit(limits_file, 1e-9);
+    EXPECT_EQ(limit.percent, 5);
+    EXPECT_DOUBLE_EQ(limit.absolute, 0.002);
+    EXPECT_DOUBLE_EQ(specification_limit(limits_file, 1e-12).absolute, 2);
+}
+
+TEST(Limit, MissingFileFails) {
+    std::string error = limit_error(limits_cases + "/no_such_file.toml");
+    EXPECT_NE(error.find(limits_cases + "/no_such_file.toml"), std::string::npos) << error;
+}
+
+TEST(Limit, MissingKeyFails) {
+    std::string error = limit_error(limits_cases + "/missing_ps.toml");
+    EXPECT_NE(error.find(limits_cases + "/missing_ps.toml"), std::string::npos) << error;
+    EXPECT_NE(error.find("arc_error_ps"), std::string::npos) << error;
+}
+
+TEST(Limit, GarbledFileFails) {
+    for (const char* name : {"not_number.toml", "zero.toml", "garbled.toml"}) {
+        std::string error = limit_error(limits_cases + "/" + name);
+        EXPECT_NE(error.find(limits_cases + "/" + name), std::string::npos) << error;
+    }
+}
+
+TEST(Limit, JustPastEachArm) {
+    // At 1 ns the 5 % arm (50 ps) is the larger, at 10 ps the 2 ps arm
+    for (double simulated : {1.0, 0.010}) {
+        double allowed = std::max(0.05 * simulated, 0.002);
+        for (double sign : {1.0, -1.0}) {
+            auto inside = judge_against_limit({probe_at(simulated, simulated + sign * 0.999 * allowed)}, arc_limit);
+            EXPECT_NEAR(inside.worst_share, 0.999, 1e-9) << simulated;
+            EXPECT_TRUE(inside.beyond.empty()) << simulated;
+
+            auto past = judge_against_limit({probe_at(simulated, simulated + sign * 1.001 * allowed)}, arc_limit);
+            EXPECT_NEAR(past.worst_share, 1.001, 1e-9) << simulated;
+            ASSERT_EQ(past.beyond.size(), 1u) << simulated;
+            EXPECT_EQ(past.beyond.front().table, "hand");
+        }
+    }
+}
+
+TEST(Limit, WorstShareInBothOrders) {
+    // Shares 0.5 and 0.8 of 50 ps at 1 ns
+    std::vector<ProbeError> probes = {probe_at(1.0, 1.025), probe_at(1.0, 0.96)};
+    for (bool reversed : {false, true}) {
+        if (reversed) std::reverse(probes.begin(), probes.end());
+        auto judgement = judge_against_limit(probes, arc_limit);
+        EXPECT_NEAR(judgement.worst_share, 0.8, 1e-9) << reversed;
+        EXPECT_TRUE(judgement.beyond.empty()) << reversed;
+    }
+}
+
+TEST(Limit, NoProbeNoShare) {
+    EXPECT_EQ(judge_against_limit({}, arc_limit).worst_share, 0);
+}
+
+// A centre over the limit that a sweep through its slew interval explains for the refinement.
+// The slew sweep at the top load misses by 0.91 of the limit, 4.55 times the refinement
+// tolerance, and the centre at a low load by 1.10 of the limit, only 4.4 times that tolerance,
+// because its value is small enough for the 2 ps arm while the sweep's is not.
+TEST(Limit, CentreJudgedThoughTheRefinementDropsIt) {
+    const Grid grid{{0.1, 0.5}, {0.001, 0.01, 0.1}};
+    auto base = [](double load) { return 0.010 + 4.8 * (load - 0.001); };
+    double top = base(0.1);
+    double sweep_bump = 0.91 * 0.05 * top / (1 - 0.91 * 0.05);
+    double centre_bump = 1.10 * 0.002;
+    auto value = [&](double slew, double load) {
+        double bump = 0;
+        if (near(slew, 0.2) && near(load, 0.1)) bump = sweep_bump;
+        if (near(slew, 0.3) && near(load, 0.0055)) bump = centre_bump;
+        return base(load) + bump;
+    };
+
+    auto probes = probe_errors(grid, value, 4, "case");
+    auto misses = refinement_misses(grid, probes, nanosecond_tolerance);
+    ASSERT_EQ(misses.size(), 1u);
+    EXPECT_FALSE(is_centre(misses.front()));
+    EXPECT_NEAR(misses.front().excess, 4.55, 1e-9);
+
+    auto judgement = judge_against_limit(probes, arc_limit);
+    EXPECT_NEAR(judgement.worst_share, 1.10, 1e-9);
+    ASSERT_EQ(judgement.beyond.size(), 1u);
+    EXPECT_EQ(judgement.beyond.front().kind, ProbeKind::centre);
+    EXPECT_DOUBLE_EQ(judgement.beyond.front().load, 0.0055);
+}
+
+// Probes under the refinement tolerance are judged as well
+TEST(Limit, EveryProbeJudged) {
+    const Grid grid{{0.1, 0.5}, {0.001, 0.01, 0.1}};
+    auto flat = [](double, double) { return 1.0; };
+    auto probes = probe_errors(grid, flat, 4, "flat");
+
+    // Three slew lines of three, two load lines of six (the middle slew is the top one), two centres
+    EXPECT_EQ(probes.size(), 3u * 3 + 2u * 6 + 2);
+    auto bent = [](double slew, double) { return near(slew, 0.3) ? 1.004 : 1.0; };
+    probes = probe_errors(grid, bent, 4, "bent");
+    EXPECT_TRUE(refinement_misses(grid, probes, nanosecond_tolerance).empty());
+    EXPECT_NEAR(judge_against_limit(probes, arc_limit).worst_share, 0.004 / (0.05 * 1.004), 1e-9);
 }

@@ -1,5 +1,6 @@
 // huceff char --write-only: staging, the twin gate and the library folder
 #include "char/characterise.h"
+#include "char/grid.h"
 #include "kit/kit.h"
 #include "char/point.h"
 #include "liberty/library.h"

@@ -1,0 +1,221 @@
+// Grid refinement and the grid check
+#include "char/refinement.h"
+
+#include "char/staging.h"
+
+#include <fmt/format.h>
+
+#include <algorithm>
+#include <filesystem>
+#include <iostream>
+#include <set>
+
+namespace fs = std::filesystem;
+
+namespace huceff::characterise {
+
+namespace {
+
+constexpr int sweep_density = 4;
+constexpr int refinement_rounds = 6;
+constexpr size_t points_per_axis = refinement_rounds / 2;  // each axis keeps half of the rounds
+
+const char* const edges[] = {"rise", "fall"};
+
+std::string picoseconds_text(double value, double time_unit) {
+    return fmt::format("{:.3g}", value * time_unit / 1e-12);
+}
+
+std::string probe_text(const ProbeError& probe) {
+    const char* kind = probe.kind == ProbeKind::centre ? "centre" : probe.kind == ProbeKind::slew_sweep ? "slew sweep" : "load sweep";
+    return fmt::format("{} {} at slew {} load {}: simulated {:.6g}, interpolated {:.6g}", probe.table, kind,
+                       format_value(probe.slew), format_value(probe.load), probe.simulated, probe.interpolated);
+}
+
+// Judges one swept cell and prints its figures; returns whether it passes
+bool judge_swept_cell(const DeckSetup& setup, const Grid& grid, const Grid& start, const Results& results,
+                      const Tolerance& limit, size_t simulated) {
+    const std::string& name = setup.cell.name;
+    Tolerance tolerance = refinement_tolerance(setup.time_unit);
+    auto tables = cell_probe_errors(setup, grid, results);
+
+    // Probes over the refinement tolerance
+    std::vector<std::pair<double, const ProbeError*>> over;
+    size_t judged = 0;
+    for (const auto& probes : tables) {
+        judged += probes.size();
+        for (const auto& probe : probes) {
+            double share = error_share(probe.simulated, probe.interpolated, tolerance);
+            if (share > 1) over.push_back({share, &probe});
+        }
+    }
+    std::stable_sort(over.begin(), over.end(), [](const auto& a, const auto& b) { return a.first > b.first; });
+    std::cout << fmt::format("[char] refinement sweep of {}: {} points simulated, {} of {} table probes over {} % and {} ps "
+                             "(index budget {} points per axis)\n",
+                             name, simulated, over.size(), judged, tolerance.percent,
+                             picoseconds_text(tolerance.absolute, setup.time_unit), points_per_axis);
+    for (size_t i = 0; i < over.size() && i < 20; ++i)
+        std::cout << fmt::format("[char]   {:.2f} times the tolerance: {}\n", over[i].first, probe_text(*over[i].second));
+
+    // Every probe against the specification's limit
+    std::vector<ProbeError> all;
+    for (const auto& probes : tables) all.insert(all.end(), probes.begin(), probes.end());
+    LimitJudgement judgement = judge_against_limit(all, limit);
+    for (const auto& probe : judgement.beyond)
+        std::cout << fmt::format("[char]   beyond the specification's {} % or {} ps: {}\n", limit.percent,
+                                 picoseconds_text(limit.absolute, setup.time_unit), probe_text(probe));
+    std::cout << fmt::format("[char] largest miss of {} is {:.2f} of the specification's arc limit\n", name,
+                             judgement.worst_share);
+
+    // Refinement candidates
+    Grid refined = refine_grid(grid, judge_cell(setup, grid, results), start, points_per_axis);
+    bool adds = refined.slews != grid.slews || refined.loads != grid.loads;
+    std::cout << fmt::format("[char] refinement of {} {}\n", name,
+                             adds ? "would add an index point: the committed grid is not the refined one"
+                                  : "would add no index point");
+    return judgement.beyond.empty() && !adds;
+}
+
+}  // namespace
+
+std::vector<std::vector<ProbeError>> cell_probe_errors(const DeckSetup& setup, const Grid& grid, const Results& results) {
+    std::vector<std::vector<ProbeError>> tables;
+    for (const auto& arc : setup.arcs)
+        for (const char* edge : edges)
+            for (bool delay : {true, false}) {
+                std::vector<int> states;
+                if (arc.states.size() > 1)
+                    for (int s = 0; s < int(arc.states.size()); ++s) states.push_back(s);
+                states.push_back(-1);
+
+                for (int state : states) {
+                    std::string name = fmt::format("{}/{} {}", arc.related_pin, arc.output_pin,
+                                                   delay ? fmt::format("cell_{}", edge) : fmt::format("{}_transition", edge));
+                    if (state >= 0) name += " when " + arc.states[size_t(state)].when;
+                    auto value = [&](double slew, double load) {
+                        return written_value(arc, edge, delay, results, slew, load, state);
+                    };
+                    tables.push_back(probe_errors(grid, value, sweep_density, name));
+                }
+            }
+    return tables;
+}
+
+std::vector<Miss> judge_cell(const DeckSetup& setup, const Grid& grid, const Results& results) {
+    Tolerance tolerance = refinement_tolerance(setup.time_unit);
+    std::vector<Miss> misses;
+    for (const auto& probes : cell_probe_errors(setup, grid, results)) {
+        auto found = refinement_misses(grid, probes, tolerance);
+        misses.insert(misses.end(), found.begin(), found.end());
+    }
+    return misses;
+}
+
+int check_grids(const CharRun& run, const std::map<std::string, Grid>& starts, const std::string& limits_path) {
+    // Grid results of the last run, and the sweep points they lack
+    std::map<std::string, Results> results;
+    std::map<std::string, std::vector<Point>> sweeps;
+    for (const auto& cell : run.cells) {
+        const DeckSetup& setup = run.setups.at(cell.name);
+        const Grid& grid = run.grids.at(cell.name);
+        std::string folder = run.corner_folder + "/" + cell.name;
+        if (fs::exists(folder))
+            for (const auto& entry : fs::directory_iterator(folder))
+                if (entry.path().filename().string().rfind("sweep", 0) == 0) fs::remove_all(entry.path());
+
+        results[cell.name] = read_cell_results(folder);
+        auto missing = missing_grid_keys(setup, grid, results[cell.name]);
+        if (!missing.empty())
+            throw std::runtime_error(fmt::format("{}: no result for grid point {}; run huceff char first", folder, missing.front()));
+        sweeps[cell.name] = missing_points(setup, refinement_probes(grid, sweep_density), results[cell.name]);
+    }
+
+    // One job list for every cell
+    simulate(run, plan_jobs(run, sweeps, "sweep"), results);
+
+    int status = 0;
+    for (const auto& cell : run.cells) {
+        const DeckSetup& setup = run.setups.at(cell.name);
+        size_t failed = 0;
+        for (const auto& point : sweeps[cell.name]) failed += results[cell.name].count(point.key()) ? 0 : 1;
+        if (failed) {
+            std::cerr << fmt::format("huceff char: {}: {} sweep points failed\n", cell.name, failed);
+            status = 1;
+            continue;
+        }
+        Tolerance limit = specification_limit(limits_path, setup.time_unit);
+        if (!judge_swept_cell(setup, run.grids.at(cell.name), starts.at(cell.name), results[cell.name], limit,
+                              sweeps[cell.name].size()))
+            status = 1;
+    }
+    return status;
+}
+
+Refinement refine_cells(CharRun& run, std::map<std::string, Grid> starts, const std::string& grids_path,
+                        const std::string& corner) {
+    Refinement refinement;
+    auto& results = refinement.results;
+    for (const auto& cell : run.cells) fs::remove_all(run.corner_folder + "/" + cell.name);
+    std::set<std::string> growing;
+    for (const auto& cell : run.cells) growing.insert(cell.name);
+
+    // Rounds of grid, sweeps and centres, judged on the written tables
+    for (int round = 1; round <= refinement_rounds && !growing.empty(); ++round) {
+        std::map<std::string, std::vector<Point>> points;
+        for (const auto& name : growing) {
+            auto probes = grid_probes(run.grids.at(name));
+            auto sweep = refinement_probes(run.grids.at(name), sweep_density);
+            probes.insert(probes.end(), sweep.begin(), sweep.end());
+            points[name] = missing_points(run.setups.at(name), probes, results[name]);
+        }
+        simulate(run, plan_jobs(run, points, fmt::format("r{}j", round)), results);
+
+        std::set<std::string> next;
+        for (const auto& name : growing) {
+            size_t failed = 0;
+            for (const auto& point : points[name]) failed += results[name].count(point.key()) ? 0 : 1;
+            if (failed) {
+                refinement.incomplete[name] = fmt::format("{} points failed in round {}", failed, round);
+                continue;
+            }
+
+            Grid& grid = run.grids.at(name);
+            auto misses = judge_cell(run.setups.at(name), grid, results[name]);
+            Grid refined = refine_grid(grid, misses, starts.at(name), points_per_axis);
+            double worst = 0;
+            for (const auto& miss : misses) worst = std::max(worst, miss.excess);
+            std::cout << fmt::format("[char] refinement round {} of {}: {} misses, worst {:.2f} times the allowed error, index {}x{} -> {}x{}\n",
+                                     round, name, misses.size(), worst, grid.slews.size(), grid.loads.size(),
+                                     refined.slews.size(), refined.loads.size());
+            if (refined.slews != grid.slews || refined.loads != grid.loads) next.insert(name);
+            grid = refined;
+        }
+        growing = next;
+    }
+
+    // The final grid still needs its own points
+    std::map<std::string, std::vector<Point>> points;
+    for (const auto& cell : run.cells)
+        points[cell.name] = missing_points(run.setups.at(cell.name), grid_probes(run.grids.at(cell.name)), results[cell.name]);
+    simulate(run, plan_jobs(run, points, "final"), results);
+    for (const auto& cell : run.cells) {
+        size_t missing = missing_grid_keys(run.setups.at(cell.name), run.grids.at(cell.name), results[cell.name]).size();
+        if (missing && !refinement.incomplete.count(cell.name))
+            refinement.incomplete[cell.name] = fmt::format("{} points of the final grid failed", missing);
+    }
+
+    // Grids only from a complete refinement
+    if (!refinement.incomplete.empty()) {
+        for (const auto& [name, reason] : refinement.incomplete)
+            std::cerr << fmt::format("huceff char: refinement of {} did not complete: {}\n", name, reason);
+        std::cerr << fmt::format("huceff char: {} not written\n", grids_path);
+        return refinement;
+    }
+    auto all = fs::exists(grids_path) ? read_grids(grids_path, corner) : std::map<std::string, Grid>{};
+    for (const auto& cell : run.cells) all[cell.name] = run.grids.at(cell.name);
+    write_grids(grids_path, corner, all, "huceff char --refine");
+    std::cout << fmt::format("[char] wrote {}\n", grids_path);
+    return refinement;
+}
+
+}  // namespace huceff::characterise

@@ -1,0 +1,39 @@
+// Liberty of our cells, staged and gated by the twin comparison
+#pragma once
+
+#include "char/grid.h"
+#include "char/jobs.h"
+#include "liberty/library.h"
+
+#include <map>
+#include <string>
+
+namespace huceff::characterise {
+
+// The Liberty cell for one characterised cell, from its results on its grid.
+// Throws when a point of the grid has no result.
+liberty::Library build_cell_library(const DeckSetup& setup, const Grid& grid, const Results& results,
+                                    double area_um2, const std::string& twin);
+
+// Pointwise maximum over an arc's side states for one output edge, where the arc has several
+double written_value(const Arc& arc, const std::string& output_edge, bool delay, const Results& results, double slew,
+                     double load, int state);
+
+// Where staged and written libraries go, and what may excuse a cell
+struct StagingPlaces {
+    std::string corner_folder;  // holds staging/
+    std::string library_folder;  // the corner's folder of written libraries
+    std::string corner;
+    std::string pending;  // pending list, absent when no file
+    std::string lef;  // the kit's LEF, for each twin's area
+};
+
+// Writes each cell whose grid points all have a result to staging, compares it with its twin and
+// copies a passing cell to the library folder. A failing cell's older library file is removed.
+// Returns the exit status; a cell that the pending list leaves out fails without failing the run.
+int stage_cells(const std::vector<CellConfig>& cells, const std::map<std::string, DeckSetup>& setups,
+                const std::map<std::string, Grid>& grids, const std::map<std::string, Results>& results,
+                const std::map<std::string, std::string>& unreadable, const liberty::Library& kit,
+                const StagingPlaces& places);
+
+}  // namespace huceff::characterise

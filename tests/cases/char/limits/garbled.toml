@@ -1,0 +1,3 @@
+# An unterminated table header
+[limits
+arc_error_pct = 5

@@ -1,0 +1,6 @@
+# arc_error_pct as text
+kind = "models"
+
+[limits]
+arc_error_pct = "5"
+arc_error_ps = 2

@@ -1,0 +1,340 @@
+// Refinement rounds and the grid check, on a job runner that computes its results
+#include "char/cell_config.h"
+#include "char/function.h"
+#include "char/refinement.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <unistd.h>
+
+using namespace huceff::characterise;
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::string source_dir = HUCEFF_SOURCE_DIR;
+const std::string corner = "tt_025C_1v80";
+
+using Formula = std::function<double(double slew, double load)>;
+
+DeckSetup setup_of(const std::string& name, double time_unit) {
+    for (const auto& cell : read_cell_config(source_dir + "/cells/cells.toml")) {
+        if (cell.name != name) continue;
+        DeckSetup setup;
+        setup.cell = cell;
+        setup.arcs = derive_arcs(cell);
+        setup.corner = corner;
+        setup.time_unit = time_unit;
+        setup.capacitance_unit = 1e-12;
+        setup.vdd = 1.8;
+        return setup;
+    }
+    throw std::runtime_error("no " + name + " in cells.toml");
+}
+
+// Jobs answered from a formula per cell. A cell and key in `failing` fail as many times as its count.
+struct FakeRunner {
+    std::map<std::string, Formula> formulas;
+    std::map<std::pair<std::string, std::string>, int> failing;
+    std::vector<std::vector<Job>> calls;
+
+    std::vector<JobReport> operator()(const std::vector<Job>& jobs) {
+        calls.push_back(jobs);
+        std::vector<JobReport> reports;
+        for (const auto& job : jobs) {
+            JobReport report;
+            report.cell = job.cell;
+            report.name = job.name;
+            report.folder = job.folder;
+            for (const auto& point : job.points) {
+                auto found = failing.find({job.cell, point.key()});
+                if (found != failing.end() && found->second > 0) {
+                    --found->second;
+                    report.failed.push_back(point.key());
+                    continue;
+                }
+                double value = formulas.at(job.cell)(point.slew, point.load);
+                report.results[point.key()] = {value, value, 0, 0};
+            }
+            reports.push_back(report);
+        }
+        return reports;
+    }
+};
+
+class ScratchFolder {
+public:
+    explicit ScratchFolder(const std::string& name) {
+        path_ = (fs::temp_directory_path() / ("huceff_test_refinement_" + std::to_string(::getpid()) + "_" + name)).string();
+        fs::remove_all(path_);
+        fs::create_directories(path_);
+    }
+    ~ScratchFolder() { fs::remove_all(path_); }
+    const std::string& path() const { return path_; }
+
+private:
+    std::string path_;
+};
+
+CharRun run_of(const std::vector<std::string>& names, const Grid& grid, const std::string& folder,
+           std::shared_ptr<FakeRunner> runner) {
+    CharRun run;
+    run.corner_folder = folder + "/" + corner;
+    for (const auto& name : names) {
+        DeckSetup setup = setup_of(name, 1e-9);
+        run.cells.push_back(setup.cell);
+        run.setups[name] = setup;
+        run.grids[name] = grid;
+        run.point_seconds[name] = 0.1;
+    }
+    run.run_jobs = [runner](const std::vector<Job>& jobs) { return (*runner)(jobs); };
+    return run;
+}
+
+// Planes have no interpolation error
+double plane(double slew, double load) {
+    return 0.02 + 0.4 * slew + 3 * load;
+}
+
+const Grid small_grid{{0.1, 0.5}, {0.001, 0.01, 0.1}};
+
+std::string first_key(const CharRun& run, const std::string& cell, const std::vector<Probe>& probes) {
+    return missing_points(run.setups.at(cell), probes, {}).front().key();
+}
+
+}  // namespace
+
+// Refinement rounds
+
+TEST(Refinement, CompleteRefinementWritesGrids) {
+    ScratchFolder folder("complete");
+    auto runner = std::make_shared<FakeRunner>();
+    runner->formulas = {{"inv_x1", plane}, {"nand3_x2", plane}};
+    CharRun run = run_of({"inv_x1", "nand3_x2"}, small_grid, folder.path(), runner);
+
+    std::string grids = folder.path() + "/grids.toml";
+    Refinement refinement = refine_cells(run, run.grids, grids, corner);
+    EXPECT_TRUE(refinement.incomplete.empty());
+    ASSERT_TRUE(fs::exists(grids));
+    auto written = read_grids(grids, corner);
+    ASSERT_EQ(written.size(), 2u);
+    EXPECT_EQ(written.at("nand3_x2").loads, small_grid.loads);
+    for (const auto& cell : run.cells)
+        EXPECT_TRUE(missing_grid_keys(run.setups.at(cell.name), run.grids.at(cell.name), refinement.results[cell.name]).empty());
+}
+
+// A grid point that fails in round 1 and passes in the final step is no failure of the cell,
+// but the cell's refinement stopped, so no grid file is written
+TEST(Refinement, RoundOneFailureIsNotStale) {
+    ScratchFolder folder("stale");
+    auto runner = std::make_shared<FakeRunner>();
+    runner->formulas = {{"inv_x1", plane}, {"nand3_x2", plane}};
+    CharRun run = run_of({"inv_x1", "nand3_x2"}, small_grid, folder.path(), runner);
+    std::string key = first_key(run, "nand3_x2", grid_probes(small_grid));
+    runner->failing[{"nand3_x2", key}] = 1;
+
+    std::string grids = folder.path() + "/grids.toml";
+    Refinement refinement = refine_cells(run, run.grids, grids, corner);
+    ASSERT_EQ(refinement.incomplete.size(), 1u);
+    EXPECT_NE(refinement.incomplete.at("nand3_x2").find("round 1"), std::string::npos);
+    EXPECT_FALSE(fs::exists(grids));
+
+    // The final step asked for the point again and has it
+    ASSERT_EQ(runner->calls.size(), 2u);
+    ASSERT_EQ(runner->calls.back().size(), 1u);
+    EXPECT_EQ(runner->calls.back().front().points.size(), 1u);
+    EXPECT_EQ(refinement.results["nand3_x2"].count(key), 1u);
+    for (const auto& cell : run.cells)
+        EXPECT_TRUE(missing_grid_keys(run.setups.at(cell.name), run.grids.at(cell.name), refinement.results[cell.name]).empty())
+            << cell.name;
+}
+
+// A sweep point that never passes leaves the grid file alone, and the cell's grid points complete
+TEST(Refinement, FailedSweepPointKeepsGridFile) {
+    ScratchFolder folder("sweep");
+    auto runner = std::make_shared<FakeRunner>();
+    runner->formulas = {{"inv_x1", plane}};
+    CharRun run = run_of({"inv_x1"}, small_grid, folder.path(), runner);
+    // The first probe is a grid point, the last one a centre
+    runner->failing[{"inv_x1", first_key(run, "inv_x1", {refinement_probes(small_grid, 4).back()})}] = 100;
+
+    std::string grids = folder.path() + "/grids.toml";
+    write_grids(grids, corner, {{"inv_x1", Grid{{0.2, 0.4}, {0.002, 0.02}}}}, "test");
+    Refinement refinement = refine_cells(run, run.grids, grids, corner);
+    EXPECT_EQ(refinement.incomplete.count("inv_x1"), 1u);
+    EXPECT_EQ(read_grids(grids, corner).at("inv_x1").slews, (std::vector<double>{0.2, 0.4}));
+    EXPECT_TRUE(missing_grid_keys(run.setups.at("inv_x1"), run.grids.at("inv_x1"), refinement.results["inv_x1"]).empty());
+}
+
+// A grid point that never passes is a failure of the final round
+TEST(Refinement, FailedGridPointStaysMissing) {
+    ScratchFolder folder("grid_point");
+    auto runner = std::make_shared<FakeRunner>();
+    runner->formulas = {{"inv_x1", plane}};
+    CharRun run = run_of({"inv_x1"}, small_grid, folder.path(), runner);
+    std::string key = first_key(run, "inv_x1", grid_probes(small_grid));
+    runner->failing[{"inv_x1", key}] = 100;
+
+    std::string grids = folder.path() + "/grids.toml";
+    Refinement refinement = refine_cells(run, run.grids, grids, corner);
+    EXPECT_EQ(refinement.incomplete.count("inv_x1"), 1u);
+    EXPECT_FALSE(fs::exists(grids));
+    EXPECT_EQ(missing_grid_keys(run.setups.at("inv_x1"), run.grids.at("inv_x1"), refinement.results["inv_x1"]),
+              std::vector<std::string>{key});
+}
+
+// Curvature along slew grows the slew index over several rounds, up to its budget of three
+TEST(Refinement, RoundsGrowTheIndex) {
+    ScratchFolder folder("rounds");
+    auto runner = std::make_shared<FakeRunner>();
+    runner->formulas = {{"inv_x1", [](double slew, double load) { return 0.02 + 0.3 * slew * slew + 3 * load; }}};
+    CharRun run = run_of({"inv_x1"}, Grid{{0.1, 1.5}, {0.001, 0.1}}, folder.path(), runner);
+
+    std::string grids = folder.path() + "/grids.toml";
+    Refinement refinement = refine_cells(run, run.grids, grids, corner);
+    EXPECT_TRUE(refinement.incomplete.empty());
+    EXPECT_EQ(run.grids.at("inv_x1").slews.size(), 5u);
+    EXPECT_EQ(run.grids.at("inv_x1").loads.size(), 2u);
+    EXPECT_EQ(read_grids(grids, corner).at("inv_x1").slews, run.grids.at("inv_x1").slews);
+}
+
+// Tolerance in the library's time unit
+
+TEST(Refinement, PicosecondLibrary) {
+    // A bump at one centre on a 10 ps plane, in ps
+    DeckSetup setup = setup_of("inv_x1", 1e-12);
+    const Grid grid{{100, 500}, {0.001, 0.01}};
+    for (auto [bump, misses] : {std::pair{0.45, false}, std::pair{0.55, true}}) {
+        auto probes = refinement_probes(grid, 4);
+        auto corners = grid_probes(grid);
+        probes.insert(probes.end(), corners.begin(), corners.end());
+        Results results;
+        for (const auto& point : missing_points(setup, probes, {})) {
+            double value = 10 + 0.001 * point.slew + (point.slew == 300 && point.load == 0.0055 ? bump : 0);
+            results[point.key()] = {value, value, 0, 0};
+        }
+        EXPECT_EQ(!judge_cell(setup, grid, results).empty(), misses) << bump;
+    }
+}
+
+// The grid check
+
+namespace {
+
+// Grid results as the main run leaves them, in one job folder per cell, from the runner's formulas
+void place_grid_results(const CharRun& run, const FakeRunner& runner) {
+    for (const auto& cell : run.cells) {
+        const Formula& formula = runner.formulas.at(cell.name);
+        Results results;
+        for (const auto& point : missing_points(run.setups.at(cell.name), grid_probes(run.grids.at(cell.name)), {})) {
+            double value = formula(point.slew, point.load);
+            results[point.key()] = {value, value, 0, 0};
+        }
+        std::string folder = run.corner_folder + "/" + cell.name + "/j00";
+        fs::create_directories(folder);
+        write_results(folder + "/results.txt", results);
+    }
+}
+
+// Five by five, so a start of two by two leaves no refinement budget
+const Grid check_grid{{0.01, 0.1, 0.3, 0.6, 1.5}, {0.001, 0.005, 0.01, 0.05, 0.1}};
+const Grid spent{{0.01, 1.5}, {0.001, 0.1}};
+
+// A plane with one centre 1.10 of the 2 ps limit off
+double bumped(double slew, double load) {
+    double value = 0.010 + 0.001 * slew + 0.2 * load;
+    if (std::fabs(slew - 0.055) < 1e-12 && std::fabs(load - 0.003) < 1e-12) value += 1.10 * 0.002;
+    return value;
+}
+
+struct Checked {
+    int status = 0;
+    std::string output;
+};
+
+Checked check(CharRun& run, const std::string& limits) {
+    std::map<std::string, Grid> starts;
+    for (const auto& cell : run.cells) starts[cell.name] = spent;
+    testing::internal::CaptureStdout();
+    Checked checked;
+    try {
+        checked.status = check_grids(run, starts, limits);
+    } catch (...) {
+        testing::internal::GetCapturedStdout();
+        throw;
+    }
+    checked.output = testing::internal::GetCapturedStdout();
+    return checked;
+}
+
+const std::string limits = source_dir + "/signoff/huceff_sky130.limits.toml";
+
+}  // namespace
+
+TEST(GridCheck, EveryCellInOneRun) {
+    ScratchFolder folder("check_clean");
+    auto runner = std::make_shared<FakeRunner>();
+    runner->formulas = {{"inv_x1", plane}, {"nand3_x2", plane}};
+    CharRun run = run_of({"inv_x1", "nand3_x2"}, check_grid, folder.path(), runner);
+    place_grid_results(run, *runner);
+
+    Checked checked = check(run, limits);
+    EXPECT_EQ(checked.status, 0) << checked.output;
+    ASSERT_EQ(runner->calls.size(), 1u);
+    std::set<std::string> cells;
+    for (const auto& job : runner->calls.front()) cells.insert(job.cell);
+    EXPECT_EQ(cells, (std::set<std::string>{"inv_x1", "nand3_x2"}));
+    EXPECT_NE(checked.output.find("largest miss of inv_x1 is 0.00"), std::string::npos) << checked.output;
+    EXPECT_NE(checked.output.find("largest miss of nand3_x2 is 0.00"), std::string::npos) << checked.output;
+}
+
+// A centre past the limit fails the check, in either cell
+TEST(GridCheck, CentreBeyondTheLimitFails) {
+    for (const std::string bad : {"inv_x1", "nand3_x2"}) {
+        ScratchFolder folder("check_" + bad);
+        auto runner = std::make_shared<FakeRunner>();
+        runner->formulas = {{"inv_x1", plane}, {"nand3_x2", plane}};
+        runner->formulas[bad] = bumped;
+        CharRun run = run_of({"inv_x1", "nand3_x2"}, check_grid, folder.path(), runner);
+        place_grid_results(run, *runner);
+
+        Checked checked = check(run, limits);
+        EXPECT_EQ(checked.status, 1) << checked.output;
+        EXPECT_NE(checked.output.find("largest miss of " + bad + " is 1.10"), std::string::npos) << checked.output;
+        EXPECT_NE(checked.output.find("would add no index point"), std::string::npos) << checked.output;
+    }
+}
+
+TEST(GridCheck, MissingGridResultFails) {
+    ScratchFolder folder("check_missing");
+    auto runner = std::make_shared<FakeRunner>();
+    runner->formulas = {{"inv_x1", plane}};
+    CharRun run = run_of({"inv_x1"}, check_grid, folder.path(), runner);
+    EXPECT_THROW(check(run, limits), std::runtime_error);
+}
+
+TEST(GridCheck, MissingLimitsFileFails) {
+    ScratchFolder folder("check_limits");
+    auto runner = std::make_shared<FakeRunner>();
+    runner->formulas = {{"inv_x1", plane}};
+    CharRun run = run_of({"inv_x1"}, check_grid, folder.path(), runner);
+    place_grid_results(run, *runner);
+    EXPECT_THROW(check(run, folder.path() + "/no_limits.toml"), std::runtime_error);
+}
+
+TEST(GridCheck, FailedSweepPointFails) {
+    ScratchFolder folder("check_failed");
+    auto runner = std::make_shared<FakeRunner>();
+    runner->formulas = {{"inv_x1", plane}};
+    CharRun run = run_of({"inv_x1"}, check_grid, folder.path(), runner);
+    place_grid_results(run, *runner);
+    runner->failing[{"inv_x1", first_key(run, "inv_x1", {refinement_probes(check_grid, 4).back()})}] = 100;
+
+    testing::internal::CaptureStderr();
+    Checked checked = check(run, limits);
+    std::string errors = testing::internal::GetCapturedStderr();
+    EXPECT_EQ(checked.status, 1);
+    EXPECT_NE(errors.find("1 sweep points failed"), std::string::npos) << errors;
+}
