@@ -83,12 +83,7 @@ std::vector<std::vector<ProbeError>> cell_probe_errors(const DeckSetup& setup, c
     for (const auto& arc : setup.arcs)
         for (const char* edge : edges)
             for (bool delay : {true, false}) {
-                std::vector<int> states;
-                if (arc.states.size() > 1)
-                    for (int s = 0; s < int(arc.states.size()); ++s) states.push_back(s);
-                states.push_back(-1);
-
-                for (int state : states) {
+                for (int state : written_states(arc)) {
                     std::string name = fmt::format("{}/{} {}", arc.related_pin, arc.output_pin,
                                                    delay ? fmt::format("cell_{}", edge) : fmt::format("{}_transition", edge));
                     if (state >= 0) name += " when " + arc.states[size_t(state)].when;

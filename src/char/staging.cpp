@@ -43,6 +43,14 @@ double written_value(const Arc& arc, const std::string& output_edge, bool delay,
     return value;
 }
 
+std::vector<int> written_states(const Arc& arc) {
+    std::vector<int> states;
+    if (arc.states.size() > 1)
+        for (int s = 0; s < int(arc.states.size()); ++s) states.push_back(s);
+    states.push_back(-1);
+    return states;
+}
+
 liberty::Library build_cell_library(const DeckSetup& setup, const Grid& grid, const Results& results, double area_um2,
                                     const std::string& twin) {
     liberty::Library library;
@@ -64,14 +72,15 @@ liberty::Library build_cell_library(const DeckSetup& setup, const Grid& grid, co
     cell.pg_pins = {{"VGND", "primary_ground", "VGND"}, {"VNB", "pwell", "VNB"}, {"VPB", "nwell", "VPB"}, {"VPWR", "primary_power", "VPWR"}};
 
     // Input pins: charge over swing at the smallest load and the middle slew, largest side state
-    double cap_slew = grid.slews[grid.slews.size() / 2];
-    double cap_load = grid.loads.front();
+    double capacitance_slew = grid.slews[grid.slews.size() / 2];
+    double capacitance_load = grid.loads.front();
     for (const auto& name : setup.cell.inputs) {
         liberty::Pin pin;
         pin.name = name;
         pin.direction = "input";
         pin.related_power_pin = "VPWR";
         pin.related_ground_pin = "VGND";
+        pin.max_transition = grid.slews.back();
 
         double rise = 0, fall = 0;
         for (const auto& arc : setup.arcs) {
@@ -81,7 +90,7 @@ liberty::Library build_cell_library(const DeckSetup& setup, const Grid& grid, co
                     const auto& state = arc.states[size_t(s)];
                     bool output_rise = std::string(edge) == "rise";
                     bool input_rise = state.timing_sense == "positive_unate" ? output_rise : !output_rise;
-                    const Result& result = result_at(results, {arc.related_pin, arc.output_pin, edge, s, cap_slew, cap_load});
+                    const Result& result = result_at(results, {arc.related_pin, arc.output_pin, edge, s, capacitance_slew, capacitance_load});
                     double capacitance = std::fabs(result.input_charge) / setup.vdd / setup.capacitance_unit;
                     (input_rise ? rise : fall) = std::max(input_rise ? rise : fall, capacitance);
                 }
@@ -99,17 +108,14 @@ liberty::Library build_cell_library(const DeckSetup& setup, const Grid& grid, co
         pin.name = name;
         pin.direction = "output";
         pin.function = setup.cell.functions.at(name);
+        pin.max_transition = grid.slews.back();
+        pin.max_capacitance = grid.loads.back();
         pin.related_power_pin = "VPWR";
         pin.related_ground_pin = "VGND";
 
         for (const auto& arc : setup.arcs) {
             if (arc.output_pin != name) continue;
-            std::vector<int> states;
-            if (arc.states.size() > 1)
-                for (int s = 0; s < int(arc.states.size()); ++s) states.push_back(s);
-            states.push_back(-1);
-
-            for (int state : states) {
+            for (int state : written_states(arc)) {
                 liberty::TimingGroup group;
                 group.related_pin = arc.related_pin;
                 group.timing_type = "combinational";

@@ -15,6 +15,9 @@ namespace huceff::characterise {
 liberty::Library build_cell_library(const DeckSetup& setup, const Grid& grid, const Results& results,
                                     double area_um2, const std::string& twin);
 
+// Side states with a timing group of their own, then -1 for the default group
+std::vector<int> written_states(const Arc& arc);
+
 // Pointwise maximum over an arc's side states for one output edge, where the arc has several
 double written_value(const Arc& arc, const std::string& output_edge, bool delay, const Results& results, double slew,
                      double load, int state);

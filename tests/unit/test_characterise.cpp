@@ -242,6 +242,72 @@ TEST(CellLibrary, CapacitanceFromInputCharge) {
     EXPECT_NEAR(*library.cells.front().find_pin("A")->fall_capacitance, 2.0, 1e-9);
 }
 
+// Pin A of an arc with two side states and pin B of one arc, for the capacitance maximum
+DeckSetup two_state_setup() {
+    DeckSetup setup = inverter_setup();
+    setup.cell.name = "two_state";
+    setup.cell.inputs = {"A", "B"};
+    setup.cell.outputs = {"X"};
+    setup.cell.functions = {{"X", "A^B"}};
+    Arc other;
+    other.related_pin = "B";
+    other.output_pin = "X";
+    other.timing_sense = "positive_unate";
+    other.states = {{{{"A", false}}, "positive_unate", "!A"}};
+    setup.arcs = {two_state_arc(), other};
+    return setup;
+}
+
+Results two_state_results(const DeckSetup& setup) {
+    Results results;
+    for (const auto& arc : setup.arcs)
+        for (const char* edge : {"rise", "fall"})
+            for (int state = 0; state < int(arc.states.size()); ++state)
+                for (double slew : small_grid.slews)
+                    for (double load : small_grid.loads)
+                        results[Point{arc.related_pin, "X", edge, state, slew, load}.key()] = hand_result(edge, slew, load);
+    return results;
+}
+
+// State 0 (!B) is positive, so its input edge is the output's; state 1 (B) is negative
+TEST(CellLibrary, CapacitanceLargestOverSideStates) {
+    DeckSetup setup = two_state_setup();
+    for (int larger : {0, 1}) {
+        Results results = two_state_results(setup);
+        auto charge = [&](const char* edge, int state, double coulomb) {
+            results[Point{"A", "X", edge, state, 0.5, 0.001}.key()].input_charge = coulomb;
+        };
+
+        // Rising input: 5.4e-15 C (0.003 pF) against 3.6e-15 C. Falling input: 7.2e-15 C (0.004 pF) against 1.8e-15 C.
+        charge("rise", 0, larger == 0 ? 5.4e-15 : 3.6e-15);
+        charge("fall", 1, larger == 0 ? -3.6e-15 : -5.4e-15);
+        charge("fall", 0, larger == 0 ? -7.2e-15 : -1.8e-15);
+        charge("rise", 1, larger == 0 ? 1.8e-15 : 7.2e-15);
+
+        liberty::Library library = build_cell_library(setup, small_grid, results, 1.25, "sky130_fd_sc_hd__xor2_1");
+        const liberty::Pin* input = library.cells.front().find_pin("A");
+        ASSERT_NE(input, nullptr);
+        ASSERT_TRUE(input->rise_capacitance && input->fall_capacitance);
+        EXPECT_NEAR(*input->rise_capacitance, 0.003, 1e-12) << larger;
+        EXPECT_NEAR(*input->fall_capacitance, 0.004, 1e-12) << larger;
+    }
+}
+
+// The largest slew of the index on every pin, the largest load on the output
+TEST(CellLibrary, DesignRulesFromTheGrid) {
+    DeckSetup setup = inverter_setup();
+    liberty::Library library = build_cell_library(setup, small_grid, inverter_results(), 1.25, "sky130_fd_sc_hd__inv_1");
+    const liberty::Cell& cell = library.cells.front();
+    const liberty::Pin* input = cell.find_pin("A");
+    const liberty::Pin* output = cell.find_pin("Y");
+    ASSERT_TRUE(input && output);
+    ASSERT_TRUE(input->max_transition && output->max_transition && output->max_capacitance);
+    EXPECT_EQ(*input->max_transition, 0.5);
+    EXPECT_EQ(*output->max_transition, 0.5);
+    EXPECT_EQ(*output->max_capacitance, 0.05);
+    EXPECT_FALSE(input->max_capacitance);
+}
+
 TEST(CellLibrary, WrittenAndReadBack) {
     DeckSetup setup = inverter_setup();
     liberty::Library library = build_cell_library(setup, small_grid, inverter_results(), 1.25, "sky130_fd_sc_hd__inv_1");
@@ -258,6 +324,8 @@ TEST(CellLibrary, WrittenAndReadBack) {
     ASSERT_NE(rise, nullptr);
     EXPECT_EQ(rise->values, table_of(library.cells.front().pins.back().timing.front(), "cell_rise").values);
     EXPECT_EQ(cell->find_pin("A")->fall_capacitance, library.cells.front().find_pin("A")->fall_capacitance);
+    EXPECT_EQ(cell->find_pin("A")->max_transition, 0.5);
+    EXPECT_EQ(cell->find_pin("Y")->max_capacitance, 0.05);
 }
 
 TEST(CellLibrary, MissingGridPointThrows) {

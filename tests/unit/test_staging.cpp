@@ -269,8 +269,11 @@ TEST_F(Staging, PendingRowExcusesAFailedCell) {
     place_older_library();
     options_.pending = cases + "/pending_present";
 
+    // The cell's failure is still printed
     Outcome outcome = run_captured(options_);
     EXPECT_EQ(outcome.status, 0) << outcome.message;
+    EXPECT_NE(outcome.message.find("inv_x1 not written: twin median 30.0 %"), std::string::npos) << outcome.message;
+    EXPECT_NE(outcome.message.find("listed as not present"), std::string::npos) << outcome.message;
     EXPECT_FALSE(fs::exists(target()));
     EXPECT_TRUE(fs::exists(staged()));
 }
@@ -326,6 +329,7 @@ TEST_F(Staging, MissingPointExcusedByPendingRow) {
 
     Outcome outcome = run_captured(options_);
     EXPECT_EQ(outcome.status, 0) << outcome.message;
+    EXPECT_NE(outcome.message.find("inv_x1 not written: 1 points have no result"), std::string::npos) << outcome.message;
     EXPECT_FALSE(fs::exists(target()));
 }
 
