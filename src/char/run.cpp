@@ -22,24 +22,53 @@ constexpr double model_load_seconds = 6.5;
 constexpr double point_seconds_base = 0.045;
 constexpr double point_seconds_per_device = 0.013;
 
+// A chunk's points take at least twice its model load, so loads stay under a third of the work
+constexpr double minimum_chunk_seconds = 2 * model_load_seconds;
+
 const char* const edges[] = {"rise", "fall"};
 
-// As many chunks as keep the model load under a tenth of each session
-std::vector<Job> chunk_jobs(const std::string& cell, const std::string& folder, const std::string& prefix,
-                            const std::vector<Point>& points, double point_seconds) {
-    std::vector<Job> jobs;
-    size_t count = std::max<size_t>(1, size_t(double(points.size()) * point_seconds / (9 * model_load_seconds)));
-    count = std::min(count, points.size());
-    for (size_t j = 0; j < count; ++j) {
-        size_t begin = points.size() * j / count;
-        size_t end = points.size() * (j + 1) / count;
-        std::string name = fmt::format("{}{:02}", prefix, j);
-        jobs.push_back({cell, name, folder + "/" + name, {points.begin() + long(begin), points.begin() + long(end)}});
-    }
-    return jobs;
+// Wall time of chunks taken longest first by the first free worker, as run_jobs takes them in that order
+double estimated_wall_seconds(const std::map<std::string, double>& cell_seconds, const std::map<std::string, size_t>& counts,
+                              int workers) {
+    std::vector<double> chunks;
+    for (const auto& [cell, seconds] : cell_seconds)
+        for (size_t i = 0; i < counts.at(cell); ++i) chunks.push_back(model_load_seconds + seconds / double(counts.at(cell)));
+    std::sort(chunks.rbegin(), chunks.rend());
+
+    std::vector<double> busy(size_t(std::max(1, workers)), 0.0);
+    for (double chunk : chunks) *std::min_element(busy.begin(), busy.end()) += chunk;
+    return *std::max_element(busy.begin(), busy.end());
 }
 
 }  // namespace
+
+std::map<std::string, size_t> chunk_counts(const std::map<std::string, double>& cell_seconds, int workers) {
+    std::map<std::string, size_t> counts;
+    for (const auto& [cell, seconds] : cell_seconds) counts[cell] = 1;
+    auto best = counts;
+    double best_wall = estimated_wall_seconds(cell_seconds, counts, workers);
+
+    size_t total = counts.size();
+    while (total < 2 * size_t(std::max(1, workers))) {
+        // The cell with the longest chunk that may still be cut
+        const std::string* longest = nullptr;
+        for (const auto& [cell, seconds] : cell_seconds) {
+            size_t count = counts[cell];
+            if (seconds / double(count + 1) < minimum_chunk_seconds) continue;
+            if (!longest || seconds / double(count) > cell_seconds.at(*longest) / double(counts[*longest])) longest = &cell;
+        }
+        if (!longest) break;
+
+        ++counts[*longest];
+        ++total;
+        double wall = estimated_wall_seconds(cell_seconds, counts, workers);
+        if (wall < best_wall) {
+            best_wall = wall;
+            best = counts;
+        }
+    }
+    return best;
+}
 
 double estimated_point_seconds(size_t devices) {
     return point_seconds_base + point_seconds_per_device * double(devices);
@@ -74,12 +103,29 @@ std::vector<std::string> missing_grid_keys(const DeckSetup& setup, const Grid& g
 
 std::vector<Job> plan_jobs(const CharRun& run, const std::map<std::string, std::vector<Point>>& points,
                            const std::string& prefix) {
-    std::vector<Job> jobs;
-    for (const auto& [cell, cell_points] : points) {
-        if (cell_points.empty()) continue;
-        auto cell_jobs = chunk_jobs(cell, run.corner_folder + "/" + cell, prefix, cell_points, run.point_seconds.at(cell));
-        jobs.insert(jobs.end(), cell_jobs.begin(), cell_jobs.end());
+    std::map<std::string, double> cell_seconds;
+    for (const auto& [cell, cell_points] : points)
+        if (!cell_points.empty()) cell_seconds[cell] = double(cell_points.size()) * run.point_seconds.at(cell);
+    auto counts = chunk_counts(cell_seconds, run.workers);
+
+    // Even chunks per cell, the longest first
+    std::vector<std::pair<double, Job>> chunks;
+    for (const auto& [cell, count] : counts) {
+        const auto& cell_points = points.at(cell);
+        size_t chunk_count = std::min(count, cell_points.size());
+        for (size_t j = 0; j < chunk_count; ++j) {
+            size_t begin = cell_points.size() * j / chunk_count;
+            size_t end = cell_points.size() * (j + 1) / chunk_count;
+            std::string name = fmt::format("{}{:02}", prefix, j);
+            Job job{cell, name, run.corner_folder + "/" + cell + "/" + name,
+                    {cell_points.begin() + long(begin), cell_points.begin() + long(end)}};
+            chunks.push_back({double(end - begin) * run.point_seconds.at(cell), job});
+        }
     }
+    std::stable_sort(chunks.begin(), chunks.end(), [](const auto& a, const auto& b) { return a.first > b.first; });
+
+    std::vector<Job> jobs;
+    for (auto& [seconds, job] : chunks) jobs.push_back(std::move(job));
     return jobs;
 }
 

@@ -43,7 +43,12 @@ std::vector<Point> missing_points(const DeckSetup& setup, const std::vector<Prob
 // Keys of the grid points that have no result
 std::vector<std::string> missing_grid_keys(const DeckSetup& setup, const Grid& grid, const Results& results);
 
-// Chunked jobs for every cell's points, in the folder <corner>/<cell>/<prefix>NN
+// Chunks per cell from each cell's estimated point time. The cell with the longest chunk is cut
+// into one more chunk while its chunks keep twice a model load of points, up to twice as many chunks
+// as workers, and the counts with the shortest estimated wall time are kept.
+std::map<std::string, size_t> chunk_counts(const std::map<std::string, double>& cell_seconds, int workers);
+
+// Chunked jobs for every cell's points, the longest first, in the folder <corner>/<cell>/<prefix>NN
 std::vector<Job> plan_jobs(const CharRun& run, const std::map<std::string, std::vector<Point>>& points,
                            const std::string& prefix);
 
