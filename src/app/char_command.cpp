@@ -38,7 +38,8 @@ void add_char_command(CLI::App& app) {
         if (options.refine + options.write_only + options.check_grid > 1)
             throw CLI::ValidationError("--refine, --write-only and --check-grid exclude each other");
 
-        // Cells named after --check-grid join the positional ones
+        // Cells named after --check-grid join the positional ones. CLI11 gives an empty value for the bare option.
+        checked.erase(std::remove(checked.begin(), checked.end(), ""), checked.end());
         bool every = std::find(checked.begin(), checked.end(), "all") != checked.end();
         if (every && (checked.size() > 1 || !options.only.empty()))
             throw CLI::ValidationError("--check-grid all takes no other cell");
