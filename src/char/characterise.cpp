@@ -1,6 +1,6 @@
-// Characterisation run: points, jobs, tables, Liberty and the twin gate
+// huceff char, one step per mode
 //
-// Every cell is simulated on its committed grid (or the twin's index where it has none) in
+// Every cell is simulated on its committed grid (or the twin's index in a first refinement) in
 // chunked ngspice sessions. The Liberty of a cell whose points all passed is written to a
 // staging folder and compared with its twin. Only a cell that passes both moves to the
 // library folder, and the older file of any cell that fails is removed.
@@ -69,7 +69,7 @@ CharRun prepare_run(const CharOptions& options, const liberty::Library& kit, con
     run.workers = options.workers;
     std::string models = kit::kit_path("sky130A/libs.tech/combined/sky130.lib.spice");
 
-    // The first refinement starts from the twins' index; every other run needs the committed grid
+    // Only a first refinement runs without the committed grid
     std::map<std::string, Grid> grids;
     if (!options.refine || fs::exists(options.grids)) grids = read_grids(options.grids, options.corner);
 
@@ -105,7 +105,7 @@ CharRun prepare_run(const CharOptions& options, const liberty::Library& kit, con
     return run;
 }
 
-// Each cell's twin index, where refinement starts and against which its budget counts
+// Twin indexes, the start of each refinement budget
 std::map<std::string, Grid> twin_grids(const CharRun& run, const liberty::Library& kit) {
     std::map<std::string, Grid> starts;
     for (const auto& cell : run.cells) starts[cell.name] = twin_grid(kit, cell.twin);
@@ -150,7 +150,7 @@ int run_char(const CharOptions& options) {
         return status;
     }
 
-    // Results: simulated, refined or kept from the last run
+    // Results of the mode
     int status = 0;
     std::map<std::string, Results> results;
     std::map<std::string, std::string> unreadable;

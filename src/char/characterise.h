@@ -11,12 +11,12 @@ struct CharOptions {
     std::string grids = "cells/grids.toml";
     std::string templates = "templates";
     std::string corner = "tt_025C_1v80";
-    std::string kit_lib;  // default: the kit's Liberty of the corner
+    std::string kit_lib;  // the kit's Liberty of the corner when empty
     std::string out = "build/char";
     std::string lib_dir = "build/lib";
     std::string pending = "signoff/pending";
     std::string limits = "signoff/huceff_sky130.limits.toml";
-    std::vector<std::string> only;  // cells to run, default all
+    std::vector<std::string> only;  // cells to run, all when empty
     int workers = 1;
     int retries = 3;
     double step_scale = 1;

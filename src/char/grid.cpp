@@ -193,7 +193,7 @@ std::vector<ProbeError> probe_errors(const Grid& grid, const TableValue& value, 
         }
     }
 
-    // Cell centres, where bilinear interpolation is the mean of the corners
+    // Cell centres
     for (size_t i = 0; i + 1 < slews.size(); ++i) {
         for (size_t j = 0; j + 1 < loads.size(); ++j) {
             double slew = std::stod(format_value((slews[i] + slews[i + 1]) / 2));

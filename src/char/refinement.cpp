@@ -32,7 +32,7 @@ std::string probe_text(const ProbeError& probe) {
                        format_value(probe.slew), format_value(probe.load), probe.simulated, probe.interpolated);
 }
 
-// Judges one swept cell and prints its figures; returns whether it passes
+// One swept cell, true when it passes
 bool judge_swept_cell(const DeckSetup& setup, const Grid& grid, const Grid& start, const Results& results,
                       const Tolerance& limit, size_t simulated) {
     const std::string& name = setup.cell.name;

@@ -55,7 +55,7 @@ std::vector<Job> plan_jobs(const CharRun& run, const std::map<std::string, std::
 // Runs the jobs and adds their results to each cell's
 void simulate(const CharRun& run, const std::vector<Job>& jobs, std::map<std::string, Results>& results);
 
-// Results of every job folder of a cell; a key in two folders is an error
+// Results of every job folder of a cell. A key in two folders is an error.
 Results read_cell_results(const std::string& folder);
 
 // ngspice over a pool of workers, printing progress and keeping the costs

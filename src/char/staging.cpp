@@ -71,7 +71,7 @@ liberty::Library build_cell_library(const DeckSetup& setup, const Grid& grid, co
     cell.comments.push_back(fmt::format("area is the footprint of {} in the kit's LEF, whose device sizes this cell has", twin));
     cell.pg_pins = {{"VGND", "primary_ground", "VGND"}, {"VNB", "pwell", "VNB"}, {"VPB", "nwell", "VPB"}, {"VPWR", "primary_power", "VPWR"}};
 
-    // Input pins: charge over swing at the smallest load and the middle slew, largest side state
+    // Input pins, from the input charge at the middle slew and the smallest load
     double capacitance_slew = grid.slews[grid.slews.size() / 2];
     double capacitance_load = grid.loads.front();
     for (const auto& name : setup.cell.inputs) {
@@ -102,7 +102,7 @@ liberty::Library build_cell_library(const DeckSetup& setup, const Grid& grid, co
         cell.pins.push_back(pin);
     }
 
-    // Output pins with one timing group per arc, or per side state and a default
+    // Output pins and timing groups
     for (const auto& name : setup.cell.outputs) {
         liberty::Pin pin;
         pin.name = name;
@@ -184,7 +184,7 @@ int stage_cells(const std::vector<CellConfig>& cells, const std::map<std::string
             if (!twin.pass) reason = fmt::format("twin median {:.1f} % over {:.0f} %", twin.median_pct, twin.limit_pct);
         }
 
-        // The staged file stays for huceff twin; the library gets a copy, renamed into place
+        // The staged file stays for huceff twin, so the library gets a copy renamed into place
         if (reason.empty()) {
             fs::copy_file(staged, target + ".tmp", fs::copy_options::overwrite_existing);
             fs::rename(target + ".tmp", target);

@@ -33,7 +33,7 @@ struct StagingPlaces {
 
 // Writes each cell whose grid points all have a result to staging, compares it with its twin and
 // copies a passing cell to the library folder. A failing cell's older library file is removed.
-// Returns the exit status; a cell that the pending list leaves out fails without failing the run.
+// Returns the exit status. A cell that the pending list leaves out fails without failing the run.
 int stage_cells(const std::vector<CellConfig>& cells, const std::map<std::string, DeckSetup>& setups,
                 const std::map<std::string, Grid>& grids, const std::map<std::string, Results>& results,
                 const std::map<std::string, std::string>& unreadable, const liberty::Library& kit,
