@@ -242,9 +242,12 @@ void place_grid_results(const CharRun& run, const FakeRunner& runner) {
 const Grid check_grid{{0.01, 0.1, 0.3, 0.6, 1.5}, {0.001, 0.005, 0.01, 0.05, 0.1}};
 const Grid spent{{0.01, 1.5}, {0.001, 0.1}};
 
-// A plane with one centre 1.10 of the 2 ps limit off
+// A plane with the case of the review. The slew sweep at 32.5 ps and the top load misses by 0.91
+// of the 5 % arm, 4.55 times the refinement tolerance. The centre of the same slew interval at
+// 3 fF misses by 1.10 of the 2 ps arm, only 4.4 times the tolerance, so the refinement leaves it out.
 double bumped(double slew, double load) {
-    double value = 0.010 + 0.001 * slew + 0.2 * load;
+    double value = 0.010 + 0.001 * slew + 5 * load;
+    if (std::fabs(slew - 0.0325) < 1e-12 && std::fabs(load - 0.1) < 1e-12) value += 0.91 * 0.05 * value / (1 - 0.91 * 0.05);
     if (std::fabs(slew - 0.055) < 1e-12 && std::fabs(load - 0.003) < 1e-12) value += 1.10 * 0.002;
     return value;
 }
@@ -290,7 +293,7 @@ TEST(GridCheck, EveryCellInOneRun) {
     EXPECT_NE(checked.output.find("largest miss of nand3_x2 is 0.00"), std::string::npos) << checked.output;
 }
 
-// A centre past the limit fails the check, in either cell
+// A centre past the limit fails the check, in either cell, though a sweep explains it to the refinement
 TEST(GridCheck, CentreBeyondTheLimitFails) {
     for (const std::string bad : {"inv_x1", "nand3_x2"}) {
         ScratchFolder folder("check_" + bad);
@@ -303,6 +306,10 @@ TEST(GridCheck, CentreBeyondTheLimitFails) {
         Checked checked = check(run, limits);
         EXPECT_EQ(checked.status, 1) << checked.output;
         EXPECT_NE(checked.output.find("largest miss of " + bad + " is 1.10"), std::string::npos) << checked.output;
+        EXPECT_NE(checked.output.find("4.55 times the tolerance"), std::string::npos) << checked.output;
+        EXPECT_NE(checked.output.find("beyond the specification's 5 % or 2 ps: A/Y cell_rise centre at slew 0.055 load 0.003"),
+                  std::string::npos)
+            << checked.output;
         EXPECT_NE(checked.output.find("would add no index point"), std::string::npos) << checked.output;
     }
 }
