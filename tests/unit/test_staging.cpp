@@ -1,5 +1,6 @@
 // huceff char --write-only: staging, the twin gate and the library folder
 #include "char/characterise.h"
+#include "char/grid.h"
 #include "kit/kit.h"
 #include "char/point.h"
 #include "liberty/library.h"
@@ -268,8 +269,11 @@ TEST_F(Staging, PendingRowExcusesAFailedCell) {
     place_older_library();
     options_.pending = cases + "/pending_present";
 
+    // The cell's failure is still printed
     Outcome outcome = run_captured(options_);
     EXPECT_EQ(outcome.status, 0) << outcome.message;
+    EXPECT_NE(outcome.message.find("inv_x1 not written: twin median 30.0 %"), std::string::npos) << outcome.message;
+    EXPECT_NE(outcome.message.find("listed as not present"), std::string::npos) << outcome.message;
     EXPECT_FALSE(fs::exists(target()));
     EXPECT_TRUE(fs::exists(staged()));
 }
@@ -325,6 +329,7 @@ TEST_F(Staging, MissingPointExcusedByPendingRow) {
 
     Outcome outcome = run_captured(options_);
     EXPECT_EQ(outcome.status, 0) << outcome.message;
+    EXPECT_NE(outcome.message.find("inv_x1 not written: 1 points have no result"), std::string::npos) << outcome.message;
     EXPECT_FALSE(fs::exists(target()));
 }
 
