@@ -3,6 +3,7 @@
 #include "char/function.h"
 #include "char/staging.h"
 
+#include <fmt/format.h>
 #include <gtest/gtest.h>
 
 #include <filesystem>
@@ -12,6 +13,9 @@ using namespace huceff::characterise;
 namespace liberty = huceff::liberty;
 
 namespace {
+
+// A value as the writer gives it, at six significant digits
+double six_digits(double value) { return std::stod(fmt::format("{:.6g}", value)); }
 
 const std::string source_dir = HUCEFF_SOURCE_DIR;
 
@@ -322,7 +326,9 @@ TEST(CellLibrary, WrittenAndReadBack) {
     ASSERT_NE(cell, nullptr);
     const liberty::Table* rise = cell->find_pin("Y")->timing.front().find_table("cell_rise");
     ASSERT_NE(rise, nullptr);
-    EXPECT_EQ(rise->values, table_of(library.cells.front().pins.back().timing.front(), "cell_rise").values);
+    const std::vector<double>& built = table_of(library.cells.front().pins.back().timing.front(), "cell_rise").values;
+    ASSERT_EQ(rise->values.size(), built.size());
+    for (size_t i = 0; i < built.size(); ++i) EXPECT_EQ(rise->values[i], six_digits(built[i])) << i;
     EXPECT_EQ(cell->find_pin("A")->fall_capacitance, library.cells.front().find_pin("A")->fall_capacitance);
     EXPECT_EQ(cell->find_pin("A")->max_transition, 0.5);
     EXPECT_EQ(cell->find_pin("Y")->max_capacitance, 0.05);

@@ -20,6 +20,9 @@ namespace fs = std::filesystem;
 
 namespace {
 
+// A value as the writer gives it, at six significant digits
+double six_digits(double value) { return std::stod(fmt::format("{:.6g}", value)); }
+
 const std::string source_dir = HUCEFF_SOURCE_DIR;
 const std::string cases = source_dir + "/tests/cases/staging";
 const std::string corner = "tt_025C_1v80";
@@ -235,7 +238,7 @@ TEST_F(Staging, TwinValuesReachTheLibrary) {
         EXPECT_EQ(table.indexes[0], grid_.slews) << name;
         EXPECT_EQ(table.indexes[1], grid_.loads) << name;
         ASSERT_EQ(table.values.size(), 49u) << name;
-        EXPECT_DOUBLE_EQ(table.values[i * 7 + j], twin_value(name, slew, load)) << name;
+        EXPECT_EQ(table.values[i * 7 + j], six_digits(twin_value(name, slew, load))) << name;
     }
 
     const liberty::Pin* input = written.find_cell("inv_x1")->find_pin("A");
@@ -260,8 +263,8 @@ TEST_F(Staging, MedianOverLimitLeavesNoLibraryFile) {
     // The staged file stays for huceff twin
     ASSERT_TRUE(fs::exists(staged()));
     liberty::Library written = liberty::read_library(staged());
-    EXPECT_DOUBLE_EQ(our_table(written, "cell_rise").values[3 * 7 + 1],
-                     1.30 * twin_value("cell_rise", grid_.slews[3], grid_.loads[1]));
+    EXPECT_EQ(our_table(written, "cell_rise").values[3 * 7 + 1],
+              six_digits(1.30 * twin_value("cell_rise", grid_.slews[3], grid_.loads[1])));
 }
 
 TEST_F(Staging, PendingRowExcusesAFailedCell) {
