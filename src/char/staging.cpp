@@ -12,6 +12,8 @@
 #include <cmath>
 #include <filesystem>
 #include <iostream>
+#include <regex>
+#include <stdexcept>
 
 namespace fs = std::filesystem;
 
@@ -29,6 +31,14 @@ const Result& result_at(const Results& results, const Point& point) {
 }
 
 }  // namespace
+
+std::string footprint_of(const std::string& cell) {
+    static const std::regex drive("_x[0-9]+$");
+    std::string footprint = std::regex_replace(cell, drive, "");
+    if (footprint == cell || footprint.empty())
+        throw std::runtime_error(fmt::format("cell {} has no drive suffix _xN to take its footprint from", cell));
+    return footprint;
+}
 
 double written_value(const Arc& arc, const std::string& output_edge, bool delay, const Results& results, double slew,
                      double load, int state) {
@@ -69,7 +79,11 @@ liberty::Library build_cell_library(const DeckSetup& setup, const Grid& grid, co
     cell.name = setup.cell.name;
     cell.area = area_um2;
     cell.comments.push_back(fmt::format("area is the footprint of {} in the kit's LEF, whose device sizes this cell has", twin));
-    cell.pg_pins = {{"VGND", "primary_ground", "VGND"}, {"VNB", "pwell", "VNB"}, {"VPB", "nwell", "VPB"}, {"VPWR", "primary_power", "VPWR"}};
+    cell.cell_footprint = footprint_of(setup.cell.name);
+    cell.pg_pins = {{"VGND", "primary_ground", "VGND", "VNB"},
+                    {"VNB", "pwell", "VNB"},
+                    {"VPB", "nwell", "VPB"},
+                    {"VPWR", "primary_power", "VPWR", "VPB"}};
 
     // Input pins, from the input charge at the middle slew and the smallest load
     double capacitance_slew = grid.slews[grid.slews.size() / 2];

@@ -249,7 +249,7 @@ TEST(CellLibrary, CapacitanceFromInputCharge) {
 // Pin A of an arc with two side states and pin B of one arc, for the capacitance maximum
 DeckSetup two_state_setup() {
     DeckSetup setup = inverter_setup();
-    setup.cell.name = "two_state";
+    setup.cell.name = "two_state_x1";
     setup.cell.inputs = {"A", "B"};
     setup.cell.outputs = {"X"};
     setup.cell.functions = {{"X", "A^B"}};
@@ -310,6 +310,24 @@ TEST(CellLibrary, DesignRulesFromTheGrid) {
     EXPECT_EQ(*output->max_transition, 0.5);
     EXPECT_EQ(*output->max_capacitance, 0.05);
     EXPECT_FALSE(input->max_capacitance);
+
+    EXPECT_EQ(cell.cell_footprint, "inv");
+    std::map<std::string, std::string> bias;
+    for (const auto& pin : cell.pg_pins) bias[pin.name] = pin.related_bias_pin;
+    EXPECT_EQ(bias["VPWR"], "VPB");
+    EXPECT_EQ(bias["VGND"], "VNB");
+    EXPECT_EQ(bias["VPB"], "");
+    EXPECT_EQ(bias["VNB"], "");
+}
+
+TEST(CellLibrary, FootprintFromTheDriveSuffix) {
+    EXPECT_EQ(footprint_of("inv_x1"), "inv");
+    EXPECT_EQ(footprint_of("inv_x8"), "inv");
+    EXPECT_EQ(footprint_of("nand3_x2"), "nand3");
+    EXPECT_EQ(footprint_of("aoi22_x12"), "aoi22");
+    EXPECT_THROW(footprint_of("nand3"), std::runtime_error);
+    EXPECT_THROW(footprint_of("nand3_x"), std::runtime_error);
+    EXPECT_THROW(footprint_of("_x2"), std::runtime_error);
 }
 
 TEST(CellLibrary, WrittenAndReadBack) {
