@@ -2,6 +2,7 @@
 #include "char/grid.h"
 
 #include "char/point.h"
+#include "liberty/library.h"
 
 #include <fmt/format.h>
 #include <toml++/toml.hpp>
@@ -37,6 +38,9 @@ std::vector<double> read_index(const toml::table& table, const std::string& key,
         if (!number) throw std::runtime_error(fmt::format("{}: {} holds a value that is not a number", where, key));
         if (!std::isfinite(*number) || !(*number > 0))
             throw std::runtime_error(fmt::format("{}: {} holds {}, not a finite value above zero", where, key, *number));
+        if (std::stod(format_value(*number)) != *number)
+            throw std::runtime_error(fmt::format("{}: {} holds {}, which has more than the six significant digits of the written Liberty",
+                                                 where, key, liberty::number_text(*number)));
         values.push_back(*number);
     }
     for (size_t i = 1; i < values.size(); ++i)
@@ -47,7 +51,12 @@ std::vector<double> read_index(const toml::table& table, const std::string& key,
 
 std::string format_index(const std::vector<double>& index) {
     std::string text = "[";
-    for (size_t i = 0; i < index.size(); ++i) text += (i ? ", " : "") + format_value(index[i]);
+    for (size_t i = 0; i < index.size(); ++i) {
+        if (std::stod(format_value(index[i])) != index[i])
+            throw std::runtime_error(fmt::format("index value {} has more than six significant digits",
+                                                 liberty::number_text(index[i])));
+        text += (i ? ", " : "") + format_value(index[i]);
+    }
     return text + "]";
 }
 

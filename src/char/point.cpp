@@ -6,7 +6,7 @@
 namespace huceff::characterise {
 
 std::string format_value(double value) {
-    return fmt::format("{:.9g}", value);
+    return fmt::format("{:.6g}", value);
 }
 
 std::string Point::key() const {

@@ -29,7 +29,7 @@ struct Result {
 
 using Results = std::map<std::string, Result>;  // by Point::key
 
-// Formats an index value for keys and decks, stable across runs
+// Index value at the six significant digits that the written Liberty carries, for keys and decks
 std::string format_value(double value);
 
 }  // namespace huceff::characterise

@@ -161,7 +161,7 @@ TEST(GridFile, WriteReadRoundTrip) {
     ScratchFolder folder("round_trip");
     std::string path = folder.path() + "/grids.toml";
     std::map<std::string, Grid> grids = {
-        {"inv_x1", {{0.0123456789, 0.1, 1.5}, {0.0005, 0.0131250000, 0.2}}},
+        {"inv_x1", {{0.0123457, 0.1, 1.5}, {0.0005, 0.0131250000, 0.2}}},
         {"nand3_x2", {{0.02, 0.5}, {1, 2, 4}}},
     };
     write_grids(path, corner, grids, "huceff char --refine");
@@ -179,6 +179,22 @@ TEST(GridFile, WriteReadRoundTrip) {
         EXPECT_EQ(read.at(name).loads, grid.loads) << name;
     }
     EXPECT_FALSE(std::filesystem::exists(path + ".tmp"));
+}
+
+// Index values carry the six significant digits of the written Liberty
+TEST(GridFile, SevenDigitsFail) {
+    ScratchFolder folder("seven_digits");
+    std::string path = folder.path() + "/grids.toml";
+    EXPECT_THROW(write_grids(path, corner, {{"inv_x1", {{0.0123456789, 0.1}, {0.0005, 0.2}}}}, "huceff char --refine"),
+                 std::runtime_error);
+    EXPECT_THROW(write_grids(path, corner, {{"inv_x1", {{0.01, 0.1}, {0.0005, 0.2023925}}}}, "huceff char --refine"),
+                 std::runtime_error);
+    EXPECT_FALSE(std::filesystem::exists(path));
+
+    std::ofstream(path) << "[tt_025C_1v80.inv_x1]\nindex_1 = [0.01, 0.2023925]\nindex_2 = [0.0005, 0.2]\n";
+    EXPECT_THROW(read_grids(path, corner), std::runtime_error);
+    std::ofstream(path) << "[tt_025C_1v80.inv_x1]\nindex_1 = [0.01, 0.202393]\nindex_2 = [0.0005, 0.2]\n";
+    EXPECT_EQ(read_grids(path, corner).at("inv_x1").slews, (std::vector<double>{0.01, 0.202393}));
 }
 
 TEST(GridFile, WriteToMissingFolderFails) {
