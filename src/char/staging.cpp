@@ -195,7 +195,8 @@ int stage_cells(const std::vector<CellConfig>& cells, const std::map<std::string
             liberty::Library written = liberty::read_library(staged);
             TwinResult twin = compare_with_twin(written.cells.front(), kit, cell.twin);
             twins.push_back(twin);
-            if (!twin.pass) reason = fmt::format("twin median {:.1f} % over {:.0f} %", twin.median_pct, twin.limit_pct);
+            if (!twin.pass)
+                reason = fmt::format("twin median {} over {}", percent_text(twin.median_pct), percent_text(twin.limit_pct));
         }
 
         // The staged file stays for huceff twin, so the library gets a copy renamed into place
@@ -212,8 +213,8 @@ int stage_cells(const std::vector<CellConfig>& cells, const std::map<std::string
     }
 
     for (const auto& twin : twins)
-        std::cout << fmt::format("[char] twin median {} against {}: {:.2f} % over {} entries\n", twin.cell, twin.twin,
-                                 twin.median_pct, twin.entries);
+        std::cout << fmt::format("[char] twin median {} against {}: {} over {} entries\n", twin.cell, twin.twin,
+                                 percent_text(twin.median_pct), twin.entries);
     return status;
 }
 

@@ -256,7 +256,7 @@ TEST_F(Staging, MedianOverLimitLeavesNoLibraryFile) {
     Outcome outcome = run_captured(options_);
     EXPECT_EQ(outcome.status, 1) << outcome.message;
     EXPECT_NE(outcome.message.find("inv_x1"), std::string::npos) << outcome.message;
-    EXPECT_NE(outcome.message.find("30.0 %"), std::string::npos) << outcome.message;
+    EXPECT_NE(outcome.message.find("twin median 30.00 % over 25.00 %"), std::string::npos) << outcome.message;
     EXPECT_FALSE(fs::exists(target()));
     EXPECT_FALSE(fs::exists(target() + ".tmp"));
 
@@ -275,7 +275,7 @@ TEST_F(Staging, PendingRowExcusesAFailedCell) {
     // The cell's failure is still printed
     Outcome outcome = run_captured(options_);
     EXPECT_EQ(outcome.status, 0) << outcome.message;
-    EXPECT_NE(outcome.message.find("inv_x1 not written: twin median 30.0 %"), std::string::npos) << outcome.message;
+    EXPECT_NE(outcome.message.find("inv_x1 not written: twin median 30.00 % over 25.00 %"), std::string::npos) << outcome.message;
     EXPECT_NE(outcome.message.find("listed as not present"), std::string::npos) << outcome.message;
     EXPECT_FALSE(fs::exists(target()));
     EXPECT_TRUE(fs::exists(staged()));
