@@ -1,10 +1,12 @@
 // Typed library model built from the attribute tree
 #include "liberty/library.h"
+#include "liberty/expression_names.h"
 
 #include <algorithm>
 #include <charconv>
 #include <cmath>
 #include <iterator>
+#include <limits>
 #include <string_view>
 #include <system_error>
 
@@ -108,14 +110,17 @@ const std::string& text_of(const Attribute& attribute) {
     return single_value(attribute).text;
 }
 
-// Index of "index_3" or "variable_3" as 3, and 0 for any other name
+// Index of "index_3" or "variable_3" as 3, and 0 for any other name. Number 0 and a number too
+// long for size_t give the largest size_t, so that they fail as beyond the template's variables.
 std::size_t numbered(const std::string& name, std::string_view prefix) {
     if (name.size() <= prefix.size() || name.compare(0, prefix.size(), prefix) != 0)
         return 0;
     std::size_t number = 0;
     auto [end, error] = std::from_chars(name.data() + prefix.size(), name.data() + name.size(), number);
-    if (error != std::errc() || end != name.data() + name.size())
+    if (end != name.data() + name.size())
         return 0;
+    if (error == std::errc::result_out_of_range || number == 0)
+        return std::numeric_limits<std::size_t>::max();
     return number;
 }
 
@@ -431,7 +436,8 @@ TableTemplate Builder::read_template(const Group& group, bool power) {
     auto place = [&](std::vector<const Attribute*>& slots, std::size_t number, const Attribute& attribute) {
         if (number > count) {
             if (&slots == &indexes)
-                fail(attribute.where, owner + ": " + attribute.name + " has no variable_" + std::to_string(number));
+                fail(attribute.where, owner + ": " + attribute.name + " has no variable_" +
+                                          attribute.name.substr(std::string_view("index_").size()));
             fail(attribute.where, owner + ": " + attribute.name + " but the template has " + std::to_string(count) +
                                       " variables");
         }
@@ -615,6 +621,8 @@ Cell Builder::read_cell(const Group& group) {
             skip(child, group.type);
         }
     }
+
+    check_expression_names(group, cell.name);
     return cell;
 }
 

@@ -148,7 +148,7 @@ TEST(LibertyModel, ReadsCellPinsAndPower) {
     EXPECT_EQ(timing.related_pin, "A");
     EXPECT_EQ(timing.timing_sense, "negative_unate");
     EXPECT_EQ(timing.timing_type, "combinational");
-    EXPECT_EQ(timing.when, "A&!B");
+    EXPECT_EQ(timing.when, "A");
     EXPECT_EQ(timing.sdf_cond, "A == 1'b1");
     EXPECT_EQ(timing.tables.size(), 2u);
 
@@ -270,6 +270,24 @@ TEST(LibertyModel, IndexBeyondTemplateVariablesFails) {
                                     "        rise_power (power_2) {\n          index_2 (\"1\");\n"
                                     "          values (\"1, 2\");\n        }\n      }\n    }\n  }\n")),
               "model.lib:16:11: rise_power: index_2 but template power_2 has 1 variables");
+}
+
+// Numbers 2^64 - 1 and 2^64 lie on either side of the 64-bit limit, and both fail in their place
+TEST(LibertyModel, IndexNumberOutOfRangeFails) {
+    const auto table = [](const std::string& index) {
+        return with_table("        cell_rise (delay_2x3) {\n          " + index + " (\"1, 2\");\n"
+                          "          values (\"1, 2, 3\", \"4, 5, 6\");\n        }\n");
+    };
+    EXPECT_NO_THROW(build(table("index_1")));
+    for (const char* index : {"index_0", "index_18446744073709551615", "index_18446744073709551616"})
+        EXPECT_EQ(build_error(table(index)),
+                  "model.lib:17:11: cell_rise: " + std::string(index) + " but template delay_2x3 has 2 variables");
+
+    const std::string wide = "library (t) {\n  lu_table_template (wide) {\n    variable_1 : input_net_transition;\n";
+    EXPECT_EQ(build_error(wide + "    index_18446744073709551616 (\"1\");\n  }\n}\n"),
+              "model.lib:4:5: lu_table_template wide: index_18446744073709551616 has no variable_18446744073709551616");
+    EXPECT_EQ(build_error(wide + "    variable_0 : total_output_net_capacitance;\n  }\n}\n"),
+              "model.lib:4:5: lu_table_template wide: variable_0 but the template has 2 variables");
 }
 
 TEST(LibertyModel, IndexMissingFromTableAndTemplateFails) {
@@ -403,6 +421,96 @@ TEST(LibertyModel, RowsFollowTheLastIndex) {
               "model.lib:17:11: cell_rise: values row 2 holds 1 numbers, but index_2 has 3");
     EXPECT_EQ(build_error(table("\"1, 2, 3, 4, 5, 6\"")),
               "model.lib:17:11: cell_rise: values row 1 holds 6 numbers, but index_2 has 3");
+}
+
+// Inputs A and B, a bus D with two bits, states of an ff and a statetable, and output Y holding the
+// given text on line 26
+std::string with_output(const std::string& text) {
+    return with_cell("  cell (c) {\n    pin (A, B) {\n      direction : input;\n    }\n"
+                     "    bus (D) {\n      pin (D[0]) {\n      }\n    }\n    ff (IQ, IQN) {\n    }\n"
+                     "    statetable (\"A B\", \"S1 S2\") {\n    }\n"
+                     "    pin (Y) {\n      direction : output;\n      " +
+                     text + "\n    }\n  }\n");
+}
+
+std::string function_error(const std::string& expression) {
+    return build_error(with_output("function : \"" + expression + "\";"));
+}
+
+TEST(LibertyModel, FunctionsWithEveryOperatorAreRead) {
+    const char* const expressions[] = {
+        "A",     "!A",     "A'",   "A''",    "!!A",   "A&B",   "A*B",  "A B",   "A|B",     "A+B",
+        "A^B",   "(A)",    "0",    "1",      "IQN",   "S2",    "A&S1", "D[0]",  "D[1]",    "D[1:0]",
+        "(A)(B)", "A(B)", "A!B",  " A\t&\tB ", "!(A B)' + B^1", "((A | IQ) & !(B ^ 0))",
+    };
+    for (const char* expression : expressions) {
+        try {
+            Library library = build(with_output("function : \"" + std::string(expression) + "\";"));
+            EXPECT_EQ(library.cells.at(0).find_pin("Y")->function, expression);
+        } catch (const ReadError& error) {
+            ADD_FAILURE() << expression << ": " << error.what();
+        }
+    }
+    EXPECT_NO_THROW(build(with_output("function : A;")));
+    EXPECT_NO_THROW(build(with_output("three_state : \"A'\";\n      x_function : \"!B\";")));
+
+    // A pin may be named before its group
+    EXPECT_NO_THROW(build(with_cell("  cell (c) {\n    pin (Y) {\n      function : \"!A\";\n    }\n"
+                                    "    pin (A) {\n    }\n  }\n")));
+}
+
+TEST(LibertyModel, ExpressionNamingWhatTheCellLacksFails) {
+    const std::string lacks = ", which is not a pin, bus or state of the cell";
+    EXPECT_EQ(function_error("!C"), "model.lib:26:7: pin Y of cell c: function \"!C\" names C" + lacks);
+    EXPECT_EQ(function_error("A & a"), "model.lib:26:7: pin Y of cell c: function \"A & a\" names a" + lacks);
+    EXPECT_EQ(function_error("IQ_N"), "model.lib:26:7: pin Y of cell c: function \"IQ_N\" names IQ_N" + lacks);
+    EXPECT_EQ(function_error("E[0]"), "model.lib:26:7: pin Y of cell c: function \"E[0]\" names E[0]" + lacks);
+    EXPECT_EQ(function_error("S1 S2 S3"),
+              "model.lib:26:7: pin Y of cell c: function \"S1 S2 S3\" names S3" + lacks);
+
+    EXPECT_EQ(build_error(with_output("three_state : \"!EN\";")),
+              "model.lib:26:7: pin Y of cell c: three_state \"!EN\" names EN" + lacks);
+    EXPECT_EQ(build_error(with_output("x_function : \"C\";")),
+              "model.lib:26:7: pin Y of cell c: x_function \"C\" names C" + lacks);
+    EXPECT_EQ(build_error(with_output("state_function : \"C\";")),
+              "model.lib:26:7: pin Y of cell c: state_function \"C\" names C" + lacks);
+    EXPECT_EQ(build_error(with_output("timing () {\n        related_pin : \"A\";\n        when : \"B&!C\";\n      }")),
+              "model.lib:28:9: timing of pin Y of cell c: when \"B&!C\" names C" + lacks);
+    EXPECT_EQ(build_error(with_output("internal_power () {\n        when : \"!C\";\n      }")),
+              "model.lib:27:9: internal_power of pin Y of cell c: when \"!C\" names C" + lacks);
+    EXPECT_EQ(build_error(with_cell("  cell (c) {\n    pin (A) {\n    }\n    leakage_power () {\n"
+                                    "      when : \"!C\";\n      value : 1;\n    }\n  }\n")),
+              "model.lib:16:7: leakage_power of cell c: when \"!C\" names C" + lacks);
+    EXPECT_EQ(build_error(with_cell("  cell (c) {\n    bus (D) {\n      pin (D[0]) {\n        function : \"C\";\n"
+                                    "      }\n    }\n  }\n")),
+              "model.lib:15:9: pin D[0] of cell c: function \"C\" names C" + lacks);
+}
+
+TEST(LibertyModel, GarbledExpressionFails) {
+    struct Garbled {
+        const char* expression;
+        const char* fault;
+    };
+    const Garbled cases[] = {
+        {"", "ends where an operand belongs"},
+        {"A &", "ends where an operand belongs"},
+        {"!", "ends where an operand belongs"},
+        {"& A", "has '&' where an operand belongs (character 1)"},
+        {"A | | B", "has '|' where an operand belongs (character 5)"},
+        {"()", "has ')' where an operand belongs (character 2)"},
+        {"(A", "has '(' without ')'"},
+        {"A)", "has ')' without '(' (character 2)"},
+        {"A $ B", "has the unexpected character '$' (character 3)"},
+        {"2", "has '2', which is neither a name nor 0 or 1 (character 1)"},
+        {"A & 10", "has '10', which is neither a name nor 0 or 1 (character 5)"},
+        {"D[1", "has a malformed bus index (character 2)"},
+        {"D[]", "has a malformed bus index (character 2)"},
+    };
+    for (const Garbled& garbled : cases)
+        EXPECT_EQ(function_error(garbled.expression), "model.lib:26:7: pin Y of cell c: function \"" +
+                                                          std::string(garbled.expression) + "\" " + garbled.fault);
+    EXPECT_EQ(build_error(with_output("three_state (\"A\", \"B\");")),
+              "model.lib:26:7: pin Y of cell c: three_state expects one value, found 2");
 }
 
 TEST(LibertyModel, TopGroupMustBeLibrary) {

@@ -40,14 +40,16 @@ std::vector<Sample> samples() {
     return result;
 }
 
-// Pieces that reach the reader's limits: huge numbers in names, groups out of place, includes
+// Pieces that reach the reader's limits: huge numbers in names, groups out of place, includes,
+// expressions that name no pin or are garbled
 const char* const insertions[] = {
     "{", "}", "(", ")", ";", ":", ",", "\"", "\\\n", "/*", "*/", "//", "-", "+", "*", "[", "]", "1e999", "nan",
     "index_4294967296", "variable_99999999999", "index_268435456", "index_3", "values (\"1, 2\");",
     "index_1 (\"2, 1\");", "pin (Z) { direction : input; }", "pg_pin (P) { pg_type : nwell; }", "cell (q) { }",
     "ff (IQ, IQ_N) { next_state : \"D\"; }", "library (x) { }", "timing () { cell_rise (scalar) { values (\"1\"); } }",
     "area : 1;", "capacitance : 1;", "include_file (nokit.lib);", "include_file (syntax.lib);",
-    "include_file (include_cells.lib);", "include_file (include_cycle.lib);",
+    "include_file (include_cells.lib);", "include_file (include_cycle.lib);", "index_99999999999999999999",
+    "function : \"!nokit\";", "when : \"A &\";", "three_state : \"(EN\";",
 };
 
 class Mutator {

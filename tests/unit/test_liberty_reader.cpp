@@ -90,7 +90,7 @@ TEST(LibertyTree, KeepsExpressionsAsWritten) {
     const Group& output = named_group(cell, "pin", "Y");
     EXPECT_EQ(attribute(output, "function").values[0].text, "(!A)");
     const Group& timing = only_group(output, "timing");
-    EXPECT_EQ(attribute(timing, "when").values[0].text, "A&!B");
+    EXPECT_EQ(attribute(timing, "when").values[0].text, "A");
     EXPECT_EQ(attribute(timing, "sdf_cond").values[0].text, "A == 1'b1");
 }
 
@@ -244,10 +244,16 @@ INSTANTIATE_TEST_SUITE_P(
                     BadCase{"include_missing.lib", 4, 3, "no_such_cells.lib: cannot open: No such file or directory"},
                     BadCase{"huge_index.lib", 13, 11, "cell_rise: index_4294967296 but template delay_2x3 has 2 variables"},
                     BadCase{"large_index.lib", 13, 11, "cell_rise: index_268435456 but template delay_2x3 has 2 variables"},
+                    BadCase{"long_index.lib", 13, 11,
+                            "cell_rise: index_99999999999999999999 but template delay_2x3 has 2 variables"},
                     BadCase{"huge_variable.lib", 5, 5,
                             "lu_table_template delay_2x3: variable_99999999999 but the template has 2 variables"},
                     BadCase{"pin_in_pin.lib", 6, 7, "pin group inside pin, where Liberty defines it in cell,"},
-                    BadCase{"pg_pin_in_library.lib", 3, 3, "pg_pin group inside library, where Liberty defines it in cell"}),
+                    BadCase{"pg_pin_in_library.lib", 3, 3, "pg_pin group inside library, where Liberty defines it in cell"},
+                    BadCase{"unknown_function_pin.lib", 12, 7,
+                            "pin Y of cell inv_x1: function \"!B\" names B, which is not a pin, bus or state of the cell"},
+                    BadCase{"garbled_function.lib", 15, 7,
+                            "pin Y of cell nand2_x1: function \"!(A & B) |\" ends where an operand belongs"}),
     [](const testing::TestParamInfo<BadCase>& info) {
         std::string name = info.param.file;
         name = name.substr(0, name.find('.'));

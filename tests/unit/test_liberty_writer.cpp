@@ -104,8 +104,8 @@ Library sample_library() {
     timing.related_pin = "A";
     timing.timing_sense = "negative_unate";
     timing.timing_type = "combinational";
-    timing.when = "B&!C";
-    timing.sdf_cond = "B == 1'b1 && C == 1'b0";
+    timing.when = "A";
+    timing.sdf_cond = "A == 1'b1";
     const std::vector<std::vector<double>> grid = {{0.01, 0.5}, {0.0005, 0.01, 0.13}};
     timing.tables.push_back(table_of("cell_rise", "delay_2x3", delay_variables, grid, {0.1, 0.2, 0.3, 0.4, 0.5, 0.6}));
     timing.tables.push_back(table_of("cell_fall", "delay_2x3", delay_variables, grid, {1, 2, 3, 4, 5, 6}));
@@ -193,7 +193,7 @@ TEST(LibertyWriter, WritesEveryItem) {
         "    pin (\"A\") {\n      direction : \"input\";\n      capacitance : 0.00236;\n",
         "      related_power_pin : \"VPWR\";\n      related_ground_pin : \"VGND\";\n",
         "      timing () {\n        related_pin : \"A\";\n        timing_sense : \"negative_unate\";\n"
-        "        timing_type : \"combinational\";\n        when : \"B&!C\";\n",
+        "        timing_type : \"combinational\";\n        when : \"A\";\n",
         "        cell_rise (\"delay_2x3\") {\n          index_1 (\"0.01, 0.5\");\n"
         "          index_2 (\"0.0005, 0.01, 0.13\");\n"
         "          values (\"0.1, 0.2, 0.3\", \\\n                \"0.4, 0.5, 0.6\");\n        }\n",
@@ -298,11 +298,8 @@ TEST(LibertyWriter, RefusesIndexThatStopsIncreasingAtSixDigits) {
               "written");
 }
 
-// The sample's when names pins the cell lacks, which OpenSTA would report
 TEST(LibertyWriter, OpenStaReadsDesignRulesWithoutWarning) {
-    Library sample = sample_library();
-    sample.cells[0].pins[1].timing[0].when.clear();
-    sample.cells[0].pins[1].timing[0].sdf_cond.clear();
+    const Library sample = sample_library();
     ScratchFolder folder;
     const fs::path library = folder.path() / "inv_x1.lib";
     write_library(sample, library.string());

@@ -89,7 +89,7 @@ library (syntax) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        when : "A&!B";
+        when : "A";
         sdf_cond : "A == 1'b1";
         cell_rise (delay_2x3) {
           index_1 ("0.01, 0.5");
