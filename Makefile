@@ -1,7 +1,4 @@
-# huceff build, characterisation and tests
-#   make        install, build, characterise the cells at tt, compare with the twins
-#   make test   install, build, run every test and the sign-off
-#   make benchmark  install, build, time the table lookup and the Liberty reader against OpenSTA
+# huceff build, characterisation, tests and benchmarks (targets all, test, benchmark)
 
 JOBS ?= $(shell nproc)
 CORNER := tt_025C_1v80
@@ -18,6 +15,7 @@ endif
 .PHONY: all deps tools build test benchmark
 .NOTPARALLEL:
 
+# Characterisation at tt and the twin medians
 all: build
 	$(STEP) characterise $(HUCEFF) char -j$(JOBS)
 	@echo "Liberty written to build/lib/$(CORNER)/:"

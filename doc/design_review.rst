@@ -3,10 +3,10 @@ Design review
 
 The plan was reviewed once before any design work, by working concrete failing cases
 through it. A second set of cases came later from reading the plan and the
-specification. This table keeps every finding with its severity, the fix we made or
-the reason for none, and the test or run that covers it. A part that is not built yet
+specification. This table keeps every finding with its severity, the fix or the
+reason for none, and the test or run that covers it. A part that is not built yet
 names the row of ``signoff/pending`` that holds it. The rows L1 to L5 came from
-building the table lookup.
+building the table lookup, and the rows F1 to F5 from the review of the first cells.
 
 .. list-table::
    :header-rows: 1
@@ -31,9 +31,10 @@ building the table lookup.
        original sources, because the copied CMake cache names the original folders, so
        the fault is never planted.
      - high
-     - ``tests/faults/build-fault`` configures a fresh ``build/fault`` inside the copy and
-       builds only ``huceff``, with ``CCACHE_BASEDIR`` at the copy. The nand3_x2 fault
-       then rewrites its Liberty with ``huceff char --write-only``.
+     - ``tests/faults/build-fault`` configures a fresh ``build-fault`` at the copy's root,
+       at the depth of ``build/``, so that ccache with ``base_dir`` at the source root
+       reuses the main build's objects, and builds only the target named. The nand3_x2
+       fault then rewrites its Liberty with ``huceff char --write-only``.
      - signoff ``faults``, item ``nand3_rise_fall_exchanged``, caught by
        ``arcs:nand3_x2/tt/delay/A-Y/fall`` (see the characterisation results).
    * - R3
@@ -111,8 +112,8 @@ building the table lookup.
      - The plain ``pfet_01v8`` at the twin's widths was expected to push inv_x1's twin
        median to 27 to 30 percent.
      - high (claimed)
-     - None needed. Our run gives 7.11 percent for inv_x1 over 196 entries, so the sizes
-       stay as the twins'.
+     - None needed. Run W1 of the characterisation results gives the twin median of
+       inv_x1 over 196 entries, far below that, so the sizes stay as the twins'.
      - ``huceff twin`` in every CI run, ``reports/twin_tt.md``.
    * - C1
      - Inside one grid cell of a default group, two states of 200+60x and 200+60y ps make
@@ -195,3 +196,50 @@ building the table lookup.
      - ``LookupErrors.NanOrNegativeArgumentNamesTheTable``,
        ``LookupErrors.GarbledTablesFailWithFileAndLine``,
        ``LookupErrors.TableBuiltInCodeIsCheckedToo``, ``LookupCommand.BadArgumentOrFileFails``.
+   * - F1
+     - ``--check-grid`` dropped a cell centre from the misses when a sweep through the
+       same interval missed by more, and judged only the misses that were left. A sweep
+       at 0.91 of the specification's limit hid a centre at 1.10, and the check passed.
+     - high
+     - Every sweep and centre probe is judged against the specification's limit on its
+       own, apart from the choice of refinement candidates, and CI checks the grid of
+       every cell.
+     - ``Limit.CentreJudgedThoughTheRefinementDropsIt``, ``GridCheck.CentreBeyondTheLimitFails``,
+       ``Limit.JustPastEachArm``, ``Limit.WorstShareInBothOrders``,
+       ``GridCheck.EveryCellInOneRun``.
+   * - F2
+     - A pending row on an accuracy check passed ``huceff pending`` when its reason
+       started with ``tool:``, so an accuracy miss could stand in the list.
+     - high
+     - An accuracy key fails whatever its reason, with ``*`` in NAME and ITEM matched as
+       signoff matches it. A cell left out of the library stands under its ``liberty``
+       present key, and ``huceff char`` still prints why it was not written.
+     - ``Pending.ToolReasonOnAccuracyRowFlagged``, ``Pending.AccuracyRowsBehindStars``,
+       ``PendingCommand.PrintsEveryRowAndNamesTheAccuracyRow``,
+       ``Pending.LibraryPresentRowMayStand``, ``Staging.PendingRowExcusesAFailedCell``.
+   * - F3
+     - An ngspice session that exited with a non-zero status kept the points it had
+       printed, so a crashed or aborted run could still give values.
+     - high
+     - A session that exits non-zero or on a signal fails all its points, and the
+       retries run them again.
+     - ``Sessions.NonZeroExitFailsItsPoints``.
+   * - F4
+     - The input charge was integrated to the stop time with no check that the edge had
+       ended, so a truncated transient could give a capacitance or a delay.
+     - high
+     - The deck prints the output's level at the stop time, and a point whose level is
+       more than 1 percent of vdd from its rail fails and is run again with twice the
+       stop time.
+     - ``Results.FinalLevelWithinOnePercentOfTheRail``,
+       ``Results.MissingOrGarbledFinalLevelFails``,
+       ``Sessions.CutStopTimeFailsTheSettleCheck``.
+   * - F5
+     - Liberty is written at six significant digits, but refinement put midpoints such
+       as 0.2023925 ns into the grid, so the written index would differ from the
+       simulated point.
+     - low
+     - Probe and index values are rounded to six significant digits before they are
+       simulated, and the grid file refuses a value with more.
+     - ``GridFile.SevenDigitsFail``, and run R1 of the characterisation results, which
+       wrote ``cells/grids.toml`` afresh.

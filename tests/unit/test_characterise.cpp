@@ -218,7 +218,7 @@ TEST(CellLibrary, TablesFromTheirOwnEdge) {
             }
     }
 
-    // By hand: cell_rise at slew 0.5 and load 0.01 is 0.02 + 0.2 + 0.05
+    // Expected from the fabricated model: cell_rise at slew 0.5 and load 0.01 is 0.02 + 0.2 + 0.05
     EXPECT_NEAR(table_of(group, "cell_rise").values[4], 0.27, 1e-12);
 
     // One template for every table

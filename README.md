@@ -26,7 +26,7 @@ Two commands do all the work. Both install the missing apt packages of the build
 | command | what it does after the build |
 |---|---|
 | `make` | characterises the cells at tt into `build/lib/tt_025C_1v80/`, lists the written files and prints the twin medians |
-| `make test` | runs the unit tests (the lookup and the seed's and2_0 figure beside OpenSTA among them), characterises afresh on the committed grid, repeats the refinement sweep on nand3_x2, compares with the twins, maps two small designs onto our cells with Yosys, proves them equal to their source and times them with OpenSTA, runs `signoff run signoff/huceff_sky130.toml` and prints `signoff/pending`, failing when a row names an accuracy check |
+| `make test` | runs the unit tests (the lookup and the seed's and2_0 figure beside OpenSTA among them), characterises afresh on the committed grid, repeats the refinement sweep on every cell and judges each probe against the specification's limit, compares with the twins, maps two small designs onto our cells with Yosys, proves them equal to their source and times them with OpenSTA, runs `signoff run signoff/huceff_sky130.toml` and prints `signoff/pending`, failing when a row names an accuracy check |
 
 `make test` runs every step even after one fails, so the pending list is always printed, and it fails if any step failed. Each step prints its wall time. `JOBS` sets the parallel jobs of the build and of the characterisation, and it defaults to the number of cores. CI runs `.ci/run`, which calls `make test` with an empty home folder.
 
@@ -74,7 +74,9 @@ An arc with several timing groups takes the group without `when`, or the one tha
 
 ## Results
 
-Each run writes its Liberty to `build/lib/<corner>/<cell>.lib` and keeps the ngspice decks and logs in `build/char/<corner>/<cell>/`. Short reports (medians, histograms, findings) go to `reports/`, and the mapped designs with their Yosys and OpenSTA logs go to `build/mapping/`.
+Each run writes its Liberty to `build/lib/<corner>/<cell>.lib` and keeps the ngspice decks and logs in `build/char/<corner>/<cell>/`. Numbers are written at six significant digits, as in the kit's Liberty, and the grid's index values carry no more digits than that, so the written index is the simulated one. Each output pin has `max_capacitance` at the largest load characterised, and every pin has `max_transition` at the largest slew of the index.
+
+The mapping test merges the written cells of a corner into `build/lib/<corner>/merged/huceff_<corner>.lib` with `huceff merge`, as flows merge their libraries for Yosys. Signoff does not read the merged file. Short reports (medians, histograms, findings) go to `reports/`, and the mapped designs with their Yosys and OpenSTA logs go to `build/mapping/`.
 
 The characterisation results and the runs that produced them are described in `doc/characterisation.md`.
 
@@ -82,9 +84,12 @@ The characterisation results and the runs that produced them are described in `d
 
 | path | contents |
 |---|---|
-| `src/liberty/` | flex/bison Liberty reader, library model, Liberty writer |
+| `src/liberty/` | flex/bison Liberty reader, library model, Liberty writer, library merge |
 | `src/nldm/` | table lookup and arc selection |
-| `src/char/` | deck rendering, worker pool, measurement reader, grid refinement, twin comparison |
+| `src/char/` | deck rendering, worker pool, measurement reader, run steps, grid refinement, staging, twin comparison |
+| `src/kit/` | readers for the kit's SPICE and LEF, and the device comparison with a twin |
+| `src/checks/` | the pending list reader and its accuracy rule |
+| `src/common/` | text and number helpers shared by every part |
 | `src/app/` | the `huceff` command and its subcommands |
 | `templates/` | ngspice deck templates |
 | `cells/` | our cell netlists (`<cell>.sp`), `cells.toml` and the committed grids `grids.toml` |
