@@ -197,6 +197,24 @@ TEST(GridFile, SevenDigitsFail) {
     EXPECT_EQ(read_grids(path, corner).at("inv_x1").slews, (std::vector<double>{0.01, 0.202393}));
 }
 
+TEST(GridFile, WriteKeepsOtherCorners) {
+    ScratchFolder folder("other_corners");
+    std::string path = folder.path() + "/grids.toml";
+    std::ofstream(path) << "[ss_100C_1v60.inv_x1]\nindex_1 = [0.02, 0.4]\nindex_2 = [0.001, 0.3]\n"
+                           "[tt_025C_1v80.inv_x1]\nindex_1 = [0.01, 0.2]\nindex_2 = [0.0005, 0.2]\n";
+    write_grids(path, corner, {{"nand3_x2", {{0.01, 0.5}, {0.0005, 0.1}}}}, "huceff char --refine");
+
+    auto other = read_grids(path, "ss_100C_1v60");
+    ASSERT_EQ(other.size(), 1u);
+    EXPECT_EQ(other.at("inv_x1").slews, (std::vector<double>{0.02, 0.4}));
+    auto written = read_grids(path, corner);
+    ASSERT_EQ(written.size(), 1u);
+    EXPECT_EQ(written.at("nand3_x2").loads, (std::vector<double>{0.0005, 0.1}));
+
+    std::ofstream(path) << "[ss_100C_1v60.inv_x1]\nindex_1 = [0.02]\n";
+    EXPECT_THROW(write_grids(path, corner, {{"inv_x1", wide_grid}}, "huceff char --refine"), std::runtime_error);
+}
+
 TEST(GridFile, WriteToMissingFolderFails) {
     ScratchFolder folder("missing_folder");
     std::string path = folder.path() + "/absent/grids.toml";

@@ -8,21 +8,24 @@ The arcs and their side states are derived from each cell's function. Both of ou
 
 Input capacitance is the charge drawn from the driving source over the whole transient divided by vdd, at the middle slew of the index and the smallest load, taken as the largest over the arcs and states of that pin for each input edge. `capacitance` is the mean of the rise and fall values.
 
-A cell whose points all simulate is written to a staging folder, read back and compared with its twin. Only a cell that passes is copied into `build/lib/tt_025C_1v80/`.
+A point fails when its output ends more than 1 percent of vdd from its rail at the stop time, when a measurement is missing or when its ngspice session exits non-zero. A failed point is run again with twice the stop time, up to the retry count, and a point that still fails leaves its cell unwritten. No point of the runs below failed.
+
+A cell whose points all simulate is written to a staging folder, read back and compared with its twin. Only a cell that passes is copied into `build/lib/tt_025C_1v80/`. Numbers are written at six significant digits, and index values carry no more, so the written index is the simulated one. Each pin has `max_transition` at the largest slew of the index, each output `max_capacitance` at the largest load, the cell a `cell_footprint` of its name without the drive suffix, and the supply pins their `related_bias_pin`.
 
 ## Runs
 
-Each figure below names the run that made it. All runs were made on the final code of this change with the grid of `cells/grids.toml`, on a machine with 8 cores that other work shared during runs C1 and R1.
+Each figure below names the run that made it. Run R1 was made on commit 5ab2d1c and the others on commit 72ed87f, whose later changes touch only the Liberty reader's checks, on a machine with 8 cores. R1, C8 and G8 had the machine to themselves. C2 and G2 ran on cores 0 and 1 while T1 used cores 2 to 4, and S1 ran on cores 2 to 7 during G2.
 
 | run | command | workers |
 |---|---|---|
-| R1 | `huceff char --refine -j4` | 4 |
-| C2 | `huceff char -j2` | 2 |
+| R1 | `huceff char --refine -j8 --out build-r1/char --lib-dir build-r1/lib`, with `cells/grids.toml` removed first so that refinement starts from the twins' index | 8 |
 | C8 | `huceff char -j8` | 8 |
-| G2 | `huceff char --check-grid nand3_x2 -j2` after C8 | 2 |
-| T1 | `huceff char --step-scale 0.5 --out build/step-study/char --lib-dir build/step-study/lib -j4`, compared with R1 | 4 |
+| C2 | `huceff char -j2 --out build-c2/char --lib-dir build-c2/lib` | 2 |
+| G8 | `huceff char --check-grid all -j8` after C8 | 8 |
+| G2 | `huceff char --check-grid all -j2 --out build-c2/char --lib-dir build-c2/lib` after C2 | 2 |
+| T1 | `huceff char -j3 --step-scale 0.5 --out build-t1/char --lib-dir build-t1/lib`, compared with C8 | 3 |
 | S1 | `signoff run signoff/huceff_sky130.toml` on the libraries of C8 | signoff's own |
-| W1 | `huceff twin` on the libraries of C8 | 1 |
+| W1 | `huceff twin` with the command line of `reports/twin_tt.md`, on the libraries of C8 | 1 |
 
 ## Sign-off
 
@@ -33,7 +36,7 @@ Every `arcs` item of S1 is below, with slews in ps and loads in fF at the point 
 | item | slew | load | table | ngspice | error % |
 |---|---|---|---|---|---|
 | inv_x1 delay A-Y fall | 10 | 2.45 | 17.16 | 17.16 | +0.02 |
-| inv_x1 slew A-Y fall | 10 | 2.45 | 12.58 | 12.63 | -0.36 |
+| inv_x1 slew A-Y fall | 10 | 2.45 | 12.59 | 12.63 | -0.36 |
 | inv_x1 delay A-Y fall between | 374.4 | 124.6 | 549.28 | 549.16 | +0.02 |
 | inv_x1 slew A-Y fall between | 374.4 | 124.6 | 536.64 | 530.44 | +1.17 |
 | inv_x1 delay A-Y rise | 650.7 | 3.565 | 141.84 | 141.96 | -0.09 |
@@ -60,14 +63,14 @@ Every `arcs` item of S1 is below, with slews in ps and loads in fF at the point 
 | nand3_x2 slew C-Y fall | 1075 | 11.4 | 176.41 | 177.04 | -0.36 |
 | nand3_x2 delay C-Y fall between | 38.09 | 76.85 | 329.04 | 329.35 | -0.10 |
 | nand3_x2 slew C-Y fall between | 38.09 | 76.85 | 405.01 | 405.92 | -0.22 |
-| nand3_x2 delay C-Y rise | 650.7 | 91.69 | 536.64 | 536.71 | -0.01 |
+| nand3_x2 delay C-Y rise | 650.7 | 91.69 | 536.65 | 536.71 | -0.01 |
 | nand3_x2 slew C-Y rise | 650.7 | 91.69 | 445.66 | 446.27 | -0.14 |
 | nand3_x2 delay C-Y rise between | 558.6 | 2.719 | 137.28 | 138.16 | -0.64 |
 | nand3_x2 slew C-Y rise between | 558.6 | 2.719 | 110.31 | 111.83 | -1.36 |
 
 The capacitance items compare within a factor of 1.35 only. Signoff gave 2.141 to 2.143 fF for inv_x1 A against our 2.143 fF, and 3.027 to 4.284 fF, 3.142 to 4.216 fF and 3.769 to 4.209 fF for nand3_x2 A, B and C against our 4.285, 4.188 and 4.178 fF.
 
-The fault `nand3_rise_fall_exchanged` was caught by `arcs:nand3_x2/tt/delay/A-Y/fall`, where the swapped table gave 524.2 ps against 582.8 ps from ngspice (-10.1 percent, 29.1 ps allowed). Our own twin gate does not catch this swap. A write-only run of the faulty build on the results of an earlier run on the twin's 7 by 7 index gave a twin median of 17.80 percent, because the rise and fall errors against the twin are spread alike.
+The fault `nand3_rise_fall_exchanged` was caught by `arcs:nand3_x2/tt/delay/A-Y/fall`, where the swapped table gave 524.2 ps against 582.8 ps from ngspice (-10.1 percent, 29.1 ps allowed). Our own twin gate does not catch this swap. The faulty build's write-only run inside S1 gave a twin median of 17.81 percent for nand3_x2, because the rise and fall errors against the twin are spread alike.
 
 ## Twin medians
 
@@ -82,51 +85,72 @@ Run W1 compared every delay and slew entry at the twin's index points with the t
 |---|---|---|---|---|---|
 | inv_x1 | A to Y | 13.66 % | 10.10 % | 2.35 % | 6.49 % |
 | nand3_x2 | A to Y | 28.04 % | 9.40 % | 16.71 % | 11.58 % |
-| nand3_x2 | B to Y | 30.59 % | 11.72 % | 18.30 % | 11.62 % |
-| nand3_x2 | C to Y | 25.21 % | 14.54 % | 13.44 % | 10.18 % |
+| nand3_x2 | B to Y | 30.59 % | 11.72 % | 18.31 % | 11.62 % |
+| nand3_x2 | C to Y | 25.20 % | 14.54 % | 13.45 % | 10.19 % |
 
 Our rise delays are the furthest from the twins' because our pull-up uses the standard-threshold pfet in place of the twin's high-threshold one.
 
 ## Grid and refinement
 
-Run R1 started from each twin's 7 by 7 index and took six rounds per cell. Each round simulates the index, sweeps along three lines per axis at four times the index density and probes the centre of every grid cell, then adds the one point of largest miss. Each axis may gain three points over the twin's index, half of the six rounds. Both cells ended at 10 by 10, written to `cells/grids.toml`.
+Run R1 started from each twin's 7 by 7 index and took six rounds per cell. Each round simulates the index, sweeps along three lines per axis at four times the index density and probes the centre of every grid cell, then adds the one point of largest miss. Each axis may gain three points over the twin's index, half of the six rounds. Both cells ended at 10 by 10, written to `cells/grids.toml`. The points are those of the grid before this revision, with the midpoints now rounded to six significant digits.
 
-| cell | misses over 1 % and 0.5 ps after round 1 | after round 6 | largest after round 6, in allowed errors |
+| cell | refinement candidates over 1 % and 0.5 ps after round 1 | after round 6 | largest after round 6, in allowed errors |
 |---|---|---|---|
 | inv_x1 | 263 | 304 | 4.25 |
 | nand3_x2 | 679 | 659 | 3.36 |
 
-The refinement tolerance of 1 percent or 0.5 ps is not met within the budget. Against the specification's limit of 5 percent or 2 ps, the largest miss on any probe is 0.67 of the limit for nand3_x2 (run G2) and 0.82 for inv_x1 (`huceff char --check-grid inv_x1 -j4` after G2). The worst probes of nand3_x2 lie on the load sweeps between 92 and 260 fF, where cell_rise bends by 3.3 percent. Those of inv_x1 are cell centres between 0.65 and 1.5 ns of slew and 25 and 68 fF of load. `huceff char --check-grid` fails when any probe misses the specification's limit, and CI runs it on nand3_x2.
+The refinement tolerance of 1 percent or 0.5 ps is not met within the budget, and `signoff/pending` holds this as `miss:refinement:tolerance`. Run G8 repeated the sweeps and centres on the committed grids and judged every probe of every written table on its own.
+
+| cell | table probes | over 1 % and 0.5 ps | worst, in allowed errors | largest share of the specification's limit |
+|---|---|---|---|---|
+| inv_x1 | 972 | 211 | 4.08 | 0.82 |
+| nand3_x2 | 2916 | 401 | 3.28 | 0.67 |
+
+The specification's limit is 5 percent or 2 ps. The worst probes of nand3_x2 lie on the load sweeps between 92 and 260 fF, where cell_rise bends by 3.3 percent. Those of inv_x1 are cell centres between 0.65 and 1.5 ns of slew and 25 and 68 fF of load. `huceff char --check-grid` fails when any probe misses the specification's limit, and CI runs it on every cell of `cells/cells.toml`.
 
 ## Time step study
 
-Run T1 repeated both cells with the time step limit halved (1/400 of the output edge estimate) and was compared with the results of R1 on the same 100 index points per arc and edge.
+Run T1 repeated both cells with the time step limit halved (1/400 of the output edge estimate) and was compared with the results of C8 on the same 100 index points per arc and edge.
 
 | cell | values compared | largest change | where |
 |---|---|---|---|
 | inv_x1 | 400 | 0.088 % | A-Y fall delay at 1.5 ns and 0.5 fF |
 | nand3_x2 | 1200 | 0.098 % | C-Y rise delay at 10 ps and 91.7 fF |
 
-At 1/100 of the edge an earlier study of the same kind moved 21 of 1600 values by more than 0.1 percent, so we set the limit at 1/200.
+No value moved by more than 0.1 percent, so the limit of 1/200 stands. A coarser step was not studied in a run of this revision.
 
 ## Cost
 
-The cost of a point is the time between two result lines of one session. The model load is the time to the first result line less a median point.
+The cost of a point is the time between two result lines of one session. The model load is the time to the first result line less a median point. A run cuts each cell's points into chunks, one ngspice session each. It cuts the cell whose chunk is longest again and again, up to twice as many chunks as workers and while each chunk keeps points for at least twice the model load, and it keeps the split with the shortest estimated wall time on the run's workers.
 
 | run | cell | points | median per point | largest per point | jobs |
 |---|---|---|---|---|---|
-| C2 | inv_x1 | 200 | 0.074 s | 0.157 s | one of 22.3 s |
-| C2 | nand3_x2 | 600 | 0.193 s | 0.735 s | two of 78.7 s and 76.7 s |
-| C8 | inv_x1 | 200 | 0.055 s | 0.141 s | one of 18.9 s |
-| C8 | nand3_x2 | 600 | 0.195 s | 0.663 s | two of 77.8 s and 81.0 s |
+| C2 | inv_x1 | 200 | 0.047 s | 0.106 s | one of 15.8 s |
+| C2 | nand3_x2 | 600 | 0.188 s | 0.684 s | two of 74.0 s and 75.4 s |
+| C8 | inv_x1 | 200 | 0.059 s | 0.143 s | one of 20.1 s |
+| C8 | nand3_x2 | 600 | 0.200 s | 0.667 s | seven of 25.9 s to 30.3 s |
 
-The model load took a median of 6.8 s in C2 and 7.0 s in C8, under a tenth of each nand3_x2 job. The whole characterisation of both cells took 99.4 s in C2 and 81.4 s in C8. C8 is barely faster because it has only three jobs, and the chunk size keeps the load under a tenth of a session. The refinement sweep of nand3_x2 in G2 took 215 s for 1458 probes in five jobs.
+| step | 2 workers | 8 workers |
+|---|---|---|
+| characterisation of both cells (C2, C8) | 90.2 s | 30.7 s |
+| grid check of both cells (G2, G8) | 196.0 s | 67.3 s |
 
-The median point of nand3_x2 costs 0.19 s, over the 0.15 s on which the plan's CI budget rests. At this cost the roughly 5,400 points of the six planned cells would take about 9 minutes on 2 cores, still inside the 12 minutes of that step. The refinement re-check took 3.6 minutes on 2 cores against a budget of 2.
+The model load took a median of 6.8 s in C2 and 6.5 s in C8. Before the chunks were sized from the worker count, the runs C2 and C8 of the previous revision of this file made three jobs at either count and took 99.4 s and 81.4 s. At two workers the split is the same as before, two chunks of nand3_x2 and one of inv_x1.
 
-## Pin capacitance by hand
+The median point of nand3_x2 costs 0.19 s in C2, over the 0.15 s on which the plan's CI budget rests, and `signoff/pending` holds this as `miss:cost:point-seconds`. At this cost the roughly 5,400 points of the six planned cells would take about 9 minutes on 2 cores, still inside the 12 minutes of that step. The plan gives the grid check 2 minutes on 2 cores for nand3_x2 alone. In G2 the nand3_x2 sweeps took 155 s and 156 s in two jobs, and `signoff/pending` holds this as `miss:cost:grid-check`.
 
-The gate charge of inv_x1 over one swing can be estimated from the model cards of the combined tt models. The nfet has toxe 4.148 nm (8.33 fF/um²), the pfet 4.23 nm (8.16 fF/um²). With the channel width and length reduced by `wint` and `dlc`, the channel areas give 0.66 fF for the nfet (0.606 by 0.130 um) and 1.26 fF for the pfet (0.985 by 0.156 um). The overlap capacitances `cgso` and `cgdo` add 0.32 fF for the nfet and 0.11 fF for the pfet. The sum is 2.34 fF against 2.143 fF from run C2, a ratio of 0.92. A factor of 2 or a rise and fall exchange would show.
+## Fault builds
+
+signoff builds each C++ fault in a copy of the project. The copy now builds in `build-fault/` at the copy's root, at the depth of `build/`, and the ccache launcher takes the source root as its base folder, so the copy reuses the main build's objects and compiles only the patched file and the lookup test. We timed `signoff run signoff/huceff_sky130.toml --only faults` after `make` on fresh clones of commits 787eeb4 and 59ad45b, on two cores (`taskset -c 0,1`) with an empty home folder, as CI runs it.
+
+| commit | faults step | ccache misses | ccache hits |
+|---|---|---|---|
+| 787eeb4, before | 172 s | 34 | 7 |
+| 59ad45b, after | 27 s | 4 | 37 |
+
+## Pin capacitance from the model cards
+
+The gate charge of inv_x1 over one swing can be estimated from the model cards of the combined tt models. The nfet has toxe 4.148 nm (8.33 fF/um²), the pfet 4.23 nm (8.16 fF/um²). With the channel width and length reduced by `wint` and `dlc`, the channel areas give 0.66 fF for the nfet (0.606 by 0.130 um) and 1.26 fF for the pfet (0.985 by 0.156 um). The overlap capacitances `cgso` and `cgdo` add 0.32 fF for the nfet and 0.11 fF for the pfet. The sum is 2.34 fF against 2.143 fF from run C8, a ratio of 0.92. A factor of 2 or a rise and fall exchange would show.
 
 ## CI on 2 cores
 
