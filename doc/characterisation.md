@@ -154,16 +154,16 @@ The gate charge of inv_x1 over one swing can be estimated from the model cards o
 
 ## CI on 2 cores
 
-A run of `.ci/run` on a fresh clone, limited to two cores with `taskset -c 0,1` and with an empty home folder (so ccache started empty), passed with these step times.
+A run of `.ci/run` on a fresh clone of commit 0a9e0de, limited to two cores with `taskset -c 0,1` and with an empty home folder (so ccache started empty), passed with `SIGNOFF PASS` and these step times.
 
 | step | wall time |
 |---|---|
-| install-deps, require-tools, configure | 0.8 s |
-| build | 99.7 s |
-| unit-tests | 10.3 s |
-| characterise | 99.4 s |
-| refinement-check | 226.1 s |
-| twin and mapping | 1.1 s |
-| signoff (with the fault build) | 121.6 s |
+| install-deps, require-tools, configure | 0.9 s |
+| build | 141.6 s |
+| unit-tests | 17.9 s |
+| characterise | 80.4 s |
+| refinement-check of both cells | 197.7 s |
+| twin and mapping | 1.2 s |
+| signoff (with the fault builds) | 19.2 s |
 
-The whole run took about 9.3 minutes, well inside the 60 minutes of the CI limit.
+The whole run took 7 minutes 39 seconds, well inside the 60 minutes of the CI limit. The faults check took 16 s of the signoff step. The nand3_x2 fault build missed ccache on its patched file alone (28 of 29 hits), and the lookup fault build on its patched file and the lookup test, whose source folder is compiled in (9 of 11 hits).
