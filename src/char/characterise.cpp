@@ -1,9 +1,4 @@
 // huceff char, one step per mode
-//
-// Every cell is simulated on its committed grid (or the twin's index in a first refinement) in
-// chunked ngspice sessions. The Liberty of a cell whose points all passed is written to a
-// staging folder and compared with its twin. Only a cell that passes both moves to the
-// library folder, and the older file of any cell that fails is removed.
 #include "char/characterise.h"
 
 #include "char/cell_config.h"

@@ -107,11 +107,13 @@ std::vector<Miss> judge_cell(const DeckSetup& setup, const Grid& grid, const Res
 }
 
 int check_grids(const CharRun& run, const std::map<std::string, Grid>& starts, const std::string& limits_path) {
-    // Grid results of the last run, and the sweep points they lack
+    // Grid results of the last run, the sweep points they lack and the limits
     std::map<std::string, Results> results;
     std::map<std::string, std::vector<Point>> sweeps;
+    std::map<std::string, Tolerance> limits;
     for (const auto& cell : run.cells) {
         const DeckSetup& setup = run.setups.at(cell.name);
+        limits[cell.name] = specification_limit(limits_path, setup.time_unit);
         const Grid& grid = run.grids.at(cell.name);
         std::string folder = run.corner_folder + "/" + cell.name;
         if (fs::exists(folder))
@@ -138,8 +140,7 @@ int check_grids(const CharRun& run, const std::map<std::string, Grid>& starts, c
             status = 1;
             continue;
         }
-        Tolerance limit = specification_limit(limits_path, setup.time_unit);
-        if (!judge_swept_cell(setup, run.grids.at(cell.name), starts.at(cell.name), results[cell.name], limit,
+        if (!judge_swept_cell(setup, run.grids.at(cell.name), starts.at(cell.name), results[cell.name], limits.at(cell.name),
                               sweeps[cell.name].size()))
             status = 1;
     }
