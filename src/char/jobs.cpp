@@ -184,7 +184,10 @@ std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points
 }
 
 Results parse_results(const std::string& log, const std::vector<Point>& points, double time_unit, double derate,
-                      double vdd, std::vector<std::string>& failed) {
+                      double vdd, std::vector<std::string>& failed, std::map<std::string, std::string>* reasons) {
+    auto fail = [&](const std::string& key, const std::string& reason) {
+        if (reasons) (*reasons)[key] = reason;
+    };
     std::map<std::string, const Point*> expected;
     for (const auto& point : points) expected[point.key()] = &point;
 
@@ -204,23 +207,31 @@ Results parse_results(const std::string& log, const std::vector<Point>& points, 
         double delay, slew, supply, input, final_level;
         std::string rest;
         if (!(fields >> delay >> slew >> supply >> input >> final_level) || (fields >> rest) ||
-            !std::isfinite(delay) || !std::isfinite(slew) || !(slew > 0))
+            !std::isfinite(delay) || !std::isfinite(slew) || !(slew > 0)) {
+            fail(key, "its result line is unreadable or holds a failed measurement");
             continue;
+        }
 
         // Output settled on its rail
         double rail = found->second->output_edge == "rise" ? vdd : 0;
-        if (!(std::fabs(final_level - rail) <= settle_share * vdd)) continue;
+        if (!(std::fabs(final_level - rail) <= settle_share * vdd)) {
+            fail(key, fmt::format("the output ends at {} V, more than 1 % of vdd from its rail", spice_number(final_level)));
+            continue;
+        }
 
         results[key] = Result{delay / time_unit, slew / time_unit / derate, supply, input};
     }
 
-    for (const auto& [key, point] : expected)
-        if (!results.count(key)) failed.push_back(key);
+    for (const auto& [key, point] : expected) {
+        if (results.count(key)) continue;
+        failed.push_back(key);
+        if (!seen.count(key)) fail(key, "ngspice printed no result line for it");
+    }
     return results;
 }
 
 JobReport run_job(const DeckSetup& setup, const Job& job, int retries) {
-    JobReport report{job.cell, job.name, job.folder, {}, {}, {}, 0, 0, 0};
+    JobReport report{job.cell, job.name, job.folder, {}, {}, {}, {}, 0, 0, 0};
     std::filesystem::create_directories(job.folder);
     write_text(job.folder + "/.spiceinit", setup.spiceinit);
     auto start = Clock::now();
@@ -265,12 +276,16 @@ JobReport run_job(const DeckSetup& setup, const Job& job, int retries) {
         std::vector<std::string> failed;
         if (WIFEXITED(status) && WEXITSTATUS(status) == 0) {
             Results results = parse_results(log, remaining, setup.time_unit, setup.header.slew_derate_from_library,
-                                            setup.vdd, failed);
+                                            setup.vdd, failed, &report.failure_reasons);
             report.results.insert(results.begin(), results.end());
         } else {
-            log += WIFSIGNALED(status) ? fmt::format("huceff: ngspice ended on signal {}\n", WTERMSIG(status))
-                                       : fmt::format("huceff: ngspice exited with status {}\n", WEXITSTATUS(status));
-            for (const auto& point : remaining) failed.push_back(point.key());
+            std::string ending = WIFSIGNALED(status) ? fmt::format("ngspice ended on signal {}", WTERMSIG(status))
+                                                     : fmt::format("ngspice exited with status {}", WEXITSTATUS(status));
+            log += "huceff: " + ending + "\n";
+            for (const auto& point : remaining) {
+                failed.push_back(point.key());
+                report.failure_reasons[point.key()] = ending;
+            }
         }
         write_text(job.folder + "/" + log_name, log);
 
@@ -281,6 +296,11 @@ JobReport run_job(const DeckSetup& setup, const Job& job, int retries) {
         remaining = next;
     }
     for (const auto& point : remaining) report.failed.push_back(point.key());
+
+    // Reasons of the last session only
+    std::map<std::string, std::string> reasons;
+    for (const auto& key : report.failed) reasons[key] = report.failure_reasons[key];
+    report.failure_reasons = reasons;
 
     // Model load: the first point's time less a typical point
     if (!report.point_seconds.empty()) {

@@ -44,6 +44,7 @@ struct JobReport {
     std::string folder;
     Results results;
     std::vector<std::string> failed;  // keys with no result after every retry
+    std::map<std::string, std::string> failure_reasons;  // of each failed key, from its last session
     std::vector<double> point_seconds;  // cost of each point after the first of a session
     double seconds = 0;
     double load_seconds = 0;  // first session's time to its first point, less the median point
@@ -62,9 +63,10 @@ std::string fill_template(const std::string& text, const std::map<std::string, s
 
 // Reads `point KEY delay slew supply_charge input_charge final_level` lines. An unknown or
 // repeated key throws. A point goes to `failed` when it has no line, an unreadable one, or a
-// final output level more than 1 % of vdd from the rail of its edge.
+// final output level more than 1 % of vdd from the rail of its edge, with the reason in `reasons`.
 Results parse_results(const std::string& log, const std::vector<Point>& points, double time_unit, double derate,
-                      double vdd, std::vector<std::string>& failed);
+                      double vdd, std::vector<std::string>& failed,
+                      std::map<std::string, std::string>* reasons = nullptr);
 
 // One job and its retries. A retry simulates the failed points again with twice the stop time,
 // and a session that exits non-zero fails all its points.

@@ -166,9 +166,13 @@ JobRunner ngspice_runner(const std::map<std::string, DeckSetup>& setups, int wor
                                      report.cell, report.name, report.seconds, report.results.size(), report.failed.size(),
                                      report.sessions, done, total, points_done, points_total)
                       << std::flush;
-            for (const auto& key : report.failed)
-                std::cout << fmt::format("[char] failed point {} {}: deck {}/deck*.sp, log {}/ngspice*.log\n", report.cell,
-                                         key, report.folder, report.folder);
+            for (const auto& key : report.failed) {
+                auto reason = report.failure_reasons.find(key);
+                std::cout << fmt::format("[char] failed point {} {}: {}; deck {}/deck*.sp, log {}/ngspice*.log\n",
+                                         report.cell, key,
+                                         reason == report.failure_reasons.end() ? "no reason recorded" : reason->second,
+                                         report.folder, report.folder);
+            }
         };
         return run_jobs(setups, jobs, workers, retries, progress);
     };

@@ -535,6 +535,26 @@ TEST(Results, MissingOrGarbledFinalLevelFails) {
     }
 }
 
+TEST(Results, EachFailureGivesItsReason) {
+    // One point unsettled, one garbled, one without a line, one good
+    Point unsettled{"A", "Y", "rise", 0, 0.3, 0.01};
+    Point garbled{"A", "Y", "rise", 0, 0.3, 0.02};
+    Point silent{"A", "Y", "fall", 0, 0.3, 0.01};
+    Point good{"A", "Y", "fall", 0, 0.3, 0.02};
+    std::string log = point_line(unsettled, "1e-10 2e-10 -2.5e-14 -3.6e-15 1.7") +
+                      point_line(garbled, "1e-10 2e-10 -2.5e-14 -3.6e-15") +
+                      point_line(good, "1e-10 2e-10 -2.5e-14 -3.6e-15 0.001");
+    std::vector<std::string> failed;
+    std::map<std::string, std::string> reasons;
+    Results results = parse_results(log, {unsettled, garbled, silent, good}, 1e-9, 1, 1.8, failed, &reasons);
+    EXPECT_EQ(results.size(), 1u);
+    ASSERT_EQ(reasons.size(), 3u);
+    EXPECT_EQ(reasons[unsettled.key()], "the output ends at 1.7 V, more than 1 % of vdd from its rail");
+    EXPECT_EQ(reasons[garbled.key()], "its result line is unreadable or holds a failed measurement");
+    EXPECT_EQ(reasons[silent.key()], "ngspice printed no result line for it");
+    EXPECT_FALSE(reasons.count(good.key()));
+}
+
 TEST(Results, UnknownKeyThrows) {
     Point other{"A", "Y", "rise", 0, 0.7, 0.01};
     std::vector<std::string> failed;
@@ -594,6 +614,9 @@ TEST(Sessions, NonZeroExitFailsItsPoints) {
     EXPECT_NE(log.find("point " + inverter_rise.key() + " "), std::string::npos) << log;
     EXPECT_NE(log.find("huceff: ngspice exited with status 1\n"), std::string::npos) << log;
     EXPECT_TRUE(read_results(folder.path() + "/bad/results.txt").empty());
+    EXPECT_EQ(bad.failure_reasons, (std::map<std::string, std::string>{{inverter_rise.key(), "ngspice exited with status 1"},
+                                                                       {inverter_fall.key(), "ngspice exited with status 1"}}));
+    EXPECT_TRUE(good.failure_reasons.empty());
 }
 
 TEST(Sessions, CutStopTimeFailsTheSettleCheck) {
