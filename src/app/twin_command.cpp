@@ -25,6 +25,7 @@ struct TwinOptions {
     std::string corner = "tt_025C_1v80";
     std::string report;
     std::string pending = "signoff/pending";
+    std::string library = "huceff_sky130";  // signoff's name of the library, the NAME of its pending keys
 };
 
 void write_text(const std::string& path, const std::string& text) {
@@ -73,7 +74,7 @@ void run_twin(TwinOptions options) {
     auto rows = checks::read_pending(options.pending);
     bool all_pass = true;
     for (const auto& result : results) {
-        bool listed = checks::lists_cell_absent(rows, result.cell, options.corner);
+        bool listed = checks::lists_cell_absent(rows, options.library, result.cell, options.corner);
         std::cout << format_twin_line(result) << (listed && !result.pass ? " (listed as not present)" : "") << "\n";
         all_pass = all_pass && (result.pass || listed);
     }

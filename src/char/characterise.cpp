@@ -167,7 +167,7 @@ int run_char(const CharOptions& options) {
 
     // Liberty to staging, then the twin gate
     StagingPlaces places{run.corner_folder, options.lib_dir + "/" + options.corner, options.corner, options.pending,
-                         kit::kit_path("sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef")};
+                         options.library, kit::kit_path("sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef")};
     status = std::max(status, stage_cells(run.cells, run.setups, run.grids, results, unreadable, kit, places));
     report();
     return status;

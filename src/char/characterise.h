@@ -15,6 +15,7 @@ struct CharOptions {
     std::string out = "build/char";
     std::string lib_dir = "build/lib";
     std::string pending = "signoff/pending";
+    std::string library = "huceff_sky130";  // signoff's name of the library, the NAME of its pending keys
     std::string limits = "signoff/huceff_sky130.limits.toml";
     std::vector<std::string> only;  // cells to run, all when empty
     int workers = 1;

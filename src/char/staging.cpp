@@ -176,7 +176,7 @@ int stage_cells(const std::vector<CellConfig>& cells, const std::map<std::string
         std::string staged = staging + "/" + cell.name + ".lib";
         std::string target = places.library_folder + "/" + cell.name + ".lib";
         fs::remove(staged);
-        bool listed = checks::lists_cell_absent(pending, cell.name, places.corner);
+        bool listed = checks::lists_cell_absent(pending, places.library, cell.name, places.corner);
 
         // Staged Liberty and the twin gate
         std::string reason;

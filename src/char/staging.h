@@ -31,6 +31,7 @@ struct StagingPlaces {
     std::string library_folder;  // the corner's folder of written libraries
     std::string corner;
     std::string pending;  // pending list, absent when no file
+    std::string library;  // signoff's name of the library, the NAME of its pending keys
     std::string lef;  // the kit's LEF, for each twin's area
 };
 

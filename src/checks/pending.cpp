@@ -92,9 +92,11 @@ std::vector<PendingRow> read_pending(const std::string& path) {
     return rows;
 }
 
-bool lists_cell_absent(const std::vector<PendingRow>& rows, const std::string& cell, const std::string& corner) {
+bool lists_cell_absent(const std::vector<PendingRow>& rows, const std::string& library, const std::string& cell,
+                       const std::string& corner) {
     for (const auto& row : rows) {
         auto parts = split_key(row.key);
+        if (!matches(parts.name, library)) continue;
         if (parts.check == "liberty" && !parts.item.empty() && matches(parts.item, cell + "/" + corner + "/present"))
             return true;
     }

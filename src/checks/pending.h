@@ -15,8 +15,10 @@ struct PendingRow {
 // Rows of KEY and reason. Blank lines and # comments are skipped, and a * in CHECK is an error.
 std::vector<PendingRow> read_pending(const std::string& path);
 
-// True where a row leaves the cell out at the corner (NAME:liberty:CELL/CORNER/present, where a * in ITEM matches any text)
-bool lists_cell_absent(const std::vector<PendingRow>& rows, const std::string& cell, const std::string& corner);
+// True where a row of the library leaves the cell out at the corner (NAME:liberty:CELL/CORNER/present,
+// where a * in NAME or ITEM matches any text). The library is the name of signoff's configuration.
+bool lists_cell_absent(const std::vector<PendingRow>& rows, const std::string& library, const std::string& cell,
+                       const std::string& corner);
 
 // Rows that name an accuracy check, which may never stand in the list whatever their reason
 std::vector<PendingRow> accuracy_rows(const std::vector<PendingRow>& rows);

@@ -102,13 +102,15 @@ TEST(Pending, MissingFileFails) {
 
 // Absent cells
 
+const std::string library = "huceff_sky130";
+
 TEST(Pending, CellAbsentOnlyForThatCellAndCorner) {
     std::vector<PendingRow> rows = {row("huceff_sky130:liberty:nand3_x2/tt_025C_1v80/present")};
-    EXPECT_TRUE(lists_cell_absent(rows, "nand3_x2", "tt_025C_1v80"));
-    EXPECT_FALSE(lists_cell_absent(rows, "inv_x1", "tt_025C_1v80"));
-    EXPECT_FALSE(lists_cell_absent(rows, "nand3_x2", "ss_100C_1v60"));
-    EXPECT_FALSE(lists_cell_absent(rows, "nand3", "tt_025C_1v80"));
-    EXPECT_FALSE(lists_cell_absent({}, "nand3_x2", "tt_025C_1v80"));
+    EXPECT_TRUE(lists_cell_absent(rows, library, "nand3_x2", "tt_025C_1v80"));
+    EXPECT_FALSE(lists_cell_absent(rows, library, "inv_x1", "tt_025C_1v80"));
+    EXPECT_FALSE(lists_cell_absent(rows, library, "nand3_x2", "ss_100C_1v60"));
+    EXPECT_FALSE(lists_cell_absent(rows, library, "nand3", "tt_025C_1v80"));
+    EXPECT_FALSE(lists_cell_absent({}, library, "nand3_x2", "tt_025C_1v80"));
 
     // Other checks, items and shapes of key
     for (const char* key : {"huceff_sky130:arcs:nand3_x2/tt_025C_1v80/present",
@@ -117,13 +119,13 @@ TEST(Pending, CellAbsentOnlyForThatCellAndCorner) {
                             "huceff_sky130:liberty:xnand3_x2/tt_025C_1v80/present",
                             "huceff_sky130:liberty:tt_025C_1v80/present", "huceff_sky130:liberty",
                             "huceff_sky130:liberty:nand3_x2/tt_025C_1v80/present:extra"})
-        EXPECT_FALSE(lists_cell_absent({row(key)}, "nand3_x2", "tt_025C_1v80")) << key;
+        EXPECT_FALSE(lists_cell_absent({row(key)}, library, "nand3_x2", "tt_025C_1v80")) << key;
 
     // Among other rows, in either place
     std::vector<PendingRow> several = {row("plan:paths:gate"), row("huceff_sky130:liberty:inv_x1/tt_025C_1v80/present"),
                                        row("huceff_sky130:liberty:nand3_x2/tt_025C_1v80/present")};
-    EXPECT_TRUE(lists_cell_absent(several, "nand3_x2", "tt_025C_1v80"));
-    EXPECT_TRUE(lists_cell_absent(several, "inv_x1", "tt_025C_1v80"));
+    EXPECT_TRUE(lists_cell_absent(several, library, "nand3_x2", "tt_025C_1v80"));
+    EXPECT_TRUE(lists_cell_absent(several, library, "inv_x1", "tt_025C_1v80"));
 }
 
 TEST(Pending, CellAbsentThroughStars) {
@@ -134,7 +136,7 @@ TEST(Pending, CellAbsentThroughStars) {
                             "huceff_sky130:liberty:nand3_x2*/tt_025C_1v80/present",
                             "huceff_sky130:liberty:nand3_x2/*/present", "huceff_sky130:liberty:*present",
                             "huceff_sky130:liberty:*"})
-        EXPECT_TRUE(lists_cell_absent({row(key)}, "nand3_x2", "tt_025C_1v80")) << key;
+        EXPECT_TRUE(lists_cell_absent({row(key)}, library, "nand3_x2", "tt_025C_1v80")) << key;
 
     // Just past each star
     for (const char* key : {"huceff_sky130:liberty:*/ss_100C_1v60/present",
@@ -143,11 +145,24 @@ TEST(Pending, CellAbsentThroughStars) {
                             "huceff_sky130:liberty:*/tt_025C_1v80/present/extra",
                             "huceff_sky130:liberty:nand3_x2/*/present/extra", "huceff_*:arcs:*",
                             "huceff_*:liberty"})
-        EXPECT_FALSE(lists_cell_absent({row(key)}, "nand3_x2", "tt_025C_1v80")) << key;
+        EXPECT_FALSE(lists_cell_absent({row(key)}, library, "nand3_x2", "tt_025C_1v80")) << key;
 
     std::vector<PendingRow> ending = {row("huceff_sky130:liberty:*x2/tt_025C_1v80/present")};
-    EXPECT_TRUE(lists_cell_absent(ending, "nand3_x2", "tt_025C_1v80"));
-    EXPECT_FALSE(lists_cell_absent(ending, "inv_x1", "tt_025C_1v80"));
+    EXPECT_TRUE(lists_cell_absent(ending, library, "nand3_x2", "tt_025C_1v80"));
+    EXPECT_FALSE(lists_cell_absent(ending, library, "inv_x1", "tt_025C_1v80"));
+}
+
+// Only a row of this library's name, which signoff reads, leaves a cell out
+TEST(Pending, CellAbsentOnlyForThisLibrary) {
+    for (const char* key : {"plan:liberty:nand3_x2/tt_025C_1v80/present", "miss:liberty:nand3_x2/tt_025C_1v80/present",
+                            "huceff_sky13:liberty:nand3_x2/tt_025C_1v80/present",
+                            "huceff_sky130x:liberty:nand3_x2/tt_025C_1v80/present",
+                            "other_*:liberty:nand3_x2/tt_025C_1v80/present"})
+        EXPECT_FALSE(lists_cell_absent({row(key)}, library, "nand3_x2", "tt_025C_1v80")) << key;
+    EXPECT_TRUE(lists_cell_absent({row("huceff_sky130:liberty:nand3_x2/tt_025C_1v80/present")}, library, "nand3_x2",
+                                  "tt_025C_1v80"));
+    EXPECT_FALSE(lists_cell_absent({row("huceff_sky130:liberty:nand3_x2/tt_025C_1v80/present")}, "other_library",
+                                   "nand3_x2", "tt_025C_1v80"));
 }
 
 // Accuracy rows
