@@ -302,12 +302,9 @@ JobReport run_job(const DeckSetup& setup, const Job& job, int retries) {
     for (const auto& key : report.failed) reasons[key] = report.failure_reasons[key];
     report.failure_reasons = reasons;
 
-    // Model load: the first point's time less a typical point
-    if (!report.point_seconds.empty()) {
-        auto costs = report.point_seconds;
-        std::nth_element(costs.begin(), costs.begin() + long(costs.size() / 2), costs.end());
-        report.load_seconds = std::max(0.0, report.load_seconds - costs[costs.size() / 2]);
-    }
+    // Model load, the first point's time less the median point
+    if (!report.point_seconds.empty())
+        report.load_seconds = std::max(0.0, report.load_seconds - median(report.point_seconds));
 
     write_results(job.folder + "/results.txt", report.results);
     report.seconds = std::chrono::duration<double>(Clock::now() - start).count();
