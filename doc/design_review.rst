@@ -6,7 +6,7 @@ through it. A second set of cases came later from reading the plan and the
 specification. This table keeps every finding with its severity, the fix or the
 reason for none, and the test or run that covers it. A part that is not built yet
 names the row of ``signoff/pending`` that holds it. The rows L1 to L5 came from
-building the table lookup, and the rows F1 to F5 from the review of the first cells.
+building the table lookup, and the rows F1 to F6 from the review of the first cells.
 
 .. list-table::
    :header-rows: 1
@@ -243,3 +243,11 @@ building the table lookup, and the rows F1 to F5 from the review of the first ce
        simulated, and the grid file refuses a value with more.
      - ``GridFile.SevenDigitsFail``, and run R1 of the characterisation results, which
        wrote ``cells/grids.toml`` afresh.
+   * - F6
+     - ``huceff char`` took any row ``NAME:liberty:CELL/CORNER/present`` as leave to skip a
+       cell, whatever its NAME. A ``plan:`` row would leave the cell out with exit 0,
+       while signoff ignores that row and fails on the missing cell.
+     - low
+     - Only a row whose NAME matches the library's name in signoff, ``huceff_sky130``,
+       with ``*`` allowed, leaves a cell out.
+     - ``Pending.CellAbsentOnlyForThisLibrary``.
