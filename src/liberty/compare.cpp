@@ -1,6 +1,8 @@
 // Exact comparison of two typed libraries
 #include "liberty/library.h"
 
+#include <algorithm>
+
 namespace huceff::liberty {
 
 namespace {
@@ -197,6 +199,29 @@ public:
         text("default_operating_conditions", a.default_operating_conditions, b.default_operating_conditions);
     }
 
+    // Header, voltage_map and nothing else
+    void library_header(const Library& expected, const Library& actual) {
+        header(expected.header, actual.header);
+        if (count("voltage_map", expected.voltage_map.size(), actual.voltage_map.size())) {
+            for (std::size_t i = 0; i < expected.voltage_map.size(); ++i) {
+                const std::string here = "voltage_map " + expected.voltage_map[i].first;
+                text(here + " name", expected.voltage_map[i].first, actual.voltage_map[i].first);
+                number(here, expected.voltage_map[i].second, actual.voltage_map[i].second);
+            }
+        }
+    }
+
+    // Header items that one file sets and the other does not
+    void unset_items(const std::vector<std::string>& expected, const std::vector<std::string>& actual) {
+        auto has = [](const std::vector<std::string>& items, const std::string& item) {
+            return std::find(items.begin(), items.end(), item) != items.end();
+        };
+        for (const auto& item : expected)
+            if (!has(actual, item)) differ(item, "unset", "set");
+        for (const auto& item : actual)
+            if (!has(expected, item)) differ(item, "set", "unset");
+    }
+
 private:
     void differ(const std::string& where, const std::string& expected, const std::string& actual) {
         result.differences.push_back(where + ": " + expected + " against " + actual);
@@ -209,15 +234,7 @@ Comparison compare_libraries(const Library& expected, const Library& actual) {
     Comparer compare;
     compare.text("library name", expected.name, actual.name);
     compare.texts("library comments", expected.comments, actual.comments);
-    compare.header(expected.header, actual.header);
-
-    if (compare.count("voltage_map", expected.voltage_map.size(), actual.voltage_map.size())) {
-        for (std::size_t i = 0; i < expected.voltage_map.size(); ++i) {
-            const std::string here = "voltage_map " + expected.voltage_map[i].first;
-            compare.text(here + " name", expected.voltage_map[i].first, actual.voltage_map[i].first);
-            compare.number(here, expected.voltage_map[i].second, actual.voltage_map[i].second);
-        }
-    }
+    compare.library_header(expected, actual);
 
     if (compare.count("templates", expected.templates.size(), actual.templates.size())) {
         for (std::size_t i = 0; i < expected.templates.size(); ++i) {
@@ -237,6 +254,13 @@ Comparison compare_libraries(const Library& expected, const Library& actual) {
     if (compare.count("cells", expected.cells.size(), actual.cells.size()))
         for (std::size_t i = 0; i < expected.cells.size(); ++i)
             compare.cell(expected.cells[i], actual.cells[i]);
+    return std::move(compare.result);
+}
+
+Comparison compare_headers(const Library& expected, const Library& actual) {
+    Comparer compare;
+    compare.library_header(expected, actual);
+    compare.unset_items(expected.missing, actual.missing);
     return std::move(compare.result);
 }
 

@@ -198,5 +198,6 @@ struct Comparison {
     std::vector<std::string> differences;
 };
 Comparison compare_libraries(const Library& expected, const Library& actual);
+Comparison compare_headers(const Library& expected, const Library& actual);  // header, voltage_map, unset items
 
 }  // namespace huceff::liberty

@@ -115,11 +115,11 @@ TEST_F(Merge, UnequalHeaderFailsInBothOrders) {
     const std::string picosecond_file = write("nand3_x2.lib", picoseconds);
 
     const std::string forward = merge_error({nanosecond_file, picosecond_file});
-    EXPECT_TRUE(contains(forward, "time_unit is '1ns' in " + nanosecond_file + " and '1ps' in " + picosecond_file))
-        << forward;
+    EXPECT_TRUE(contains(forward, "headers of " + nanosecond_file + " and " + picosecond_file + " differ")) << forward;
+    EXPECT_TRUE(contains(forward, "time_unit: '1ns' against '1ps'")) << forward;
     const std::string backward = merge_error({picosecond_file, nanosecond_file});
-    EXPECT_TRUE(contains(backward, "time_unit is '1ps' in " + picosecond_file + " and '1ns' in " + nanosecond_file))
-        << backward;
+    EXPECT_TRUE(contains(backward, "headers of " + picosecond_file + " and " + nanosecond_file + " differ")) << backward;
+    EXPECT_TRUE(contains(backward, "time_unit: '1ps' against '1ns'")) << backward;
 }
 
 TEST_F(Merge, UnequalThresholdAndConditionsFail) {
@@ -130,10 +130,9 @@ TEST_F(Merge, UnequalThresholdAndConditionsFail) {
     const std::string second = write("nand3_x2.lib", other);
 
     const std::string error = merge_error({first, second});
-    EXPECT_TRUE(contains(error, "slew_upper_threshold_pct_rise is '80' in " + first + " and '70' in " + second))
-        << error;
-    EXPECT_TRUE(contains(error, "operating_conditions tt_025C_1v80 temperature is '25' in " + first + " and '100' in " + second))
-        << error;
+    EXPECT_TRUE(contains(error, "headers of " + first + " and " + second + " differ")) << error;
+    EXPECT_TRUE(contains(error, "slew_upper_threshold_pct_rise: 80 against 70")) << error;
+    EXPECT_TRUE(contains(error, "operating_conditions tt_025C_1v80 temperature: 25 against 100")) << error;
 }
 
 TEST_F(Merge, HeaderItemSetInOneFileOnlyFails) {
@@ -146,7 +145,8 @@ TEST_F(Merge, HeaderItemSetInOneFileOnlyFails) {
     std::ofstream(unset) << text;
 
     const std::string error = merge_error({set, unset});
-    EXPECT_TRUE(contains(error, "nom_temperature is '25' in " + set + " and 'unset' in " + unset)) << error;
+    EXPECT_TRUE(contains(error, "headers of " + set + " and " + unset + " differ")) << error;
+    EXPECT_TRUE(contains(error, "nom_temperature: set against unset")) << error;
 }
 
 TEST_F(Merge, CellGivenTwiceFails) {

@@ -239,8 +239,8 @@ TEST_F(ScriptMapping, UnequalHeadersFail) {
     write_file(merged(), "library (stale) { }\n");
     const CommandResult result = map(libraries_.path());
     EXPECT_NE(result.status, 0);
-    EXPECT_NE(result.output.find("time_unit is '1ns' in inv_x1.lib and '1ps' in nand3_x2.lib"), std::string::npos)
-        << result.output;
+    EXPECT_NE(result.output.find("the headers of inv_x1.lib and nand3_x2.lib differ"), std::string::npos) << result.output;
+    EXPECT_NE(result.output.find("time_unit: '1ns' against '1ps'"), std::string::npos) << result.output;
     EXPECT_FALSE(fs::exists(merged()));
 }
 
