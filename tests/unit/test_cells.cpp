@@ -67,13 +67,16 @@ std::string replace(std::string text, const std::string& from, const std::string
 
 TEST(CellConfig, ReadsOurCellsInFileOrder) {
     std::vector<CellConfig> cells = read_cell_config(source_dir + "/cells/cells.toml");
-    ASSERT_EQ(cells.size(), 2u);
+    ASSERT_EQ(cells.size(), 4u);
     EXPECT_EQ(cells[0].name, "inv_x1");
     EXPECT_EQ(cells[0].twin, "sky130_fd_sc_hd__inv_1");
     EXPECT_EQ(cells[0].functions.at("Y"), "!A");
     EXPECT_EQ(cells[1].name, "nand3_x2");
     EXPECT_EQ(cells[1].inputs, (std::vector<std::string>{"A", "B", "C"}));
     EXPECT_EQ(cells[1].ports, (std::vector<std::string>{"A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"}));
+    EXPECT_EQ(cells[2].name, "inv_x8");
+    EXPECT_EQ(cells[3].name, "aoi22_x1");
+    EXPECT_EQ(cells[3].functions.at("Y"), "!((A1&A2)|(B1&B2))");
     for (const auto& cell : cells)
         EXPECT_TRUE(std::filesystem::is_regular_file(cell.netlist)) << cell.netlist;
 }
