@@ -158,7 +158,7 @@ int run_char(const CharOptions& options) {
             }
         }
     } else if (options.refine) {
-        Refinement refinement = refine_cells(run, twin_grids(run, kit), options.grids, options.corner);
+        Refinement refinement = refine_cells(run, twin_grids(run, kit), options.grids, options.corner, options.limits);
         results = refinement.results;
         if (!refinement.incomplete.empty()) status = 1;
     } else {

@@ -20,6 +20,10 @@ constexpr int sweep_density = 4;
 constexpr int refinement_rounds = 6;
 constexpr size_t points_per_axis = refinement_rounds / 2;  // each axis keeps half of the rounds
 
+// Rounds past the budget, each adding one point at the worst probe beyond the specification's
+// limit, so a wide index such as inv_x8's loads is not left failing the grid check
+constexpr int limit_rounds = 2;
+
 const char* const edges[] = {"rise", "fall"};
 
 std::string picoseconds_text(double value, double time_unit) {
@@ -30,6 +34,12 @@ std::string probe_text(const ProbeError& probe) {
     const char* kind = probe.kind == ProbeKind::centre ? "centre" : probe.kind == ProbeKind::slew_sweep ? "slew sweep" : "load sweep";
     return fmt::format("{} {} at slew {} load {}: simulated {:.6g}, interpolated {:.6g}", probe.table, kind,
                        format_value(probe.slew), format_value(probe.load), probe.simulated, probe.interpolated);
+}
+
+double worst_excess(const std::vector<Miss>& misses) {
+    double worst = 0;
+    for (const auto& miss : misses) worst = std::max(worst, miss.excess);
+    return worst;
 }
 
 // One swept cell, true when it passes
@@ -68,7 +78,7 @@ bool judge_swept_cell(const DeckSetup& setup, const Grid& grid, const Grid& star
                              judgement.worst_share);
 
     // Refinement candidates
-    Grid refined = refine_grid(grid, judge_cell(setup, grid, results), start, points_per_axis);
+    Grid refined = refine_grid(grid, judge_cell(setup, grid, results, tolerance), start, points_per_axis);
     bool adds = refined.slews != grid.slews || refined.loads != grid.loads;
     std::cout << fmt::format("[char] refinement of {} {}\n", name,
                              adds ? "would add an index point: the committed grid is not the refined one"
@@ -96,8 +106,7 @@ std::vector<std::vector<ProbeError>> cell_probe_errors(const DeckSetup& setup, c
     return tables;
 }
 
-std::vector<Miss> judge_cell(const DeckSetup& setup, const Grid& grid, const Results& results) {
-    Tolerance tolerance = refinement_tolerance(setup.time_unit);
+std::vector<Miss> judge_cell(const DeckSetup& setup, const Grid& grid, const Results& results, const Tolerance& tolerance) {
     std::vector<Miss> misses;
     for (const auto& probes : cell_probe_errors(setup, grid, results)) {
         auto found = refinement_misses(grid, probes, tolerance);
@@ -148,15 +157,19 @@ int check_grids(const CharRun& run, const std::map<std::string, Grid>& starts, c
 }
 
 Refinement refine_cells(CharRun& run, std::map<std::string, Grid> starts, const std::string& grids_path,
-                        const std::string& corner) {
+                        const std::string& corner, const std::string& limits_path) {
+    std::map<std::string, Tolerance> limits;
+    for (const auto& cell : run.cells) limits[cell.name] = specification_limit(limits_path, run.setups.at(cell.name).time_unit);
+
     Refinement refinement;
     auto& results = refinement.results;
     for (const auto& cell : run.cells) fs::remove_all(run.corner_folder + "/" + cell.name);
     std::set<std::string> growing;
     for (const auto& cell : run.cells) growing.insert(cell.name);
 
-    // Rounds of grid, sweeps and centres, judged on the written tables
-    for (int round = 1; round <= refinement_rounds && !growing.empty(); ++round) {
+    // Rounds of grid, sweeps and centres, judged on the written tables, then the rounds past the budget
+    std::map<std::string, int> rounds, past_budget;
+    for (int round = 1; !growing.empty(); ++round) {
         std::map<std::string, std::vector<Point>> points;
         for (const auto& name : growing) {
             auto probes = grid_probes(run.grids.at(name));
@@ -175,14 +188,32 @@ Refinement refine_cells(CharRun& run, std::map<std::string, Grid> starts, const 
                 continue;
             }
 
+            // Within the budget against the refinement tolerance
             Grid& grid = run.grids.at(name);
-            auto misses = judge_cell(run.setups.at(name), grid, results[name]);
-            Grid refined = refine_grid(grid, misses, starts.at(name), points_per_axis);
-            double worst = 0;
-            for (const auto& miss : misses) worst = std::max(worst, miss.excess);
-            std::cout << fmt::format("[char] refinement round {} of {}: {} misses, worst {:.2f} times the allowed error, index {}x{} -> {}x{}\n",
-                                     round, name, misses.size(), worst, grid.slews.size(), grid.loads.size(),
-                                     refined.slews.size(), refined.loads.size());
+            const DeckSetup& setup = run.setups.at(name);
+            Grid refined = grid;
+            if (rounds[name] < refinement_rounds) {
+                ++rounds[name];
+                auto misses = judge_cell(setup, grid, results[name], refinement_tolerance(setup.time_unit));
+                refined = refine_grid(grid, misses, starts.at(name), points_per_axis);
+                std::cout << fmt::format("[char] refinement round {} of {}: {} misses, worst {:.2f} times the allowed error, index {}x{} -> {}x{}\n",
+                                         rounds[name], name, misses.size(), worst_excess(misses), grid.slews.size(),
+                                         grid.loads.size(), refined.slews.size(), refined.loads.size());
+            }
+
+            // Past the budget against the specification's limit
+            bool unchanged = refined.slews == grid.slews && refined.loads == grid.loads;
+            auto beyond = unchanged ? judge_cell(setup, grid, results[name], limits.at(name)) : std::vector<Miss>{};
+            if (!beyond.empty() && past_budget[name] < limit_rounds) {
+                ++past_budget[name];
+                refined = refine_grid(grid, beyond, starts.at(name), points_per_axis + limit_rounds);
+                std::cout << fmt::format("[char] round {} past the budget of {}: {} misses beyond the specification's limit, worst {:.2f} of it, index {}x{} -> {}x{}\n",
+                                         past_budget[name], name, beyond.size(), worst_excess(beyond), grid.slews.size(),
+                                         grid.loads.size(), refined.slews.size(), refined.loads.size());
+            } else if (!beyond.empty()) {
+                std::cout << fmt::format("[char] {} still has {} misses beyond the specification's limit after {} rounds past the budget, worst {:.2f} of it\n",
+                                         name, beyond.size(), limit_rounds, worst_excess(beyond));
+            }
             if (refined.slews != grid.slews || refined.loads != grid.loads) next.insert(name);
             grid = refined;
         }

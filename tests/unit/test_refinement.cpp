@@ -16,6 +16,7 @@ namespace {
 
 const std::string source_dir = HUCEFF_SOURCE_DIR;
 const std::string corner = "tt_025C_1v80";
+const std::string limits = source_dir + "/signoff/huceff_sky130.limits.toml";
 
 using Formula = std::function<double(double slew, double load)>;
 
@@ -115,7 +116,7 @@ TEST(Refinement, CompleteRefinementWritesGrids) {
     CharRun run = run_of({"inv_x1", "nand3_x2"}, small_grid, folder.path(), runner);
 
     std::string grids = folder.path() + "/grids.toml";
-    Refinement refinement = refine_cells(run, run.grids, grids, corner);
+    Refinement refinement = refine_cells(run, run.grids, grids, corner, limits);
     EXPECT_TRUE(refinement.incomplete.empty());
     ASSERT_TRUE(fs::exists(grids));
     auto written = read_grids(grids, corner);
@@ -136,7 +137,7 @@ TEST(Refinement, RoundOneFailureIsNotStale) {
     runner->failing[{"nand3_x2", key}] = 1;
 
     std::string grids = folder.path() + "/grids.toml";
-    Refinement refinement = refine_cells(run, run.grids, grids, corner);
+    Refinement refinement = refine_cells(run, run.grids, grids, corner, limits);
     ASSERT_EQ(refinement.incomplete.size(), 1u);
     EXPECT_NE(refinement.incomplete.at("nand3_x2").find("round 1"), std::string::npos);
     EXPECT_FALSE(fs::exists(grids));
@@ -162,7 +163,7 @@ TEST(Refinement, FailedSweepPointKeepsGridFile) {
 
     std::string grids = folder.path() + "/grids.toml";
     write_grids(grids, corner, {{"inv_x1", Grid{{0.2, 0.4}, {0.002, 0.02}}}}, "test");
-    Refinement refinement = refine_cells(run, run.grids, grids, corner);
+    Refinement refinement = refine_cells(run, run.grids, grids, corner, limits);
     EXPECT_EQ(refinement.incomplete.count("inv_x1"), 1u);
     EXPECT_EQ(read_grids(grids, corner).at("inv_x1").slews, (std::vector<double>{0.2, 0.4}));
     EXPECT_TRUE(missing_grid_keys(run.setups.at("inv_x1"), run.grids.at("inv_x1"), refinement.results["inv_x1"]).empty());
@@ -178,26 +179,60 @@ TEST(Refinement, FailedGridPointStaysMissing) {
     runner->failing[{"inv_x1", key}] = 100;
 
     std::string grids = folder.path() + "/grids.toml";
-    Refinement refinement = refine_cells(run, run.grids, grids, corner);
+    Refinement refinement = refine_cells(run, run.grids, grids, corner, limits);
     EXPECT_EQ(refinement.incomplete.count("inv_x1"), 1u);
     EXPECT_FALSE(fs::exists(grids));
     EXPECT_EQ(missing_grid_keys(run.setups.at("inv_x1"), run.grids.at("inv_x1"), refinement.results["inv_x1"]),
               std::vector<std::string>{key});
 }
 
-// Curvature along slew grows the slew index over several rounds, up to its budget of three
-TEST(Refinement, RoundsGrowTheIndex) {
-    ScratchFolder folder("rounds");
+namespace {
+
+// Slew index after a refinement of a slew curvature from two slews and two loads
+size_t refined_slews(const std::string& name, double curvature) {
+    ScratchFolder folder(name);
     auto runner = std::make_shared<FakeRunner>();
-    runner->formulas = {{"inv_x1", [](double slew, double load) { return 0.02 + 0.3 * slew * slew + 3 * load; }}};
+    runner->formulas = {{"inv_x1", [curvature](double slew, double load) { return 0.02 + curvature * slew * slew + 3 * load; }}};
     CharRun run = run_of({"inv_x1"}, Grid{{0.1, 1.5}, {0.001, 0.1}}, folder.path(), runner);
 
     std::string grids = folder.path() + "/grids.toml";
-    Refinement refinement = refine_cells(run, run.grids, grids, corner);
-    EXPECT_TRUE(refinement.incomplete.empty());
-    EXPECT_EQ(run.grids.at("inv_x1").slews.size(), 5u);
-    EXPECT_EQ(run.grids.at("inv_x1").loads.size(), 2u);
-    EXPECT_EQ(read_grids(grids, corner).at("inv_x1").slews, run.grids.at("inv_x1").slews);
+    Refinement refinement = refine_cells(run, run.grids, grids, corner, limits);
+    EXPECT_TRUE(refinement.incomplete.empty()) << name;
+    EXPECT_EQ(run.grids.at("inv_x1").loads.size(), 2u) << name;
+    EXPECT_EQ(read_grids(grids, corner).at("inv_x1").slews, run.grids.at("inv_x1").slews) << name;
+    return run.grids.at("inv_x1").slews.size();
+}
+
+}  // namespace
+
+// Curvature along slew grows the slew index over several rounds up to its budget of three
+// points, and past it only while a probe misses the specification's limit, at most by two
+
+TEST(Refinement, BudgetMeetsTheLimit) {
+    testing::internal::CaptureStdout();
+    size_t slews = refined_slews("budget", 0.06);
+    std::string output = testing::internal::GetCapturedStdout();
+    EXPECT_EQ(slews, 5u) << output;
+    EXPECT_EQ(output.find("past the budget"), std::string::npos) << output;
+}
+
+TEST(Refinement, OneRoundPastTheBudget) {
+    testing::internal::CaptureStdout();
+    size_t slews = refined_slews("one_past", 0.07);
+    std::string output = testing::internal::GetCapturedStdout();
+    EXPECT_EQ(slews, 6u) << output;
+    EXPECT_NE(output.find("round 1 past the budget of inv_x1"), std::string::npos) << output;
+    EXPECT_EQ(output.find("round 2 past the budget"), std::string::npos) << output;
+}
+
+TEST(Refinement, TwoRoundsPastTheBudgetAtMost) {
+    testing::internal::CaptureStdout();
+    size_t slews = refined_slews("two_past", 0.3);
+    std::string output = testing::internal::GetCapturedStdout();
+    EXPECT_EQ(slews, 7u) << output;
+    EXPECT_NE(output.find("inv_x1 still has 8 misses beyond the specification's limit after 2 rounds past the budget, worst 1.14 of it"),
+              std::string::npos)
+        << output;
 }
 
 // Tolerance in the library's time unit
@@ -215,7 +250,7 @@ TEST(Refinement, PicosecondLibrary) {
             double value = 10 + 0.001 * point.slew + (point.slew == 300 && point.load == 0.0055 ? bump : 0);
             results[point.key()] = {value, value, 0, 0};
         }
-        EXPECT_EQ(!judge_cell(setup, grid, results).empty(), misses) << bump;
+        EXPECT_EQ(!judge_cell(setup, grid, results, refinement_tolerance(setup.time_unit)).empty(), misses) << bump;
     }
 }
 
@@ -272,7 +307,6 @@ Checked check(CharRun& run, const std::string& limits) {
     return checked;
 }
 
-const std::string limits = source_dir + "/signoff/huceff_sky130.limits.toml";
 
 }  // namespace
 
