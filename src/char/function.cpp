@@ -221,6 +221,16 @@ std::string when_text(const std::vector<std::string>& pins, const std::map<std::
     return when;
 }
 
+std::string sdf_cond_text(const std::vector<std::string>& pins, const std::map<std::string, bool>& levels) {
+    std::string condition;
+    for (const auto& pin : pins) {
+        if (!condition.empty())
+            condition += " && ";
+        condition += pin + (levels.at(pin) ? " == 1'b1" : " == 1'b0");
+    }
+    return condition;
+}
+
 }  // namespace
 
 std::vector<Arc> derive_arcs(const CellConfig& cell) {
@@ -261,6 +271,7 @@ std::vector<Arc> derive_arcs(const CellConfig& cell) {
                 state.levels = levels;
                 state.timing_sense = high ? "positive_unate" : "negative_unate";
                 state.when = when_text(others, levels);
+                state.sdf_cond = sdf_cond_text(others, levels);
                 arc.states.push_back(state);
             }
             if (arc.states.empty())

@@ -41,6 +41,8 @@ struct SideState {
     std::map<std::string, bool> levels;  // every input other than the related pin
     std::string timing_sense;            // positive_unate or negative_unate for this state
     std::string when;                    // Liberty when string for the state, e.g. "!B&C"
+    // Initialised, so brace lists of the first three fields stay complete
+    std::string sdf_cond = {};           // Verilog condition of the state, e.g. "B == 1'b0 && C == 1'b1"
 };
 
 struct Arc {

@@ -136,7 +136,7 @@ liberty::Library build_cell_library(const DeckSetup& setup, const Grid& grid, co
                 group.timing_sense = state >= 0 ? arc.states[size_t(state)].timing_sense : arc.timing_sense;
                 if (state >= 0) {
                     group.when = arc.states[size_t(state)].when;
-                    group.sdf_cond = arc.states[size_t(state)].when;
+                    group.sdf_cond = arc.states[size_t(state)].sdf_cond;
                 }
                 for (const char* edge : edges) {
                     for (bool delay : {true, false}) {

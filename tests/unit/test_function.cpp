@@ -109,6 +109,7 @@ TEST(Arcs, Inverter) {
     ASSERT_EQ(arcs[0].states.size(), 1u);
     EXPECT_TRUE(arcs[0].states[0].levels.empty());
     EXPECT_EQ(arcs[0].states[0].when, "");
+    EXPECT_EQ(arcs[0].states[0].sdf_cond, "");
     EXPECT_EQ(arcs[0].states[0].timing_sense, "negative_unate");
 }
 
@@ -127,23 +128,48 @@ TEST(Arcs, Nand3) {
     }
 }
 
-TEST(Arcs, Aoi22) {
+// Every state of every arc, in the order of the other inputs counted up in binary
+TEST(Arcs, Aoi22ThreeStatesPerArcInOrder) {
+    struct Expected {
+        const char* when;
+        const char* sdf_cond;
+    };
+    const std::vector<std::pair<std::string, std::vector<Expected>>> expected = {
+        {"A1",
+         {{"A2&!B1&!B2", "A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b0"},
+          {"A2&!B1&B2", "A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b1"},
+          {"A2&B1&!B2", "A2 == 1'b1 && B1 == 1'b1 && B2 == 1'b0"}}},
+        {"A2",
+         {{"A1&!B1&!B2", "A1 == 1'b1 && B1 == 1'b0 && B2 == 1'b0"},
+          {"A1&!B1&B2", "A1 == 1'b1 && B1 == 1'b0 && B2 == 1'b1"},
+          {"A1&B1&!B2", "A1 == 1'b1 && B1 == 1'b1 && B2 == 1'b0"}}},
+        {"B1",
+         {{"!A1&!A2&B2", "A1 == 1'b0 && A2 == 1'b0 && B2 == 1'b1"},
+          {"!A1&A2&B2", "A1 == 1'b0 && A2 == 1'b1 && B2 == 1'b1"},
+          {"A1&!A2&B2", "A1 == 1'b1 && A2 == 1'b0 && B2 == 1'b1"}}},
+        {"B2",
+         {{"!A1&!A2&B1", "A1 == 1'b0 && A2 == 1'b0 && B1 == 1'b1"},
+          {"!A1&A2&B1", "A1 == 1'b0 && A2 == 1'b1 && B1 == 1'b1"},
+          {"A1&!A2&B1", "A1 == 1'b1 && A2 == 1'b0 && B1 == 1'b1"}}},
+    };
+
     std::vector<Arc> arcs = derive_arcs(make_cell({"A1", "A2", "B1", "B2"}, "Y", "!((A1&A2)|(B1&B2))"));
-    ASSERT_EQ(arcs.size(), 4u);
-    for (const auto& arc : arcs) {
-        EXPECT_EQ(arc.timing_sense, "negative_unate");
-        ASSERT_EQ(arc.states.size(), 3u) << arc.related_pin;
-        for (const auto& state : arc.states)
-            EXPECT_EQ(state.timing_sense, "negative_unate");
+    ASSERT_EQ(arcs.size(), expected.size());
+    for (size_t i = 0; i < arcs.size(); ++i) {
+        const auto& [related, states] = expected[i];
+        ASSERT_EQ(arcs[i].related_pin, related);
+        EXPECT_EQ(arcs[i].output_pin, "Y");
+        EXPECT_EQ(arcs[i].timing_sense, "negative_unate");
+        ASSERT_EQ(arcs[i].states.size(), states.size()) << related;
+        for (size_t s = 0; s < states.size(); ++s) {
+            const SideState& state = arcs[i].states[s];
+            EXPECT_EQ(state.when, states[s].when) << related << " state " << s;
+            EXPECT_EQ(state.sdf_cond, states[s].sdf_cond) << related << " state " << s;
+            EXPECT_EQ(state.timing_sense, "negative_unate") << related << " state " << s;
+            EXPECT_EQ(state.levels.size(), 3u) << related << " state " << s;
+            EXPECT_EQ(state.levels.count(related), 0u) << related << " state " << s;
+        }
     }
-    EXPECT_EQ(arcs[0].related_pin, "A1");
-    EXPECT_EQ(arcs[0].states[0].when, "A2&!B1&!B2");
-    EXPECT_EQ(arcs[0].states[1].when, "A2&!B1&B2");
-    EXPECT_EQ(arcs[0].states[2].when, "A2&B1&!B2");
-    EXPECT_EQ(arcs[3].related_pin, "B2");
-    EXPECT_EQ(arcs[3].states[0].when, "!A1&!A2&B1");
-    EXPECT_EQ(arcs[3].states[1].when, "!A1&A2&B1");
-    EXPECT_EQ(arcs[3].states[2].when, "A1&!A2&B1");
 }
 
 TEST(Arcs, Xor2) {
@@ -156,7 +182,9 @@ TEST(Arcs, Xor2) {
         EXPECT_EQ(arc.states[1].timing_sense, "negative_unate");
     }
     EXPECT_EQ(arcs[0].states[0].when, "!B");
+    EXPECT_EQ(arcs[0].states[0].sdf_cond, "B == 1'b0");
     EXPECT_EQ(arcs[0].states[1].when, "B");
+    EXPECT_EQ(arcs[0].states[1].sdf_cond, "B == 1'b1");
     EXPECT_EQ(arcs[1].states[0].when, "!A");
     EXPECT_EQ(arcs[1].states[1].when, "A");
 }

@@ -1,4 +1,8 @@
 // Liberty writer: text, exact read-back and failed writes
+#include "char/cell_config.h"
+#include "char/function.h"
+#include "char/run.h"
+#include "char/staging.h"
 #include "liberty/library.h"
 #include "command.h"
 
@@ -12,6 +16,7 @@
 #include <filesystem>
 #include <fstream>
 #include <limits>
+#include <regex>
 #include <sstream>
 #include <string>
 
@@ -312,6 +317,123 @@ TEST(LibertyWriter, OpenStaReadsDesignRulesWithoutWarning) {
     EXPECT_TRUE(contains(result.output, "cells 1")) << result.output;
     EXPECT_FALSE(contains(result.output, "Warning")) << result.output;
     EXPECT_FALSE(contains(result.output, "Error")) << result.output;
+}
+
+// aoi22_x1 of cells.toml from build_cell_library, with results that differ per side state
+Library conditional_library() {
+    characterise::DeckSetup setup;
+    for (const auto& cell : characterise::read_cell_config(std::string(HUCEFF_SOURCE_DIR) + "/cells/cells.toml"))
+        if (cell.name == "aoi22_x1") setup.cell = cell;
+    if (setup.cell.name.empty()) throw std::runtime_error("no aoi22_x1 in cells.toml");
+    setup.arcs = characterise::derive_arcs(setup.cell);
+    setup.header = sample_library().header;
+    setup.corner = "tt_025C_1v80";
+    setup.vdd = 1.8;
+    setup.capacitance_unit = 1e-12;
+
+    const characterise::Grid grid{{0.01, 0.5}, {0.0005, 0.01, 0.13}};
+    characterise::Results results;
+    for (const auto& point : characterise::missing_points(setup, characterise::grid_probes(grid), {}))
+        results[point.key()] = {0.05 + 0.01 * point.state + 0.4 * point.slew + 3 * point.load,
+                                0.03 + 0.2 * point.slew + 5 * point.load, -1e-14, -3.6e-15};
+    return characterise::build_cell_library(setup, grid, results, 1.25, "sky130_fd_sc_hd__a22oi_1");
+}
+
+// Terms of a when of plain and inverted pins joined by &
+std::vector<std::string> when_terms(const std::string& when) {
+    std::vector<std::string> terms;
+    std::stringstream text(when);
+    for (std::string term; std::getline(text, term, '&');) terms.push_back(term);
+    return terms;
+}
+
+// A when as report_lib_cell prints it, products grouped from the left: (A2*!B1)*!B2
+std::string printed_when(const std::string& when) {
+    std::vector<std::string> terms = when_terms(when);
+    std::string printed = terms.at(0);
+    for (size_t i = 1; i < terms.size(); ++i) printed = (i > 1 ? "(" + printed + ")" : printed) + "*" + terms[i];
+    return printed;
+}
+
+// The Verilog condition of the same state: A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b0
+std::string verilog_condition(const std::string& when) {
+    std::string condition;
+    for (const std::string& term : when_terms(when)) {
+        bool low = term.front() == '!';
+        condition += (condition.empty() ? "" : " && ") + term.substr(low ? 1 : 0) + (low ? " == 1'b0" : " == 1'b1");
+    }
+    return condition;
+}
+
+std::size_t occurrences(const std::string& text, const std::string& part) {
+    std::size_t count = 0;
+    for (std::size_t at = text.find(part); at != std::string::npos; at = text.find(part, at + 1)) ++count;
+    return count;
+}
+
+TEST(LibertyWriter, ConditionalGroupsReadBackWithWhenAndSdfCond) {
+    const Library built = conditional_library();
+    ScratchFolder folder;
+    const std::string path = (folder.path() / "aoi22_x1.lib").string();
+    write_library(built, path, NumberStyle::exact);
+    const Library read = read_library(path);
+    for (const std::string& difference : compare_libraries(built, read).differences)
+        ADD_FAILURE() << difference;
+
+    // Per arc three conditional groups in state order, then the default group
+    const std::vector<TimingGroup>& groups = read.cells.at(0).find_pin("Y")->timing;
+    ASSERT_EQ(groups.size(), 16u);
+    const std::vector<std::pair<std::string, std::string>> first_and_last_arc = {
+        {"A2&!B1&!B2", "A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b0"},
+        {"A2&!B1&B2", "A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b1"},
+        {"A2&B1&!B2", "A2 == 1'b1 && B1 == 1'b1 && B2 == 1'b0"},
+        {"", ""},
+        {"!A1&!A2&B1", "A1 == 1'b0 && A2 == 1'b0 && B1 == 1'b1"},
+        {"!A1&A2&B1", "A1 == 1'b0 && A2 == 1'b1 && B1 == 1'b1"},
+        {"A1&!A2&B1", "A1 == 1'b1 && A2 == 1'b0 && B1 == 1'b1"},
+        {"", ""},
+    };
+    for (std::size_t i = 0; i < first_and_last_arc.size(); ++i) {
+        const TimingGroup& group = groups[i < 4 ? i : i + 8];
+        EXPECT_EQ(group.related_pin, i < 4 ? "A1" : "B2") << i;
+        EXPECT_EQ(group.when, first_and_last_arc[i].first) << i;
+        EXPECT_EQ(group.sdf_cond, first_and_last_arc[i].second) << i;
+        EXPECT_EQ(group.timing_sense, "negative_unate") << i;
+    }
+}
+
+// report_lib_cell prints each when as OpenSTA parsed it, and write_sdf gives each sdf_cond as a COND
+TEST(LibertyWriter, OpenStaReadsConditionalGroupsWithoutWarning) {
+    const Library built = conditional_library();
+    ScratchFolder folder;
+    write_library(built, (folder.path() / "aoi22_x1.lib").string());
+    std::ofstream(folder.path() / "top.v") << "module top (a1, a2, b1, b2, y);\n  input a1, a2, b1, b2;\n  output y;\n"
+                                           << "  aoi22_x1 u1 (.A1(a1), .A2(a2), .B1(b1), .B2(b2), .Y(y));\nendmodule\n";
+    std::ofstream(folder.path() / "read.tcl") << "read_liberty aoi22_x1.lib\n"
+                                              << "report_lib_cell " << built.name << "/aoi22_x1\n"
+                                              << "read_verilog top.v\nlink_design top\nwrite_sdf top.sdf\n";
+
+    // File names relative to the folder, because report_lib_cell prints the file name and the folder's name holds "Warning"
+    CommandResult result =
+        run_command("cd " + quoted(folder.path().string()) + " && sta -no_init -no_splash -exit read.tcl");
+    EXPECT_EQ(result.status, 0) << result.output;
+    EXPECT_FALSE(contains(result.output, "Warning")) << result.output;
+    EXPECT_FALSE(contains(result.output, "Error")) << result.output;
+    std::ifstream file(folder.path() / "top.sdf");
+    std::stringstream sdf;
+    sdf << file.rdbuf();
+
+    // Twelve conditional arcs, none of them the default group
+    EXPECT_EQ(occurrences(result.output, "\n  when "), 12u) << result.output;
+    EXPECT_EQ(occurrences(sdf.str(), "(COND "), 12u) << sdf.str();
+    for (const TimingGroup& group : built.cells.at(0).find_pin("Y")->timing) {
+        if (group.when.empty()) continue;
+        EXPECT_TRUE(contains(result.output, group.related_pin + " -> Y\n  combinational\n  when " +
+                                                printed_when(group.when) + "\n"))
+            << group.when << "\n" << result.output;
+        std::regex condition("\\(COND " + verilog_condition(group.when) + "\\s+\\(IOPATH " + group.related_pin + " Y ");
+        EXPECT_TRUE(std::regex_search(sdf.str(), condition)) << group.when << "\n" << sdf.str();
+    }
 }
 
 TEST(LibertyWriter, RefusesTableWithUnknownTemplate) {

@@ -200,6 +200,51 @@ TEST(Refinement, RoundsGrowTheIndex) {
     EXPECT_EQ(read_grids(grids, corner).at("inv_x1").slews, run.grids.at("inv_x1").slews);
 }
 
+// Probe tables of a two-state arc
+
+// A to X of A^B: B low and B high cross at slew 0.3, so the default group follows B high below it and B low above
+TEST(Refinement, EveryStateAndTheDefaultGroupHaveProbes) {
+    DeckSetup setup = setup_of("inv_x1", 1e-9);
+    setup.cell.inputs = {"A", "B"};
+    setup.cell.outputs = {"X"};
+    setup.cell.functions = {{"X", "A^B"}};
+    setup.arcs = derive_arcs(setup.cell);
+    ASSERT_EQ(setup.arcs.front().states.size(), 2u);
+
+    auto probes = refinement_probes(small_grid, 4);
+    auto corners = grid_probes(small_grid);
+    probes.insert(probes.end(), corners.begin(), corners.end());
+    Results results;
+    for (const auto& point : missing_points(setup, probes, {})) {
+        double value = point.state == 0 ? plane(point.slew, point.load) : 0.11 + 0.1 * point.slew + 3 * point.load;
+        results[point.key()] = {value, value, 0, 0};
+    }
+
+    // Per arc, edge and table: B low, B high, then the default group
+    auto tables = cell_probe_errors(setup, small_grid, results);
+    ASSERT_EQ(tables.size(), 2u * 2 * 2 * 3);
+    const std::vector<std::string> first = {"A/X cell_rise when !B", "A/X cell_rise when B", "A/X cell_rise",
+                                            "A/X rise_transition when !B", "A/X rise_transition when B", "A/X rise_transition"};
+    for (size_t t = 0; t < tables.size(); ++t) ASSERT_FALSE(tables[t].empty()) << t;
+    for (size_t t = 0; t < first.size(); ++t) EXPECT_EQ(tables[t].front().table, first[t]);
+    EXPECT_EQ(tables.back().front().table, "B/X fall_transition");
+
+    // The default group's probes hold the larger state, from either side of the crossing
+    const auto& low = tables[0];
+    const auto& high = tables[1];
+    const auto& written = tables[2];
+    ASSERT_EQ(written.size(), low.size());
+    ASSERT_EQ(written.size(), high.size());
+    size_t from_low = 0, from_high = 0;
+    for (size_t p = 0; p < written.size(); ++p) {
+        EXPECT_EQ(written[p].simulated, std::max(low[p].simulated, high[p].simulated)) << p;
+        from_low += low[p].simulated > high[p].simulated;
+        from_high += high[p].simulated > low[p].simulated;
+    }
+    EXPECT_GT(from_low, 0u);
+    EXPECT_GT(from_high, 0u);
+}
+
 // Tolerance in the library's time unit
 
 TEST(Refinement, PicosecondLibrary) {

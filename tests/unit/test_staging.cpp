@@ -1,8 +1,11 @@
 // huceff char --write-only: staging, the twin gate and the library folder
 #include "char/characterise.h"
+#include "char/function.h"
 #include "char/grid.h"
 #include "kit/kit.h"
 #include "char/point.h"
+#include "char/run.h"
+#include "char/staging.h"
 #include "liberty/library.h"
 
 #include <fmt/format.h>
@@ -399,3 +402,119 @@ INSTANTIATE_TEST_SUITE_P(Staging, StagingRepeated, ::testing::Values(false, true
                          [](const ::testing::TestParamInfo<bool>& info) {
                              return std::string(info.param ? "larger_in_first_job" : "larger_in_second_job");
                          });
+
+// Conditional groups of an arc with two side states, built from synthetic results
+
+namespace {
+
+// A to X of A^B has state 0 (B low, positive) and state 1 (B high, negative)
+DeckSetup xor_setup() {
+    DeckSetup setup;
+    setup.cell.name = "two_state_x1";
+    setup.cell.netlist = "two_state_x1.sp";
+    setup.cell.inputs = {"A", "B"};
+    setup.cell.outputs = {"X"};
+    setup.cell.functions = {{"X", "A^B"}};
+    setup.arcs = derive_arcs(setup.cell);
+    setup.corner = corner;
+    setup.vdd = 1.8;
+    setup.capacitance_unit = 1e-12;
+    return setup;
+}
+
+const Grid two_by_three{{0.1, 0.5}, {0.001, 0.01, 0.05}};
+
+// Which state holds the larger delay and which the larger slew
+struct Larger {
+    const char* name;
+    int delay_state;
+    int slew_state;
+};
+
+void PrintTo(const Larger& larger, std::ostream* out) {
+    *out << larger.name;
+}
+
+// Planes over the grid, 30 ps higher in the larger delay's state and 20 ps in the larger slew's
+Result synthetic_result(const Point& point, const Larger& larger) {
+    double fall = point.output_edge == "fall" ? 0.01 : 0;
+    Result result;
+    result.delay = 0.02 + fall + 0.4 * point.slew + 5 * point.load + (point.state == larger.delay_state ? 0.03 : 0);
+    result.slew = 0.04 + fall + 0.1 * point.slew + 7 * point.load + (point.state == larger.slew_state ? 0.02 : 0);
+    result.supply_charge = supply_charge;
+    result.input_charge = input_charge;
+    return result;
+}
+
+Results synthetic_results(const DeckSetup& setup, const Larger& larger) {
+    Results results;
+    for (const Point& point : missing_points(setup, grid_probes(two_by_three), {}))
+        results[point.key()] = synthetic_result(point, larger);
+    return results;
+}
+
+// Timing groups of related pin A, in written order
+std::vector<liberty::TimingGroup> groups_of_a(const liberty::Library& library) {
+    std::vector<liberty::TimingGroup> groups;
+    for (const auto& group : library.cells.at(0).find_pin("X")->timing)
+        if (group.related_pin == "A") groups.push_back(group);
+    return groups;
+}
+
+class DefaultGroup : public ::testing::TestWithParam<Larger> {};
+
+}  // namespace
+
+TEST_P(DefaultGroup, LargestDelayAndSlewPerPoint) {
+    const Larger larger = GetParam();
+    DeckSetup setup = xor_setup();
+    liberty::Library library = build_cell_library(setup, two_by_three, synthetic_results(setup, larger), 1.25,
+                                                  "sky130_fd_sc_hd__xor2_1");
+    std::vector<liberty::TimingGroup> groups = groups_of_a(library);
+    ASSERT_EQ(groups.size(), 3u);
+
+    // Conditional groups first, then the default group
+    const char* const whens[] = {"!B", "B", ""};
+    const char* const conditions[] = {"B == 1'b0", "B == 1'b1", ""};
+    const char* const senses[] = {"positive_unate", "negative_unate", "non_unate"};
+    for (int g = 0; g < 3; ++g) {
+        EXPECT_EQ(groups[g].when, whens[g]) << g;
+        EXPECT_EQ(groups[g].sdf_cond, conditions[g]) << g;
+        EXPECT_EQ(groups[g].timing_sense, senses[g]) << g;
+    }
+
+    // A conditional group holds its own state, the default group the larger state per point
+    for (int g = 0; g < 3; ++g)
+        for (std::string edge : {"rise", "fall"})
+            for (bool delay : {true, false}) {
+                std::string name = delay ? "cell_" + edge : edge + "_transition";
+                const liberty::Table* table = groups[g].find_table(name);
+                ASSERT_NE(table, nullptr) << g << " " << name;
+                ASSERT_EQ(table->values.size(), 6u) << g << " " << name;
+                size_t n = 0;
+                for (double slew : two_by_three.slews)
+                    for (double load : two_by_three.loads) {
+                        int state = g < 2 ? g : delay ? larger.delay_state : larger.slew_state;
+                        Result expected = synthetic_result({"A", "X", edge, state, slew, load}, larger);
+                        EXPECT_EQ(table->values[n++], delay ? expected.delay : expected.slew)
+                            << "group " << g << " " << name << " slew " << slew << " load " << load;
+                    }
+            }
+}
+
+INSTANTIATE_TEST_SUITE_P(Staging, DefaultGroup,
+                         ::testing::Values(Larger{"both_in_state_0", 0, 0}, Larger{"both_in_state_1", 1, 1},
+                                           Larger{"delay_in_state_0_slew_in_state_1", 0, 1},
+                                           Larger{"delay_in_state_1_slew_in_state_0", 1, 0}),
+                         [](const ::testing::TestParamInfo<Larger>& info) { return std::string(info.param.name); });
+
+// The default group must not stand for one state alone
+TEST(DefaultGroupInput, MissingPointOfEitherStateThrows) {
+    DeckSetup setup = xor_setup();
+    for (int state : {0, 1}) {
+        Results results = synthetic_results(setup, Larger{"both_in_state_0", 0, 0});
+        ASSERT_EQ(results.erase(Point{"A", "X", "rise", state, 0.5, 0.05}.key()), 1u);
+        EXPECT_THROW(build_cell_library(setup, two_by_three, results, 1.25, "sky130_fd_sc_hd__xor2_1"), std::runtime_error)
+            << state;
+    }
+}
