@@ -45,9 +45,15 @@ building the table lookup, and the rows F1 to F6 from the review of the first ce
      - Side states are derived from the function, and a cell with several states gets
        one conditional group per state with ``when`` and ``sdf_cond`` plus a default
        group holding the maximum.
-     - ``Arcs.Xor2``, ``Arcs.Aoi22``, ``Arcs.Mux2``, ``WrittenValue.LargestOfTwoStatesInBothOrders``.
-       The cells and the path cases are not built yet (``plan:cells:xor2_x1``,
-       ``plan:cells:aoi22_x1``, ``plan:paths:cases``).
+     - Side-state enumeration in ``Arcs.Aoi22ThreeStatesPerArcInOrder``, ``Arcs.Xor2``
+       and ``Arcs.Mux2``. The default group's maximum in
+       ``Staging/DefaultGroup.LargestDelayAndSlewPerPoint`` (the larger delay and slew in
+       either state, and each from a different state),
+       ``DefaultGroupInput.MissingPointOfEitherStateThrows`` and
+       ``WrittenValue.LargestOfTwoStatesInBothOrders``. aoi22_x1 is written with its
+       conditional groups and passes signoff's ``arcs`` items (run S1 of the
+       characterisation results). xor2_x1, mux2_x1 and the path cases are not built yet
+       (``plan:cells:xor2_x1``, ``plan:cells:mux2_x1``, ``plan:paths:cases``).
    * - R4
      - Two side states of xor2_x1 cross between index points. Each is nearly linear, so
        per-state sweeps add no point, and the written maximum misses by 6.8 percent.

@@ -10,6 +10,8 @@ A twin group with a `when` is compared with our group of an equivalent `when` wh
 |---|---|---|---|---|
 | inv_x1 | sky130_fd_sc_hd__inv_1 | 196 | 7.12 % | pass |
 | nand3_x2 | sky130_fd_sc_hd__nand3_2 | 588 | 17.83 % | pass |
+| inv_x8 | sky130_fd_sc_hd__inv_8 | 196 | 24.50 % | pass |
+| aoi22_x1 | sky130_fd_sc_hd__a22oi_1 | 784 | 20.32 % | pass |
 
 ## Medians per table
 
@@ -31,3 +33,23 @@ A twin group with a `when` is compared with our group of an equivalent `when` wh
 | nand3_x2 | C->Y | cell_fall | negative_unate | default | 49 | 14.54 % |
 | nand3_x2 | C->Y | rise_transition | negative_unate | default | 49 | 13.45 % |
 | nand3_x2 | C->Y | fall_transition | negative_unate | default | 49 | 10.19 % |
+| inv_x8 | A->Y | cell_rise | negative_unate | default | 49 | 38.90 % |
+| inv_x8 | A->Y | cell_fall | negative_unate | default | 49 | 12.89 % |
+| inv_x8 | A->Y | rise_transition | negative_unate | default | 49 | 25.40 % |
+| inv_x8 | A->Y | fall_transition | negative_unate | default | 49 | 10.99 % |
+| aoi22_x1 | A1->Y | cell_rise | negative_unate | default | 49 | 32.41 % |
+| aoi22_x1 | A1->Y | cell_fall | negative_unate | default | 49 | 9.86 % |
+| aoi22_x1 | A1->Y | rise_transition | negative_unate | default | 49 | 25.26 % |
+| aoi22_x1 | A1->Y | fall_transition | negative_unate | default | 49 | 5.45 % |
+| aoi22_x1 | A2->Y | cell_rise | negative_unate | default | 49 | 30.54 % |
+| aoi22_x1 | A2->Y | cell_fall | negative_unate | default | 49 | 12.26 % |
+| aoi22_x1 | A2->Y | rise_transition | negative_unate | default | 49 | 23.02 % |
+| aoi22_x1 | A2->Y | fall_transition | negative_unate | default | 49 | 6.04 % |
+| aoi22_x1 | B1->Y | cell_rise | negative_unate | default | 49 | 32.03 % |
+| aoi22_x1 | B1->Y | cell_fall | negative_unate | default | 49 | 12.38 % |
+| aoi22_x1 | B1->Y | rise_transition | negative_unate | default | 49 | 24.85 % |
+| aoi22_x1 | B1->Y | fall_transition | negative_unate | default | 49 | 9.48 % |
+| aoi22_x1 | B2->Y | cell_rise | negative_unate | default | 49 | 30.17 % |
+| aoi22_x1 | B2->Y | cell_fall | negative_unate | default | 49 | 16.04 % |
+| aoi22_x1 | B2->Y | rise_transition | negative_unate | default | 49 | 23.94 % |
+| aoi22_x1 | B2->Y | fall_transition | negative_unate | default | 49 | 9.80 % |
