@@ -45,7 +45,8 @@ std::vector<std::string> missing_grid_keys(const DeckSetup& setup, const Grid& g
 
 // Chunks per cell from each cell's estimated point time. The cell with the longest chunk is cut
 // into one more chunk while its chunks keep twice a model load of points, up to twice as many chunks
-// as workers, and the counts with the shortest estimated wall time are kept.
+// as workers or the cell count plus the worker count, whichever is more, and the counts with the
+// shortest estimated wall time are kept.
 std::map<std::string, size_t> chunk_counts(const std::map<std::string, double>& cell_seconds, int workers);
 
 // Chunked jobs for every cell's points, the longest first, in the folder <corner>/<cell>/<prefix>NN

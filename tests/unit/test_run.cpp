@@ -73,6 +73,30 @@ TEST(Chunks, NoMoreThanTwiceTheWorkers) {
         EXPECT_LE(total(chunk_counts({{"large", 10000}, {"other", 5000}}, workers)), 2u * size_t(workers)) << workers;
 }
 
+// Four cells on two workers, from run C2's point costs: one chunk per cell leaves aoi22_x1's
+// 2400 points on one worker, so it is cut, within two chunks beyond one per cell
+const std::map<std::string, double> four_cells = {
+    {"inv_x1", 200 * 0.071}, {"nand3_x2", 600 * 0.201}, {"inv_x8", 200 * 0.253}, {"aoi22_x1", 2400 * 0.149}};
+
+TEST(Chunks, FourCellsOnTwoWorkersCutTheLargest) {
+    auto counts = chunk_counts(four_cells, 2);
+    EXPECT_GE(counts.at("aoi22_x1"), 2u);
+    EXPECT_EQ(counts.at("inv_x1"), 1u);
+    EXPECT_LE(total(counts), 6u);
+}
+
+// One large cell beside five small ones is cut for two workers, though the six cells alone
+// exceed twice the workers, and never past the limit
+TEST(Chunks, NoMoreThanTheCellsAndOneMorePerWorker) {
+    std::map<std::string, double> cells = {{"large", 10000}};
+    for (int i = 0; i < 5; ++i) cells["small" + std::to_string(i)] = 30;
+    auto counts = chunk_counts(cells, 2);
+    EXPECT_EQ(total(counts), 7u);
+    EXPECT_EQ(counts.at("large"), 2u);
+    for (int workers : {1, 3, 8})
+        EXPECT_LE(total(chunk_counts(cells, workers)), std::max(2u * size_t(workers), 6u + size_t(workers))) << workers;
+}
+
 // Job plans
 
 TEST(Jobs, EveryPointOnceLongestFirst) {
