@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <filesystem>
+#include <regex>
 #include <set>
 #include <stdexcept>
 #include <toml++/toml.hpp>
@@ -177,6 +178,19 @@ std::vector<CellConfig> read_cell_config(const std::string& path) {
     if (!std::filesystem::is_regular_file(path))
         throw std::runtime_error(path + ": cannot open cell configuration");
     return ConfigReader(path).read();
+}
+
+std::string footprint_of(const std::string& cell) {
+    static const std::regex drive("_x[0-9]+$");
+    std::string footprint = std::regex_replace(cell, drive, "");
+    if (footprint == cell || footprint.empty())
+        throw std::runtime_error("cell " + cell + " has no drive suffix _xN to take its footprint from");
+    return footprint;
+}
+
+int drive_of(const std::string& cell) {
+    std::string footprint = footprint_of(cell);
+    return std::stoi(cell.substr(footprint.size() + 2));
 }
 
 }  // namespace huceff::characterise

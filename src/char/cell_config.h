@@ -20,4 +20,10 @@ struct CellConfig {
 // Cells in file order. Errors name the file and key, and a cell of several outputs is refused.
 std::vector<CellConfig> read_cell_config(const std::string& path);
 
+// Footprint shared by the drive strengths of a cell, inv_x8 giving inv; throws without _xN
+std::string footprint_of(const std::string& cell);
+
+// Drive strength N of a cell named with the suffix _xN; throws without it
+int drive_of(const std::string& cell);
+
 }  // namespace huceff::characterise

@@ -86,6 +86,7 @@ CharRun prepare_run(const CharOptions& options, const liberty::Library& kit, con
         setup.point_template = read_text(options.templates + "/point.sp");
         setup.spiceinit = read_text(options.templates + "/spiceinit");
         setup.step_scale = options.step_scale;
+        setup.drive = drive_of(cell.name);
         run.point_seconds[cell.name] = estimated_point_seconds(kit::read_subckt_devices(setup.netlist, cell.name).size());
         run.setups[cell.name] = setup;
 

@@ -29,6 +29,7 @@ struct DeckSetup {
     std::string point_template;
     std::string spiceinit;
     double step_scale = 1;  // time step limit as a share of the usual one
+    int drive = 1;  // drive strength of the cell, from its name's _xN suffix
 };
 
 struct Job {

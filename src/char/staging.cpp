@@ -32,14 +32,6 @@ const Result& result_at(const Results& results, const Point& point) {
 
 }  // namespace
 
-std::string footprint_of(const std::string& cell) {
-    static const std::regex drive("_x[0-9]+$");
-    std::string footprint = std::regex_replace(cell, drive, "");
-    if (footprint == cell || footprint.empty())
-        throw std::runtime_error(fmt::format("cell {} has no drive suffix _xN to take its footprint from", cell));
-    return footprint;
-}
-
 double written_value(const Arc& arc, const std::string& output_edge, bool delay, const Results& results, double slew,
                      double load, int state) {
     if (arc.states.empty() || state >= int(arc.states.size()))

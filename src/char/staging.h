@@ -15,9 +15,6 @@ namespace huceff::characterise {
 liberty::Library build_cell_library(const DeckSetup& setup, const Grid& grid, const Results& results,
                                     double area_um2, const std::string& twin);
 
-// Footprint shared by the drive strengths of a cell, inv_x8 giving inv; throws without _xN
-std::string footprint_of(const std::string& cell);
-
 // Side states with a timing group of their own, then -1 for the default group
 std::vector<int> written_states(const Arc& arc);
 

@@ -328,6 +328,12 @@ TEST(CellLibrary, FootprintFromTheDriveSuffix) {
     EXPECT_THROW(footprint_of("nand3"), std::runtime_error);
     EXPECT_THROW(footprint_of("nand3_x"), std::runtime_error);
     EXPECT_THROW(footprint_of("_x2"), std::runtime_error);
+
+    EXPECT_EQ(drive_of("inv_x1"), 1);
+    EXPECT_EQ(drive_of("inv_x8"), 8);
+    EXPECT_EQ(drive_of("aoi22_x12"), 12);
+    EXPECT_THROW(drive_of("nand3"), std::runtime_error);
+    EXPECT_THROW(drive_of("nand3_x"), std::runtime_error);
 }
 
 TEST(CellLibrary, WrittenAndReadBack) {

@@ -93,6 +93,7 @@ struct Block {
     Measure delay;
     Measure slew;
     std::vector<std::string> lines;
+    double step = 0;
     double stop = 0;
     std::string final_node;  // output whose last value is echoed
 };
@@ -120,6 +121,7 @@ std::map<std::string, Block> parse_deck(const std::string& deck) {
             auto equals = second.find('=');
             block.parameters[second.substr(0, equals)] = std::stod(second.substr(equals + 1));
         } else if (first == "tran") {
+            block.step = std::stod(second);
             words >> block.stop;
         } else if (first == "meas" && line.find("_d trig") != std::string::npos) {
             block.delay = parse_measure(line);
@@ -365,6 +367,21 @@ TEST(Deck, RetryDoublesStopTime) {
     auto once = parse_deck(render_deck(setup, {inverter_rise}, "j00", 1));
     auto twice = parse_deck(render_deck(setup, {inverter_rise}, "j00.retry1", 2));
     expect_relative(twice.at(inverter_rise.key()).stop, 2 * once.at(inverter_rise.key()).stop, "stop");
+}
+
+// Step and stop at slew 0.3 ns and 0.2 pF. The output edge is 12 kOhm over the drive above x2,
+// times the load and 2 fF, plus 5 % of the 0.5 ns ramp and 5 ps. The step is an edge over 200,
+// the stop 50 ps, the ramp, three output times and 0.2 ns.
+TEST(Deck, StepAndStopFollowTheDrive) {
+    DeckSetup setup = make_setup("inv_x1", Thresholds{});
+    Point point{"A", "Y", "rise", 0, 0.3, 0.2};
+    for (auto [drive, step, stop] : {std::tuple{1, 12.27e-12, 8.022e-9}, std::tuple{2, 12.27e-12, 8.022e-9},
+                                     std::tuple{8, 3.18e-12, 2.568e-9}}) {
+        setup.drive = drive;
+        const Block& block = parse_deck(render_deck(setup, {point}, "j00", 1)).at(point.key());
+        expect_relative(block.step, step, "step at drive " + std::to_string(drive));
+        expect_relative(block.stop, stop, "stop at drive " + std::to_string(drive));
+    }
 }
 
 TEST(Deck, Nand3SideInputsHeldHigh) {
