@@ -27,9 +27,10 @@ namespace {
 
 using Clock = std::chrono::steady_clock;
 
-// Output edge scale: a pessimistic drive resistance for x1 and x2 cells times the load,
-// plus the share of a slow input ramp that the output follows. Stronger cells divide the
-// resistance by their drive over 2, which gives inv_x8 about the step resolution of inv_x1.
+// Output edge scale: a drive resistance times the load, plus the share of a slow input ramp
+// that the output follows. 12 kOhm is pessimistic for x1 cells and near the resistance of the
+// nand3_x2 stack, so cells up to x2 keep it and stronger cells divide it by their drive, which
+// gives inv_x8 about the step resolution of inv_x1.
 constexpr double drive_resistance_estimate = 12e3;  // ohm
 constexpr double self_capacitance_estimate = 2e-15;  // farad
 constexpr double settle_time = 50e-12;  // second, before the ramp
@@ -127,7 +128,7 @@ std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points
         double ramp = point.slew * setup.time_unit * header.slew_derate_from_library / ((upper_percent - lower_percent) / 100.0);
         double load = point.load * setup.capacitance_unit;
 
-        double drive_resistance = drive_resistance_estimate * std::min(1.0, 2.0 / double(std::max(1, setup.drive)));
+        double drive_resistance = setup.drive > 2 ? drive_resistance_estimate / setup.drive : drive_resistance_estimate;
         double output_time = drive_resistance * (load + self_capacitance_estimate);
         double edge = output_time + 0.05 * ramp + 5e-12;
         double step = edge / step_divisor * setup.step_scale;

@@ -369,14 +369,14 @@ TEST(Deck, RetryDoublesStopTime) {
     expect_relative(twice.at(inverter_rise.key()).stop, 2 * once.at(inverter_rise.key()).stop, "stop");
 }
 
-// Step and stop at slew 0.3 ns and 0.2 pF. The output edge is 12 kOhm over the drive above x2,
+// Step and stop at slew 0.3 ns and 0.2 pF. The output edge is 12 kOhm, over the drive above x2,
 // times the load and 2 fF, plus 5 % of the 0.5 ns ramp and 5 ps. The step is an edge over 200,
 // the stop 50 ps, the ramp, three output times and 0.2 ns.
 TEST(Deck, StepAndStopFollowTheDrive) {
     DeckSetup setup = make_setup("inv_x1", Thresholds{});
     Point point{"A", "Y", "rise", 0, 0.3, 0.2};
     for (auto [drive, step, stop] : {std::tuple{1, 12.27e-12, 8.022e-9}, std::tuple{2, 12.27e-12, 8.022e-9},
-                                     std::tuple{8, 3.18e-12, 2.568e-9}}) {
+                                     std::tuple{4, 3.18e-12, 2.568e-9}, std::tuple{8, 1.665e-12, 1.659e-9}}) {
         setup.drive = drive;
         const Block& block = parse_deck(render_deck(setup, {point}, "j00", 1)).at(point.key());
         expect_relative(block.step, step, "step at drive " + std::to_string(drive));
