@@ -6,7 +6,8 @@ through it. A second set of cases came later from reading the plan and the
 specification. This table keeps every finding with its severity, the fix or the
 reason for none, and the test or run that covers it. A part that is not built yet
 names the row of ``signoff/pending`` that holds it. The rows L1 to L5 came from
-building the table lookup, and the rows F1 to F6 from the review of the first cells.
+building the table lookup, the rows F1 to F6 from the review of the first cells, and
+the rows N1 to N4 from building inv_x8 and aoi22_x1.
 
 .. list-table::
    :header-rows: 1
@@ -257,3 +258,40 @@ building the table lookup, and the rows F1 to F6 from the review of the first ce
      - Only a row whose NAME matches the library's name in signoff, ``huceff_sky130``,
        with ``*`` allowed, leaves a cell out.
      - ``Pending.CellAbsentOnlyForThisLibrary``.
+   * - N1
+     - inv_x8's loads reach 1036 fF. After the refinement budget of three points per axis,
+       ``cell_fall`` between 290 and 1036 fF still missed the specification's limit by
+       1.10 times, so the grid check would fail.
+     - high
+     - Once the budget is spent, up to two more rounds add a point each at the worst
+       probe beyond the specification's limit. inv_x8 gained the load 476 fF.
+     - ``Refinement.BudgetMeetsTheLimit``, ``Refinement.OneRoundPastTheBudget``,
+       ``Refinement.TwoRoundsPastTheBudgetAtMost``, and runs R3 and G6 of the
+       characterisation results.
+   * - N2
+     - The time step limit came from a 12 kOhm drive estimate for every cell, so
+       inv_x8's step was a large share of its fast edge. Halving it moved a slew by
+       0.42 percent, over the plan's 0.1 percent.
+     - medium
+     - Cells stronger than x2 divide the estimate by their drive.
+     - ``Deck.StepAndStopFollowTheDrive``, ``CellLibrary.FootprintFromTheDriveSuffix``,
+       and run T2 of the characterisation results.
+   * - N3
+     - With four cells on two workers, the chunk limit of twice the workers left one
+       chunk per cell, and aoi22_x1's 2400 points ran in one session of 494 s while
+       the other worker idled.
+     - medium
+     - The limit is twice the workers or the cell count plus the worker count,
+       whichever is more.
+     - ``Chunks.FourCellsOnTwoWorkersCutTheLargest``,
+       ``Chunks.NoMoreThanTheCellsAndOneMorePerWorker``, and run C2 of the
+       characterisation results.
+   * - N4
+     - ABC's ``abc -liberty`` cannot map onto our cells, whose set has no buffer and
+       no two-input AND, NAND, OR or NOR gate, and ``abc -g`` picks no drive strength.
+     - medium
+     - The mapping test maps with ``abc -g NAND,AOI4`` and places the gates as
+       nand3_x2, aoi22_x1 and inv_x1. inv_x8 is merged but not placed.
+     - ``ScriptMapping.CommittedLibrariesMergeMapAndPass``,
+       ``ScriptMapping.WrongAoiFunctionFailsTheProof``, and the pending rows
+       ``miss:mapping:abc-liberty`` and ``miss:mapping:inv_x8``.

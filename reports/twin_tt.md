@@ -33,10 +33,10 @@ A twin group with a `when` is compared with our group of an equivalent `when` wh
 | nand3_x2 | C->Y | cell_fall | negative_unate | default | 49 | 14.54 % |
 | nand3_x2 | C->Y | rise_transition | negative_unate | default | 49 | 13.45 % |
 | nand3_x2 | C->Y | fall_transition | negative_unate | default | 49 | 10.19 % |
-| inv_x8 | A->Y | cell_rise | negative_unate | default | 49 | 38.90 % |
+| inv_x8 | A->Y | cell_rise | negative_unate | default | 49 | 38.89 % |
 | inv_x8 | A->Y | cell_fall | negative_unate | default | 49 | 12.89 % |
-| inv_x8 | A->Y | rise_transition | negative_unate | default | 49 | 25.40 % |
-| inv_x8 | A->Y | fall_transition | negative_unate | default | 49 | 10.99 % |
+| inv_x8 | A->Y | rise_transition | negative_unate | default | 49 | 25.41 % |
+| inv_x8 | A->Y | fall_transition | negative_unate | default | 49 | 11.27 % |
 | aoi22_x1 | A1->Y | cell_rise | negative_unate | default | 49 | 32.41 % |
 | aoi22_x1 | A1->Y | cell_fall | negative_unate | default | 49 | 9.86 % |
 | aoi22_x1 | A1->Y | rise_transition | negative_unate | default | 49 | 25.26 % |
