@@ -48,8 +48,8 @@ std::map<std::string, size_t> chunk_counts(const std::map<std::string, double>& 
     auto best = counts;
     double best_wall = estimated_wall_seconds(cell_seconds, counts, workers);
 
-    // Up to twice as many chunks as workers, or one more per worker than there are cells where
-    // that is more, so that a large cell is still cut when the cells alone fill the workers twice
+    // Up to twice as many chunks as workers, or the cells plus the workers where that is more,
+    // so that a large cell is still cut when the cells alone fill the workers twice
     size_t pool = size_t(std::max(1, workers));
     size_t limit = std::max(2 * pool, counts.size() + pool);
     size_t total = counts.size();
