@@ -188,19 +188,26 @@ TEST(Refinement, FailedGridPointStaysMissing) {
 
 namespace {
 
-// Slew index after a refinement of a slew curvature from two slews and two loads
-size_t refined_slews(const std::string& name, double curvature) {
+// Slew index and printout of a refinement of a slew curvature from two slews and two loads
+struct Refined {
+    size_t slews = 0;
+    std::string output;
+};
+
+Refined refine_curvature(const std::string& name, double curvature) {
     ScratchFolder folder(name);
     auto runner = std::make_shared<FakeRunner>();
     runner->formulas = {{"inv_x1", [curvature](double slew, double load) { return 0.02 + curvature * slew * slew + 3 * load; }}};
     CharRun run = run_of({"inv_x1"}, Grid{{0.1, 1.5}, {0.001, 0.1}}, folder.path(), runner);
 
     std::string grids = folder.path() + "/grids.toml";
+    testing::internal::CaptureStdout();
     Refinement refinement = refine_cells(run, run.grids, grids, corner, limits);
+    Refined refined{run.grids.at("inv_x1").slews.size(), testing::internal::GetCapturedStdout()};
     EXPECT_TRUE(refinement.incomplete.empty()) << name;
     EXPECT_EQ(run.grids.at("inv_x1").loads.size(), 2u) << name;
     EXPECT_EQ(read_grids(grids, corner).at("inv_x1").slews, run.grids.at("inv_x1").slews) << name;
-    return run.grids.at("inv_x1").slews.size();
+    return refined;
 }
 
 }  // namespace
@@ -209,30 +216,24 @@ size_t refined_slews(const std::string& name, double curvature) {
 // points, and past it only while a probe misses the specification's limit, at most by two
 
 TEST(Refinement, BudgetMeetsTheLimit) {
-    testing::internal::CaptureStdout();
-    size_t slews = refined_slews("budget", 0.06);
-    std::string output = testing::internal::GetCapturedStdout();
-    EXPECT_EQ(slews, 5u) << output;
-    EXPECT_EQ(output.find("past the budget"), std::string::npos) << output;
+    Refined refined = refine_curvature("budget", 0.06);
+    EXPECT_EQ(refined.slews, 5u) << refined.output;
+    EXPECT_EQ(refined.output.find("past the budget"), std::string::npos) << refined.output;
 }
 
 TEST(Refinement, OneRoundPastTheBudget) {
-    testing::internal::CaptureStdout();
-    size_t slews = refined_slews("one_past", 0.07);
-    std::string output = testing::internal::GetCapturedStdout();
-    EXPECT_EQ(slews, 6u) << output;
-    EXPECT_NE(output.find("round 1 past the budget of inv_x1"), std::string::npos) << output;
-    EXPECT_EQ(output.find("round 2 past the budget"), std::string::npos) << output;
+    Refined refined = refine_curvature("one_past", 0.07);
+    EXPECT_EQ(refined.slews, 6u) << refined.output;
+    EXPECT_NE(refined.output.find("round 1 past the budget of inv_x1"), std::string::npos) << refined.output;
+    EXPECT_EQ(refined.output.find("round 2 past the budget"), std::string::npos) << refined.output;
 }
 
 TEST(Refinement, TwoRoundsPastTheBudgetAtMost) {
-    testing::internal::CaptureStdout();
-    size_t slews = refined_slews("two_past", 0.3);
-    std::string output = testing::internal::GetCapturedStdout();
-    EXPECT_EQ(slews, 7u) << output;
-    EXPECT_NE(output.find("inv_x1 still has 8 misses beyond the specification's limit after 2 rounds past the budget, worst 1.14 of it"),
+    Refined refined = refine_curvature("two_past", 0.3);
+    EXPECT_EQ(refined.slews, 7u) << refined.output;
+    EXPECT_NE(refined.output.find("inv_x1 still has 8 misses beyond the specification's limit after 2 rounds past the budget, worst 1.14 of it"),
               std::string::npos)
-        << output;
+        << refined.output;
 }
 
 // Probe tables of a two-state arc
