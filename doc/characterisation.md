@@ -54,7 +54,7 @@ The capacitance items compare within a factor of 1.35 only. Signoff's charge ove
 | inv_x8 A | 17.14 fF | 17.13 fF |
 | aoi22_x1 A1, A2, B1, B2 | 2.123, 2.075, 2.143, 2.094 fF | 1.514 to 2.127, 1.885 to 2.084, 1.397 to 2.143, 1.405 to 2.108 fF |
 
-Each fault of `signoff/huceff_sky130.toml` was caught on the item it names.
+Two faults of `signoff/huceff_sky130.toml` are for the `arcs` check, and both were caught there. The third, `lookup_index_transposed`, failed its lookup test with "four-corner table misread".
 
 | fault | caught by | table | ngspice | error | allowed |
 |---|---|---|---|---|---|
