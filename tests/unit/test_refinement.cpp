@@ -353,7 +353,6 @@ Checked check(CharRun& run, const std::string& limits) {
     return checked;
 }
 
-
 }  // namespace
 
 TEST(GridCheck, EveryCellInOneRun) {
