@@ -1,13 +1,12 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, by working concrete failing cases
-through it. A second set of cases came later from reading the plan and the
-specification. This table keeps every finding with its severity, the fix or the
-reason for none, and the test or run that covers it. A part that is not built yet
-names the row of ``signoff/pending`` that holds it. The rows L1 to L5 came from
-building the table lookup, the rows F1 to F6 from the review of the first cells, and
-the rows N1 to N4 from building inv_x8 and aoi22_x1.
+This table keeps each failing case found in the design of huceff, with its severity,
+the fix or the reason for none, and the test or run that covers it. A part that is not
+built yet names the row of ``signoff/pending`` that holds it. The rows R1 to R12 and C1
+to C4 are cases worked through the plan before the design, L1 to L5 came from building
+the table lookup, F1 to F6 from the review of the first cells, N1 to N4 from building
+inv_x8 and aoi22_x1, and V1 onwards from the review of the four cells.
 
 .. list-table::
    :header-rows: 1
@@ -118,8 +117,8 @@ the rows N1 to N4 from building inv_x8 and aoi22_x1.
    * - R12
      - The plain ``pfet_01v8`` at the twin's widths was expected to push inv_x1's twin
        median to 27 to 30 percent.
-     - high (claimed)
-     - None needed. Run W1 of the characterisation results gives the twin median of
+     - low
+     - None needed. The case was a claim that measurement refuted. Run W1 of the characterisation results gives the twin median of
        inv_x1 over 196 entries, far below that, so the sizes stay as the twins'.
      - ``huceff twin`` in every CI run, ``reports/twin_tt.md``.
    * - C1
@@ -271,11 +270,12 @@ the rows N1 to N4 from building inv_x8 and aoi22_x1.
    * - N2
      - The time step limit came from a 12 kOhm drive estimate for every cell, so
        inv_x8's step was a large share of its fast edge. Halving it moved a slew by
-       0.42 percent, over the plan's 0.1 percent.
+       0.42 percent, over our own bound of 0.1 percent.
      - medium
      - Cells stronger than x2 divide the estimate by their drive.
      - ``Deck.StepAndStopFollowTheDrive``, ``CellLibrary.FootprintFromTheDriveSuffix``,
-       and run T2 of the characterisation results.
+       and run T2 of the characterisation results. Halving the step still moves one
+       delay of inv_x8 by 0.1002 percent, listed as ``miss:time-step:inv_x8``.
    * - N3
      - With four cells on two workers, the chunk limit of twice the workers left one
        chunk per cell, and aoi22_x1's 2400 points ran in one session of 494 s while

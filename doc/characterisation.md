@@ -111,7 +111,7 @@ Runs T1 and T2 repeated the cells with the time step limit halved and were compa
 | T2 | inv_x8 | 440 | 0.1002 % | A-Y fall delay at 651 ps and 0.5 fF, 3.862 against 3.858 ps |
 | T2 | aoi22_x1 | 4800 | 0.058 % | A1-Y fall delay when A2 high and B1 B2 low, at 23 ps and 0.5 fF |
 
-The change of inv_x8 lies at the plan's bound of 0.1 percent, on a delay of 3.9 ps at the slowest slew and the smallest load, and `signoff/pending` holds it as `miss:time-step:inv_x8`. Before the step limit followed the drive, the same comparison of inv_x8 on commit 1ac2109 moved its fall slew at 651 ps and 1036 fF by 0.42 percent, because the 12 kOhm estimate made the step a large share of that cell's fast edge. Dividing the estimate by half the drive on commit 34dd828 still moved the fall delay at 23 ps and 1036 fF by 0.12 percent. The values of C8 differ from those of 1ac2109 by up to 0.65 percent. A coarser step was not studied.
+The change of inv_x8 lies at our own bound of 0.1 percent, on a delay of 3.9 ps at the slowest slew and the smallest load, and `signoff/pending` holds it as `miss:time-step:inv_x8`. Before the step limit followed the drive, the same comparison of inv_x8 on commit 1ac2109 moved its fall slew at 651 ps and 1036 fF by 0.42 percent, because the 12 kOhm estimate made the step a large share of that cell's fast edge. Dividing the estimate by half the drive on commit 34dd828 still moved the fall delay at 23 ps and 1036 fF by 0.12 percent. The values of C8 differ from those of 1ac2109 by up to 0.65 percent. A coarser step was not studied.
 
 ## Cost
 
@@ -137,7 +137,7 @@ The costs of aoi22_x1 include its 107 points that ran a second time. C2 ran besi
 
 G2 ran six jobs, three of aoi22_x1 of 442.5 s to 449.6 s, nand3_x2 in one of 373.3 s, inv_x8 in one of 265.3 s and inv_x1 in one of 37.5 s. Their 2014 s of work need at least 1007 s on two workers. The cost model of `huceff char` puts an inv_x8 point at 0.25 s against the 0.43 s measured at its finer step, so inv_x8 ran last and one worker was idle for the last 155 s. Before a large cell could be cut beyond twice the workers, the four cells made four chunks at two workers, and the one chunk of aoi22_x1's 2400 points took 493.9 s of a 494.2 s run on commit 662e7b3. The model load took a median of 7.0 s in C2 and 6.4 s in C8.
 
-The characterisation step of CI has 12 minutes on two cores. The four cells of C2 took 845 s of work in five jobs. mux2_x1 and xor2_x1 add 1200 and 800 points, which at the cost model of `huceff char` (0.20 and 0.18 s per point for 12 and 10 devices) come to about 380 s, so the six cells should take about 1225 s of work, about 10.2 minutes on two workers. That leaves under two minutes of the budget, and the two cells' real point costs, with their internal stage, are not known yet. The medians of nand3_x2, inv_x8 and aoi22_x1 cost over the 0.15 s on which the plan's CI budget rests, and `signoff/pending` holds this as `miss:cost:point-seconds`. The grid check has no budget of its own beyond the plan's 2 minutes for nand3_x2, and `signoff/pending` holds its cost as `miss:cost:grid-check`.
+The characterisation step of CI has 12 minutes on two cores. The four cells of C2 took 845 s of work in five jobs. mux2_x1 and xor2_x1 add 1200 and 800 points, which at the cost model of `huceff char` (0.20 and 0.18 s per point for 12 and 10 devices) come to about 380 s, so the six cells should take about 1225 s of work, about 10.2 minutes on two workers. That leaves under two minutes of the budget, and the two cells' real point costs, with their internal stage, are not known yet. The medians of nand3_x2, inv_x8 and aoi22_x1 cost over our own budget of 0.15 s per point, on which the CI time budget rests, and `signoff/pending` holds this as `miss:cost:point-seconds`. The grid check has no budget beyond our own 2 minutes for nand3_x2, and `signoff/pending` holds its cost as `miss:cost:grid-check`.
 
 ## Fault builds
 
