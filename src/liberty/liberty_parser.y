@@ -96,8 +96,36 @@ using huceff::liberty::detail::Position;
 using huceff::liberty::detail::Token;
 using huceff::liberty::detail::TokenKind;
 
+std::string symbol_text(yysymbol_kind_t symbol);
+
 void liberty_error(LIBERTY_LTYPE* location, yyscan_t, ParseState& state, const char* message) {
     state.fail(Position{location->first_line, location->first_column}, message);
+}
+
+// Name of the token the scanner gave last, with its text for a word or number
+std::string found_text(const ParseState& state, yysymbol_kind_t symbol) {
+    std::string found = symbol_text(symbol);
+    const Token& token = state.token;
+    if (symbol == YYSYMBOL_WORD || symbol == YYSYMBOL_NUMBER)
+        found += " '" + std::string(token.text, std::min<std::size_t>(token.length, 40)) + "'";
+    return found;
+}
+
+// The error for a statement without ';', placed right after it rather than at the token that follows
+void fail_missing_semicolon(ParseState& state, yysymbol_kind_t symbol, const LIBERTY_LTYPE& where) {
+    const Attribute& last = state.open_attributes[state.open_groups.size() - 1].back();
+    state.fail(state.previous_end, "missing ';' after " + last.name + " (found " + found_text(state, symbol) +
+                                       " at line " + std::to_string(where.first_line) + ", column " +
+                                       std::to_string(where.first_column) + ")");
+}
+
+// A simple attribute without ';' ends at the end of its line, its group or the file. The token
+// after it is the parser's lookahead, which bison has read because the same state shifts a ';'.
+bool simple_ended(ParseState& state, int lookahead, yysymbol_kind_t symbol, const LIBERTY_LTYPE& where) {
+    if (state.failed || lookahead == '}' || lookahead == LIBERTY_END || where.first_line > state.previous_end.line)
+        return true;
+    fail_missing_semicolon(state, symbol, where);
+    return false;
 }
 
 Token span(const Token& first, const Token& last, TokenKind kind) {
@@ -240,17 +268,21 @@ statements
     | statements closed_statement
     ;
 
-/* A statement may leave out its ';' only when it is the last one of its group */
+/* A statement may leave out its ';' when it is the last one of its group, and a simple attribute
+   also when the next statement starts on a later line */
 closed_statement
     : simple ';'
+    | simple {
+          if (!simple_ended(state, yychar, YYTRANSLATE(yychar), yylloc))
+              YYABORT;
+      }
     | complex ';'
     | group
     | group ';'
     ;
 
 open_statement
-    : simple { state.open_statement = true; }
-    | complex { state.open_statement = true; }
+    : complex { state.open_statement = true; }
     ;
 
 simple
@@ -311,8 +343,8 @@ std::string symbol_text(yysymbol_kind_t symbol) {
 
 }  // namespace
 
-// Names the unexpected token with its text. A missing ';' is placed right after the attribute
-// that lacks it, rather than at the next line's first word.
+// Names the unexpected token with its text. A complex attribute without ';' that is not the last
+// statement of its group gets the missing ';' error.
 static int yyreport_syntax_error(const yypcontext_t* context, yyscan_t, ParseState& state) {
     if (state.failed)
         return 0;
@@ -322,20 +354,12 @@ static int yyreport_syntax_error(const yypcontext_t* context, yyscan_t, ParseSta
     yysymbol_kind_t unexpected = yypcontext_token(context);
     const LIBERTY_LTYPE& where = *yypcontext_location(context);
 
-    std::string found = symbol_text(unexpected);
-    const Token& token = state.token;
-    if (unexpected == YYSYMBOL_WORD || unexpected == YYSYMBOL_NUMBER)
-        found += " '" + std::string(token.text, std::min<std::size_t>(token.length, 40)) + "'";
-
     if (state.open_statement && unexpected != YYSYMBOL_YYEOF) {
-        const Attribute& last = state.open_attributes[state.open_groups.size() - 1].back();
-        state.fail(state.previous_end, "missing ';' after " + last.name + " (found " + found +
-                                           " at line " + std::to_string(where.first_line) + ", column " +
-                                           std::to_string(where.first_column) + ")");
+        fail_missing_semicolon(state, unexpected, where);
         return 0;
     }
 
-    std::string message = "syntax error, unexpected " + found;
+    std::string message = "syntax error, unexpected " + found_text(state, unexpected);
     if (count > 0 && count <= 5) {
         message += ", expecting ";
         for (int i = 0; i < count; ++i) {

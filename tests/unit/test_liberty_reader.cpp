@@ -147,15 +147,82 @@ TEST(LibertyTree, CommentsAroundTheLibraryBelongToIt) {
     EXPECT_EQ(root.comments, (std::vector<std::string>{"before", "inside", "after"}));
 }
 
-TEST(LibertyTree, SemicolonOptionalOnlyBeforeClosingBrace) {
+TEST(LibertyTree, SemicolonOptionalBeforeClosingBrace) {
     Group root = read_tree_text("library (a) {\n  cell (b) {\n    area : 2\n  }\n  time_unit : \"1ns\"\n}\n", "a.lib");
     EXPECT_EQ(attribute(only_group(root, "cell"), "area").values[0].number, 2.0);
     EXPECT_EQ(attribute(root, "time_unit").values[0].text, "1ns");
 
-    EXPECT_EQ(read_error("library (a) {\n  area : 2\n  time_unit : \"1ns\";\n}\n"),
-              "text.lib:2:11: missing ';' after area (found word 'time_unit' at line 3, column 3)");
+    root = read_tree_text("library (a) { area : 2 }", "a.lib");
+    EXPECT_EQ(attribute(root, "area").values[0].number, 2.0);
+    root = read_tree_text("library (a) {\n  capacitive_load_unit (1, pf) }\n", "a.lib");
+    EXPECT_EQ(attribute(root, "capacitive_load_unit").values[1].text, "pf");
+}
+
+// A simple attribute also ends at the end of its line, and a complex one does not
+TEST(LibertyTree, SimpleAttributeEndsAtLineEnd) {
+    Group root = read_tree_text("library (a) {\n  area : 2\n  time_unit : \"1ns\";\n}\n", "a.lib");
+    EXPECT_EQ(attribute(root, "area").values[0].number, 2.0);
+    EXPECT_EQ(attribute(root, "time_unit").values[0].text, "1ns");
+    EXPECT_EQ(attribute(root, "time_unit").where.line, 3);
+
+    root = read_tree_text("library (a) {\r\n  when : \"A & B\"\r\n  cell (b) { }\r\n}\r\n", "a.lib");
+    EXPECT_EQ(attribute(root, "when").values[0].text, "A & B");
+    EXPECT_EQ(only_group(root, "cell").names[0], "b");
+
+    // The line may end in a comment, or inside one
+    root = read_tree_text("library (a) {\n  area : 2 // layout\n  leak : 3 /* two\n lines */ cap : 4;\n}\n", "a.lib");
+    EXPECT_EQ(attribute(root, "leak").values[0].number, 3.0);
+    EXPECT_EQ(attribute(root, "cap").values[0].number, 4.0);
+
+    EXPECT_EQ(read_error("library (a) {\n  area : 2 time_unit : \"1ns\";\n}\n"),
+              "text.lib:2:11: missing ';' after area (found word 'time_unit' at line 2, column 12)");
+    EXPECT_EQ(read_error("library (a) {\n  area : 2 /* layout */ time_unit : \"1ns\";\n}\n"),
+              "text.lib:2:11: missing ';' after area (found word 'time_unit' at line 2, column 25)");
+    EXPECT_EQ(read_error("library (a) {\n  when : \"A\" cell (b) { }\n}\n"),
+              "text.lib:2:13: missing ';' after when (found word 'cell' at line 2, column 14)");
+    EXPECT_EQ(read_error("library (a) {\n  area : 2 )\n}\n"),
+              "text.lib:2:11: missing ';' after area (found ')' at line 2, column 12)");
+    EXPECT_EQ(read_error("library (a) {\n  area : 2\n  )\n}\n"),
+              "text.lib:3:3: syntax error, unexpected ')', expecting '}'");
+
     EXPECT_EQ(read_error("library (a) {\n  index_1 (\"1\") time_unit : \"1ns\";\n}\n"),
               "text.lib:2:16: missing ';' after index_1 (found word 'time_unit' at line 2, column 17)");
+    EXPECT_EQ(read_error("library (a) {\n  index_1 (\"1\")\n  time_unit : \"1ns\";\n}\n"),
+              "text.lib:2:16: missing ';' after index_1 (found word 'time_unit' at line 3, column 3)");
+}
+
+// Values of attributes without ';' reach the model as those with one
+TEST(LibertyTree, LineEndedAttributesReachTheModel) {
+    Library library = read_library(cases + "line_ended.lib");
+    EXPECT_EQ(library.header.time_unit, "1ns");
+    EXPECT_EQ(library.header.default_operating_conditions, "tt");
+    ASSERT_EQ(library.cells.size(), 1u);
+    const Cell& cell = library.cells[0];
+    EXPECT_EQ(cell.area, 2.5);
+    EXPECT_EQ(cell.cell_leakage_power, 0.75);
+    ASSERT_EQ(cell.leakage_power.size(), 1u);
+    EXPECT_EQ(cell.leakage_power[0].when, "!A");
+    EXPECT_EQ(cell.leakage_power[0].value, 0.5);
+
+    const Pin* input = cell.find_pin("A");
+    ASSERT_NE(input, nullptr);
+    EXPECT_EQ(input->direction, "input");
+    EXPECT_EQ(input->capacitance, 0.002);
+
+    const Pin* output = cell.find_pin("Y");
+    ASSERT_NE(output, nullptr);
+    EXPECT_EQ(output->function, "!A");
+    ASSERT_EQ(output->timing.size(), 1u);
+    const TimingGroup& timing = output->timing[0];
+    EXPECT_EQ(timing.when, "((A | B)& C)");
+    EXPECT_EQ(timing.sdf_cond, "A_ACCESS");
+    ASSERT_NE(timing.find_table("cell_rise"), nullptr);
+    EXPECT_EQ(timing.find_table("cell_rise")->values, std::vector<double>{0.125});
+
+    library = read_library(cases + "missing_semicolon.lib");
+    ASSERT_EQ(library.cells.size(), 1u);
+    EXPECT_EQ(library.cells[0].area, 3.75);
+    EXPECT_EQ(library.cells[0].cell_leakage_power, 0.5);
 }
 
 TEST(LibertyTree, ReadsNumberForms) {
@@ -231,7 +298,10 @@ TEST_P(LibertyBadFile, FailsWithFileLineAndColumn) {
 INSTANTIATE_TEST_SUITE_P(
     Cases, LibertyBadFile,
     testing::Values(BadCase{"truncated_group.lib", 9, 1, "group cell from line 4 is not closed"},
-                    BadCase{"missing_semicolon.lib", 4, 16, "missing ';' after area"},
+                    BadCase{"semicolon_same_line.lib", 4, 16,
+                            "missing ';' after area (found word 'cell_leakage_power' at line 4, column 17)"},
+                    BadCase{"complex_line_ended.lib", 3, 31,
+                            "missing ';' after capacitive_load_unit (found word 'time_unit' at line 4, column 3)"},
                     BadCase{"missing_parenthesis.lib", 5, 20, "unexpected ';', expecting ')'"},
                     BadCase{"unterminated_string.lib", 5, 18, "unterminated string"},
                     BadCase{"unterminated_comment.lib", 4, 5, "unterminated comment"},
@@ -311,7 +381,7 @@ TEST(LibertyInclude, ErrorInIncludedFileNamesThatFile) {
         FAIL() << "read a broken included file";
     } catch (const ReadError& error) {
         EXPECT_EQ(std::string(error.what()), cases + "include_broken.lib:3:14: missing ';' after area "
-                                                     "(found word 'pin' at line 4, column 3)");
+                                                     "(found word 'pin' at line 3, column 15)");
     }
 }
 

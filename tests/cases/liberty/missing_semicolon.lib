@@ -1,4 +1,4 @@
-/* Missing semicolon at the end of line 4 */
+/* area on line 4 has no ';' and ends at the end of its line, which is legal */
 library (semicolon) {
   cell (inv) {
     area : 3.75
