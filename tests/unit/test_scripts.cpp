@@ -8,6 +8,7 @@
 #include <fstream>
 #include <iterator>
 #include <string>
+#include <utility>
 
 namespace {
 
@@ -73,16 +74,19 @@ TEST(ScriptStep, MissingCommandFails) {
 
 // scripts/require-tools
 
-TEST(ScriptRequireTools, MissingKitFailsWithItsPath) {
-    const CommandResult result = run_command("PDK_ROOT=/nonexistent/nokit " + script("require-tools"));
-    EXPECT_NE(result.status, 0);
-    EXPECT_NE(result.output.find("/nonexistent/nokit/sky130A"), std::string::npos) << result.output;
-}
-
-TEST(ScriptRequireTools, UnsetPdkRootFails) {
-    const CommandResult result = run_command("env -u PDK_ROOT " + script("require-tools"));
-    EXPECT_NE(result.status, 0);
-    EXPECT_NE(result.output.find("PDK_ROOT is not set"), std::string::npos) << result.output;
+// Each unset or missing root, with the words that name it
+TEST(ScriptRequireTools, MissingKitOrFlowIsNamed) {
+    const std::pair<const char*, const char*> cases[] = {
+        {"PDK_ROOT=/nonexistent/nokit", "/nonexistent/nokit/sky130A"},
+        {"env -u PDK_ROOT", "PDK_ROOT is not set"},
+        {"FLOW_HOME=/nonexistent/nokit", "/nonexistent/nokit/platforms not found"},
+        {"env -u FLOW_HOME", "FLOW_HOME is not set"},
+    };
+    for (const auto& [environment, expected] : cases) {
+        const CommandResult result = run_command(std::string(environment) + " " + script("require-tools"));
+        EXPECT_NE(result.status, 0) << environment;
+        EXPECT_NE(result.output.find(expected), std::string::npos) << environment << "\n" << result.output;
+    }
 }
 
 TEST(ScriptRequireTools, MissingToolsAreNamed) {
