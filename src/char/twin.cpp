@@ -55,10 +55,36 @@ struct Pairing {
     std::vector<const liberty::TimingGroup*> our_groups;
 };
 
+// Our group of a twin group's condition, which must be exactly one
+const liberty::TimingGroup* condition_partner(const liberty::TimingGroup& twin,
+                                              const std::vector<const liberty::TimingGroup*>& conditionals,
+                                              const std::string& where, const std::string& twin_name) {
+    std::string twin_group = "twin " + twin_name + " group " + twin_group_label(twin);
+    std::vector<const liberty::TimingGroup*> matches;
+    try {
+        for (const auto* group : conditionals)
+            if (same_condition(twin.when, group->when))
+                matches.push_back(group);
+    } catch (const std::runtime_error& error) {
+        throw std::runtime_error(where + ": " + twin_group + ": " + error.what());
+    }
+
+    if (matches.empty()) {
+        std::string ours;
+        for (const auto* group : conditionals)
+            ours += (ours.empty() ? "" : ", ") + group->when;
+        throw std::runtime_error(where + ": " + twin_group + " matches none of our conditions (" +
+                                 (ours.empty() ? "we have none" : ours) + ")");
+    }
+    if (matches.size() > 1)
+        throw std::runtime_error(where + ": our cell has several groups of the condition of " + twin_group);
+    return matches.front();
+}
+
 // Pairings of one arc, so that every twin group enters exactly once
 std::vector<Pairing> pair_groups(const std::vector<const liberty::TimingGroup*>& twin_groups,
                                  const std::vector<const liberty::TimingGroup*>& our_groups,
-                                 const std::string& where) {
+                                 const std::string& where, const std::string& twin_name) {
     // Our default and conditional groups
     std::vector<const liberty::TimingGroup*> defaults, conditionals;
     for (const auto* group : our_groups)
@@ -70,39 +96,43 @@ std::vector<Pairing> pair_groups(const std::vector<const liberty::TimingGroup*>&
     std::set<std::string> twin_senses;
     for (size_t i = 0; i < twin_groups.size(); ++i) {
         twin_senses.insert(twin_groups[i]->timing_sense);
-        for (size_t j = 0; j < i; ++j)
-            if (twin_groups[i]->timing_sense == twin_groups[j]->timing_sense &&
-                same_condition(twin_groups[i]->when, twin_groups[j]->when))
+        for (size_t j = 0; j < i; ++j) {
+            if (twin_groups[i]->timing_sense != twin_groups[j]->timing_sense)
+                continue;
+            bool same = false;
+            try {
+                same = same_condition(twin_groups[i]->when, twin_groups[j]->when);
+            } catch (const std::runtime_error& error) {
+                throw std::runtime_error(where + ": twin " + twin_name + ": " + error.what());
+            }
+            if (same)
                 throw std::runtime_error(where + ": twin has several groups of sense " + twin_groups[i]->timing_sense +
                                          " and the same condition");
+        }
     }
     bool twin_split = twin_senses.size() > 1;
+    bool twin_conditions = std::any_of(twin_groups.begin(), twin_groups.end(),
+                                       [](const auto* group) { return !group->when.empty(); });
 
     // Our default group alone meets the pointwise maximum of a split twin
-    if (twin_split && conditionals.empty())
+    if (twin_split && conditionals.empty() && !twin_conditions)
         return {{twin_groups, defaults}};
 
     std::vector<Pairing> pairings;
     for (const auto* twin : twin_groups) {
         Pairing pairing{{twin}, {}};
 
-        // Equal condition first
-        if (!twin->when.empty())
-            for (const auto* group : conditionals)
-                if (same_condition(twin->when, group->when))
-                    pairing.our_groups.push_back(group);
-        if (pairing.our_groups.size() > 1)
-            throw std::runtime_error(where + ": our cell has several groups of the twin's condition " + twin->when);
-
-        // Then our groups of the same sense, or our default group
-        if (pairing.our_groups.empty() && twin_split) {
+        // Equal condition where the twin has one, else our groups of the same sense or our default group
+        if (!twin->when.empty()) {
+            pairing.our_groups = {condition_partner(*twin, conditionals, where, twin_name)};
+        } else if (twin_split) {
             for (const auto* group : conditionals)
                 if (group->timing_sense == twin->timing_sense)
                     pairing.our_groups.push_back(group);
             if (pairing.our_groups.empty())
                 throw std::runtime_error(where + ": our cell has no conditional group of sense " +
                                          twin->timing_sense);
-        } else if (pairing.our_groups.empty()) {
+        } else {
             if (defaults.empty())
                 throw std::runtime_error(where + ": our cell has no default group for the twin's " +
                                          twin_group_label(*twin));
@@ -289,7 +319,7 @@ TwinResult compare_with_twin(const liberty::Cell& ours, const liberty::Library& 
             if (our_groups.empty())
                 throw std::runtime_error(where + ": our cell has no timing group of the twin's arc");
 
-            for (const auto& pairing : pair_groups(twin_groups, our_groups, where)) {
+            for (const auto& pairing : pair_groups(twin_groups, our_groups, where, twin_cell)) {
                 std::string twin_label = joined_label(pairing.twin_groups, twin_group_label);
                 std::string our_label = joined_label(pairing.our_groups, our_group_label);
                 std::string pair_where = where + " (twin " + twin_label + ", ours " + our_label + ")";
@@ -405,11 +435,11 @@ std::string format_twin_report(const std::vector<TwinResult>& results, const std
     text += fmt::format("Each delay and slew entry of the twin's shipped tables is compared once with our table at "
                         "the same index point. The error of an entry is (ours - twin) / twin, and a cell passes "
                         "when the median of the absolute errors over all its entries is at most {} %.\n\n", limit);
-    text += "A twin group with a `when` is compared with our group of an equivalent `when` where we have one. "
-            "Otherwise a twin group that is not split by sense is compared with our default group, and a twin group "
-            "split by sense with our conditional group of that sense (the pointwise maximum when we have several). "
-            "Where the twin splits by sense and we have no conditional group, our default group is compared with "
-            "the pointwise maximum of the twin's groups.\n\n";
+    text += "A twin group with a `when` is compared with our group of an equivalent `when`, and a cell without "
+            "one is an error. A twin group without `when` that is not split by sense is compared with our default "
+            "group, and a twin group split by sense with our conditional group of that sense (the pointwise maximum "
+            "when we have several). Where the twin splits by sense and we have no conditional group, our default "
+            "group is compared with the pointwise maximum of the twin's groups.\n\n";
 
     // Cells
     text += "| cell | twin | entries | median | result |\n|---|---|---|---|---|\n";

@@ -41,8 +41,8 @@ liberty::Table pointwise_maximum(const std::vector<const liberty::Table*>& table
 Grid twin_grid(const liberty::Library& kit, const std::string& twin);
 
 // Compares our cell with its twin so that each entry of the twin's delay and slew
-// tables enters the median once. A twin group with a `when` is paired first with
-// our group of an equivalent `when`. Otherwise a twin group of an arc that the twin
+// tables enters the median once. A twin group with a `when` is paired with our
+// group of an equivalent `when`. A twin group without `when` of an arc that the twin
 // does not split by sense is paired with our default group, and one split by sense
 // with our conditional group of that sense. Several of ours of that sense enter as
 // their pointwise maximum, which is what the twin's group over those states holds.
@@ -50,8 +50,8 @@ Grid twin_grid(const liberty::Library& kit, const std::string& twin);
 // compared with the pointwise maximum of the twin's groups. The cell passes when
 // the median of the absolute entry errors is at most limit_pct.
 // Throws std::runtime_error when the twin cell, a pin, an arc, a table, a twin
-// index point or a paired group is missing, or when two twin groups of an arc
-// have the same sense and condition.
+// index point or a paired group is missing, when a twin's `when` matches none of
+// our groups, or when two twin groups of an arc have the same sense and condition.
 TwinResult compare_with_twin(const liberty::Cell& ours, const liberty::Library& kit,
                              const std::string& twin_cell, double limit_pct = 25.0);
 

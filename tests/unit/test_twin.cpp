@@ -8,6 +8,7 @@
 
 #include <algorithm>
 #include <fstream>
+#include <functional>
 #include <regex>
 #include <sstream>
 
@@ -40,6 +41,24 @@ const TableMedian& table_of(const TwinResult& result, const std::string& table) 
     if (found == result.tables.end())
         throw std::runtime_error("no table " + table);
     return *found;
+}
+
+// An action that must throw, with each part in its message
+void expect_error_naming(const std::function<void()>& action, const std::string& label,
+                         const std::vector<std::string>& parts) {
+    try {
+        action();
+        FAIL() << "no exception for " << label;
+    } catch (const std::runtime_error& error) {
+        std::string text = error.what();
+        for (const auto& part : parts)
+            EXPECT_NE(text.find(part), std::string::npos) << part << " in " << text;
+    }
+}
+
+void expect_twin_error(const Cell& cell, const Library& library, const std::string& twin,
+                       const std::vector<std::string>& parts) {
+    expect_error_naming([&] { compare_with_twin(cell, library, twin); }, cell.name + " against " + twin, parts);
 }
 
 CellConfig config(const std::string& name, const std::string& twin) {
@@ -189,24 +208,50 @@ TEST(Twin, ConditionalGroupsAgainstSameSense) {
     }
 }
 
-TEST(Twin, ConditionalGroupPrefersSameCondition) {
-    // The twin's B' group pairs with our !B by condition although the senses differ
-    TwinResult result = compare_with_twin(ours("cond_when"), kit(), "twin_when");
+TEST(Twin, TwinConditionPairsWithOursOfThatCondition) {
+    // Ours lists B before !B, and each of our groups has the other sense than the twin's
+    // group of its condition, so neither order nor sense would pair them this way. Our B
+    // group is 10 % above the twin's B group on cell_rise, and everything else is equal.
+    TwinResult result = compare_with_twin(ours("cond_both"), kit(), "twin_when");
     EXPECT_EQ(result.entries, 32);
+    ASSERT_EQ(result.tables.size(), 8u);
     for (const auto& table : result.tables) {
-        EXPECT_EQ(table.our_group, "when !B") << table.twin_group;
-        if (table.twin_group == "negative_unate when B'") {
-            EXPECT_NEAR(table.median_pct, 0.0, 1e-9) << table.table;
-        }
+        bool twin_b = table.twin_group == "positive_unate when B";
+        EXPECT_EQ(table.our_group, twin_b ? "when B" : "when !B") << table.twin_group;
+        double expected = twin_b && table.table == "cell_rise" ? 10.0 : 0.0;
+        EXPECT_NEAR(table.median_pct, expected, 1e-9) << table.twin_group << " " << table.table;
     }
+}
 
-    // The twin's B group has no equal condition, so it pairs by sense with our positive !B.
-    // cell_rise errors 100, 50, 33.3 and 25 % give a median of (50 + 33.3) / 2 = 41.7 %.
-    auto found = std::find_if(result.tables.begin(), result.tables.end(), [](const TableMedian& table) {
-        return table.twin_group == "positive_unate when B" && table.table == "cell_rise";
-    });
-    ASSERT_NE(found, result.tables.end());
-    EXPECT_NEAR(found->median_pct, 125.0 / 3, 1e-9);
+TEST(Twin, TwinConditionMatchingNoneOfOursFails) {
+    // Our only condition is !B, so the twin's B group has no partner
+    expect_twin_error(ours("cond_when"), kit(), "twin_when",
+                      {"cond_when A->X", "twin twin_when group positive_unate when B matches none of our conditions (!B)"});
+}
+
+TEST(Twin, TwinConditionAgainstOurDefaultOnlyFails) {
+    expect_twin_error(ours("xor_default"), kit(), "twin_when",
+                      {"xor_default A->X", "twin twin_when group negative_unate when B' matches none of our conditions "
+                       "(we have none)"});
+}
+
+TEST(Twin, GarbledTwinConditionFailsNamingItsGroup) {
+    Library library = kit();
+    auto twin_cell = [&](const std::string& name) -> Cell& {
+        return *std::find_if(library.cells.begin(), library.cells.end(),
+                             [&](const Cell& candidate) { return candidate.name == name; });
+    };
+
+    // Paired with ours
+    twin_cell("twin_when").pins.back().timing[1].when = "B&";
+    expect_twin_error(ours("cond_both"), library, "twin_when",
+                      {"cond_both A->X", "twin twin_when group positive_unate when B&:"});
+
+    // Against the twin's other group of its sense
+    auto& same_sense = twin_cell("twin_two_positive").pins.back().timing;
+    same_sense[0].when = "B";
+    same_sense[1].when = "B&";
+    expect_twin_error(ours("cond_when"), library, "twin_two_positive", {"cond_when A->X", "twin twin_two_positive:"});
 }
 
 TEST(Twin, UnsplitTwinCountsOurDefaultOnly) {
@@ -284,10 +329,11 @@ TEST(Twin, UnsplitTwinWithoutOurDefaultFails) {
 }
 
 TEST(Twin, SeveralOfOurGroupsForOneConditionFail) {
-    Cell cell = ours("cond_when");
+    Cell cell = ours("cond_both");
     auto& timing = cell.pins.back().timing;
     timing.push_back(timing.front());
-    EXPECT_THROW(compare_with_twin(cell, kit(), "twin_when"), std::runtime_error);
+    expect_twin_error(cell, kit(), "twin_when",
+                      {"cond_both A->X", "several groups of the condition of twin twin_when group"});
 }
 
 TEST(Twin, SeveralDefaultGroupsFail) {
@@ -321,14 +367,7 @@ const Library& grid_kit() {
 }
 
 void expect_grid_error(const std::string& twin, const std::vector<std::string>& parts) {
-    try {
-        twin_grid(grid_kit(), twin);
-        FAIL() << "no exception for " << twin;
-    } catch (const std::runtime_error& error) {
-        std::string text = error.what();
-        for (const auto& part : parts)
-            EXPECT_NE(text.find(part), std::string::npos) << part << " in " << text;
-    }
+    expect_error_naming([&] { twin_grid(grid_kit(), twin); }, twin, parts);
 }
 
 }  // namespace
