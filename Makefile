@@ -5,6 +5,10 @@ CORNER := tt_025C_1v80
 HUCEFF := build/bin/huceff
 STEP := scripts/step
 
+# The test recipe builds through this name, because a recipe that names $(MAKE)
+# itself is run even by make -n
+BUILD := $(MAKE) --no-print-directory build
+
 # ccache needs a writable folder, and CI may run with HOME unset or read-only
 ifeq ($(origin CCACHE_DIR),undefined)
 ifneq ($(shell [ -n "$$HOME" ] && [ -d "$$HOME" ] && [ -w "$$HOME" ] && echo writable),writable)
@@ -32,18 +36,26 @@ build: deps tools
 	$(STEP) configure cmake -S . -B build -DCMAKE_BUILD_TYPE=Release
 	$(STEP) build cmake --build build -j$(JOBS)
 
-# Every step runs even after a failure, so the pending list is always printed.
-# The first failing status is the target's status.
-test: build
+# Every step runs even after a failure, and the first failing status is the
+# target's status. After a failed build the other steps would run an old huceff
+# or none, so only the pending list is printed, without its accuracy-row check.
+test:
 	@status=0; \
 	run() { $(STEP) "$$@"; code=$$?; [ $$code -eq 0 ] || { [ $$status -ne 0 ] || status=$$code; failed="$$failed $$1"; }; }; \
-	run unit-tests ctest --test-dir build --output-on-failure -j$(JOBS); \
-	run characterise $(HUCEFF) char -j$(JOBS); \
-	run refinement-check $(HUCEFF) char --check-grid all -j$(JOBS); \
-	run twin $(HUCEFF) twin; \
-	run mapping scripts/mapping-test; \
-	run signoff signoff run signoff/huceff_sky130.toml; \
-	run pending $(HUCEFF) pending signoff/pending; \
+	$(BUILD) || { status=$$?; failed=" build"; }; \
+	if [ $$status -eq 0 ]; then \
+		run unit-tests ctest --test-dir build --output-on-failure -j$(JOBS); \
+		run characterise $(HUCEFF) char -j$(JOBS); \
+		run refinement-check $(HUCEFF) char --check-grid all -j$(JOBS); \
+		run twin $(HUCEFF) twin; \
+		run mapping scripts/mapping-test; \
+		run signoff signoff run signoff/huceff_sky130.toml; \
+		run pending $(HUCEFF) pending signoff/pending; \
+	else \
+		run pending cat signoff/pending; \
+		echo "make test: the build failed, so the pending list is not checked for accuracy rows"; \
+		failed="$$failed accuracy-row-check"; \
+	fi; \
 	if [ $$status -ne 0 ]; then echo "make test: failed steps:$$failed"; fi; \
 	exit $$status
 

@@ -1,4 +1,4 @@
-// Set-up and mapping scripts
+// Set-up and mapping scripts, and make test after a failed build
 #include "command.h"
 
 #include <gtest/gtest.h>
@@ -136,6 +136,48 @@ TEST(ScriptReadBenchmark, OnePairGivesItsRatio) {
     ASSERT_EQ(result.status, 0) << result.output;
     EXPECT_NE(result.output.find("read-benchmark: median ratio sta / huceff "), std::string::npos) << result.output;
     EXPECT_NE(result.output.find(" over 1 pairs"), std::string::npos) << result.output;
+}
+
+// make test after a failed build
+
+namespace {
+
+// A copy of the Makefile and its set-up scripts without CMakeLists.txt, so the configure step fails
+CommandResult make_test_without_sources(const TemporaryFolder& copy, const std::string* pending) {
+    fs::create_directories(copy.path() / "scripts");
+    fs::create_directories(copy.path() / "signoff");
+    fs::copy_file(source_dir + "/Makefile", copy.path() / "Makefile");
+    for (const char* name : {"step", "install-deps", "require-tools"})
+        fs::copy_file(script(name), copy.path() / "scripts" / name);
+    if (pending != nullptr)
+        write_file(copy.path() / "signoff" / "pending", *pending);
+
+    // The flags of a make that runs these tests would reach the copy's make
+    return run_command("cd " + quoted(copy.path().string()) + " && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make test JOBS=1");
+}
+
+}  // namespace
+
+TEST(MakeTest, FailedBuildPrintsThePendingListAndFails) {
+    TemporaryFolder copy;
+    ASSERT_FALSE(copy.path().empty());
+    const std::string pending = "plan:copy:row  A row of the copy.\n";
+    const CommandResult result = make_test_without_sources(copy, &pending);
+    EXPECT_NE(result.status, 0) << result.output;
+    EXPECT_NE(result.output.find("== configure"), std::string::npos) << result.output;
+    EXPECT_NE(result.output.find("plan:copy:row  A row of the copy."), std::string::npos) << result.output;
+    EXPECT_NE(result.output.find("make test: failed steps: build accuracy-row-check\n"), std::string::npos)
+        << result.output;
+    EXPECT_EQ(result.output.find("== unit-tests"), std::string::npos) << result.output;
+}
+
+TEST(MakeTest, FailedBuildWithoutPendingListFailsThatStepToo) {
+    TemporaryFolder copy;
+    ASSERT_FALSE(copy.path().empty());
+    const CommandResult result = make_test_without_sources(copy, nullptr);
+    EXPECT_NE(result.status, 0) << result.output;
+    EXPECT_NE(result.output.find("make test: failed steps: build pending accuracy-row-check\n"), std::string::npos)
+        << result.output;
 }
 
 // scripts/mapping-test
