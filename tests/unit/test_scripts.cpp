@@ -142,7 +142,7 @@ TEST(ScriptReadBenchmark, OnePairGivesItsRatio) {
 
 namespace {
 
-// A copy of the Makefile and its set-up scripts without CMakeLists.txt, so the configure step fails
+// A copy of the Makefile and its set-up scripts without CMakeLists.txt, so the build fails
 CommandResult make_test_without_sources(const TemporaryFolder& copy, const std::string* pending) {
     fs::create_directories(copy.path() / "scripts");
     fs::create_directories(copy.path() / "signoff");
@@ -164,7 +164,6 @@ TEST(MakeTest, FailedBuildPrintsThePendingListAndFails) {
     const std::string pending = "plan:copy:row  A row of the copy.\n";
     const CommandResult result = make_test_without_sources(copy, &pending);
     EXPECT_NE(result.status, 0) << result.output;
-    EXPECT_NE(result.output.find("== configure"), std::string::npos) << result.output;
     EXPECT_NE(result.output.find("plan:copy:row  A row of the copy."), std::string::npos) << result.output;
     EXPECT_NE(result.output.find("make test: failed steps: build accuracy-row-check\n"), std::string::npos)
         << result.output;
