@@ -30,6 +30,8 @@ void run_read(const ReadOptions& options) {
                       << " templates, " << library.skipped.size() << " skipped groups\n";
             for (const std::string& item : library.missing)
                 std::cout << path << ": header item " << item << " is not set\n";
+            for (const std::string& warning : library.warnings)
+                std::cout << "warning: " << warning << "\n";
             if (options.list_skipped)
                 for (const std::string& group : library.skipped)
                     std::cout << "  skipped " << group << "\n";

@@ -79,6 +79,7 @@ struct TimingGroup {
     std::string when;
     std::string sdf_cond;
     std::vector<Table> tables;
+    Location where;  // of the group
 
     const Table* find_table(const std::string& name) const;
 };
@@ -171,6 +172,7 @@ struct Library {
     std::vector<std::string> skipped;  // "file:line group-type name" for each group the model does not use
     std::vector<std::pair<std::string, double>> voltage_map;  // voltage_map(name, volts)
     std::vector<std::string> missing;  // header items the file does not set, their fields left as they were
+    std::vector<std::string> warnings;  // "file:line:column: text" of each finding that does not stop the read
 
     const Cell* find_cell(const std::string& name) const;
     const TableTemplate* find_template(const std::string& name) const;

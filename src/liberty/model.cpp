@@ -110,15 +110,28 @@ const std::string& text_of(const Attribute& attribute) {
     return single_value(attribute).text;
 }
 
-// Index of "index_3" or "variable_3" as 3, and 0 for any other name. Number 0 and a number too
-// long for size_t give the largest size_t, so that they fail as beyond the template's variables.
-std::size_t numbered(const std::string& name, std::string_view prefix) {
-    if (name.size() <= prefix.size() || name.compare(0, prefix.size(), prefix) != 0)
+bool starts_with(std::string_view text, std::string_view prefix) {
+    return text.size() >= prefix.size() && text.compare(0, prefix.size(), prefix) == 0;
+}
+
+bool ends_with(std::string_view text, std::string_view suffix) {
+    return text.size() >= suffix.size() && text.compare(text.size() - suffix.size(), suffix.size(), suffix) == 0;
+}
+
+// Index of "index_3" or "variable_3" as 3, and 0 for a name without the prefix. After the prefix a
+// name must hold a number without sign or leading zero, so index_01 and index_-1 fail. Number 0 and
+// a number too long for size_t give the largest size_t, so that they fail as beyond the variables.
+std::size_t numbered(const Attribute& attribute, std::string_view prefix, const std::string& owner) {
+    const std::string& name = attribute.name;
+    if (!starts_with(name, prefix))
         return 0;
+    const char* begin = name.data() + prefix.size();
+    const char* end = name.data() + name.size();
     std::size_t number = 0;
-    auto [end, error] = std::from_chars(name.data() + prefix.size(), name.data() + name.size(), number);
-    if (end != name.data() + name.size())
-        return 0;
+    auto [stop, error] = std::from_chars(begin, end, number);
+    if (begin == end || stop != end || *begin < '0' || *begin > '9' || (*begin == '0' && end - begin > 1))
+        fail(attribute.where, owner + ": " + name + " is not " +
+                                  (prefix == "index_" ? "an index name" : "a variable name"));
     if (error == std::errc::result_out_of_range || number == 0)
         return std::numeric_limits<std::size_t>::max();
     return number;
@@ -130,6 +143,49 @@ void check_increasing(const std::string& owner, const Attribute& attribute, cons
             fail(attribute.where, owner + ": " + attribute.name + " is not strictly increasing (" +
                                       number_text(index[i - 1]) + " then " + number_text(index[i]) + ")");
 }
+
+// Variables of a load, such as total_output_net_capacitance and output_net_wire_cap
+bool is_load(std::string_view variable) {
+    return ends_with(variable, "capacitance") || ends_with(variable, "_cap");
+}
+
+// An increasing index is checked at its first point
+void check_load_index(const std::string& owner, const Attribute& attribute, const std::string& variable,
+                      const std::vector<double>& index) {
+    if (!index.empty() && index.front() < 0 && is_load(variable))
+        fail(attribute.where, owner + ": " + attribute.name + " holds a negative " + variable + " (" +
+                                  number_text(index.front()) + ")");
+}
+
+template <std::size_t N>
+void check_enumeration(const Attribute& attribute, const std::string& owner, const std::string& value,
+                       const std::string_view (&allowed)[N]) {
+    if (std::find(std::begin(allowed), std::end(allowed), value) != std::end(allowed))
+        return;
+    std::string list;
+    for (std::string_view name : allowed)
+        list += (list.empty() ? "" : ", ") + std::string(name);
+    fail(attribute.where, owner + ": " + attribute.name + " " + value + " is not one of " + list);
+}
+
+const std::string_view directions[] = {"input", "output", "inout", "internal"};
+const std::string_view timing_senses[] = {"positive_unate", "negative_unate", "non_unate"};
+const std::string_view timing_types[] = {
+    "combinational", "combinational_rise", "combinational_fall",
+    "three_state_disable", "three_state_disable_rise", "three_state_disable_fall",
+    "three_state_enable", "three_state_enable_rise", "three_state_enable_fall",
+    "rising_edge", "falling_edge", "preset", "clear",
+    "hold_rising", "hold_falling", "setup_rising", "setup_falling",
+    "recovery_rising", "recovery_falling", "skew_rising", "skew_falling", "removal_rising", "removal_falling",
+    "min_pulse_width", "minimum_period", "max_clock_tree_path", "min_clock_tree_path",
+    "non_seq_setup_rising", "non_seq_setup_falling", "non_seq_hold_rising", "non_seq_hold_falling",
+    "nochange_high_high", "nochange_high_low", "nochange_low_high", "nochange_low_low",
+};
+const std::string_view pg_types[] = {
+    "primary_power", "primary_ground", "backup_power", "backup_ground", "internal_power",
+    "internal_ground", "pwell", "nwell", "deeppwell", "deepnwell",
+};
+const std::string_view tree_types[] = {"best_case_tree", "balanced_tree", "worst_case_tree"};
 
 const char* const timing_tables[] = {
     "cell_rise",       "cell_fall",       "rise_transition", "fall_transition",
@@ -267,6 +323,185 @@ const TextItem text_items[] = {
     {"default_operating_conditions", &Header::default_operating_conditions},
 };
 
+// Units as Liberty defines them
+struct UnitItem {
+    std::string_view name;
+    const char* quantity;
+    std::vector<std::string_view> units;
+};
+
+const UnitItem unit_items[] = {
+    {"time_unit", "time", {"1ps", "10ps", "100ps", "1ns"}},
+    {"voltage_unit", "voltage", {"1mV", "10mV", "100mV", "1V"}},
+    {"current_unit", "current", {"1uA", "10uA", "100uA", "1mA", "10mA", "100mA", "1A"}},
+    {"leakage_power_unit",
+     "leakage power",
+     {"1mW", "100uW", "10uW", "1uW", "100nW", "10nW", "1nW", "100pW", "10pW", "1pW"}},
+};
+
+void check_unit(const Attribute& attribute, const std::string& unit) {
+    for (const UnitItem& item : unit_items) {
+        if (attribute.name != item.name || std::find(item.units.begin(), item.units.end(), unit) != item.units.end())
+            continue;
+        std::string list;
+        for (std::size_t i = 0; i < item.units.size(); ++i)
+            list += (i == 0 ? "" : i + 1 == item.units.size() ? " or " : ", ") + std::string(item.units[i]);
+        fail(attribute.where,
+             attribute.name + " \"" + unit + "\" is not a Liberty " + item.quantity + " unit (" + list + ")");
+    }
+}
+
+// The kit's SRAM macro libraries write pF, which OpenSTA reads as it takes the unit in any case
+void check_load_unit(const Attribute& attribute, double scale, const std::string& unit) {
+    auto lower = [](char c) { return static_cast<char>(c >= 'A' && c <= 'Z' ? c - 'A' + 'a' : c); };
+    const bool known = unit.size() == 2 && (lower(unit[0]) == 'f' || lower(unit[0]) == 'p') && lower(unit[1]) == 'f';
+    if (!known)
+        fail(attribute.where, "capacitive_load_unit " + unit + " is neither ff nor pf");
+    if (!(scale > 0))
+        fail(attribute.where, "capacitive_load_unit has the scale " + number_text(scale) + ", which is not positive");
+}
+
+// Groups that the model reads, as places of the attributes it reads
+enum Level : unsigned {
+    at_library = 1u << 0,
+    at_cell = 1u << 1,
+    at_pin = 1u << 2,
+    at_pg_pin = 1u << 3,
+    at_timing = 1u << 4,
+    at_internal_power = 1u << 5,
+    at_leakage_power = 1u << 6,
+    at_operating_conditions = 1u << 7,
+    at_template = 1u << 8,
+    at_table = 1u << 9,
+};
+
+struct AttributeLevels {
+    std::string_view name;
+    unsigned levels;
+};
+
+// Header items aside, which belong in the library group
+const AttributeLevels attribute_levels[] = {
+    {"capacitive_load_unit", at_library},
+    {"voltage_map", at_library},
+    {"area", at_cell},
+    {"cell_footprint", at_cell},
+    {"cell_leakage_power", at_cell},
+    {"pg_type", at_pg_pin},
+    {"voltage_name", at_pg_pin},
+    {"related_bias_pin", at_pg_pin},
+    {"direction", at_pin | at_pg_pin},
+    {"function", at_pin},
+    {"three_state", at_pin},
+    {"x_function", at_pin},
+    {"state_function", at_pin},
+    {"capacitance", at_pin},
+    {"rise_capacitance", at_pin},
+    {"fall_capacitance", at_pin},
+    {"max_transition", at_pin},
+    {"max_capacitance", at_pin},
+    {"related_power_pin", at_pin},
+    {"related_ground_pin", at_pin},
+    {"related_pin", at_timing | at_internal_power},
+    {"timing_sense", at_timing},
+    {"timing_type", at_timing},
+    {"sdf_cond", at_timing},
+    {"when", at_timing | at_internal_power | at_leakage_power},
+    {"value", at_leakage_power},
+    {"process", at_operating_conditions},
+    {"voltage", at_operating_conditions},
+    {"temperature", at_operating_conditions},
+    {"tree_type", at_operating_conditions},
+};
+
+// Levels at which Liberty defines an attribute the model reads, and 0 for any other attribute. The
+// names are kept by their length, as a read meets tens of thousands of attributes.
+unsigned levels_of(const std::string& name) {
+    static const std::vector<std::vector<AttributeLevels>> by_length = [] {
+        std::vector<std::vector<AttributeLevels>> lists;
+        auto add = [&](std::string_view item, unsigned levels) {
+            if (lists.size() <= item.size())
+                lists.resize(item.size() + 1);
+            lists[item.size()].push_back({item, levels});
+        };
+        for (const AttributeLevels& item : attribute_levels)
+            add(item.name, item.levels);
+        for (const NumberItem& item : number_items)
+            add(item.name, at_library);
+        for (const TextItem& item : text_items)
+            add(item.name, at_library);
+        add("values", at_table);
+        return lists;
+    }();
+
+    if (starts_with(name, "index_"))
+        return at_template | at_table;
+    if (starts_with(name, "variable_"))
+        return at_template;
+    if (name.size() >= by_length.size())
+        return 0;
+    for (const AttributeLevels& item : by_length[name.size()])
+        if (name == item.name)
+            return item.levels;
+    return 0;
+}
+
+void check_levels(const Group& group, Level level) {
+    for (const Attribute& attribute : group.attributes) {
+        const unsigned levels = levels_of(attribute.name);
+        if (levels != 0 && (levels & level) == 0)
+            fail(attribute.where, attribute.name + " inside " + group.type + ", where Liberty does not define it");
+    }
+}
+
+std::string_view shared_word(std::string_view first, std::string_view second) {
+    auto next = [](std::string_view& text) {
+        while (!text.empty() && is_space(text.front()))
+            text.remove_prefix(1);
+        std::size_t end = 0;
+        while (end < text.size() && !is_space(text[end]))
+            ++end;
+        std::string_view word = text.substr(0, end);
+        text.remove_prefix(end);
+        return word;
+    };
+    for (std::string_view word = next(first); !word.empty(); word = next(first)) {
+        std::string_view rest = second;
+        for (std::string_view other = next(rest); !other.empty(); other = next(rest))
+            if (word == other)
+                return word;
+    }
+    return {};
+}
+
+// Two timing groups of one pin, timing type, sense and condition leave the lookup no choice between
+// them. A timing group without timing_type is combinational. The kit splits a non-unate arc into a
+// positive_unate and a negative_unate group without when (SUM of sky130_fd_sc_hd__fa_1), so the
+// sense tells groups apart.
+void check_arcs(const std::vector<TimingGroup>& timing, const std::string& owner) {
+    auto type_of = [](const TimingGroup& group) -> std::string_view {
+        return group.timing_type.empty() ? std::string_view("combinational") : std::string_view(group.timing_type);
+    };
+    for (std::size_t j = 1; j < timing.size(); ++j) {
+        const TimingGroup& second = timing[j];
+        for (std::size_t i = 0; i < j; ++i) {
+            const TimingGroup& first = timing[i];
+            if (first.when != second.when || type_of(first) != type_of(second) ||
+                first.timing_sense != second.timing_sense)
+                continue;
+            const std::string_view pin = shared_word(first.related_pin, second.related_pin);
+            if (pin.empty())
+                continue;
+            fail(second.where, owner + ": timing group from " + std::string(pin) +
+                                   (second.when.empty() ? " without when" : " when \"" + second.when + "\"") + " (" +
+                                   std::string(type_of(second)) +
+                                   (second.timing_sense.empty() ? "" : ", " + second.timing_sense) +
+                                   ") is defined twice, here and at " + first.where.file + ":" +
+                                   std::to_string(first.where.line));
+        }
+    }
+}
+
 class Builder {
 public:
     Library build(const Group& root);
@@ -279,7 +514,7 @@ private:
     Table read_table(const Group& group, bool power);
     Cell read_cell(const Group& group);
     void read_pins(const Group& group, Cell& cell);
-    TimingGroup read_timing(const Group& group);
+    TimingGroup read_timing(const Group& group, const std::string& owner);
     InternalPower read_internal_power(const Group& group);
     void read_values(Table& table, const Attribute& values);
 
@@ -341,6 +576,7 @@ Library Builder::build(const Group& root) {
 }
 
 void Builder::read_header(const Group& root) {
+    check_levels(root, at_library);
     Header& header = library_.header;
     std::vector<std::string> seen;
     auto first_time = [&](const Attribute& attribute) {
@@ -363,6 +599,7 @@ void Builder::read_header(const Group& root) {
             if (attribute.name == item.name) {
                 first_time(attribute);
                 header.*item.field = text_of(attribute);
+                check_unit(attribute, header.*item.field);
                 header_item = true;
             }
         }
@@ -375,6 +612,7 @@ void Builder::read_header(const Group& root) {
                 fail(attribute.where, "capacitive_load_unit expects a scale and a unit");
             header.capacitive_load_scale = number_in(attribute, attribute.values[0]);
             header.capacitive_load_unit = attribute.values[1].text;
+            check_load_unit(attribute, header.capacitive_load_scale, header.capacitive_load_unit);
         } else if (attribute.name == "voltage_map") {
             if (attribute.values.size() != 2)
                 fail(attribute.where, "voltage_map expects a name and a voltage");
@@ -397,6 +635,7 @@ OperatingConditions Builder::read_operating_conditions(const Group& group) {
     if (group.names.size() != 1)
         fail(group.where, "operating_conditions needs one name");
     conditions.name = group.names.front();
+    check_levels(group, at_operating_conditions);
 
     const char* const items[] = {"process", "voltage", "temperature", "tree_type"};
     for (const char* item : items)
@@ -404,14 +643,16 @@ OperatingConditions Builder::read_operating_conditions(const Group& group) {
             library_.missing.push_back("operating_conditions " + conditions.name + " " + item);
 
     for (const Attribute& attribute : group.attributes) {
-        if (attribute.name == "process")
+        if (attribute.name == "process") {
             conditions.process = number_of(attribute);
-        else if (attribute.name == "voltage")
+        } else if (attribute.name == "voltage") {
             conditions.voltage = number_of(attribute);
-        else if (attribute.name == "temperature")
+        } else if (attribute.name == "temperature") {
             conditions.temperature = number_of(attribute);
-        else if (attribute.name == "tree_type")
+        } else if (attribute.name == "tree_type") {
             conditions.tree_type = text_of(attribute);
+            check_enumeration(attribute, "operating_conditions " + conditions.name, conditions.tree_type, tree_types);
+        }
     }
     for (const Group& child : group.groups)
         skip(child, group.type);
@@ -425,11 +666,12 @@ TableTemplate Builder::read_template(const Group& group, bool power) {
         fail(group.where, group.type + " needs one name");
     result.name = group.names.front();
     const std::string owner = group.type + " " + result.name;
+    check_levels(group, at_template);
 
     // Slots sized by the count of variables, so no number in a name sizes a list
     std::size_t count = 0;
     for (const Attribute& attribute : group.attributes)
-        if (numbered(attribute.name, "variable_"))
+        if (numbered(attribute, "variable_", owner))
             ++count;
     std::vector<const Attribute*> variables(count, nullptr);
     std::vector<const Attribute*> indexes(count, nullptr);
@@ -446,9 +688,9 @@ TableTemplate Builder::read_template(const Group& group, bool power) {
         slots[number - 1] = &attribute;
     };
     for (const Attribute& attribute : group.attributes) {
-        if (std::size_t number = numbered(attribute.name, "variable_"))
+        if (std::size_t number = numbered(attribute, "variable_", owner))
             place(variables, number, attribute);
-        else if (std::size_t number = numbered(attribute.name, "index_"))
+        else if (std::size_t number = numbered(attribute, "index_", owner))
             place(indexes, number, attribute);
     }
 
@@ -463,6 +705,7 @@ TableTemplate Builder::read_template(const Group& group, bool power) {
             continue;
         result.indexes[i] = numbers_of(*indexes[i], numbers_);
         check_increasing(owner, *indexes[i], result.indexes[i]);
+        check_load_index(owner, *indexes[i], result.variables[i], result.indexes[i]);
     }
     for (const Group& child : group.groups)
         skip(child, group.type);
@@ -476,6 +719,7 @@ Table Builder::read_table(const Group& group, bool power) {
     if (group.names.size() != 1)
         fail(group.where, group.type + " needs one template name");
     table.template_name = group.names.front();
+    check_levels(group, at_table);
 
     const TableTemplate* found = nullptr;
     if (table.template_name != "scalar") {
@@ -499,7 +743,7 @@ Table Builder::read_table(const Group& group, bool power) {
     std::vector<const Attribute*> overrides(table.variables.size(), nullptr);
     const Attribute* values = nullptr;
     for (const Attribute& attribute : group.attributes) {
-        if (std::size_t number = numbered(attribute.name, "index_")) {
+        if (std::size_t number = numbered(attribute, "index_", table.name)) {
             if (!found)
                 fail(attribute.where, table.name + ": a scalar table has no " + attribute.name);
             if (number > overrides.size())
@@ -520,6 +764,7 @@ Table Builder::read_table(const Group& group, bool power) {
         if (overrides[i]) {
             table.indexes[i] = numbers_of(*overrides[i], numbers_);
             check_increasing(table.name, *overrides[i], table.indexes[i]);
+            check_load_index(table.name, *overrides[i], table.variables[i], table.indexes[i]);
         } else {
             table.indexes[i] = found->indexes[i];
         }
@@ -576,6 +821,7 @@ Cell Builder::read_cell(const Group& group) {
     cell.name = group.names.front();
     cell.comments = group.comments;
     check_once(group, "cell " + cell.name, cell_items);
+    check_levels(group, at_cell);
 
     for (const Attribute& attribute : group.attributes) {
         if (attribute.name == "area")
@@ -588,6 +834,7 @@ Cell Builder::read_cell(const Group& group) {
 
     for (const Group& child : group.groups) {
         if (child.type == "leakage_power") {
+            check_levels(child, at_leakage_power);
             LeakagePower leakage;
             const Attribute* value = child.find_attribute("value");
             if (!value)
@@ -603,9 +850,13 @@ Cell Builder::read_cell(const Group& group) {
                 fail(child.where, "pg_pin needs one name");
             PgPin pin;
             pin.name = child.names.front();
-            check_once(child, "pg_pin " + pin.name + " of cell " + cell.name, pg_pin_items);
-            if (const Attribute* type = child.find_attribute("pg_type"))
+            const std::string owner = "pg_pin " + pin.name + " of cell " + cell.name;
+            check_once(child, owner, pg_pin_items);
+            check_levels(child, at_pg_pin);
+            if (const Attribute* type = child.find_attribute("pg_type")) {
                 pin.pg_type = text_of(*type);
+                check_enumeration(*type, owner, pin.pg_type, pg_types);
+            }
             if (const Attribute* voltage = child.find_attribute("voltage_name"))
                 pin.voltage_name = text_of(*voltage);
             if (const Attribute* bias = child.find_attribute("related_bias_pin"))
@@ -622,7 +873,7 @@ Cell Builder::read_cell(const Group& group) {
         }
     }
 
-    check_expression_names(group, cell.name);
+    check_expression_names(group, cell.name, library_.warnings);
     return cell;
 }
 
@@ -630,38 +881,50 @@ Cell Builder::read_cell(const Group& group) {
 void Builder::read_pins(const Group& group, Cell& cell) {
     if (group.names.empty())
         fail(group.where, "pin needs a name");
-    check_once(group, "pin " + group.names.front() + " of cell " + cell.name, pin_items);
+    const std::string owner = "pin " + group.names.front() + " of cell " + cell.name;
+    check_once(group, owner, pin_items);
+    check_levels(group, at_pin);
+
+    auto capacitance = [&](const Attribute& attribute) {
+        const double value = number_of(attribute);
+        if (value < 0)
+            fail(attribute.where, owner + ": " + attribute.name + " is negative (" + number_text(value) + ")");
+        return value;
+    };
 
     Pin pin;
     for (const Attribute& attribute : group.attributes) {
         const std::string& name = attribute.name;
-        if (name == "direction")
+        if (name == "direction") {
             pin.direction = text_of(attribute);
-        else if (name == "function")
+            check_enumeration(attribute, owner, pin.direction, directions);
+        } else if (name == "function") {
             pin.function = text_of(attribute);
-        else if (name == "capacitance")
-            pin.capacitance = number_of(attribute);
-        else if (name == "rise_capacitance")
-            pin.rise_capacitance = number_of(attribute);
-        else if (name == "fall_capacitance")
-            pin.fall_capacitance = number_of(attribute);
-        else if (name == "max_transition")
+        } else if (name == "capacitance") {
+            pin.capacitance = capacitance(attribute);
+        } else if (name == "rise_capacitance") {
+            pin.rise_capacitance = capacitance(attribute);
+        } else if (name == "fall_capacitance") {
+            pin.fall_capacitance = capacitance(attribute);
+        } else if (name == "max_transition") {
             pin.max_transition = number_of(attribute);
-        else if (name == "max_capacitance")
-            pin.max_capacitance = number_of(attribute);
-        else if (name == "related_power_pin")
+        } else if (name == "max_capacitance") {
+            pin.max_capacitance = capacitance(attribute);
+        } else if (name == "related_power_pin") {
             pin.related_power_pin = text_of(attribute);
-        else if (name == "related_ground_pin")
+        } else if (name == "related_ground_pin") {
             pin.related_ground_pin = text_of(attribute);
+        }
     }
     for (const Group& child : group.groups) {
         if (child.type == "timing")
-            pin.timing.push_back(read_timing(child));
+            pin.timing.push_back(read_timing(child, "timing of " + owner));
         else if (child.type == "internal_power")
             pin.internal_power.push_back(read_internal_power(child));
         else
             skip(child, group.type);
     }
+    check_arcs(pin.timing, owner);
 
     for (std::size_t i = 0; i < group.names.size(); ++i) {
         const std::string& name = group.names[i];
@@ -675,21 +938,26 @@ void Builder::read_pins(const Group& group, Cell& cell) {
     }
 }
 
-TimingGroup Builder::read_timing(const Group& group) {
+TimingGroup Builder::read_timing(const Group& group, const std::string& owner) {
     TimingGroup timing;
+    timing.where = group.where;
     check_once(group, "timing", timing_items);
+    check_levels(group, at_timing);
     for (const Attribute& attribute : group.attributes) {
         const std::string& name = attribute.name;
-        if (name == "related_pin")
+        if (name == "related_pin") {
             timing.related_pin = text_of(attribute);
-        else if (name == "timing_sense")
+        } else if (name == "timing_sense") {
             timing.timing_sense = text_of(attribute);
-        else if (name == "timing_type")
+            check_enumeration(attribute, owner, timing.timing_sense, timing_senses);
+        } else if (name == "timing_type") {
             timing.timing_type = text_of(attribute);
-        else if (name == "when")
+            check_enumeration(attribute, owner, timing.timing_type, timing_types);
+        } else if (name == "when") {
             timing.when = text_of(attribute);
-        else if (name == "sdf_cond")
+        } else if (name == "sdf_cond") {
             timing.sdf_cond = text_of(attribute);
+        }
     }
     for (const Group& child : group.groups) {
         if (!listed(timing_tables, child.type)) {
@@ -706,6 +974,7 @@ TimingGroup Builder::read_timing(const Group& group) {
 InternalPower Builder::read_internal_power(const Group& group) {
     InternalPower power;
     check_once(group, "internal_power", internal_power_items);
+    check_levels(group, at_internal_power);
     for (const Attribute& attribute : group.attributes) {
         if (attribute.name == "related_pin")
             power.related_pin = text_of(attribute);

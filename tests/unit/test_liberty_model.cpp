@@ -32,10 +32,10 @@ std::string with_cell(const std::string& cell) {
            cell + "}\n";
 }
 
-// A cell whose Y pin holds one timing group with the given table text
+// A cell whose Y pin holds one timing group from A with the given table text, and an empty pin A after Y
 std::string with_table(const std::string& table) {
     return with_cell("  cell (c) {\n    pin (Y) {\n      timing () {\n        related_pin : \"A\";\n" + table +
-                     "      }\n    }\n  }\n");
+                     "      }\n    }\n    pin (A) {\n    }\n  }\n");
 }
 
 Library build(const std::string& text) {
@@ -520,6 +520,282 @@ TEST(LibertyModel, TopGroupMustBeLibrary) {
 TEST(LibertyModel, LeakageWithoutValueFails) {
     EXPECT_EQ(build_error(with_cell("  cell (c) {\n    leakage_power () {\n      when : \"A\";\n    }\n  }\n")),
               "model.lib:13:5: leakage_power has no value");
+}
+
+// Timing groups of Y in the cell of with_output, the first on line 26
+std::string with_timing(const std::vector<std::string>& groups) {
+    std::string text;
+    for (const std::string& group : groups)
+        text += "timing () {\n        " + group + "\n      }\n      ";
+    return with_output(text);
+}
+
+TEST(LibertyModel, TimingGroupsOfOneArcWithOneConditionFail) {
+    const std::string twice = " is defined twice, here and at model.lib:26";
+    EXPECT_EQ(build_error(with_timing({"related_pin : A; when : \"B\";", "related_pin : A; when : \"B\";"})),
+              "model.lib:29:7: pin Y of cell c: timing group from A when \"B\" (combinational)" + twice);
+    EXPECT_EQ(build_error(with_timing({"related_pin : A;", "related_pin : \"A\"; timing_type : combinational;"})),
+              "model.lib:29:7: pin Y of cell c: timing group from A without when (combinational)" + twice);
+    EXPECT_EQ(build_error(with_timing({"related_pin : \"B A\";", "related_pin : A;"})),
+              "model.lib:29:7: pin Y of cell c: timing group from A without when (combinational)" + twice);
+    EXPECT_EQ(build_error(with_timing({"related_pin : A; timing_type : setup_rising;", "related_pin : B;",
+                                       "related_pin : A; timing_type : setup_rising;"})),
+              "model.lib:32:7: pin Y of cell c: timing group from A without when (setup_rising)" + twice);
+
+    // Another condition, related pin or timing type is another arc, in either order
+    EXPECT_NO_THROW(build(with_timing({"related_pin : A; when : \"B\";", "related_pin : A; when : \"!B\";",
+                                       "related_pin : A;"})));
+    EXPECT_NO_THROW(build(with_timing({"related_pin : A;", "related_pin : A; when : \"!B\";",
+                                       "related_pin : A; when : \"B\";"})));
+    EXPECT_NO_THROW(build(with_timing({"related_pin : A;", "related_pin : B;"})));
+    EXPECT_NO_THROW(build(with_timing({"related_pin : A; timing_type : setup_rising;",
+                                       "related_pin : A; timing_type : hold_rising;"})));
+    EXPECT_NO_THROW(build(with_timing({"related_pin : A; timing_type : hold_rising;",
+                                       "related_pin : A; timing_type : setup_rising;"})));
+
+    // A non-unate arc split by its sense, as the kit writes SUM of its full adder
+    EXPECT_NO_THROW(build(with_timing({"related_pin : A; timing_sense : positive_unate;",
+                                       "related_pin : A; timing_sense : negative_unate;"})));
+    EXPECT_NO_THROW(build(with_timing({"related_pin : A; timing_sense : negative_unate;",
+                                       "related_pin : A; timing_sense : positive_unate;"})));
+    EXPECT_EQ(build_error(with_timing({"related_pin : A; timing_sense : positive_unate;",
+                                       "related_pin : A; timing_sense : negative_unate;",
+                                       "related_pin : A; timing_sense : negative_unate;"})),
+              "model.lib:32:7: pin Y of cell c: timing group from A without when (combinational, negative_unate) is "
+              "defined twice, here and at model.lib:29");
+}
+
+TEST(LibertyModel, RelatedPinMustNameAPinOrBus) {
+    const std::string lacks = ", which is not a pin or bus of the cell";
+    EXPECT_NO_THROW(build(with_timing({"related_pin : \"A B\";"})));
+    EXPECT_NO_THROW(build(with_timing({"related_pin : D;"})));
+    EXPECT_NO_THROW(build(with_timing({"related_pin : \"D[0]\";"})));
+    EXPECT_EQ(build_error(with_timing({"related_pin : \"A C\";"})),
+              "model.lib:27:9: timing of pin Y of cell c: related_pin \"A C\" names C" + lacks);
+    EXPECT_EQ(build_error(with_timing({"related_pin : IQ;"})),
+              "model.lib:27:9: timing of pin Y of cell c: related_pin \"IQ\" names IQ" + lacks);
+    EXPECT_EQ(build_error(with_timing({"related_pin : \"\";"})),
+              "model.lib:27:9: timing of pin Y of cell c: related_pin \"\" names no pin");
+    EXPECT_EQ(build_error(with_timing({"timing_sense : positive_unate;"})),
+              "model.lib:26:7: timing of pin Y of cell c has neither related_pin nor related_bus_pins");
+
+    // A bus arc, as in the kit's muxb16to1 cells
+    EXPECT_NO_THROW(build(with_timing({"related_bus_pins : D;"})));
+    EXPECT_EQ(build_error(with_timing({"related_bus_pins : E;"})),
+              "model.lib:27:9: timing of pin Y of cell c: related_bus_pins \"E\" names E" + lacks);
+
+    // An internal_power group may do without a related pin
+    EXPECT_NO_THROW(build(with_output("internal_power () {\n        when : \"A\";\n      }")));
+    EXPECT_EQ(build_error(with_output("internal_power () {\n        related_pin : \"E\";\n      }")),
+              "model.lib:27:9: internal_power of pin Y of cell c: related_pin \"E\" names E" + lacks);
+}
+
+TEST(LibertyModel, SdfConditionsInVerilogSyntaxAreRead) {
+    const char* const conditions[] = {
+        "A",
+        "~A",
+        "!A",
+        "A == 1'b1",
+        "A==1'b0&&B==1'b1",
+        " A==1'b1 & B==1'b0 ",
+        "(A & ~B)",
+        "(~A & B) | (A & ~B)",
+        "(A) | (~A & B)",
+        "A != 1'B0 || B === 'b1",
+        "A !== 1 ^ B",
+        "A ~^ B ^~ D[0]",
+        "D[1:0] == 1'b0",
+    };
+    for (const char* condition : conditions) {
+        try {
+            build(with_timing({"related_pin : A; sdf_cond : \"" + std::string(condition) + "\";"}));
+        } catch (const ReadError& error) {
+            ADD_FAILURE() << condition << ": " << error.what();
+        }
+    }
+}
+
+TEST(LibertyModel, GarbledSdfConditionFails) {
+    const struct {
+        const char* condition;
+        const char* fault;
+    } garbled[] = {
+        {"", "ends where an operand belongs"},
+        {"A ==", "ends where an operand belongs"},
+        {"A == == B", "has '==' where an operand belongs (character 6)"},
+        {"A = B", "has the unexpected character '=' (character 3)"},
+        {"A & (B", "has '(' without ')'"},
+        {"A)", "has ')' without '(' (character 2)"},
+        {"A B", "has 'B' where an operator belongs (character 3)"},
+        {"A == 2'b1", "has '2'b1', which is not 0, 1, 1'b0 or 1'b1 (character 6)"},
+        {"A == 1'b2", "has '1'b2', which is not 0, 1, 1'b0 or 1'b1 (character 6)"},
+        {"A'", "has ''' where an operator belongs (character 2)"},
+    };
+    for (const auto& item : garbled)
+        EXPECT_EQ(build_error(with_timing({"related_pin : A;\n        sdf_cond : \"" + std::string(item.condition) +
+                                           "\";"})),
+                  "model.lib:28:9: timing of pin Y of cell c: sdf_cond \"" + std::string(item.condition) + "\" " +
+                      item.fault);
+}
+
+TEST(LibertyModel, SdfConditionNamingNoPinOrBusWarns) {
+    const std::string sdf_cond = "related_pin : A;\n        sdf_cond : ";
+    EXPECT_TRUE(build(with_timing({sdf_cond + "\"A & D[0]\";"})).warnings.empty());
+    EXPECT_EQ(build(with_timing({sdf_cond + "\"B == 1'b1 && C == 1'b0 && IQ\";"})).warnings,
+              (std::vector<std::string>{"model.lib:28:9: timing of pin Y of cell c: sdf_cond "
+                                        "\"B == 1'b1 && C == 1'b0 && IQ\" names C, which is not a pin or bus of the cell"}));
+    EXPECT_EQ(build(with_timing({sdf_cond + "\"IQ\";"})).warnings,
+              (std::vector<std::string>{"model.lib:28:9: timing of pin Y of cell c: sdf_cond \"IQ\" names IQ, which "
+                                        "is not a pin or bus of the cell"}));
+}
+
+TEST(LibertyModel, UnitsOutsideLibertyFail) {
+    const auto header = [](const std::string& item) { return "library (units) {\n  " + item + "\n}\n"; };
+    const char* const defined[] = {
+        "time_unit : \"1ps\";",         "time_unit : \"100ps\";",      "time_unit : \"1ns\";",
+        "voltage_unit : \"1mV\";",      "voltage_unit : \"1V\";",      "current_unit : \"1uA\";",
+        "current_unit : \"1A\";",       "leakage_power_unit : \"1pW\";", "leakage_power_unit : \"100uW\";",
+        "leakage_power_unit : \"1mW\";", "capacitive_load_unit (1, ff);", "capacitive_load_unit (1, \"pf\");",
+        "capacitive_load_unit (1, pF);", "capacitive_load_unit (0.001, pf);",
+    };
+    for (const char* item : defined)
+        EXPECT_NO_THROW(build(header(item))) << item;
+
+    EXPECT_EQ(build_error(header("time_unit : \"10ns\";")),
+              "model.lib:2:3: time_unit \"10ns\" is not a Liberty time unit (1ps, 10ps, 100ps or 1ns)");
+    EXPECT_EQ(build_error(header("time_unit : \"1 ns\";")),
+              "model.lib:2:3: time_unit \"1 ns\" is not a Liberty time unit (1ps, 10ps, 100ps or 1ns)");
+    EXPECT_EQ(build_error(header("voltage_unit : \"1kV\";")),
+              "model.lib:2:3: voltage_unit \"1kV\" is not a Liberty voltage unit (1mV, 10mV, 100mV or 1V)");
+    EXPECT_EQ(build_error(header("current_unit : \"1nA\";")),
+              "model.lib:2:3: current_unit \"1nA\" is not a Liberty current unit "
+              "(1uA, 10uA, 100uA, 1mA, 10mA, 100mA or 1A)");
+    EXPECT_EQ(build_error(header("leakage_power_unit : \"1W\";")),
+              "model.lib:2:3: leakage_power_unit \"1W\" is not a Liberty leakage power unit "
+              "(1mW, 100uW, 10uW, 1uW, 100nW, 10nW, 1nW, 100pW, 10pW or 1pW)");
+    EXPECT_EQ(build_error(header("capacitive_load_unit (1, nf);")),
+              "model.lib:2:3: capacitive_load_unit nf is neither ff nor pf");
+    EXPECT_EQ(build_error(header("capacitive_load_unit (0, pf);")),
+              "model.lib:2:3: capacitive_load_unit has the scale 0, which is not positive");
+    EXPECT_EQ(build_error(header("capacitive_load_unit (-1, pf);")),
+              "model.lib:2:3: capacitive_load_unit has the scale -1, which is not positive");
+}
+
+TEST(LibertyModel, NegativeCapacitanceFails) {
+    for (const char* item : {"capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"}) {
+        EXPECT_NO_THROW(build(with_output(std::string(item) + " : 0;"))) << item;
+        EXPECT_EQ(build_error(with_output(std::string(item) + " : -1e-9;")),
+                  "model.lib:26:7: pin Y of cell c: " + std::string(item) + " is negative (-1e-09)");
+    }
+}
+
+TEST(LibertyModel, NegativeLoadIndexFails) {
+    const auto table = [](const std::string& index) {
+        return with_table("        cell_rise (delay_2x3) {\n          index_2 (\"" + index +
+                          "\");\n          values (\"1, 2, 3\", \"4, 5, 6\");\n        }\n");
+    };
+    EXPECT_NO_THROW(build(table("0, 1, 2")));
+    EXPECT_EQ(build_error(table("-1e-9, 1, 2")),
+              "model.lib:17:11: cell_rise: index_2 holds a negative total_output_net_capacitance (-1e-09)");
+
+    // A transposed template, and a power template
+    const std::string transposed = "library (t) {\n  lu_table_template (load_by_slew) {\n"
+                                   "    variable_1 : total_output_net_capacitance;\n"
+                                   "    variable_2 : input_net_transition;\n";
+    EXPECT_NO_THROW(build(transposed + "    index_1 (\"0, 1\");\n    index_2 (\"-1, 1\");\n  }\n}\n"));
+    EXPECT_EQ(build_error(transposed + "    index_1 (\"-0.5, 1\");\n  }\n}\n"),
+              "model.lib:5:5: lu_table_template load_by_slew: index_1 holds a negative total_output_net_capacitance "
+              "(-0.5)");
+    EXPECT_EQ(build_error("library (t) {\n  power_lut_template (power_load) {\n"
+                          "    variable_1 : total_output_net_capacitance;\n    index_1 (\"-1, 1\");\n  }\n}\n"),
+              "model.lib:4:5: power_lut_template power_load: index_1 holds a negative total_output_net_capacitance "
+              "(-1)");
+}
+
+TEST(LibertyModel, AttributesOutOfPlaceFail) {
+    const std::string nowhere = ", where Liberty does not define it";
+    EXPECT_EQ(build_error("library (l) {\n  area : 1;\n}\n"), "model.lib:2:3: area inside library" + nowhere);
+    EXPECT_EQ(build_error("library (l) {\n  when : \"A\";\n}\n"), "model.lib:2:3: when inside library" + nowhere);
+    EXPECT_EQ(build_error(with_cell("  cell (c) {\n    time_unit : \"1ns\";\n  }\n")),
+              "model.lib:13:5: time_unit inside cell" + nowhere);
+    EXPECT_EQ(build_error(with_cell("  cell (c) {\n    direction : input;\n  }\n")),
+              "model.lib:13:5: direction inside cell" + nowhere);
+    EXPECT_EQ(build_error(with_output("area : 1;")), "model.lib:26:7: area inside pin" + nowhere);
+    EXPECT_EQ(build_error(with_output("related_pin : A;")), "model.lib:26:7: related_pin inside pin" + nowhere);
+    EXPECT_EQ(build_error(with_output("timing_type : combinational;")),
+              "model.lib:26:7: timing_type inside pin" + nowhere);
+    EXPECT_EQ(build_error(with_output("values (\"1\");")), "model.lib:26:7: values inside pin" + nowhere);
+    EXPECT_EQ(build_error(with_timing({"related_pin : A;\n        capacitance : 1;"})),
+              "model.lib:28:9: capacitance inside timing" + nowhere);
+    EXPECT_EQ(build_error(with_timing({"related_pin : A;\n        values (\"1\");"})),
+              "model.lib:28:9: values inside timing" + nowhere);
+    EXPECT_EQ(build_error(with_output("internal_power () {\n        timing_sense : positive_unate;\n      }")),
+              "model.lib:27:9: timing_sense inside internal_power" + nowhere);
+    EXPECT_EQ(build_error(with_cell("  cell (c) {\n    leakage_power () {\n      related_pin : A;\n"
+                                    "      value : 1;\n    }\n  }\n")),
+              "model.lib:14:7: related_pin inside leakage_power" + nowhere);
+    EXPECT_EQ(build_error(with_cell("  cell (c) {\n    pg_pin (VPWR) {\n      function : \"1\";\n    }\n  }\n")),
+              "model.lib:14:7: function inside pg_pin" + nowhere);
+    EXPECT_EQ(build_error("library (l) {\n  operating_conditions (typical) {\n    time_unit : \"1ns\";\n  }\n}\n"),
+              "model.lib:3:5: time_unit inside operating_conditions" + nowhere);
+    EXPECT_EQ(build_error("library (l) {\n  lu_table_template (t) {\n    variable_1 : input_net_transition;\n"
+                          "    values (\"1\");\n  }\n}\n"),
+              "model.lib:4:5: values inside lu_table_template" + nowhere);
+    EXPECT_EQ(build_error(with_table("        cell_rise (scalar) {\n          when : \"A\";\n"
+                                     "          values (\"1\");\n        }\n")),
+              "model.lib:17:11: when inside cell_rise" + nowhere);
+
+    // Each in its place, and attributes the model does not read anywhere
+    EXPECT_NO_THROW(build(with_cell("  cell (c) {\n    pg_pin (VPWR) {\n      pg_type : primary_power;\n"
+                                    "      direction : input;\n    }\n    pin (A) {\n      nokit_attribute : 1;\n"
+                                    "    }\n  }\n")));
+}
+
+TEST(LibertyModel, ValuesOutsideTheirEnumerationFail) {
+    for (const char* direction : {"input", "output", "inout", "internal"})
+        EXPECT_NO_THROW(build(with_cell(std::string("  cell (c) {\n    pin (A) {\n      direction : ") + direction +
+                                        ";\n    }\n  }\n")))
+            << direction;
+    EXPECT_EQ(build_error(with_cell("  cell (c) {\n    pin (A) {\n      direction : \"Input\";\n    }\n  }\n")),
+              "model.lib:14:7: pin A of cell c: direction Input is not one of input, output, inout, internal");
+
+    for (const char* sense : {"positive_unate", "negative_unate", "non_unate"})
+        EXPECT_NO_THROW(build(with_timing({"related_pin : A; timing_sense : " + std::string(sense) + ";"}))) << sense;
+    EXPECT_EQ(build_error(with_timing({"related_pin : A;\n        timing_sense : unate;"})),
+              "model.lib:28:9: timing of pin Y of cell c: timing_sense unate is not one of positive_unate, "
+              "negative_unate, non_unate");
+
+    for (const char* type : {"combinational", "rising_edge", "three_state_disable_fall", "nochange_low_high",
+                             "non_seq_hold_falling", "min_clock_tree_path"})
+        EXPECT_NO_THROW(build(with_timing({"related_pin : A; timing_type : " + std::string(type) + ";"}))) << type;
+    const std::string type_error = build_error(with_timing({"related_pin : A;\n        timing_type : rising;"}));
+    EXPECT_EQ(type_error.rfind("model.lib:28:9: timing of pin Y of cell c: timing_type rising is not one of "
+                               "combinational, combinational_rise, ",
+                               0),
+              0u)
+        << type_error;
+
+    EXPECT_EQ(build_error(with_cell("  cell (c) {\n    pg_pin (VPWR) {\n      pg_type : power;\n    }\n  }\n")),
+              "model.lib:14:7: pg_pin VPWR of cell c: pg_type power is not one of primary_power, primary_ground, "
+              "backup_power, backup_ground, internal_power, internal_ground, pwell, nwell, deeppwell, deepnwell");
+    EXPECT_EQ(build_error("library (l) {\n  operating_conditions (typical) {\n    tree_type : balanced;\n  }\n}\n"),
+              "model.lib:3:5: operating_conditions typical: tree_type balanced is not one of best_case_tree, "
+              "balanced_tree, worst_case_tree");
+}
+
+TEST(LibertyModel, IndexAndVariableNamesMustBeWhole) {
+    const auto table = [](const std::string& index) {
+        return with_table("        cell_rise (delay_2x3) {\n          " + index + " (\"1, 2\");\n"
+                          "          values (\"1, 2, 3\", \"4, 5, 6\");\n        }\n");
+    };
+    for (const char* index : {"index_01", "index_-1", "index_1x", "index_"})
+        EXPECT_EQ(build_error(table(index)), "model.lib:17:11: cell_rise: " + std::string(index) + " is not an index name");
+
+    const std::string wide = "library (t) {\n  lu_table_template (wide) {\n    variable_1 : input_net_transition;\n";
+    EXPECT_EQ(build_error(wide + "    variable_02 : total_output_net_capacitance;\n  }\n}\n"),
+              "model.lib:4:5: lu_table_template wide: variable_02 is not a variable name");
+    EXPECT_EQ(build_error(wide + "    index_-1 (\"1\");\n  }\n}\n"),
+              "model.lib:4:5: lu_table_template wide: index_-1 is not an index name");
 }
 
 }  // namespace

@@ -211,6 +211,14 @@ struct BadCase {
 
 class LibertyBadFile : public testing::TestWithParam<BadCase> {};
 
+// A message naming a second place gives its file as {cases}name.lib
+std::string in_cases(std::string message) {
+    const std::string marker = "{cases}";
+    for (std::size_t at = message.find(marker); at != std::string::npos; at = message.find(marker, at))
+        message.replace(at, marker.size(), cases);
+    return message;
+}
+
 TEST_P(LibertyBadFile, FailsWithFileLineAndColumn) {
     const BadCase& bad = GetParam();
     const std::string path = cases + bad.file;
@@ -221,7 +229,7 @@ TEST_P(LibertyBadFile, FailsWithFileLineAndColumn) {
         const std::string place = path + ":" + std::to_string(bad.line) + ":" + std::to_string(bad.column) + ": ";
         const std::string what = error.what();
         EXPECT_EQ(what.substr(0, place.size()), place) << what;
-        EXPECT_NE(what.find(bad.message), std::string::npos) << what;
+        EXPECT_NE(what.find(in_cases(bad.message)), std::string::npos) << what;
         EXPECT_EQ(error.where.file, path);
         EXPECT_EQ(error.where.line, bad.line);
         EXPECT_EQ(error.where.column, bad.column);
@@ -253,7 +261,34 @@ INSTANTIATE_TEST_SUITE_P(
                     BadCase{"unknown_function_pin.lib", 12, 7,
                             "pin Y of cell inv_x1: function \"!B\" names B, which is not a pin, bus or state of the cell"},
                     BadCase{"garbled_function.lib", 15, 7,
-                            "pin Y of cell nand2_x1: function \"!(A & B) |\" ends where an operand belongs"}),
+                            "pin Y of cell nand2_x1: function \"!(A & B) |\" ends where an operand belongs"},
+                    BadCase{"timing_same_when.lib", 21, 7,
+                            "pin Y of cell and2: timing group from A when \"B\" (combinational) is defined twice, "
+                            "here and at {cases}timing_same_when.lib:14"},
+                    BadCase{"timing_two_defaults.lib", 20, 7,
+                            "pin Y of cell and2: timing group from A without when (combinational) is defined twice, "
+                            "here and at {cases}timing_two_defaults.lib:14"},
+                    BadCase{"time_unit_unknown.lib", 3, 3,
+                            "time_unit \"1xs\" is not a Liberty time unit (1ps, 10ps, 100ps or 1ns)"},
+                    BadCase{"load_unit_unknown.lib", 4, 3, "capacitive_load_unit qq is neither ff nor pf"},
+                    BadCase{"related_pin_unknown.lib", 12, 9,
+                            "timing of pin Y of cell inv: related_pin \"Q\" names Q, which is not a pin or bus of the cell"},
+                    BadCase{"timing_without_related_pin.lib", 11, 7,
+                            "timing of pin Y of cell inv has neither related_pin nor related_bus_pins"},
+                    BadCase{"sdf_cond_garbled.lib", 17, 9,
+                            "timing of pin Y of cell and2: sdf_cond \"B = 1'b1\" has the unexpected character '=' "
+                            "(character 3)"},
+                    BadCase{"negative_capacitance.lib", 7, 7, "pin A of cell inv: capacitance is negative (-0.0023)"},
+                    BadCase{"negative_load_index.lib", 19, 11,
+                            "cell_rise: index_2 holds a negative total_output_net_capacitance (-0.001)"},
+                    BadCase{"direction_unknown.lib", 6, 7,
+                            "pin A of cell inv: direction inpbt is not one of input, output, inout, internal"},
+                    BadCase{"when_in_pin.lib", 10, 7, "when inside pin, where Liberty does not define it"},
+                    BadCase{"time_unit_in_timing.lib", 13, 9, "time_unit inside timing, where Liberty does not define it"},
+                    BadCase{"related_pin_in_library.lib", 4, 3,
+                            "related_pin inside library, where Liberty does not define it"},
+                    BadCase{"index_leading_zero.lib", 19, 11, "cell_rise: index_01 is not an index name"},
+                    BadCase{"index_negative.lib", 19, 11, "cell_rise: index_-1 is not an index name"}),
     [](const testing::TestParamInfo<BadCase>& info) {
         std::string name = info.param.file;
         name = name.substr(0, name.find('.'));
@@ -327,6 +362,33 @@ TEST(LibertyErrors, LargeIndexNumberFailsWithinAMemoryLimit) {
         run_command("ulimit -v 1000000; " + quoted(HUCEFF_COMMAND) + " liberty read " + quoted(path));
     EXPECT_EQ(result.status, 1) << result.output;
     EXPECT_EQ(result.output.rfind(path + ":13:11: cell_rise: index_268435456", 0), 0u) << result.output;
+}
+
+// A name in sdf_cond may be a signal of the cell's Verilog model, so it is only a warning
+TEST(LibertyWarnings, SdfConditionNamingNoPinIsAWarning) {
+    const std::string path = cases + "sdf_cond_unknown_pin.lib";
+    const std::string warning =
+        path + ":17:9: timing of pin Y of cell and2: sdf_cond \"C == 1'b1\" names C, which is not a pin or bus of the cell";
+    EXPECT_EQ(read_library(path).warnings, std::vector<std::string>{warning});
+
+    const CommandResult result = run_command(quoted(HUCEFF_COMMAND) + " liberty read " + quoted(path));
+    EXPECT_EQ(result.status, 0) << result.output;
+    EXPECT_NE(result.output.find("warning: " + warning + "\n"), std::string::npos) << result.output;
+}
+
+// The read only notes the missing units, and the write fails on the first one
+TEST(LibertyErrors, RoundtripOfALibraryWithoutUnitsFails) {
+    const std::string path = cases + "no_units.lib";
+    const CommandResult read = run_command(quoted(HUCEFF_COMMAND) + " liberty read " + quoted(path));
+    EXPECT_EQ(read.status, 0) << read.output;
+    EXPECT_NE(read.output.find(path + ": header item time_unit is not set"), std::string::npos) << read.output;
+
+    const std::string written = testing::TempDir() + "huceff_no_units.lib";
+    const CommandResult roundtrip =
+        run_command(quoted(HUCEFF_COMMAND) + " liberty roundtrip " + quoted(path) + " " + quoted(written));
+    EXPECT_EQ(roundtrip.status, 1) << roundtrip.output;
+    EXPECT_NE(roundtrip.output.find("cannot write Liberty: library no_units has no time_unit"), std::string::npos)
+        << roundtrip.output;
 }
 
 TEST(LibertyErrors, MissingFileFails) {

@@ -257,11 +257,12 @@ TEST_F(ScriptMapping, UnequalHeadersFail) {
     EXPECT_FALSE(fs::exists(merged()));
 }
 
+// Our reader takes an output pin turned into an input, which OpenSTA warns of
 TEST_F(ScriptMapping, OpenStaWarningOnTheMergedLibraryFails) {
-    copy_libraries("inv_x1.lib", "related_pin : \"A\"", "related_pin : \"B\"");
+    copy_libraries("inv_x1.lib", "direction : \"output\"", "direction : \"input\"");
     const CommandResult result = map(libraries_.path());
     EXPECT_NE(result.status, 0);
-    EXPECT_NE(result.output.find("port B not found"), std::string::npos) << result.output;
+    EXPECT_NE(result.output.find("combinational timing to an input port"), std::string::npos) << result.output;
     EXPECT_NE(result.output.find("FAIL: OpenSTA does not read"), std::string::npos) << result.output;
     EXPECT_EQ(result.output.find("PASS"), std::string::npos) << result.output;
 }

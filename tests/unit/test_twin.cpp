@@ -297,8 +297,15 @@ TEST(Twin, SeveralDefaultGroupsFail) {
     EXPECT_THROW(compare_with_twin(cell, kit(), "twin_aoi"), std::runtime_error);
 }
 
+// The reader refuses two positive groups of one arc without when, so this twin is made in code
 TEST(Twin, AmbiguousTwinGroupsFail) {
-    EXPECT_THROW(compare_with_twin(ours("cond_when"), kit(), "twin_two_positive"), std::runtime_error);
+    Library library = kit();
+    Cell twin = *library.find_cell("twin_xor_pn");
+    twin.name = "twin_two_positive";
+    ASSERT_EQ(twin.pins.back().timing.at(1).timing_sense, "negative_unate");
+    twin.pins.back().timing[1].timing_sense = "positive_unate";
+    library.cells.push_back(twin);
+    EXPECT_THROW(compare_with_twin(ours("cond_when"), library, "twin_two_positive"), std::runtime_error);
 }
 
 TEST(Twin, PointwiseMaximumNeedsOneIndex) {

@@ -335,63 +335,6 @@ library (twin_cases_kit) {
       }
     }
   }
-  cell (twin_two_positive) {
-    area : 1;
-    pin (A) {
-      direction : input;
-      capacitance : 0.002;
-    }
-    pin (B) {
-      direction : input;
-      capacitance : 0.002;
-    }
-    pin (X) {
-      direction : output;
-      function : "A^B";
-      timing () {
-        related_pin : "A";
-        timing_sense : positive_unate;
-        timing_type : combinational;
-        cell_rise (delay_2x2) {
-          values ("0.1, 0.2", \
-          "0.3, 0.4");
-        }
-        cell_fall (delay_2x2) {
-          values ("0.4, 0.5", \
-          "0.6, 0.7");
-        }
-        rise_transition (delay_2x2) {
-          values ("0.7, 0.8", \
-          "0.9, 1.0");
-        }
-        fall_transition (delay_2x2) {
-          values ("1.0, 1.1", \
-          "1.2, 1.3");
-        }
-      }
-      timing () {
-        related_pin : "A";
-        timing_sense : positive_unate;
-        timing_type : combinational;
-        cell_rise (delay_2x2) {
-          values ("0.2, 0.1", \
-          "0.4, 0.3");
-        }
-        cell_fall (delay_2x2) {
-          values ("0.5, 0.4", \
-          "0.7, 0.6");
-        }
-        rise_transition (delay_2x2) {
-          values ("0.8, 0.7", \
-          "1.0, 0.9");
-        }
-        fall_transition (delay_2x2) {
-          values ("1.1, 1.0", \
-          "1.3, 1.2");
-        }
-      }
-    }
-  }
   cell (twin_notable) {
     area : 1;
     pin (A) {

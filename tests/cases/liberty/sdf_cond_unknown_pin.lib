@@ -1,0 +1,24 @@
+/* sdf_cond on line 17 names C, which the cell does not have */
+library (sdf_cond_unknown_pin) {
+  time_unit : "1ns";
+  cell (and2) {
+    pin (A) {
+      direction : input;
+    }
+    pin (B) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A&B";
+      timing () {
+        related_pin : "A";
+        when : "B";
+        sdf_cond : "C == 1'b1";
+        cell_rise (scalar) {
+          values ("0.10");
+        }
+      }
+    }
+  }
+}
