@@ -62,6 +62,7 @@ void print_result(const LookupOptions& options, const liberty::Library& library,
 void run_lookup(const LookupOptions& options) {
     try {
         const liberty::Library library = liberty::read_library(options.library);
+        nldm::check_units(library);
         const liberty::TimingGroup& timing =
             nldm::find_timing(library, options.cell, options.from, options.to, options.when);
         const std::string arc = "arc " + options.from + " to " + options.to + " of " + options.cell;

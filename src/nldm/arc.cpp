@@ -33,6 +33,16 @@ std::string listing(const std::vector<const liberty::TimingGroup*>& groups) {
     return text;
 }
 
+// Groups without when differ in their timing type or sense, so each is named by both and its place
+std::string placed_listing(const std::vector<const liberty::TimingGroup*>& groups) {
+    std::string text;
+    for (const liberty::TimingGroup* group : groups)
+        text += (text.empty() ? "" : ", ") + (group->timing_type.empty() ? "combinational" : group->timing_type) +
+                (group->timing_sense.empty() ? "" : " " + group->timing_sense) + " at " + group->where.file + ":" +
+                std::to_string(group->where.line);
+    return text;
+}
+
 }  // namespace
 
 const liberty::TimingGroup& find_timing(const liberty::Library& library, const std::string& cell_name,
@@ -72,11 +82,18 @@ const liberty::TimingGroup& find_timing(const liberty::Library& library, const s
         return *defaults.front();
     if (defaults.size() > 1)
         throw std::runtime_error(arc + " has " + std::to_string(defaults.size()) + " timing groups without when (" +
-                                 listing(defaults) + ")");
+                                 placed_listing(defaults) + ")");
     if (candidates.size() == 1)
         return *candidates.front();
     throw std::runtime_error(arc + " has " + std::to_string(candidates.size()) + " timing groups (" + listing(candidates) +
                              "), so name one with its when condition");
+}
+
+void check_units(const liberty::Library& library) {
+    if (library.header.time_unit.empty())
+        throw std::runtime_error("library " + library.name + " has no time_unit");
+    if (library.header.capacitive_load_unit.empty())
+        throw std::runtime_error("library " + library.name + " has no capacitive_load_unit");
 }
 
 const liberty::Table& find_table(const liberty::TimingGroup& timing, const std::string& table,

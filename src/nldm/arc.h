@@ -16,6 +16,10 @@ const liberty::TimingGroup& find_timing(const liberty::Library& library, const s
                                         const std::string& from, const std::string& to,
                                         const std::optional<std::string>& when);
 
+// Throws std::runtime_error naming time_unit or capacitive_load_unit when the library lacks it,
+// as the slew and load of a lookup are given in those units
+void check_units(const liberty::Library& library);
+
 // One named table of that group; throws std::runtime_error when the group lacks it
 const liberty::Table& find_table(const liberty::TimingGroup& timing, const std::string& table,
                                  const std::string& arc_name);

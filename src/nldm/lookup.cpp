@@ -48,6 +48,14 @@ void check_argument(const liberty::Table& table, const char* what, double x) {
         throw LookupError(table.where, table.name + ": lookup at an infinite " + what);
 }
 
+// Finite entries can still overflow when extrapolated far enough
+const Result& checked(const liberty::Table& table, const Result& result, double slew, double load) {
+    if (!std::isfinite(result.value))
+        throw LookupError(table.where, table.name + ": value at slew " + liberty::number_text(slew) + " and load " +
+                                           liberty::number_text(load) + " is not finite");
+    return result;
+}
+
 }  // namespace
 
 LookupError::LookupError(const liberty::Location& where_, const std::string& message)
@@ -148,7 +156,7 @@ Result Lookup::at(double slew, double load) const {
         result.entries[1] = {row.high, 0, v1, row.t};
         result.entry_count = 2;
         result.value = v0 + row.t * (v1 - v0);
-        return result;
+        return checked(table, result, slew, load);
     }
 
     const Position column = locate(table.indexes[1], argument(1));
@@ -169,7 +177,7 @@ Result Lookup::at(double slew, double load) const {
     result.entries[3] = {row.high, column.high, v11, tx * ty};
     result.entry_count = 4;
     result.value = (1 - tx) * (1 - ty) * v00 + (1 - tx) * ty * v01 + tx * (1 - ty) * v10 + tx * ty * v11;
-    return result;
+    return checked(table, result, slew, load);
 }
 
 Result lookup(const liberty::Table& table, double slew, double load) {

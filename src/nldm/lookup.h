@@ -49,7 +49,7 @@ public:
     explicit Lookup(const liberty::Table& table);  // throws LookupError
     explicit Lookup(liberty::Table&&) = delete;  // it keeps a pointer to the table
 
-    Result at(double slew, double load) const;  // throws LookupError on a NaN or negative argument
+    Result at(double slew, double load) const;  // throws LookupError on a NaN or negative argument or value
 
     const liberty::Table& table() const { return *table_; }
     std::size_t dimensions() const { return quantities_.size(); }

@@ -8,9 +8,14 @@
 namespace {
 
 const std::string cases = std::string(HUCEFF_SOURCE_DIR) + "/tests/cases/nldm/";
+const std::string liberty_cases = std::string(HUCEFF_SOURCE_DIR) + "/tests/cases/liberty/";
 
 CommandResult huceff_lookup(const std::string& file, const std::string& arguments) {
     return run_command(quoted(HUCEFF_COMMAND) + " lookup " + quoted(cases + file) + " " + arguments);
+}
+
+CommandResult lookup_liberty_case(const std::string& file, const std::string& arguments) {
+    return run_command(quoted(HUCEFF_COMMAND) + " lookup " + quoted(liberty_cases + file) + " " + arguments);
 }
 
 bool has(const CommandResult& result, const std::string& text) {
@@ -94,6 +99,54 @@ TEST(LookupCommand, BadArgumentOrFileFails) {
     const CommandResult no_load = huceff_lookup("four_corners.lib", "usual --from A --to Y --table cell_rise --slew 0.1");
     EXPECT_NE(no_load.status, 0) << no_load.output;
     EXPECT_TRUE(has(no_load, "--load")) << no_load.output;
+}
+
+TEST(LookupCommand, LibraryWithoutItsUnitsFails) {
+    const std::string arc = "inv --from A --to Y --table cell_rise --slew 0.1 --load 0.01";
+    const CommandResult no_units = lookup_liberty_case("no_units.lib", arc);
+    EXPECT_EQ(no_units.status, 1) << no_units.output;
+    EXPECT_TRUE(has(no_units, "huceff lookup: library no_units has no time_unit")) << no_units.output;
+
+    const CommandResult no_load_unit = lookup_liberty_case("no_load_unit.lib", arc);
+    EXPECT_EQ(no_load_unit.status, 1) << no_load_unit.output;
+    EXPECT_TRUE(has(no_load_unit, "huceff lookup: library no_load_unit has no capacitive_load_unit"))
+        << no_load_unit.output;
+}
+
+// At the last index point the value is 1e308; one interval further it overflows
+TEST(LookupCommand, ValueThatIsNotFiniteNamesTheTable) {
+    const CommandResult inside =
+        lookup_liberty_case("huge_values.lib", "inv --from A --to Y --table cell_rise --slew 0.2 --load 0.002");
+    EXPECT_EQ(inside.status, 0) << inside.output;
+    EXPECT_TRUE(has(inside, "value 1e+308\n")) << inside.output;
+
+    const CommandResult past =
+        lookup_liberty_case("huge_values.lib", "inv --from A --to Y --table cell_rise --slew 0.3 --load 0.002");
+    EXPECT_EQ(past.status, 1) << past.output;
+    EXPECT_TRUE(has(past, liberty_cases + "huge_values.lib:17:9: cell_rise: value at slew 0.3 and load 0.002 is not "
+                          "finite"))
+        << past.output;
+    EXPECT_FALSE(has(past, "value inf") || has(past, "value -inf") || has(past, "nan")) << past.output;
+}
+
+TEST(LookupCommand, TwoDefaultGroupsAreNamedWithTheirPlaces) {
+    const CommandResult result =
+        lookup_liberty_case("tristate_defaults.lib", "ebuf --from EN --to Z --table cell_rise --slew 0.1 --load 0.01");
+    EXPECT_EQ(result.status, 1) << result.output;
+    EXPECT_TRUE(has(result, "arc EN to Z of ebuf has 2 timing groups without when (three_state_enable at " +
+                                liberty_cases + "tristate_defaults.lib:15, three_state_disable at " + liberty_cases +
+                                "tristate_defaults.lib:22)"))
+        << result.output;
+}
+
+TEST(LookupCommand, TwoGroupsWithOneConditionFailAtTheRead) {
+    const CommandResult result = lookup_liberty_case(
+        "timing_same_when.lib", "and2 --from A --to Y --table cell_rise --slew 0.1 --load 0.01 --when B");
+    EXPECT_EQ(result.status, 1) << result.output;
+    EXPECT_TRUE(has(result, liberty_cases + "timing_same_when.lib:21:7: pin Y of cell and2: timing group from A when "
+                                            "\"B\" (combinational) is defined twice"))
+        << result.output;
+    EXPECT_FALSE(has(result, "value 0.")) << result.output;
 }
 
 }  // namespace
