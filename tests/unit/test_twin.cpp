@@ -61,6 +61,15 @@ void expect_twin_error(const Cell& cell, const Library& library, const std::stri
     expect_error_naming([&] { compare_with_twin(cell, library, twin); }, cell.name + " against " + twin, parts);
 }
 
+// The reader refuses two positive groups of one arc without when, so this twin is made in code
+void add_two_positive_twin(Library& library) {
+    Cell twin = *library.find_cell("twin_xor_pn");
+    twin.name = "twin_two_positive";
+    ASSERT_EQ(twin.pins.back().timing.at(1).timing_sense, "negative_unate");
+    twin.pins.back().timing[1].timing_sense = "positive_unate";
+    library.cells.push_back(twin);
+}
+
 CellConfig config(const std::string& name, const std::string& twin) {
     CellConfig cell;
     cell.name = name;
@@ -237,9 +246,12 @@ TEST(Twin, TwinConditionAgainstOurDefaultOnlyFails) {
 
 TEST(Twin, GarbledTwinConditionFailsNamingItsGroup) {
     Library library = kit();
+    add_two_positive_twin(library);
     auto twin_cell = [&](const std::string& name) -> Cell& {
-        return *std::find_if(library.cells.begin(), library.cells.end(),
-                             [&](const Cell& candidate) { return candidate.name == name; });
+        auto found = std::find_if(library.cells.begin(), library.cells.end(),
+                                  [&](const Cell& candidate) { return candidate.name == name; });
+        if (found == library.cells.end()) throw std::logic_error("no twin " + name + " in the test library");
+        return *found;
     };
 
     // Paired with ours
@@ -343,14 +355,9 @@ TEST(Twin, SeveralDefaultGroupsFail) {
     EXPECT_THROW(compare_with_twin(cell, kit(), "twin_aoi"), std::runtime_error);
 }
 
-// The reader refuses two positive groups of one arc without when, so this twin is made in code
 TEST(Twin, AmbiguousTwinGroupsFail) {
     Library library = kit();
-    Cell twin = *library.find_cell("twin_xor_pn");
-    twin.name = "twin_two_positive";
-    ASSERT_EQ(twin.pins.back().timing.at(1).timing_sense, "negative_unate");
-    twin.pins.back().timing[1].timing_sense = "positive_unate";
-    library.cells.push_back(twin);
+    add_two_positive_twin(library);
     EXPECT_THROW(compare_with_twin(ours("cond_when"), library, "twin_two_positive"), std::runtime_error);
 }
 
