@@ -2,7 +2,7 @@
 #include "char/grid.h"
 
 #include "char/point.h"
-#include "liberty/library.h"
+#include "nldm/lookup.h"
 
 #include <fmt/format.h>
 #include <toml++/toml.hpp>
@@ -58,10 +58,6 @@ std::string format_index(const std::vector<double>& index) {
         text += (i ? ", " : "") + format_value(index[i]);
     }
     return text + "]";
-}
-
-double interpolate(double x, double x0, double x1, double y0, double y1) {
-    return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
 }
 
 // Interval of the index holding x, the last one for x at the top
@@ -178,51 +174,44 @@ double error_share(double simulated, double interpolated, const Tolerance& toler
     return std::fabs(interpolated - simulated) / allowed;
 }
 
+liberty::Table grid_table(const Grid& grid, const TableValue& value, const std::string& name) {
+    liberty::Table table;
+    table.name = name;
+    table.template_name = "grid";
+    table.variables = {"input_net_transition", "total_output_net_capacitance"};
+    table.indexes = {grid.slews, grid.loads};
+    for (double slew : grid.slews)
+        for (double load : grid.loads) table.values.push_back(value(slew, load));
+    return table;
+}
+
 std::vector<ProbeError> probe_errors(const Grid& grid, const TableValue& value, int density, const std::string& table) {
     std::vector<ProbeError> probes;
     const auto& slews = grid.slews;
     const auto& loads = grid.loads;
+    liberty::Table values = grid_table(grid, value, table);
+    nldm::Lookup lookup(values);
+    auto add = [&](ProbeKind kind, double slew, double load) {
+        probes.push_back({kind, slew, load, value(slew, load), lookup.at(slew, load).value, table});
+    };
 
     // Sweep along slew at three loads
-    if (slews.size() >= 2) {
-        for (double load : std::set<double>{loads.front(), loads[loads.size() / 2], loads.back()}) {
-            for (double slew : sweep_values(slews, density)) {
-                if (on_index(slews, slew)) continue;
-                size_t i = interval(slews, slew);
-                probes.push_back({ProbeKind::slew_sweep, slew, load, value(slew, load),
-                                  interpolate(slew, slews[i], slews[i + 1], value(slews[i], load), value(slews[i + 1], load)),
-                                  table});
-            }
-        }
-    }
+    if (slews.size() >= 2)
+        for (double load : std::set<double>{loads.front(), loads[loads.size() / 2], loads.back()})
+            for (double slew : sweep_values(slews, density))
+                if (!on_index(slews, slew)) add(ProbeKind::slew_sweep, slew, load);
 
     // Sweep along load at three slews
-    if (loads.size() >= 2) {
-        for (double slew : std::set<double>{slews.front(), slews[slews.size() / 2], slews.back()}) {
-            for (double load : sweep_values(loads, density)) {
-                if (on_index(loads, load)) continue;
-                size_t j = interval(loads, load);
-                probes.push_back({ProbeKind::load_sweep, slew, load, value(slew, load),
-                                  interpolate(load, loads[j], loads[j + 1], value(slew, loads[j]), value(slew, loads[j + 1])),
-                                  table});
-            }
-        }
-    }
+    if (loads.size() >= 2)
+        for (double slew : std::set<double>{slews.front(), slews[slews.size() / 2], slews.back()})
+            for (double load : sweep_values(loads, density))
+                if (!on_index(loads, load)) add(ProbeKind::load_sweep, slew, load);
 
     // Cell centres
-    for (size_t i = 0; i + 1 < slews.size(); ++i) {
-        for (size_t j = 0; j + 1 < loads.size(); ++j) {
-            double slew = std::stod(format_value((slews[i] + slews[i + 1]) / 2));
-            double load = std::stod(format_value((loads[j] + loads[j + 1]) / 2));
-            double fx = (slew - slews[i]) / (slews[i + 1] - slews[i]);
-            double fy = (load - loads[j]) / (loads[j + 1] - loads[j]);
-            double interpolated = (1 - fx) * (1 - fy) * value(slews[i], loads[j]) +
-                                  fx * (1 - fy) * value(slews[i + 1], loads[j]) +
-                                  (1 - fx) * fy * value(slews[i], loads[j + 1]) +
-                                  fx * fy * value(slews[i + 1], loads[j + 1]);
-            probes.push_back({ProbeKind::centre, slew, load, value(slew, load), interpolated, table});
-        }
-    }
+    for (size_t i = 0; i + 1 < slews.size(); ++i)
+        for (size_t j = 0; j + 1 < loads.size(); ++j)
+            add(ProbeKind::centre, std::stod(format_value((slews[i] + slews[i + 1]) / 2)),
+                std::stod(format_value((loads[j] + loads[j + 1]) / 2)));
     return probes;
 }
 

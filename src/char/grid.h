@@ -1,6 +1,8 @@
 // Characterisation grids, their file, the refinement judgement and the limit check
 #pragma once
 
+#include "liberty/library.h"
+
 #include <functional>
 #include <map>
 #include <string>
@@ -32,6 +34,9 @@ std::vector<Probe> refinement_probes(const Grid& grid, int density);
 // A written table's simulated value at any probe or grid point
 using TableValue = std::function<double(double slew, double load)>;
 
+// A written table's values at the grid points, as the calculator's lookup reads them
+liberty::Table grid_table(const Grid& grid, const TableValue& value, const std::string& name);
+
 // Allowed error, the larger of a share of the simulated value and an absolute time
 struct Tolerance {
     double percent = 0;
@@ -49,7 +54,7 @@ double error_share(double simulated, double interpolated, const Tolerance& toler
 
 enum class ProbeKind { slew_sweep, load_sweep, centre };
 
-// Simulated and interpolated value of one written table at one probe off the index
+// Simulated value of one written table at one probe off the index, and the lookup's value there
 struct ProbeError {
     ProbeKind kind = ProbeKind::slew_sweep;
     double slew = 0;

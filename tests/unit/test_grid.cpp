@@ -413,6 +413,77 @@ TEST(Judge, CrossingPlanesGainIndexPoint) {
     EXPECT_TRUE(slew_added || load_added);
 }
 
+// Interpolation through the lookup
+
+namespace {
+
+// Curved along both axes, so the four corners of every grid cell differ
+double curved(double slew, double load) {
+    return 0.02 + 0.4 * slew + 3 * load + 2 * slew * load + 0.3 * slew * slew + 10 * load * load;
+}
+
+const ProbeError& probe_of(const std::vector<ProbeError>& probes, ProbeKind kind, double slew, double load) {
+    auto found = std::find_if(probes.begin(), probes.end(), [&](const ProbeError& probe) {
+        return probe.kind == kind && near(probe.slew, slew) && near(probe.load, load);
+    });
+    if (found == probes.end()) throw std::runtime_error("no such probe");
+    return *found;
+}
+
+}  // namespace
+
+TEST(ProbeLookup, GridTableInTheLookupOrder) {
+    auto table = grid_table(three_grid, curved, "curved");
+    EXPECT_EQ(table.name, "curved");
+    EXPECT_EQ(table.variables, (std::vector<std::string>{"input_net_transition", "total_output_net_capacitance"}));
+    ASSERT_EQ(table.indexes.size(), 2u);
+    EXPECT_EQ(table.indexes[0], three_grid.slews);
+    EXPECT_EQ(table.indexes[1], three_grid.loads);
+
+    // Rows over index_1, the slews
+    ASSERT_EQ(table.values.size(), 9u);
+    EXPECT_DOUBLE_EQ(table.values[1], curved(0.1, 0.05));
+    EXPECT_DOUBLE_EQ(table.values[3], curved(0.5, 0.01));
+    EXPECT_DOUBLE_EQ(table.values[8], curved(1.5, 0.2));
+}
+
+// Corners of the last cell of wide_grid: 0.52, 1.62, 1.495 and 2.895 ns
+TEST(ProbeLookup, LastCellCentreOffBothAxes) {
+    auto probes = probe_errors(wide_grid, curved, 4, "curved");
+    const ProbeError& centre = probe_of(probes, ProbeKind::centre, 1.0, 0.125);
+    EXPECT_NEAR(centre.simulated, 1.50125, 1e-12);
+    EXPECT_NEAR(centre.interpolated, (0.52 + 1.62 + 1.495 + 2.895) / 4, 1e-12);
+}
+
+// On a grid line the lookup is the line's own interpolation: 0.52 + 0.75 * (1.62 - 0.52) = 1.345 ns
+// at 1.25 ns and 50 fF, and 1.62 + 0.75 * (2.895 - 1.62) = 2.57625 ns at 1.5 ns and 162.5 fF
+TEST(ProbeLookup, SweepsInTheLastInterval) {
+    auto probes = probe_errors(wide_grid, curved, 4, "curved");
+    const ProbeError& slew_sweep = probe_of(probes, ProbeKind::slew_sweep, 1.25, 0.05);
+    EXPECT_NEAR(slew_sweep.simulated, 1.28875, 1e-12);
+    EXPECT_NEAR(slew_sweep.interpolated, 1.345, 1e-12);
+    const ProbeError& load_sweep = probe_of(probes, ProbeKind::load_sweep, 1.5, 0.1625);
+    EXPECT_NEAR(load_sweep.simulated, 2.5340625, 1e-12);
+    EXPECT_NEAR(load_sweep.interpolated, 2.57625, 1e-12);
+}
+
+TEST(ProbeLookup, EverySweepProbeOnItsLine) {
+    auto probes = probe_errors(wide_grid, curved, 4, "curved");
+    size_t sweeps = 0;
+    for (const auto& probe : probes) {
+        if (probe.kind == ProbeKind::centre) continue;
+        ++sweeps;
+        bool along_slew = probe.kind == ProbeKind::slew_sweep;
+        const auto& index = along_slew ? wide_grid.slews : wide_grid.loads;
+        double x = along_slew ? probe.slew : probe.load;
+        size_t i = size_t(std::upper_bound(index.begin(), index.end(), x) - index.begin()) - 1;
+        auto at = [&](double v) { return along_slew ? curved(v, probe.load) : curved(probe.slew, v); };
+        double line = at(index[i]) + (at(index[i + 1]) - at(index[i])) * (x - index[i]) / (index[i + 1] - index[i]);
+        EXPECT_NEAR(probe.interpolated, line, 1e-12) << probe.slew << " " << probe.load;
+    }
+    EXPECT_EQ(sweeps, 3u * 9 + 3u * 9);
+}
+
 // Index growth
 
 TEST(Refine, LargestMissInBothOrders) {
