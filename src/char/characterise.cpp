@@ -141,7 +141,12 @@ int run_char(const CharOptions& options) {
     };
 
     if (options.check_grid) {
-        int status = check_grids(run, twin_grids(run, kit), options.limits);
+        int status = check_grids(run, twin_grids(run, kit), options.limits, options.corner, options.probes);
+        report();
+        return status;
+    }
+    if (options.check_probes) {
+        int status = check_probes(run, options.limits, options.corner, options.probes);
         report();
         return status;
     }

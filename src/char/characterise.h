@@ -9,6 +9,7 @@ namespace huceff::characterise {
 struct CharOptions {
     std::string cells = "cells/cells.toml";
     std::string grids = "cells/grids.toml";
+    std::string probes = "cells/probes.toml";  // the probe sample of the full grid check
     std::string templates = "templates";
     std::string corner = "tt_025C_1v80";
     std::string kit_lib;  // the kit's Liberty of the corner when empty
@@ -24,6 +25,7 @@ struct CharOptions {
     bool refine = false;
     bool write_only = false;
     bool check_grid = false;  // the refinement sweep on the committed grids of the chosen cells
+    bool check_probes = false;  // the committed probe sample of the chosen cells, simulated afresh
 };
 
 // Runs what the options ask for and returns the exit status

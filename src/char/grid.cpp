@@ -2,63 +2,19 @@
 #include "char/grid.h"
 
 #include "char/point.h"
+#include "char/toml_file.h"
 #include "nldm/lookup.h"
 
 #include <fmt/format.h>
-#include <toml++/toml.hpp>
 
 #include <algorithm>
 #include <cmath>
-#include <filesystem>
-#include <fstream>
 #include <set>
 #include <stdexcept>
 
 namespace huceff::characterise {
 
 namespace {
-
-// A missing or garbled file throws, naming the file
-toml::table parse_toml(const std::string& path) {
-    if (!std::filesystem::exists(path)) throw std::runtime_error(fmt::format("{}: no such file", path));
-    try {
-        return toml::parse_file(path);
-    } catch (const toml::parse_error& e) {
-        throw std::runtime_error(fmt::format("{}: {}", path, e.description()));
-    }
-}
-
-std::vector<double> read_index(const toml::table& table, const std::string& key, const std::string& where) {
-    const auto* array = table[key].as_array();
-    if (!array || array->empty()) throw std::runtime_error(fmt::format("{}: {} is missing or empty", where, key));
-
-    std::vector<double> values;
-    for (const auto& node : *array) {
-        auto number = node.value<double>();
-        if (!number) throw std::runtime_error(fmt::format("{}: {} holds a value that is not a number", where, key));
-        if (!std::isfinite(*number) || !(*number > 0))
-            throw std::runtime_error(fmt::format("{}: {} holds {}, not a finite value above zero", where, key, *number));
-        if (std::stod(format_value(*number)) != *number)
-            throw std::runtime_error(fmt::format("{}: {} holds {}, which has more than the six significant digits of the written Liberty",
-                                                 where, key, liberty::number_text(*number)));
-        values.push_back(*number);
-    }
-    for (size_t i = 1; i < values.size(); ++i)
-        if (!(values[i] > values[i - 1]))
-            throw std::runtime_error(fmt::format("{}: {} is not strictly increasing", where, key));
-    return values;
-}
-
-std::string format_index(const std::vector<double>& index) {
-    std::string text = "[";
-    for (size_t i = 0; i < index.size(); ++i) {
-        if (std::stod(format_value(index[i])) != index[i])
-            throw std::runtime_error(fmt::format("index value {} has more than six significant digits",
-                                                 liberty::number_text(index[i])));
-        text += (i ? ", " : "") + format_value(index[i]);
-    }
-    return text + "]";
-}
 
 // Interval of the index holding x, the last one for x at the top
 size_t interval(const std::vector<double>& index, double x) {
@@ -101,23 +57,15 @@ void write_grids(const std::string& path, const std::string& corner, const std::
         command);
     // Other corners of an existing file stay as they are
     std::map<std::string, std::map<std::string, Grid>> corners;
-    if (std::filesystem::exists(path))
-        for (const auto& [other, unused] : parse_toml(path))
-            if (other.str() != corner) corners[std::string(other.str())] = read_grids(path, std::string(other.str()));
+    for (const auto& other : corners_in(path))
+        if (other != corner) corners[other] = read_grids(path, other);
     corners[corner] = grids;
 
     for (const auto& [corner_name, corner_grids] : corners)
         for (const auto& [name, grid] : corner_grids)
             text += fmt::format("\n[{}.{}]\nindex_1 = {}\nindex_2 = {}\n", corner_name, name, format_index(grid.slews),
                                 format_index(grid.loads));
-
-    std::string temporary = path + ".tmp";
-    {
-        std::ofstream out(temporary);
-        out << text;
-        if (!out) throw std::runtime_error(fmt::format("{}: cannot write", temporary));
-    }
-    std::filesystem::rename(temporary, path);
+    replace_file(path, text);
 }
 
 std::vector<double> sweep_values(const std::vector<double>& index, int density) {
@@ -143,10 +91,19 @@ std::vector<Probe> refinement_probes(const Grid& grid, int density) {
 
     // Cell centres
     for (size_t i = 0; i + 1 < grid.slews.size(); ++i)
-        for (size_t j = 0; j + 1 < grid.loads.size(); ++j)
-            probes.push_back({std::stod(format_value((grid.slews[i] + grid.slews[i + 1]) / 2)),
-                              std::stod(format_value((grid.loads[j] + grid.loads[j + 1]) / 2))});
+        for (size_t j = 0; j + 1 < grid.loads.size(); ++j) probes.push_back(cell_centre(grid, i, j));
     return probes;
+}
+
+Probe cell_centre(const Grid& grid, size_t i, size_t j) {
+    return {std::stod(format_value((grid.slews.at(i) + grid.slews.at(i + 1)) / 2)),
+            std::stod(format_value((grid.loads.at(j) + grid.loads.at(j + 1)) / 2))};
+}
+
+ProbeKind probe_kind(const Grid& grid, double slew, double load) {
+    if (on_index(grid.loads, load)) return ProbeKind::slew_sweep;
+    if (on_index(grid.slews, slew)) return ProbeKind::load_sweep;
+    return ProbeKind::centre;
 }
 
 Tolerance refinement_tolerance(double time_unit) {
@@ -209,9 +166,10 @@ std::vector<ProbeError> probe_errors(const Grid& grid, const TableValue& value, 
 
     // Cell centres
     for (size_t i = 0; i + 1 < slews.size(); ++i)
-        for (size_t j = 0; j + 1 < loads.size(); ++j)
-            add(ProbeKind::centre, std::stod(format_value((slews[i] + slews[i + 1]) / 2)),
-                std::stod(format_value((loads[j] + loads[j + 1]) / 2)));
+        for (size_t j = 0; j + 1 < loads.size(); ++j) {
+            Probe centre = cell_centre(grid, i, j);
+            add(ProbeKind::centre, centre.slew, centre.load);
+        }
     return probes;
 }
 

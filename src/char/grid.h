@@ -31,6 +31,9 @@ struct Probe {
 };
 std::vector<Probe> refinement_probes(const Grid& grid, int density);
 
+// Centre of the grid cell between slews i, i + 1 and loads j, j + 1, at six significant digits
+Probe cell_centre(const Grid& grid, size_t i, size_t j);
+
 // A written table's simulated value at any probe or grid point
 using TableValue = std::function<double(double slew, double load)>;
 
@@ -53,6 +56,9 @@ Tolerance specification_limit(const std::string& path, double time_unit);
 double error_share(double simulated, double interpolated, const Tolerance& tolerance);
 
 enum class ProbeKind { slew_sweep, load_sweep, centre };
+
+// A probe on a load of the index is on a slew sweep, one on a slew of the index on a load sweep
+ProbeKind probe_kind(const Grid& grid, double slew, double load);
 
 // Simulated value of one written table at one probe off the index, and the lookup's value there
 struct ProbeError {

@@ -1,7 +1,9 @@
-// Grid refinement and the grid check
+// Grid refinement, the grid check and the probe check
 #include "char/refinement.h"
 
+#include "char/probe_sample.h"
 #include "char/staging.h"
+#include "nldm/lookup.h"
 
 #include <fmt/format.h>
 
@@ -34,6 +36,12 @@ std::string probe_text(const ProbeError& probe) {
     const char* kind = probe.kind == ProbeKind::centre ? "centre" : probe.kind == ProbeKind::slew_sweep ? "slew sweep" : "load sweep";
     return fmt::format("{} {} at slew {} load {}: simulated {:.6g}, interpolated {:.6g}", probe.table, kind,
                        format_value(probe.slew), format_value(probe.load), probe.simulated, probe.interpolated);
+}
+
+void print_beyond(const LimitJudgement& judgement, const Tolerance& limit, double time_unit) {
+    for (const auto& probe : judgement.beyond)
+        std::cout << fmt::format("[char]   beyond the specification's {} % or {} ps: {}\n", limit.percent,
+                                 picoseconds_text(limit.absolute, time_unit), probe_text(probe));
 }
 
 double worst_excess(const std::vector<Miss>& misses) {
@@ -71,9 +79,7 @@ bool judge_swept_cell(const DeckSetup& setup, const Grid& grid, const Grid& star
     std::vector<ProbeError> all;
     for (const auto& probes : tables) all.insert(all.end(), probes.begin(), probes.end());
     LimitJudgement judgement = judge_against_limit(all, limit);
-    for (const auto& probe : judgement.beyond)
-        std::cout << fmt::format("[char]   beyond the specification's {} % or {} ps: {}\n", limit.percent,
-                                 picoseconds_text(limit.absolute, setup.time_unit), probe_text(probe));
+    print_beyond(judgement, limit, setup.time_unit);
     std::cout << fmt::format("[char] largest miss of {} is {:.2f} of the specification's arc limit\n", name,
                              judgement.worst_share);
 
@@ -86,23 +92,81 @@ bool judge_swept_cell(const DeckSetup& setup, const Grid& grid, const Grid& star
     return judgement.beyond.empty() && !adds;
 }
 
+// Results in a cell's job folders, which must hold every grid point
+Results last_run_results(const CharRun& run, const std::string& cell) {
+    std::string folder = run.corner_folder + "/" + cell;
+    Results results = read_cell_results(folder);
+    auto missing = missing_grid_keys(run.setups.at(cell), run.grids.at(cell), results);
+    if (!missing.empty())
+        throw std::runtime_error(fmt::format("{}: no result for grid point {}; run huceff char first", folder, missing.front()));
+    return results;
+}
+
+// Points of a sample, each once
+std::vector<Point> sample_points(const DeckSetup& setup, const CellSample& sample) {
+    std::vector<Point> points;
+    std::set<std::string> keys;
+    auto tables = written_tables(setup);
+    for (const auto& probe : sample.probes)
+        for (const auto& table : tables)
+            if (table.name == probe.table)
+                for (const auto& point : table_points(table, probe.slew, probe.load))
+                    if (keys.insert(point.key()).second) points.push_back(point);
+    return points;
+}
+
+// A sample's probes of every written table, the simulated value from the probe results and
+// the interpolated one from the grid results
+std::vector<ProbeError> sample_errors(const DeckSetup& setup, const Grid& grid, const CellSample& sample,
+                                      const Results& grid_results, const Results& probe_results) {
+    std::vector<ProbeError> errors;
+    for (const auto& table : written_tables(setup)) {
+        auto value = [&](double slew, double load) { return table_value(table, grid_results, slew, load); };
+        liberty::Table values = grid_table(grid, value, table.name);
+        nldm::Lookup lookup(values);
+        for (const auto& probe : sample.probes)
+            if (probe.table == table.name)
+                errors.push_back({probe_kind(grid, probe.slew, probe.load), probe.slew, probe.load,
+                                  table_value(table, probe_results, probe.slew, probe.load),
+                                  lookup.at(probe.slew, probe.load).value, table.name});
+    }
+    return errors;
+}
+
 }  // namespace
 
-std::vector<std::vector<ProbeError>> cell_probe_errors(const DeckSetup& setup, const Grid& grid, const Results& results) {
-    std::vector<std::vector<ProbeError>> tables;
+std::vector<WrittenTable> written_tables(const DeckSetup& setup) {
+    std::vector<WrittenTable> tables;
     for (const auto& arc : setup.arcs)
         for (const char* edge : edges)
-            for (bool delay : {true, false}) {
+            for (bool delay : {true, false})
                 for (int state : written_states(arc)) {
                     std::string name = fmt::format("{}/{} {}", arc.related_pin, arc.output_pin,
                                                    delay ? fmt::format("cell_{}", edge) : fmt::format("{}_transition", edge));
                     if (state >= 0) name += " when " + arc.states[size_t(state)].when;
-                    auto value = [&](double slew, double load) {
-                        return written_value(arc, edge, delay, results, slew, load, state);
-                    };
-                    tables.push_back(probe_errors(grid, value, sweep_density, name));
+                    tables.push_back({&arc, edge, delay, state, name});
                 }
-            }
+    return tables;
+}
+
+double table_value(const WrittenTable& table, const Results& results, double slew, double load) {
+    return written_value(*table.arc, table.edge, table.delay, results, slew, load, table.state);
+}
+
+std::vector<Point> table_points(const WrittenTable& table, double slew, double load) {
+    std::vector<Point> points;
+    for (int s = 0; s < int(table.arc->states.size()); ++s)
+        if (table.state < 0 || s == table.state)
+            points.push_back({table.arc->related_pin, table.arc->output_pin, table.edge, s, slew, load});
+    return points;
+}
+
+std::vector<std::vector<ProbeError>> cell_probe_errors(const DeckSetup& setup, const Grid& grid, const Results& results) {
+    std::vector<std::vector<ProbeError>> tables;
+    for (const auto& table : written_tables(setup)) {
+        auto value = [&](double slew, double load) { return table_value(table, results, slew, load); };
+        tables.push_back(probe_errors(grid, value, sweep_density, table.name));
+    }
     return tables;
 }
 
@@ -115,7 +179,8 @@ std::vector<Miss> judge_cell(const DeckSetup& setup, const Grid& grid, const Res
     return misses;
 }
 
-int check_grids(const CharRun& run, const std::map<std::string, Grid>& starts, const std::string& limits_path) {
+int check_grids(const CharRun& run, const std::map<std::string, Grid>& starts, const std::string& limits_path,
+                const std::string& corner, const std::string& samples_path) {
     // Grid results of the last run, the sweep points they lack and the limits
     std::map<std::string, Results> results;
     std::map<std::string, std::vector<Point>> sweeps;
@@ -123,25 +188,23 @@ int check_grids(const CharRun& run, const std::map<std::string, Grid>& starts, c
     for (const auto& cell : run.cells) {
         const DeckSetup& setup = run.setups.at(cell.name);
         limits[cell.name] = specification_limit(limits_path, setup.time_unit);
-        const Grid& grid = run.grids.at(cell.name);
         std::string folder = run.corner_folder + "/" + cell.name;
         if (fs::exists(folder))
             for (const auto& entry : fs::directory_iterator(folder))
                 if (entry.path().filename().string().rfind("sweep", 0) == 0) fs::remove_all(entry.path());
 
-        results[cell.name] = read_cell_results(folder);
-        auto missing = missing_grid_keys(setup, grid, results[cell.name]);
-        if (!missing.empty())
-            throw std::runtime_error(fmt::format("{}: no result for grid point {}; run huceff char first", folder, missing.front()));
-        sweeps[cell.name] = missing_points(setup, refinement_probes(grid, sweep_density), results[cell.name]);
+        results[cell.name] = last_run_results(run, cell.name);
+        sweeps[cell.name] = missing_points(setup, refinement_probes(run.grids.at(cell.name), sweep_density), results[cell.name]);
     }
 
     // One job list for every cell
     simulate(run, plan_jobs(run, sweeps, "sweep"), results);
 
     int status = 0;
+    Samples samples;
     for (const auto& cell : run.cells) {
         const DeckSetup& setup = run.setups.at(cell.name);
+        const Grid& grid = run.grids.at(cell.name);
         size_t failed = 0;
         for (const auto& point : sweeps[cell.name]) failed += results[cell.name].count(point.key()) ? 0 : 1;
         if (failed) {
@@ -149,9 +212,70 @@ int check_grids(const CharRun& run, const std::map<std::string, Grid>& starts, c
             status = 1;
             continue;
         }
-        if (!judge_swept_cell(setup, run.grids.at(cell.name), starts.at(cell.name), results[cell.name], limits.at(cell.name),
+        if (!judge_swept_cell(setup, grid, starts.at(cell.name), results[cell.name], limits.at(cell.name),
                               sweeps[cell.name].size()))
             status = 1;
+        samples[cell.name] = draw_sample(setup, grid, results[cell.name], limits.at(cell.name));
+    }
+
+    // Probe samples of the judged cells
+    if (!samples.empty()) {
+        write_samples(samples_path, corner, samples, "huceff char --check-grid");
+        std::cout << fmt::format("[char] wrote the probe samples of {} cells to {}\n", samples.size(), samples_path);
+    }
+    return status;
+}
+
+int check_probes(const CharRun& run, const std::string& limits_path, const std::string& corner,
+                 const std::string& samples_path) {
+    Samples samples = read_samples(samples_path, corner);
+
+    // Cells whose sample stands, their grid results and their probe points
+    int status = 0;
+    std::map<std::string, Results> grid_results, probe_results;
+    std::map<std::string, std::vector<Point>> points;
+    std::map<std::string, Tolerance> limits;
+    for (const auto& cell : run.cells) {
+        const DeckSetup& setup = run.setups.at(cell.name);
+        std::string mismatch = sample_mismatch(samples, setup, run.grids.at(cell.name), samples_path);
+        if (!mismatch.empty()) {
+            std::cerr << fmt::format("huceff char: {}; run huceff char --check-grid all\n", mismatch);
+            status = 1;
+            continue;
+        }
+        limits[cell.name] = specification_limit(limits_path, setup.time_unit);
+        grid_results[cell.name] = last_run_results(run, cell.name);
+        points[cell.name] = sample_points(setup, samples.at(cell.name));
+    }
+
+    // Sessions in a folder of their own, so that every probe is simulated afresh and no key
+    // stands twice among a cell's job folders
+    CharRun probe_run = run;
+    probe_run.corner_folder = run.corner_folder + "/probes";
+    fs::remove_all(probe_run.corner_folder);
+    simulate(probe_run, plan_jobs(probe_run, points, "p"), probe_results);
+
+    for (const auto& [name, cell_points] : points) {
+        size_t failed = 0;
+        for (const auto& point : cell_points) failed += probe_results[name].count(point.key()) ? 0 : 1;
+        if (failed) {
+            std::cerr << fmt::format("huceff char: {}: {} probe points failed\n", name, failed);
+            status = 1;
+            continue;
+        }
+
+        const DeckSetup& setup = run.setups.at(name);
+        const CellSample& sample = samples.at(name);
+        const Tolerance& limit = limits.at(name);
+        LimitJudgement judgement = judge_against_limit(
+            sample_errors(setup, run.grids.at(name), sample, grid_results[name], probe_results[name]), limit);
+        print_beyond(judgement, limit, setup.time_unit);
+        double drawn = 0;
+        for (const auto& probe : sample.probes) drawn = std::max(drawn, probe.share);
+        std::cout << fmt::format("[char] largest miss of {} over its {} sample probes ({} points) is {:.3f} of the "
+                                 "specification's arc limit, {:.3f} in the full check\n",
+                                 name, sample.probes.size(), cell_points.size(), judgement.worst_share, drawn);
+        if (!judgement.beyond.empty()) status = 1;
     }
     return status;
 }

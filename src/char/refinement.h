@@ -1,4 +1,4 @@
-// Grid refinement of our cells and the check of a committed grid
+// Grid refinement of our cells, the check of a committed grid and of its probe sample
 #pragma once
 
 #include "char/grid.h"
@@ -10,6 +10,24 @@
 
 namespace huceff::characterise {
 
+// One written delay or slew table of a cell
+struct WrittenTable {
+    const Arc* arc = nullptr;  // of the cell's set-up
+    std::string edge;  // output edge
+    bool delay = true;  // cell_<edge>, else <edge>_transition
+    int state = -1;  // side state, -1 for the default group
+    std::string name;  // as the checks print it, such as "A/Y cell_rise"
+};
+
+// Every written delay and slew table of a cell, by arc, edge, delay before slew, then state
+std::vector<WrittenTable> written_tables(const DeckSetup& setup);
+
+// A table's value from results, the largest over the side states for a default group
+double table_value(const WrittenTable& table, const Results& results, double slew, double load);
+
+// Points that a table's value needs at one slew and load
+std::vector<Point> table_points(const WrittenTable& table, double slew, double load);
+
 // Probe errors of every written table of a cell, one list per table
 std::vector<std::vector<ProbeError>> cell_probe_errors(const DeckSetup& setup, const Grid& grid, const Results& results);
 
@@ -18,8 +36,15 @@ std::vector<Miss> judge_cell(const DeckSetup& setup, const Grid& grid, const Res
 
 // The refinement sweep on each cell's committed grid, reusing the results of the last run.
 // Every probe is judged against the specification's limit, and the refinement may add no
-// index point. Returns the exit status.
-int check_grids(const CharRun& run, const std::map<std::string, Grid>& starts, const std::string& limits_path);
+// index point. The probe sample of each judged cell is written to samples_path. Returns the exit status.
+int check_grids(const CharRun& run, const std::map<std::string, Grid>& starts, const std::string& limits_path,
+                const std::string& corner, const std::string& samples_path);
+
+// Each cell's committed probe sample simulated afresh and judged against the specification's
+// limit through the lookup on the grid results of the last run. A cell whose sample is missing
+// or was drawn on another index or deck fails. Returns the exit status.
+int check_probes(const CharRun& run, const std::string& limits_path, const std::string& corner,
+                 const std::string& samples_path);
 
 struct Refinement {
     std::map<std::string, Results> results;

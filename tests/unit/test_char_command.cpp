@@ -50,3 +50,17 @@ TEST_F(CharCommand, CheckGridRefusals) {
         EXPECT_EQ(result.output.find("no result for grid point"), std::string::npos) << arguments << "\n" << result.output;
     }
 }
+
+TEST_F(CharCommand, CheckProbesWithoutSampleFails) {
+    CommandResult result = check("--check-probes --probes " + quoted(folder_ + "/no_probes.toml") + " -j2");
+    EXPECT_NE(result.status, 0);
+    EXPECT_NE(result.output.find(folder_ + "/no_probes.toml: no such file"), std::string::npos) << result.output;
+}
+
+TEST_F(CharCommand, CheckProbesRefusals) {
+    for (const char* arguments : {"--check-probes --check-grid", "--check-probes --refine", "--check-probes --write-only"}) {
+        CommandResult result = check(std::string(arguments) + " --probes " + quoted(folder_ + "/no_probes.toml"));
+        EXPECT_NE(result.status, 0) << arguments;
+        EXPECT_NE(result.output.find("exclude each other"), std::string::npos) << arguments << "\n" << result.output;
+    }
+}

@@ -1,103 +1,17 @@
 // Refinement rounds and the grid check, on a job runner that computes its results
-#include "char/cell_config.h"
-#include "char/function.h"
-#include "char/refinement.h"
+#include "char_runs.h"
 
 #include <gtest/gtest.h>
 
 #include <cmath>
 #include <filesystem>
-#include <unistd.h>
 
 using namespace huceff::characterise;
 namespace fs = std::filesystem;
 
 namespace {
 
-const std::string source_dir = HUCEFF_SOURCE_DIR;
-const std::string corner = "tt_025C_1v80";
-const std::string limits = source_dir + "/signoff/huceff_sky130.limits.toml";
-
-using Formula = std::function<double(double slew, double load)>;
-
-DeckSetup setup_of(const std::string& name, double time_unit) {
-    for (const auto& cell : read_cell_config(source_dir + "/cells/cells.toml")) {
-        if (cell.name != name) continue;
-        DeckSetup setup;
-        setup.cell = cell;
-        setup.arcs = derive_arcs(cell);
-        setup.corner = corner;
-        setup.time_unit = time_unit;
-        setup.capacitance_unit = 1e-12;
-        setup.vdd = 1.8;
-        return setup;
-    }
-    throw std::runtime_error("no " + name + " in cells.toml");
-}
-
-// Jobs answered from a formula per cell. A cell and key in `failing` fail as many times as its count.
-struct FakeRunner {
-    std::map<std::string, Formula> formulas;
-    std::map<std::pair<std::string, std::string>, int> failing;
-    std::vector<std::vector<Job>> calls;
-
-    std::vector<JobReport> operator()(const std::vector<Job>& jobs) {
-        calls.push_back(jobs);
-        std::vector<JobReport> reports;
-        for (const auto& job : jobs) {
-            JobReport report;
-            report.cell = job.cell;
-            report.name = job.name;
-            report.folder = job.folder;
-            for (const auto& point : job.points) {
-                auto found = failing.find({job.cell, point.key()});
-                if (found != failing.end() && found->second > 0) {
-                    --found->second;
-                    report.failed.push_back(point.key());
-                    continue;
-                }
-                double value = formulas.at(job.cell)(point.slew, point.load);
-                report.results[point.key()] = {value, value, 0, 0};
-            }
-            reports.push_back(report);
-        }
-        return reports;
-    }
-};
-
-class ScratchFolder {
-public:
-    explicit ScratchFolder(const std::string& name) {
-        path_ = (fs::temp_directory_path() / ("huceff_test_refinement_" + std::to_string(::getpid()) + "_" + name)).string();
-        fs::remove_all(path_);
-        fs::create_directories(path_);
-    }
-    ~ScratchFolder() { fs::remove_all(path_); }
-    const std::string& path() const { return path_; }
-
-private:
-    std::string path_;
-};
-
-CharRun run_of(const std::vector<std::string>& names, const Grid& grid, const std::string& folder,
-           std::shared_ptr<FakeRunner> runner) {
-    CharRun run;
-    run.corner_folder = folder + "/" + corner;
-    for (const auto& name : names) {
-        DeckSetup setup = setup_of(name, 1e-9);
-        run.cells.push_back(setup.cell);
-        run.setups[name] = setup;
-        run.grids[name] = grid;
-        run.point_seconds[name] = 0.1;
-    }
-    run.run_jobs = [runner](const std::vector<Job>& jobs) { return (*runner)(jobs); };
-    return run;
-}
-
-// Planes have no interpolation error
-double plane(double slew, double load) {
-    return 0.02 + 0.4 * slew + 3 * load;
-}
+using namespace char_runs;
 
 const Grid small_grid{{0.1, 0.5}, {0.001, 0.01, 0.1}};
 
@@ -110,7 +24,7 @@ std::string first_key(const CharRun& run, const std::string& cell, const std::ve
 // Refinement rounds
 
 TEST(Refinement, CompleteRefinementWritesGrids) {
-    ScratchFolder folder("complete");
+    ScratchFolder folder("refinement", "complete");
     auto runner = std::make_shared<FakeRunner>();
     runner->formulas = {{"inv_x1", plane}, {"nand3_x2", plane}};
     CharRun run = run_of({"inv_x1", "nand3_x2"}, small_grid, folder.path(), runner);
@@ -129,7 +43,7 @@ TEST(Refinement, CompleteRefinementWritesGrids) {
 // A grid point that fails in round 1 and passes in the final step is no failure of the cell,
 // but the cell's refinement stopped, so no grid file is written
 TEST(Refinement, RoundOneFailureIsNotStale) {
-    ScratchFolder folder("stale");
+    ScratchFolder folder("refinement", "stale");
     auto runner = std::make_shared<FakeRunner>();
     runner->formulas = {{"inv_x1", plane}, {"nand3_x2", plane}};
     CharRun run = run_of({"inv_x1", "nand3_x2"}, small_grid, folder.path(), runner);
@@ -154,7 +68,7 @@ TEST(Refinement, RoundOneFailureIsNotStale) {
 
 // A sweep point that never passes leaves the grid file alone, and the cell's grid points complete
 TEST(Refinement, FailedSweepPointKeepsGridFile) {
-    ScratchFolder folder("sweep");
+    ScratchFolder folder("refinement", "sweep");
     auto runner = std::make_shared<FakeRunner>();
     runner->formulas = {{"inv_x1", plane}};
     CharRun run = run_of({"inv_x1"}, small_grid, folder.path(), runner);
@@ -171,7 +85,7 @@ TEST(Refinement, FailedSweepPointKeepsGridFile) {
 
 // A grid point that never passes is a failure of the final round
 TEST(Refinement, FailedGridPointStaysMissing) {
-    ScratchFolder folder("grid_point");
+    ScratchFolder folder("refinement", "grid_point");
     auto runner = std::make_shared<FakeRunner>();
     runner->formulas = {{"inv_x1", plane}};
     CharRun run = run_of({"inv_x1"}, small_grid, folder.path(), runner);
@@ -195,7 +109,7 @@ struct Refined {
 };
 
 Refined refine_curvature(const std::string& name, double curvature) {
-    ScratchFolder folder(name);
+    ScratchFolder folder("refinement", name);
     auto runner = std::make_shared<FakeRunner>();
     runner->formulas = {{"inv_x1", [curvature](double slew, double load) { return 0.02 + curvature * slew * slew + 3 * load; }}};
     CharRun run = run_of({"inv_x1"}, Grid{{0.1, 1.5}, {0.001, 0.1}}, folder.path(), runner);
@@ -304,25 +218,6 @@ TEST(Refinement, PicosecondLibrary) {
 
 namespace {
 
-// Grid results as the main run leaves them, in one job folder per cell, from the runner's formulas
-void place_grid_results(const CharRun& run, const FakeRunner& runner) {
-    for (const auto& cell : run.cells) {
-        const Formula& formula = runner.formulas.at(cell.name);
-        Results results;
-        for (const auto& point : missing_points(run.setups.at(cell.name), grid_probes(run.grids.at(cell.name)), {})) {
-            double value = formula(point.slew, point.load);
-            results[point.key()] = {value, value, 0, 0};
-        }
-        std::string folder = run.corner_folder + "/" + cell.name + "/j00";
-        fs::create_directories(folder);
-        write_results(folder + "/results.txt", results);
-    }
-}
-
-// Five by five, so a start of two by two leaves no refinement budget
-const Grid check_grid{{0.01, 0.1, 0.3, 0.6, 1.5}, {0.001, 0.005, 0.01, 0.05, 0.1}};
-const Grid spent{{0.01, 1.5}, {0.001, 0.1}};
-
 // A plane with the case of the review. The slew sweep at 32.5 ps and the top load misses by 0.91
 // of the 5 % arm, 4.55 times the refinement tolerance. The centre of the same slew interval at
 // 3 fF misses by 1.10 of the 2 ps arm, only 4.4 times the tolerance, so the refinement leaves it out.
@@ -333,36 +228,16 @@ double bumped(double slew, double load) {
     return value;
 }
 
-struct Checked {
-    int status = 0;
-    std::string output;
-};
-
-Checked check(CharRun& run, const std::string& limits) {
-    std::map<std::string, Grid> starts;
-    for (const auto& cell : run.cells) starts[cell.name] = spent;
-    testing::internal::CaptureStdout();
-    Checked checked;
-    try {
-        checked.status = check_grids(run, starts, limits);
-    } catch (...) {
-        testing::internal::GetCapturedStdout();
-        throw;
-    }
-    checked.output = testing::internal::GetCapturedStdout();
-    return checked;
-}
-
 }  // namespace
 
 TEST(GridCheck, EveryCellInOneRun) {
-    ScratchFolder folder("check_clean");
+    ScratchFolder folder("refinement", "check_clean");
     auto runner = std::make_shared<FakeRunner>();
     runner->formulas = {{"inv_x1", plane}, {"nand3_x2", plane}};
     CharRun run = run_of({"inv_x1", "nand3_x2"}, check_grid, folder.path(), runner);
     place_grid_results(run, *runner);
 
-    Checked checked = check(run, limits);
+    Checked checked = full_check(run, limits);
     EXPECT_EQ(checked.status, 0) << checked.output;
     ASSERT_EQ(runner->calls.size(), 1u);
     std::set<std::string> cells;
@@ -375,14 +250,14 @@ TEST(GridCheck, EveryCellInOneRun) {
 // A centre past the limit fails the check, in either cell, though a sweep explains it to the refinement
 TEST(GridCheck, CentreBeyondTheLimitFails) {
     for (const std::string bad : {"inv_x1", "nand3_x2"}) {
-        ScratchFolder folder("check_" + bad);
+        ScratchFolder folder("refinement", "check_" + bad);
         auto runner = std::make_shared<FakeRunner>();
         runner->formulas = {{"inv_x1", plane}, {"nand3_x2", plane}};
         runner->formulas[bad] = bumped;
         CharRun run = run_of({"inv_x1", "nand3_x2"}, check_grid, folder.path(), runner);
         place_grid_results(run, *runner);
 
-        Checked checked = check(run, limits);
+        Checked checked = full_check(run, limits);
         EXPECT_EQ(checked.status, 1) << checked.output;
         EXPECT_NE(checked.output.find("largest miss of " + bad + " is 1.10"), std::string::npos) << checked.output;
         EXPECT_NE(checked.output.find("4.55 times the tolerance"), std::string::npos) << checked.output;
@@ -394,33 +269,31 @@ TEST(GridCheck, CentreBeyondTheLimitFails) {
 }
 
 TEST(GridCheck, MissingGridResultFails) {
-    ScratchFolder folder("check_missing");
+    ScratchFolder folder("refinement", "check_missing");
     auto runner = std::make_shared<FakeRunner>();
     runner->formulas = {{"inv_x1", plane}};
     CharRun run = run_of({"inv_x1"}, check_grid, folder.path(), runner);
-    EXPECT_THROW(check(run, limits), std::runtime_error);
+    EXPECT_THROW(full_check(run, limits), std::runtime_error);
 }
 
 TEST(GridCheck, MissingLimitsFileFails) {
-    ScratchFolder folder("check_limits");
+    ScratchFolder folder("refinement", "check_limits");
     auto runner = std::make_shared<FakeRunner>();
     runner->formulas = {{"inv_x1", plane}};
     CharRun run = run_of({"inv_x1"}, check_grid, folder.path(), runner);
     place_grid_results(run, *runner);
-    EXPECT_THROW(check(run, folder.path() + "/no_limits.toml"), std::runtime_error);
+    EXPECT_THROW(full_check(run, folder.path() + "/no_limits.toml"), std::runtime_error);
 }
 
 TEST(GridCheck, FailedSweepPointFails) {
-    ScratchFolder folder("check_failed");
+    ScratchFolder folder("refinement", "check_failed");
     auto runner = std::make_shared<FakeRunner>();
     runner->formulas = {{"inv_x1", plane}};
     CharRun run = run_of({"inv_x1"}, check_grid, folder.path(), runner);
     place_grid_results(run, *runner);
     runner->failing[{"inv_x1", first_key(run, "inv_x1", {refinement_probes(check_grid, 4).back()})}] = 100;
 
-    testing::internal::CaptureStderr();
-    Checked checked = check(run, limits);
-    std::string errors = testing::internal::GetCapturedStderr();
+    Checked checked = full_check(run, limits);
     EXPECT_EQ(checked.status, 1);
-    EXPECT_NE(errors.find("1 sweep points failed"), std::string::npos) << errors;
+    EXPECT_NE(checked.errors.find("1 sweep points failed"), std::string::npos) << checked.errors;
 }

@@ -1,0 +1,5 @@
+[tt_025C_1v80.inv_x1]
+index_1 = [0.01, 1.5]
+index_2 = [0.001, 0.1]
+digest = "0000000000000000000000000000000000000000000000000000000000000000"
+probes = []

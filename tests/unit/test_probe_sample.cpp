@@ -1,0 +1,499 @@
+// The probe sample: its choice, its file, the deck digest and the probe check
+#include "char/probe_sample.h"
+#include "char_runs.h"
+#include "liberty/library.h"
+
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <regex>
+
+#include <fmt/format.h>
+
+using namespace char_runs;
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::string cases = source_dir + "/tests/cases/char/probes";
+
+// 5 % or 2 ps in ns
+const Tolerance arc_limit{5, 0.002};
+
+// Two by two, whose one centre is the centre of the last interval
+const Grid square{{0.1, 0.5}, {0.001, 0.01}};
+
+// A probe at 1 ns whose interpolation misses by `share` of the 5 % arm
+ProbeError probe_with(ProbeKind kind, double slew, double load, double share) {
+    return {kind, slew, load, 1.0, 1.0 + share * 0.05, "A/Y cell_rise"};
+}
+
+std::vector<double> shares_of(const std::vector<SampleProbe>& probes) {
+    std::vector<double> shares;
+    for (const auto& probe : probes) shares.push_back(std::round(probe.share * 1000) / 1000);
+    return shares;
+}
+
+std::string read_error(const std::string& path) {
+    try {
+        read_samples(path, corner);
+    } catch (const std::runtime_error& error) {
+        return error.what();
+    }
+    return "";
+}
+
+}  // namespace
+
+// Choice of probes
+
+TEST(ProbeChoice, FourLargestInBothOrders) {
+    std::vector<ProbeError> probes = {
+        probe_with(ProbeKind::slew_sweep, 0.2, 0.001, 0.1), probe_with(ProbeKind::slew_sweep, 0.3, 0.001, 0.9),
+        probe_with(ProbeKind::slew_sweep, 0.4, 0.001, 0.3), probe_with(ProbeKind::load_sweep, 0.1, 0.00325, 0.7),
+        probe_with(ProbeKind::load_sweep, 0.1, 0.0055, 0.5), probe_with(ProbeKind::load_sweep, 0.1, 0.00775, 0.2),
+        probe_with(ProbeKind::centre, 0.3, 0.0055, 0.05)};
+    for (bool reversed : {false, true}) {
+        if (reversed) std::reverse(probes.begin(), probes.end());
+        auto chosen = select_probes(square, probes, arc_limit);
+        EXPECT_EQ(shares_of(chosen), (std::vector<double>{0.9, 0.7, 0.5, 0.3, 0.05})) << reversed;
+        EXPECT_DOUBLE_EQ(chosen[0].slew, 0.3) << reversed;
+        EXPECT_DOUBLE_EQ(chosen[1].load, 0.00325) << reversed;
+        EXPECT_DOUBLE_EQ(chosen[4].slew, 0.3) << reversed;
+        EXPECT_DOUBLE_EQ(chosen[4].load, 0.0055) << reversed;
+        EXPECT_EQ(chosen[4].table, "A/Y cell_rise") << reversed;
+    }
+}
+
+// The centre among the four largest is taken once
+TEST(ProbeChoice, CentreAmongTheLargestOnce) {
+    std::vector<ProbeError> probes = {
+        probe_with(ProbeKind::slew_sweep, 0.2, 0.001, 0.1), probe_with(ProbeKind::centre, 0.3, 0.0055, 0.8),
+        probe_with(ProbeKind::slew_sweep, 0.4, 0.001, 0.3), probe_with(ProbeKind::load_sweep, 0.1, 0.00325, 0.7),
+        probe_with(ProbeKind::load_sweep, 0.1, 0.0055, 0.5)};
+    EXPECT_EQ(shares_of(select_probes(square, probes, arc_limit)), (std::vector<double>{0.8, 0.7, 0.5, 0.3}));
+}
+
+TEST(ProbeChoice, EqualSharesInTheOrderOfTheList) {
+    std::vector<ProbeError> probes;
+    for (double slew : {0.2, 0.3, 0.4}) probes.push_back(probe_with(ProbeKind::slew_sweep, slew, 0.001, 0.25));
+    for (double load : {0.00325, 0.0055, 0.00775}) probes.push_back(probe_with(ProbeKind::load_sweep, 0.1, load, 0.25));
+    probes.push_back(probe_with(ProbeKind::centre, 0.3, 0.0055, 0));
+
+    auto chosen = select_probes(square, probes, arc_limit);
+    ASSERT_EQ(chosen.size(), 5u);
+    EXPECT_DOUBLE_EQ(chosen[0].slew, 0.2);
+    EXPECT_DOUBLE_EQ(chosen[2].slew, 0.4);
+    EXPECT_DOUBLE_EQ(chosen[3].load, 0.00325);
+    EXPECT_DOUBLE_EQ(chosen[4].load, 0.0055);
+}
+
+TEST(ProbeChoice, NoLastCentreFails) {
+    std::vector<ProbeError> probes = {probe_with(ProbeKind::slew_sweep, 0.2, 0.001, 0.1)};
+    EXPECT_THROW(select_probes(square, probes, arc_limit), std::runtime_error);
+    EXPECT_THROW(select_probes(square, {}, arc_limit), std::runtime_error);
+
+    // The centre of another interval is not the last one
+    const Grid three{{0.1, 0.5, 1.5}, {0.001, 0.01}};
+    probes.push_back(probe_with(ProbeKind::centre, 0.3, 0.0055, 0.2));
+    EXPECT_THROW(select_probes(three, probes, arc_limit), std::runtime_error);
+    probes.push_back(probe_with(ProbeKind::centre, 1, 0.0055, 0));
+    EXPECT_EQ(select_probes(three, probes, arc_limit).size(), 3u);
+}
+
+TEST(ProbeChoice, NoFiniteShareFails) {
+    std::vector<ProbeError> probes = {probe_with(ProbeKind::centre, 0.3, 0.0055, 0.1)};
+    probes.front().simulated = NAN;
+    EXPECT_THROW(select_probes(square, probes, arc_limit), std::runtime_error);
+}
+
+// Sample file
+
+TEST(ProbeSampleFile, ReadsGoodFile) {
+    auto samples = read_samples(cases + "/good.toml", corner);
+    ASSERT_EQ(samples.size(), 2u);
+    const CellSample& inverter = samples.at("inv_x1");
+    EXPECT_EQ(inverter.index.slews, (std::vector<double>{0.01, 1.5}));
+    EXPECT_EQ(inverter.digest, std::string(64, '0'));
+    ASSERT_EQ(inverter.probes.size(), 2u);
+    EXPECT_EQ(inverter.probes[1].table, "A/Y fall_transition");
+    EXPECT_EQ(inverter.probes[1].slew, 0.3825);
+    EXPECT_EQ(inverter.probes[1].load, 0.1);
+    EXPECT_EQ(inverter.probes[0].share, 0.5);
+    EXPECT_EQ(samples.at("nand3_x2").probes.front().load, 3);
+    EXPECT_EQ(read_samples(cases + "/good.toml", "ss_100C_1v60").at("inv_x1").index.slews, (std::vector<double>{0.03, 0.3}));
+    EXPECT_TRUE(read_samples(cases + "/good.toml", "ff_n40C_1v95").empty());
+}
+
+TEST(ProbeSampleFile, MissingFileFails) {
+    std::string error = read_error(cases + "/no_such_file.toml");
+    EXPECT_NE(error.find(cases + "/no_such_file.toml: no such file"), std::string::npos) << error;
+}
+
+// Each error gives the file, the line and the entry
+TEST(ProbeSampleFile, GarbledFileFailsWithItsPlace) {
+    const std::vector<std::pair<std::string, std::string>> expected = {
+        {"garbled.toml", ":6:"},
+        {"missing_key.toml", ":7: tt_025C_1v80.inv_x1.probes[1]: no slew"},
+        {"not_number.toml", ":6: tt_025C_1v80.inv_x1.probes[0]: share is not a number"},
+        {"short_digest.toml", ":1: tt_025C_1v80.inv_x1: digest is missing or not 64 hex digits"},
+        {"no_probes.toml", ":1: tt_025C_1v80.inv_x1: probes is missing or empty"},
+    };
+    for (const auto& [name, place] : expected) {
+        std::string error = read_error(cases + "/" + name);
+        EXPECT_NE(error.find(cases + "/" + name + place), std::string::npos) << name << ": " << error;
+    }
+}
+
+TEST(ProbeSampleFile, WriteKeepsOtherCellsAndCorners) {
+    ScratchFolder folder("probe_sample", "write");
+    std::string path = folder.path() + "/probes.toml";
+    fs::copy_file(cases + "/good.toml", path);
+
+    CellSample sample{{{0.02, 0.2, 0.5}, {0.001, 0.01}}, std::string(64, 'f'),
+                      {{"A/Y cell_rise when B&C", 0.35, 0.0055, 0.0123457}}};
+    write_samples(path, corner, {{"nand3_x2", sample}}, "huceff char --check-grid");
+
+    std::ifstream in(path);
+    std::string first;
+    std::getline(in, first);
+    EXPECT_EQ(first.rfind("# Probe sample", 0), 0u) << first;
+    EXPECT_NE(first.find("`huceff char --check-grid`"), std::string::npos) << first;
+
+    auto written = read_samples(path, corner);
+    ASSERT_EQ(written.size(), 2u);
+    EXPECT_EQ(written.at("inv_x1").probes.size(), 2u);
+    const CellSample& read = written.at("nand3_x2");
+    EXPECT_EQ(read.index.slews, sample.index.slews);
+    EXPECT_EQ(read.digest, sample.digest);
+    ASSERT_EQ(read.probes.size(), 1u);
+    EXPECT_EQ(read.probes[0].table, "A/Y cell_rise when B&C");
+    EXPECT_EQ(read.probes[0].slew, 0.35);
+    EXPECT_EQ(read.probes[0].share, 0.0123457);
+    EXPECT_EQ(read_samples(path, "ss_100C_1v60").size(), 1u);
+    EXPECT_FALSE(fs::exists(path + ".tmp"));
+}
+
+TEST(ProbeSampleFile, WriteOverGarbledFileFails) {
+    ScratchFolder folder("probe_sample", "write_garbled");
+    std::string path = folder.path() + "/probes.toml";
+    fs::copy_file(cases + "/not_number.toml", path);
+    CellSample sample{square, std::string(64, 'f'), {{"A/Y cell_rise", 0.3, 0.0055, 0}}};
+    EXPECT_THROW(write_samples(path, corner, {{"nand3_x2", sample}}, "huceff char --check-grid"), std::runtime_error);
+    EXPECT_EQ(read_text(path), read_text(cases + "/not_number.toml"));
+}
+
+// Deck digest
+
+TEST(DeckDigest, SameBytesInAnotherPlace) {
+    ScratchFolder folder("probe_sample", "digest_place");
+    DeckSetup setup = setup_of("inv_x1", 1e-9);
+    std::string digest = deck_digest(setup, square);
+    EXPECT_EQ(digest.size(), 64u);
+    EXPECT_EQ(deck_digest(setup, square), digest);
+
+    fs::copy_file(setup.netlist, folder.path() + "/inv_x1.sp");
+    setup.netlist = folder.path() + "/inv_x1.sp";
+    EXPECT_EQ(deck_digest(setup, square), digest);
+}
+
+TEST(DeckDigest, EachInputChangesIt) {
+    ScratchFolder folder("probe_sample", "digest_inputs");
+    const DeckSetup base = setup_of("inv_x1", 1e-9);
+    const std::string digest = deck_digest(base, square);
+    std::string netlist = folder.path() + "/inv_x1.sp";
+    write_text(netlist, read_text(base.netlist) + "* one more line\n");
+    std::string models = folder.path() + "/sky130.lib.spice";
+    write_text(models, read_text(base.models));
+
+    std::vector<std::pair<std::string, std::function<void(DeckSetup&)>>> changes = {
+        {"netlist", [&](DeckSetup& setup) { setup.netlist = netlist; }},
+        {"chunk template", [](DeckSetup& setup) { setup.chunk_template += "* one more line\n"; }},
+        {"point template", [](DeckSetup& setup) { setup.point_template = "* first\n" + setup.point_template; }},
+        {"spiceinit", [](DeckSetup& setup) { setup.spiceinit += "set one_more\n"; }},
+        {"model path", [&](DeckSetup& setup) { setup.models = models; }},
+        {"section", [](DeckSetup& setup) { setup.section = "ss"; }},
+        {"step", [](DeckSetup& setup) { setup.step_scale = 0.5; }},
+        {"drive", [](DeckSetup& setup) { setup.drive = 8; }},
+        {"threshold", [](DeckSetup& setup) { setup.header.output_threshold_pct_fall = 40; }},
+    };
+    for (const auto& [what, change] : changes) {
+        DeckSetup setup = base;
+        change(setup);
+        EXPECT_NE(deck_digest(setup, square), digest) << what;
+    }
+    EXPECT_NE(deck_digest(base, Grid{{0.1, 0.5}, {0.001, 0.02}}), digest);
+}
+
+TEST(DeckDigest, MissingNetlistFails) {
+    DeckSetup setup = setup_of("inv_x1", 1e-9);
+    setup.netlist = source_dir + "/cells/no_such_cell.sp";
+    EXPECT_THROW(deck_digest(setup, square), std::runtime_error);
+}
+
+// The probe check on a job runner that computes its results
+
+namespace {
+
+// The full check of inv_x1 and nand3_x2 on planes, which draws their samples
+struct CheckedRun {
+    ScratchFolder folder;
+    std::shared_ptr<FakeRunner> runner = std::make_shared<FakeRunner>();
+    CharRun run;
+
+    explicit CheckedRun(const std::string& name, const std::vector<std::string>& cells = {"inv_x1", "nand3_x2"})
+        : folder("probe_sample", name) {
+        for (const auto& cell : cells) runner->formulas[cell] = plane;
+        run = run_of(cells, check_grid, folder.path(), runner);
+        place_grid_results(run, *runner);
+        Checked checked = full_check(run, limits);
+        EXPECT_EQ(checked.status, 0) << checked.output << checked.errors;
+    }
+};
+
+// The centre of the last interval of check_grid, where the plane is 0.02 + 0.42 + 0.225 = 0.665 ns
+const double last_slew = 1.05;
+const double last_load = 0.075;
+
+Formula bumped_at_last_centre(double share, double sign) {
+    // |bump| / (5 % of the simulated 0.665 ns + bump) is the share
+    double bump = sign * share * 0.05 * 0.665 / (1 - sign * 0.05 * share);
+    return [bump](double slew, double load) {
+        return plane(slew, load) + (slew == last_slew && load == last_load ? bump : 0.0);
+    };
+}
+
+}  // namespace
+
+TEST(ProbeCheck, FullCheckDrawsEveryCell) {
+    CheckedRun checked("draw");
+    auto samples = read_samples(sample_path(checked.run), corner);
+    ASSERT_EQ(samples.size(), 2u);
+    for (const auto& [name, tables] : {std::pair{"inv_x1", 4u}, std::pair{"nand3_x2", 12u}}) {
+        const CellSample& sample = samples.at(name);
+        EXPECT_EQ(sample.index.slews, check_grid.slews) << name;
+        EXPECT_EQ(sample.index.loads, check_grid.loads) << name;
+        EXPECT_EQ(sample.digest, deck_digest(checked.run.setups.at(name), check_grid)) << name;
+
+        // Four probes of the plane's equal shares and the last centre per table
+        EXPECT_EQ(sample.probes.size(), 5 * tables) << name;
+        EXPECT_EQ(sample.probes[4].slew, last_slew) << name;
+        EXPECT_EQ(sample.probes[4].load, last_load) << name;
+    }
+
+    // A full check of one cell keeps the other's entry
+    checked.run.cells = {checked.run.cells.front()};
+    EXPECT_EQ(full_check(checked.run, limits).status, 0);
+    EXPECT_EQ(read_samples(sample_path(checked.run), corner).size(), 2u);
+}
+
+TEST(ProbeCheck, CleanSamplePasses) {
+    CheckedRun checked("clean");
+    size_t calls = checked.runner->calls.size();
+    Checked probed = probe_check(checked.run, limits);
+    EXPECT_EQ(probed.status, 0) << probed.output << probed.errors;
+    EXPECT_NE(probed.output.find("largest miss of inv_x1 over its 20 sample probes"), std::string::npos) << probed.output;
+    EXPECT_NE(probed.output.find("largest miss of nand3_x2 over its 60 sample probes"), std::string::npos) << probed.output;
+
+    // One job list for both cells, in a folder of its own
+    ASSERT_EQ(checked.runner->calls.size(), calls + 1);
+    for (const auto& job : checked.runner->calls.back())
+        EXPECT_EQ(job.folder.rfind(checked.run.corner_folder + "/probes/" + job.cell + "/p", 0), 0u) << job.folder;
+}
+
+// The sweeps of the full check hold the plane, so only a fresh simulation sees the bump
+TEST(ProbeCheck, JustPastTheLimitFails) {
+    for (double sign : {1.0, -1.0}) {
+        CheckedRun checked("past");
+        checked.runner->formulas["nand3_x2"] = bumped_at_last_centre(1.001, sign);
+        Checked probed = probe_check(checked.run, limits);
+        EXPECT_EQ(probed.status, 1) << sign;
+        EXPECT_NE(probed.output.find("largest miss of nand3_x2 over its 60 sample probes (30 points) is 1.001"),
+                  std::string::npos)
+            << probed.output;
+        EXPECT_NE(probed.output.find("largest miss of inv_x1 over its 20 sample probes (10 points) is 0.000"),
+                  std::string::npos)
+            << probed.output;
+        EXPECT_NE(probed.output.find("beyond the specification's 5 % or 2 ps: C/Y fall_transition centre at slew 1.05 load 0.075"),
+                  std::string::npos)
+            << probed.output;
+    }
+}
+
+TEST(ProbeCheck, JustInsideTheLimitPasses) {
+    for (double sign : {1.0, -1.0}) {
+        CheckedRun checked("inside");
+        checked.runner->formulas["nand3_x2"] = bumped_at_last_centre(0.999, sign);
+        Checked probed = probe_check(checked.run, limits);
+        EXPECT_EQ(probed.status, 0) << sign << probed.output;
+        EXPECT_NE(probed.output.find("largest miss of nand3_x2 over its 60 sample probes (30 points) is 0.999"),
+                  std::string::npos)
+            << probed.output;
+    }
+}
+
+TEST(ProbeCheck, ChangedIndexFailsNamingTheCell) {
+    CheckedRun checked("index");
+    checked.run.grids["nand3_x2"].loads.back() = 0.2;
+    Checked probed = probe_check(checked.run, limits);
+    EXPECT_EQ(probed.status, 1);
+    EXPECT_NE(probed.errors.find("huceff char: nand3_x2: the probe sample in " + sample_path(checked.run) +
+                                 " was drawn on another index than the committed grid"),
+              std::string::npos)
+        << probed.errors;
+    EXPECT_EQ(probed.errors.find("inv_x1"), std::string::npos) << probed.errors;
+    EXPECT_NE(probed.output.find("largest miss of inv_x1"), std::string::npos) << probed.output;
+}
+
+TEST(ProbeCheck, ChangedNetlistFailsNamingTheCell) {
+    ScratchFolder netlists("probe_sample", "netlists");
+    std::string netlist = netlists.path() + "/inv_x1.sp";
+    fs::copy_file(source_dir + "/cells/inv_x1.sp", netlist);
+    CheckedRun checked("netlist");
+    checked.run.setups["inv_x1"].netlist = netlist;
+    EXPECT_EQ(probe_check(checked.run, limits).status, 0);
+
+    write_text(netlist, read_text(netlist) + "* one more line\n");
+    Checked probed = probe_check(checked.run, limits);
+    EXPECT_EQ(probed.status, 1);
+    EXPECT_NE(probed.errors.find("huceff char: inv_x1: the netlist, deck templates, models or step settings changed"),
+              std::string::npos)
+        << probed.errors;
+    EXPECT_EQ(probed.errors.find("nand3_x2"), std::string::npos) << probed.errors;
+}
+
+TEST(ProbeCheck, ChangedTemplateFailsNamingEachCell) {
+    CheckedRun checked("template");
+    for (auto& [name, setup] : checked.run.setups) setup.point_template = "* first\n" + setup.point_template;
+    Checked probed = probe_check(checked.run, limits);
+    EXPECT_EQ(probed.status, 1);
+    for (const char* cell : {"inv_x1", "nand3_x2"})
+        EXPECT_NE(probed.errors.find(std::string("huceff char: ") + cell + ": the netlist, deck templates"), std::string::npos)
+            << probed.errors;
+}
+
+TEST(ProbeCheck, ChangedStepFailsNamingTheCell) {
+    CheckedRun checked("step");
+    checked.run.setups["nand3_x2"].step_scale = 0.5;
+    Checked probed = probe_check(checked.run, limits);
+    EXPECT_EQ(probed.status, 1);
+    EXPECT_NE(probed.errors.find("huceff char: nand3_x2: the netlist, deck templates, models or step settings changed"),
+              std::string::npos)
+        << probed.errors;
+}
+
+TEST(ProbeCheck, MissingEntryFailsNamingTheCell) {
+    CheckedRun checked("entry", {"inv_x1"});
+    CharRun both = run_of({"inv_x1", "nand3_x2"}, check_grid, checked.folder.path(), checked.runner);
+    checked.runner->formulas["nand3_x2"] = plane;
+    place_grid_results(both, *checked.runner);
+
+    Checked probed = probe_check(both, limits);
+    EXPECT_EQ(probed.status, 1);
+    EXPECT_NE(probed.errors.find("huceff char: nand3_x2: no probe sample at tt_025C_1v80 in " + sample_path(both)),
+              std::string::npos)
+        << probed.errors;
+    EXPECT_NE(probed.output.find("largest miss of inv_x1"), std::string::npos) << probed.output;
+}
+
+TEST(ProbeCheck, MissingSampleFileFails) {
+    ScratchFolder folder("probe_sample", "no_file");
+    auto runner = std::make_shared<FakeRunner>();
+    runner->formulas = {{"inv_x1", plane}};
+    CharRun run = run_of({"inv_x1"}, check_grid, folder.path(), runner);
+    place_grid_results(run, *runner);
+    EXPECT_THROW(probe_check(run, limits), std::runtime_error);
+    EXPECT_TRUE(runner->calls.empty());
+}
+
+// A table left out of the sample or one the cell does not write
+TEST(ProbeCheck, EditedSampleFails) {
+    CheckedRun checked("edited");
+    std::string path = sample_path(checked.run);
+    Samples samples = read_samples(path, corner);
+    auto& probes = samples.at("inv_x1").probes;
+    probes.erase(std::remove_if(probes.begin(), probes.end(),
+                                [](const SampleProbe& probe) { return probe.table == "A/Y rise_transition"; }),
+                 probes.end());
+    write_samples(path, corner, samples, "test");
+    Checked probed = probe_check(checked.run, limits);
+    EXPECT_EQ(probed.status, 1);
+    EXPECT_NE(probed.errors.find("inv_x1: the probe sample in " + path +
+                                 " has no probe of A/Y rise_transition at the centre of the last interval"),
+              std::string::npos)
+        << probed.errors;
+
+    probes.front().table = "A/Y cell_rise when B";
+    write_samples(path, corner, samples, "test");
+    probed = probe_check(checked.run, limits);
+    EXPECT_NE(probed.errors.find("inv_x1: the probe sample in " + path + " names the table A/Y cell_rise when B"),
+              std::string::npos)
+        << probed.errors;
+}
+
+TEST(ProbeCheck, FailedProbePointFails) {
+    CheckedRun checked("failed");
+    Point point{"A", "Y", "rise", 0, last_slew, last_load};
+    checked.runner->failing[{"inv_x1", point.key()}] = 100;
+    Checked probed = probe_check(checked.run, limits);
+    EXPECT_EQ(probed.status, 1);
+    EXPECT_NE(probed.errors.find("huceff char: inv_x1: 1 probe points failed"), std::string::npos) << probed.errors;
+}
+
+TEST(ProbeCheck, MissingGridResultFails) {
+    CheckedRun checked("grid_result");
+    fs::remove_all(checked.run.corner_folder + "/inv_x1/j00");
+    EXPECT_THROW(probe_check(checked.run, limits), std::runtime_error);
+}
+
+// ngspice on inv_x1 over a small grid of short cells: the full check draws the sample, and a
+// fresh simulation of it gives the full check's largest share again. One session simulates the
+// grid and the sweeps, so that the full check needs no session of its own.
+TEST(ProbeCheck, InverterThroughNgspice) {
+    ScratchFolder folder("probe_sample", "ngspice");
+    auto kit = huceff::liberty::read_library(
+        huceff::kit::kit_path("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"));
+    DeckSetup setup = setup_of("inv_x1", 1e-9);
+    setup.header = kit.header;
+
+    CharRun run;
+    run.cells = {setup.cell};
+    run.setups["inv_x1"] = setup;
+    run.grids["inv_x1"] = Grid{{0.05, 0.1}, {0.005, 0.01}};
+    run.point_seconds["inv_x1"] = 0.06;
+    run.corner_folder = folder.path() + "/" + corner;
+    Costs costs;
+    run.run_jobs = ngspice_runner(run.setups, 1, 3, costs);
+
+    std::map<std::string, Results> results;
+    auto probes = grid_probes(run.grids["inv_x1"]);
+    auto sweeps = refinement_probes(run.grids["inv_x1"], 4);
+    probes.insert(probes.end(), sweeps.begin(), sweeps.end());
+    std::map<std::string, std::vector<Point>> points{{"inv_x1", missing_points(setup, probes, {})}};
+    Checked characterised = captured([&] {
+        simulate(run, plan_jobs(run, points, "j"), results);
+        return 0;
+    });
+    ASSERT_EQ(results["inv_x1"].size(), 2u * (4 + 13)) << characterised.output;
+
+    Checked full = full_check(run, limits);
+    ASSERT_TRUE(fs::exists(sample_path(run))) << full.output << full.errors;
+    EXPECT_NE(full.output.find("refinement sweep of inv_x1: 0 points simulated"), std::string::npos) << full.output;
+    CellSample sample = read_samples(sample_path(run), corner).at("inv_x1");
+    double drawn = 0;
+    for (const auto& probe : sample.probes) drawn = std::max(drawn, probe.share);
+
+    Checked probed = probe_check(run, limits);
+    EXPECT_EQ(probed.status, 0) << probed.output << probed.errors;
+    std::smatch match;
+    ASSERT_TRUE(std::regex_search(probed.output, match,
+                                  std::regex(R"(largest miss of inv_x1 over its (\d+) sample probes \((\d+) points\) is (\S+) )")))
+        << probed.output;
+    EXPECT_EQ(std::stoul(match[1]), sample.probes.size());
+    EXPECT_EQ(match[3], fmt::format("{:.3f}", drawn)) << probed.output;
+    EXPECT_GT(drawn, 0);
+    EXPECT_LT(drawn, 1);
+}
