@@ -39,7 +39,7 @@ test: build
 	run() { $(STEP) "$$@"; code=$$?; [ $$code -eq 0 ] || { [ $$status -ne 0 ] || status=$$code; failed="$$failed $$1"; }; }; \
 	run unit-tests ctest --test-dir build --output-on-failure -j$(JOBS); \
 	run characterise $(HUCEFF) char -j$(JOBS); \
-	run refinement-check $(HUCEFF) char --check-grid all -j$(JOBS); \
+	run probe-check $(HUCEFF) char --check-probes -j$(JOBS); \
 	run twin $(HUCEFF) twin; \
 	run mapping scripts/mapping-test; \
 	run signoff signoff run signoff/huceff_sky130.toml; \

@@ -26,7 +26,7 @@ Two commands do all the work. Both install the missing apt packages of the build
 | command | what it does after the build |
 |---|---|
 | `make` | characterises the cells at tt into `build/lib/tt_025C_1v80/`, lists the written files and prints the twin medians |
-| `make test` | runs the unit tests (the lookup and the seed's and2_0 figure beside OpenSTA among them), characterises afresh on the committed grid, repeats the refinement sweep on every cell and judges each probe against the specification's limit, compares with the twins, maps two small designs onto our cells with Yosys, proves them equal to their source and times them with OpenSTA, runs `signoff run signoff/huceff_sky130.toml` and prints `signoff/pending`, failing when a row names an accuracy check |
+| `make test` | runs the unit tests (the lookup and the seed's and2_0 figure beside OpenSTA among them), characterises afresh on the committed grid, simulates the committed probe sample of every cell afresh and judges each probe against the specification's limit, compares with the twins, maps two small designs onto our cells with Yosys, proves them equal to their source and times them with OpenSTA, runs `signoff run signoff/huceff_sky130.toml` and prints `signoff/pending`, failing when a row names an accuracy check |
 
 `make test` runs every step even after one fails, so the pending list is always printed, and it fails if any step failed. Each step prints its wall time. `JOBS` sets the parallel jobs of the build and of the characterisation, and it defaults to the number of cores. CI runs `.ci/run`, which calls `make test` with an empty home folder.
 
@@ -72,6 +72,12 @@ An arc with several timing groups takes the group without `when`, or the one tha
 
 `make benchmark` times the lookup and compares the whole-process time of our Liberty reader with OpenSTA's. `doc/performance.md` gives the figures.
 
+## Grids and the probe sample
+
+The grids in `cells/grids.toml` come from `huceff char --refine`, which starts from each twin's index and adds points where the refinement sweep misses. The full grid check `huceff char --check-grid all` repeats that sweep on the committed grids, judges every probe against the specification's limit and writes a probe sample of each checked cell to `cells/probes.toml`. Per table the sample holds the four probes of largest share of the limit and the centre of the last slew and load interval. Each cell's entry also holds the index it was drawn on and a SHA-256 digest of the netlist, the deck templates, the model file with its section and the rendered decks of every grid point, which carry each point's time step and stop time.
+
+`make test` runs `huceff char --check-probes`, which simulates the sample afresh and judges each probe through the table lookup on the grid values of the last characterisation run. It fails, naming the cell, when the cell has no entry or when the entry's index or digest differs from the cell's now. A change of grid, deck, models or netlist therefore needs a new full check, whose `cells/probes.toml` is committed with the change. The probe sessions run in `build/char/<corner>/probes/`, apart from the cells' job folders.
+
 ## Results
 
 Each run writes its Liberty to `build/lib/<corner>/<cell>.lib` and keeps the ngspice decks and logs in `build/char/<corner>/<cell>/`. Numbers are written at six significant digits, as in the kit's Liberty, and the grid's index values carry no more digits than that, so the written index is the simulated one. Each output pin has `max_capacitance` at the largest load characterised, and every pin has `max_transition` at the largest slew of the index. An arc with several side states, as in aoi22_x1, has one `timing` group per state with `when` and `sdf_cond`, and a default group without `when` that holds the largest delay and slew over the states at each table point.
@@ -92,7 +98,7 @@ The characterisation results and the runs that produced them are described in `d
 | `src/common/` | text and number helpers shared by every part |
 | `src/app/` | the `huceff` command and its subcommands |
 | `templates/` | ngspice deck templates |
-| `cells/` | our cell netlists (`<cell>.sp`), `cells.toml` and the committed grids `grids.toml` |
+| `cells/` | our cell netlists (`<cell>.sp`), `cells.toml`, the committed grids `grids.toml` and their probe sample `probes.toml` |
 | `lib/` | small committed Liberty samples, each marked as generated and by which command |
 | `sta/` | Tcl scripts for OpenSTA |
 | `scripts/` | package set-up, tool check, step timer and the mapping test |
