@@ -41,9 +41,7 @@ std::map<std::string, Grid> read_grids(const std::string& path, const std::strin
         const auto* cell = node.as_table();
         std::string where = fmt::format("{}: {}.{}", path, corner, std::string(name.str()));
         if (!cell) throw std::runtime_error(where + " is not a table");
-        for (const auto& [key, unused] : *cell)
-            if (key.str() != "index_1" && key.str() != "index_2")
-                throw std::runtime_error(fmt::format("{}: unknown key {}", where, std::string(key.str())));
+        check_keys(*cell, {"index_1", "index_2"}, where);
         grids[std::string(name.str())] = Grid{read_index(*cell, "index_1", where), read_index(*cell, "index_2", where)};
     }
     return grids;

@@ -11,7 +11,6 @@
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
-#include <set>
 #include <stdexcept>
 
 namespace fs = std::filesystem;
@@ -45,12 +44,6 @@ std::string model_name(const std::string& models) {
         if (!relative.empty() && *relative.begin() != "..") return relative.string();
     }
     return models;
-}
-
-void check_keys(const toml::table& table, const std::set<std::string>& known, const std::string& where) {
-    for (const auto& [key, unused] : table)
-        if (!known.count(std::string(key.str())))
-            throw std::runtime_error(fmt::format("{}: unknown key {}", where, std::string(key.str())));
 }
 
 SampleProbe read_probe(const toml::node& node, const std::string& where) {

@@ -27,6 +27,12 @@ std::string place_of(const std::string& path, const toml::node& node) {
     return fmt::format("{}:{}", path, node.source().begin.line);
 }
 
+void check_keys(const toml::table& table, const std::set<std::string>& known, const std::string& where) {
+    for (const auto& [key, unused] : table)
+        if (!known.count(std::string(key.str())))
+            throw std::runtime_error(fmt::format("{}: unknown key {}", where, std::string(key.str())));
+}
+
 double read_index_value(const toml::node& node, const std::string& key, const std::string& where) {
     auto number = node.value<double>();
     if (!number) throw std::runtime_error(fmt::format("{}: {} holds a value that is not a number", where, key));

@@ -3,6 +3,7 @@
 
 #include <toml++/toml.hpp>
 
+#include <set>
 #include <string>
 #include <vector>
 
@@ -13,6 +14,9 @@ toml::table parse_toml(const std::string& path);
 
 // "path:line", the place of a node in its file
 std::string place_of(const std::string& path, const toml::node& node);
+
+// Refuses a key outside `known`, naming it after `where`
+void check_keys(const toml::table& table, const std::set<std::string>& known, const std::string& where);
 
 // A finite number above zero with at most the six significant digits of the written Liberty.
 // Errors start with `where` and name `key`.
