@@ -46,7 +46,7 @@ test:
 	if [ $$status -eq 0 ]; then \
 		run unit-tests ctest --test-dir build --output-on-failure -j$(JOBS); \
 		run characterise $(HUCEFF) char -j$(JOBS); \
-		run refinement-check $(HUCEFF) char --check-grid all -j$(JOBS); \
+		run probe-check $(HUCEFF) char --check-probes -j$(JOBS); \
 		run twin $(HUCEFF) twin; \
 		run mapping scripts/mapping-test; \
 		run signoff signoff run signoff/huceff_sky130.toml; \

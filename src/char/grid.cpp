@@ -2,67 +2,19 @@
 #include "char/grid.h"
 
 #include "char/point.h"
-#include "liberty/library.h"
+#include "char/toml_file.h"
+#include "nldm/lookup.h"
 
 #include <fmt/format.h>
-#include <toml++/toml.hpp>
 
 #include <algorithm>
 #include <cmath>
-#include <filesystem>
-#include <fstream>
 #include <set>
 #include <stdexcept>
 
 namespace huceff::characterise {
 
 namespace {
-
-// A missing or garbled file throws, naming the file
-toml::table parse_toml(const std::string& path) {
-    if (!std::filesystem::exists(path)) throw std::runtime_error(fmt::format("{}: no such file", path));
-    try {
-        return toml::parse_file(path);
-    } catch (const toml::parse_error& e) {
-        throw std::runtime_error(fmt::format("{}: {}", path, e.description()));
-    }
-}
-
-std::vector<double> read_index(const toml::table& table, const std::string& key, const std::string& where) {
-    const auto* array = table[key].as_array();
-    if (!array || array->empty()) throw std::runtime_error(fmt::format("{}: {} is missing or empty", where, key));
-
-    std::vector<double> values;
-    for (const auto& node : *array) {
-        auto number = node.value<double>();
-        if (!number) throw std::runtime_error(fmt::format("{}: {} holds a value that is not a number", where, key));
-        if (!std::isfinite(*number) || !(*number > 0))
-            throw std::runtime_error(fmt::format("{}: {} holds {}, not a finite value above zero", where, key, *number));
-        if (std::stod(format_value(*number)) != *number)
-            throw std::runtime_error(fmt::format("{}: {} holds {}, which has more than the six significant digits of the written Liberty",
-                                                 where, key, liberty::number_text(*number)));
-        values.push_back(*number);
-    }
-    for (size_t i = 1; i < values.size(); ++i)
-        if (!(values[i] > values[i - 1]))
-            throw std::runtime_error(fmt::format("{}: {} is not strictly increasing", where, key));
-    return values;
-}
-
-std::string format_index(const std::vector<double>& index) {
-    std::string text = "[";
-    for (size_t i = 0; i < index.size(); ++i) {
-        if (std::stod(format_value(index[i])) != index[i])
-            throw std::runtime_error(fmt::format("index value {} has more than six significant digits",
-                                                 liberty::number_text(index[i])));
-        text += (i ? ", " : "") + format_value(index[i]);
-    }
-    return text + "]";
-}
-
-double interpolate(double x, double x0, double x1, double y0, double y1) {
-    return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
-}
 
 // Interval of the index holding x, the last one for x at the top
 size_t interval(const std::vector<double>& index, double x) {
@@ -89,9 +41,7 @@ std::map<std::string, Grid> read_grids(const std::string& path, const std::strin
         const auto* cell = node.as_table();
         std::string where = fmt::format("{}: {}.{}", path, corner, std::string(name.str()));
         if (!cell) throw std::runtime_error(where + " is not a table");
-        for (const auto& [key, unused] : *cell)
-            if (key.str() != "index_1" && key.str() != "index_2")
-                throw std::runtime_error(fmt::format("{}: unknown key {}", where, std::string(key.str())));
+        check_keys(*cell, {"index_1", "index_2"}, where);
         grids[std::string(name.str())] = Grid{read_index(*cell, "index_1", where), read_index(*cell, "index_2", where)};
     }
     return grids;
@@ -105,23 +55,15 @@ void write_grids(const std::string& path, const std::string& corner, const std::
         command);
     // Other corners of an existing file stay as they are
     std::map<std::string, std::map<std::string, Grid>> corners;
-    if (std::filesystem::exists(path))
-        for (const auto& [other, unused] : parse_toml(path))
-            if (other.str() != corner) corners[std::string(other.str())] = read_grids(path, std::string(other.str()));
+    for (const auto& other : corners_in(path))
+        if (other != corner) corners[other] = read_grids(path, other);
     corners[corner] = grids;
 
     for (const auto& [corner_name, corner_grids] : corners)
         for (const auto& [name, grid] : corner_grids)
             text += fmt::format("\n[{}.{}]\nindex_1 = {}\nindex_2 = {}\n", corner_name, name, format_index(grid.slews),
                                 format_index(grid.loads));
-
-    std::string temporary = path + ".tmp";
-    {
-        std::ofstream out(temporary);
-        out << text;
-        if (!out) throw std::runtime_error(fmt::format("{}: cannot write", temporary));
-    }
-    std::filesystem::rename(temporary, path);
+    replace_file(path, text);
 }
 
 std::vector<double> sweep_values(const std::vector<double>& index, int density) {
@@ -147,10 +89,19 @@ std::vector<Probe> refinement_probes(const Grid& grid, int density) {
 
     // Cell centres
     for (size_t i = 0; i + 1 < grid.slews.size(); ++i)
-        for (size_t j = 0; j + 1 < grid.loads.size(); ++j)
-            probes.push_back({std::stod(format_value((grid.slews[i] + grid.slews[i + 1]) / 2)),
-                              std::stod(format_value((grid.loads[j] + grid.loads[j + 1]) / 2))});
+        for (size_t j = 0; j + 1 < grid.loads.size(); ++j) probes.push_back(cell_centre(grid, i, j));
     return probes;
+}
+
+Probe cell_centre(const Grid& grid, size_t i, size_t j) {
+    return {std::stod(format_value((grid.slews.at(i) + grid.slews.at(i + 1)) / 2)),
+            std::stod(format_value((grid.loads.at(j) + grid.loads.at(j + 1)) / 2))};
+}
+
+ProbeKind probe_kind(const Grid& grid, double slew, double load) {
+    if (on_index(grid.loads, load)) return ProbeKind::slew_sweep;
+    if (on_index(grid.slews, slew)) return ProbeKind::load_sweep;
+    return ProbeKind::centre;
 }
 
 Tolerance refinement_tolerance(double time_unit) {
@@ -178,51 +129,45 @@ double error_share(double simulated, double interpolated, const Tolerance& toler
     return std::fabs(interpolated - simulated) / allowed;
 }
 
+liberty::Table grid_table(const Grid& grid, const TableValue& value, const std::string& name) {
+    liberty::Table table;
+    table.name = name;
+    table.template_name = "grid";
+    table.variables = {"input_net_transition", "total_output_net_capacitance"};
+    table.indexes = {grid.slews, grid.loads};
+    for (double slew : grid.slews)
+        for (double load : grid.loads) table.values.push_back(value(slew, load));
+    return table;
+}
+
 std::vector<ProbeError> probe_errors(const Grid& grid, const TableValue& value, int density, const std::string& table) {
     std::vector<ProbeError> probes;
     const auto& slews = grid.slews;
     const auto& loads = grid.loads;
+    liberty::Table values = grid_table(grid, value, table);
+    nldm::Lookup lookup(values);
+    auto add = [&](ProbeKind kind, double slew, double load) {
+        probes.push_back({kind, slew, load, value(slew, load), lookup.at(slew, load).value, table});
+    };
 
     // Sweep along slew at three loads
-    if (slews.size() >= 2) {
-        for (double load : std::set<double>{loads.front(), loads[loads.size() / 2], loads.back()}) {
-            for (double slew : sweep_values(slews, density)) {
-                if (on_index(slews, slew)) continue;
-                size_t i = interval(slews, slew);
-                probes.push_back({ProbeKind::slew_sweep, slew, load, value(slew, load),
-                                  interpolate(slew, slews[i], slews[i + 1], value(slews[i], load), value(slews[i + 1], load)),
-                                  table});
-            }
-        }
-    }
+    if (slews.size() >= 2)
+        for (double load : std::set<double>{loads.front(), loads[loads.size() / 2], loads.back()})
+            for (double slew : sweep_values(slews, density))
+                if (!on_index(slews, slew)) add(ProbeKind::slew_sweep, slew, load);
 
     // Sweep along load at three slews
-    if (loads.size() >= 2) {
-        for (double slew : std::set<double>{slews.front(), slews[slews.size() / 2], slews.back()}) {
-            for (double load : sweep_values(loads, density)) {
-                if (on_index(loads, load)) continue;
-                size_t j = interval(loads, load);
-                probes.push_back({ProbeKind::load_sweep, slew, load, value(slew, load),
-                                  interpolate(load, loads[j], loads[j + 1], value(slew, loads[j]), value(slew, loads[j + 1])),
-                                  table});
-            }
-        }
-    }
+    if (loads.size() >= 2)
+        for (double slew : std::set<double>{slews.front(), slews[slews.size() / 2], slews.back()})
+            for (double load : sweep_values(loads, density))
+                if (!on_index(loads, load)) add(ProbeKind::load_sweep, slew, load);
 
     // Cell centres
-    for (size_t i = 0; i + 1 < slews.size(); ++i) {
+    for (size_t i = 0; i + 1 < slews.size(); ++i)
         for (size_t j = 0; j + 1 < loads.size(); ++j) {
-            double slew = std::stod(format_value((slews[i] + slews[i + 1]) / 2));
-            double load = std::stod(format_value((loads[j] + loads[j + 1]) / 2));
-            double fx = (slew - slews[i]) / (slews[i + 1] - slews[i]);
-            double fy = (load - loads[j]) / (loads[j + 1] - loads[j]);
-            double interpolated = (1 - fx) * (1 - fy) * value(slews[i], loads[j]) +
-                                  fx * (1 - fy) * value(slews[i + 1], loads[j]) +
-                                  (1 - fx) * fy * value(slews[i], loads[j + 1]) +
-                                  fx * fy * value(slews[i + 1], loads[j + 1]);
-            probes.push_back({ProbeKind::centre, slew, load, value(slew, load), interpolated, table});
+            Probe centre = cell_centre(grid, i, j);
+            add(ProbeKind::centre, centre.slew, centre.load);
         }
-    }
     return probes;
 }
 

@@ -1,6 +1,8 @@
 // Characterisation grids, their file, the refinement judgement and the limit check
 #pragma once
 
+#include "liberty/library.h"
+
 #include <functional>
 #include <map>
 #include <string>
@@ -29,8 +31,14 @@ struct Probe {
 };
 std::vector<Probe> refinement_probes(const Grid& grid, int density);
 
+// Centre of the grid cell between slews i, i + 1 and loads j, j + 1, at six significant digits
+Probe cell_centre(const Grid& grid, size_t i, size_t j);
+
 // A written table's simulated value at any probe or grid point
 using TableValue = std::function<double(double slew, double load)>;
+
+// A written table's values at the grid points, as the calculator's lookup reads them
+liberty::Table grid_table(const Grid& grid, const TableValue& value, const std::string& name);
 
 // Allowed error, the larger of a share of the simulated value and an absolute time
 struct Tolerance {
@@ -49,7 +57,10 @@ double error_share(double simulated, double interpolated, const Tolerance& toler
 
 enum class ProbeKind { slew_sweep, load_sweep, centre };
 
-// Simulated and interpolated value of one written table at one probe off the index
+// A probe on a load of the index is on a slew sweep, one on a slew of the index on a load sweep
+ProbeKind probe_kind(const Grid& grid, double slew, double load);
+
+// Simulated value of one written table at one probe off the index, and the lookup's value there
 struct ProbeError {
     ProbeKind kind = ProbeKind::slew_sweep;
     double slew = 0;
