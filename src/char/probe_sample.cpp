@@ -4,6 +4,7 @@
 #include "char/run.h"
 #include "char/toml_file.h"
 #include "common/sha256.h"
+#include "common/text.h"
 
 #include <fmt/format.h>
 
@@ -11,6 +12,9 @@
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
+#include <functional>
+#include <set>
+#include <sstream>
 #include <stdexcept>
 
 namespace fs = std::filesystem;
@@ -45,6 +49,102 @@ std::string model_name(const std::string& models) {
     }
     return models;
 }
+
+// A line's words, a quoted word whole and without its quotes
+std::vector<std::string> words_of(const std::string& line) {
+    std::vector<std::string> words;
+    size_t at = 0;
+    while (true) {
+        at = line.find_first_not_of(" \t\r", at);
+        if (at == std::string::npos) return words;
+        size_t end;
+        if (line[at] == '"' || line[at] == '\'') {
+            end = line.find(line[at], at + 1);
+            if (end == std::string::npos) end = line.size();
+            words.push_back(line.substr(at + 1, end - at - 1));
+            ++end;
+        } else {
+            end = line.find_first_of(" \t\r", at);
+            if (end == std::string::npos) end = line.size();
+            words.push_back(line.substr(at, end - at));
+        }
+        at = end;
+    }
+}
+
+// Every file that a model section reaches through .include, .inc and .lib FILE SECTION, depth first
+// in the order of the lines, each once by its path below the model file's folder and its bytes.
+// A file included whole contributes the lines outside its own .lib sections, as in ngspice.
+class ModelIncludes {
+public:
+    using Add = std::function<void(const std::string&, const std::string&)>;
+
+    ModelIncludes(const std::string& models, Add add)
+        : top_(fs::absolute(models).lexically_normal()), folder_(top_.parent_path()), add_(std::move(add)) {
+        hashed_.insert(top_.string());
+    }
+
+    void follow(const fs::path& file, const std::string& section) {
+        if (!followed_.insert({file.string(), lower(section)}).second) return;
+        std::string text = read_text(file.string());
+        if (hashed_.insert(file.string()).second) {
+            add_("included file", file.lexically_relative(folder_).string());
+            add_("included bytes", text);
+        }
+
+        std::istringstream lines(text);
+        std::string line, inside;
+        bool found = section.empty();
+        int number = 0;
+        while (std::getline(lines, line)) {
+            ++number;
+            size_t first = line.find_first_not_of(" \t");
+            if (first == std::string::npos || line[first] != '.') continue;
+            auto words = words_of(line);
+            std::string keyword = lower(words[0]);
+
+            // Section bounds
+            if (keyword == ".lib" && words.size() == 2) {
+                inside = lower(words[1]);
+                found = found || inside == lower(section);
+                continue;
+            }
+            if (keyword == ".endl") {
+                inside.clear();
+                continue;
+            }
+            if (inside != lower(section)) continue;
+
+            // References
+            if (keyword != ".include" && keyword != ".inc" && keyword != ".lib") continue;
+            std::string where = fmt::format("{}:{}", file.string(), number);
+            if (keyword != ".lib") {
+                if (words.size() != 2) throw std::runtime_error(where + ": an include names no single file");
+                follow(included(words[1], file, where), "");
+            } else {
+                if (words.size() != 3) throw std::runtime_error(where + ": a .lib names no file and section");
+                follow(included(words[1], file, where), words[2]);
+            }
+        }
+        if (!found) throw std::runtime_error(fmt::format("{}: no section {}", file.string(), section));
+    }
+
+    const fs::path& top() const { return top_; }
+
+private:
+    static fs::path included(const std::string& name, const fs::path& from, const std::string& where) {
+        fs::path path = (from.parent_path() / name).lexically_normal();
+        if (!fs::is_regular_file(path))
+            throw std::runtime_error(fmt::format("{}: the included file {} is missing", where, name));
+        return path;
+    }
+
+    fs::path top_;
+    fs::path folder_;
+    Add add_;
+    std::set<std::string> hashed_;
+    std::set<std::pair<std::string, std::string>> followed_;
+};
 
 SampleProbe read_probe(const toml::node& node, const std::string& where) {
     const auto* probe = node.as_table();
@@ -184,6 +284,8 @@ std::string deck_digest(const DeckSetup& setup, const Grid& grid) {
     add("models", model_name(setup.models));
     add("model file", read_text(setup.models));
     add("section", setup.section);
+    ModelIncludes includes(setup.models, add);
+    includes.follow(includes.top(), setup.section);
 
     // The decks name the netlist and the models by a fixed word, as their places differ between checkouts
     DeckSetup fixed = setup;

@@ -42,8 +42,9 @@ void write_samples(const std::string& path, const std::string& corner, const Sam
                    const std::string& command);
 
 // SHA-256 over what decides a cell's tables: the netlist's bytes, the deck templates, the model
-// file's name below the kit root with its bytes and section, and the rendered decks of every grid
-// point, which hold each point's step and stop.
+// file's name below the kit root with its bytes and section, every file that section includes by
+// its path below the model file's folder with its bytes, and the rendered decks of every grid
+// point, which hold each point's step and stop. A missing included file throws.
 std::string deck_digest(const DeckSetup& setup, const Grid& grid);
 
 // Why a cell's sample cannot stand for its deck and grid now, empty when it can

@@ -9,6 +9,7 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <regex>
 
 #include <fmt/format.h>
@@ -37,13 +38,18 @@ std::vector<double> shares_of(const std::vector<SampleProbe>& probes) {
     return shares;
 }
 
-std::string read_error(const std::string& path) {
+// The message of what the call throws, empty when it does not
+std::string error_of(const std::function<void()>& call) {
     try {
-        read_samples(path, corner);
+        call();
     } catch (const std::runtime_error& error) {
         return error.what();
     }
     return "";
+}
+
+std::string read_error(const std::string& path) {
+    return error_of([&] { read_samples(path, corner); });
 }
 
 }  // namespace
@@ -206,15 +212,12 @@ TEST(DeckDigest, EachInputChangesIt) {
     const std::string digest = deck_digest(base, square);
     std::string netlist = folder.path() + "/inv_x1.sp";
     write_text(netlist, read_text(base.netlist) + "* one more line\n");
-    std::string models = folder.path() + "/sky130.lib.spice";
-    write_text(models, read_text(base.models));
 
     std::vector<std::pair<std::string, std::function<void(DeckSetup&)>>> changes = {
         {"netlist", [&](DeckSetup& setup) { setup.netlist = netlist; }},
         {"chunk template", [](DeckSetup& setup) { setup.chunk_template += "* one more line\n"; }},
         {"point template", [](DeckSetup& setup) { setup.point_template = "* first\n" + setup.point_template; }},
         {"spiceinit", [](DeckSetup& setup) { setup.spiceinit += "set one_more\n"; }},
-        {"model path", [&](DeckSetup& setup) { setup.models = models; }},
         {"section", [](DeckSetup& setup) { setup.section = "ss"; }},
         {"step", [](DeckSetup& setup) { setup.step_scale = 0.5; }},
         {"drive", [](DeckSetup& setup) { setup.drive = 8; }},
@@ -232,6 +235,90 @@ TEST(DeckDigest, MissingNetlistFails) {
     DeckSetup setup = setup_of("inv_x1", 1e-9);
     setup.netlist = source_dir + "/cells/no_such_cell.sp";
     EXPECT_THROW(deck_digest(setup, square), std::runtime_error);
+}
+
+// Model files that the sections include
+
+namespace {
+
+// tt reaches tt/corner.spice, its tt/nested.spice and the fast section of other.spice, ss reaches ss.spice
+struct ModelTree {
+    ScratchFolder folder;
+    DeckSetup setup = setup_of("inv_x1", 1e-9);
+
+    explicit ModelTree(const std::string& name) : folder("probe_sample", name) {
+        fs::create_directories(folder.path() + "/tt");
+        write("top.spice", "* small model tree\n.lib tt\n.INCLUDE \"tt/corner.spice\"\n.LIB other.spice FAST\n.endl tt\n"
+                           ".lib ss\n.include ss.spice\n.endl ss\n");
+        write("tt/corner.spice", "* corner\n.inc nested.spice\n");
+        write("tt/nested.spice", ".model n nmos level=1\n");
+        write("ss.spice", ".model n nmos level=1 vto=0.5\n");
+        write("other.spice", ".lib fast\n.include fast.spice\n.endl fast\n.lib slow\n.include slow.spice\n.endl slow\n");
+        write("fast.spice", ".model p pmos level=1\n");
+        write("slow.spice", ".model p pmos level=1 vto=-0.5\n");
+        setup.models = folder.path() + "/top.spice";
+        setup.section = "tt";
+    }
+
+    void write(const std::string& file, const std::string& text) { write_text(folder.path() + "/" + file, text); }
+
+    std::string error() {
+        return error_of([&] { deck_digest(setup, square); });
+    }
+};
+
+}  // namespace
+
+TEST(DeckDigest, NestedIncludeChangesIt) {
+    ModelTree tree("digest_nested");
+    std::string digest = deck_digest(tree.setup, square);
+    tree.write("tt/nested.spice", ".model n nmos level=1 vto=0.4\n");
+    EXPECT_NE(deck_digest(tree.setup, square), digest);
+}
+
+TEST(DeckDigest, OtherSectionIncludeLeavesIt) {
+    ModelTree tree("digest_other_section");
+    std::string digest = deck_digest(tree.setup, square);
+    tree.write("ss.spice", ".model n nmos level=1 vto=0.6\n");
+    EXPECT_EQ(deck_digest(tree.setup, square), digest);
+}
+
+TEST(DeckDigest, LibOfAnotherFileIsFollowed) {
+    ModelTree tree("digest_lib");
+    std::string digest = deck_digest(tree.setup, square);
+    tree.write("slow.spice", ".model p pmos level=1 vto=-0.6\n");
+    EXPECT_EQ(deck_digest(tree.setup, square), digest);
+    tree.write("fast.spice", ".model p pmos level=1 vto=-0.4\n");
+    EXPECT_NE(deck_digest(tree.setup, square), digest);
+}
+
+// Same bytes below another folder outside the kit, so the model path alone differs
+TEST(DeckDigest, ModelPathChangesIt) {
+    ModelTree first("digest_path_first");
+    ModelTree second("digest_path_second");
+    EXPECT_NE(deck_digest(first.setup, square), deck_digest(second.setup, square));
+}
+
+TEST(DeckDigest, MissingIncludeFails) {
+    ModelTree tree("digest_missing");
+    fs::remove(tree.folder.path() + "/tt/nested.spice");
+    EXPECT_EQ(tree.error(), tree.folder.path() + "/tt/corner.spice:2: the included file nested.spice is missing");
+}
+
+TEST(DeckDigest, GarbledModelReferenceFails) {
+    ModelTree tree("digest_garbled");
+    tree.write("tt/corner.spice", "* corner\n.inc\n");
+    EXPECT_NE(tree.error().find("corner.spice:2: an include names no single file"), std::string::npos) << tree.error();
+    tree.write("tt/corner.spice", "* corner\n.lib ../other.spice fast slow\n");
+    EXPECT_NE(tree.error().find("corner.spice:2: a .lib names no file and section"), std::string::npos) << tree.error();
+    tree.write("tt/corner.spice", "* corner\n.lib ../other.spice typical\n");
+    EXPECT_NE(tree.error().find("other.spice: no section typical"), std::string::npos) << tree.error();
+}
+
+TEST(DeckDigest, MissingSectionFails) {
+    ModelTree tree("digest_section");
+    tree.setup.section = "ff";
+    EXPECT_NE(tree.error().find("top.spice: no section ff"), std::string::npos) << tree.error();
 }
 
 // The probe check on a job runner that computes its results

@@ -75,7 +75,7 @@ An arc with several timing groups takes the group without `when`, or the one tha
 
 ## Grids and the probe sample
 
-The grids in `cells/grids.toml` come from `huceff char --refine`, which starts from each twin's index and adds points where the refinement sweep misses. The full grid check `huceff char --check-grid all` repeats that sweep on the committed grids, judges every probe against the specification's limit and writes a probe sample of each checked cell to `cells/probes.toml`. Per table the sample holds the four probes of largest share of the limit and the centre of the last slew and load interval. Each cell's entry also holds the index it was drawn on and a SHA-256 digest of the netlist, the deck templates, the model file with its section and the rendered decks of every grid point, which carry each point's time step and stop time.
+The grids in `cells/grids.toml` come from `huceff char --refine`, which starts from each twin's index and adds points where the refinement sweep misses. The full grid check `huceff char --check-grid all` repeats that sweep on the committed grids, judges every probe against the specification's limit and writes a probe sample of each checked cell to `cells/probes.toml`. Per table the sample holds the four probes of largest share of the limit and the centre of the last slew and load interval. Each cell's entry also holds the index it was drawn on and a SHA-256 digest of the netlist, the deck templates, the model file with its section, every file that section reaches through `.include`, `.inc` and `.lib` lines, and the rendered decks of every grid point, which carry each point's time step and stop time.
 
 `make test` runs `huceff char --check-probes`, which simulates the sample afresh and judges each probe through the table lookup on the grid values of the last characterisation run. It fails, naming the cell, when the cell has no entry or when the entry's index or digest differs from the cell's now. A change of grid, deck, models or netlist therefore needs a new full check, whose `cells/probes.toml` is committed with the change. The probe sessions run in `build/char/<corner>/probes/`, apart from the cells' job folders.
 
