@@ -3,18 +3,17 @@
 .include "{netlist}"
 .temp {temperature}
 .options savecurrents=0
-.param t0={settle} tramp=1n cload=1f
 
 * Supplies
 Vvpwr vpwr 0 {vdd}
 Vvgnd vgnd 0 0
 
-* Inputs: each a ramp from lo_PIN to hi_PIN, held where both are equal
+* Inputs, each set by every point to its ramp or its held level
 {sources}
 
 * Cell under test and load
 {instance}
-Cload {output} 0 'cload'
+Cload {output} 0 1f
 
 .control
 set num_threads=1

@@ -1,5 +1,4 @@
-{alterparams}
-reset
+{alters}
 tran {step} {stop} 0 {step}
 meas tran p{n}_d trig v({related}) val={input_threshold} {input_edge}=1 targ v({output}) val={output_threshold} {output_edge}=1
 meas tran p{n}_s trig v({output}) val={slew_start} {output_edge}=1 targ v({output}) val={slew_end} {output_edge}=1

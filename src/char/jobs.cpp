@@ -93,14 +93,10 @@ std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points
         throw std::runtime_error(fmt::format("{}: outputs {}: the deck loads exactly one output", cell.name,
                                              fmt::join(cell.outputs, ", ")));
 
-    // Sources and parameters
-    std::string parameters = ".param";
+    // Sources, at 0 V until the first point sets them
     std::string sources;
-    for (const auto& pin : cell.inputs) {
-        parameters += fmt::format(" lo_{0}=0 hi_{0}=0", lower(pin));
-        sources += fmt::format("V{0} {0} 0 pwl(0 'lo_{1}' 't0' 'lo_{1}' 't0+tramp' 'hi_{1}')\n", pin, lower(pin));
-    }
-    sources = parameters + "\n" + sources;
+    for (const auto& pin : cell.inputs)
+        sources += fmt::format("V{} {} 0 pwl(0 0 {} 0 {} 0)\n", pin, pin, spice_number(settle_time), spice_number(settle_time + 1e-9));
 
     std::string instance = "Xdut";
     for (const auto& port : cell.ports) {
@@ -134,7 +130,9 @@ std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points
         double step = edge / step_divisor * setup.step_scale;
         double stop = (settle_time + ramp + 3 * output_time + 0.2e-9) * stop_scale;
 
-        std::string alterparams;
+        // Every source and the load, set in place without reset. A held side input's pwl starts at
+        // its level, so the operating point of the next tran already sees the new state.
+        std::string alters;
         for (const auto& pin : cell.inputs) {
             double from, to;
             if (pin == point.related_pin) {
@@ -143,9 +141,11 @@ std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points
             } else {
                 from = to = state.levels.at(pin) ? setup.vdd : 0;
             }
-            alterparams += fmt::format("alterparam lo_{}={}\nalterparam hi_{}={}\n", lower(pin), spice_number(from), lower(pin), spice_number(to));
+            alters += fmt::format("alter @v{}[pwl] = [ 0 {} {} {} {} {} ]\n", lower(pin), spice_number(from),
+                                  spice_number(settle_time), spice_number(from), spice_number(settle_time + ramp),
+                                  spice_number(to));
         }
-        alterparams += fmt::format("alterparam tramp={}\nalterparam cload={}", spice_number(ramp), spice_number(load));
+        alters += fmt::format("alter @cload[capacitance] = {}", spice_number(load));
 
         double input_percent = input_rise ? header.input_threshold_pct_rise : header.input_threshold_pct_fall;
         double output_percent = output_rise ? header.output_threshold_pct_rise : header.output_threshold_pct_fall;
@@ -153,7 +153,7 @@ std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points
         double slew_high = (output_rise ? header.slew_upper_threshold_pct_rise : header.slew_upper_threshold_pct_fall) / 100 * setup.vdd;
 
         control += fill_template(setup.point_template,
-                                 {{"alterparams", alterparams},
+                                 {{"alters", alters},
                                   {"step", spice_number(step)},
                                   {"stop", spice_number(stop)},
                                   {"n", std::to_string(n)},
@@ -177,7 +177,6 @@ std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points
                           {"section", setup.section},
                           {"netlist", setup.netlist},
                           {"temperature", spice_number(setup.temperature)},
-                          {"settle", spice_number(settle_time)},
                           {"vdd", spice_number(setup.vdd)},
                           {"sources", sources},
                           {"instance", instance},

@@ -89,7 +89,7 @@ struct Measure {
 
 // One point's lines in the control section, up to its echo
 struct Block {
-    std::map<std::string, double> parameters;
+    std::map<std::string, double> settings;  // pwl and load of the point
     Measure delay;
     Measure slew;
     std::vector<std::string> lines;
@@ -106,6 +106,27 @@ Measure parse_measure(const std::string& line) {
     return {match[1], std::stod(match[2]), match[3], match[4], std::stod(match[5]), match[6]};
 }
 
+// A source's pwl as lo_PIN, hi_PIN, t0 and tramp, or the load as cload
+void parse_alter(const std::string& line, Block& block) {
+    static const std::regex source(R"(alter @v(\w+)\[pwl\] = \[ 0 (\S+) (\S+) (\S+) (\S+) (\S+) \])");
+    static const std::regex load(R"(alter @cload\[capacitance\] = (\S+))");
+    std::smatch match;
+    if (std::regex_match(line, match, source)) {
+        if (match[2] != match[4]) throw std::runtime_error("pwl leaves its first level before t0: " + line);
+        std::string pin = match[1];
+        if (block.settings.count("lo_" + pin)) throw std::runtime_error("source set twice: " + line);
+        block.settings["lo_" + pin] = std::stod(match[2]);
+        block.settings["hi_" + pin] = std::stod(match[6]);
+        block.settings["t0"] = std::stod(match[3]);
+        block.settings["tramp"] = std::stod(match[5]) - std::stod(match[3]);
+    } else if (std::regex_match(line, match, load)) {
+        if (block.settings.count("cload")) throw std::runtime_error("load set twice: " + line);
+        block.settings["cload"] = std::stod(match[1]);
+    } else {
+        throw std::runtime_error("unexpected alter line: " + line);
+    }
+}
+
 // Blocks by point key; a key echoed twice throws
 std::map<std::string, Block> parse_deck(const std::string& deck) {
     std::map<std::string, Block> blocks;
@@ -117,9 +138,8 @@ std::map<std::string, Block> parse_deck(const std::string& deck) {
         std::istringstream words(line);
         std::string first, second;
         words >> first >> second;
-        if (first == "alterparam") {
-            auto equals = second.find('=');
-            block.parameters[second.substr(0, equals)] = std::stod(second.substr(equals + 1));
+        if (first == "alter") {
+            parse_alter(line, block);
         } else if (first == "tran") {
             block.step = std::stod(second);
             words >> block.stop;
@@ -280,28 +300,28 @@ TEST(Deck, InverterEdgesAndThresholds) {
 
     // Output rise: the input falls over a full ramp of 0.3 ns / 0.6
     const Block& rise = blocks.at(inverter_rise.key());
-    EXPECT_EQ(rise.parameters.at("lo_a"), 1.8);
-    EXPECT_EQ(rise.parameters.at("hi_a"), 0);
-    expect_relative(rise.parameters.at("tramp"), 0.3e-9 / 0.6, "tramp");
-    expect_relative(rise.parameters.at("cload"), 0.01e-12, "cload");
+    EXPECT_EQ(rise.settings.at("lo_a"), 1.8);
+    EXPECT_EQ(rise.settings.at("hi_a"), 0);
+    expect_relative(rise.settings.at("tramp"), 0.3e-9 / 0.6, "tramp");
+    expect_relative(rise.settings.at("cload"), 0.01e-12, "cload");
     expect_measure(rise.delay, "a", 0.9, "fall", "y", 0.9, "rise");
     expect_measure(rise.slew, "y", 0.36, "rise", "y", 1.44, "rise");
     EXPECT_EQ(rise.final_node, "y");
 
     // Output fall: the input rises
     const Block& fall = blocks.at(inverter_fall.key());
-    EXPECT_EQ(fall.parameters.at("lo_a"), 0);
-    EXPECT_EQ(fall.parameters.at("hi_a"), 1.8);
-    expect_relative(fall.parameters.at("tramp"), 0.3e-9 / 0.6, "tramp");
+    EXPECT_EQ(fall.settings.at("lo_a"), 0);
+    EXPECT_EQ(fall.settings.at("hi_a"), 1.8);
+    expect_relative(fall.settings.at("tramp"), 0.3e-9 / 0.6, "tramp");
     expect_measure(fall.delay, "a", 0.9, "rise", "y", 0.9, "fall");
     expect_measure(fall.slew, "y", 1.44, "fall", "y", 0.36, "fall");
 
     // A slower ramp and a larger load run longer
     const Block& long_block = blocks.at(slow.key());
-    expect_relative(long_block.parameters.at("tramp"), 1.5e-9 / 0.6, "tramp");
-    expect_relative(long_block.parameters.at("cload"), 0.2e-12, "cload");
+    expect_relative(long_block.settings.at("tramp"), 1.5e-9 / 0.6, "tramp");
+    expect_relative(long_block.settings.at("cload"), 0.2e-12, "cload");
     EXPECT_GT(long_block.stop, rise.stop);
-    EXPECT_GT(long_block.stop, long_block.parameters.at("tramp"));
+    EXPECT_GT(long_block.stop, long_block.settings.at("tramp"));
 }
 
 TEST(Deck, EveryKeyEchoedOnce) {
@@ -326,8 +346,8 @@ TEST(Deck, TenAndNinetyThresholds) {
     thresholds.lower_rise = thresholds.lower_fall = 10;
     thresholds.upper_rise = thresholds.upper_fall = 90;
     auto blocks = parse_deck(render_deck(make_setup("inv_x1", thresholds), {inverter_rise, inverter_fall}, "j00", 1));
-    expect_relative(blocks.at(inverter_rise.key()).parameters.at("tramp"), 0.3e-9 / 0.8, "tramp");
-    expect_relative(blocks.at(inverter_fall.key()).parameters.at("tramp"), 0.3e-9 / 0.8, "tramp");
+    expect_relative(blocks.at(inverter_rise.key()).settings.at("tramp"), 0.3e-9 / 0.8, "tramp");
+    expect_relative(blocks.at(inverter_fall.key()).settings.at("tramp"), 0.3e-9 / 0.8, "tramp");
     expect_measure(blocks.at(inverter_rise.key()).slew, "y", 0.18, "rise", "y", 1.62, "rise");
     expect_measure(blocks.at(inverter_fall.key()).slew, "y", 1.62, "fall", "y", 0.18, "fall");
 }
@@ -337,7 +357,7 @@ TEST(Deck, DerateStretchesTheRamp) {
     Thresholds thresholds;
     thresholds.derate = 0.5;
     auto blocks = parse_deck(render_deck(make_setup("inv_x1", thresholds), {inverter_rise}, "j00", 1));
-    expect_relative(blocks.at(inverter_rise.key()).parameters.at("tramp"), 0.3e-9 * 0.5 / 0.6, "tramp");
+    expect_relative(blocks.at(inverter_rise.key()).settings.at("tramp"), 0.3e-9 * 0.5 / 0.6, "tramp");
 }
 
 TEST(Deck, EachEdgeTakesItsOwnThresholds) {
@@ -351,13 +371,13 @@ TEST(Deck, EachEdgeTakesItsOwnThresholds) {
 
     // Output rise, input fall
     const Block& rise = blocks.at(inverter_rise.key());
-    expect_relative(rise.parameters.at("tramp"), 0.3e-9 / 0.8, "tramp");
+    expect_relative(rise.settings.at("tramp"), 0.3e-9 / 0.8, "tramp");
     expect_measure(rise.delay, "a", 0.72, "fall", "y", 0.9, "rise");
     expect_measure(rise.slew, "y", 0.36, "rise", "y", 1.44, "rise");
 
     // Output fall, input rise
     const Block& fall = blocks.at(inverter_fall.key());
-    expect_relative(fall.parameters.at("tramp"), 0.3e-9 / 0.6, "tramp");
+    expect_relative(fall.settings.at("tramp"), 0.3e-9 / 0.6, "tramp");
     expect_measure(fall.delay, "a", 0.9, "rise", "y", 1.08, "fall");
     expect_measure(fall.slew, "y", 1.62, "fall", "y", 0.18, "fall");
 }
@@ -390,16 +410,50 @@ TEST(Deck, Nand3SideInputsHeldHigh) {
     EXPECT_NE(deck.find("Xdut A B C vgnd vgnd vpwr vpwr Y nand3_x2\n"), std::string::npos) << deck;
 
     auto blocks = parse_deck(deck);
-    const auto& a = blocks.at(nand3_points[0].key()).parameters;
+    const auto& a = blocks.at(nand3_points[0].key()).settings;
     EXPECT_EQ(a.at("lo_a"), 1.8);
     EXPECT_EQ(a.at("hi_a"), 0);
     for (const char* side : {"lo_b", "hi_b", "lo_c", "hi_c"}) EXPECT_EQ(a.at(side), 1.8) << side;
 
-    const auto& b = blocks.at(nand3_points[1].key()).parameters;
+    const auto& b = blocks.at(nand3_points[1].key()).settings;
     EXPECT_EQ(b.at("lo_b"), 1.8);
     EXPECT_EQ(b.at("hi_b"), 0);
     for (const char* side : {"lo_a", "hi_a", "lo_c", "hi_c"}) EXPECT_EQ(b.at(side), 1.8) << side;
     EXPECT_EQ(blocks.at(nand3_points[1].key()).delay.trigger_node, "b");
+}
+
+TEST(Deck, EachPointSetsEverySourceAndTheLoadWithoutReset) {
+    DeckSetup setup = make_setup("nand3_x2", Thresholds{});
+    std::string deck = render_deck(setup, nand3_points, "j00", 1);
+
+    // Numbers in the netlist, and no parameter or reset
+    EXPECT_NE(deck.find("VA A 0 pwl(0 0 5e-11 0 1.05e-09 0)\n"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("Cload y 0 1f\n"), std::string::npos) << deck;
+    std::istringstream in(deck);
+    for (std::string line; std::getline(in, line);) {
+        if (line.rfind('*', 0) == 0) continue;
+        EXPECT_NE(line, "reset");
+        EXPECT_NE(line.rfind("alterparam", 0), 0u) << line;
+        EXPECT_NE(line.rfind(".param", 0), 0u) << line;
+        EXPECT_EQ(line.find('\''), std::string::npos) << line;
+    }
+
+    // Three pwl and one load per point, all ahead of its tran
+    auto blocks = parse_deck(deck);
+    ASSERT_EQ(blocks.size(), 3u);
+    for (const auto& [key, block] : blocks) {
+        for (const char* setting : {"lo_a", "hi_a", "lo_b", "hi_b", "lo_c", "hi_c", "cload"})
+            EXPECT_TRUE(block.settings.count(setting)) << key << " " << setting;
+        auto tran = std::find_if(block.lines.begin(), block.lines.end(),
+                                 [](const std::string& line) { return line.rfind("tran ", 0) == 0; });
+        ASSERT_NE(tran, block.lines.end()) << key;
+        EXPECT_EQ(std::count_if(block.lines.begin(), tran, [](const std::string& line) { return line.rfind("alter ", 0) == 0; }), 4)
+            << key;
+        EXPECT_EQ(std::count_if(tran, block.lines.end(), [](const std::string& line) { return line.rfind("alter", 0) == 0; }), 0)
+            << key;
+        EXPECT_EQ(block.settings.at("t0"), 50e-12) << key;
+        expect_relative(block.settings.at("cload"), 0.01e-12, "cload");
+    }
 }
 
 TEST(Deck, SideStatesOfXor) {
@@ -417,17 +471,17 @@ TEST(Deck, SideStatesOfXor) {
     auto blocks = parse_deck(render_deck(setup, {low, high}, "j00", 1));
 
     const Block& positive = blocks.at(low.key());
-    EXPECT_EQ(positive.parameters.at("lo_a"), 0);
-    EXPECT_EQ(positive.parameters.at("hi_a"), 1.8);
-    EXPECT_EQ(positive.parameters.at("lo_b"), 0);
-    EXPECT_EQ(positive.parameters.at("hi_b"), 0);
+    EXPECT_EQ(positive.settings.at("lo_a"), 0);
+    EXPECT_EQ(positive.settings.at("hi_a"), 1.8);
+    EXPECT_EQ(positive.settings.at("lo_b"), 0);
+    EXPECT_EQ(positive.settings.at("hi_b"), 0);
     EXPECT_EQ(positive.delay.trigger_edge, "rise");
 
     const Block& negative = blocks.at(high.key());
-    EXPECT_EQ(negative.parameters.at("lo_a"), 1.8);
-    EXPECT_EQ(negative.parameters.at("hi_a"), 0);
-    EXPECT_EQ(negative.parameters.at("lo_b"), 1.8);
-    EXPECT_EQ(negative.parameters.at("hi_b"), 1.8);
+    EXPECT_EQ(negative.settings.at("lo_a"), 1.8);
+    EXPECT_EQ(negative.settings.at("hi_a"), 0);
+    EXPECT_EQ(negative.settings.at("lo_b"), 1.8);
+    EXPECT_EQ(negative.settings.at("hi_b"), 1.8);
     EXPECT_EQ(negative.delay.trigger_edge, "fall");
     EXPECT_EQ(negative.delay.target_edge, "rise");
 }

@@ -1,7 +1,6 @@
 * huceff exit status case {cell} {corner} {job}
 * Made-up inverter without models, so {models} {section} and {temperature} stay unused
 .include "{netlist}"
-.param t0={settle} tramp=1n cload=1f
 
 * Supplies
 Vvpwr vpwr 0 {vdd}
@@ -12,7 +11,7 @@ Vvgnd vgnd 0 0
 
 * Cell under test and load
 {instance}
-Cload {output} 0 'cload'
+Cload {output} 0 1f
 
 * Every point prints its line, then the session exits with status 1
 .control
