@@ -725,6 +725,35 @@ TEST(Sessions, CutStopTimeFailsTheSettleCheck) {
     EXPECT_EQ(failed, std::vector<std::string>{cut.key()});
 }
 
+TEST(Sessions, PointRepeatedAfterAnotherStateGivesTheSameLine) {
+    DeckSetup setup = make_setup("aoi22_x1", Thresholds{});
+    setup.models = huceff::kit::kit_path("sky130A/libs.tech/combined/sky130.lib.spice");
+    setup.netlist = source_dir + "/cells/aoi22_x1.sp";
+    ScratchFolder folder("repeated_point");
+    std::filesystem::create_directories(folder.path());
+    write_text(folder.path() + "/.spiceinit", setup.spiceinit);
+
+    // B1 B2 at 00, then 01 with another ramp and load, then 00 again. Without reset, the
+    // third run must see the first state's levels and nothing of the second point.
+    Point first{"A1", "Y", "fall", 0, 0.3, 0.01};
+    Point other{"A1", "Y", "rise", 1, 0.05, 0.05};
+    write_text(folder.path() + "/deck.sp", render_deck(setup, {first, other, first}, "repeat", 1));
+    std::string command = "cd '" + folder.path() + "' && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1";
+    ASSERT_EQ(std::system(command.c_str()), 0);
+    std::string log = read_text(folder.path() + "/ngspice.log");
+
+    std::vector<std::string> lines;
+    std::istringstream in(log);
+    for (std::string line; std::getline(in, line);)
+        if (line.rfind("point " + first.key() + " ", 0) == 0) lines.push_back(line);
+    ASSERT_EQ(lines.size(), 2u) << log;
+    EXPECT_EQ(lines[0], lines[1]);
+
+    std::vector<std::string> failed;
+    Results results = parse_results(lines[0] + "\n", {first}, setup.time_unit, 1, setup.vdd, failed);
+    EXPECT_EQ(results.size(), 1u) << lines[0];
+}
+
 // Kept results
 
 TEST(KeptResults, RoundTrip) {
