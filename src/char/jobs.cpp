@@ -131,7 +131,9 @@ std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points
         double stop = (settle_time + ramp + 3 * output_time + 0.2e-9) * stop_scale;
 
         // Every source and the load, set in place without reset. A held side input's pwl starts at
-        // its level, so the operating point of the next tran already sees the new state.
+        // its level, so the operating point of the next tran already sees the new state. The ramp's
+        // end takes twelve digits, as six digits of the sum would round off the ramp's last ones.
+        std::string ramp_end = fmt::format("{:.12g}", settle_time + ramp);
         std::string alters;
         for (const auto& pin : cell.inputs) {
             double from, to;
@@ -142,7 +144,7 @@ std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points
                 from = to = state.levels.at(pin) ? setup.vdd : 0;
             }
             alters += fmt::format("alter @v{}[pwl] = [ 0 {} {} {} {} {} ]\n", lower(pin), spice_number(from),
-                                  spice_number(settle_time), spice_number(from), spice_number(settle_time + ramp),
+                                  spice_number(settle_time), spice_number(from), ramp_end,
                                   spice_number(to));
         }
         alters += fmt::format("alter @cload[capacitance] = {}", spice_number(load));

@@ -360,6 +360,13 @@ TEST(Deck, DerateStretchesTheRamp) {
     expect_relative(blocks.at(inverter_rise.key()).settings.at("tramp"), 0.3e-9 * 0.5 / 0.6, "tramp");
 }
 
+TEST(Deck, RampEndKeepsTheRampDigits) {
+    // 0.0531329 ns / 0.6 = 88.5548 ps, which six digits of 50 ps + 88.5548 ps would round to 88.555 ps
+    Point point{"A", "Y", "rise", 0, 0.0531329, 0.01};
+    const Block& block = parse_deck(render_deck(make_setup("inv_x1", Thresholds{}), {point}, "j00", 1)).at(point.key());
+    EXPECT_NEAR(block.settings.at("tramp"), 0.0531329e-9 / 0.6, 1e-9 * 0.0531329e-9 / 0.6);
+}
+
 TEST(Deck, EachEdgeTakesItsOwnThresholds) {
     // Rise 20/80 with 50 % input and output, fall 10/90 with 40 % input and 60 % output
     Thresholds thresholds;
