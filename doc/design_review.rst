@@ -35,8 +35,10 @@ inv_x8 and aoi22_x1, and V1 onwards from the review of the four cells.
        at the depth of ``build/``, so that ccache with ``base_dir`` at the source root
        reuses the main build's objects, and builds only the target named. The nand3_x2
        fault then rewrites its Liberty with ``huceff char --write-only``.
-     - signoff ``faults``, item ``nand3_rise_fall_exchanged``, caught by
-       ``arcs:nand3_x2/tt/delay/A-Y/fall`` (see the characterisation results).
+     - signoff ``faults``, item ``nand3_rise_fall_exchanged``, which requires a delay
+       item of nand3_x2 in signoff's ``arcs`` check (``arcs:nand3_x2/tt/delay/*``) to
+       fail once the writer exchanges ``cell_rise`` and ``cell_fall`` of that cell. See
+       row V1 and the characterisation results.
    * - R3
      - One non-unate worst case for xor2_x1 B to X, and the worst side state of
        aoi22_x1, are far slower than the state a path with constants sees, so the path
@@ -208,8 +210,8 @@ inv_x8 and aoi22_x1, and V1 onwards from the review of the four cells.
        at 0.91 of the specification's limit hid a centre at 1.10, and the check passed.
      - high
      - Every sweep and centre probe is judged against the specification's limit on its
-       own, apart from the choice of refinement candidates, and CI checks the grid of
-       every cell.
+       own, apart from the choice of refinement candidates, and CI checks the full
+       check's probe sample of every cell.
      - ``Limit.CentreJudgedThoughTheRefinementDropsIt``, ``GridCheck.CentreBeyondTheLimitFails``,
        ``Limit.JustPastEachArm``, ``Limit.WorstShareInBothOrders``,
        ``GridCheck.EveryCellInOneRun``.
@@ -295,3 +297,51 @@ inv_x8 and aoi22_x1, and V1 onwards from the review of the four cells.
      - ``ScriptMapping.CommittedLibrariesMergeMapAndPass``,
        ``ScriptMapping.WrongAoiFunctionFailsTheProof``, and the pending rows
        ``miss:mapping:abc-liberty`` and ``miss:mapping:inv_x8``.
+   * - V1
+     - The fault ``nand3_rise_fall_exchanged`` named the ``arcs`` check alone, so it
+       passed when any ``arcs`` item of any cell failed.
+     - medium
+     - The entry names the delay items of nand3_x2, all of which the patch changes. It
+       names no single item, because each arc of the committed table has grid points
+       where rise and fall differ by less than the specification's limit, and signoff
+       chooses its points.
+     - signoff ``faults`` in every CI run, and run S1 of the characterisation results.
+   * - V2
+     - Two timing groups of one arc with the same ``when``, or two default groups, were
+       read without a word, and the lookup took the first or refused with no place.
+     - high
+     - Both are read errors that name both places. The conditions are compared as
+       Boolean functions, so ``A&B`` and ``B&A`` are the same condition.
+     - ``LibertyModel.TimingGroupsOfOneArcWithOneConditionFail``,
+       ``LookupCommand.TwoGroupsWithOneConditionFailAtTheRead``,
+       ``LookupCommand.TwoDefaultGroupsAreNamedWithTheirPlaces``, and the cases
+       ``TimingSameWhen`` and ``TimingTwoDefaults`` of
+       ``LibertyBadFile.FailsWithFileLineAndColumn``.
+   * - V3
+     - The reader refused 183 Liberty files of the kits and the flow that OpenSTA reads,
+       because a simple attribute ended by its line without ``;``.
+     - medium
+     - A simple attribute may end at the end of its line, as OpenSTA's reader allows.
+       A test reads every Liberty file under ``$PDK_ROOT`` and ``$FLOW_HOME/platforms``
+       beside the committed list of the files that OpenSTA refuses, which
+       ``scripts/liberty-refused`` writes.
+     - ``LibertyCorpusShard.ReadsWhatOpenStaReads``, ``LibertyCorpus.*``,
+       ``LibertyTree.SimpleAttributeEndsAtLineEnd``,
+       ``LibertyTree.LineEndedAttributesReachTheModel``, ``ScriptLibertyRefused.*``.
+   * - V4
+     - The full grid check took 1229 s of a 38.1 minute CI run on two cores and grows
+       with every cell and corner, and a fixed probe sample would pass on old probes
+       after a grid, deck or netlist change.
+     - high
+     - The full check writes the probe sample of each cell with its index and a
+       SHA-256 digest of what decides its tables, and CI simulates that sample afresh.
+       A missing entry, a changed index or a changed digest fails naming the cell.
+     - ``ProbeCheck.*``, ``DeckDigest.*``, ``ProbeChoice.*``, ``ProbeSampleFile.*``,
+       and the probe-check step of every CI run.
+   * - V5
+     - The grid judge interpolated with a bilinear formula of its own beside the
+       calculator's lookup.
+     - low
+     - The probes are judged through the lookup on a table of the grid values.
+     - ``ProbeLookup.*``, with the figures of ``Judge.*``, ``Limit.*`` and
+       ``GridCheck.*`` unchanged.
