@@ -1,7 +1,7 @@
 // cells.toml reader
 #include "char/cell_config.h"
 
-#include "char/function.h"
+#include "liberty/function.h"
 
 #include <algorithm>
 #include <filesystem>
@@ -120,7 +120,7 @@ public:
 
             std::vector<std::string> pins;
             try {
-                pins = Function(text->get()).pins();
+                pins = liberty::Function(text->get()).pins();
             } catch (const std::runtime_error& error) {
                 fail(item, error.what());
             }

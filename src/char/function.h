@@ -1,41 +1,14 @@
-// Liberty boolean functions, and the arcs and side states derived from them
+// Arcs and side states derived from the Liberty function of a cell
 #pragma once
 
 #include "char/cell_config.h"
+#include "liberty/function.h"
 
 #include <map>
 #include <string>
 #include <vector>
 
 namespace huceff::characterise {
-
-// Parsed Liberty function. Inversion binds first, then XOR, then AND, then OR.
-class Function {
-public:
-    explicit Function(const std::string& text);  // throws std::runtime_error with text and position
-
-    bool evaluate(const std::map<std::string, bool>& levels) const;  // throws on a pin without level
-    const std::vector<std::string>& pins() const { return pins_; }  // in order of first use
-    const std::string& text() const { return text_; }
-
-private:
-    enum class Kind { Constant, Pin, Not, And, Or, Xor };
-    struct Node {
-        Kind kind;
-        bool constant = false;
-        std::string pin;
-        int left = -1;
-        int right = -1;
-    };
-
-    friend class FunctionParser;
-    bool evaluate_node(int index, const std::map<std::string, bool>& levels) const;
-
-    std::string text_;
-    std::vector<Node> nodes_;
-    int root_ = -1;
-    std::vector<std::string> pins_;
-};
 
 struct SideState {
     std::map<std::string, bool> levels;  // every input other than the related pin
@@ -55,8 +28,5 @@ struct Arc {
 // Arcs per output in the order of cell.inputs, by enumeration of the function.
 // States count the other inputs up in binary, the first of them most significant.
 std::vector<Arc> derive_arcs(const CellConfig& cell);
-
-// True when the two functions agree on every assignment of the pins they name
-bool equivalent(const Function& first, const Function& second);
 
 }  // namespace huceff::characterise

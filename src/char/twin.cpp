@@ -1,9 +1,9 @@
 // Twin comparison
 #include "char/twin.h"
 
-#include "char/function.h"
 #include "char/point.h"
 #include "common/text.h"
+#include "liberty/function.h"
 
 #include <fmt/format.h>
 
@@ -43,12 +43,6 @@ std::string joined_label(const std::vector<const liberty::TimingGroup*>& groups,
     return text;
 }
 
-bool same_condition(const std::string& first, const std::string& second) {
-    if (first.empty() || second.empty())
-        return first.empty() && second.empty();
-    return equivalent(Function(first), Function(second));
-}
-
 // Twin groups and our groups whose pointwise maxima are compared
 struct Pairing {
     std::vector<const liberty::TimingGroup*> twin_groups;
@@ -63,7 +57,7 @@ const liberty::TimingGroup* condition_partner(const liberty::TimingGroup& twin,
     std::vector<const liberty::TimingGroup*> matches;
     try {
         for (const auto* group : conditionals)
-            if (same_condition(twin.when, group->when))
+            if (liberty::same_condition(twin.when, group->when))
                 matches.push_back(group);
     } catch (const std::runtime_error& error) {
         throw std::runtime_error(where + ": " + twin_group + ": " + error.what());
@@ -101,7 +95,7 @@ std::vector<Pairing> pair_groups(const std::vector<const liberty::TimingGroup*>&
                 continue;
             bool same = false;
             try {
-                same = same_condition(twin_groups[i]->when, twin_groups[j]->when);
+                same = liberty::same_condition(twin_groups[i]->when, twin_groups[j]->when);
             } catch (const std::runtime_error& error) {
                 throw std::runtime_error(where + ": twin " + twin_name + ": " + error.what());
             }

@@ -1,4 +1,4 @@
-// Liberty functions, arcs and side states
+// Arcs and side states of a cell function
 #include "char/function.h"
 
 #include <gtest/gtest.h>
@@ -18,87 +18,7 @@ CellConfig make_cell(const std::vector<std::string>& inputs, const std::string& 
     return cell;
 }
 
-bool eval(const std::string& text, const std::map<std::string, bool>& levels) {
-    return Function(text).evaluate(levels);
-}
-
 }  // namespace
-
-TEST(Function, Operators) {
-    std::map<std::string, bool> levels = {{"A", true}, {"B", false}, {"C", true}};
-    EXPECT_FALSE(eval("!A", levels));
-    EXPECT_FALSE(eval("A'", levels));
-    EXPECT_TRUE(eval("A''", levels));
-    EXPECT_FALSE(eval("A&B", levels));
-    EXPECT_FALSE(eval("A*B", levels));
-    EXPECT_FALSE(eval("A B", levels));
-    EXPECT_TRUE(eval("A C", levels));
-    EXPECT_TRUE(eval("A|B", levels));
-    EXPECT_TRUE(eval("B+C", levels));
-    EXPECT_TRUE(eval("A^B", levels));
-    EXPECT_FALSE(eval("A^C", levels));
-    EXPECT_TRUE(eval("1", levels));
-    EXPECT_FALSE(eval("0", levels));
-    EXPECT_TRUE(eval("!(B)&(A|0)", levels));
-    EXPECT_TRUE(eval("(A&B)'", levels));
-    EXPECT_TRUE(eval("A[0]&C", {{"A[0]", true}, {"C", true}}));
-}
-
-TEST(Function, Precedence) {
-    // OR below AND: A | (B & C)
-    std::map<std::string, bool> levels = {{"A", true}, {"B", false}, {"C", false}};
-    EXPECT_TRUE(eval("A|B&C", levels));
-    EXPECT_TRUE(eval("B&C|A", levels));
-
-    // XOR above AND: A & (B ^ C)
-    levels = {{"A", false}, {"B", true}, {"C", false}};
-    EXPECT_FALSE(eval("A&B^C", levels));
-    EXPECT_TRUE(eval("(A&B)^C", {{"A", true}, {"B", true}, {"C", false}}));
-    EXPECT_TRUE(eval("B^C&A", {{"A", true}, {"B", true}, {"C", false}}));
-    EXPECT_FALSE(eval("B^C&A", {{"A", false}, {"B", true}, {"C", false}}));
-
-    // Inversion first
-    EXPECT_TRUE(eval("!A&B", {{"A", false}, {"B", true}}));
-    EXPECT_FALSE(eval("!(A&B)", {{"A", true}, {"B", true}}));
-}
-
-TEST(Function, PinsInOrderOfUse) {
-    Function function("(A0&!S)|(A1&S)");
-    EXPECT_EQ(function.pins(), (std::vector<std::string>{"A0", "S", "A1"}));
-}
-
-TEST(Function, MissingLevelThrows) {
-    EXPECT_THROW(eval("A&B", {{"A", true}}), std::runtime_error);
-}
-
-TEST(Function, GarbledTextThrowsWithPosition) {
-    try {
-        Function("A&#B");
-        FAIL() << "no exception";
-    } catch (const std::runtime_error& error) {
-        EXPECT_NE(std::string(error.what()).find("'#'"), std::string::npos) << error.what();
-        EXPECT_NE(std::string(error.what()).find("position 3"), std::string::npos) << error.what();
-    }
-    try {
-        Function("!(A&B");
-        FAIL() << "no exception";
-    } catch (const std::runtime_error& error) {
-        EXPECT_NE(std::string(error.what()).find("position 2"), std::string::npos) << error.what();
-    }
-    EXPECT_THROW(Function("A&B)"), std::runtime_error);
-    EXPECT_THROW(Function("(A&B"), std::runtime_error);
-    EXPECT_THROW(Function("A&"), std::runtime_error);
-    EXPECT_THROW(Function(""), std::runtime_error);
-    EXPECT_THROW(Function("  "), std::runtime_error);
-    EXPECT_THROW(Function("A&()"), std::runtime_error);
-    EXPECT_THROW(Function("2A"), std::runtime_error);
-}
-
-TEST(Function, Equivalence) {
-    EXPECT_TRUE(equivalent(Function("!B"), Function("B'")));
-    EXPECT_TRUE(equivalent(Function("!(A&B)"), Function("!A|!B")));
-    EXPECT_FALSE(equivalent(Function("A&!B"), Function("!A&B")));
-}
 
 TEST(Arcs, Inverter) {
     std::vector<Arc> arcs = derive_arcs(make_cell({"A"}, "Y", "!A"));
