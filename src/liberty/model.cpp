@@ -1,12 +1,14 @@
 // Typed library model built from the attribute tree
 #include "liberty/library.h"
 #include "liberty/expression_names.h"
+#include "liberty/function.h"
 
 #include <algorithm>
 #include <charconv>
 #include <cmath>
 #include <iterator>
 #include <limits>
+#include <optional>
 #include <string_view>
 #include <system_error>
 
@@ -475,29 +477,47 @@ std::string_view shared_word(std::string_view first, std::string_view second) {
 }
 
 // Two timing groups of one pin, timing type, sense and condition leave the lookup no choice between
-// them. A timing group without timing_type is combinational. The kit splits a non-unate arc into a
+// them. Conditions are the same when they hold in the same states, however written (A&B and B&A).
+// A timing group without timing_type is combinational. The kit splits a non-unate arc into a
 // positive_unate and a negative_unate group without when (SUM of sky130_fd_sc_hd__fa_1), so the
 // sense tells groups apart.
 void check_arcs(const std::vector<TimingGroup>& timing, const std::string& owner) {
     auto type_of = [](const TimingGroup& group) -> std::string_view {
         return group.timing_type.empty() ? std::string_view("combinational") : std::string_view(group.timing_type);
     };
+    auto arc_of = [&](const TimingGroup& group, std::string_view pin) {
+        return owner + ": timing group from " + std::string(pin) +
+               (group.when.empty() ? " without when" : " when \"" + group.when + "\"");
+    };
+
+    // Conditions last and each worked out once, as they cost the most to compare
+    std::vector<std::optional<Condition>> conditions(timing.size());
+    auto condition_of = [&](std::size_t k) -> const Condition& {
+        if (!conditions[k]) {
+            try {
+                conditions[k].emplace(timing[k].when);
+            } catch (const std::runtime_error& error) {
+                fail(timing[k].where, owner + ": timing group from " + timing[k].related_pin + ": " + error.what());
+            }
+        }
+        return *conditions[k];
+    };
+
     for (std::size_t j = 1; j < timing.size(); ++j) {
         const TimingGroup& second = timing[j];
         for (std::size_t i = 0; i < j; ++i) {
             const TimingGroup& first = timing[i];
-            if (first.when != second.when || type_of(first) != type_of(second) ||
-                first.timing_sense != second.timing_sense)
+            if (type_of(first) != type_of(second) || first.timing_sense != second.timing_sense ||
+                condition_of(i) != condition_of(j))
                 continue;
             const std::string_view pin = shared_word(first.related_pin, second.related_pin);
             if (pin.empty())
                 continue;
-            fail(second.where, owner + ": timing group from " + std::string(pin) +
-                                   (second.when.empty() ? " without when" : " when \"" + second.when + "\"") + " (" +
-                                   std::string(type_of(second)) +
+            fail(second.where, arc_of(second, pin) + " (" + std::string(type_of(second)) +
                                    (second.timing_sense.empty() ? "" : ", " + second.timing_sense) +
                                    ") is defined twice, here and at " + first.where.file + ":" +
-                                   std::to_string(first.where.line));
+                                   std::to_string(first.where.line) +
+                                   (first.when == second.when ? "" : " when \"" + first.when + "\""));
         }
     }
 }
@@ -873,7 +893,10 @@ Cell Builder::read_cell(const Group& group) {
         }
     }
 
+    // Repeated arcs after the expression check, which names the place of a garbled when
     check_expression_names(group, cell.name, library_.warnings);
+    for (const Pin& pin : cell.pins)
+        check_arcs(pin.timing, "pin " + pin.name + " of cell " + cell.name);
     return cell;
 }
 
@@ -924,7 +947,6 @@ void Builder::read_pins(const Group& group, Cell& cell) {
         else
             skip(child, group.type);
     }
-    check_arcs(pin.timing, owner);
 
     for (std::size_t i = 0; i < group.names.size(); ++i) {
         const std::string& name = group.names[i];

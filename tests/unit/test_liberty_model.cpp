@@ -565,6 +565,84 @@ TEST(LibertyModel, TimingGroupsOfOneArcWithOneConditionFail) {
               "defined twice, here and at model.lib:29");
 }
 
+// Conditions that hold in the same states are one condition, however written
+TEST(LibertyModel, TimingGroupsOfOneArcWithEquivalentConditionsFail) {
+    auto twice = [](const std::string& second, const std::string& first) {
+        return "model.lib:29:7: pin Y of cell c: timing group from A when \"" + second +
+               "\" (combinational) is defined twice, here and at model.lib:26 when \"" + first + "\"";
+    };
+    const char* const same[][2] = {
+        {"B&IQ", "IQ&B"}, {"B&!IQ", "!IQ&B"}, {"B*IQ", "!(!B|!IQ)"}, {"B IQ", "(IQ)&(B)"}, {"!B", "B'"},
+    };
+    for (const auto& pair : same)
+        for (int order = 0; order < 2; ++order) {
+            const std::string first = pair[order], second = pair[1 - order];
+            EXPECT_EQ(build_error(with_timing({"related_pin : A; when : \"" + first + "\";",
+                                               "related_pin : A; when : \"" + second + "\";"})),
+                      twice(second, first));
+        }
+
+    // The third group repeats the first
+    EXPECT_EQ(build_error(with_timing({"related_pin : A; when : \"B&IQ\";", "related_pin : A; when : \"B&!IQ\";",
+                                       "related_pin : A; when : \"IQ B\";"})),
+              "model.lib:32:7: pin Y of cell c: timing group from A when \"IQ B\" (combinational) is defined twice, "
+              "here and at model.lib:26 when \"B&IQ\"");
+
+    // Other states, another related pin or sense, in either order
+    const char* const other[][2] = {{"B&IQ", "B&!IQ"}, {"B&IQ", "B|IQ"}, {"B", "B&IQ"}, {"B^IQ", "!(B^IQ)"}};
+    for (const auto& pair : other)
+        for (int order = 0; order < 2; ++order)
+            EXPECT_NO_THROW(build(with_timing({"related_pin : A; when : \"" + std::string(pair[order]) + "\";",
+                                               "related_pin : A; when : \"" + std::string(pair[1 - order]) + "\";"})))
+                << pair[order] << " then " << pair[1 - order];
+    EXPECT_NO_THROW(build(with_timing({"related_pin : A; when : \"B&IQ\";", "related_pin : B; when : \"IQ&B\";"})));
+    EXPECT_NO_THROW(build(with_timing({"related_pin : A; when : \"B&IQ\"; timing_sense : positive_unate;",
+                                       "related_pin : A; when : \"IQ&B\"; timing_sense : negative_unate;"})));
+}
+
+// The expression check runs first, so a garbled when fails at its own place in either group
+TEST(LibertyModel, GarbledConditionOfARepeatedArcFailsAtItsPlace) {
+    const std::string garbled = "timing of pin Y of cell c: when \"B&\" ends where an operand belongs";
+    EXPECT_EQ(build_error(with_timing({"related_pin : A; when : \"B\";", "related_pin : A; when : \"B&\";"})),
+              "model.lib:30:26: " + garbled);
+    EXPECT_EQ(build_error(with_timing({"related_pin : A; when : \"B&\";", "related_pin : A; when : \"B\";"})),
+              "model.lib:27:26: " + garbled);
+    EXPECT_EQ(build_error(with_timing({"related_pin : A; when : \"B&\";", "related_pin : A; when : \"B&\";"})),
+              "model.lib:27:26: " + garbled);
+}
+
+// A cell of pins P0 to P16 and Y, whose timing groups from P0 have the given conditions
+std::string with_conditions(const std::vector<std::string>& conditions) {
+    std::string cell = "  cell (c) {\n";
+    for (int pin = 0; pin <= 16; ++pin)
+        cell += "    pin (P" + std::to_string(pin) + ") {\n      direction : input;\n    }\n";
+    cell += "    pin (Y) {\n      direction : output;\n";
+    for (const std::string& condition : conditions)
+        cell += "      timing () {\n        related_pin : P0;\n        when : \"" + condition + "\";\n      }\n";
+    return with_cell(cell + "    }\n  }\n");
+}
+
+// Conditions of pins P1 to P(count), in either order
+std::string all_pins(int count, bool reversed) {
+    std::string text;
+    for (int i = 1; i <= count; ++i)
+        text += (text.empty() ? "P" : "&P") + std::to_string(reversed ? count + 1 - i : i);
+    return text;
+}
+
+TEST(LibertyModel, ConditionsOfSixteenPinsAtMostAreCompared) {
+    EXPECT_EQ(build_error(with_conditions({all_pins(16, false), all_pins(16, true)})),
+              "model.lib:70:7: pin Y of cell c: timing group from P0 when \"" + all_pins(16, true) +
+                  "\" (combinational) is defined twice, here and at model.lib:66 when \"" + all_pins(16, false) + "\"");
+    EXPECT_NO_THROW(build(with_conditions({all_pins(16, false), all_pins(15, true)})));
+    EXPECT_EQ(build_error(with_conditions({all_pins(15, false), all_pins(16, true) + "&P0"})),
+              "model.lib:70:7: pin Y of cell c: timing group from P0: condition \"" + all_pins(16, true) +
+                  "&P0\": names 17 pins, more than the 16 we compare");
+    EXPECT_EQ(build_error(with_conditions({all_pins(16, true) + "&P0", all_pins(15, false)})),
+              "model.lib:66:7: pin Y of cell c: timing group from P0: condition \"" + all_pins(16, true) +
+                  "&P0\": names 17 pins, more than the 16 we compare");
+}
+
 TEST(LibertyModel, RelatedPinMustNameAPinOrBus) {
     const std::string lacks = ", which is not a pin or bus of the cell";
     EXPECT_NO_THROW(build(with_timing({"related_pin : \"A B\";"})));

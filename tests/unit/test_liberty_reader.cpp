@@ -335,6 +335,12 @@ INSTANTIATE_TEST_SUITE_P(
                     BadCase{"timing_same_when.lib", 21, 7,
                             "pin Y of cell and2: timing group from A when \"B\" (combinational) is defined twice, "
                             "here and at {cases}timing_same_when.lib:14"},
+                    BadCase{"timing_equivalent_when.lib", 24, 7,
+                            "pin Y of cell and3: timing group from C when \"B&A\" (combinational) is defined twice, "
+                            "here and at {cases}timing_equivalent_when.lib:17 when \"A&B\""},
+                    BadCase{"timing_equivalent_inverted_when.lib", 24, 7,
+                            "pin Y of cell and3: timing group from C when \"!B&A\" (combinational) is defined twice, "
+                            "here and at {cases}timing_equivalent_inverted_when.lib:17 when \"A&!B\""},
                     BadCase{"timing_two_defaults.lib", 20, 7,
                             "pin Y of cell and2: timing group from A without when (combinational) is defined twice, "
                             "here and at {cases}timing_two_defaults.lib:14"},
