@@ -87,7 +87,8 @@ void add_lookup_command(CLI::App& app) {
         ->required();
     command->add_option("--slew", options->slew, "input slew in the library's time unit")->required();
     command->add_option("--load", options->load, "load in the library's capacitive load unit")->required();
-    command->add_option("--when", options->when, "the timing group's when condition, as written in the file");
+    command->add_option("--when", options->when,
+                        "the timing group's when condition, or one that holds in the same states");
     command->callback([options] { run_lookup(*options); });
 }
 

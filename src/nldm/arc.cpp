@@ -1,6 +1,8 @@
 // Finding the table of one timing arc in a library
 #include "nldm/arc.h"
 
+#include "liberty/function.h"
+
 #include <sstream>
 #include <stdexcept>
 #include <vector>
@@ -65,11 +67,15 @@ const liberty::TimingGroup& find_timing(const liberty::Library& library, const s
     if (candidates.empty())
         throw std::runtime_error("cell " + cell_name + " has no arc from " + from + " to " + to);
 
-    // Named condition
+    // Named condition, written in any form that holds in the same states
     if (when) {
-        for (const liberty::TimingGroup* timing : candidates)
-            if (timing->when == *when)
-                return *timing;
+        try {
+            for (const liberty::TimingGroup* timing : candidates)
+                if (liberty::same_condition(timing->when, *when))
+                    return *timing;
+        } catch (const std::runtime_error& error) {
+            throw std::runtime_error(arc + ": when \"" + *when + "\" cannot be compared: " + error.what());
+        }
         throw std::runtime_error(arc + " has no timing group when \"" + *when + "\" (it has " + listing(candidates) + ")");
     }
 

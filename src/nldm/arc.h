@@ -8,10 +8,10 @@
 
 namespace huceff::nldm {
 
-// The timing group on pin `to` whose related_pin names `from`. With `when`, the group with
-// exactly that condition. Without it, the one group without a condition, or the only group.
-// Throws std::runtime_error naming the missing cell, pin, arc or condition, or listing the
-// groups to choose from.
+// The timing group on pin `to` whose related_pin names `from`. With `when`, the first group whose
+// condition holds in the same states (A&B finds a group when "B&A"). Without it, the one group
+// without a condition, or the only group. Throws std::runtime_error naming the missing cell, pin,
+// arc or condition, a garbled condition, or the groups to choose from.
 const liberty::TimingGroup& find_timing(const liberty::Library& library, const std::string& cell,
                                         const std::string& from, const std::string& to,
                                         const std::optional<std::string>& when);

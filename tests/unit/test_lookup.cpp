@@ -391,6 +391,14 @@ TEST(LookupArc, ConditionalGroupsByWhen) {
     EXPECT_EQ(find_error(library, "c", "A", "cell_rise", "B&C"),
               "arc A to Y of c has no timing group when \"B&C\" (it has when \"B\", when \"!B\", without when)");
 
+    // A condition written another way, and a garbled one
+    EXPECT_DOUBLE_EQ(value("A", "B'"), 0.30);
+    EXPECT_DOUBLE_EQ(value("A", "!(!B)"), 0.10);
+    EXPECT_DOUBLE_EQ(value("A", "B|B&A"), 0.10);
+    EXPECT_EQ(find_error(library, "c", "A", "cell_rise", "B&"),
+              "arc A to Y of c: when \"B&\" cannot be compared: function \"B&\": operand expected, end of text found "
+              "at position 3");
+
     // No default group: the conditions must be named
     EXPECT_DOUBLE_EQ(value("B", "!A"), 0.50);
     EXPECT_EQ(find_error(library, "c", "B", "cell_rise"),

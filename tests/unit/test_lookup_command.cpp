@@ -54,6 +54,21 @@ TEST(LookupCommand, ConditionalGroupByWhen) {
         huceff_lookup("conditional.lib", "c --from A --to Y --table cell_rise --slew 0.1 --load 0.01 --when '!B'");
     ASSERT_EQ(result.status, 0) << result.output;
     EXPECT_TRUE(has(result, "value 0.3\n")) << result.output;
+
+    // The same condition written another way
+    const CommandResult inverted =
+        huceff_lookup("conditional.lib", "c --from A --to Y --table cell_rise --slew 0.1 --load 0.01 --when \"B'\"");
+    ASSERT_EQ(inverted.status, 0) << inverted.output;
+    EXPECT_TRUE(has(inverted, "value 0.3\n")) << inverted.output;
+}
+
+TEST(LookupCommand, GarbledConditionFails) {
+    const CommandResult result =
+        huceff_lookup("conditional.lib", "c --from A --to Y --table cell_rise --slew 0.1 --load 0.01 --when '!B|'");
+    EXPECT_EQ(result.status, 1) << result.output;
+    EXPECT_TRUE(has(result, "arc A to Y of c: when \"!B|\" cannot be compared: function \"!B|\": operand expected"))
+        << result.output;
+    EXPECT_FALSE(has(result, "value 0.")) << result.output;
 }
 
 TEST(LookupCommand, MissingPartsAreNamed) {
@@ -145,6 +160,17 @@ TEST(LookupCommand, TwoGroupsWithOneConditionFailAtTheRead) {
     EXPECT_EQ(result.status, 1) << result.output;
     EXPECT_TRUE(has(result, liberty_cases + "timing_same_when.lib:21:7: pin Y of cell and2: timing group from A when "
                                             "\"B\" (combinational) is defined twice"))
+        << result.output;
+    EXPECT_FALSE(has(result, "value 0.")) << result.output;
+}
+
+TEST(LookupCommand, TwoGroupsWithEquivalentConditionsFailAtTheRead) {
+    const CommandResult result = lookup_liberty_case(
+        "timing_equivalent_when.lib", "and3 --from C --to Y --table cell_rise --slew 0.1 --load 0.01 --when 'A&B'");
+    EXPECT_EQ(result.status, 1) << result.output;
+    EXPECT_TRUE(has(result, liberty_cases + "timing_equivalent_when.lib:24:7: pin Y of cell and3: timing group from C "
+                                            "when \"B&A\" (combinational) is defined twice, here and at " +
+                                liberty_cases + "timing_equivalent_when.lib:17 when \"A&B\""))
         << result.output;
     EXPECT_FALSE(has(result, "value 0.")) << result.output;
 }
