@@ -69,7 +69,7 @@ extrapolation: slew none, load none
 
 On the kit's tt Liberty, read where it lies, the `cell_rise` of `sky130_fd_sc_hd__and2_0` from A to X at 0.0716 ns and 0.0100 pF is 0.1906 ns. The unit test `SeedFigure.OpenStaMatchesHuceffOnTheArc` runs `sta/arc_figures.tcl` on `tests/cases/seed/` and compares OpenSTA's delay and slew of both edges of this arc with ours to 0.0001 ns.
 
-An arc with several timing groups takes the group without `when`, or the one that `--when` names exactly as written in the file. The reader refuses two timing groups of one pin, related pin, timing type, sense and condition, and names both places. Where groups without `when` differ in timing type or sense, the lookup refuses the arc and names each group's type and place. A missing cell, pin, arc, table or condition is an error that names it, and so are a library without `time_unit` or `capacitive_load_unit`, a NaN or negative slew or load, a value that is not finite, an index that is not strictly increasing and a value count that does not match the indexes, each with the table's file and line.
+An arc with several timing groups takes the group without `when`, or the first one whose `when` holds in the same states as `--when` (so `--when 'A&B'` finds a group written `B&A`). The reader refuses two timing groups of one pin, related pin, timing type and sense whose conditions hold in the same states, however written, and names both places. Where groups without `when` differ in timing type or sense, the lookup refuses the arc and names each group's type and place. A missing cell, pin, arc, table or condition is an error that names it, and so are a library without `time_unit` or `capacitive_load_unit`, a NaN or negative slew or load, a value that is not finite, an index that is not strictly increasing and a value count that does not match the indexes, each with the table's file and line.
 
 `make benchmark` times the lookup and compares the whole-process time of our Liberty reader with OpenSTA's. `doc/performance.md` gives the figures.
 
@@ -91,7 +91,7 @@ The characterisation results and the runs that produced them are described in `d
 
 | path | contents |
 |---|---|
-| `src/liberty/` | flex/bison Liberty reader, library model, Liberty writer, library merge |
+| `src/liberty/` | flex/bison Liberty reader, library model, Boolean functions and when conditions, Liberty writer, library merge |
 | `src/nldm/` | table lookup and arc selection |
 | `src/char/` | deck rendering, worker pool, measurement reader, run steps, grid refinement, staging, twin comparison |
 | `src/kit/` | readers for the kit's SPICE and LEF, and the device comparison with a twin |
