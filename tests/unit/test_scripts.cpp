@@ -1,4 +1,4 @@
-// Set-up and mapping scripts
+// Set-up and mapping scripts, and the ccache launcher
 #include "command.h"
 
 #include <gtest/gtest.h>
@@ -7,6 +7,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iterator>
+#include <sstream>
 #include <string>
 
 namespace {
@@ -275,4 +276,59 @@ TEST_F(ScriptMapping, WrongAoiFunctionFailsTheProof) {
     EXPECT_NE(result.output.find("parity8: yosys equivalence exited with 1"), std::string::npos) << result.output;
     EXPECT_EQ(result.output.find("adder4: yosys equivalence"), std::string::npos) << result.output;
     EXPECT_EQ(result.output.find("PASS"), std::string::npos) << result.output;
+}
+
+// ccache launcher of cmake/ccache.cmake
+
+namespace {
+
+// Configure and build a project of one source file with the project's launcher
+CommandResult build_with_launcher(const fs::path& root, const std::string& folder, const std::string& environment) {
+    write_file(root / "CMakeLists.txt", "cmake_minimum_required(VERSION 3.20)\n"
+                                        "project(launcher LANGUAGES CXX)\n"
+                                        "include(" + source_dir + "/cmake/ccache.cmake)\n"
+                                        "add_library(one STATIC one.cpp)\n");
+    write_file(root / "one.cpp", "#include <string>\nstd::string one() { return \"one\"; }\n");
+    const std::string in_root = "cd " + quoted(root.string()) + " && env " + environment + " ";
+    return run_command(in_root + "cmake -S . -B " + folder + " -DCMAKE_BUILD_TYPE=Release > /dev/null && " +
+                       in_root + "cmake --build " + folder);
+}
+
+// One counter of a ccache stats log, -1 when it is not printed
+long ccache_counter(const fs::path& statistics, const std::string& name) {
+    const CommandResult result = run_command("CCACHE_STATSLOG=" + quoted(statistics.string()) + " ccache --print-log-stats");
+    std::istringstream lines(result.output);
+    std::string counter;
+    long value = 0;
+    while (lines >> counter >> value) {
+        if (counter == name)
+            return value;
+    }
+    return -1;
+}
+
+}  // namespace
+
+// The copy lies deeper, as signoff's does, and has the locale that signoff
+// gives its fault builds when it starts without one
+TEST(CcacheLauncher, DeeperCopyWithAnotherLocaleHitsTheMainBuild) {
+    TemporaryFolder folder;
+    ASSERT_FALSE(folder.path().empty());
+    const fs::path main = folder.path() / "main";
+    const fs::path copy = folder.path() / "signoff" / "copy";
+    fs::create_directories(main);
+    fs::create_directories(copy);
+    const std::string cache = "CCACHE_DIR=" + quoted((folder.path() / "cache").string());
+    const fs::path statistics = folder.path() / "copy-statistics.txt";
+
+    const CommandResult main_build =
+        build_with_launcher(main, "build", "-u LANG -u LC_ALL -u LC_CTYPE -u LC_MESSAGES " + cache);
+    ASSERT_EQ(main_build.status, 0) << main_build.output;
+    const CommandResult copy_build = build_with_launcher(
+        copy, "build-fault", "LC_CTYPE=C.UTF-8 CCACHE_STATSLOG=" + quoted(statistics.string()) + " " + cache);
+    ASSERT_EQ(copy_build.status, 0) << copy_build.output;
+
+    ASSERT_TRUE(fs::exists(statistics)) << "ccache did not run\n" << copy_build.output;
+    EXPECT_EQ(ccache_counter(statistics, "direct_cache_hit") + ccache_counter(statistics, "preprocessed_cache_hit"), 1);
+    EXPECT_EQ(ccache_counter(statistics, "cache_miss"), 0);
 }
