@@ -43,6 +43,7 @@ test: build
 	run twin $(HUCEFF) twin; \
 	run mapping scripts/mapping-test; \
 	run signoff signoff run signoff/huceff_sky130.toml; \
+	run fault-builds scripts/fault-builds build/signoff/huceff_sky130/faults; \
 	run pending $(HUCEFF) pending signoff/pending; \
 	if [ $$status -ne 0 ]; then echo "make test: failed steps:$$failed"; fi; \
 	exit $$status

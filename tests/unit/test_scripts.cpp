@@ -1,4 +1,4 @@
-// Set-up and mapping scripts, and the ccache launcher
+// Set-up, mapping and fault build scripts, and the ccache launcher
 #include "command.h"
 
 #include <gtest/gtest.h>
@@ -276,6 +276,37 @@ TEST_F(ScriptMapping, WrongAoiFunctionFailsTheProof) {
     EXPECT_NE(result.output.find("parity8: yosys equivalence exited with 1"), std::string::npos) << result.output;
     EXPECT_EQ(result.output.find("adder4: yosys equivalence"), std::string::npos) << result.output;
     EXPECT_EQ(result.output.find("PASS"), std::string::npos) << result.output;
+}
+
+// scripts/fault-builds
+
+TEST(ScriptFaultBuilds, PrintsEachBuildWithItsFault) {
+    TemporaryFolder faults;
+    ASSERT_FALSE(faults.path().empty());
+    fs::create_directories(faults.path() / "nand3");
+    write_file(faults.path() / "nand3" / "build.log",
+               "[100%] Built target huceff\nbuild-fault: huceff, 28 of 29 compilations hit ccache\n");
+    write_file(faults.path() / "clean-1.log", "build-fault: lookup_tests, 10 of 11 compilations hit ccache\n");
+    write_file(faults.path() / "nand3" / "patch.log", "patching file src/char/staging.cpp\n");
+
+    const CommandResult result = run_command(script("fault-builds") + " " + faults.path().string());
+    EXPECT_EQ(result.status, 0) << result.output;
+    EXPECT_EQ(result.output,
+              "clean-1.log: lookup_tests, 10 of 11 compilations hit ccache\n"
+              "nand3/build.log: huceff, 28 of 29 compilations hit ccache\n");
+}
+
+TEST(ScriptFaultBuilds, MissingFolderOrNoBuildFails) {
+    TemporaryFolder faults;
+    ASSERT_FALSE(faults.path().empty());
+    const CommandResult missing = run_command(script("fault-builds") + " " + (faults.path() / "absent").string());
+    EXPECT_EQ(missing.status, 1);
+    EXPECT_NE(missing.output.find("signoff built no fault"), std::string::npos) << missing.output;
+
+    write_file(faults.path() / "clean-1.log", "[100%] Built target lookup_tests\n");
+    const CommandResult unbuilt = run_command(script("fault-builds") + " " + faults.path().string());
+    EXPECT_EQ(unbuilt.status, 1);
+    EXPECT_NE(unbuilt.output.find("no line of build-fault"), std::string::npos) << unbuilt.output;
 }
 
 // ccache launcher of cmake/ccache.cmake
