@@ -2,6 +2,7 @@
 #include "liberty/library.h"
 #include "nldm/arc.h"
 #include "nldm/lookup.h"
+#include "source_dir.h"
 
 #include <gtest/gtest.h>
 
@@ -16,7 +17,7 @@
 namespace huceff::nldm {
 namespace {
 
-const std::string cases = std::string(HUCEFF_SOURCE_DIR) + "/tests/cases/nldm/";
+const std::string cases = std::string(huceff_source_dir) + "/tests/cases/nldm/";
 
 const liberty::Library& four_corners() {
     static const liberty::Library library = liberty::read_library(cases + "four_corners.lib");
