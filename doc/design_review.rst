@@ -33,7 +33,8 @@ inv_x8 and aoi22_x1, and V1 onwards from the review of the four cells.
      - high
      - ``tests/faults/build-fault`` configures a fresh ``build-fault`` at the copy's root,
        at the depth of ``build/``, so that ccache with ``base_dir`` at the source root
-       reuses the main build's objects, and builds only the target named. The nand3_x2
+       and ``sloppiness=locale`` reuses the main build's objects, and builds only the
+       target named. The nand3_x2
        fault then rewrites its Liberty with ``huceff char --write-only``.
      - signoff ``faults``, item ``nand3_rise_fall_exchanged``, which requires a delay
        item of nand3_x2 in signoff's ``arcs`` check (``arcs:nand3_x2/tt/delay/*``) to
@@ -267,12 +268,12 @@ inv_x8 and aoi22_x1, and V1 onwards from the review of the four cells.
      - Once the budget is spent, up to two more rounds add a point each at the worst
        probe beyond the specification's limit. inv_x8 gained the load 476 fF.
      - ``Refinement.BudgetMeetsTheLimit``, ``Refinement.OneRoundPastTheBudget``,
-       ``Refinement.TwoRoundsPastTheBudgetAtMost``, and runs R3 and G6 of the
+       ``Refinement.TwoRoundsPastTheBudgetAtMost``, and runs R3 and G4 of the
        characterisation results.
    * - N2
      - The time step limit came from a 12 kOhm drive estimate for every cell, so
        inv_x8's step was a large share of its fast edge. Halving it moved a slew by
-       0.42 percent, over our own bound of 0.1 percent.
+       0.42 percent in run T2 on commit 1ac2109, over our own bound of 0.1 percent.
      - medium
      - Cells stronger than x2 divide the estimate by their drive.
      - ``Deck.StepAndStopFollowTheDrive``, ``CellLibrary.FootprintFromTheDriveSuffix``,
@@ -280,14 +281,14 @@ inv_x8 and aoi22_x1, and V1 onwards from the review of the four cells.
        delay of inv_x8 by 0.1002 percent, listed as ``miss:time-step:inv_x8``.
    * - N3
      - With four cells on two workers, the chunk limit of twice the workers left one
-       chunk per cell, and aoi22_x1's 2400 points ran in one session of 494 s while
-       the other worker idled.
+       chunk per cell, and aoi22_x1's 2400 points ran in one session while the other
+       worker idled.
      - medium
      - The limit is twice the workers or the cell count plus the worker count,
        whichever is more.
      - ``Chunks.FourCellsOnTwoWorkersCutTheLargest``,
-       ``Chunks.NoMoreThanTheCellsAndOneMorePerWorker``, and run C2 of the
-       characterisation results.
+       ``Chunks.NoMoreThanTheCellsAndOneMorePerWorker``, and the characterise step of
+       run CI2 of the characterisation results.
    * - N4
      - ABC's ``abc -liberty`` cannot map onto our cells, whose set has no buffer and
        no two-input AND, NAND, OR or NOR gate, and ``abc -g`` picks no drive strength.
@@ -345,3 +346,13 @@ inv_x8 and aoi22_x1, and V1 onwards from the review of the four cells.
      - The probes are judged through the lookup on a table of the grid values.
      - ``ProbeLookup.*``, with the figures of ``Judge.*``, ``Limit.*`` and
        ``GridCheck.*`` unchanged.
+   * - V6
+     - Under CI's empty environment the nand3_x2 fault build hit ccache on 1 of 29
+       compiles and the faults check took 266 s on two cores, because signoff gives
+       its fault builds a locale that the main build lacks and ccache hashes it. The
+       lookup test also named the copy's absolute path in its flags.
+     - medium
+     - The launcher leaves the locale out of the hash, the source root of the tests
+       lies in a file of its own, and ``make test`` prints the hits of each fault build.
+     - ``CcacheLauncher.DeeperCopyWithAnotherLocaleHitsTheMainBuild``,
+       ``ScriptFaultBuilds.*``, and runs F0 and F1 of the characterisation results.

@@ -54,6 +54,7 @@ All runs were made on one machine with 8 cores (Intel Xeon at 2.0 GHz, a virtual
 | V0 | `valgrind --tool=callgrind build/bin/huceff liberty read FILE` | before the changes |
 | V1 | the same as V0 | after the changes |
 | V2 | the same as V0 | on commit 72ed87f, with the checks of the first cells' review |
+| V3 | the same as V0 | on commit db6559e, with the checks of the four cells' review |
 | H0 | `valgrind build/bin/huceff liberty read FILE` | before the changes |
 | H1 | the same as H0 | after the changes |
 | P1 | `perf record -F 20000 build/bin/huceff liberty read FILE` | after the changes |
@@ -70,12 +71,13 @@ All runs were made on one machine with 8 cores (Intel Xeon at 2.0 GHz, a virtual
 | instructions of one `huceff liberty read`, before | 896 million | V0 |
 | instructions of one `huceff liberty read`, after | 717 million | V1 |
 | instructions of one `huceff liberty read`, with the later checks | 735 million | V2 |
+| instructions of one `huceff liberty read`, with the checks of units, places, enumerations and repeated arcs | 759 million | V3 |
 | heap allocations of one `huceff liberty read`, before | 488 254 | H0 |
 | heap allocations of one `huceff liberty read`, after | 439 202 | H1 |
 
 We aim for our reader to be at least twice as fast as OpenSTA's on this file. The median ratio met that aim in runs A1 and M1, and narrowly in B1 before the reader changes.
 
-The instruction and allocation counts do not depend on other load, and they show the changes removing a fifth of the instructions. The later checks of index numbers, group levels, repeated attributes and the pin names of expressions add 2.5 percent (V2). The wall times do depend on it. Within M1 the five repetitions of `lookup_at` on 20x20 have a coefficient of variation of 14 percent, and those of `lookup_construct` 16 to 23 percent. Before M1, with points drawn from another seed, ten runs of `lookup_benchmark` gave medians of `lookup_at` from 120 to 215 ns on 20x20. Four 15-pair runs of `scripts/read-benchmark` before M1, two before and two after the reader changes, gave median ratios from 2.08 to 2.36. A single lookup figure above may be off by up to a factor of two, and a single median ratio by about a tenth.
+The instruction and allocation counts do not depend on other load, and they show the changes removing a fifth of the instructions. The later checks of index numbers, group levels, repeated attributes and the pin names of expressions add 2.5 percent (V2). The checks of units, attribute places, enumerated values, related pins, sdf_cond and repeated arcs add 3.3 percent more (V3). The wall times do depend on it. Within M1 the five repetitions of `lookup_at` on 20x20 have a coefficient of variation of 14 percent, and those of `lookup_construct` 16 to 23 percent. Before M1, with points drawn from another seed, ten runs of `lookup_benchmark` gave medians of `lookup_at` from 120 to 215 ns on 20x20. Four 15-pair runs of `scripts/read-benchmark` before M1, two before and two after the reader changes, gave median ratios from 2.08 to 2.36. A single lookup figure above may be off by up to a factor of two, and a single median ratio by about a tenth.
 
 ## What the runs did not control
 
