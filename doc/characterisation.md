@@ -6,31 +6,38 @@
 
 The arcs and their side states are derived from each cell's function. inv_x1, inv_x8 and nand3_x2 have one side state per arc, so each of their arcs is one `timing` group without `when`. Each arc of aoi22_x1 has three side states (for A1 to Y, A2 high and B1 B2 at 00, 01 or 10). Each state gets a conditional group with `when` in Liberty syntax, `sdf_cond` in Verilog syntax and the state's `timing_sense`, and beside them a default group without `when` holds, per table point, the largest delay and the largest slew over the states. The points of a cell are run in chunks, one ngspice session per chunk on one thread, and every result line carries a key of arc, output edge, side state, slew and load. The plot of each point is destroyed once its line is printed.
 
+Each point sets the pwl of every input source and the value of the load capacitor with `alter`, and its `tran` computes a fresh operating point from them, so the points need no `reset`. A held side input's pwl starts at its level. The ramp's end is written with twelve digits, so that the ramp is exactly the index slew over 0.6.
+
 Each point's time step limit is 1/200 of an estimate of its output edge. The estimate takes 12 kOhm times the load and 2 fF, plus 5 percent of the ramp and 5 ps. A cell stronger than x2 divides the 12 kOhm by its drive, which gives inv_x8 1.5 kOhm. The stop time is the ramp, three such output times and 0.25 ns.
 
 Input capacitance is the charge drawn from the driving source over the whole transient divided by vdd, at the middle slew of the index and the smallest load, taken as the largest over the arcs and states of that pin for each input edge. `capacitance` is the mean of the rise and fall values.
 
-A point fails when its output ends more than 1 percent of vdd from its rail at the stop time, when a measurement is missing or when its ngspice session exits non-zero. A failed point is run again with twice the stop time, up to the retry count, and a point that still fails leaves its cell unwritten. No point of the runs below failed after its retries. In each run of aoi22_x1, 107 output rise points at the two largest loads (37.5 and 88.8 fF) ended within 1.5 percent of the rail and were run again. Their pull-up is two pfets in series, whose resistance comes close to the 12 kOhm of the estimate, so three output times fall short of settling within 1 percent.
+A point fails when its output ends more than 1 percent of vdd from its rail at the stop time, when a measurement is missing or when its ngspice session exits non-zero. A failed point is run again with twice the stop time, up to the retry count, and a point that still fails leaves its cell unwritten. No point of the runs below failed after its retries. In run C4, 107 output rise points of aoi22_x1 at the two largest loads (37.5 and 88.8 fF) ended short of 1 percent of the rail and were run again. Their pull-up is two pfets in series, whose resistance comes close to the 12 kOhm of the estimate, so three output times fall short of settling within 1 percent.
 
 A cell whose points all simulate is written to a staging folder, read back and compared with its twin. Only a cell that passes is copied into `build/lib/tt_025C_1v80/`. Numbers are written at six significant digits, and index values carry no more, so the written index is the simulated one. Each pin has `max_transition` at the largest slew of the index, each output `max_capacitance` at the largest load, the cell a `cell_footprint` of its name without the drive suffix, and the supply pins their `related_bias_pin`.
 
 ## Runs
 
-Each figure below names the run that made it. The runs were made on a machine with 8 cores. C2 and G2 ran on cores 0 and 1, while T2, G6 and S1 ran one after the other on cores 2 to 7, and then a CI run of commit 8d20e6e. R1 and T1 were made for the first two cells on the commits named, and their cells' decks have not changed since. R2 refined aoi22_x1 on commit cbf8dab, whose later changes leave that cell's decks as they were. R3 refined inv_x8 on commit 34dd828, before the last change of that cell's step limit, and G6 judged its grid afresh. The other runs were made on commit a76904c.
+Each figure below names the run that made it. The runs were made on a machine with 8 cores, most of them while other runs of this revision shared it, so their times carry that load. R1 to R3, T1 and T2 were made on the commits named, before the decks set their points with `alter`. That change moved no written value by more than 0.0018 percent (see "Decks without reset"), and the grids have not changed since.
 
 | run | command | workers |
 |---|---|---|
 | R1 | `huceff char --refine -j8 --out build-r1/char --lib-dir build-r1/lib` on commit 5ab2d1c, with `cells/grids.toml` removed first so that refinement starts from the twins' index | 8 |
-| R2 | `huceff char --refine inv_x8 aoi22_x1 -j8 --out build-r2/char --lib-dir build-r2/lib`, with neither cell in `cells/grids.toml` | 8 |
-| R3 | `huceff char --refine inv_x8 -j8 --out build-r3/char --lib-dir build-r3/lib`, with inv_x8 removed from `cells/grids.toml` | 8 |
-| C8 | `huceff char -j8` | 8 |
-| C2 | `huceff char -j2 --out build-c2/char --lib-dir build-c2/lib` on cores 0 and 1 | 2 |
-| G6 | `huceff char --check-grid all -j6` after C8, on cores 2 to 7 during C2 | 6 |
-| G2 | `huceff char --check-grid all -j2 --out build-c2/char --lib-dir build-c2/lib` after C2, on cores 0 and 1 | 2 |
-| T1 | `huceff char -j3 --step-scale 0.5` of inv_x1 and nand3_x2 on commit 72ed87f, compared with that commit's C8 | 3 |
-| T2 | `huceff char -j6 --step-scale 0.5 inv_x8 aoi22_x1 --out build-t2/char --lib-dir build-t2/lib` on cores 2 to 7, compared with C8 | 6 |
-| S1 | `signoff run signoff/huceff_sky130.toml` on the libraries of C8 | signoff's own |
-| W1 | `huceff twin` with the command line of `reports/twin_tt.md`, on the libraries of C8 | 1 |
+| R2 | `huceff char --refine inv_x8 aoi22_x1 -j8 --out build-r2/char --lib-dir build-r2/lib` on commit cbf8dab, with neither cell in `cells/grids.toml` | 8 |
+| R3 | `huceff char --refine inv_x8 -j8 --out build-r3/char --lib-dir build-r3/lib` on commit 34dd828, with inv_x8 removed from `cells/grids.toml` | 8 |
+| T1 | `huceff char -j3 --step-scale 0.5` of inv_x1 and nand3_x2 on commit 72ed87f, compared with `huceff char -j8` of that commit | 3 |
+| T2 | `huceff char -j6 --step-scale 0.5 inv_x8 aoi22_x1` on commit a76904c, compared with `huceff char -j8` of that commit, and the same pair on commits 1ac2109 and 34dd828 | 6 |
+| B1, A1, A2, B2 | `huceff char -j2` on cores 2 and 3, in that order, on commits cebf582 (B1, B2), f570958 (A1) and e44353d (A2) | 2 |
+| J4 | `huceff char -j4` on cores 2 to 5, on commits cebf582 and e44353d, compared with B1 and A2 | 4 |
+| P1, P2 | `huceff char -j1 CELL` for each cell in turn, started together, P1 on commit cebf582 on core 2 and P2 on commit e44353d on core 3 | 1 |
+| C4 | `huceff char -j4` on commit 25a6479, on cores 0, 1, 6 and 7 | 4 |
+| G4 | `huceff char --check-grid all -j4` after C4, on the same cores, which wrote `cells/probes.toml` | 4 |
+| P8 | `huceff char --check-probes -j8` on commit db6559e, after C4 | 8 |
+| W1 | `huceff twin` with the command line of `reports/twin_tt.md`, on the staged libraries of C4 | 1 |
+| M1 | `scripts/mapping-test` on the libraries of C4, then `sta/map_check.tcl` on its mapped adder4 with the four inverters that drive `sum` changed to inv_x8 | 1 |
+| F0, F1 | `signoff run signoff/huceff_sky130.toml --only faults` after `make` on fresh clones of commits cebf582 (F0) and 4cc5c48 (F1), on cores 4 and 5, with only PATH, PDK_ROOT, PDK, FLOW_HOME and an empty HOME in the environment | 2 |
+| CI0, CI2 | `.ci/run` on fresh clones of commits cebf582 (CI0) and db6559e (CI2), on cores 0 and 1, with the environment of F0 | 2 |
+| S1 | the signoff step of CI2, `signoff run signoff/huceff_sky130.toml` | signoff's own |
 
 ## Sign-off
 
@@ -61,7 +68,9 @@ Two faults of `signoff/huceff_sky130.toml` are for the `arcs` check, and both we
 | `nand3_rise_fall_exchanged` | `arcs:nand3_x2/tt/delay/A-Y/fall` at 650.7 ps and 91.69 fF | 524.2 ps | 582.8 ps | -10.1 % | 29.1 ps |
 | `aoi22_pull_down_length_doubled` | `arcs:aoi22_x1/tt/delay/A1-Y@A2&!B1&!B2/fall` at 10 ps and 88.82 fF | 510.1 ps | 634.1 ps | -19.6 % | 31.7 ps |
 
-Our own twin gate does not catch the nand3_x2 swap. The faulty build's write-only run inside S1 gives a twin median of 17.81 percent for nand3_x2, because the rise and fall errors against the twin are spread alike. The aoi22_x1 fault changes only the netlist that signoff simulates, so our tables stay as they are and only signoff can see it.
+The nand3_x2 entry names the delay items of that cell (`arcs:nand3_x2/tt/delay/*`) and no single item. Each arc of the committed nand3_x2 table has 10 to 24 of its 100 grid points where the rise and fall delays differ by no more than 5 percent or 2 ps, and signoff chooses the points it judges, so one named item could pass under the fault.
+
+Our own twin gate does not catch the nand3_x2 swap, because the rise and fall errors against the twin are spread alike. The aoi22_x1 fault changes only the netlist that signoff simulates, so our tables stay as they are and only signoff can see it.
 
 ## Twin medians
 
@@ -74,11 +83,11 @@ Run W1 compared every delay and slew entry at the twin's index points with the t
 | inv_x8 | sky130_fd_sc_hd__inv_8 | 196 | 24.50 % |
 | aoi22_x1 | sky130_fd_sc_hd__a22oi_1 | 784 | 20.32 % |
 
-Every cell passes the specification's 25 percent. Our rise delays are the furthest from the twins' because our pull-up uses the standard-threshold pfet in place of the twin's high-threshold one. The largest table medians are the `cell_rise` tables, 38.89 percent for inv_x8 and 30.17 to 32.41 percent for the four arcs of aoi22_x1. inv_x8 passes with the least margin, and its median did not move when its step limit was refined.
+Every cell passes the specification's 25 percent. Our rise delays are the furthest from the twins' because our pull-up uses the standard-threshold pfet in place of the twin's high-threshold one. The largest table medians are the `cell_rise` tables, 38.89 percent for inv_x8 and 30.17 to 32.41 percent for the four arcs of aoi22_x1. inv_x8 passes with the least margin.
 
 ## Grid and refinement
 
-Refinement starts from each twin's 7 by 7 index. Each round simulates the index, sweeps along three lines per axis at four times the index density and probes the centre of every grid cell, then adds the one point of largest miss over the refinement tolerance of 1 percent or 0.5 ps. Each axis may gain three points over the twin's index, half of the six rounds. When the budget is spent and a probe still misses the specification's limit of 5 percent or 2 ps, up to two more rounds add one point each at the worst such probe. A cell already in `cells/grids.toml` refines from its committed grid, so a fresh refinement removes the cell's entry first. R1 was made before the rounds past the budget existed, and G6 shows that its cells need none.
+Refinement starts from each twin's 7 by 7 index. Each round simulates the index, sweeps along three lines per axis at four times the index density and probes the centre of every grid cell, then adds the one point of largest miss over the refinement tolerance of 1 percent or 0.5 ps. Each axis may gain three points over the twin's index, half of the six rounds. When the budget is spent and a probe still misses the specification's limit of 5 percent or 2 ps, up to two more rounds add one point each at the worst such probe. A cell already in `cells/grids.toml` refines from its committed grid, so a fresh refinement removes the cell's entry first. R1 was made before the rounds past the budget existed, and G4 shows that its cells need none.
 
 | run | cell | candidates after round 1 | after round 6 | largest after round 6, in allowed errors | rounds past the budget | final index |
 |---|---|---|---|---|---|---|
@@ -89,16 +98,29 @@ Refinement starts from each twin's 7 by 7 index. Each round simulates the index,
 
 After its budget, inv_x8 still missed the specification's limit by 1.10 times on `cell_fall` between the loads of 290 and 1036 fF at the slowest slew. R2 gave inv_x8 the same rounds and the same grid before the change of its step limit. aoi22_x1 keeps the twin's largest load of 88.8 fF, and inv_x8 the twin's 1036 fF.
 
-The refinement tolerance is not met within the budget, and `signoff/pending` holds this as `miss:refinement:tolerance`. Run G6 repeated the sweeps and centres on the committed grids and judged every probe of every written table on its own, the conditional and default groups of aoi22_x1 included.
+The refinement tolerance is not met within the budget, and `signoff/pending` holds this as `miss:refinement:tolerance`. Run G4, the last full check, repeated the sweeps and centres on the committed grids and judged every probe of every written table on its own, the conditional and default groups of aoi22_x1 included.
 
 | cell | table probes | over 1 % and 0.5 ps | worst, in allowed errors | largest share of the specification's limit |
 |---|---|---|---|---|
 | inv_x1 | 972 | 211 | 4.08 | 0.82 |
 | nand3_x2 | 2916 | 401 | 3.28 | 0.67 |
 | inv_x8 | 1044 | 248 | 4.24 | 0.85 |
-| aoi22_x1 | 15552 | 1604 | 3.27 | 0.65 |
+| aoi22_x1 | 15552 | 1605 | 3.27 | 0.65 |
 
-The worst probes of nand3_x2 lie on the load sweeps between 92 and 260 fF, where cell_rise bends by 3.3 percent. Those of inv_x1 are cell centres between 0.65 and 1.5 ns of slew and 25 and 68 fF of load. The worst of inv_x8 is the `cell_fall` centre at 202 ps and 59 fF, and that of aoi22_x1 the B1 `cell_fall` centre at 863 ps and 26.6 fF in the state A2 and B2 high. `huceff char --check-grid` fails when any probe misses the specification's limit, and CI runs it on every cell of `cells/cells.toml`.
+The worst probes of nand3_x2 lie on the load sweeps between 92 and 260 fF, where cell_rise bends by 3.3 percent. Those of inv_x1 are cell centres between 0.65 and 1.5 ns of slew and 25 and 68 fF of load. The worst of inv_x8 is the `cell_fall` centre at 202 ps and 59 fF, and that of aoi22_x1 the B1 `cell_fall` centre at 863 ps and 26.6 fF in the state A2 and B2 high.
+
+### Probe sample
+
+G4 also wrote `cells/probes.toml`. Per table it holds the four probes of largest share of the specification's limit and the centre of the last slew and load interval, with the index it was drawn on and the digest of the cell's netlist, deck templates, model files and rendered decks. CI simulates this sample afresh with `huceff char --check-probes` and judges it through the table lookup. In runs P8 and CI2 each cell's largest share was the one G4 had seen.
+
+| cell | tables | probes | points simulated | largest share |
+|---|---|---|---|---|
+| inv_x1 | 4 | 19 | 16 | 0.817 |
+| nand3_x2 | 12 | 51 | 45 | 0.667 |
+| inv_x8 | 4 | 20 | 15 | 0.847 |
+| aoi22_x1 | 64 | 320 | 238 | 0.654 |
+
+The probe check took 66.5 s on two workers in CI2, against our own budget of 3 minutes for that step, and 32.1 s on eight in P8. The full check G4 took 611.3 s on four workers, and CI0 spent 1293.9 s on it on two.
 
 ## Time step study
 
@@ -111,7 +133,20 @@ Runs T1 and T2 repeated the cells with the time step limit halved and were compa
 | T2 | inv_x8 | 440 | 0.1002 % | A-Y fall delay at 651 ps and 0.5 fF, 3.862 against 3.858 ps |
 | T2 | aoi22_x1 | 4800 | 0.058 % | A1-Y fall delay when A2 high and B1 B2 low, at 23 ps and 0.5 fF |
 
-The change of inv_x8 lies at our own bound of 0.1 percent, on a delay of 3.9 ps at the slowest slew and the smallest load, and `signoff/pending` holds it as `miss:time-step:inv_x8`. Before the step limit followed the drive, the same comparison of inv_x8 on commit 1ac2109 moved its fall slew at 651 ps and 1036 fF by 0.42 percent, because the 12 kOhm estimate made the step a large share of that cell's fast edge. Dividing the estimate by half the drive on commit 34dd828 still moved the fall delay at 23 ps and 1036 fF by 0.12 percent. The values of C8 differ from those of 1ac2109 by up to 0.65 percent. A coarser step was not studied.
+The change of inv_x8 lies at our own bound of 0.1 percent, on a delay of 3.9 ps at the slowest slew and the smallest load, and `signoff/pending` holds it as `miss:time-step:inv_x8`. On commit 1ac2109, before the step limit followed the drive, T2 moved the fall slew of inv_x8 at 651 ps and 1036 fF by 0.42 percent. On commit 34dd828, with the estimate divided by half the drive, it moved the fall delay at 23 ps and 1036 fF by 0.12 percent. A coarser step was not studied.
+
+## Decks without reset
+
+Until commit f570958 each point set parameters with `alterparam` and then ran `reset` before its `tran`. Now the points set the sources and the load with `alter` alone. Between runs B1 and A2, 801 of 8484 written values changed in their sixth digit, 795 of them by one unit, and the largest change was 0.0018 percent (inv_x8 `cell_fall` at 1.075 ns and 1.79 fF, -3.28358 against -3.28364 ps). Nearly all of these changes come from the ramp's end, which the old decks summed from a six-digit ramp. Every "Initial Transient Solution" in the logs of A2 equals that of B1, so the first point after a change of side state starts from the same operating point as with `reset`. The two J4 runs gave the same values as B1 and A2, although their chunks differed.
+
+| cell | median per point, P1 | median per point, P2 | CPU time, P1 | CPU time, P2 |
+|---|---|---|---|---|
+| inv_x1 | 0.057 s | 0.042 s | 17.6 s | 14.5 s |
+| nand3_x2 | 0.180 s | 0.142 s | 135.4 s | 114.3 s |
+| inv_x8 | 0.361 s | 0.352 s | 93.7 s | 90.1 s |
+| aoi22_x1 | 0.232 s | 0.180 s | 644.2 s | 513.3 s |
+
+P1 and P2 ran at the same time on two cores of one machine and saw the same background. The whole runs at two workers used 13 percent less CPU time with the new decks (930 and 961 s in B1 and B2, 820 and 827 s in A1 and A2). inv_x8 gains least, because its finer step makes `tran` nearly all of each point.
 
 ## Cost
 
@@ -119,53 +154,51 @@ The cost of a point is the time between two result lines of one session. The mod
 
 | run | cell | points | median per point | largest per point | jobs |
 |---|---|---|---|---|---|
-| C2 | inv_x1 | 200 | 0.073 s | 0.145 s | one of 23.1 s |
-| C2 | nand3_x2 | 600 | 0.218 s | 0.654 s | one of 166.1 s |
-| C2 | inv_x8 | 220 | 0.448 s | 1.228 s | one of 116.2 s |
-| C2 | aoi22_x1 | 2400 | 0.187 s | 0.493 s | two of 268.2 s and 272.0 s |
-| C8 | inv_x1 | 200 | 0.062 s | 0.133 s | one of 18.0 s |
-| C8 | nand3_x2 | 600 | 0.153 s | 0.636 s | two of 61.8 s and 62.5 s |
-| C8 | inv_x8 | 220 | 0.288 s | 0.879 s | one of 77.9 s |
-| C8 | aoi22_x1 | 2400 | 0.138 s | 0.438 s | five of 85.4 s to 92.5 s |
+| CI2 | inv_x1 | 200 | 0.068 s | 0.161 s | one of 25.5 s |
+| CI2 | nand3_x2 | 600 | 0.248 s | 0.958 s | one of 199.2 s |
+| CI2 | inv_x8 | 220 | 0.513 s | 1.573 s | one of 141.0 s |
+| CI2 | aoi22_x1 | 2400 | 0.205 s | 0.796 s | two of 295.3 s and 312.6 s |
+| C4 | inv_x1 | 200 | 0.051 s | 0.242 s | one of 23.9 s |
+| C4 | nand3_x2 | 600 | 0.213 s | 1.005 s | two of 84.9 s and 88.1 s |
+| C4 | inv_x8 | 220 | 0.441 s | 1.516 s | one of 115.3 s |
+| C4 | aoi22_x1 | 2400 | 0.190 s | 0.969 s | four of 151.5 s to 162.2 s |
 
-The costs of aoi22_x1 include its 107 points that ran a second time. C2 ran beside T2 and G6, and its median points cost 36 to 56 percent more than those of C8, which had the machine to itself.
+The costs of aoi22_x1 include its 107 points that ran a second time. C4 characterised the four cells in 271.3 s on four workers, and "CI on 2 cores" gives the time on two. The model load took a median of 10.9 s in CI2 and 6.9 s in C4.
 
-| step | 2 workers | 8 workers |
-|---|---|---|
-| characterisation of four cells (C2, C8) | 434.7 s | 93.0 s |
-| grid check of four cells (G2, G6 on 6 workers) | 1085.1 s | 397.7 s |
+The characterisation step of CI has 14 minutes on two cores for the eight cells of the plan. The four cells take 8.2 minutes of it in CI2, so the four cells still to come (mux2_x1, xor2_x1, nand2_x1 and buf_x1) have less than 6 minutes.
 
-G2 ran six jobs, three of aoi22_x1 of 442.5 s to 449.6 s, nand3_x2 in one of 373.3 s, inv_x8 in one of 265.3 s and inv_x1 in one of 37.5 s. Their 2014 s of work need at least 1007 s on two workers. The cost model of `huceff char` puts an inv_x8 point at 0.25 s against the 0.43 s measured at its finer step, so inv_x8 ran last and one worker was idle for the last 155 s. Before a large cell could be cut beyond twice the workers, the four cells made four chunks at two workers, and the one chunk of aoi22_x1's 2400 points took 493.9 s of a 494.2 s run on commit 662e7b3. The model load took a median of 7.0 s in C2 and 6.4 s in C8.
-
-The characterisation step of CI has 12 minutes on two cores. The four cells of C2 took 845 s of work in five jobs. mux2_x1 and xor2_x1 add 1200 and 800 points, which at the cost model of `huceff char` (0.20 and 0.18 s per point for 12 and 10 devices) come to about 380 s, so the six cells should take about 1225 s of work, about 10.2 minutes on two workers. That leaves under two minutes of the budget, and the two cells' real point costs, with their internal stage, are not known yet. The medians of nand3_x2, inv_x8 and aoi22_x1 cost over our own budget of 0.15 s per point, on which the CI time budget rests, and `signoff/pending` holds this as `miss:cost:point-seconds`. The grid check has no budget beyond our own 2 minutes for nand3_x2, and `signoff/pending` holds its cost as `miss:cost:grid-check`.
+The medians of inv_x8 and aoi22_x1 cost over our own budget of 0.15 s per point, on which the CI time budget rests, and `signoff/pending` holds this as `miss:cost:point-seconds`. The cost model of `huceff char` puts an inv_x8 point at 0.25 s, below its median in every run above, so the estimated wall time of a split can be short for that cell.
 
 ## Fault builds
 
-signoff builds each C++ fault in a copy of the project. The copy builds in `build-fault/` at the copy's root, at the depth of `build/`, and the ccache launcher takes the source root as its base folder, so the copy reuses the main build's objects and compiles only the patched file and the lookup test. We timed `signoff run signoff/huceff_sky130.toml --only faults` after `make` on fresh clones of commits 787eeb4 and 59ad45b, on two cores (`taskset -c 0,1`) with an empty home folder, as CI runs it.
+signoff builds each C++ fault in a copy of the project. The copy builds in `build-fault/` at the copy's root, at the depth of `build/`. The ccache launcher in `cmake/ccache.cmake` takes the source root as its base folder and leaves the locale out of the hash, so the copy reuses the main build's objects and compiles only the patched file and `tests/unit/source_dir.cpp`. The locale matters because signoff gives its fault builds `LC_CTYPE=C.UTF-8` when it starts without a locale, as under CI's empty environment, while the main build then has none. `tests/faults/build-fault` prints the hits of each build, and `make test` prints these lines after signoff (step `fault-builds`).
 
-| commit | faults step | ccache misses | ccache hits |
-|---|---|---|---|
-| 787eeb4, before | 172 s | 34 | 7 |
-| 59ad45b, after | 27 s | 4 | 37 |
+| run | faults check | nand3_x2 build | lookup test, clean copy | lookup test, fault |
+|---|---|---|---|---|
+| F0 | 266 s | 1 of 29 hits | 0 of 11 hits | 9 of 11 hits |
+| F1 | 35 s | 28 of 29 hits | 11 of 12 hits | 10 of 12 hits |
+
+In CI2 the faults check took 20 s of the signoff step. The nand3_x2 fault build hit ccache on 32 of its 33 compiles and the two lookup test builds on 12 and 11 of 13, the misses being each fault's patched file and each lookup copy's `tests/unit/source_dir.cpp`.
 
 The aoi22_x1 fault needs no build. Its patch doubles the length of the nfet gated by A1 in `cells/aoi22_x1.sp`, and signoff simulates the changed netlist against our unchanged tables.
 
 ## Pin capacitance from the model cards
 
-The gate charge of inv_x1 over one swing can be estimated from the model cards of the combined tt models. The nfet has toxe 4.148 nm (8.33 fF/um²), the pfet 4.23 nm (8.16 fF/um²). With the channel width and length reduced by `wint` and `dlc`, the channel areas give 0.66 fF for the nfet (0.606 by 0.130 um) and 1.26 fF for the pfet (0.985 by 0.156 um). The overlap capacitances `cgso` and `cgdo` add 0.32 fF for the nfet and 0.11 fF for the pfet. The sum is 2.34 fF against 2.143 fF from run C8, a ratio of 0.92. A factor of 2 or a rise and fall exchange would show. inv_x8 has eight such pairs, and its 17.14 fF in C8 is 8.0 times inv_x1's.
+The gate charge of inv_x1 over one swing can be estimated from the model cards of the combined tt models. The nfet has toxe 4.148 nm (8.33 fF/um²), the pfet 4.23 nm (8.16 fF/um²). With the channel width and length reduced by `wint` and `dlc`, the channel areas give 0.66 fF for the nfet (0.606 by 0.130 um) and 1.26 fF for the pfet (0.985 by 0.156 um). The overlap capacitances `cgso` and `cgdo` add 0.32 fF for the nfet and 0.11 fF for the pfet. The sum is 2.34 fF against 2.143 fF from run C4, a ratio of 0.92. A factor of 2 or a rise and fall exchange would show. inv_x8 has eight such pairs, and its 17.14 fF in C4 is 8.0 times inv_x1's.
 
 ## CI on 2 cores
 
-A run of `.ci/run` on a fresh clone of commit 1a417ba, limited to two cores with `taskset -c 0,1` and with an empty home folder (so ccache started empty), passed with `SIGNOFF PASS`. The other cores were idle but for one short compile. Its 401 ctest cases passed.
+CI0 and CI2 ran `.ci/run` on fresh clones limited to two cores, with an empty home folder so that ccache started empty. Both passed with `SIGNOFF PASS`. During CI0 other runs of this revision used the other cores, and during CI2 the machine was quieter.
 
-| step | wall time |
-|---|---|
-| install-deps, require-tools, configure | 1.2 s |
-| build | 200.1 s |
-| unit-tests | 20.3 s |
-| characterise, four cells | 419.3 s |
-| refinement-check, four cells | 989.6 s |
-| twin and mapping | 1.3 s |
-| signoff, with the fault builds | 27.6 s |
+| step | CI0 | CI2 |
+|---|---|---|
+| install-deps, require-tools, configure | 7.7 s | 1.5 s |
+| build (ccache empty) | 251.3 s | 327.8 s |
+| unit-tests | 23.1 s | 67.7 s |
+| characterise, four cells | 468.4 s | 494.9 s |
+| grid check | 1293.9 s (refinement-check, every probe) | 66.5 s (probe-check, the sample) |
+| twin and mapping | 1.3 s | 1.9 s |
+| signoff | 267.9 s (faults 261 s) | 27.4 s (faults 20 s) |
+| total | 38.6 minutes | 16.5 minutes |
 
-The whole run took 27 minutes 40 seconds of the 60 minutes of the CI limit. The faults check took 23 s of the signoff step. With mux2_x1 and xor2_x1, the characterisation step should grow by about 3 minutes (see "Cost"), and the refinement check by their 20 arc, edge and state combinations of 243 probes each, about 4900 points or 8 minutes on two cores at 0.2 s a point. The run would then take about 39 minutes.
+The build and the unit tests grew with this revision's sources and the reader's check of every Liberty file of the kits and the flow. Both runs stay inside the 60 minutes of the CI limit.
