@@ -490,7 +490,7 @@ void check_arcs(const std::vector<TimingGroup>& timing, const std::string& owner
                (group.when.empty() ? " without when" : " when \"" + group.when + "\"");
     };
 
-    // Conditions last and each worked out once, as they cost the most to compare
+    // Conditions after type and sense, each worked out once, as they cost the most to compare
     std::vector<std::optional<Condition>> conditions(timing.size());
     auto condition_of = [&](std::size_t k) -> const Condition& {
         if (!conditions[k]) {
