@@ -33,6 +33,9 @@ using Clock = std::chrono::steady_clock;
 // gives inv_x8 about the step resolution of inv_x1.
 constexpr double drive_resistance_estimate = 12e3;  // ohm
 constexpr double self_capacitance_estimate = 2e-15;  // farad
+// An internal node carries its own diffusion and the next stage's gates, about two such
+// self capacitances, and is driven through the undivided 12 kOhm.
+constexpr double internal_capacitance_estimate = 2 * self_capacitance_estimate;  // farad
 constexpr double settle_time = 50e-12;  // second, before the ramp
 constexpr double step_divisor = 200;  // time step limit per output edge
 constexpr double settle_share = 0.01;  // of the swing, largest distance of the final level from its rail
@@ -124,11 +127,16 @@ std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points
         double ramp = point.slew * setup.time_unit * header.slew_derate_from_library / ((upper_percent - lower_percent) / 100.0);
         double load = point.load * setup.capacitance_unit;
 
+        // Edges of the output and of any internal stage. The step follows the faster edge, and
+        // the stop waits for every stage in turn.
         double drive_resistance = setup.drive > 2 ? drive_resistance_estimate / setup.drive : drive_resistance_estimate;
         double output_time = drive_resistance * (load + self_capacitance_estimate);
+        double internal_time = drive_resistance_estimate * internal_capacitance_estimate;
         double edge = output_time + 0.05 * ramp + 5e-12;
+        if (setup.stages > 1) edge = std::min(edge, internal_time + 0.05 * ramp + 5e-12);
         double step = edge / step_divisor * setup.step_scale;
-        double stop = (settle_time + ramp + 3 * output_time + 0.2e-9) * stop_scale;
+        double stages_time = output_time + (setup.stages - 1) * internal_time;
+        double stop = (settle_time + ramp + 3 * stages_time + 0.2e-9) * stop_scale;
 
         // Every source and the load, set in place without reset. A held side input's pwl starts at
         // its level, so the operating point of the next tran already sees the new state. The ramp's

@@ -30,6 +30,7 @@ struct DeckSetup {
     std::string spiceinit;
     double step_scale = 1;  // time step limit as a share of the usual one
     int drive = 1;  // drive strength of the cell, from its name's _xN suffix
+    int stages = 1;  // stages from the inputs to the output, from the netlist
 };
 
 struct Job {

@@ -266,6 +266,59 @@ private:
 
 }  // namespace
 
+int stage_count(const Subckt& subckt, const std::vector<std::string>& inputs, const std::string& output) {
+    auto supply = [](const std::string& net) { return net == "VPWR" || net == "VGND" || net == "VPB" || net == "VNB"; };
+    auto where = [&](const std::string& text) { return subckt.name + ": " + text; };
+
+    // Channel-connected groups by union of drain and source nets
+    std::map<std::string, std::string> parent;
+    std::function<std::string(const std::string&)> root = [&](const std::string& net) {
+        auto found = parent.find(net);
+        if (found == parent.end()) return parent[net] = net;
+        if (found->second == net) return net;
+        return found->second = root(found->second);
+    };
+    for (const auto& device : subckt.devices) {
+        if (supply(device.drain) && supply(device.source))
+            continue;
+        if (supply(device.drain) || supply(device.source)) {
+            root(supply(device.drain) ? device.source : device.drain);
+            continue;
+        }
+        parent[root(device.drain)] = root(device.source);
+    }
+
+    // Gates of each group
+    std::map<std::string, std::vector<std::string>> gates;
+    for (const auto& device : subckt.devices) {
+        const std::string& channel = supply(device.drain) ? device.source : device.drain;
+        if (!supply(channel))
+            gates[root(channel)].push_back(device.gate);
+    }
+
+    // Stage of each group, deepest gate first
+    std::map<std::string, int> stage;
+    std::map<std::string, bool> open;
+    std::function<int(const std::string&)> net_stage = [&](const std::string& net) -> int {
+        if (supply(net) || std::find(inputs.begin(), inputs.end(), net) != inputs.end())
+            return 0;
+        if (!parent.count(net))
+            throw std::runtime_error(where("net " + net + " is driven by no input and no device"));
+        std::string group = root(net);
+        if (stage.count(group))
+            return stage[group];
+        if (open[group])
+            throw std::runtime_error(where("net " + net + " lies on a feedback loop"));
+        open[group] = true;
+        int deepest = 0;
+        for (const auto& gate : gates[group])
+            deepest = std::max(deepest, net_stage(gate));
+        open[group] = false;
+        return stage[group] = deepest + 1;
+    };
+    return net_stage(output);
+}
+
 std::vector<std::string> compare_devices(const Subckt& ours, const Subckt& twin) {
     std::vector<std::string> differences;
 

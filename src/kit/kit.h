@@ -35,6 +35,13 @@ std::string our_model_for(const std::string& twin_model);
 // source may be exchanged because the devices are symmetric.
 std::vector<std::string> compare_devices(const Subckt& ours, const Subckt& twin);
 
+// Stages from the inputs to the output, counted over channel-connected groups of devices.
+// A group is the devices joined by drain or source through nets other than the supplies
+// VPWR, VGND, VPB and VNB, and its stage is one more than the deepest stage among its gates,
+// an input or a supply counting as stage 0.
+// Throws on a gate that no input or group drives, an output that no group drives, and feedback.
+int stage_count(const Subckt& subckt, const std::vector<std::string>& inputs, const std::string& output);
+
 // Cell area from `SIZE w BY h ;` of the macro; throws on a missing file, macro or SIZE
 double lef_area_um2(const std::string& lef_path, const std::string& macro);
 

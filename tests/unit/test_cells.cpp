@@ -4,9 +4,11 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <optional>
 #include <unistd.h>
 
@@ -67,7 +69,7 @@ std::string replace(std::string text, const std::string& from, const std::string
 
 TEST(CellConfig, ReadsOurCellsInFileOrder) {
     std::vector<CellConfig> cells = read_cell_config(source_dir + "/cells/cells.toml");
-    ASSERT_EQ(cells.size(), 4u);
+    ASSERT_EQ(cells.size(), 6u);
     EXPECT_EQ(cells[0].name, "inv_x1");
     EXPECT_EQ(cells[0].twin, "sky130_fd_sc_hd__inv_1");
     EXPECT_EQ(cells[0].functions.at("Y"), "!A");
@@ -77,6 +79,11 @@ TEST(CellConfig, ReadsOurCellsInFileOrder) {
     EXPECT_EQ(cells[2].name, "inv_x8");
     EXPECT_EQ(cells[3].name, "aoi22_x1");
     EXPECT_EQ(cells[3].functions.at("Y"), "!((A1&A2)|(B1&B2))");
+    EXPECT_EQ(cells[4].name, "nand2_x1");
+    EXPECT_EQ(cells[4].functions.at("Y"), "!(A&B)");
+    EXPECT_EQ(cells[5].name, "buf_x1");
+    EXPECT_EQ(cells[5].outputs, std::vector<std::string>{"X"});
+    EXPECT_EQ(cells[5].functions.at("X"), "A");
     for (const auto& cell : cells)
         EXPECT_TRUE(std::filesystem::is_regular_file(cell.netlist)) << cell.netlist;
 }
@@ -317,4 +324,73 @@ TEST(CellDevices, ConnectionChangeIsCaught) {
     for (auto& device : mirrored.devices)
         std::swap(device.drain, device.source);
     EXPECT_TRUE(compare_devices(mirrored, twin).empty());
+}
+
+// Stages from the netlist
+
+TEST(Stages, OurCells) {
+    std::map<std::string, int> expected = {{"inv_x1", 1}, {"nand3_x2", 1}, {"inv_x8", 1},
+                                           {"aoi22_x1", 1}, {"nand2_x1", 1}, {"buf_x1", 2}};
+    for (const auto& cell : read_cell_config(source_dir + "/cells/cells.toml")) {
+        ASSERT_TRUE(expected.count(cell.name)) << cell.name;
+        Subckt subckt = read_subckt(cell.netlist, cell.name);
+        EXPECT_EQ(stage_count(subckt, cell.inputs, cell.outputs.front()), expected[cell.name]) << cell.name;
+    }
+}
+
+TEST(Stages, DeepestGateCounts) {
+    // A drives n1 and, through the inverter chain n1 to n2, also the NAND of A and n2 onto Y
+    ScratchFile file("stages.sp",
+                     ".subckt chain A VGND VNB VPB VPWR Y\n"
+                     "X1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                     "X2 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+                     "X3 n2 n1 VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                     "X4 n2 n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+                     "X5 Y A mid VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                     "X6 mid n2 VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                     "X7 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+                     "X8 VPWR n2 Y VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+                     ".ends\n");
+    Subckt chain = read_subckt(file.path(), "chain");
+    EXPECT_EQ(stage_count(chain, {"A"}, "Y"), 3);
+    EXPECT_EQ(stage_count(chain, {"A"}, "n2"), 2);
+    EXPECT_EQ(stage_count(chain, {"A"}, "mid"), 3);
+
+    // The same devices in the other order
+    std::reverse(chain.devices.begin(), chain.devices.end());
+    EXPECT_EQ(stage_count(chain, {"A"}, "Y"), 3);
+
+    // A gate tied to a supply is no stage
+    Subckt tied = read_subckt(file.path(), "chain");
+    tied.devices[2].gate = "VPWR";
+    tied.devices[3].gate = "VGND";
+    EXPECT_EQ(stage_count(tied, {"A"}, "Y"), 2);
+}
+
+TEST(Stages, UndrivenOrLoopedNetsFail) {
+    ScratchFile file("loops.sp",
+                     ".subckt latch A VGND VNB VPB VPWR Y\n"
+                     "X1 Y n1 VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                     "X2 n1 Y VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                     "X3 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+                     ".ends\n"
+                     ".subckt floating A VGND VNB VPB VPWR Y\n"
+                     "X1 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                     ".ends\n");
+    Subckt latch = read_subckt(file.path(), "latch");
+    try {
+        stage_count(latch, {"A"}, "Y");
+        ADD_FAILURE() << "feedback was accepted";
+    } catch (const std::runtime_error& error) {
+        EXPECT_NE(std::string(error.what()).find("feedback"), std::string::npos) << error.what();
+    }
+
+    Subckt floating = read_subckt(file.path(), "floating");
+    try {
+        stage_count(floating, {"A"}, "Y");
+        ADD_FAILURE() << "a floating gate was accepted";
+    } catch (const std::runtime_error& error) {
+        EXPECT_NE(std::string(error.what()).find("net B"), std::string::npos) << error.what();
+    }
+    EXPECT_THROW(stage_count(floating, {"A"}, "Z"), std::runtime_error);
 }

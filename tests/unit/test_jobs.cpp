@@ -411,6 +411,26 @@ TEST(Deck, StepAndStopFollowTheDrive) {
     }
 }
 
+// A second stage at slew 0.3 ns. Its internal edge is 12 kOhm times 4 fF plus the same 25 ps of
+// ramp and 5 ps, 78 ps, so the step follows it wherever the output edge is slower. The stop
+// waits for three internal times more, 144 ps.
+TEST(Deck, SecondStageShortensTheStepAndLengthensTheStop) {
+    DeckSetup setup = make_setup("buf_x1", Thresholds{});
+    for (auto [load, one_step, one_stop, two_step] : {std::tuple{0.0005, 0.3e-12, 0.84e-9, 0.3e-12},
+                                                      std::tuple{0.2, 12.27e-12, 8.022e-9, 0.39e-12}}) {
+        Point point{"A", "X", "rise", 0, 0.3, load};
+        setup.stages = 1;
+        const Block one = parse_deck(render_deck(setup, {point}, "j00", 1)).at(point.key());
+        setup.stages = 2;
+        const Block two = parse_deck(render_deck(setup, {point}, "j00", 1)).at(point.key());
+        std::string where = " at load " + std::to_string(load);
+        expect_relative(one.step, one_step, "step of one stage" + where);
+        expect_relative(one.stop, one_stop, "stop of one stage" + where);
+        expect_relative(two.step, two_step, "step of two stages" + where);
+        expect_relative(two.stop, one_stop + 144e-12, "stop of two stages" + where);
+    }
+}
+
 TEST(Deck, Nand3SideInputsHeldHigh) {
     DeckSetup setup = make_setup("nand3_x2", Thresholds{});
     std::string deck = render_deck(setup, nand3_points, "j00", 1);
