@@ -752,6 +752,62 @@ TEST(Sessions, CutStopTimeFailsTheSettleCheck) {
     EXPECT_EQ(failed, std::vector<std::string>{cut.key()});
 }
 
+// buf_x1 at the fastest slew and a large load, where the output edge is slow and the internal
+// node a_n fast. The step must give the internal edge at least 20 steps from 20 to 80 %, as
+// inv_x1's output fall at 10 ps and 0.5 fF gets 24, and the stop must let the output settle.
+TEST(Sessions, StepCoversTheInternalEdgeOfTwoStages) {
+    DeckSetup setup = make_setup("buf_x1", Thresholds{});
+    setup.models = huceff::kit::kit_path("sky130A/libs.tech/combined/sky130.lib.spice");
+    setup.netlist = source_dir + "/cells/buf_x1.sp";
+    setup.stages = 2;
+    ScratchFolder folder("internal_edge");
+    std::filesystem::create_directories(folder.path());
+    write_text(folder.path() + "/.spiceinit", setup.spiceinit);
+
+    // Internal node's 20 to 80 % edge, measured beside the point's own lines
+    Point rise{"A", "X", "rise", 0, 0.01, 0.2};
+    Point fall{"A", "X", "fall", 0, 0.01, 0.2};
+    std::string deck = render_deck(setup, {rise, fall}, "internal", 1);
+    std::string measured;
+    std::istringstream in(deck);
+    int n = 0;
+    for (std::string line; std::getline(in, line);) {
+        measured += line + "\n";
+        if (line.rfind("tran ", 0) != 0) continue;
+        ++n;
+        std::string edge = n == 1 ? "fall" : "rise";
+        std::string from = n == 1 ? "1.44" : "0.36", to = n == 1 ? "0.36" : "1.44";
+        measured += "meas tran internal" + std::to_string(n) + " trig v(xdut.a_n) val=" + from + " " + edge +
+                    "=1 targ v(xdut.a_n) val=" + to + " " + edge + "=1\n";
+        measured += "echo internal " + std::to_string(n) + " $&internal" + std::to_string(n) + "\n";
+    }
+    write_text(folder.path() + "/deck.sp", measured);
+    std::string command = "cd '" + folder.path() + "' && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1";
+    ASSERT_EQ(std::system(command.c_str()), 0);
+    std::string log = read_text(folder.path() + "/ngspice.log");
+
+    std::vector<std::string> failed;
+    Results results = parse_results(log, {rise, fall}, setup.time_unit, 1, setup.vdd, failed);
+    EXPECT_TRUE(failed.empty()) << log;
+    auto blocks = parse_deck(deck);
+    for (int point = 1; point <= 2; ++point) {
+        std::string start = "internal " + std::to_string(point) + " ";
+        size_t at = log.find(start);
+        ASSERT_NE(at, std::string::npos) << log;
+        double internal_edge = std::stod(log.substr(at + start.size()));
+        const Block& block = blocks.at((point == 1 ? rise : fall).key());
+        EXPECT_GT(internal_edge, 0);
+        EXPECT_LT(block.step, internal_edge / 20) << "point " << point << ", internal edge " << internal_edge;
+
+        // One stage's step would not resolve it
+        DeckSetup one_stage = setup;
+        one_stage.stages = 1;
+        const Point& which = point == 1 ? rise : fall;
+        double coarse = parse_deck(render_deck(one_stage, {which}, "coarse", 1)).at(which.key()).step;
+        EXPECT_GT(coarse, internal_edge / 20) << "point " << point;
+    }
+}
+
 TEST(Sessions, PointRepeatedAfterAnotherStateGivesTheSameLine) {
     DeckSetup setup = make_setup("aoi22_x1", Thresholds{});
     setup.models = huceff::kit::kit_path("sky130A/libs.tech/combined/sky130.lib.spice");
