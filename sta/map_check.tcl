@@ -1,5 +1,6 @@
 # Time a Yosys-mapped netlist with our merged library
-# MAP_LIBRARY, MAP_NETLIST and MAP_TOP come from the environment
+# MAP_LIBRARY, MAP_NETLIST, MAP_TOP, MAP_DRIVING_CELL, MAP_DRIVING_PIN and
+# MAP_OUTPUT_LOAD come from the environment
 
 read_liberty $env(MAP_LIBRARY)
 read_verilog $env(MAP_NETLIST)
@@ -10,8 +11,8 @@ create_clock -name virtual_clock -period 10
 set_input_delay 0 -clock virtual_clock [all_inputs]
 set_output_delay 0 -clock virtual_clock [all_outputs]
 
-# Drive and load inside the usual index range
-set_input_transition 0.1 [all_inputs]
-set_load 0.005 [all_outputs]
+# Drive and load of the mapping test
+set_driving_cell -lib_cell $env(MAP_DRIVING_CELL) -pin $env(MAP_DRIVING_PIN) [all_inputs]
+set_load $env(MAP_OUTPUT_LOAD) [all_outputs]
 
 report_checks -path_delay max -format full -fields {slew cap input_pins} -digits 4
