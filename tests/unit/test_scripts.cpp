@@ -10,6 +10,7 @@
 #include <sstream>
 #include <string>
 #include <utility>
+#include <vector>
 
 namespace {
 
@@ -292,31 +293,74 @@ TEST(MakeTest, FailedBuildWithoutPendingListFailsThatStepToo) {
 
 // scripts/mapping-test
 
+namespace {
+
+const std::vector<std::string> four_cells = {"aoi22_x1", "inv_x1", "inv_x8", "nand3_x2"};
+const std::vector<std::string> six_cells = {"aoi22_x1", "buf_x1", "inv_x1", "inv_x8", "nand2_x1", "nand3_x2"};
+
+}  // namespace
+
 class ScriptMapping : public ::testing::Test {
 protected:
     void SetUp() override {
         ASSERT_FALSE(libraries_.path().empty());
         ASSERT_FALSE(output_.path().empty());
+        ASSERT_FALSE(lists_.path().empty());
     }
     CommandResult map(const fs::path& folder) {
-        return run_command("HUCEFF=" + quoted(HUCEFF_COMMAND) + " MAPPING_OUTPUT=" + output_.path().string() + " " +
-                           script("mapping-test") + " " + folder.string());
+        return run_command("HUCEFF=" + quoted(HUCEFF_COMMAND) + " MAPPING_OUTPUT=" + output_.path().string() +
+                           " MAPPING_PENDING=" + pending().string() + " " + script("mapping-test") + " " +
+                           folder.string());
     }
 
-    // The committed libraries of tt, with one text replaced in the copy of one file
-    void copy_libraries(const std::string& edited_file = "", const std::string& from = "", const std::string& to = "") {
-        for (const char* name : {"aoi22_x1.lib", "inv_x1.lib", "inv_x8.lib", "nand3_x2.lib"}) {
-            std::ifstream input(source_dir + "/lib/tt_025C_1v80/" + name);
+    // The committed libraries of tt
+    void copy_libraries(const std::vector<std::string>& cells) {
+        for (const std::string& cell : cells) {
+            std::ifstream input(source_dir + "/lib/tt_025C_1v80/" + cell + ".lib");
             std::string text((std::istreambuf_iterator<char>(input)), std::istreambuf_iterator<char>());
-            ASSERT_FALSE(text.empty()) << name;
-            if (name == edited_file) {
-                const std::size_t found = text.find(from);
-                ASSERT_NE(found, std::string::npos) << from;
-                text.replace(found, from.size(), to);
-            }
-            write_file(libraries_.path() / name, text);
+            ASSERT_FALSE(text.empty()) << cell;
+            write_file(libraries_.path() / (cell + ".lib"), text);
         }
     }
+
+    // One text replaced in the copy of one library
+    void edit_library(const std::string& cell, const std::string& from, const std::string& to) {
+        const fs::path path = libraries_.path() / (cell + ".lib");
+        std::ifstream input(path);
+        std::string text((std::istreambuf_iterator<char>(input)), std::istreambuf_iterator<char>());
+        input.close();
+        const std::size_t found = text.find(from);
+        ASSERT_NE(found, std::string::npos) << from;
+        text.replace(found, from.size(), to);
+        write_file(path, text);
+    }
+
+    // The six committed libraries less one, with a pending list
+    CommandResult map_without(const std::string& cell, const std::string& pending_text) {
+        copy_libraries(six_cells);
+        fs::remove(libraries_.path() / (cell + ".lib"));
+        write_file(pending(), pending_text);
+        return map(libraries_.path());
+    }
+
+    // A passing fallback run that names the listed cell and maps adder4 onto these cells
+    static void expect_gate_mapping(const CommandResult& result, const std::string& listed,
+                                    const std::string& adder4_cells) {
+        ASSERT_EQ(result.status, 0) << result.output;
+        EXPECT_NE(result.output.find("mapping-test: " + listed + ", so ABC maps with abc -g\n"), std::string::npos)
+            << result.output;
+        EXPECT_NE(result.output.find("mapping-test: adder4: mapped to " + adder4_cells + "\n"), std::string::npos)
+            << result.output;
+        EXPECT_NE(result.output.find("mapping-test: PASS (2 designs)"), std::string::npos) << result.output;
+    }
+
+    // The four committed libraries, with nand2_x1 and buf_x1 listed as not built
+    void copy_four_listed() {
+        copy_libraries(four_cells);
+        write_file(pending(), "plan:cells:nand2_x1  Not built yet.\nplan:cells:buf_x1  Not built yet.\n");
+    }
+
+    fs::path pending() const { return lists_.path() / "pending"; }
 
     fs::path merged() const {
         return libraries_.path() / "merged" / ("huceff_" + libraries_.path().filename().string() + ".lib");
@@ -324,6 +368,7 @@ protected:
 
     TemporaryFolder libraries_;
     TemporaryFolder output_;
+    TemporaryFolder lists_;
 };
 
 TEST_F(ScriptMapping, MissingFolderFails) {
@@ -353,7 +398,7 @@ TEST_F(ScriptMapping, MissingMappedCellFails) {
 }
 
 TEST_F(ScriptMapping, MissingAoiLibraryFails) {
-    copy_libraries();
+    copy_libraries(four_cells);
     fs::remove(libraries_.path() / "aoi22_x1.lib");
     const CommandResult result = map(libraries_.path());
     EXPECT_NE(result.status, 0);
@@ -366,6 +411,7 @@ TEST_F(ScriptMapping, GarbledLibraryFails) {
         write_file(libraries_.path() / (std::string(cell) + ".lib"),
                    "library (garbled) {\n  cell (" + std::string(cell) + ") {\n");
     }
+    write_file(pending(), "plan:cells:nand2_x1  Not built yet.\nplan:cells:buf_x1  Not built yet.\n");
     const CommandResult result = map(libraries_.path());
     EXPECT_NE(result.status, 0);
     EXPECT_NE(result.output.find("FAIL: huceff merge of 3 libraries"), std::string::npos) << result.output;
@@ -373,19 +419,26 @@ TEST_F(ScriptMapping, GarbledLibraryFails) {
 }
 
 TEST_F(ScriptMapping, MissingHuceffFails) {
-    copy_libraries();
+    copy_libraries(four_cells);
     const CommandResult result = run_command("HUCEFF=/nonexistent/huceff MAPPING_OUTPUT=" + output_.path().string() +
                                              " " + script("mapping-test") + " " + libraries_.path().string());
     EXPECT_NE(result.status, 0);
     EXPECT_NE(result.output.find("/nonexistent/huceff not found"), std::string::npos) << result.output;
 }
 
+// The pending list is absent, which does not matter while no mapping cell is missing
 TEST_F(ScriptMapping, CommittedLibrariesMergeMapAndPass) {
-    copy_libraries();
+    copy_libraries(six_cells);
     const CommandResult result = map(libraries_.path());
     ASSERT_EQ(result.status, 0) << result.output;
-    EXPECT_NE(result.output.find("mapping-test: merged 4 libraries"), std::string::npos) << result.output;
-    EXPECT_NE(result.output.find("mapping-test: parity8: mapped to 2 aoi22_x1, "), std::string::npos) << result.output;
+    EXPECT_NE(result.output.find("mapping-test: merged 6 libraries"), std::string::npos) << result.output;
+    EXPECT_NE(result.output.find("mapping-test: ABC maps with abc -liberty, inputs driven by inv_x1, outputs loaded "
+                                 "with 0.005 pF, delay target 1 ps\n"),
+              std::string::npos)
+        << result.output;
+    EXPECT_EQ(result.output.find("abc -g"), std::string::npos) << result.output;
+    EXPECT_NE(result.output.find("mapping-test: adder4: mapped to "), std::string::npos) << result.output;
+    EXPECT_NE(result.output.find("mapping-test: parity8: mapped to "), std::string::npos) << result.output;
     EXPECT_NE(result.output.find("mapping-test: adder4: worst path arrives at "), std::string::npos) << result.output;
     EXPECT_NE(result.output.find("mapping-test: parity8: worst path arrives at "), std::string::npos) << result.output;
     EXPECT_NE(result.output.find("mapping-test: PASS (2 designs)"), std::string::npos) << result.output;
@@ -393,13 +446,91 @@ TEST_F(ScriptMapping, CommittedLibrariesMergeMapAndPass) {
     std::ifstream file(merged());
     std::string text((std::istreambuf_iterator<char>(file)), std::istreambuf_iterator<char>());
     EXPECT_EQ(text.rfind("library (\"" + merged().stem().string() + "\") {\n", 0), 0u) << text.substr(0, 200);
-    EXPECT_NE(text.find("/* Generated by huceff merge from aoi22_x1.lib, inv_x1.lib, inv_x8.lib, nand3_x2.lib for mapping "
-                        "only; do not edit. */"),
+    EXPECT_NE(text.find("/* Generated by huceff merge from aoi22_x1.lib, buf_x1.lib, inv_x1.lib, inv_x8.lib, "
+                        "nand2_x1.lib, nand3_x2.lib for mapping only; do not edit. */"),
               std::string::npos);
 }
 
+// ABC does not fail when it cannot find the driving cell, it only says so
+TEST_F(ScriptMapping, DrivingCellMissingFromTheLibraryFails) {
+    copy_libraries(six_cells);
+    edit_library("inv_x1", "cell (\"inv_x1\")", "cell (\"inv_x1_renamed\")");
+    const CommandResult result = map(libraries_.path());
+    EXPECT_NE(result.status, 0);
+    EXPECT_NE(result.output.find("Cannot find the default PI driving cell (inv_x1)"), std::string::npos)
+        << result.output;
+    EXPECT_EQ(result.output.find("PASS"), std::string::npos) << result.output;
+}
+
+TEST_F(ScriptMapping, LoadUnitOtherThanPicofaradFails) {
+    copy_libraries(six_cells);
+    for (const std::string& cell : six_cells)
+        edit_library(cell, "capacitive_load_unit (1, \"pf\");", "capacitive_load_unit (1, \"ff\");");
+    const CommandResult result = map(libraries_.path());
+    EXPECT_NE(result.status, 0);
+    EXPECT_NE(result.output.find("does not give its loads in pF"), std::string::npos) << result.output;
+    EXPECT_EQ(result.output.find("PASS"), std::string::npos) << result.output;
+}
+
+TEST_F(ScriptMapping, ListedMissingBufferMapsWithGatesOntoNand2) {
+    const CommandResult result = map_without("buf_x1", "plan:cells:buf_x1  Not built yet.\n");
+    expect_gate_mapping(result, "buf_x1 is missing and listed as plan:cells:buf_x1", "20 inv_x1, 28 nand2_x1");
+    EXPECT_EQ(result.output.find("nand2_x1 is missing"), std::string::npos) << result.output;
+}
+
+TEST_F(ScriptMapping, ListedMissingNand2MapsWithGatesOntoNand3) {
+    const CommandResult result = map_without("nand2_x1", "miss:mapping:nand2_x1  Left out of this corner.\n");
+    expect_gate_mapping(result, "nand2_x1 is missing and listed as miss:mapping:nand2_x1", "20 inv_x1, 28 nand3_x2");
+}
+
+TEST_F(ScriptMapping, BothListedMissingMapWithGatesOntoTheFourCells) {
+    copy_four_listed();
+    const CommandResult result = map(libraries_.path());
+    ASSERT_EQ(result.status, 0) << result.output;
+    EXPECT_NE(result.output.find("mapping-test: nand2_x1 is missing and listed as plan:cells:nand2_x1"),
+              std::string::npos)
+        << result.output;
+    EXPECT_NE(result.output.find("mapping-test: buf_x1 is missing and listed as plan:cells:buf_x1"), std::string::npos)
+        << result.output;
+    EXPECT_NE(result.output.find("mapping-test: merged 4 libraries"), std::string::npos) << result.output;
+    EXPECT_NE(result.output.find("mapping-test: parity8: mapped to 2 aoi22_x1, "), std::string::npos) << result.output;
+    EXPECT_NE(result.output.find("mapping-test: PASS (2 designs)"), std::string::npos) << result.output;
+}
+
+// A longer cell name, a comment and a reason that name buf_x1 do not list it
+TEST_F(ScriptMapping, UnlistedMissingBufferFails) {
+    copy_libraries(four_cells);
+    write_file(pending(), "plan:cells:nand2_x1  Not built yet.\n"
+                          "# plan:cells:buf_x1  Not built yet.\n"
+                          "miss:mapping:buf_x10  Another cell.\n"
+                          "plan:cells:mux2_x1  Not built yet, unlike buf_x1.\n");
+    const CommandResult result = map(libraries_.path());
+    EXPECT_NE(result.status, 0);
+    EXPECT_NE(result.output.find("buf_x1.lib is missing and no key of " + pending().string() + " names buf_x1\n"),
+              std::string::npos)
+        << result.output;
+    EXPECT_NE(result.output.find("FAIL: missing cells are not in the pending list"), std::string::npos) << result.output;
+    EXPECT_EQ(result.output.find("merged"), std::string::npos) << result.output;
+}
+
+TEST_F(ScriptMapping, MissingOrGarbledPendingListFails) {
+    copy_libraries(four_cells);
+    const CommandResult missing = map(libraries_.path());
+    EXPECT_NE(missing.status, 0);
+    EXPECT_NE(missing.output.find("FAIL: huceff pending fails on " + pending().string()), std::string::npos)
+        << missing.output;
+
+    write_file(pending(), "plan:cells:nand2_x1  Not built yet.\nplan:cells:buf_x1\n");
+    const CommandResult garbled = map(libraries_.path());
+    EXPECT_NE(garbled.status, 0);
+    EXPECT_NE(garbled.output.find("row 'plan:cells:buf_x1' gives no reason"), std::string::npos) << garbled.output;
+    EXPECT_NE(garbled.output.find("FAIL: huceff pending fails on"), std::string::npos) << garbled.output;
+    EXPECT_EQ(garbled.output.find("PASS"), std::string::npos) << garbled.output;
+}
+
 TEST_F(ScriptMapping, UnequalHeadersFail) {
-    copy_libraries("nand3_x2.lib", "time_unit : \"1ns\"", "time_unit : \"1ps\"");
+    copy_four_listed();
+    edit_library("nand3_x2", "time_unit : \"1ns\"", "time_unit : \"1ps\"");
     fs::create_directories(merged().parent_path());
     write_file(merged(), "library (stale) { }\n");
     const CommandResult result = map(libraries_.path());
@@ -411,7 +542,8 @@ TEST_F(ScriptMapping, UnequalHeadersFail) {
 
 // Our reader takes an output pin turned into an input, which OpenSTA warns of
 TEST_F(ScriptMapping, OpenStaWarningOnTheMergedLibraryFails) {
-    copy_libraries("inv_x1.lib", "direction : \"output\"", "direction : \"input\"");
+    copy_four_listed();
+    edit_library("inv_x1", "direction : \"output\"", "direction : \"input\"");
     const CommandResult result = map(libraries_.path());
     EXPECT_NE(result.status, 0);
     EXPECT_NE(result.output.find("combinational timing to an input port"), std::string::npos) << result.output;
@@ -422,7 +554,8 @@ TEST_F(ScriptMapping, OpenStaWarningOnTheMergedLibraryFails) {
 // The SAT proof reads the cells' functions from the merged library, so a wrong
 // aoi22_x1 function must fail on parity8, the design that places it
 TEST_F(ScriptMapping, WrongAoiFunctionFailsTheProof) {
-    copy_libraries("aoi22_x1.lib", "function : \"!((A1&A2)|(B1&B2))\"", "function : \"!((A1&B1)|(A2&B2))\"");
+    copy_four_listed();
+    edit_library("aoi22_x1", "function : \"!((A1&A2)|(B1&B2))\"", "function : \"!((A1&B1)|(A2&B2))\"");
     const CommandResult result = map(libraries_.path());
     EXPECT_NE(result.status, 0);
     EXPECT_NE(result.output.find("parity8: yosys equivalence exited with 1"), std::string::npos) << result.output;
