@@ -16,3 +16,8 @@ set_driving_cell -lib_cell $env(MAP_DRIVING_CELL) -pin $env(MAP_DRIVING_PIN) [al
 set_load $env(MAP_OUTPUT_LOAD) [all_outputs]
 
 report_checks -path_delay max -format full -fields {slew cap input_pins} -digits 4
+
+# Design rules of the library, between two marker lines that the mapping test reads
+puts "design rule violations begin"
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "design rule violations end"
