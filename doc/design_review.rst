@@ -6,7 +6,8 @@ the fix or the reason for none, and the test or run that covers it. A part that 
 built yet names the row of ``signoff/pending`` that holds it. The rows R1 to R12 and C1
 to C4 are cases worked through the plan before the design, L1 to L5 came from building
 the table lookup, F1 to F6 from the review of the first cells, N1 to N4 from building
-inv_x8 and aoi22_x1, and V1 onwards from the review of the four cells.
+inv_x8 and aoi22_x1, V1 onwards from the review of the four cells, and K1 onwards from
+adding nand2_x1 and buf_x1.
 
 .. list-table::
    :header-rows: 1
@@ -356,3 +357,49 @@ inv_x8 and aoi22_x1, and V1 onwards from the review of the four cells.
        lies in a file of its own, and ``make test`` prints the hits of each fault build.
      - ``CcacheLauncher.DeeperCopyWithAnotherLocaleHitsTheMainBuild``,
        ``ScriptFaultBuilds.*``, and runs F0 and F1 of the characterisation results.
+   * - K1
+     - A deck whose step and stop follow only the output's edge leaves the internal
+       node of a two-stage cell unresolved. At 10 ps and 0.2 pF one stage's estimate
+       gives buf_x1 a step of 12 ps, against an internal edge of 10.5 ps.
+     - high
+     - The stage count comes from the netlist. Each internal stage adds an edge of
+       12 kOhm times 4 fF, the step follows the faster edge and the stop waits three
+       internal times per stage. The output's settle check then covers both stages.
+     - ``Stages.*``, ``Deck.SecondStageShortensTheStepAndLengthensTheStop``,
+       ``Sessions.StepCoversTheInternalEdgeOfTwoStages``, and run T3 of the
+       characterisation results, whose 0.151 % change on buf_x1 is listed as
+       ``miss:time-step:buf_x1``.
+   * - K2
+     - Without buf_x1 or nand2_x1 in the merged library ABC's Liberty mapper stops
+       or fails an assertion, so a cell left out and listed would fail CI on ABC and
+       not on the listed miss.
+     - medium
+     - Where either is missing, the mapping test requires a pending row naming it
+       and maps with ``abc -g`` over the gates present, and an unlisted missing cell
+       fails.
+     - ``ScriptMapping.ListedMissingBufferMapsWithGatesOntoNand2``,
+       ``ScriptMapping.ListedMissingNand2MapsWithGatesOntoNand3``,
+       ``ScriptMapping.BothListedMissingMapWithGatesOntoTheFourCells``,
+       ``ScriptMapping.UnlistedMissingBufferFails``,
+       ``ScriptMapping.MissingOrGarbledPendingListFails``.
+   * - K3
+     - ABC and OpenSTA could see different drives and loads, and ABC only notes a
+       driving cell it cannot find. At 5 fF inv_x8 was slower in run M1, so the test
+       would never see ABC size a cell.
+     - medium
+     - One drive, load and target in the mapping test feed both tools, the log check
+       fails on ABC's note, and the outputs carry 50 fF, where ABC places inv_x8.
+     - ``ScriptMapping.CommittedLibrariesMergeMapAndPass``,
+       ``ScriptMapping.DrivingCellMissingFromTheLibraryFails``,
+       ``ScriptMapping.LoadUnitOtherThanPicofaradFails``, and runs M2 and M3 of the
+       characterisation results.
+   * - K4
+     - ABC may let a cell drive more than its ``max_capacitance``. In run M4 of the
+       characterisation results it placed buf_x1 on outputs of 0.2 pF, above its
+       0.130 pF, and ``report_checks`` does not flag it.
+     - medium
+     - The timing script reports max slew, capacitance and fanout violators between
+       two marker lines, and any line there, or a missing section, fails the test.
+     - ``ScriptMapping.DesignRuleViolationFails``,
+       ``ScriptMapping.MissingDesignRuleSectionFails``, and run M4, which failed on
+       these violations.

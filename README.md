@@ -26,7 +26,7 @@ Two commands do all the work. Both install the missing apt packages of the build
 | command | what it does after the build |
 |---|---|
 | `make` | characterises the cells at tt into `build/lib/tt_025C_1v80/`, lists the written files and prints the twin medians |
-| `make test` | runs the unit tests (the lookup and the seed's and2_0 figure beside OpenSTA among them), characterises afresh on the committed grid, simulates the committed probe sample of every cell afresh and judges each probe against the specification's limit, compares with the twins, maps two small designs onto our cells with Yosys, proves them equal to their source and times them with OpenSTA, runs `signoff run signoff/huceff_sky130.toml`, prints the ccache hits of its fault builds and prints `signoff/pending`, failing when a row names an accuracy check |
+| `make test` | runs the unit tests (the lookup and the seed's and2_0 figure beside OpenSTA among them), characterises afresh on the committed grid, simulates the committed probe sample of every cell afresh and judges each probe against the specification's limit, compares with the twins, maps two small designs onto our cells with Yosys's default `abc -liberty` script for the input drive and output load that OpenSTA times them with, proves them equal to their source and times them with OpenSTA, runs `signoff run signoff/huceff_sky130.toml`, prints the ccache hits of its fault builds and prints `signoff/pending`, failing when a row names an accuracy check |
 
 `make test` runs every step after the build even after one fails, and it fails if any step failed. When the build fails, no other step runs. `make test` then prints `signoff/pending` as the file stands and fails, because the check of its accuracy rows needs the built `huceff`. Each step prints its wall time. `JOBS` sets the parallel jobs of the build and of the characterisation, and it defaults to the number of cores. CI runs `.ci/run`, which calls `make test` with an empty home folder.
 
@@ -83,7 +83,7 @@ The grids in `cells/grids.toml` come from `huceff char --refine`, which starts f
 
 Each run writes its Liberty to `build/lib/<corner>/<cell>.lib` and keeps the ngspice decks and logs in `build/char/<corner>/<cell>/`. Numbers are written at six significant digits, as in the kit's Liberty, and the grid's index values carry no more digits than that, so the written index is the simulated one. Each output pin has `max_capacitance` at the largest load characterised, and every pin has `max_transition` at the largest slew of the index. An arc with several side states, as in aoi22_x1, has one `timing` group per state with `when` and `sdf_cond`, and a default group without `when` that holds the largest delay and slew over the states at each table point.
 
-The mapping test merges the written cells of a corner into `build/lib/<corner>/merged/huceff_<corner>.lib` with `huceff merge`, as flows merge their libraries for Yosys. Signoff does not read the merged file. Short reports (medians, histograms, findings) go to `reports/`, and the mapped designs with their Yosys and OpenSTA logs go to `build/mapping/`.
+The mapping test merges the written cells of a corner into `build/lib/<corner>/merged/huceff_<corner>.lib` with `huceff merge`, as flows merge their libraries for Yosys. ABC's Liberty mapper needs nand2_x1 and buf_x1. Where either is missing from a corner's folder and a row of `signoff/pending` names it, the test maps with `abc -g` over the gates present instead, and otherwise it fails. Signoff does not read the merged file. Short reports (medians, histograms, findings) go to `reports/`, and the mapped designs with their Yosys and OpenSTA logs go to `build/mapping/`.
 
 The characterisation results and the runs that produced them are described in `doc/characterisation.md`.
 

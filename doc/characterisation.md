@@ -37,24 +37,37 @@ Each figure below names the run that made it. The runs were made on a machine wi
 | P8 | `huceff char --check-probes -j8` on commit db6559e, after C4 | 8 |
 | W1 | `huceff twin` with the command line of `reports/twin_tt.md`, on the staged libraries of C4 | 1 |
 | M1 | `scripts/mapping-test` on the libraries of C4, then `sta/map_check.tcl` on its mapped adder4 with the four inverters that drive `sum` changed to inv_x8 | 1 |
+| R4 | `huceff char --refine nand2_x1 buf_x1 -j6 --out build-r4/char --lib-dir build-r4/lib` on commit 659680e, with neither cell in `cells/grids.toml` | 6 |
+| C5 | `huceff char -j6` on commit 513bcb1, on cores 2 to 7, and C7 the same of buf_x1 alone on commit fdfea36 | 6 |
+| G5 | `huceff char --check-grid nand2_x1 buf_x1 -j6` after C5, which wrote their entries of `cells/probes.toml` | 6 |
+| P9 | `huceff char --check-probes -j6` after G5 | 6 |
+| S2 | `signoff run signoff/huceff_sky130.toml` on the libraries of C5, with the six cells of commit d127d79 | signoff's own |
+| T3 | `huceff char -j4 --step-scale 0.5 nand2_x1 buf_x1` on commit d127d79, compared with C5 | 4 |
+| P3 | `huceff char -j1 nand2_x1` on core 2 and `huceff char -j1 buf_x1` on core 3, started together on commit d127d79 while T3 ran | 1 |
+| T4 | `huceff char -j2 buf_x1`, then the same with `--step-scale 0.5`, on a working copy of commit d127d79 whose output edge estimate for cells of two stages left out the ramp's share, a change not kept | 2 |
+| X1 | one ngspice deck of buf_x1's rise at 202 ps and 0.5 fF, run at seven time step limits from 0.01 to 0.226 ps with the default reltol and at three with reltol 1e-4 | 1 |
+| W2 | `huceff twin` with the command line of `reports/twin_tt.md`, on the staged libraries of C5 and C7 | 1 |
+| M2, M3, M4 | `scripts/mapping-test` on the libraries of C5, with the output load of 5 fF (M2), 50 fF (M3) and 200 fF (M4), and for M3 `sta/map_check.tcl` on its adder4 with the inv_x8 changed to inv_x1 | 1 |
 | F0, F1 | `signoff run signoff/huceff_sky130.toml --only faults` after `make` on fresh clones of commits cebf582 (F0) and 4cc5c48 (F1), on cores 4 and 5, with only PATH, PDK_ROOT, PDK, FLOW_HOME and an empty HOME in the environment | 2 |
 | CI0, CI2 | `.ci/run` on fresh clones of commits cebf582 (CI0) and db6559e (CI2), on cores 0 and 1, with the environment of F0 | 2 |
 | S1 | the signoff step of CI2, `signoff run signoff/huceff_sky130.toml` | signoff's own |
 
 ## Sign-off
 
-Run S1 ended with `SIGNOFF PASS huceff_sky130`. The checks `lock`, `rebuilt`, `liberty`, `logic`, `arcs` and `faults` passed, and `reference`, `spec` and `goals` had nothing to judge. `reference` compares kit cells by name only, so our cells are compared with their twins by `huceff twin` instead.
+Runs S1, on the four first cells, and S2, on all six, ended with `SIGNOFF PASS huceff_sky130`. The checks `lock`, `rebuilt`, `liberty`, `logic`, `arcs` and `faults` passed, and `reference`, `spec` and `goals` had nothing to judge. `reference` compares kit cells by name only, so our cells are compared with their twins by `huceff twin` instead.
 
 signoff's `arcs` check compares each delay and slew table with ngspice at one grid point and at one point between grid points, each chosen by signoff, within 5 percent or 2 ps, whichever is larger. It judges every conditional group of aoi22_x1 in its own state and every default group against the slowest state. The table below gives, per cell, the largest error over its items.
 
-| cell | delay and slew items | largest error | item | table | ngspice |
-|---|---|---|---|---|---|
-| inv_x1 | 8 | -1.23 % | slew A-Y rise, between points | 98.94 ps | 100.2 ps |
-| nand3_x2 | 24 | +1.99 % | slew B-Y rise, between points | 38.37 ps | 37.62 ps |
-| inv_x8 | 8 | -1.33 % | slew A-Y rise, between points | 511.6 ps | 518.5 ps |
-| aoi22_x1 | 128 | -1.63 % | delay B2-Y fall of the default group, between points | 82.63 ps | 81.78 to 84.00 ps over the states |
+| run | cell | delay and slew items | largest error | item | table | ngspice |
+|---|---|---|---|---|---|---|
+| S1 | inv_x1 | 8 | -1.23 % | slew A-Y rise, between points | 98.94 ps | 100.2 ps |
+| S1 | nand3_x2 | 24 | +1.99 % | slew B-Y rise, between points | 38.37 ps | 37.62 ps |
+| S1 | inv_x8 | 8 | -1.33 % | slew A-Y rise, between points | 511.6 ps | 518.5 ps |
+| S1 | aoi22_x1 | 128 | -1.63 % | delay B2-Y fall of the default group, between points | 82.63 ps | 81.78 to 84.00 ps over the states |
+| S2 | nand2_x1 | 16 | -1.42 % | delay A-Y rise, between points | 172.4 ps | 174.9 ps |
+| S2 | buf_x1 | 8 | -1.53 % | slew A-X rise, between points | 37.11 ps | 37.69 ps |
 
-The capacitance items compare within a factor of 1.35 only. Signoff's charge over the swing, over the states it tried, against our value, was as follows.
+The capacitance items compare within a factor of 1.35 only. Signoff's charge over the swing, over the states it tried, against our value, was as follows, in S1 unless named.
 
 | pin | ours | signoff |
 |---|---|---|
@@ -62,8 +75,10 @@ The capacitance items compare within a factor of 1.35 only. Signoff's charge ove
 | nand3_x2 A, B, C | 4.285, 4.188, 4.178 fF | 3.027 to 4.284, 3.142 to 4.216, 3.769 to 4.209 fF |
 | inv_x8 A | 17.14 fF | 17.13 fF |
 | aoi22_x1 A1, A2, B1, B2 | 2.123, 2.075, 2.143, 2.094 fF | 1.514 to 2.127, 1.885 to 2.084, 1.397 to 2.143, 1.405 to 2.108 fF |
+| nand2_x1 A, B | 2.143, 2.094 fF | 1.514 to 2.142, 1.885 to 2.108 fF (S2) |
+| buf_x1 A | 1.701 fF | 1.700 to 1.701 fF (S2) |
 
-Two faults of `signoff/huceff_sky130.toml` are for the `arcs` check, and both were caught there. The third, `lookup_index_transposed`, failed its lookup test with "four-corner table misread".
+Two faults of `signoff/huceff_sky130.toml` are for the `arcs` check, and both were caught there in S1 and S2 with the figures below. The third, `lookup_index_transposed`, failed its lookup test with "four-corner table misread".
 
 | fault | caught by | table | ngspice | error | allowed |
 |---|---|---|---|---|---|
@@ -76,7 +91,7 @@ Our own twin gate does not catch the nand3_x2 swap, because the rise and fall er
 
 ## Twin medians
 
-Run W1 compared every delay and slew entry at the twin's index points with the twin's shipped tables. Our default groups of aoi22_x1 are compared with the twin's groups, which are not split by state. `reports/twin_tt.md` holds the median of every table.
+Runs W1 and W2 compared every delay and slew entry at the twin's index points with the twin's shipped tables, and W2 gave the first four cells the medians of W1. Our default groups of aoi22_x1 are compared with the twin's groups, which are not split by state. `reports/twin_tt.md` holds the median of every table.
 
 | cell | twin | entries | median |
 |---|---|---|---|
@@ -84,8 +99,27 @@ Run W1 compared every delay and slew entry at the twin's index points with the t
 | nand3_x2 | sky130_fd_sc_hd__nand3_2 | 588 | 17.83 % |
 | inv_x8 | sky130_fd_sc_hd__inv_8 | 196 | 24.50 % |
 | aoi22_x1 | sky130_fd_sc_hd__a22oi_1 | 784 | 20.32 % |
+| nand2_x1 | sky130_fd_sc_hd__nand2_1 | 392 | 9.07 % |
+| buf_x1 | sky130_fd_sc_hd__buf_1 | 196 | 18.81 % |
 
-Every cell passes the specification's 25 percent. Our rise delays are the furthest from the twins' because our pull-up uses the standard-threshold pfet in place of the twin's high-threshold one. The largest table medians are the `cell_rise` tables, 38.89 percent for inv_x8 and 30.17 to 32.41 percent for the four arcs of aoi22_x1. inv_x8 passes with the least margin.
+Every cell passes the specification's 25 percent. Our rise delays are the furthest from the twins' because our pull-up uses the standard-threshold pfet in place of the twin's high-threshold one. The largest table medians are the `cell_rise` tables, 38.89 percent for inv_x8 and 30.17 to 32.41 percent for the four arcs of aoi22_x1. inv_x8 passes with the least margin. In buf_x1 each edge passes through one pull-up, the input stage's for the output fall and the output stage's for the rise. Its `cell_fall` table is the further from the twin, at 28.28 percent against 21.45 percent for `cell_rise`.
+
+## Mapping
+
+`scripts/mapping-test` merges the written cells of the corner and lets Yosys map adder4 and parity8 onto them with its default `abc -liberty` script. ABC gets the input drive of inv_x1, the output load and a delay target of 1 ps through `-constr` and `-D`, and OpenSTA times the result with the same drive and load. Each mapped design must equal its source in a SAT proof, and OpenSTA must read it without a warning and report no max slew, max capacitance or max fanout violation.
+
+| run | output load | design | cells | worst arrival |
+|---|---|---|---|---|
+| M2 | 5 fF | adder4 | 18 inv_x1, 26 nand2_x1, 2 nand3_x2 | 0.5574 ns |
+| M2 | 5 fF | parity8 | 8 inv_x1, 15 nand2_x1, 6 nand3_x2 | 0.3545 ns |
+| M3 | 50 fF | adder4 | 1 buf_x1, 17 inv_x1, 1 inv_x8, 26 nand2_x1, 2 nand3_x2 | 0.9042 ns |
+| M3 | 50 fF | parity8 | 1 buf_x1, 8 inv_x1, 15 nand2_x1, 6 nand3_x2 | 0.7112 ns |
+
+The test loads the outputs with 50 fF, where ABC places inv_x8 on `sum[3]` of adder4 and buffers `cout`. In M3, `sum[3]` arrives at 0.6779 ns with inv_x8 and at 0.7945 ns with inv_x1 in its place. The worst path ends at `cout` through buf_x1, which has no larger size. At 5 fF ABC places neither, and in run M1 inv_x8 on the four `sum` outputs of adder4 made its worst path slower at that load, 0.9731 against 0.9279 ns. ABC places no aoi22_x1 in either run.
+
+Without buf_x1, ABC's Liberty mapper stops ("ABC failed with status B" in Yosys), and without nand2_x1 it fails an assertion in `&nf`. Where either cell is missing from the corner's folder, the test therefore requires a row of `signoff/pending` that names it, and then maps with `abc -g NAND,AOI4` onto nand2_x1, or nand3_x2 with one input doubled, aoi22_x1 and inv_x1. A missing cell that no row names fails the test.
+
+ABC does not keep to `max_capacitance`. In run M4, with 200 fF on the outputs, it placed buf_x1 on every output although its limit is 130 fF, and the test failed on the max capacitance and max slew violations that OpenSTA reported. Our set has no larger buffer, so loads above 130 fF are out of the mapping test's reach.
 
 ## Grid and refinement
 
@@ -97,23 +131,27 @@ Refinement starts from each twin's 7 by 7 index. Each round simulates the index,
 | R1 | nand3_x2 | 679 | 659 | 3.36 | none needed | 10 by 10 |
 | R2 | aoi22_x1 | 3025 | 2511 | 3.40 | none | 10 by 10 |
 | R3 | inv_x8 | 207 | 274 | 6.13 | one, adding the load 476 fF | 10 by 11 |
+| R4 | nand2_x1 | 477 | 473 | 3.77 | none | 10 by 10 |
+| R4 | buf_x1 | 99 | 52 | 1.88 | none | 10 by 10 |
 
 After its budget, inv_x8 still missed the specification's limit by 1.10 times on `cell_fall` between the loads of 290 and 1036 fF at the slowest slew. R2 gave inv_x8 the same rounds and the same grid before the change of its step limit. aoi22_x1 keeps the twin's largest load of 88.8 fF, and inv_x8 the twin's 1036 fF.
 
-The refinement tolerance is not met within the budget, and `signoff/pending` holds this as `miss:refinement:tolerance`. Run G4, the last full check, repeated the sweeps and centres on the committed grids and judged every probe of every written table on its own, the conditional and default groups of aoi22_x1 included.
+The refinement tolerance is not met within the budget, and `signoff/pending` holds this as `miss:refinement:tolerance`. Runs G4 and G5, the last full checks of each cell, repeated the sweeps and centres on the committed grids and judged every probe of every written table on its own, the conditional and default groups of aoi22_x1 included. The decks of the first four cells have not changed since G4, as their digests in `cells/probes.toml` show.
 
-| cell | table probes | over 1 % and 0.5 ps | worst, in allowed errors | largest share of the specification's limit |
-|---|---|---|---|---|
-| inv_x1 | 972 | 211 | 4.08 | 0.82 |
-| nand3_x2 | 2916 | 401 | 3.28 | 0.67 |
-| inv_x8 | 1044 | 248 | 4.24 | 0.85 |
-| aoi22_x1 | 15552 | 1605 | 3.27 | 0.65 |
+| run | cell | table probes | over 1 % and 0.5 ps | worst, in allowed errors | largest share of the specification's limit |
+|---|---|---|---|---|---|
+| G4 | inv_x1 | 972 | 211 | 4.08 | 0.82 |
+| G4 | nand3_x2 | 2916 | 401 | 3.28 | 0.67 |
+| G4 | inv_x8 | 1044 | 248 | 4.24 | 0.85 |
+| G4 | aoi22_x1 | 15552 | 1605 | 3.27 | 0.65 |
+| G5 | nand2_x1 | 1944 | 318 | 3.70 | 0.74 |
+| G5 | buf_x1 | 972 | 48 | 1.87 | 0.37 |
 
-The worst probes of nand3_x2 lie on the load sweeps between 92 and 260 fF, where cell_rise bends by 3.3 percent. Those of inv_x1 are cell centres between 0.65 and 1.5 ns of slew and 25 and 68 fF of load. The worst of inv_x8 is the `cell_fall` centre at 202 ps and 59 fF, and that of aoi22_x1 the B1 `cell_fall` centre at 863 ps and 26.6 fF in the state A2 and B2 high.
+The worst probes of nand3_x2 lie on the load sweeps between 92 and 260 fF, where cell_rise bends by 3.3 percent. Those of inv_x1 are cell centres between 0.65 and 1.5 ns of slew and 25 and 68 fF of load. The worst of inv_x8 is the `cell_fall` centre at 202 ps and 59 fF, and that of aoi22_x1 the B1 `cell_fall` centre at 863 ps and 26.6 fF in the state A2 and B2 high. The worst of nand2_x1 is the A `cell_fall` centre at 863 ps and 43.7 fF, and that of buf_x1 the `cell_fall` centre at 87.8 ps and 0.69 fF.
 
 ### Probe sample
 
-G4 also wrote `cells/probes.toml`. Per table it holds the four probes of largest share of the specification's limit and the centre of the last slew and load interval, with the index it was drawn on and the digest of the cell's netlist, deck templates, model files and rendered decks. CI simulates this sample afresh with `huceff char --check-probes` and judges it through the table lookup. In runs P8 and CI2 each cell's largest share was the one G4 had seen.
+G4 also wrote `cells/probes.toml`, and G5 added the entries of nand2_x1 and buf_x1. Per table it holds the four probes of largest share of the specification's limit and the centre of the last slew and load interval, with the index it was drawn on and the digest of the cell's netlist, deck templates, model files and rendered decks. CI simulates this sample afresh with `huceff char --check-probes` and judges it through the table lookup. In runs P8 and CI2 each cell's largest share was the one G4 had seen, and in P9 each of the six cells had the share of its full check.
 
 | cell | tables | probes | points simulated | largest share |
 |---|---|---|---|---|
@@ -121,12 +159,14 @@ G4 also wrote `cells/probes.toml`. Per table it holds the four probes of largest
 | nand3_x2 | 12 | 51 | 45 | 0.667 |
 | inv_x8 | 4 | 20 | 15 | 0.847 |
 | aoi22_x1 | 64 | 320 | 238 | 0.654 |
+| nand2_x1 | 8 | 36 | 32 | 0.739 |
+| buf_x1 | 4 | 20 | 18 | 0.374 |
 
 The probe check took 66.5 s on two workers in CI2, against our own budget of 3 minutes for that step, and 32.1 s on eight in P8. The full check G4 took 611.3 s on four workers, and CI0 spent 1293.9 s on it on two.
 
 ## Time step study
 
-Runs T1 and T2 repeated the cells with the time step limit halved and were compared with the results of the main run on the same index points.
+Runs T1, T2 and T3 repeated the cells with the time step limit halved and were compared with the results of the main run on the same index points.
 
 | run | cell | values compared | largest change | where |
 |---|---|---|---|---|
@@ -134,8 +174,12 @@ Runs T1 and T2 repeated the cells with the time step limit halved and were compa
 | T1 | nand3_x2 | 1200 | 0.098 % | C-Y rise delay at 10 ps and 91.7 fF |
 | T2 | inv_x8 | 440 | 0.1002 % | A-Y fall delay at 651 ps and 0.5 fF, 3.862 against 3.858 ps |
 | T2 | aoi22_x1 | 4800 | 0.058 % | A1-Y fall delay when A2 high and B1 B2 low, at 23 ps and 0.5 fF |
+| T3 | nand2_x1 | 800 | 0.046 % | B-Y rise delay at 10 ps and 167 fF |
+| T3 | buf_x1 | 400 | 0.151 % | A-X rise slew at 122 ps and 0.5 fF, 13.066 against 13.047 ps |
 
 The change of inv_x8 lies at our own bound of 0.1 percent, on a delay of 3.9 ps at the slowest slew and the smallest load, and `signoff/pending` holds it as `miss:time-step:inv_x8`. On commit 1ac2109, before the step limit followed the drive, T2 moved the fall slew of inv_x8 at 651 ps and 1036 fF by 0.42 percent. On commit 34dd828, with the estimate divided by half the drive, it moved the fall delay at 23 ps and 1036 fF by 0.12 percent. A coarser step was not studied.
+
+The change of buf_x1 is over our bound, and `signoff/pending` holds it as `miss:time-step:buf_x1`. It lies on the output's rise slew at the smallest loads and slews from 122 to 466 ps. Run X1 simulated one such point, at 202 ps and 0.5 fF, with step limits of 0.226, 0.175, 0.113, 0.0875, 0.05, 0.025 and 0.01 ps. The slew moved between 15.149 and 15.184 ps with no trend towards the finest step, while with reltol 1e-4 it stayed within 15.176 to 15.182 ps at three of those limits. The change is therefore the scatter of ngspice's default reltol of 0.001 rather than an unresolved edge. In run T4 an output edge estimate without the ramp's share gave buf_x1 a finer step at these points, and halving that step moved the same slew by 0.22 percent, so that change was not kept.
 
 ## Decks without reset
 

@@ -12,6 +12,8 @@ A twin group with a `when` is compared with our group of an equivalent `when`, a
 | nand3_x2 | sky130_fd_sc_hd__nand3_2 | 588 | 17.83 % | pass |
 | inv_x8 | sky130_fd_sc_hd__inv_8 | 196 | 24.50 % | pass |
 | aoi22_x1 | sky130_fd_sc_hd__a22oi_1 | 784 | 20.32 % | pass |
+| nand2_x1 | sky130_fd_sc_hd__nand2_1 | 392 | 9.07 % | pass |
+| buf_x1 | sky130_fd_sc_hd__buf_1 | 196 | 18.81 % | pass |
 
 ## Medians per table
 
@@ -53,3 +55,15 @@ A twin group with a `when` is compared with our group of an equivalent `when`, a
 | aoi22_x1 | B2->Y | cell_fall | negative_unate | default | 49 | 16.04 % |
 | aoi22_x1 | B2->Y | rise_transition | negative_unate | default | 49 | 23.94 % |
 | aoi22_x1 | B2->Y | fall_transition | negative_unate | default | 49 | 9.80 % |
+| nand2_x1 | A->Y | cell_rise | negative_unate | default | 49 | 19.00 % |
+| nand2_x1 | A->Y | cell_fall | negative_unate | default | 49 | 4.58 % |
+| nand2_x1 | A->Y | rise_transition | negative_unate | default | 49 | 8.10 % |
+| nand2_x1 | A->Y | fall_transition | negative_unate | default | 49 | 5.27 % |
+| nand2_x1 | B->Y | cell_rise | negative_unate | default | 49 | 18.15 % |
+| nand2_x1 | B->Y | cell_fall | negative_unate | default | 49 | 5.36 % |
+| nand2_x1 | B->Y | rise_transition | negative_unate | default | 49 | 7.33 % |
+| nand2_x1 | B->Y | fall_transition | negative_unate | default | 49 | 5.19 % |
+| buf_x1 | A->X | cell_rise | positive_unate | default | 49 | 21.45 % |
+| buf_x1 | A->X | cell_fall | positive_unate | default | 49 | 28.28 % |
+| buf_x1 | A->X | rise_transition | positive_unate | default | 49 | 16.43 % |
+| buf_x1 | A->X | fall_transition | positive_unate | default | 49 | 12.01 % |
