@@ -69,7 +69,7 @@ std::string replace(std::string text, const std::string& from, const std::string
 
 TEST(CellConfig, ReadsOurCellsInFileOrder) {
     std::vector<CellConfig> cells = read_cell_config(source_dir + "/cells/cells.toml");
-    ASSERT_EQ(cells.size(), 6u);
+    ASSERT_EQ(cells.size(), 8u);
     EXPECT_EQ(cells[0].name, "inv_x1");
     EXPECT_EQ(cells[0].twin, "sky130_fd_sc_hd__inv_1");
     EXPECT_EQ(cells[0].functions.at("Y"), "!A");
@@ -84,6 +84,10 @@ TEST(CellConfig, ReadsOurCellsInFileOrder) {
     EXPECT_EQ(cells[5].name, "buf_x1");
     EXPECT_EQ(cells[5].outputs, std::vector<std::string>{"X"});
     EXPECT_EQ(cells[5].functions.at("X"), "A");
+    EXPECT_EQ(cells[6].name, "mux2_x1");
+    EXPECT_EQ(cells[6].inputs, (std::vector<std::string>{"A0", "A1", "S"}));
+    EXPECT_EQ(cells[7].name, "xor2_x1");
+    EXPECT_EQ(cells[7].functions.at("X"), "A^B");
     for (const auto& cell : cells)
         EXPECT_TRUE(std::filesystem::is_regular_file(cell.netlist)) << cell.netlist;
 }
@@ -330,7 +334,8 @@ TEST(CellDevices, ConnectionChangeIsCaught) {
 
 TEST(Stages, OurCells) {
     std::map<std::string, int> expected = {{"inv_x1", 1}, {"nand3_x2", 1}, {"inv_x8", 1},
-                                           {"aoi22_x1", 1}, {"nand2_x1", 1}, {"buf_x1", 2}};
+                                           {"aoi22_x1", 1}, {"nand2_x1", 1}, {"buf_x1", 2},
+                                           {"mux2_x1", 3}, {"xor2_x1", 2}};
     for (const auto& cell : read_cell_config(source_dir + "/cells/cells.toml")) {
         ASSERT_TRUE(expected.count(cell.name)) << cell.name;
         Subckt subckt = read_subckt(cell.netlist, cell.name);
