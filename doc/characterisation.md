@@ -49,7 +49,7 @@ Each figure below names the run that made it. The runs were made on a machine wi
 | W2 | `huceff twin` with the command line of `reports/twin_tt.md`, on the staged libraries of C5 and C7 | 1 |
 | M2, M3, M4 | `scripts/mapping-test` on the libraries of C5, with the output load of 5 fF (M2), 50 fF (M3) and 200 fF (M4), and for M3 `sta/map_check.tcl` on its adder4 with the inv_x8 changed to inv_x1 | 1 |
 | F0, F1 | `signoff run signoff/huceff_sky130.toml --only faults` after `make` on fresh clones of commits cebf582 (F0) and 4cc5c48 (F1), on cores 4 and 5, with only PATH, PDK_ROOT, PDK, FLOW_HOME and an empty HOME in the environment | 2 |
-| CI0, CI2 | `.ci/run` on fresh clones of commits cebf582 (CI0) and db6559e (CI2), on cores 0 and 1, with the environment of F0 | 2 |
+| CI0, CI2, CI3 | `.ci/run` on fresh clones of commits cebf582 (CI0), db6559e (CI2) and fdfea36 (CI3), on cores 0 and 1, with the environment of F0 | 2 |
 | S1 | the signoff step of CI2, `signoff run signoff/huceff_sky130.toml` | signoff's own |
 
 ## Sign-off
@@ -162,7 +162,7 @@ G4 also wrote `cells/probes.toml`, and G5 added the entries of nand2_x1 and buf_
 | nand2_x1 | 8 | 36 | 32 | 0.739 |
 | buf_x1 | 4 | 20 | 18 | 0.374 |
 
-The probe check took 66.5 s on two workers in CI2, against our own budget of 3 minutes for that step, and 32.1 s on eight in P8. The full check G4 took 611.3 s on four workers, and CI0 spent 1293.9 s on it on two.
+The probe check took 66.5 s on two workers in CI2 and 82.2 s with six cells in CI3, against our own budget of 3 minutes for that step, and 32.1 s on eight in P8. The full check G4 took 611.3 s on four workers, and CI0 spent 1293.9 s on it on two.
 
 ## Time step study
 
@@ -208,12 +208,20 @@ The cost of a point is the time between two result lines of one session. The mod
 | C4 | nand3_x2 | 600 | 0.213 s | 1.005 s | two of 84.9 s and 88.1 s |
 | C4 | inv_x8 | 220 | 0.441 s | 1.516 s | one of 115.3 s |
 | C4 | aoi22_x1 | 2400 | 0.190 s | 0.969 s | four of 151.5 s to 162.2 s |
+| CI3 | inv_x1 | 200 | 0.067 s | 0.317 s | one of 26.6 s |
+| CI3 | nand3_x2 | 600 | 0.237 s | 1.143 s | one of 189.4 s |
+| CI3 | inv_x8 | 220 | 0.511 s | 1.948 s | one of 146.0 s |
+| CI3 | aoi22_x1 | 2400 | 0.238 s | 1.397 s | two of 360.5 s and 363.8 s |
+| CI3 | nand2_x1 | 400 | 0.107 s | 0.333 s | one of 60.3 s |
+| CI3 | buf_x1 | 200 | 0.222 s | 1.722 s | one of 77.3 s |
+| P3 | nand2_x1 | 400 | 0.116 s | 0.371 s | one of 62.8 s |
+| P3 | buf_x1 | 200 | 0.195 s | 1.312 s | one of 62.1 s |
 
 The costs of aoi22_x1 include its 107 points that ran a second time. C4 characterised the four cells in 271.3 s on four workers, and "CI on 2 cores" gives the time on two. The model load took a median of 10.9 s in CI2 and 6.9 s in C4.
 
-The characterisation step of CI has 14 minutes on two cores for the eight cells of the plan. The four cells take 8.2 minutes of it in CI2, so the four cells still to come (mux2_x1, xor2_x1, nand2_x1 and buf_x1) have less than 6 minutes.
+The characterisation step of CI has 14 minutes on two cores for the eight cells of the plan. The six cells take 10.5 minutes of it in CI3, so mux2_x1 and xor2_x1 have 3.5 minutes.
 
-The medians of inv_x8 and aoi22_x1 cost over our own budget of 0.15 s per point, on which the CI time budget rests, and `signoff/pending` holds this as `miss:cost:point-seconds`. The cost model of `huceff char` puts an inv_x8 point at 0.25 s, below its median in every run above, so the estimated wall time of a split can be short for that cell.
+The medians of inv_x8, aoi22_x1 and buf_x1 cost over our own budget of 0.15 s per point, on which the CI time budget rests, and `signoff/pending` holds this as `miss:cost:point-seconds`. The cost model of `huceff char` puts an inv_x8 point at 0.25 s, below its median in every run above, so the estimated wall time of a split can be short for that cell.
 
 ## Fault builds
 
@@ -234,17 +242,17 @@ The gate charge of inv_x1 over one swing can be estimated from the model cards o
 
 ## CI on 2 cores
 
-CI0 and CI2 ran `.ci/run` on fresh clones limited to two cores, with an empty home folder so that ccache started empty. Both passed with `SIGNOFF PASS`. During CI0 other runs of this revision used the other cores, and during CI2 the machine was quieter.
+CI0, CI2 and CI3 ran `.ci/run` on fresh clones limited to two cores, with an empty home folder so that ccache started empty. All three passed with `SIGNOFF PASS`. During CI0 and CI3 other runs used the other cores, and during CI2 the machine was quieter. CI3 characterised six cells where the others characterised four.
 
-| step | CI0 | CI2 |
-|---|---|---|
-| install-deps, require-tools, configure | 7.7 s | 1.5 s |
-| build (ccache empty) | 251.3 s | 327.8 s |
-| unit-tests | 23.1 s | 67.7 s |
-| characterise, four cells | 468.4 s | 494.9 s |
-| grid check | 1293.9 s (refinement-check, every probe) | 66.5 s (probe-check, the sample) |
-| twin and mapping | 1.3 s | 1.9 s |
-| signoff | 267.9 s (faults 261 s) | 27.4 s (faults 20 s) |
-| total | 38.6 minutes | 16.5 minutes |
+| step | CI0 | CI2 | CI3 |
+|---|---|---|---|
+| install-deps, require-tools, configure | 7.7 s | 1.5 s | 1.2 s |
+| build (ccache empty) | 251.3 s | 327.8 s | 273.1 s |
+| unit-tests | 23.1 s | 67.7 s | 75.2 s |
+| characterise | 468.4 s | 494.9 s | 627.9 s |
+| grid check | 1293.9 s (refinement-check, every probe) | 66.5 s (probe-check, the sample) | 82.2 s (probe-check, the sample) |
+| twin and mapping | 1.3 s | 1.9 s | 2.2 s |
+| signoff | 267.9 s (faults 261 s) | 27.4 s (faults 20 s) | 32.9 s (faults 22 s) |
+| total | 38.6 minutes | 16.5 minutes | 18.3 minutes |
 
 The build and the unit tests grew with this revision's sources and the reader's check of every Liberty file of the kits and the flow. Both runs stay inside the 60 minutes of the CI limit.
