@@ -7,6 +7,7 @@
 #include <gtest/gtest.h>
 
 #include <filesystem>
+#include <map>
 #include <unistd.h>
 
 using namespace huceff::characterise;
@@ -294,6 +295,56 @@ TEST(CellLibrary, CapacitanceLargestOverSideStates) {
         ASSERT_TRUE(input->rise_capacitance && input->fall_capacitance);
         EXPECT_NEAR(*input->rise_capacitance, 0.003, 1e-12) << larger;
         EXPECT_NEAR(*input->fall_capacitance, 0.004, 1e-12) << larger;
+    }
+}
+
+// The default group of A to X is non-unate. State 0 (!B) raises the output on a rising input and
+// state 1 (B) on a falling one. At the small slew one state is slower, at the large slew the
+// other, so each entry of cell_rise and rise_transition names the input edge it came from.
+TEST(CellLibrary, NonUnateDefaultGroupTakesTheSlowerInputEdge) {
+    DeckSetup setup = two_state_setup();
+    for (int slower_at_small_slew : {0, 1}) {
+        Results results = two_state_results(setup);
+        auto value = [&](int state, double slew, double load) {
+            bool slower = (slew < 0.3) == (state == slower_at_small_slew);
+            return Result{(slower ? 0.3 : 0.2) + state * 0.001 + load, (slower ? 0.07 : 0.09) + state * 0.001 + load,
+                          -1e-14, 0};
+        };
+        for (int state : {0, 1})
+            for (double slew : small_grid.slews)
+                for (double load : small_grid.loads) {
+                    Result result = value(state, slew, load);
+                    result.input_charge = results[Point{"A", "X", "rise", state, slew, load}.key()].input_charge;
+                    results[Point{"A", "X", "rise", state, slew, load}.key()] = result;
+                }
+
+        liberty::Library library = build_cell_library(setup, small_grid, results, 1.25, "sky130_fd_sc_hd__xor2_1");
+        const liberty::Pin* output = library.cells.front().find_pin("X");
+        ASSERT_NE(output, nullptr);
+        std::map<std::string, const liberty::TimingGroup*> groups;
+        for (const auto& group : output->timing)
+            if (group.related_pin == "A") groups[group.when] = &group;
+        ASSERT_EQ(groups.size(), 3u);
+        EXPECT_EQ(groups.at("")->timing_sense, "non_unate");
+        EXPECT_EQ(groups.at("!B")->timing_sense, "positive_unate");
+        EXPECT_EQ(groups.at("B")->timing_sense, "negative_unate");
+
+        // Each entry from the slower state's input edge: rising where state 0 is slower, falling where state 1 is
+        const auto& delay = table_of(*groups.at(""), "cell_rise");
+        const auto& slew = table_of(*groups.at(""), "rise_transition");
+        size_t n = 0;
+        for (double s : small_grid.slews)
+            for (double l : small_grid.loads) {
+                int slower = s < 0.3 ? slower_at_small_slew : 1 - slower_at_small_slew;
+                std::string input_edge = slower == 0 ? "rising A" : "falling A";
+                EXPECT_DOUBLE_EQ(delay.values[n], value(slower, s, l).delay) << input_edge << " at " << s << " " << l;
+                EXPECT_DOUBLE_EQ(slew.values[n], value(1 - slower, s, l).slew) << "slew at " << s << " " << l;
+                ++n;
+            }
+
+        // The conditional groups keep their own edge
+        EXPECT_DOUBLE_EQ(table_of(*groups.at("!B"), "cell_rise").values[0], value(0, 0.1, 0.001).delay);
+        EXPECT_DOUBLE_EQ(table_of(*groups.at("B"), "cell_rise").values[0], value(1, 0.1, 0.001).delay);
     }
 }
 
