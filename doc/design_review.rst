@@ -374,10 +374,13 @@ adding nand2_x1 and buf_x1.
        or fails an assertion, so a cell left out and listed would fail CI on ABC and
        not on the listed miss.
      - medium
-     - Where either is missing, the mapping test requires a pending row naming it
-       and maps with ``abc -g`` over the gates present, and an unlisted missing cell
-       fails.
-     - ``ScriptMapping.ListedMissingBufferMapsWithGatesOntoNand2``,
+     - Where either is missing, the mapping test requires a pending row that leaves it
+       out at the corner, ``plan:cells:CELL`` or the ``liberty`` row of a cell whose
+       model misses, and maps with ``abc -g`` over the gates present. An unlisted
+       missing cell fails, and so does one named only by a row of another check.
+     - ``Pending.AbsenceKeyFromPlanOrLibertyRow``,
+       ``PendingCommand.AbsentNamesTheRowThatLeavesTheCellOut``,
+       ``ScriptMapping.ListedMissingBufferMapsWithGatesOntoNand2``,
        ``ScriptMapping.ListedMissingNand2MapsWithGatesOntoNand3``,
        ``ScriptMapping.BothListedMissingMapWithGatesOntoTheFourCells``,
        ``ScriptMapping.UnlistedMissingBufferFails``,

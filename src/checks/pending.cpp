@@ -92,15 +92,28 @@ std::vector<PendingRow> read_pending(const std::string& path) {
     return rows;
 }
 
+namespace {
+
+bool leaves_out(const PendingRow& row, const std::string& library, const std::string& cell, const std::string& corner) {
+    auto parts = split_key(row.key);
+    return matches(parts.name, library) && parts.check == "liberty" && !parts.item.empty() &&
+           matches(parts.item, cell + "/" + corner + "/present");
+}
+
+}  // namespace
+
 bool lists_cell_absent(const std::vector<PendingRow>& rows, const std::string& library, const std::string& cell,
                        const std::string& corner) {
-    for (const auto& row : rows) {
-        auto parts = split_key(row.key);
-        if (!matches(parts.name, library)) continue;
-        if (parts.check == "liberty" && !parts.item.empty() && matches(parts.item, cell + "/" + corner + "/present"))
-            return true;
-    }
+    for (const auto& row : rows)
+        if (leaves_out(row, library, cell, corner)) return true;
     return false;
+}
+
+std::string absence_key(const std::vector<PendingRow>& rows, const std::string& library, const std::string& cell,
+                        const std::string& corner) {
+    for (const auto& row : rows)
+        if (row.key == "plan:cells:" + cell || leaves_out(row, library, cell, corner)) return row.key;
+    return "";
 }
 
 std::vector<PendingRow> accuracy_rows(const std::vector<PendingRow>& rows) {

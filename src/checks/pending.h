@@ -20,6 +20,11 @@ std::vector<PendingRow> read_pending(const std::string& path);
 bool lists_cell_absent(const std::vector<PendingRow>& rows, const std::string& library, const std::string& cell,
                        const std::string& corner);
 
+// Key of the first row that leaves the cell out at the corner, either as above or as the plan's
+// plan:cells:CELL of a cell not built yet; empty where no row does
+std::string absence_key(const std::vector<PendingRow>& rows, const std::string& library, const std::string& cell,
+                        const std::string& corner);
+
 // Rows that name an accuracy check, which may never stand in the list whatever their reason
 std::vector<PendingRow> accuracy_rows(const std::vector<PendingRow>& rows);
 

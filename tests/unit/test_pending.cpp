@@ -128,6 +128,19 @@ TEST(Pending, CellAbsentOnlyForThatCellAndCorner) {
     EXPECT_TRUE(lists_cell_absent(several, library, "inv_x1", "tt_025C_1v80"));
 }
 
+TEST(Pending, AbsenceKeyFromPlanOrLibertyRow) {
+    std::vector<PendingRow> rows = {row("miss:time-step:buf_x1"), row("plan:cells:buf_x1"),
+                                    row("huceff_sky130:liberty:nand2_x1/tt_025C_1v80/present")};
+    EXPECT_EQ(absence_key(rows, library, "buf_x1", "tt_025C_1v80"), "plan:cells:buf_x1");
+    EXPECT_EQ(absence_key(rows, library, "nand2_x1", "tt_025C_1v80"), "huceff_sky130:liberty:nand2_x1/tt_025C_1v80/present");
+    EXPECT_EQ(absence_key(rows, library, "nand2_x1", "ss_100C_1v60"), "");
+
+    // A row of another check, a longer name or a plan row of another part leaves nothing out
+    for (const char* key : {"miss:time-step:buf_x1", "miss:mapping:buf_x1", "plan:cells:buf_x10", "plan:cells:buf_x1/x",
+                            "plan:power:buf_x1", "huceff_sky130:arcs:buf_x1/tt_025C_1v80/present"})
+        EXPECT_EQ(absence_key({row(key)}, library, "buf_x1", "tt_025C_1v80"), "") << key;
+}
+
 TEST(Pending, CellAbsentThroughStars) {
     for (const char* key : {"huceff_*:liberty:nand3_x2/tt_025C_1v80/present",
                             "*:liberty:nand3_x2/tt_025C_1v80/present",
@@ -249,4 +262,28 @@ TEST(PendingCommand, MissingFileFails) {
     const CommandResult result = huceff_pending("no_such_file");
     EXPECT_NE(result.status, 0) << result.output;
     EXPECT_TRUE(has(result, cases + "/no_such_file")) << result.output;
+}
+
+TEST(PendingCommand, AbsentNamesTheRowThatLeavesTheCellOut) {
+    auto absent = [](const std::string& cell, const std::string& corner) {
+        return run_command(quoted(HUCEFF_COMMAND) + " pending " + quoted(cases + "/allowed") + " --absent " + cell +
+                           " --corner " + corner);
+    };
+    const CommandResult listed = absent("nand3_x2", "tt_025C_1v80");
+    EXPECT_EQ(listed.status, 0) << listed.output;
+    EXPECT_EQ(listed.output, "listed huceff_sky130:liberty:nand3_x2/tt_025C_1v80/present\n");
+
+    const CommandResult starred = absent("inv_x1", "ss_100C_1v60");
+    EXPECT_EQ(starred.output, "listed huceff_*:liberty:*/ss_100C_1v60/present\n");
+
+    const CommandResult other = absent("inv_x1", "tt_025C_1v80");
+    EXPECT_EQ(other.status, 0) << other.output;
+    EXPECT_EQ(other.output, "not listed\n");
+
+    const CommandResult no_corner =
+        run_command(quoted(HUCEFF_COMMAND) + " pending " + quoted(cases + "/allowed") + " --absent inv_x1");
+    EXPECT_NE(no_corner.status, 0) << no_corner.output;
+    const CommandResult garbled = run_command(quoted(HUCEFF_COMMAND) + " pending " + quoted(cases + "/star_check") +
+                                              " --absent inv_x1 --corner tt_025C_1v80");
+    EXPECT_NE(garbled.status, 0) << garbled.output;
 }

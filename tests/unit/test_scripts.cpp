@@ -520,8 +520,10 @@ TEST_F(ScriptMapping, ListedMissingBufferMapsWithGatesOntoNand2) {
 }
 
 TEST_F(ScriptMapping, ListedMissingNand2MapsWithGatesOntoNand3) {
-    const CommandResult result = map_without("nand2_x1", "miss:mapping:nand2_x1  Left out of this corner.\n");
-    expect_gate_mapping(result, "nand2_x1 is missing and listed as miss:mapping:nand2_x1", "20 inv_x1, 28 nand3_x2");
+    const CommandResult result =
+        map_without("nand2_x1", "huceff_sky130:liberty:nand2_x1/*/present  Left out of this corner.\n");
+    expect_gate_mapping(result, "nand2_x1 is missing and listed as huceff_sky130:liberty:nand2_x1/*/present",
+                        "20 inv_x1, 28 nand3_x2");
 }
 
 TEST_F(ScriptMapping, BothListedMissingMapWithGatesOntoTheFourCells) {
@@ -538,16 +540,17 @@ TEST_F(ScriptMapping, BothListedMissingMapWithGatesOntoTheFourCells) {
     EXPECT_NE(result.output.find("mapping-test: PASS (2 designs)"), std::string::npos) << result.output;
 }
 
-// A longer cell name, a comment and a reason that name buf_x1 do not list it
+// A longer cell name, a comment, a reason and a row of another check that name buf_x1 do not list it
 TEST_F(ScriptMapping, UnlistedMissingBufferFails) {
     copy_libraries(four_cells);
     write_file(pending(), "plan:cells:nand2_x1  Not built yet.\n"
                           "# plan:cells:buf_x1  Not built yet.\n"
                           "miss:mapping:buf_x10  Another cell.\n"
+                          "miss:time-step:buf_x1  A figure of the cell, which leaves it in.\n"
                           "plan:cells:mux2_x1  Not built yet, unlike buf_x1.\n");
     const CommandResult result = map(libraries_.path());
     EXPECT_NE(result.status, 0);
-    EXPECT_NE(result.output.find("buf_x1.lib is missing and no key of " + pending().string() + " names buf_x1\n"),
+    EXPECT_NE(result.output.find("buf_x1.lib is missing and no row of " + pending().string() + " leaves buf_x1 out at "),
               std::string::npos)
         << result.output;
     EXPECT_NE(result.output.find("FAIL: missing cells are not in the pending list"), std::string::npos) << result.output;

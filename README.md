@@ -83,7 +83,7 @@ The grids in `cells/grids.toml` come from `huceff char --refine`, which starts f
 
 Each run writes its Liberty to `build/lib/<corner>/<cell>.lib` and keeps the ngspice decks and logs in `build/char/<corner>/<cell>/`. Numbers are written at six significant digits, as in the kit's Liberty, and the grid's index values carry no more digits than that, so the written index is the simulated one. Each output pin has `max_capacitance` at the largest load characterised, and every pin has `max_transition` at the largest slew of the index. An arc with several side states, as in aoi22_x1, has one `timing` group per state with `when` and `sdf_cond`, and a default group without `when` that holds the largest delay and slew over the states at each table point.
 
-The mapping test merges the written cells of a corner into `build/lib/<corner>/merged/huceff_<corner>.lib` with `huceff merge`, as flows merge their libraries for Yosys. ABC's Liberty mapper needs nand2_x1 and buf_x1. Where either is missing from a corner's folder and a row of `signoff/pending` names it, the test maps with `abc -g` over the gates present instead, and otherwise it fails. Signoff does not read the merged file. Short reports (medians, histograms, findings) go to `reports/`, and the mapped designs with their Yosys and OpenSTA logs go to `build/mapping/`.
+The mapping test merges the written cells of a corner into `build/lib/<corner>/merged/huceff_<corner>.lib` with `huceff merge`, as flows merge their libraries for Yosys. ABC's Liberty mapper needs nand2_x1 and buf_x1. Where either is missing from a corner's folder and a row of `signoff/pending` leaves it out (`plan:cells:CELL`, or `huceff_sky130:liberty:CELL/CORNER/present` for a cell whose model misses), the test maps with `abc -g` over the gates present instead, and otherwise it fails. `huceff pending --absent CELL --corner CORNER` names such a row. Signoff does not read the merged file. Short reports (medians, histograms, findings) go to `reports/`, and the mapped designs with their Yosys and OpenSTA logs go to `build/mapping/`.
 
 The characterisation results and the runs that produced them are described in `doc/characterisation.md`.
 

@@ -117,7 +117,7 @@ Every cell passes the specification's 25 percent. Our rise delays are the furthe
 
 The test loads the outputs with 50 fF, where ABC places inv_x8 on `sum[3]` of adder4 and buffers `cout`. In M3, `sum[3]` arrives at 0.6779 ns with inv_x8 and at 0.7945 ns with inv_x1 in its place. The worst path ends at `cout` through buf_x1, which has no larger size. At 5 fF ABC places neither, and in run M1 inv_x8 on the four `sum` outputs of adder4 made its worst path slower at that load, 0.9731 against 0.9279 ns. ABC places no aoi22_x1 in either run.
 
-Without buf_x1, ABC's Liberty mapper stops ("ABC failed with status B" in Yosys), and without nand2_x1 it fails an assertion in `&nf`. Where either cell is missing from the corner's folder, the test therefore requires a row of `signoff/pending` that names it, and then maps with `abc -g NAND,AOI4` onto nand2_x1, or nand3_x2 with one input doubled, aoi22_x1 and inv_x1. A missing cell that no row names fails the test.
+Without buf_x1, ABC's Liberty mapper stops ("ABC failed with status B" in Yosys), and without nand2_x1 it fails an assertion in `&nf`. Where either cell is missing from the corner's folder, the test therefore requires a row of `signoff/pending` that leaves it out at that corner, and then maps with `abc -g NAND,AOI4` onto nand2_x1, or nand3_x2 with one input doubled, aoi22_x1 and inv_x1. A missing cell that no row leaves out fails the test, and a row of another check, such as `miss:time-step:buf_x1`, does not leave a cell out.
 
 ABC does not keep to `max_capacitance`. In run M4, with 200 fF on the outputs, it placed buf_x1 on every output although its limit is 130 fF, and the test failed on the max capacitance and max slew violations that OpenSTA reported. Our set has no larger buffer, so loads above 130 fF are out of the mapping test's reach.
 
