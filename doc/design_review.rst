@@ -6,8 +6,8 @@ the fix or the reason for none, and the test or run that covers it. A part that 
 built yet names the row of ``signoff/pending`` that holds it. The rows R1 to R12 and C1
 to C4 are cases worked through the plan before the design, L1 to L5 came from building
 the table lookup, F1 to F6 from the review of the first cells, N1 to N4 from building
-inv_x8 and aoi22_x1, V1 onwards from the review of the four cells, and K1 onwards from
-adding nand2_x1 and buf_x1.
+inv_x8 and aoi22_x1, V1 onwards from the review of the four cells, K1 onwards from adding
+nand2_x1 and buf_x1, and U1 onwards from adding mux2_x1 and xor2_x1.
 
 .. list-table::
    :header-rows: 1
@@ -54,10 +54,11 @@ adding nand2_x1 and buf_x1.
        ``Staging/DefaultGroup.LargestDelayAndSlewPerPoint`` (the larger delay and slew in
        either state, and each from a different state),
        ``DefaultGroupInput.MissingPointOfEitherStateThrows`` and
-       ``WrittenValue.LargestOfTwoStatesInBothOrders``. aoi22_x1 is written with its
-       conditional groups and passes signoff's ``arcs`` items (run S1 of the
-       characterisation results). xor2_x1, mux2_x1 and the path cases are not built yet
-       (``plan:cells:xor2_x1``, ``plan:cells:mux2_x1``, ``plan:paths:cases``).
+       ``WrittenValue.LargestOfTwoStatesInBothOrders``, and the non-unate default group
+       in ``CellLibrary.NonUnateDefaultGroupTakesTheSlowerInputEdge``. aoi22_x1, mux2_x1
+       and xor2_x1 are written with their conditional groups and pass signoff's ``arcs``
+       items (runs S1 and S3 of the characterisation results). The path cases are not
+       built yet (``plan:paths:cases``).
    * - R4
      - Two side states of xor2_x1 cross between index points. Each is nearly linear, so
        per-state sweeps add no point, and the written maximum misses by 6.8 percent.
@@ -406,3 +407,13 @@ adding nand2_x1 and buf_x1.
      - ``ScriptMapping.DesignRuleViolationFails``,
        ``ScriptMapping.MissingDesignRuleSectionFails``, and run M4, which failed on
        these violations.
+   * - U1
+     - The default group of a non-unate arc could take its tables from one input edge
+       only, or from the state listed first, and so miss the slower edge that raises
+       or lowers the output.
+     - high
+     - The default group holds, per entry, the larger value over the states, each
+       state simulated with its own input edge, and carries ``non_unate``.
+     - ``CellLibrary.NonUnateDefaultGroupTakesTheSlowerInputEdge`` (the slower state
+       at one slew, the other at the next, in both orders), ``Deck.SideStatesOfXor``,
+       and signoff's ``arcs`` items of mux2_x1 S and xor2_x1 A and B in run S3.

@@ -297,6 +297,8 @@ namespace {
 
 const std::vector<std::string> four_cells = {"aoi22_x1", "inv_x1", "inv_x8", "nand3_x2"};
 const std::vector<std::string> six_cells = {"aoi22_x1", "buf_x1", "inv_x1", "inv_x8", "nand2_x1", "nand3_x2"};
+const std::vector<std::string> eight_cells = {"aoi22_x1", "buf_x1",   "inv_x1",  "inv_x8",
+                                              "mux2_x1",  "nand2_x1", "nand3_x2", "xor2_x1"};
 
 }  // namespace
 
@@ -351,7 +353,7 @@ protected:
             << result.output;
         EXPECT_NE(result.output.find("mapping-test: adder4: mapped to " + adder4_cells + "\n"), std::string::npos)
             << result.output;
-        EXPECT_NE(result.output.find("mapping-test: PASS (2 designs)"), std::string::npos) << result.output;
+        EXPECT_NE(result.output.find("mapping-test: PASS (3 designs)"), std::string::npos) << result.output;
     }
 
     // The four committed libraries, with nand2_x1 and buf_x1 listed as not built
@@ -426,7 +428,8 @@ TEST_F(ScriptMapping, MissingHuceffFails) {
     EXPECT_NE(result.output.find("/nonexistent/huceff not found"), std::string::npos) << result.output;
 }
 
-// The pending list is absent, which does not matter while no mapping cell is missing
+// Six of the committed libraries, without xor2_x1 and mux2_x1, where ABC places inv_x8 on an
+// output of adder4. The pending list is absent, which does not matter while no mapping cell is missing.
 TEST_F(ScriptMapping, CommittedLibrariesMergeMapAndPass) {
     copy_libraries(six_cells);
     const CommandResult result = map(libraries_.path());
@@ -443,9 +446,11 @@ TEST_F(ScriptMapping, CommittedLibrariesMergeMapAndPass) {
     EXPECT_NE(result.output.find("mapping-test: parity8: mapped to 1 buf_x1, 8 inv_x1, 15 nand2_x1, 6 nand3_x2\n"),
               std::string::npos)
         << result.output;
+    EXPECT_NE(result.output.find("mapping-test: select4: mapped to 4 buf_x1, 1 inv_x1, 12 nand2_x1\n"), std::string::npos)
+        << result.output;
     EXPECT_NE(result.output.find("mapping-test: adder4: worst path arrives at "), std::string::npos) << result.output;
     EXPECT_NE(result.output.find("mapping-test: parity8: worst path arrives at "), std::string::npos) << result.output;
-    EXPECT_NE(result.output.find("mapping-test: PASS (2 designs)"), std::string::npos) << result.output;
+    EXPECT_NE(result.output.find("mapping-test: PASS (3 designs)"), std::string::npos) << result.output;
 
     std::ifstream file(merged());
     std::string text((std::istreambuf_iterator<char>(file)), std::istreambuf_iterator<char>());
@@ -490,6 +495,18 @@ TEST_F(ScriptMapping, MissingDesignRuleSectionFails) {
     EXPECT_NE(result.output.find("mapping-test: adder4: OpenSTA printed no design rule section"), std::string::npos)
         << result.output;
     EXPECT_EQ(result.output.find("PASS"), std::string::npos) << result.output;
+}
+
+// With xor2_x1 and mux2_x1, ABC maps the parity tree onto the one and the select onto the other
+TEST_F(ScriptMapping, EightCellsMapParityOntoXorAndSelectOntoMux) {
+    copy_libraries(eight_cells);
+    const CommandResult result = map(libraries_.path());
+    ASSERT_EQ(result.status, 0) << result.output;
+    EXPECT_NE(result.output.find("mapping-test: merged 8 libraries"), std::string::npos) << result.output;
+    for (const char* line : {"mapping-test: adder4: mapped to 5 buf_x1, 12 nand2_x1, 8 xor2_x1\n",
+                             "mapping-test: parity8: mapped to 1 buf_x1, 7 xor2_x1\n",
+                             "mapping-test: select4: mapped to 4 buf_x1, 4 mux2_x1\n", "mapping-test: PASS (3 designs)"})
+        EXPECT_NE(result.output.find(line), std::string::npos) << line << "\n" << result.output;
 }
 
 // ABC does not fail when it cannot find the driving cell, it only says so
@@ -537,7 +554,7 @@ TEST_F(ScriptMapping, BothListedMissingMapWithGatesOntoTheFourCells) {
         << result.output;
     EXPECT_NE(result.output.find("mapping-test: merged 4 libraries"), std::string::npos) << result.output;
     EXPECT_NE(result.output.find("mapping-test: parity8: mapped to 2 aoi22_x1, "), std::string::npos) << result.output;
-    EXPECT_NE(result.output.find("mapping-test: PASS (2 designs)"), std::string::npos) << result.output;
+    EXPECT_NE(result.output.find("mapping-test: PASS (3 designs)"), std::string::npos) << result.output;
 }
 
 // A longer cell name, a comment, a reason and a row of another check that name buf_x1 do not list it

@@ -4,13 +4,13 @@
 
 `huceff char` simulates each cell of `cells/cells.toml` at the corner tt_025C_1v80 with ngspice and the kit's combined models (section `tt`). The thresholds, the slew derate, the units and the operating conditions come from the header of the kit's Liberty for that corner, so delays run from 50 to 50 percent and slews from 20 to 80 percent with a derate of 1. The input is a straight full-swing ramp of slew / 0.6, and the load is an ideal capacitor on the output.
 
-The arcs and their side states are derived from each cell's function. inv_x1, inv_x8, nand3_x2, nand2_x1 and buf_x1 have one side state per arc, so each of their arcs is one `timing` group without `when`. Each arc of aoi22_x1 has three side states (for A1 to Y, A2 high and B1 B2 at 00, 01 or 10). Each state gets a conditional group with `when` in Liberty syntax, `sdf_cond` in Verilog syntax and the state's `timing_sense`, and beside them a default group without `when` holds, per table point, the largest delay and the largest slew over the states. The points of a cell are run in chunks, one ngspice session per chunk on one thread, and every result line carries a key of arc, output edge, side state, slew and load. The plot of each point is destroyed once its line is printed.
+The arcs and their side states are derived from each cell's function. inv_x1, inv_x8, nand3_x2, nand2_x1 and buf_x1 have one side state per arc, so each of their arcs is one `timing` group without `when`. Each arc of aoi22_x1 has three side states (for A1 to Y, A2 high and B1 B2 at 00, 01 or 10), and each arc of mux2_x1 and xor2_x1 has two. Each state gets a conditional group with `when` in Liberty syntax, `sdf_cond` in Verilog syntax and the state's `timing_sense`, and beside them a default group without `when` holds, per table point, the largest delay and the largest slew over the states. A0 and A1 of mux2_x1 are positive in both their states. S of mux2_x1 is positive with A0 low and A1 high and negative the other way round, and A of xor2_x1 is positive with B low and negative with B high, and B likewise. Their default groups are `non_unate`, and each entry of `cell_rise` is then the larger of the two input edges that raise the output, each simulated in its own state. The points of a cell are run in chunks, one ngspice session per chunk on one thread, and every result line carries a key of arc, output edge, side state, slew and load. The plot of each point is destroyed once its line is printed.
 
 Each point sets the pwl of every input source and the value of the load capacitor with `alter`, and its `tran` computes a fresh operating point from them, so the points need no `reset`. A held side input's pwl starts at its level. The ramp's end is written with twelve digits, so that the ramp is exactly the index slew over 0.6.
 
 Each point's time step limit is 1/200 of an estimate of its output edge. The estimate takes 12 kOhm times the load and 2 fF, plus 5 percent of the ramp and 5 ps. A cell stronger than x2 divides the 12 kOhm by its drive, which gives inv_x8 1.5 kOhm. The stop time is the ramp, three such output times and 0.25 ns.
 
-buf_x1 has two stages. We count the stages of every cell from its netlist, over groups of devices joined by drain or source, and a stage lies one deeper than the deepest stage among its gates. Each internal stage adds an edge estimate of 12 kOhm times 4 fF, for the node's own diffusion and the next stage's gates, plus the same share of the ramp and 5 ps. The step follows the faster of the output and internal edges, and the stop time adds three internal times of 48 ps per internal stage. At the fastest slew and a load of 0.2 pF, buf_x1's internal node a_n falls from 80 to 20 percent in 10.5 ps and rises in 19.9 ps, about 39 and 74 steps of the 0.269 ps limit, where one stage's estimate would give a step of 12 ps (`Sessions.StepCoversTheInternalEdgeOfTwoStages`). The output can only settle within 1 percent of its rail once the internal node has switched, so the settle check at the stop time covers both stages.
+buf_x1 and xor2_x1 have two stages and mux2_x1 three, from S through its select inverter. We count the stages of every cell from its netlist, over groups of devices joined by drain or source, and a stage lies one deeper than the deepest stage among its gates. Each internal stage adds an edge estimate of 12 kOhm times 4 fF, for the node's own diffusion and the next stage's gates, plus the same share of the ramp and 5 ps. The step follows the faster of the output and internal edges, and the stop time adds three internal times of 48 ps per internal stage. At the fastest slew and a load of 0.2 pF, buf_x1's internal node a_n falls from 80 to 20 percent in 10.5 ps and rises in 19.9 ps, about 39 and 74 steps of the 0.269 ps limit, where one stage's estimate would give a step of 12 ps (`Sessions.StepCoversTheInternalEdgeOfTwoStages`). The output can only settle within 1 percent of its rail once the internal node has switched, so the settle check at the stop time covers both stages.
 
 Input capacitance is the charge drawn from the driving source over the whole transient divided by vdd, at the middle slew of the index and the smallest load, taken as the largest over the arcs and states of that pin for each input edge. `capacitance` is the mean of the rise and fall values.
 

@@ -14,6 +14,8 @@ A twin group with a `when` is compared with our group of an equivalent `when`, a
 | aoi22_x1 | sky130_fd_sc_hd__a22oi_1 | 784 | 20.32 % | pass |
 | nand2_x1 | sky130_fd_sc_hd__nand2_1 | 392 | 9.07 % | pass |
 | buf_x1 | sky130_fd_sc_hd__buf_1 | 196 | 18.81 % | pass |
+| mux2_x1 | sky130_fd_sc_hd__mux2_1 | 784 | 21.89 % | pass |
+| xor2_x1 | sky130_fd_sc_hd__xor2_1 | 784 | 19.72 % | pass |
 
 ## Medians per table
 
@@ -67,3 +69,35 @@ A twin group with a `when` is compared with our group of an equivalent `when`, a
 | buf_x1 | A->X | cell_fall | positive_unate | default | 49 | 28.28 % |
 | buf_x1 | A->X | rise_transition | positive_unate | default | 49 | 16.43 % |
 | buf_x1 | A->X | fall_transition | positive_unate | default | 49 | 12.01 % |
+| mux2_x1 | A0->X | cell_rise | positive_unate | default | 49 | 19.25 % |
+| mux2_x1 | A0->X | cell_fall | positive_unate | default | 49 | 33.47 % |
+| mux2_x1 | A0->X | rise_transition | positive_unate | default | 49 | 10.49 % |
+| mux2_x1 | A0->X | fall_transition | positive_unate | default | 49 | 13.88 % |
+| mux2_x1 | A1->X | cell_rise | positive_unate | default | 49 | 20.45 % |
+| mux2_x1 | A1->X | cell_fall | positive_unate | default | 49 | 34.77 % |
+| mux2_x1 | A1->X | rise_transition | positive_unate | default | 49 | 10.77 % |
+| mux2_x1 | A1->X | fall_transition | positive_unate | default | 49 | 14.21 % |
+| mux2_x1 | S->X | cell_rise | positive_unate | when !A0&A1 | 49 | 23.25 % |
+| mux2_x1 | S->X | cell_fall | positive_unate | when !A0&A1 | 49 | 37.23 % |
+| mux2_x1 | S->X | rise_transition | positive_unate | when !A0&A1 | 49 | 12.44 % |
+| mux2_x1 | S->X | fall_transition | positive_unate | when !A0&A1 | 49 | 25.73 % |
+| mux2_x1 | S->X | cell_rise | negative_unate | when A0&!A1 | 49 | 31.43 % |
+| mux2_x1 | S->X | cell_fall | negative_unate | when A0&!A1 | 49 | 37.85 % |
+| mux2_x1 | S->X | rise_transition | negative_unate | when A0&!A1 | 49 | 12.41 % |
+| mux2_x1 | S->X | fall_transition | negative_unate | when A0&!A1 | 49 | 27.67 % |
+| xor2_x1 | A->X | cell_rise | positive_unate | when !B | 49 | 22.04 % |
+| xor2_x1 | A->X | cell_fall | positive_unate | when !B | 49 | 34.52 % |
+| xor2_x1 | A->X | rise_transition | positive_unate | when !B | 49 | 25.70 % |
+| xor2_x1 | A->X | fall_transition | positive_unate | when !B | 49 | 22.75 % |
+| xor2_x1 | A->X | cell_rise | negative_unate | when B | 49 | 30.28 % |
+| xor2_x1 | A->X | cell_fall | negative_unate | when B | 49 | 7.05 % |
+| xor2_x1 | A->X | rise_transition | negative_unate | when B | 49 | 17.52 % |
+| xor2_x1 | A->X | fall_transition | negative_unate | when B | 49 | 10.24 % |
+| xor2_x1 | B->X | cell_rise | positive_unate | when !A | 49 | 27.98 % |
+| xor2_x1 | B->X | cell_fall | positive_unate | when !A | 49 | 33.37 % |
+| xor2_x1 | B->X | rise_transition | positive_unate | when !A | 49 | 25.58 % |
+| xor2_x1 | B->X | fall_transition | positive_unate | when !A | 49 | 21.58 % |
+| xor2_x1 | B->X | cell_rise | negative_unate | when A | 49 | 30.11 % |
+| xor2_x1 | B->X | cell_fall | negative_unate | when A | 49 | 8.30 % |
+| xor2_x1 | B->X | rise_transition | negative_unate | when A | 49 | 16.71 % |
+| xor2_x1 | B->X | fall_transition | negative_unate | when A | 49 | 9.56 % |
