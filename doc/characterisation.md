@@ -48,15 +48,25 @@ Each figure below names the run that made it. The runs were made on a machine wi
 | X1 | one ngspice deck of buf_x1's rise at 202 ps and 0.5 fF, run at seven time step limits from 0.01 to 0.226 ps with the default reltol and at three with reltol 1e-4 | 1 |
 | W2 | `huceff twin` with the command line of `reports/twin_tt.md`, on the staged libraries of C5 and C7 | 1 |
 | M2, M3, M4 | `scripts/mapping-test` on the libraries of C5, with the output load of 5 fF (M2), 50 fF (M3) and 200 fF (M4), and for M3 `sta/map_check.tcl` on its adder4 with the inv_x8 changed to inv_x1 | 1 |
+| R5 | `huceff char --refine mux2_x1 xor2_x1 -j6 --out build-r5/char --lib-dir build-r5/lib` on commit 8625dab, with neither cell in `cells/grids.toml` | 6 |
+| C8 | `huceff char -j6 mux2_x1 xor2_x1` on commit 8625dab with the grids of R5 | 6 |
+| G6 | `huceff char --check-grid mux2_x1 xor2_x1 -j6` after C8, which wrote their entries of `cells/probes.toml` | 6 |
+| P10 | `huceff char --check-probes -j5` of all eight cells on commit b2b0f09, after C5 and C8 | 5 |
+| S3 | `signoff run signoff/huceff_sky130.toml` on commit b2b0f09, on the libraries of C5 and C8 | signoff's own |
+| T5 | `huceff char -j4 --step-scale 0.5 mux2_x1 xor2_x1` on commit c32909d, compared with C8 | 4 |
+| P4 | `huceff char -j1 mux2_x1` on core 2 and `huceff char -j1 xor2_x1` on core 3, started together on commit c32909d while T5 ran | 1 |
+| X2 | `tests/cases/char/mux2_s_charge.sp` with its models and netlist filled in, one ngspice session | 1 |
+| W3 | `huceff twin` with the command line of `reports/twin_tt.md`, on the staged libraries of C5, C7 and C8 | 1 |
+| M5 | `scripts/mapping-test` on the libraries of C5 and C8 | 1 |
 | F0, F1 | `signoff run signoff/huceff_sky130.toml --only faults` after `make` on fresh clones of commits cebf582 (F0) and 4cc5c48 (F1), on cores 4 and 5, with only PATH, PDK_ROOT, PDK, FLOW_HOME and an empty HOME in the environment | 2 |
 | CI0, CI2, CI3 | `.ci/run` on fresh clones of commits cebf582 (CI0), db6559e (CI2) and fdfea36 (CI3), on cores 0 and 1, with the environment of F0 | 2 |
 | S1 | the signoff step of CI2, `signoff run signoff/huceff_sky130.toml` | signoff's own |
 
 ## Sign-off
 
-Runs S1, on the four first cells, and S2, on all six, ended with `SIGNOFF PASS huceff_sky130`. The checks `lock`, `rebuilt`, `liberty`, `logic`, `arcs` and `faults` passed, and `reference`, `spec` and `goals` had nothing to judge. `reference` compares kit cells by name only, so our cells are compared with their twins by `huceff twin` instead.
+Runs S1, on the four first cells, S2, on six, and S3, on all eight, ended with `SIGNOFF PASS huceff_sky130`. The checks `lock`, `rebuilt`, `liberty`, `logic`, `arcs` and `faults` passed, and `reference`, `spec` and `goals` had nothing to judge. `reference` compares kit cells by name only, so our cells are compared with their twins by `huceff twin` instead.
 
-signoff's `arcs` check compares each delay and slew table with ngspice at one grid point and at one point between grid points, each chosen by signoff, within 5 percent or 2 ps, whichever is larger. It judges every conditional group of aoi22_x1 in its own state and every default group against the slowest state. The table below gives, per cell, the largest error over its items.
+signoff's `arcs` check compares each delay and slew table with ngspice at one grid point and at one point between grid points, each chosen by signoff, within 5 percent or 2 ps, whichever is larger. It judges every conditional group of aoi22_x1, mux2_x1 and xor2_x1 in its own state and every default group against the slowest state. The table below gives, per cell, the largest error over its items.
 
 | run | cell | delay and slew items | largest error | item | table | ngspice |
 |---|---|---|---|---|---|---|
@@ -66,6 +76,8 @@ signoff's `arcs` check compares each delay and slew table with ngspice at one gr
 | S1 | aoi22_x1 | 128 | -1.63 % | delay B2-Y fall of the default group, between points | 82.63 ps | 81.78 to 84.00 ps over the states |
 | S2 | nand2_x1 | 16 | -1.42 % | delay A-Y rise, between points | 172.4 ps | 174.9 ps |
 | S2 | buf_x1 | 8 | -1.53 % | slew A-X rise, between points | 37.11 ps | 37.69 ps |
+| S3 | mux2_x1 | 72 | -1.50 % | slew A0-X rise of the default group, between points | 27.73 ps | 22.52 to 28.16 ps over the states |
+| S3 | xor2_x1 | 48 | -3.75 % | delay A-X fall when B high, between points | 168.8 ps | 175.4 ps |
 
 The capacitance items compare within a factor of 1.35 only. Signoff's charge over the swing, over the states it tried, against our value, was as follows, in S1 unless named.
 
@@ -77,8 +89,10 @@ The capacitance items compare within a factor of 1.35 only. Signoff's charge ove
 | aoi22_x1 A1, A2, B1, B2 | 2.123, 2.075, 2.143, 2.094 fF | 1.514 to 2.127, 1.885 to 2.084, 1.397 to 2.143, 1.405 to 2.108 fF |
 | nand2_x1 A, B | 2.143, 2.094 fF | 1.514 to 2.142, 1.885 to 2.108 fF (S2) |
 | buf_x1 A | 1.701 fF | 1.700 to 1.701 fF (S2) |
+| mux2_x1 A0, A1, S | 1.107, 1.107, 2.174 fF | 0.7316 to 1.107, 0.7049 to 1.107, 2.062 to 2.082 fF (S3) |
+| xor2_x1 A, B | 4.025, 3.524 fF | 3.986 to 4.013, 3.493 to 3.530 fF (S3) |
 
-Two faults of `signoff/huceff_sky130.toml` are for the `arcs` check, and both were caught there in S1 and S2 with the figures below. The third, `lookup_index_transposed`, failed its lookup test with "four-corner table misread".
+Two faults of `signoff/huceff_sky130.toml` are for the `arcs` check, and both were caught there in S1, S2 and S3 with the figures below. The third, `lookup_index_transposed`, failed its lookup test with "four-corner table misread".
 
 | fault | caught by | table | ngspice | error | allowed |
 |---|---|---|---|---|---|
@@ -91,7 +105,7 @@ Our own twin gate does not catch the nand3_x2 swap, because the rise and fall er
 
 ## Twin medians
 
-Runs W1 and W2 compared every delay and slew entry at the twin's index points with the twin's shipped tables, and W2 gave the first four cells the medians of W1. Our default groups of aoi22_x1 are compared with the twin's groups, which are not split by state. `reports/twin_tt.md` holds the median of every table.
+Runs W1, W2 and W3 compared every delay and slew entry at the twin's index points with the twin's shipped tables, and each later run gave the earlier cells the same medians. Our default groups of aoi22_x1, and of A0 and A1 of mux2_x1, are compared with the twin's groups, which are not split by state. The twins of mux2_x1 and xor2_x1 split S, A and B by sense without `when`, so each of their groups is compared with our conditional group of the same sense. `reports/twin_tt.md` holds the median of every table.
 
 | cell | twin | entries | median |
 |---|---|---|---|
@@ -101,12 +115,14 @@ Runs W1 and W2 compared every delay and slew entry at the twin's index points wi
 | aoi22_x1 | sky130_fd_sc_hd__a22oi_1 | 784 | 20.32 % |
 | nand2_x1 | sky130_fd_sc_hd__nand2_1 | 392 | 9.07 % |
 | buf_x1 | sky130_fd_sc_hd__buf_1 | 196 | 18.81 % |
+| mux2_x1 | sky130_fd_sc_hd__mux2_1 | 784 | 21.89 % |
+| xor2_x1 | sky130_fd_sc_hd__xor2_1 | 784 | 19.72 % |
 
-Every cell passes the specification's 25 percent. Our rise delays are the furthest from the twins' because our pull-up uses the standard-threshold pfet in place of the twin's high-threshold one. The largest table medians are the `cell_rise` tables, 38.89 percent for inv_x8 and 30.17 to 32.41 percent for the four arcs of aoi22_x1. inv_x8 passes with the least margin. In buf_x1 each edge passes through one pull-up, the input stage's for the output fall and the output stage's for the rise. Its `cell_fall` table is the further from the twin, at 28.28 percent against 21.45 percent for `cell_rise`.
+Every cell passes the specification's 25 percent. Our rise delays are the furthest from the twins' because our pull-up uses the standard-threshold pfet in place of the twin's high-threshold one. The largest table medians are the `cell_rise` tables, 38.89 percent for inv_x8 and 30.17 to 32.41 percent for the four arcs of aoi22_x1. inv_x8 passes with the least margin. In buf_x1 each edge passes through one pull-up, the input stage's for the output fall and the output stage's for the rise. Its `cell_fall` table is the further from the twin, at 28.28 percent against 21.45 percent for `cell_rise`. The `cell_fall` tables of mux2_x1 also lie furthest, 33.47 to 37.85 percent over its arcs and states.
 
 ## Mapping
 
-`scripts/mapping-test` merges the written cells of the corner and lets Yosys map adder4 and parity8 onto them with its default `abc -liberty` script. ABC gets the input drive of inv_x1, the output load and a delay target of 1 ps through `-constr` and `-D`, and OpenSTA times the result with the same drive and load. Each mapped design must equal its source in a SAT proof, and OpenSTA must read it without a warning and report no max slew, max capacitance or max fanout violation.
+`scripts/mapping-test` merges the written cells of the corner and lets Yosys map adder4, parity8 and select4 onto them with its default `abc -liberty` script. ABC gets the input drive of inv_x1, the output load and a delay target of 1 ps through `-constr` and `-D`, and OpenSTA times the result with the same drive and load. Each mapped design must equal its source in a SAT proof, and OpenSTA must read it without a warning and report no max slew, max capacitance or max fanout violation.
 
 | run | output load | design | cells | worst arrival |
 |---|---|---|---|---|
@@ -114,8 +130,11 @@ Every cell passes the specification's 25 percent. Our rise delays are the furthe
 | M2 | 5 fF | parity8 | 8 inv_x1, 15 nand2_x1, 6 nand3_x2 | 0.3545 ns |
 | M3 | 50 fF | adder4 | 1 buf_x1, 17 inv_x1, 1 inv_x8, 26 nand2_x1, 2 nand3_x2 | 0.9042 ns |
 | M3 | 50 fF | parity8 | 1 buf_x1, 8 inv_x1, 15 nand2_x1, 6 nand3_x2 | 0.7112 ns |
+| M5 | 50 fF | adder4 | 5 buf_x1, 12 nand2_x1, 8 xor2_x1 | 0.9544 ns |
+| M5 | 50 fF | parity8 | 1 buf_x1, 7 xor2_x1 | 0.7300 ns |
+| M5 | 50 fF | select4 | 4 buf_x1, 4 mux2_x1 | 0.5554 ns |
 
-The test loads the outputs with 50 fF, where ABC places inv_x8 on `sum[3]` of adder4 and buffers `cout`. In M3, `sum[3]` arrives at 0.6779 ns with inv_x8 and at 0.7945 ns with inv_x1 in its place. The worst path ends at `cout` through buf_x1, which has no larger size. At 5 fF ABC places neither, and in run M1 inv_x8 on the four `sum` outputs of adder4 made its worst path slower at that load, 0.9731 against 0.9279 ns. ABC places no aoi22_x1 in either run.
+The test loads the outputs with 50 fF, where ABC places inv_x8 on `sum[3]` of adder4 and buffers `cout`. In M3, `sum[3]` arrives at 0.6779 ns with inv_x8 and at 0.7945 ns with inv_x1 in its place. The worst path ends at `cout` through buf_x1, which has no larger size. At 5 fF ABC places neither, and in run M1 inv_x8 on the four `sum` outputs of adder4 made its worst path slower at that load, 0.9731 against 0.9279 ns. ABC places no aoi22_x1 in any run. M2 and M3 mapped onto the first six cells, and M5 onto all eight. With xor2_x1 and mux2_x1, ABC maps parity8 onto xor2_x1 and select4 onto mux2_x1, and it buffers every output of adder4 with buf_x1 rather than drive it from an inverter, so it places no inv_x8. A unit test keeps the six-cell mapping of M3, with its inv_x8, and another the eight-cell mapping of M5.
 
 Without buf_x1, ABC's Liberty mapper stops ("ABC failed with status B" in Yosys), and without nand2_x1 it fails an assertion in `&nf`. Where either cell is missing from the corner's folder, the test therefore requires a row of `signoff/pending` that leaves it out at that corner, and then maps with `abc -g NAND,AOI4` onto nand2_x1, or nand3_x2 with one input doubled, aoi22_x1 and inv_x1. A missing cell that no row leaves out fails the test, and a row of another check, such as `miss:time-step:buf_x1`, does not leave a cell out.
 
@@ -133,10 +152,12 @@ Refinement starts from each twin's 7 by 7 index. Each round simulates the index,
 | R3 | inv_x8 | 207 | 274 | 6.13 | one, adding the load 476 fF | 10 by 11 |
 | R4 | nand2_x1 | 477 | 473 | 3.77 | none | 10 by 10 |
 | R4 | buf_x1 | 99 | 52 | 1.88 | none | 10 by 10 |
+| R5 | mux2_x1 | 857 | 265 | 2.12 | none | 10 by 10 |
+| R5 | xor2_x1 | 851 | 734 | 4.19 | none | 10 by 10 |
 
 After its budget, inv_x8 still missed the specification's limit by 1.10 times on `cell_fall` between the loads of 290 and 1036 fF at the slowest slew. R2 gave inv_x8 the same rounds and the same grid before the change of its step limit. aoi22_x1 keeps the twin's largest load of 88.8 fF, and inv_x8 the twin's 1036 fF.
 
-The refinement tolerance is not met within the budget, and `signoff/pending` holds this as `miss:refinement:tolerance`. Runs G4 and G5, the last full checks of each cell, repeated the sweeps and centres on the committed grids and judged every probe of every written table on its own, the conditional and default groups of aoi22_x1 included. The decks of the first four cells have not changed since G4, as their digests in `cells/probes.toml` show.
+The refinement tolerance is not met within the budget, and `signoff/pending` holds this as `miss:refinement:tolerance`. Runs G4, G5 and G6, the last full checks of each cell, repeated the sweeps and centres on the committed grids and judged every probe of every written table on its own, the conditional and default groups of aoi22_x1 included. The decks of the first four cells have not changed since G4, as their digests in `cells/probes.toml` show.
 
 | run | cell | table probes | over 1 % and 0.5 ps | worst, in allowed errors | largest share of the specification's limit |
 |---|---|---|---|---|---|
@@ -146,12 +167,14 @@ The refinement tolerance is not met within the budget, and `signoff/pending` hol
 | G4 | aoi22_x1 | 15552 | 1605 | 3.27 | 0.65 |
 | G5 | nand2_x1 | 1944 | 318 | 3.70 | 0.74 |
 | G5 | buf_x1 | 972 | 48 | 1.87 | 0.37 |
+| G6 | mux2_x1 | 8748 | 114 | 1.61 | 0.33 |
+| G6 | xor2_x1 | 5832 | 698 | 4.16 | 0.83 |
 
-The worst probes of nand3_x2 lie on the load sweeps between 92 and 260 fF, where cell_rise bends by 3.3 percent. Those of inv_x1 are cell centres between 0.65 and 1.5 ns of slew and 25 and 68 fF of load. The worst of inv_x8 is the `cell_fall` centre at 202 ps and 59 fF, and that of aoi22_x1 the B1 `cell_fall` centre at 863 ps and 26.6 fF in the state A2 and B2 high. The worst of nand2_x1 is the A `cell_fall` centre at 863 ps and 43.7 fF, and that of buf_x1 the `cell_fall` centre at 87.8 ps and 0.69 fF.
+The worst probes of nand3_x2 lie on the load sweeps between 92 and 260 fF, where cell_rise bends by 3.3 percent. Those of inv_x1 are cell centres between 0.65 and 1.5 ns of slew and 25 and 68 fF of load. The worst of inv_x8 is the `cell_fall` centre at 202 ps and 59 fF, and that of aoi22_x1 the B1 `cell_fall` centre at 863 ps and 26.6 fF in the state A2 and B2 high. The worst of nand2_x1 is the A `cell_fall` centre at 863 ps and 43.7 fF, and that of buf_x1 the `cell_fall` centre at 87.8 ps and 0.69 fF. The worst of mux2_x1 is the A0 `cell_rise` centre at 87.8 ps and 0.91 fF with A1 high and S low, and that of xor2_x1 the B `rise_transition` centre of the default group at 202 ps and 7.2 fF, where the two states cross.
 
 ### Probe sample
 
-G4 also wrote `cells/probes.toml`, and G5 added the entries of nand2_x1 and buf_x1. Per table it holds the four probes of largest share of the specification's limit and the centre of the last slew and load interval, with the index it was drawn on and the digest of the cell's netlist, deck templates, model files and rendered decks. CI simulates this sample afresh with `huceff char --check-probes` and judges it through the table lookup. In runs P8 and CI2 each cell's largest share was the one G4 had seen, and in P9 each of the six cells had the share of its full check.
+G4 also wrote `cells/probes.toml`, G5 added the entries of nand2_x1 and buf_x1, and G6 those of mux2_x1 and xor2_x1. Per table it holds the four probes of largest share of the specification's limit and the centre of the last slew and load interval, with the index it was drawn on and the digest of the cell's netlist, deck templates, model files and rendered decks. CI simulates this sample afresh with `huceff char --check-probes` and judges it through the table lookup. In runs P8 and CI2 each cell's largest share was the one G4 had seen, and in P9 and P10 each cell had the share of its full check.
 
 | cell | tables | probes | points simulated | largest share |
 |---|---|---|---|---|
@@ -161,12 +184,14 @@ G4 also wrote `cells/probes.toml`, and G5 added the entries of nand2_x1 and buf_
 | aoi22_x1 | 64 | 320 | 238 | 0.654 |
 | nand2_x1 | 8 | 36 | 32 | 0.739 |
 | buf_x1 | 4 | 20 | 18 | 0.374 |
+| mux2_x1 | 36 | 180 | 117 | 0.334 |
+| xor2_x1 | 24 | 117 | 88 | 0.831 |
 
 The probe check took 66.5 s on two workers in CI2 and 82.2 s with six cells in CI3, against our own budget of 3 minutes for that step, and 32.1 s on eight in P8. The full check G4 took 611.3 s on four workers, and CI0 spent 1293.9 s on it on two.
 
 ## Time step study
 
-Runs T1, T2 and T3 repeated the cells with the time step limit halved and were compared with the results of the main run on the same index points.
+Runs T1, T2, T3 and T5 repeated the cells with the time step limit halved and were compared with the results of the main run on the same index points.
 
 | run | cell | values compared | largest change | where |
 |---|---|---|---|---|
@@ -176,10 +201,12 @@ Runs T1, T2 and T3 repeated the cells with the time step limit halved and were c
 | T2 | aoi22_x1 | 4800 | 0.058 % | A1-Y fall delay when A2 high and B1 B2 low, at 23 ps and 0.5 fF |
 | T3 | nand2_x1 | 800 | 0.046 % | B-Y rise delay at 10 ps and 167 fF |
 | T3 | buf_x1 | 400 | 0.151 % | A-X rise slew at 122 ps and 0.5 fF, 13.066 against 13.047 ps |
+| T5 | mux2_x1 | 3600 | 0.084 % | S-X rise slew when A0 high and A1 low, at 1.5 ns and 0.5 fF |
+| T5 | xor2_x1 | 2400 | 0.115 % | A-X rise slew when B low, at 122 ps and 0.5 fF, 26.711 against 26.680 ps |
 
 The change of inv_x8 lies at our own bound of 0.1 percent, on a delay of 3.9 ps at the slowest slew and the smallest load, and `signoff/pending` holds it as `miss:time-step:inv_x8`. On commit 1ac2109, before the step limit followed the drive, T2 moved the fall slew of inv_x8 at 651 ps and 1036 fF by 0.42 percent. On commit 34dd828, with the estimate divided by half the drive, it moved the fall delay at 23 ps and 1036 fF by 0.12 percent. A coarser step was not studied.
 
-The change of buf_x1 is over our bound, and `signoff/pending` holds it as `miss:time-step:buf_x1`. It lies on the output's rise slew at the smallest loads and slews from 122 to 466 ps. Run X1 simulated one such point, at 202 ps and 0.5 fF, with step limits of 0.226, 0.175, 0.113, 0.0875, 0.05, 0.025 and 0.01 ps. The slew moved between 15.149 and 15.184 ps with no trend towards the finest step, while with reltol 1e-4 it stayed within 15.176 to 15.182 ps at three of those limits. The change is therefore the scatter of ngspice's default reltol of 0.001 rather than an unresolved edge. In run T4 an output edge estimate without the ramp's share gave buf_x1 a finer step at these points, and halving that step moved the same slew by 0.22 percent, so that change was not kept.
+The changes of buf_x1 and xor2_x1 are over our bound, and `signoff/pending` holds them as `miss:time-step:buf_x1` and `miss:time-step:xor2_x1`. Both lie on the output's rise slew at the smallest load and slews from 122 to 466 ps. Run X1 simulated one such point, at 202 ps and 0.5 fF, with step limits of 0.226, 0.175, 0.113, 0.0875, 0.05, 0.025 and 0.01 ps. The slew moved between 15.149 and 15.184 ps with no trend towards the finest step, while with reltol 1e-4 it stayed within 15.176 to 15.182 ps at three of those limits. The change is therefore the scatter of ngspice's default reltol of 0.001 rather than an unresolved edge. In run T4 an output edge estimate without the ramp's share gave buf_x1 a finer step at these points, and halving that step moved the same slew by 0.22 percent, so that change was not kept.
 
 ## Decks without reset
 
@@ -216,12 +243,14 @@ The cost of a point is the time between two result lines of one session. The mod
 | CI3 | buf_x1 | 200 | 0.222 s | 1.722 s | one of 77.3 s |
 | P3 | nand2_x1 | 400 | 0.116 s | 0.371 s | one of 62.8 s |
 | P3 | buf_x1 | 200 | 0.195 s | 1.312 s | one of 62.1 s |
+| P4 | mux2_x1 | 1200 | 0.749 s | 6.085 s | one of 1324.2 s |
+| P4 | xor2_x1 | 800 | 0.556 s | 4.471 s | one of 657.7 s |
 
 The costs of aoi22_x1 include its 107 points that ran a second time. C4 characterised the four cells in 271.3 s on four workers, and "CI on 2 cores" gives the time on two. The model load took a median of 10.9 s in CI2 and 6.9 s in C4.
 
-The characterisation step of CI has 14 minutes on two cores for the eight cells of the plan. The six cells take 10.5 minutes of it in CI3, so mux2_x1 and xor2_x1 have 3.5 minutes.
+The characterisation step of CI has 14 minutes on two cores for the eight cells of the plan. The six first cells take 10.5 minutes of it in CI3, and mux2_x1 and xor2_x1 alone cost 33 minutes of one core in P4. Their points are dear because the step follows the internal edge, about 0.27 ps at fast slews, while the stop follows the slow output edge at large loads, so that the stop time of a mux2_x1 point in C8 spans 5794 step limits on average and up to 25472, against 1606 and 3550 for inv_x1. In run P4, 32 rise points of xor2_x1 at its largest load of 76.9 fF ran a second time with twice the stop time, as the two series pfets of its pull-up come close to the 12 kOhm of the estimate.
 
-The medians of inv_x8, aoi22_x1 and buf_x1 cost over our own budget of 0.15 s per point, on which the CI time budget rests, and `signoff/pending` holds this as `miss:cost:point-seconds`. The cost model of `huceff char` puts an inv_x8 point at 0.25 s, below its median in every run above, so the estimated wall time of a split can be short for that cell.
+The medians of inv_x8, aoi22_x1, buf_x1, mux2_x1 and xor2_x1 cost over our own budget of 0.15 s per point, on which the CI time budget rests, and `signoff/pending` holds this as `miss:cost:point-seconds`. The cost model of `huceff char` puts an inv_x8 point at 0.25 s, below its median in every run above, so the estimated wall time of a split can be short for that cell.
 
 ## Fault builds
 
@@ -239,6 +268,17 @@ The aoi22_x1 fault needs no build. Its patch doubles the length of the nfet gate
 ## Pin capacitance from the model cards
 
 The gate charge of inv_x1 over one swing can be estimated from the model cards of the combined tt models. The nfet has toxe 4.148 nm (8.33 fF/um²), the pfet 4.23 nm (8.16 fF/um²). With the channel width and length reduced by `wint` and `dlc`, the channel areas give 0.66 fF for the nfet (0.606 by 0.130 um) and 1.26 fF for the pfet (0.985 by 0.156 um). The overlap capacitances `cgso` and `cgdo` add 0.32 fF for the nfet and 0.11 fF for the pfet. The sum is 2.34 fF against 2.143 fF from run C4, a ratio of 0.92. A factor of 2 or a rise and fall exchange would show. inv_x8 has eight such pairs, and its 17.14 fF in C4 is 8.0 times inv_x1's.
+
+S of mux2_x1 drives the select inverter and two gates of the branches. Run X2 swung S once up and once down at a slew of 0.2 ns, with the output at 0.5 fF, in each of the four states of A0 and A1, and integrated the current of its source over each swing.
+
+| A0 A1 | rise | fall |
+|---|---|---|
+| 0 0 | 2.083 fF | 2.066 fF |
+| 0 1 | 2.180 fF | 2.167 fF |
+| 1 0 | 2.075 fF | 2.060 fF |
+| 1 1 | 2.076 fF | 2.076 fF |
+
+Our `rise_capacitance` and `fall_capacitance` of S, the largest over its two sensitising states, are 2.179 and 2.169 fF from C8. They match the largest of X2 to 0.1 percent. The states 00 and 11, which we do not simulate for S, draw less.
 
 ## CI on 2 cores
 
