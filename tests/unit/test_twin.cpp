@@ -523,15 +523,25 @@ TEST(TwinCommand, PrintoutAndReportAgree) {
 
 // The kit's own tables, read where they lie and kept in memory
 
+// A twin that splits an arc by sense without `when` (mux2_1 S, xor2_1 A and B) holds two groups
+// without `when` for it, which the comparison refuses on our side, where it would hide a state.
 TEST(TwinKit, EachTwinAgainstItselfIsExact) {
     Library shipped = huceff::liberty::read_library(
         kit_path("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"));
+    std::vector<std::string> split;
     for (const auto& cell : read_cell_config(std::string(HUCEFF_SOURCE_DIR) + "/cells/cells.toml")) {
         const Cell* twin = shipped.find_cell(cell.twin);
         ASSERT_NE(twin, nullptr) << cell.twin;
-        TwinResult result = compare_with_twin(*twin, shipped, cell.twin);
-        EXPECT_EQ(result.entries, static_cast<int>(cell.inputs.size()) * 4 * 49) << cell.name;
-        EXPECT_EQ(result.median_pct, 0.0) << cell.name;
-        EXPECT_TRUE(result.pass) << cell.name;
+        try {
+            TwinResult result = compare_with_twin(*twin, shipped, cell.twin);
+            EXPECT_EQ(result.entries, static_cast<int>(cell.inputs.size()) * 4 * 49) << cell.name;
+            EXPECT_EQ(result.median_pct, 0.0) << cell.name;
+            EXPECT_TRUE(result.pass) << cell.name;
+        } catch (const std::runtime_error& error) {
+            EXPECT_NE(std::string(error.what()).find("our cell has several default groups"), std::string::npos)
+                << error.what();
+            split.push_back(cell.name);
+        }
     }
+    EXPECT_EQ(split, (std::vector<std::string>{"mux2_x1", "xor2_x1"}));
 }
