@@ -59,7 +59,7 @@ Each figure below names the run that made it. The runs were made on a machine wi
 | W3 | `huceff twin` with the command line of `reports/twin_tt.md`, on the staged libraries of C5, C7 and C8 | 1 |
 | M5 | `scripts/mapping-test` on the libraries of C5 and C8 | 1 |
 | F0, F1 | `signoff run signoff/huceff_sky130.toml --only faults` after `make` on fresh clones of commits cebf582 (F0) and 4cc5c48 (F1), on cores 4 and 5, with only PATH, PDK_ROOT, PDK, FLOW_HOME and an empty HOME in the environment | 2 |
-| CI0, CI2, CI3 | `.ci/run` on fresh clones of commits cebf582 (CI0), db6559e (CI2) and fdfea36 (CI3), on cores 0 and 1, with the environment of F0 | 2 |
+| CI0, CI2, CI3, CI6 | `.ci/run` on fresh clones of commits cebf582 (CI0), db6559e (CI2), fdfea36 (CI3) and dc718b2 (CI6), on cores 0 and 1, with the environment of F0 | 2 |
 | S1 | the signoff step of CI2, `signoff run signoff/huceff_sky130.toml` | signoff's own |
 
 ## Sign-off
@@ -282,17 +282,17 @@ Our `rise_capacitance` and `fall_capacitance` of S, the largest over its two sen
 
 ## CI on 2 cores
 
-CI0, CI2 and CI3 ran `.ci/run` on fresh clones limited to two cores, with an empty home folder so that ccache started empty. All three passed with `SIGNOFF PASS`. During CI0 and CI3 other runs used the other cores, and during CI2 the machine was quieter. CI3 characterised six cells where the others characterised four.
+CI0, CI2, CI3 and CI6 ran `.ci/run` on fresh clones limited to two cores, with an empty home folder so that ccache started empty. Each ended with `SIGNOFF PASS`. During CI0, CI3 and CI6 other runs used the other cores, and during CI2 the machine was quieter. CI0 and CI2 characterised four cells, CI3 six and CI6 all eight. In CI6 one unit test failed (`TwinKit.EachTwinAgainstItselfIsExact`, since fixed), so that run failed, and its other steps ran as usual.
 
-| step | CI0 | CI2 | CI3 |
-|---|---|---|---|
-| install-deps, require-tools, configure | 7.7 s | 1.5 s | 1.2 s |
-| build (ccache empty) | 251.3 s | 327.8 s | 273.1 s |
-| unit-tests | 23.1 s | 67.7 s | 75.2 s |
-| characterise | 468.4 s | 494.9 s | 627.9 s |
-| grid check | 1293.9 s (refinement-check, every probe) | 66.5 s (probe-check, the sample) | 82.2 s (probe-check, the sample) |
-| twin and mapping | 1.3 s | 1.9 s | 2.2 s |
-| signoff | 267.9 s (faults 261 s) | 27.4 s (faults 20 s) | 32.9 s (faults 22 s) |
-| total | 38.6 minutes | 16.5 minutes | 18.3 minutes |
+| step | CI0 | CI2 | CI3 | CI6 |
+|---|---|---|---|---|
+| install-deps, require-tools, configure | 7.7 s | 1.5 s | 1.2 s | 1.4 s |
+| build (ccache empty) | 251.3 s | 327.8 s | 273.1 s | 318.5 s |
+| unit-tests | 23.1 s | 67.7 s | 75.2 s | 76.9 s |
+| characterise | 468.4 s | 494.9 s | 627.9 s | 1499.7 s |
+| grid check | 1293.9 s (refinement-check, every probe) | 66.5 s (probe-check, the sample) | 82.2 s (probe-check, the sample) | 150.6 s (probe-check, the sample) |
+| twin and mapping | 1.3 s | 1.9 s | 2.2 s | 2.3 s |
+| signoff | 267.9 s (faults 261 s) | 27.4 s (faults 20 s) | 32.9 s (faults 22 s) | 34.0 s (faults 22 s) |
+| total | 38.6 minutes | 16.5 minutes | 18.3 minutes | 34.7 minutes |
 
-The build and the unit tests grew with this revision's sources and the reader's check of every Liberty file of the kits and the flow. Both runs stay inside the 60 minutes of the CI limit.
+Every run stays inside the 60 minutes of the CI limit. In CI6 the characterisation took 25 minutes against our own 14, because mux2_x1 ran as one chunk of 1311.3 s on one worker while the other worker took the other seven cells. The cost model of `huceff char` counts devices but not stages, so it prices a mux2_x1 point at 0.20 s against its 0.726 s median there.
