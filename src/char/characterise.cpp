@@ -87,8 +87,9 @@ CharRun prepare_run(const CharOptions& options, const liberty::Library& kit, con
         setup.spiceinit = read_text(options.templates + "/spiceinit");
         setup.step_scale = options.step_scale;
         setup.drive = drive_of(cell.name);
-        setup.stages = kit::stage_count(kit::read_subckt(setup.netlist, cell.name), cell.inputs, cell.outputs.front());
-        run.point_seconds[cell.name] = estimated_point_seconds(kit::read_subckt_devices(setup.netlist, cell.name).size());
+        kit::Subckt subckt = kit::read_subckt(setup.netlist, cell.name);
+        setup.stages = kit::stage_count(subckt, cell.inputs, cell.outputs.front());
+        run.point_seconds[cell.name] = estimated_point_seconds(subckt.devices.size());
         run.setups[cell.name] = setup;
 
         if (grids.count(cell.name)) {

@@ -160,10 +160,6 @@ Subckt read_subckt(const std::string& spice_path, const std::string& subckt) {
     throw std::runtime_error(spice_path + ": subckt " + subckt + " not found");
 }
 
-std::vector<Device> read_subckt_devices(const std::string& spice_path, const std::string& subckt) {
-    return read_subckt(spice_path, subckt).devices;
-}
-
 std::string our_model_for(const std::string& twin_model) {
     if (twin_model == "sky130_fd_pr__nfet_01v8")
         return "sky130_fd_pr__nfet_01v8";

@@ -22,7 +22,6 @@ struct Subckt {
 
 // Throws std::runtime_error on a missing file or subckt, or a line it cannot read
 Subckt read_subckt(const std::string& spice_path, const std::string& subckt);
-std::vector<Device> read_subckt_devices(const std::string& spice_path, const std::string& subckt);
 
 // A SPICE number with its scale suffix (650000u, 1e+06u, 0.65, 2meg)
 double parse_spice_number(const std::string& text);

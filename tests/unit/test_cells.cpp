@@ -175,7 +175,7 @@ TEST(Kit, SpiceNumbers) {
 }
 
 TEST(Kit, OurNetlistSizesInMicrometres) {
-    std::vector<Device> devices = read_subckt_devices(source_dir + "/cells/inv_x1.sp", "inv_x1");
+    std::vector<Device> devices = read_subckt(source_dir + "/cells/inv_x1.sp", "inv_x1").devices;
     ASSERT_EQ(devices.size(), 2u);
     EXPECT_DOUBLE_EQ(devices[0].w_um, 0.65);
     EXPECT_DOUBLE_EQ(devices[0].l_um, 0.15);
@@ -382,20 +382,15 @@ TEST(Stages, UndrivenOrLoopedNetsFail) {
                      ".subckt floating A VGND VNB VPB VPWR Y\n"
                      "X1 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
                      ".ends\n");
-    Subckt latch = read_subckt(file.path(), "latch");
-    try {
-        stage_count(latch, {"A"}, "Y");
-        ADD_FAILURE() << "feedback was accepted";
-    } catch (const std::runtime_error& error) {
-        EXPECT_NE(std::string(error.what()).find("feedback"), std::string::npos) << error.what();
-    }
-
-    Subckt floating = read_subckt(file.path(), "floating");
-    try {
-        stage_count(floating, {"A"}, "Y");
-        ADD_FAILURE() << "a floating gate was accepted";
-    } catch (const std::runtime_error& error) {
-        EXPECT_NE(std::string(error.what()).find("net B"), std::string::npos) << error.what();
-    }
-    EXPECT_THROW(stage_count(floating, {"A"}, "Z"), std::runtime_error);
+    auto error_of = [&](const std::string& subckt, const std::string& output) {
+        try {
+            stage_count(read_subckt(file.path(), subckt), {"A"}, output);
+        } catch (const std::runtime_error& error) {
+            return std::string(error.what());
+        }
+        return std::string("no error");
+    };
+    EXPECT_NE(error_of("latch", "Y").find("feedback"), std::string::npos) << error_of("latch", "Y");
+    EXPECT_NE(error_of("floating", "Y").find("net B"), std::string::npos) << error_of("floating", "Y");
+    EXPECT_NE(error_of("floating", "Z").find("net Z"), std::string::npos) << error_of("floating", "Z");
 }
