@@ -58,6 +58,7 @@ Each figure below names the run that made it. The runs were made on a machine wi
 | X2 | `tests/cases/char/mux2_s_charge.sp` with its models and netlist filled in, one ngspice session | 1 |
 | W3 | `huceff twin` with the command line of `reports/twin_tt.md`, on the staged libraries of C5, C7 and C8 | 1 |
 | M5 | `scripts/mapping-test` on the libraries of C5 and C8 | 1 |
+| M6 | `yosys` with `synth` and `abc -liberty -constr -D 1` on adder4, once on the merged committed libraries without buf_x1 and once without nand2_x1 | 1 |
 | F0, F1 | `signoff run signoff/huceff_sky130.toml --only faults` after `make` on fresh clones of commits cebf582 (F0) and 4cc5c48 (F1), on cores 4 and 5, with only PATH, PDK_ROOT, PDK, FLOW_HOME and an empty HOME in the environment | 2 |
 | CI0, CI2, CI3, CI6 | `.ci/run` on fresh clones of commits cebf582 (CI0), db6559e (CI2), fdfea36 (CI3) and dc718b2 (CI6), on cores 0 and 1, with the environment of F0 | 2 |
 | S1 | the signoff step of CI2, `signoff run signoff/huceff_sky130.toml` | signoff's own |
@@ -136,7 +137,7 @@ Every cell passes the specification's 25 percent. Our rise delays are the furthe
 
 The test loads the outputs with 50 fF, where ABC places inv_x8 on `sum[3]` of adder4 and buffers `cout`. In M3, `sum[3]` arrives at 0.6779 ns with inv_x8 and at 0.7945 ns with inv_x1 in its place. The worst path ends at `cout` through buf_x1, which has no larger size. At 5 fF ABC places neither, and in run M1 inv_x8 on the four `sum` outputs of adder4 made its worst path slower at that load, 0.9731 against 0.9279 ns. ABC places no aoi22_x1 in any run. M2 and M3 mapped onto the first six cells, and M5 onto all eight. With xor2_x1 and mux2_x1, ABC maps parity8 onto xor2_x1 and select4 onto mux2_x1, and it buffers every output of adder4 with buf_x1 rather than drive it from an inverter, so it places no inv_x8. A unit test keeps the six-cell mapping of M3, with its inv_x8, and another the eight-cell mapping of M5.
 
-Without buf_x1, ABC's Liberty mapper stops ("ABC failed with status B" in Yosys), and without nand2_x1 it fails an assertion in `&nf`. Where either cell is missing from the corner's folder, the test therefore requires a row of `signoff/pending` that leaves it out at that corner, and then maps with `abc -g NAND,AOI4` onto nand2_x1, or nand3_x2 with one input doubled, aoi22_x1 and inv_x1. A missing cell that no row leaves out fails the test, and a row of another check, such as `miss:time-step:buf_x1`, does not leave a cell out.
+In run M6, ABC's Liberty mapper stopped without buf_x1 ("ABC failed with status B" in Yosys), and without nand2_x1 it failed an assertion in `&nf` (status 6). Where either cell is missing from the corner's folder, the test therefore requires a row of `signoff/pending` that leaves it out at that corner, and then maps with `abc -g NAND,AOI4` onto nand2_x1, or nand3_x2 with one input doubled, aoi22_x1 and inv_x1. A missing cell that no row leaves out fails the test, and a row of another check, such as `miss:time-step:buf_x1`, does not leave a cell out.
 
 ABC does not keep to `max_capacitance`. In run M4, with 200 fF on the outputs, it placed buf_x1 on every output although its limit is 130 fF, and the test failed on the max capacitance and max slew violations that OpenSTA reported. Our set has no larger buffer, so loads above 130 fF are out of the mapping test's reach.
 
