@@ -3,6 +3,7 @@
 
 #include "char/cell_config.h"
 #include "kit/kit.h"
+#include "checks/monotonicity.h"
 #include "checks/pending.h"
 #include "char/twin.h"
 
@@ -24,6 +25,7 @@ struct TwinOptions {
     std::string kit_lib;
     std::string corner = "tt_025C_1v80";
     std::string report;
+    std::string monotonicity_report;
     std::string pending = "signoff/pending";
     std::string library = "huceff_sky130";  // signoff's name of the library, the NAME of its pending keys
 };
@@ -62,11 +64,15 @@ void run_twin(TwinOptions options) {
         options.lib_dir = "build/char/" + options.corner + "/staging";
     std::string kit_relative = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__" + options.corner + ".lib";
     if (options.kit_lib.empty()) options.kit_lib = kit::kit_path(kit_relative);
+    std::string process = options.corner.substr(0, options.corner.find('_'));
     if (options.report.empty())
-        options.report = "reports/twin_" + options.corner.substr(0, options.corner.find('_')) + ".md";
-    std::string command_line = fmt::format("huceff twin --cells {} --lib-dir {} --kit-lib {} --corner {} --report {}",
-                                           options.cells, options.lib_dir, shown_kit_path(options.kit_lib), options.corner,
-                                           options.report);
+        options.report = "reports/twin_" + process + ".md";
+    if (options.monotonicity_report.empty())
+        options.monotonicity_report = "reports/monotonicity_" + process + ".md";
+    std::string command_line =
+        fmt::format("huceff twin --cells {} --lib-dir {} --kit-lib {} --corner {} --report {} --monotonicity-report {}",
+                    options.cells, options.lib_dir, shown_kit_path(options.kit_lib), options.corner, options.report,
+                    options.monotonicity_report);
 
     std::vector<CellConfig> cells = read_cell_config(options.cells);
     std::vector<TwinResult> results = compare_cells_with_twins(cells, options.lib_dir, options.kit_lib);
@@ -79,12 +85,26 @@ void run_twin(TwinOptions options) {
         all_pass = all_pass && (result.pass || listed);
     }
 
+    // Monotonicity, whose findings fail nothing
+    checks::MonotonicityCheck monotonicity = checks::check_monotonicity(cells, options.lib_dir, options.kit_lib);
+    bool all_checked = true;
+    for (const auto& result : monotonicity.results) {
+        bool listed = checks::lists_cell_absent(rows, options.library, result.cell, options.corner);
+        std::cout << checks::format_monotonicity_line(result)
+                  << (listed && !result.error.empty() ? " (listed as not present)" : "") << "\n";
+        all_checked = all_checked && (result.error.empty() || listed);
+    }
+
     write_text(options.report, format_twin_report(results, options.corner, command_line));
     std::cout << "report written to " << options.report << "\n";
-    if (!all_pass) {
+    write_text(options.monotonicity_report, checks::format_monotonicity_report(monotonicity, options.corner, command_line));
+    std::cout << "monotonicity report written to " << options.monotonicity_report << "\n";
+    if (!all_pass)
         std::cerr << "huceff twin: a cell missed the twin median or could not be compared\n";
+    if (!all_checked)
+        std::cerr << "huceff twin: the monotonicity of a cell's tables could not be checked\n";
+    if (!all_pass || !all_checked)
         throw CLI::RuntimeError(1);
-    }
 }
 
 }  // namespace
@@ -98,6 +118,8 @@ void add_twin_command(CLI::App& app) {
     command->add_option("--corner", options->corner, "corner name")->capture_default_str();
     command->add_option("--pending", options->pending, "pending list")->capture_default_str();
     command->add_option("--report", options->report, "Markdown report (default reports/twin_<process>.md)");
+    command->add_option("--monotonicity-report", options->monotonicity_report,
+                        "Markdown report of the monotonicity findings (default reports/monotonicity_<process>.md)");
     command->callback([options] {
         try {
             run_twin(*options);

@@ -1,5 +1,6 @@
 // Twin comparison on the small libraries of tests/cases/twin
 #include "command.h"
+#include "twin_cases.h"
 #include "kit/kit.h"
 #include "char/twin.h"
 #include "common/text.h"
@@ -43,19 +44,6 @@ const TableMedian& table_of(const TwinResult& result, const std::string& table) 
     return *found;
 }
 
-// An action that must throw, with each part in its message
-void expect_error_naming(const std::function<void()>& action, const std::string& label,
-                         const std::vector<std::string>& parts) {
-    try {
-        action();
-        FAIL() << "no exception for " << label;
-    } catch (const std::runtime_error& error) {
-        std::string text = error.what();
-        for (const auto& part : parts)
-            EXPECT_NE(text.find(part), std::string::npos) << part << " in " << text;
-    }
-}
-
 void expect_twin_error(const Cell& cell, const Library& library, const std::string& twin,
                        const std::vector<std::string>& parts) {
     expect_error_naming([&] { compare_with_twin(cell, library, twin); }, cell.name + " against " + twin, parts);
@@ -68,13 +56,6 @@ void add_two_positive_twin(Library& library) {
     ASSERT_EQ(twin.pins.back().timing.at(1).timing_sense, "negative_unate");
     twin.pins.back().timing[1].timing_sense = "positive_unate";
     library.cells.push_back(twin);
-}
-
-CellConfig config(const std::string& name, const std::string& twin) {
-    CellConfig cell;
-    cell.name = name;
-    cell.twin = twin;
-    return cell;
 }
 
 }  // namespace
@@ -487,10 +468,11 @@ TEST(TwinRun, ReportNamesOurGroups) {
 
 TEST(TwinCommand, PrintoutAndReportAgree) {
     std::string report_path = ::testing::TempDir() + "/twin_command_report.md";
+    std::string monotonicity_path = ::testing::TempDir() + "/twin_command_monotonicity.md";
     CommandResult result = run_command("PDK_ROOT=" + quoted(cases) + " " + quoted(HUCEFF_COMMAND) + " twin --cells " +
                                        quoted(cases + "/cells.toml") + " --lib-dir " + quoted(cases + "/ours") +
                                        " --kit-lib " + quoted(cases + "/kit.lib") + " --pending /dev/null --report " +
-                                       quoted(report_path));
+                                       quoted(report_path) + " --monotonicity-report " + quoted(monotonicity_path));
     ASSERT_EQ(result.status, 0) << result.output;
     std::ifstream file(report_path);
     std::string report((std::istreambuf_iterator<char>(file)), std::istreambuf_iterator<char>());
