@@ -137,7 +137,7 @@ std::vector<Pairing> pair_groups(const std::vector<const liberty::TimingGroup*>&
     return pairings;
 }
 
-// Absolute errors of our table at the twin's index points
+// Errors of our table at the twin's index points, with their signs
 std::vector<double> table_errors(const liberty::Table& ours, const liberty::Table& twin, const std::string& where) {
     if (twin.indexes.empty() || twin.template_name == "scalar")
         throw std::runtime_error(where + ": twin table has no index");
@@ -186,7 +186,7 @@ std::vector<double> table_errors(const liberty::Table& ours, const liberty::Tabl
         if (our_flat >= ours.values.size())
             throw std::runtime_error(where + ": our table has fewer values than its index");
         try {
-            errors.push_back(std::fabs(entry_error_pct(ours.values[our_flat], twin.values[flat])));
+            errors.push_back(entry_error_pct(ours.values[our_flat], twin.values[flat]));
         } catch (const std::runtime_error& error) {
             throw std::runtime_error(where + ": " + error.what());
         }
@@ -341,9 +341,12 @@ TwinResult compare_with_twin(const liberty::Cell& ours, const liberty::Library& 
                     }
 
                     std::vector<double> errors = table_errors(our_table, twin_table, pair_where + " " + name);
-                    result.tables.push_back({arc, twin_label, our_label, name, median(errors),
-                                             static_cast<int>(errors.size())});
-                    all_errors.insert(all_errors.end(), errors.begin(), errors.end());
+                    std::vector<double> sizes;
+                    for (double error : errors)
+                        sizes.push_back(std::fabs(error));
+                    result.tables.push_back({arc, twin_label, our_label, name, median(sizes),
+                                             static_cast<int>(errors.size()), errors});
+                    all_errors.insert(all_errors.end(), sizes.begin(), sizes.end());
                 }
             }
         }

@@ -15,8 +15,9 @@ struct TableMedian {
     std::string twin_group;  // sense and condition, e.g. "positive_unate"
     std::string our_group;   // "default" or "when !B", or "maximum of ..." over several
     std::string table;       // cell_rise, cell_fall, rise_transition or fall_transition
-    double median_pct;
+    double median_pct;       // of the absolute entry errors
     int entries;
+    std::vector<double> errors_pct = {};  // signed error of each entry, in the twin's order of values
 };
 
 struct TwinResult {

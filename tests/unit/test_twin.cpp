@@ -7,6 +7,7 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <cmath>
 #include <fstream>
 #include <functional>
 #include <regex>
@@ -104,6 +105,41 @@ TEST(Twin, TableEntryByHand) {
     // Four entries at 10 % and twelve at 0 % over the cell
     EXPECT_EQ(result.entries, 16);
     EXPECT_NEAR(result.median_pct, 0.0, 1e-12);
+}
+
+// Entry errors keep their signs in the twin's order, and the medians stay those of their sizes
+TEST(Twin, EntryErrorsKeepSignAndOrder) {
+    TwinResult result = compare_with_twin(ours("hand_mixed"), kit(), "twin_hand");
+    const TableMedian& rise = table_of(result, "cell_rise");
+    ASSERT_EQ(rise.errors_pct.size(), 4u);
+    // 0.055, 0.045, 0.05 and 0.06 against 0.05
+    EXPECT_NEAR(rise.errors_pct[0], 10.0, 1e-9);
+    EXPECT_NEAR(rise.errors_pct[1], -10.0, 1e-9);
+    EXPECT_NEAR(rise.errors_pct[2], 0.0, 1e-12);
+    EXPECT_NEAR(rise.errors_pct[3], 20.0, 1e-9);
+    // Sizes 10, 10, 0 and 20, where the signed errors would give 5
+    EXPECT_NEAR(rise.median_pct, 10.0, 1e-9);
+    EXPECT_NEAR(result.median_pct, 0.0, 1e-12);
+}
+
+TEST(Twin, EntryErrorsOnePerEntry) {
+    std::vector<TwinResult> results =
+        compare_cells_with_twins({config("hand", "twin_hand"), config("xor_counted", "twin_xor_pn"),
+                                  config("aoi_default", "twin_aoi"), config("inv_under", "twin_inv")},
+                                 cases + "/ours", cases + "/kit.lib");
+    for (const auto& result : results) {
+        ASSERT_TRUE(result.error.empty()) << result.error;
+        int entries = 0;
+        for (const auto& table : result.tables) {
+            EXPECT_EQ(static_cast<int>(table.errors_pct.size()), table.entries) << result.cell << " " << table.table;
+            std::vector<double> sizes;
+            for (double error : table.errors_pct)
+                sizes.push_back(std::fabs(error));
+            EXPECT_DOUBLE_EQ(median(sizes), table.median_pct) << result.cell << " " << table.table;
+            entries += table.entries;
+        }
+        EXPECT_EQ(entries, result.entries) << result.cell;
+    }
 }
 
 TEST(Twin, CellMedianOfEvenCount) {
