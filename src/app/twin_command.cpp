@@ -1,18 +1,14 @@
 // huceff twin
 #include "app/commands.h"
+#include "app/report_files.h"
 
 #include "char/cell_config.h"
-#include "kit/kit.h"
 #include "checks/pending.h"
 #include "char/twin.h"
 
-#include <cstdlib>
-#include <filesystem>
 #include <fmt/format.h>
-#include <fstream>
 #include <iostream>
 #include <memory>
-#include <unistd.h>
 
 namespace huceff::app {
 
@@ -28,42 +24,13 @@ struct TwinOptions {
     std::string library = "huceff_sky130";  // signoff's name of the library, the NAME of its pending keys
 };
 
-void write_text(const std::string& path, const std::string& text) {
-    std::filesystem::path target(path);
-    if (target.has_parent_path())
-        std::filesystem::create_directories(target.parent_path());
-    std::string temporary = path + ".tmp." + std::to_string(getpid());
-    {
-        std::ofstream file(temporary);
-        file << text;
-        file.close();
-        if (!file) {
-            std::filesystem::remove(temporary);
-            throw std::runtime_error(path + ": cannot write");
-        }
-    }
-    std::filesystem::rename(temporary, path);
-}
-
-// Kit path through $PDK_ROOT, so the command in the header gives the same header
-std::string shown_kit_path(const std::string& path) {
-    const char* root = std::getenv("PDK_ROOT");
-    std::string prefix = root && *root ? std::string(root) + "/" : "";
-    if (!prefix.empty() && path.rfind(prefix, 0) == 0)
-        return "$PDK_ROOT/" + path.substr(prefix.size());
-    return path;
-}
-
 void run_twin(TwinOptions options) {
     using namespace characterise;
 
     // Defaults that follow the corner
-    if (options.lib_dir.empty())
-        options.lib_dir = "build/char/" + options.corner + "/staging";
-    std::string kit_relative = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__" + options.corner + ".lib";
-    if (options.kit_lib.empty()) options.kit_lib = kit::kit_path(kit_relative);
-    if (options.report.empty())
-        options.report = "reports/twin_" + options.corner.substr(0, options.corner.find('_')) + ".md";
+    if (options.lib_dir.empty()) options.lib_dir = default_lib_dir(options.corner);
+    if (options.kit_lib.empty()) options.kit_lib = default_kit_lib(options.corner);
+    if (options.report.empty()) options.report = default_report("twin", options.corner);
     std::string command_line = fmt::format("huceff twin --cells {} --lib-dir {} --kit-lib {} --corner {} --report {}",
                                            options.cells, options.lib_dir, shown_kit_path(options.kit_lib), options.corner,
                                            options.report);
@@ -79,7 +46,7 @@ void run_twin(TwinOptions options) {
         all_pass = all_pass && (result.pass || listed);
     }
 
-    write_text(options.report, format_twin_report(results, options.corner, command_line));
+    write_report(options.report, format_twin_report(results, options.corner, command_line));
     std::cout << "report written to " << options.report << "\n";
     if (!all_pass) {
         std::cerr << "huceff twin: a cell missed the twin median or could not be compared\n";
