@@ -3,6 +3,7 @@
 // We must read each *.lib and *.lib.gz under $PDK_ROOT and $FLOW_HOME/platforms that OpenSTA reads,
 // and refuse each one on the list that scripts/liberty-refused writes. The files are dealt by size to
 // a few shards, each a ctest case of its own, so that ctest -j reads them side by side.
+#include "error_text.h"
 #include "liberty/library.h"
 
 #include <gtest/gtest.h>
@@ -226,15 +227,6 @@ std::string gzip(const std::string& text) {
     if (status != Z_STREAM_END)
         throw std::runtime_error("gzip of a case failed");
     return packed;
-}
-
-std::string error_of(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const std::exception& error) {
-        return error.what();
-    }
-    return "no error";
 }
 
 // The kit and the flow
