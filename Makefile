@@ -50,6 +50,7 @@ test:
 		run twin $(HUCEFF) twin; \
 		run mapping scripts/mapping-test; \
 		run signoff signoff run signoff/huceff_sky130.toml; \
+		run histograms $(HUCEFF) histograms; \
 		run fault-builds scripts/fault-builds build/signoff/huceff_sky130/faults; \
 		run pending $(HUCEFF) pending signoff/pending; \
 	else \
