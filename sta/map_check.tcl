@@ -21,3 +21,6 @@ report_checks -path_delay max -format full -fields {slew cap input_pins} -digits
 puts "design rule violations begin"
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 puts "design rule violations end"
+
+# Power at OpenSTA's default activity, for the leakage sum in the characterisation notes
+report_power -digits 6

@@ -2,6 +2,7 @@
 #include "char/characterise.h"
 
 #include "char/cell_config.h"
+#include "char/leakage.h"
 #include "char/refinement.h"
 #include "char/run.h"
 #include "char/staging.h"
@@ -12,10 +13,13 @@
 #include <fmt/format.h>
 
 #include <algorithm>
+#include <atomic>
 #include <chrono>
 #include <filesystem>
 #include <iostream>
+#include <mutex>
 #include <stdexcept>
+#include <thread>
 
 namespace fs = std::filesystem;
 
@@ -85,6 +89,7 @@ CharRun prepare_run(const CharOptions& options, const liberty::Library& kit, con
         setup.chunk_template = read_text(options.templates + "/chunk.sp");
         setup.point_template = read_text(options.templates + "/point.sp");
         setup.spiceinit = read_text(options.templates + "/spiceinit");
+        setup.leakage_template = read_text(options.templates + "/leakage.sp");
         setup.step_scale = options.step_scale;
         setup.drive = drive_of(cell.name);
         kit::Subckt subckt = kit::read_subckt(setup.netlist, cell.name);
@@ -122,6 +127,43 @@ std::map<std::string, Results> simulate_grids(const CharRun& run) {
     return results;
 }
 
+// The leakage session of every cell over a pool of workers, into <corner>/<cell>/leakage
+std::map<std::string, Leakage> simulate_leakage(const CharRun& run) {
+    std::map<std::string, Leakage> leakage;
+    std::mutex lock;
+    std::atomic<size_t> next{0};
+    std::string error;
+
+    auto work = [&] {
+        for (size_t i = next++; i < run.cells.size(); i = next++) {
+            const std::string& cell = run.cells[i].name;
+            std::string folder = run.corner_folder + "/" + cell + "/leakage";
+            LeakageReport report;
+            try {
+                report = run_leakage(run.setups.at(cell), folder);
+            } catch (const std::exception& e) {
+                std::lock_guard<std::mutex> guard(lock);
+                if (error.empty()) error = fmt::format("{}/leakage: {}", cell, e.what());
+                continue;
+            }
+            std::lock_guard<std::mutex> guard(lock);
+            leakage[cell] = report.values;
+            std::cout << fmt::format("[char] {}/leakage done in {:.1f} s, {} states, {} failed{}\n", cell, report.seconds,
+                                     report.values.size(), report.failed.size(),
+                                     report.error.empty() ? "" : " (" + report.error + ")")
+                      << std::flush;
+            for (const auto& when : report.failed)
+                std::cout << fmt::format("[char] failed leakage state {} {}; deck {}/deck.sp, log {}/ngspice.log\n", cell,
+                                         when, folder, folder);
+        }
+    };
+    std::vector<std::thread> threads;
+    for (int w = 0; w < std::max(1, run.workers); ++w) threads.emplace_back(work);
+    for (auto& thread : threads) thread.join();
+    if (!error.empty()) throw std::runtime_error(error);
+    return leakage;
+}
+
 }  // namespace
 
 int run_char(const CharOptions& options) {
@@ -156,11 +198,14 @@ int run_char(const CharOptions& options) {
     // Results of the mode
     int status = 0;
     std::map<std::string, Results> results;
+    std::map<std::string, Leakage> leakage;
     std::map<std::string, std::string> unreadable;
     if (options.write_only) {
         for (const auto& cell : run.cells) {
             try {
-                results[cell.name] = read_cell_results(run.corner_folder + "/" + cell.name);
+                std::string folder = run.corner_folder + "/" + cell.name;
+                results[cell.name] = read_cell_results(folder);
+                leakage[cell.name] = read_leakage(folder + "/leakage/leakage.txt");
             } catch (const std::exception& e) {
                 unreadable[cell.name] = e.what();
             }
@@ -169,14 +214,16 @@ int run_char(const CharOptions& options) {
         Refinement refinement = refine_cells(run, twin_grids(run, kit), options.grids, options.corner, options.limits);
         results = refinement.results;
         if (!refinement.incomplete.empty()) status = 1;
+        leakage = simulate_leakage(run);
     } else {
         results = simulate_grids(run);
+        leakage = simulate_leakage(run);
     }
 
     // Liberty to staging, then the twin gate
     StagingPlaces places{run.corner_folder, options.lib_dir + "/" + options.corner, options.corner, options.pending,
                          options.library, kit::kit_path("sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef")};
-    status = std::max(status, stage_cells(run.cells, run.setups, run.grids, results, unreadable, kit, places));
+    status = std::max(status, stage_cells(run.cells, run.setups, run.grids, results, leakage, unreadable, kit, places));
     report();
     return status;
 }

@@ -15,16 +15,6 @@ std::map<std::string, bool> assignment(const std::vector<std::string>& pins, uns
     return levels;
 }
 
-std::string when_text(const std::vector<std::string>& pins, const std::map<std::string, bool>& levels) {
-    std::string when;
-    for (const auto& pin : pins) {
-        if (!when.empty())
-            when += "&";
-        when += (levels.at(pin) ? "" : "!") + pin;
-    }
-    return when;
-}
-
 std::string sdf_cond_text(const std::vector<std::string>& pins, const std::map<std::string, bool>& levels) {
     std::string condition;
     for (const auto& pin : pins) {
@@ -36,6 +26,16 @@ std::string sdf_cond_text(const std::vector<std::string>& pins, const std::map<s
 }
 
 }  // namespace
+
+std::string when_text(const std::vector<std::string>& pins, const std::map<std::string, bool>& levels) {
+    std::string when;
+    for (const auto& pin : pins) {
+        if (!when.empty())
+            when += "&";
+        when += (levels.at(pin) ? "" : "!") + pin;
+    }
+    return when;
+}
 
 std::vector<Arc> derive_arcs(const CellConfig& cell) {
     if (cell.inputs.size() > liberty::maximum_enumerated_pins)

@@ -25,6 +25,9 @@ struct Arc {
     std::vector<SideState> states;       // every assignment of the other inputs for which the output depends on the related pin
 };
 
+// Liberty when string of the levels in the order of pins, e.g. "A&!B"
+std::string when_text(const std::vector<std::string>& pins, const std::map<std::string, bool>& levels);
+
 // Arcs per output in the order of cell.inputs, by enumeration of the function.
 // States count the other inputs up in binary, the first of them most significant.
 std::vector<Arc> derive_arcs(const CellConfig& cell);

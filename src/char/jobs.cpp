@@ -40,17 +40,79 @@ constexpr double settle_time = 50e-12;  // second, before the ramp
 constexpr double step_divisor = 200;  // time step limit per output edge
 constexpr double settle_share = 0.01;  // of the swing, largest distance of the final level from its rail
 
-std::string spice_number(double value) {
-    return fmt::format("{:.6g}", value);
-}
-
 const Arc& find_arc(const DeckSetup& setup, const Point& point) {
     for (const auto& arc : setup.arcs)
         if (arc.related_pin == point.related_pin && arc.output_pin == point.output_pin) return arc;
     throw std::runtime_error(fmt::format("{}: no arc {} to {}", setup.cell.name, point.related_pin, point.output_pin));
 }
 
+// Edges, step and stop of one point
+struct PointTiming {
+    bool input_rise = false;
+    bool output_rise = false;
+    double ramp = 0;  // second, full swing
+    double step = 0;  // second
+    double stop = 0;  // second
+    double crossing = 0;  // second, where the input crosses its delay threshold
+};
+
+PointTiming point_timing(const DeckSetup& setup, const Point& point, double stop_scale) {
+    const auto& header = setup.header;
+    const Arc& arc = find_arc(setup, point);
+    if (point.state < 0 || point.state >= int(arc.states.size()))
+        throw std::runtime_error(fmt::format("{}: point {} names no side state", setup.cell.name, point.key()));
+    const SideState& state = arc.states[size_t(point.state)];
+
+    PointTiming timing;
+    timing.output_rise = point.output_edge == "rise";
+    timing.input_rise = state.timing_sense == "positive_unate" ? timing.output_rise : !timing.output_rise;
+    bool input_rise = timing.input_rise;
+
+    double lower_percent = input_rise ? header.slew_lower_threshold_pct_rise : header.slew_lower_threshold_pct_fall;
+    double upper_percent = input_rise ? header.slew_upper_threshold_pct_rise : header.slew_upper_threshold_pct_fall;
+    double input_percent = input_rise ? header.input_threshold_pct_rise : header.input_threshold_pct_fall;
+    timing.ramp = point.slew * setup.time_unit * header.slew_derate_from_library / ((upper_percent - lower_percent) / 100.0);
+    timing.crossing = settle_time + timing.ramp * (input_rise ? input_percent : 100 - input_percent) / 100;
+    double load = point.load * setup.capacitance_unit;
+
+    // Edges of the output and of any internal stage. The step follows the faster edge, and
+    // the stop waits for every stage in turn.
+    double drive_resistance = setup.drive > 2 ? drive_resistance_estimate / setup.drive : drive_resistance_estimate;
+    double output_time = drive_resistance * (load + self_capacitance_estimate);
+    double internal_time = drive_resistance_estimate * internal_capacitance_estimate;
+    double edge = output_time + 0.05 * timing.ramp + 5e-12;
+    if (setup.stages > 1) edge = std::min(edge, internal_time + 0.05 * timing.ramp + 5e-12);
+    timing.step = edge / step_divisor * setup.step_scale;
+    double stages_time = output_time + (setup.stages - 1) * internal_time;
+    timing.stop = (settle_time + timing.ramp + 3 * stages_time + 0.2e-9) * stop_scale;
+    return timing;
+}
+
 }  // namespace
+
+std::string spice_number(double value) {
+    return fmt::format("{:.6g}", value);
+}
+
+std::map<std::string, std::string> deck_values(const DeckSetup& setup) {
+    // Instance with its supply and well ports on vpwr and vgnd
+    std::string instance = "Xdut";
+    for (const auto& port : setup.cell.ports) {
+        if (port == "VPWR" || port == "VPB") instance += " vpwr";
+        else if (port == "VGND" || port == "VNB") instance += " vgnd";
+        else instance += " " + port;
+    }
+    instance += " " + setup.cell.name;
+
+    return {{"cell", setup.cell.name},
+            {"corner", setup.corner},
+            {"models", setup.models},
+            {"section", setup.section},
+            {"netlist", setup.netlist},
+            {"temperature", spice_number(setup.temperature)},
+            {"vdd", spice_number(setup.vdd)},
+            {"instance", instance}};
+}
 
 std::string fill_template(const std::string& text, const std::map<std::string, std::string>& values,
                           const std::string& name) {
@@ -101,47 +163,21 @@ std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points
     for (const auto& pin : cell.inputs)
         sources += fmt::format("V{} {} 0 pwl(0 0 {} 0 {} 0)\n", pin, pin, spice_number(settle_time), spice_number(settle_time + 1e-9));
 
-    std::string instance = "Xdut";
-    for (const auto& port : cell.ports) {
-        if (port == "VPWR" || port == "VPB") instance += " vpwr";
-        else if (port == "VGND" || port == "VNB") instance += " vgnd";
-        else instance += " " + port;
-    }
-    instance += " " + cell.name;
-
     // Points
     std::string control;
     int n = 0;
     for (const auto& point : points) {
         ++n;
-        const Arc& arc = find_arc(setup, point);
-        if (point.state < 0 || point.state >= int(arc.states.size()))
-            throw std::runtime_error(fmt::format("{}: point {} names no side state", cell.name, point.key()));
-        const SideState& state = arc.states[size_t(point.state)];
-
-        bool output_rise = point.output_edge == "rise";
-        bool input_rise = state.timing_sense == "positive_unate" ? output_rise : !output_rise;
-
-        double lower_percent = input_rise ? header.slew_lower_threshold_pct_rise : header.slew_lower_threshold_pct_fall;
-        double upper_percent = input_rise ? header.slew_upper_threshold_pct_rise : header.slew_upper_threshold_pct_fall;
-        double ramp = point.slew * setup.time_unit * header.slew_derate_from_library / ((upper_percent - lower_percent) / 100.0);
+        PointTiming timing = point_timing(setup, point, stop_scale);
+        const SideState& state = find_arc(setup, point).states[size_t(point.state)];
+        bool output_rise = timing.output_rise;
+        bool input_rise = timing.input_rise;
         double load = point.load * setup.capacitance_unit;
-
-        // Edges of the output and of any internal stage. The step follows the faster edge, and
-        // the stop waits for every stage in turn.
-        double drive_resistance = setup.drive > 2 ? drive_resistance_estimate / setup.drive : drive_resistance_estimate;
-        double output_time = drive_resistance * (load + self_capacitance_estimate);
-        double internal_time = drive_resistance_estimate * internal_capacitance_estimate;
-        double edge = output_time + 0.05 * ramp + 5e-12;
-        if (setup.stages > 1) edge = std::min(edge, internal_time + 0.05 * ramp + 5e-12);
-        double step = edge / step_divisor * setup.step_scale;
-        double stages_time = output_time + (setup.stages - 1) * internal_time;
-        double stop = (settle_time + ramp + 3 * stages_time + 0.2e-9) * stop_scale;
 
         // Every source and the load, set in place without reset. A held side input's pwl starts at
         // its level, so the operating point of the next tran already sees the new state. The ramp's
         // end takes twelve digits, as six digits of the sum would round off the ramp's last ones.
-        std::string ramp_end = fmt::format("{:.12g}", settle_time + ramp);
+        std::string ramp_end = fmt::format("{:.12g}", settle_time + timing.ramp);
         std::string alters;
         for (const auto& pin : cell.inputs) {
             double from, to;
@@ -164,8 +200,8 @@ std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points
 
         control += fill_template(setup.point_template,
                                  {{"alters", alters},
-                                  {"step", spice_number(step)},
-                                  {"stop", spice_number(stop)},
+                                  {"step", spice_number(timing.step)},
+                                  {"stop", spice_number(timing.stop)},
                                   {"n", std::to_string(n)},
                                   {"related", lower(point.related_pin)},
                                   {"output", lower(point.output_pin)},
@@ -179,20 +215,9 @@ std::string render_deck(const DeckSetup& setup, const std::vector<Point>& points
                                  "templates/point.sp");
     }
 
-    return fill_template(setup.chunk_template,
-                         {{"cell", cell.name},
-                          {"corner", setup.corner},
-                          {"job", job},
-                          {"models", setup.models},
-                          {"section", setup.section},
-                          {"netlist", setup.netlist},
-                          {"temperature", spice_number(setup.temperature)},
-                          {"vdd", spice_number(setup.vdd)},
-                          {"sources", sources},
-                          {"instance", instance},
-                          {"output", lower(cell.outputs.front())},
-                          {"points", control}},
-                         "templates/chunk.sp");
+    auto values = deck_values(setup);
+    values.insert({{"job", job}, {"sources", sources}, {"output", lower(cell.outputs.front())}, {"points", control}});
+    return fill_template(setup.chunk_template, values, "templates/chunk.sp");
 }
 
 Results parse_results(const std::string& log, const std::vector<Point>& points, double time_unit, double derate,
@@ -231,7 +256,7 @@ Results parse_results(const std::string& log, const std::vector<Point>& points, 
             continue;
         }
 
-        results[key] = Result{delay / time_unit, slew / time_unit / derate, supply, input};
+        results[key] = Result{delay / time_unit, slew / time_unit / derate, supply, input, final_level};
     }
 
     for (const auto& [key, point] : expected) {
@@ -289,6 +314,15 @@ JobReport run_job(const DeckSetup& setup, const Job& job, int retries) {
         if (WIFEXITED(status) && WEXITSTATUS(status) == 0) {
             Results results = parse_results(log, remaining, setup.time_unit, setup.header.slew_derate_from_library,
                                             setup.vdd, failed, &report.failure_reasons);
+
+            // Window of the integrals, for the energy
+            for (const auto& point : remaining) {
+                auto found = results.find(point.key());
+                if (found == results.end()) continue;
+                PointTiming timing = point_timing(setup, point, stop_scale);
+                found->second.crossing = timing.crossing;
+                found->second.stop = timing.stop;
+            }
             report.results.insert(results.begin(), results.end());
         } else {
             std::string ending = WIFSIGNALED(status) ? fmt::format("ngspice ended on signal {}", WTERMSIG(status))
@@ -370,16 +404,18 @@ void write_text(const std::string& path, const std::string& text) {
 }
 
 void write_results(const std::string& path, const Results& results) {
-    std::string text = "# key delay slew supply_charge input_charge\n";
+    std::string text = "# key delay slew supply_charge input_charge final_level crossing stop\n";
     for (const auto& [key, result] : results)
-        text += fmt::format("{} {:.17g} {:.17g} {:.17g} {:.17g}\n", key, result.delay, result.slew, result.supply_charge,
-                            result.input_charge);
+        text += fmt::format("{} {:.17g} {:.17g} {:.17g} {:.17g} {:.17g} {:.17g} {:.17g}\n", key, result.delay,
+                            result.slew, result.supply_charge, result.input_charge, result.final_level,
+                            result.crossing, result.stop);
     write_text(path, text);
 }
 
-Results read_results(const std::string& path) {
+void read_keyed_lines(const std::string& path, const std::string& what,
+                      const std::function<bool(const std::string& key, std::istringstream& fields)>& add) {
     std::istringstream in(read_text(path));
-    Results results;
+    std::set<std::string> keys;
     std::string line;
     int number = 0;
     while (std::getline(in, line)) {
@@ -387,13 +423,23 @@ Results read_results(const std::string& path) {
         if (line.empty() || line[0] == '#') continue;
         std::istringstream fields(line);
         std::string key, rest;
-        Result result;
-        if (!(fields >> key >> result.delay >> result.slew >> result.supply_charge >> result.input_charge) ||
-            (fields >> rest))
-            throw std::runtime_error(fmt::format("{}:{}: unreadable result line", path, number));
-        if (!results.emplace(key, result).second)
-            throw std::runtime_error(fmt::format("{}:{}: second result for {}", path, number, key));
+        if (!(fields >> key) || !add(key, fields) || (fields >> rest))
+            throw std::runtime_error(fmt::format("{}:{}: unreadable {} line", path, number, what));
+        if (!keys.insert(key).second)
+            throw std::runtime_error(fmt::format("{}:{}: second {} for {}", path, number, what, key));
     }
+}
+
+Results read_results(const std::string& path) {
+    Results results;
+    read_keyed_lines(path, "result", [&](const std::string& key, std::istringstream& fields) {
+        Result result;
+        if (!(fields >> result.delay >> result.slew >> result.supply_charge >> result.input_charge >>
+              result.final_level >> result.crossing >> result.stop))
+            return false;
+        results.emplace(key, result);
+        return true;
+    });
     return results;
 }
 

@@ -7,6 +7,7 @@
 #include "liberty/library.h"
 
 #include <functional>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -28,6 +29,7 @@ struct DeckSetup {
     std::string chunk_template;
     std::string point_template;
     std::string spiceinit;
+    std::string leakage_template;
     double step_scale = 1;  // time step limit as a share of the usual one
     int drive = 1;  // drive strength of the cell, from its name's _xN suffix
     int stages = 1;  // stages from the inputs to the output, from the netlist
@@ -52,6 +54,13 @@ struct JobReport {
     double load_seconds = 0;  // first session's time to its first point, less the median point
     int sessions = 0;
 };
+
+// A number as the decks write it, at six significant digits
+std::string spice_number(double value);
+
+// Placeholder values that every deck of the cell shares: cell, corner, models, section, netlist,
+// temperature, vdd and the instance line
+std::map<std::string, std::string> deck_values(const DeckSetup& setup);
 
 // Deck text of the points, with every stop time times stop_scale.
 // A cell with other than one output is refused, as the deck loads one output only.
@@ -82,6 +91,12 @@ std::vector<JobReport> run_jobs(const std::map<std::string, DeckSetup>& setups, 
 // Whole text files
 std::string read_text(const std::string& path);
 void write_text(const std::string& path, const std::string& text);
+
+// Lines `KEY fields` of a kept file, without blank and # lines. `add` reads the fields after the
+// key and returns false when they do not read. An unreadable line or a second line of a key throws
+// with the file and line.
+void read_keyed_lines(const std::string& path, const std::string& what,
+                      const std::function<bool(const std::string& key, std::istringstream& fields)>& add);
 
 // Results kept in a run folder
 void write_results(const std::string& path, const Results& results);

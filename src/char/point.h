@@ -23,8 +23,11 @@ struct Point {
 struct Result {
     double delay = 0;  // library time unit
     double slew = 0;  // library time unit, after derate
-    double supply_charge = 0;  // coulomb, from VPWR
+    double supply_charge = 0;  // coulomb, from VPWR, negative where VPWR delivers it
     double input_charge = 0;  // coulomb, from the related pin's source
+    double final_level = 0;  // volt, the output at the stop time
+    double crossing = 0;  // second, where the input crosses its delay threshold
+    double stop = 0;  // second, the end of the transient and of both integrals
 };
 
 using Results = std::map<std::string, Result>;  // by Point::key

@@ -3,6 +3,7 @@
 
 #include "char/cell_config.h"
 #include "char/function.h"
+#include "char/leakage.h"
 #include "char/refinement.h"
 #include "kit/kit.h"
 
@@ -25,6 +26,13 @@ inline const std::string corner = "tt_025C_1v80";
 inline const std::string limits = source_dir + "/signoff/huceff_sky130.limits.toml";
 
 using Formula = std::function<double(double slew, double load)>;
+
+// Every input state of the cell at the same leakage
+inline Leakage uniform_leakage(const CellConfig& cell, double watts) {
+    Leakage leakage;
+    for (const auto& state : input_states(cell)) leakage[state.when] = watts;
+    return leakage;
+}
 
 // A cell of cells.toml with the committed templates, the kit's models and the kit's thresholds at tt
 // (20 and 80 percent slews, 50 percent delays, derate 1)

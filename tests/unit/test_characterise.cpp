@@ -2,6 +2,7 @@
 #include "char/cell_config.h"
 #include "char/function.h"
 #include "char/staging.h"
+#include "char_runs.h"
 
 #include <fmt/format.h>
 #include <gtest/gtest.h>
@@ -11,6 +12,7 @@
 #include <unistd.h>
 
 using namespace huceff::characterise;
+using char_runs::uniform_leakage;
 namespace liberty = huceff::liberty;
 
 namespace {
@@ -182,7 +184,7 @@ TEST(WrittenValue, CrossingStatesGainIndexPoint) {
 
 TEST(CellLibrary, TablesFromTheirOwnEdge) {
     DeckSetup setup = inverter_setup();
-    liberty::Library library = build_cell_library(setup, small_grid, inverter_results(), 1.25, "sky130_fd_sc_hd__inv_1");
+    liberty::Library library = build_cell_library(setup, small_grid, inverter_results(), uniform_leakage(setup.cell, 1e-10), 1.25, "sky130_fd_sc_hd__inv_1");
     ASSERT_EQ(library.cells.size(), 1u);
     const liberty::Cell& cell = library.cells.front();
     EXPECT_EQ(cell.name, "inv_x1");
@@ -222,14 +224,17 @@ TEST(CellLibrary, TablesFromTheirOwnEdge) {
     // Expected from the fabricated model: cell_rise at slew 0.5 and load 0.01 is 0.02 + 0.2 + 0.05
     EXPECT_NEAR(table_of(group, "cell_rise").values[4], 0.27, 1e-12);
 
-    // One template for every table
-    ASSERT_EQ(library.templates.size(), 1u);
+    // One delay template for every timing table and one power template on the same index
+    ASSERT_EQ(library.templates.size(), 2u);
     EXPECT_EQ(library.templates.front().indexes, (std::vector<std::vector<double>>{small_grid.slews, small_grid.loads}));
+    EXPECT_FALSE(library.templates.front().power);
+    EXPECT_TRUE(library.templates.back().power);
+    EXPECT_EQ(library.templates.back().indexes, library.templates.front().indexes);
 }
 
 TEST(CellLibrary, CapacitanceFromInputCharge) {
     DeckSetup setup = inverter_setup();
-    liberty::Library library = build_cell_library(setup, small_grid, inverter_results(), 1.25, "sky130_fd_sc_hd__inv_1");
+    liberty::Library library = build_cell_library(setup, small_grid, inverter_results(), uniform_leakage(setup.cell, 1e-10), 1.25, "sky130_fd_sc_hd__inv_1");
     const liberty::Pin* input = library.cells.front().find_pin("A");
     ASSERT_NE(input, nullptr);
     EXPECT_EQ(input->direction, "input");
@@ -243,7 +248,7 @@ TEST(CellLibrary, CapacitanceFromInputCharge) {
     // fF units
     setup.header.capacitive_load_unit = "ff";
     setup.capacitance_unit = 1e-15;
-    library = build_cell_library(setup, small_grid, inverter_results(), 1.25, "sky130_fd_sc_hd__inv_1");
+    library = build_cell_library(setup, small_grid, inverter_results(), uniform_leakage(setup.cell, 1e-10), 1.25, "sky130_fd_sc_hd__inv_1");
     EXPECT_NEAR(*library.cells.front().find_pin("A")->fall_capacitance, 2.0, 1e-9);
 }
 
@@ -289,7 +294,7 @@ TEST(CellLibrary, CapacitanceLargestOverSideStates) {
         charge("fall", 0, larger == 0 ? -7.2e-15 : -1.8e-15);
         charge("rise", 1, larger == 0 ? 1.8e-15 : 7.2e-15);
 
-        liberty::Library library = build_cell_library(setup, small_grid, results, 1.25, "sky130_fd_sc_hd__xor2_1");
+        liberty::Library library = build_cell_library(setup, small_grid, results, uniform_leakage(setup.cell, 1e-10), 1.25, "sky130_fd_sc_hd__xor2_1");
         const liberty::Pin* input = library.cells.front().find_pin("A");
         ASSERT_NE(input, nullptr);
         ASSERT_TRUE(input->rise_capacitance && input->fall_capacitance);
@@ -318,7 +323,7 @@ TEST(CellLibrary, NonUnateDefaultGroupTakesTheSlowerInputEdge) {
                     results[Point{"A", "X", "rise", state, slew, load}.key()] = result;
                 }
 
-        liberty::Library library = build_cell_library(setup, small_grid, results, 1.25, "sky130_fd_sc_hd__xor2_1");
+        liberty::Library library = build_cell_library(setup, small_grid, results, uniform_leakage(setup.cell, 1e-10), 1.25, "sky130_fd_sc_hd__xor2_1");
         const liberty::Pin* output = library.cells.front().find_pin("X");
         ASSERT_NE(output, nullptr);
         std::map<std::string, const liberty::TimingGroup*> groups;
@@ -351,7 +356,7 @@ TEST(CellLibrary, NonUnateDefaultGroupTakesTheSlowerInputEdge) {
 // The largest slew of the index on every pin, the largest load on the output
 TEST(CellLibrary, DesignRulesFromTheGrid) {
     DeckSetup setup = inverter_setup();
-    liberty::Library library = build_cell_library(setup, small_grid, inverter_results(), 1.25, "sky130_fd_sc_hd__inv_1");
+    liberty::Library library = build_cell_library(setup, small_grid, inverter_results(), uniform_leakage(setup.cell, 1e-10), 1.25, "sky130_fd_sc_hd__inv_1");
     const liberty::Cell& cell = library.cells.front();
     const liberty::Pin* input = cell.find_pin("A");
     const liberty::Pin* output = cell.find_pin("Y");
@@ -389,7 +394,7 @@ TEST(CellLibrary, FootprintFromTheDriveSuffix) {
 
 TEST(CellLibrary, WrittenAndReadBack) {
     DeckSetup setup = inverter_setup();
-    liberty::Library library = build_cell_library(setup, small_grid, inverter_results(), 1.25, "sky130_fd_sc_hd__inv_1");
+    liberty::Library library = build_cell_library(setup, small_grid, inverter_results(), uniform_leakage(setup.cell, 1e-10), 1.25, "sky130_fd_sc_hd__inv_1");
     std::string path = (std::filesystem::temp_directory_path() /
                         ("huceff_test_characterise_" + std::to_string(::getpid()) + "_inv_x1.lib"))
                            .string();
@@ -416,7 +421,7 @@ TEST(CellLibrary, MissingGridPointThrows) {
     for (const Point& missing : {Point{"A", "Y", "fall", 0, 0.1, 0.05}, Point{"A", "Y", "rise", 0, 0.5, 0.001}}) {
         Results results = inverter_results();
         ASSERT_EQ(results.erase(missing.key()), 1u);
-        EXPECT_THROW(build_cell_library(setup, small_grid, results, 1.25, "sky130_fd_sc_hd__inv_1"), std::runtime_error)
+        EXPECT_THROW(build_cell_library(setup, small_grid, results, uniform_leakage(setup.cell, 1e-10), 1.25, "sky130_fd_sc_hd__inv_1"), std::runtime_error)
             << missing.key();
     }
 }

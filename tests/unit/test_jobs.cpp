@@ -717,6 +717,26 @@ TEST(Sessions, NonZeroExitFailsItsPoints) {
     EXPECT_TRUE(good.failure_reasons.empty());
 }
 
+// The energy needs the window of each point's integrals and where its input crossed 50 %
+TEST(Sessions, ResultsCarryTheWindowOfTheirDeck) {
+    DeckSetup setup = make_setup("inv_x1", Thresholds{});
+    setup.netlist = deck_cases + "/inverter_source.sp";
+    setup.chunk_template = replace(read_text(deck_cases + "/exit_status.sp"), "quit 1\n", "quit 0\n");
+    ScratchFolder folder("window");
+    JobReport report = run_job(setup, {"inv_x1", "j00", folder.path() + "/good", {inverter_rise, inverter_fall}}, 0);
+    ASSERT_EQ(report.results.size(), 2u);
+
+    auto blocks = parse_deck(render_deck(setup, {inverter_rise, inverter_fall}, "j00", 1));
+    for (const Point& point : {inverter_rise, inverter_fall}) {
+        const Block& block = blocks.at(point.key());
+        const Result& result = report.results.at(point.key());
+        expect_relative(result.stop, block.stop, "stop of " + point.key());
+        expect_relative(result.crossing, block.settings.at("t0") + block.settings.at("tramp") / 2, "crossing of " + point.key());
+    }
+    expect_relative(read_results(folder.path() + "/good/results.txt").at(inverter_rise.key()).stop,
+                    blocks.at(inverter_rise.key()).stop, "kept stop");
+}
+
 TEST(Sessions, CutStopTimeFailsTheSettleCheck) {
     DeckSetup setup = make_setup("inv_x1", Thresholds{});
     setup.models = huceff::kit::kit_path("sky130A/libs.tech/combined/sky130.lib.spice");
@@ -844,8 +864,8 @@ TEST(KeptResults, RoundTrip) {
                         ("huceff_test_jobs_" + std::to_string(::getpid()) + "_results.txt"))
                            .string();
     Results results = {
-        {inverter_rise.key(), {0.1 + 1.0 / 3, 0.2 / 7, -2.5e-14 / 3, -3.6e-15}},
-        {inverter_fall.key(), {-0.0123456789012345, 1.5, 1e-17, 3.6e-15 / 7}},
+        {inverter_rise.key(), {0.1 + 1.0 / 3, 0.2 / 7, -2.5e-14 / 3, -3.6e-15, 1.8 - 1e-4 / 3, 1.1e-10 / 3, 9e-10 / 7}},
+        {inverter_fall.key(), {-0.0123456789012345, 1.5, 1e-17, 3.6e-15 / 7, 2e-5 / 3, 3e-10 / 7, 2.4e-9 / 3}},
     };
     write_results(path, results);
     Results read = read_results(path);
@@ -857,6 +877,9 @@ TEST(KeptResults, RoundTrip) {
         EXPECT_EQ(read.at(key).slew, result.slew) << key;
         EXPECT_EQ(read.at(key).supply_charge, result.supply_charge) << key;
         EXPECT_EQ(read.at(key).input_charge, result.input_charge) << key;
+        EXPECT_EQ(read.at(key).final_level, result.final_level) << key;
+        EXPECT_EQ(read.at(key).crossing, result.crossing) << key;
+        EXPECT_EQ(read.at(key).stop, result.stop) << key;
     }
 }
 
@@ -865,6 +888,8 @@ TEST(KeptResults, ReadsCommittedCase) {
     ASSERT_EQ(read.size(), 2u);
     EXPECT_EQ(read.at(Point{"A", "Y", "rise", 0, 0.1, 0.01}.key()).delay, 0.0625);
     EXPECT_EQ(read.at(Point{"A", "Y", "fall", 0, 0.1, 0.01}.key()).input_charge, 3.6e-15);
+    EXPECT_EQ(read.at(Point{"A", "Y", "rise", 0, 0.1, 0.01}.key()).final_level, 1.799);
+    EXPECT_EQ(read.at(Point{"A", "Y", "rise", 0, 0.1, 0.01}.key()).stop, 1.2e-9);
 }
 
 TEST(KeptResults, GarbledFileFails) {

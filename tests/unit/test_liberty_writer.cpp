@@ -3,6 +3,7 @@
 #include "char/function.h"
 #include "char/run.h"
 #include "char/staging.h"
+#include "char_runs.h"
 #include "liberty/library.h"
 #include "command.h"
 
@@ -336,7 +337,7 @@ Library conditional_library() {
     for (const auto& point : characterise::missing_points(setup, characterise::grid_probes(grid), {}))
         results[point.key()] = {0.05 + 0.01 * point.state + 0.4 * point.slew + 3 * point.load,
                                 0.03 + 0.2 * point.slew + 5 * point.load, -1e-14, -3.6e-15};
-    return characterise::build_cell_library(setup, grid, results, 1.25, "sky130_fd_sc_hd__a22oi_1");
+    return characterise::build_cell_library(setup, grid, results, char_runs::uniform_leakage(setup.cell, 1e-10), 1.25, "sky130_fd_sc_hd__a22oi_1");
 }
 
 // Terms of a when of plain and inverted pins joined by &

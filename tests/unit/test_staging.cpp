@@ -6,6 +6,7 @@
 #include "char/point.h"
 #include "char/run.h"
 #include "char/staging.h"
+#include "char_runs.h"
 #include "liberty/library.h"
 
 #include <fmt/format.h>
@@ -17,6 +18,7 @@
 #include <fstream>
 
 using namespace huceff::characterise;
+using char_runs::uniform_leakage;
 using huceff::kit::kit_path;
 namespace liberty = huceff::liberty;
 namespace fs = std::filesystem;
@@ -82,8 +84,8 @@ double twin_value(const std::string& name, double slew, double load) {
 }
 
 std::string line_of(const std::string& edge, double slew, double load, double delay, double transition) {
-    return fmt::format("{} {:.17g} {:.17g} {:.17g} {:.17g}", Point{"A", "Y", edge, 0, slew, load}.key(), delay,
-                       transition, supply_charge, input_charge);
+    return fmt::format("{} {:.17g} {:.17g} {:.17g} {:.17g} {} 1e-10 1e-09", Point{"A", "Y", edge, 0, slew, load}.key(),
+                       delay, transition, supply_charge, input_charge, edge == "rise" ? "1.8" : "0");
 }
 
 // One results line per output edge and grid point, from the twin's tables times scale
@@ -175,11 +177,14 @@ protected:
 
     // The lines split over two jobs, as a run leaves them
     void place_results(const std::vector<std::string>& lines) {
-        std::string first = "# key delay slew supply_charge input_charge\n", second = first;
+        std::string first = "# key delay slew supply_charge input_charge final_level crossing stop\n", second = first;
         for (size_t i = 0; i < lines.size(); ++i) (i < lines.size() / 2 ? first : second) += lines[i] + "\n";
         write_file(results_path("j00"), first);
         write_file(results_path("j01"), second);
+        write_file(leakage_path(), "# when power_watt\n!A 2e-13\nA 5e-10\n");
     }
+
+    std::string leakage_path() const { return options_.out + "/" + corner + "/inv_x1/leakage/leakage.txt"; }
 
     void place_older_library() { write_file(target(), "library (older) {\n}\n"); }
 
@@ -326,6 +331,32 @@ TEST_F(Staging, MissingPointLeavesNoLibraryFile) {
     EXPECT_FALSE(fs::exists(staged()));
 }
 
+TEST_F(Staging, MissingLeakageStateLeavesNoLibraryFile) {
+    place_results(fabricated_lines(grid_, 1.0));
+    write_file(leakage_path(), "# when power_watt\nA 5e-10\n");
+    place_older_library();
+
+    Outcome outcome = run_captured(options_);
+    EXPECT_EQ(outcome.status, 1) << outcome.message;
+    EXPECT_NE(outcome.message.find("inv_x1 not written: 1 of 2 input states have no leakage"), std::string::npos)
+        << outcome.message;
+    EXPECT_FALSE(fs::exists(target()));
+}
+
+TEST_F(Staging, MissingOrGarbledLeakageFileFails) {
+    for (const char* text : {"", "# when power_watt\n!A 2e-13\nA five\n", "# when power_watt\n!A 2e-13\n!A 2e-13\nA 5e-10\n"}) {
+        place_results(fabricated_lines(grid_, 1.0));
+        if (*text) write_file(leakage_path(), text);
+        else fs::remove(leakage_path());
+        place_older_library();
+
+        Outcome outcome = run_captured(options_);
+        EXPECT_EQ(outcome.status, 1) << text << outcome.message;
+        EXPECT_NE(outcome.message.find(leakage_path()), std::string::npos) << outcome.message;
+        EXPECT_FALSE(fs::exists(target()));
+    }
+}
+
 TEST_F(Staging, MissingPointExcusedByPendingRow) {
     auto lines = fabricated_lines(grid_, 1.0);
     lines.erase(lines.begin() + 10);
@@ -366,7 +397,7 @@ TEST_P(StagingGarbled, RunFailsNamingTheFile) {
 INSTANTIATE_TEST_SUITE_P(
     Staging, StagingGarbled,
     ::testing::Values(
-        Garbling{"not_a_number", [](const std::string& line) { return key_of(line) + " 0.05 fast -2e-14 -3.6e-15"; }},
+        Garbling{"not_a_number", [](const std::string& line) { return key_of(line) + " 0.05 fast -2e-14 -3.6e-15 0 1e-10 1e-09"; }},
         Garbling{"too_few_fields", [](const std::string& line) { return key_of(line) + " 0.05 0.03"; }},
         Garbling{"extra_field", [](const std::string& line) { return line + " 1"; }},
         Garbling{"cut_short", [](const std::string& line) { return line.substr(0, line.size() / 2); }}),
@@ -419,6 +450,8 @@ DeckSetup xor_setup() {
     setup.corner = corner;
     setup.vdd = 1.8;
     setup.capacitance_unit = 1e-12;
+    setup.header.voltage_unit = "1V";
+    setup.header.leakage_power_unit = "1nW";
     return setup;
 }
 
@@ -435,14 +468,18 @@ void PrintTo(const Larger& larger, std::ostream* out) {
     *out << larger.name;
 }
 
-// Planes over the grid, 30 ps higher in the larger delay's state and 20 ps in the larger slew's
+// Planes over the grid, 30 ps higher in the larger delay's state and 20 ps in the larger slew's.
+// The larger delay's state also draws half as much supply charge again.
 Result synthetic_result(const Point& point, const Larger& larger) {
     double fall = point.output_edge == "fall" ? 0.01 : 0;
     Result result;
     result.delay = 0.02 + fall + 0.4 * point.slew + 5 * point.load + (point.state == larger.delay_state ? 0.03 : 0);
     result.slew = 0.04 + fall + 0.1 * point.slew + 7 * point.load + (point.state == larger.slew_state ? 0.02 : 0);
-    result.supply_charge = supply_charge;
+    result.supply_charge = (point.state == larger.delay_state ? 1.5 : 1) * (supply_charge - 1e-12 * point.load);
     result.input_charge = input_charge;
+    result.final_level = point.output_edge == "rise" ? 1.8 : 0;
+    result.crossing = 1e-10;
+    result.stop = 1e-9;
     return result;
 }
 
@@ -468,7 +505,7 @@ class DefaultGroup : public ::testing::TestWithParam<Larger> {};
 TEST_P(DefaultGroup, LargestDelayAndSlewPerPoint) {
     const Larger larger = GetParam();
     DeckSetup setup = xor_setup();
-    liberty::Library library = build_cell_library(setup, two_by_three, synthetic_results(setup, larger), 1.25,
+    liberty::Library library = build_cell_library(setup, two_by_three, synthetic_results(setup, larger), uniform_leakage(setup.cell, 1e-10), 1.25,
                                                   "sky130_fd_sc_hd__xor2_1");
     std::vector<liberty::TimingGroup> groups = groups_of_a(library);
     ASSERT_EQ(groups.size(), 3u);
@@ -502,6 +539,40 @@ TEST_P(DefaultGroup, LargestDelayAndSlewPerPoint) {
             }
 }
 
+TEST_P(DefaultGroup, LargestEnergyPerPoint) {
+    const Larger larger = GetParam();
+    DeckSetup setup = xor_setup();
+    Results results = synthetic_results(setup, larger);
+    Leakage leakage = uniform_leakage(setup.cell, 1e-10);
+    liberty::Library library = build_cell_library(setup, two_by_three, results, leakage, 1.25, "sky130_fd_sc_hd__xor2_1");
+
+    // Conditional groups first, then the default group, as the timing groups
+    std::vector<liberty::InternalPower> groups;
+    for (const auto& power : library.cells.at(0).find_pin("X")->internal_power)
+        if (power.related_pin == "A") groups.push_back(power);
+    ASSERT_EQ(groups.size(), 3u);
+    const char* const whens[] = {"!B", "B", ""};
+    const Arc& arc = setup.arcs.at(0);
+    for (int g = 0; g < 3; ++g) {
+        EXPECT_EQ(groups[g].when, whens[g]) << g;
+        for (std::string edge : {"rise", "fall"}) {
+            auto table = std::find_if(groups[g].tables.begin(), groups[g].tables.end(),
+                                      [&](const liberty::Table& t) { return t.name == edge + "_power"; });
+            ASSERT_NE(table, groups[g].tables.end()) << g << " " << edge;
+            EXPECT_EQ(table->template_name, "energy_two_state_x1");
+            ASSERT_EQ(table->values.size(), 6u);
+            size_t n = 0;
+            for (double slew : two_by_three.slews)
+                for (double load : two_by_three.loads) {
+                    Point point{"A", "X", edge, g < 2 ? g : larger.delay_state, slew, load};
+                    double expected = internal_energy(setup, arc, point, results.at(point.key()), leakage) / 1e-12;
+                    EXPECT_NEAR(table->values[n++], expected, 1e-12 * std::fabs(expected))
+                        << "group " << g << " " << edge << " slew " << slew << " load " << load;
+                }
+        }
+    }
+}
+
 INSTANTIATE_TEST_SUITE_P(Staging, DefaultGroup,
                          ::testing::Values(Larger{"both_in_state_0", 0, 0}, Larger{"both_in_state_1", 1, 1},
                                            Larger{"delay_in_state_0_slew_in_state_1", 0, 1},
@@ -514,7 +585,7 @@ TEST(DefaultGroupInput, MissingPointOfEitherStateThrows) {
     for (int state : {0, 1}) {
         Results results = synthetic_results(setup, Larger{"both_in_state_0", 0, 0});
         ASSERT_EQ(results.erase(Point{"A", "X", "rise", state, 0.5, 0.05}.key()), 1u);
-        EXPECT_THROW(build_cell_library(setup, two_by_three, results, 1.25, "sky130_fd_sc_hd__xor2_1"), std::runtime_error)
+        EXPECT_THROW(build_cell_library(setup, two_by_three, results, uniform_leakage(setup.cell, 1e-10), 1.25, "sky130_fd_sc_hd__xor2_1"), std::runtime_error)
             << state;
     }
 }
