@@ -7,7 +7,8 @@ built yet names the row of ``signoff/pending`` that holds it. The rows R1 to R12
 to C4 are cases worked through the plan before the design, L1 to L5 came from building
 the table lookup, F1 to F6 from the review of the first cells, N1 to N4 from building
 inv_x8 and aoi22_x1, V1 onwards from the review of the four cells, K1 onwards from adding
-nand2_x1 and buf_x1, and U1 onwards from adding mux2_x1 and xor2_x1.
+nand2_x1 and buf_x1, U1 onwards from adding mux2_x1 and xor2_x1, and P1 onwards from
+adding leakage, internal energy, histograms and monotonicity findings.
 
 .. list-table::
    :header-rows: 1
@@ -22,11 +23,12 @@ nand2_x1 and buf_x1, and U1 onwards from adding mux2_x1 and xor2_x1.
      - Power tables that name the delay ``lu_table_template`` make OpenSTA warn that the
        template is not found, so signoff's ``liberty`` check fails on every cell.
      - high
-     - The writer will emit a ``power_lut_template`` with the same index for
-       ``rise_power`` and ``fall_power``. The writer already refuses a power table on a
-       delay template.
-     - ``LibertyWriter.RefusesPowerTableOnDelayTemplate``. Power is not written yet
-       (``plan:power:internal``).
+     - The writer emits a ``power_lut_template`` with the same index for
+       ``rise_power`` and ``fall_power``, and it refuses a power table on a delay
+       template.
+     - ``LibertyWriter.RefusesPowerTableOnDelayTemplate``,
+       ``CellLibrary.TablesFromTheirOwnEdge``, and signoff's ``liberty`` check on every
+       written cell in run S5 of the characterisation results.
    * - R2
      - A C++ fault rebuilt with ``cmake --build build`` in signoff's copy rebuilds the
        original sources, because the copied CMake cache names the original folders, so
@@ -79,9 +81,10 @@ nand2_x1 and buf_x1, and U1 onwards from adding mux2_x1 and xor2_x1.
      - Histograms read signoff's ``report.json`` before signoff has run, so the file is
        missing on a clean clone or stale on a developer machine.
      - medium
-     - The histogram step will run after ``signoff run`` and fail on a missing or
-       garbled report.
-     - Not built yet (``plan:model-checks:histograms``).
+     - The histogram step runs after ``signoff run``, whose every run empties its
+       folder first, and fails on a missing or garbled report.
+     - ``HistogramSignoff.BrokenReportsFail``,
+       ``HistogramCommand.MissingOrGarbledReportFails`` and the clean-clone CI runs.
    * - R7
      - Plain substitution for Ceff on a strongly shielded net needs 76 steps, so a
        well-defined stage fails its guard.
@@ -417,3 +420,60 @@ nand2_x1 and buf_x1, and U1 onwards from adding mux2_x1 and xor2_x1.
      - ``CellLibrary.NonUnateDefaultGroupTakesTheSlowerInputEdge`` (the slower state
        at one slew, the other at the next, in both orders), ``Deck.SideStatesOfXor``,
        and signoff's ``arcs`` items of mux2_x1 S and xor2_x1 A and B in run S3.
+   * - P1
+     - At ngspice's default junction gmin of 1e-12 S, the shunt across an off nfet's
+       drain carries more current than the nfet leaks. inv_x1 with A low would leak
+       3.462 pW in place of 0.2218 pW.
+     - high
+     - The leakage deck sets gmin to 1e-18 S. The transient decks keep the default,
+       as the shunt's current over a window of a few ns is below 1e-20 J.
+     - ``LeakageSession.InverterOnTheKit``, and signoff's leakage items at its two
+       settings of gmin in run S5.
+   * - P2
+     - An output that ends 1 percent short of its rail leaves up to 1 percent of the
+       load's charge undelivered, and subtracting the full load charge would then
+       make a small internal energy several times too small or negative at large
+       loads.
+     - medium
+     - The load's charge is the load times the output's final level, so only the
+       short-circuit tail after the stop is left out.
+     - ``InternalEnergy.SupplyLessLoadAndLeakageOfEachSide``, and signoff's energy
+       items in run S5.
+   * - P3
+     - ngspice's ``echo`` spaces out ``&``, so a state echoed by its ``when`` string
+       does not read back.
+     - medium
+     - The deck echoes each state's levels as a string of bits, which the reader
+       maps back to the ``when`` string.
+     - ``LeakageDeck.SetsEveryInputOfEveryStateBeforeItsOperatingPoint``,
+       ``LeakageValues.ReadEveryStateAndFailTheUnreadable``.
+   * - P4
+     - The energy of a retried point needs the stop time of the session that gave
+       its result, which is twice the first one's.
+     - medium
+     - Each result keeps the stop time and the input's crossing of the session that
+       produced it.
+     - ``Sessions.ResultsCarryTheWindowOfTheirDeck``, ``KeptResults.RoundTrip``.
+   * - P5
+     - A monotonicity rule relative to the earlier value misjudges delays that are
+       near zero or change sign at slow slews.
+     - medium
+     - A step is a finding when the value falls by more than 0.01 percent of the
+       larger magnitude of the two values.
+     - ``Monotonicity.NegativeAndNearZeroValues``,
+       ``Monotonicity.DelayCrossingZeroIsFound``.
+   * - P6
+     - A finding just over 0.01 percent can lie within ngspice's scatter at our step
+       and reltol, so it need not be the cell's behaviour.
+     - low
+     - None. Findings are reported and gate nothing. Three re-simulated findings are
+       far above the scatter and a fourth is not.
+     - Run N1 of the characterisation results.
+   * - P7
+     - Classing arcs by their cell's stage count puts mux2_x1 A0 and A1, which pass
+       two stages, in a cell counted at three.
+     - low
+     - The class is positive unate over cells of two or more stages, which holds
+       buf_x1 A and mux2_x1 A0 and A1 and no other arc. A negative arc of several
+       stages or a positive arc of one stage fails the step.
+     - ``HistogramClasses.OurCells``, ``HistogramClasses.ArcOutsideClassesFails``.

@@ -6,7 +6,7 @@ Both halves are checked against transistor-level ngspice runs, the kit's shipped
 
 ## Design
 
-`huceff char` renders ngspice decks from `templates/` for the cells in `cells/` and runs them in a pool of workers. Each cell's tables are written to one Liberty file per corner, with the header items taken from the kit's Liberty for that corner. `huceff twin` compares our tables with those of each cell's twin in the kit, and `signoff run` compares them with fresh ngspice runs on and off the grid.
+`huceff char` renders ngspice decks from `templates/` for the cells in `cells/` and runs them in a pool of workers. Each cell's delay, slew and internal energy tables, its pin capacitances and its leakage per input state are written to one Liberty file per corner, with the header items taken from the kit's Liberty for that corner. `huceff twin` compares our tables with those of each cell's twin in the kit, and `signoff run` compares them with fresh ngspice runs on and off the grid.
 
 ```
 kit Liberty header ──┐
@@ -25,8 +25,8 @@ Two commands do all the work. Both install the missing apt packages of the build
 
 | command | what it does after the build |
 |---|---|
-| `make` | characterises the cells at tt into `build/lib/tt_025C_1v80/`, lists the written files and prints the twin medians |
-| `make test` | runs the unit tests (the lookup and the seed's and2_0 figure beside OpenSTA among them), characterises afresh on the committed grid, simulates the committed probe sample of every cell afresh and judges each probe against the specification's limit, compares with the twins, maps three small designs (an adder, a parity tree and a select) onto our cells with Yosys's default `abc -liberty` script for the input drive and output load that OpenSTA times them with, proves them equal to their source and times them with OpenSTA, runs `signoff run signoff/huceff_sky130.toml`, prints the ccache hits of its fault builds and prints `signoff/pending`, failing when a row names an accuracy check |
+| `make` | characterises the cells at tt into `build/lib/tt_025C_1v80/`, lists the written files, prints the twin medians and writes the monotonicity findings of our and the twins' tables to `reports/monotonicity_tt.md` |
+| `make test` | runs the unit tests (the lookup and the seed's and2_0 figure beside OpenSTA among them), characterises afresh on the committed grid, simulates the committed probe sample of every cell afresh and judges each probe against the specification's limit, compares with the twins, maps three small designs (an adder, a parity tree and a select) onto our cells with Yosys's default `abc -liberty` script for the input drive and output load that OpenSTA times them with, proves them equal to their source and times them with OpenSTA, runs `signoff run signoff/huceff_sky130.toml`, bins the errors of signoff's delay and slew items and of the twin comparison per arc class into `reports/histograms_tt.md` (plots in `build/histograms/`), prints the ccache hits of its fault builds and prints `signoff/pending`, failing when a row names an accuracy check |
 
 `make test` runs every step after the build even after one fails, and it fails if any step failed. When the build fails, no other step runs. `make test` then prints `signoff/pending` as the file stands and fails, because the check of its accuracy rows needs the built `huceff`. Each step prints its wall time. `JOBS` sets the parallel jobs of the build and of the characterisation, and it defaults to the number of cores. CI runs `.ci/run`, which calls `make test` with an empty home folder.
 
@@ -75,7 +75,7 @@ An arc with several timing groups takes the group without `when`, or the first o
 
 ## Grids and the probe sample
 
-The grids in `cells/grids.toml` come from `huceff char --refine`, which starts from each twin's index and adds points where the refinement sweep misses. The full grid check `huceff char --check-grid all` repeats that sweep on the committed grids, judges every probe against the specification's limit and writes a probe sample of each checked cell to `cells/probes.toml`. Per table the sample holds the four probes of largest share of the limit and the centre of the last slew and load interval. Each cell's entry also holds the index it was drawn on and a SHA-256 digest of the netlist, the deck templates, the model file with its section, every file that section reaches through `.include`, `.inc` and `.lib` lines, and the rendered decks of every grid point, which carry each point's time step and stop time.
+The grids in `cells/grids.toml` come from `huceff char --refine`, which starts from each twin's index and adds points where the refinement sweep misses. The full grid check `huceff char --check-grid all` repeats that sweep on the committed grids, judges every probe against the specification's limit and writes a probe sample of each checked cell to `cells/probes.toml`. Per table the sample holds the four probes of largest share of the limit and the centre of the last slew and load interval. Each cell's entry also holds the index it was drawn on and a SHA-256 digest of the netlist, the transient deck templates (`chunk.sp`, `point.sp` and `spiceinit`, not the leakage deck), the model file with its section, every file that section reaches through `.include`, `.inc` and `.lib` lines, and the rendered decks of every grid point, which carry each point's time step and stop time.
 
 `make test` runs `huceff char --check-probes`, which simulates the sample afresh and judges each probe through the table lookup on the grid values of the last characterisation run. It fails, naming the cell, when the cell has no entry or when the entry's index or digest differs from the cell's now. A change of grid, deck, models or netlist therefore needs a new full check, whose `cells/probes.toml` is committed with the change. The probe sessions run in `build/char/<corner>/probes/`, apart from the cells' job folders.
 

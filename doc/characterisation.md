@@ -14,6 +14,10 @@ buf_x1 and xor2_x1 have two stages and mux2_x1 three, from S through its select 
 
 Input capacitance is the charge drawn from the driving source over the whole transient divided by vdd, at the middle slew of the index and the smallest load, taken as the largest over the arcs and states of that pin for each input edge. `capacitance` is the mean of the rise and fall values.
 
+Leakage is the power drawn from VPWR at the operating point of each input state. One ngspice session per cell, rendered from `templates/leakage.sp`, sets the inputs with `alter` and runs `op` once per state. Each state gets a `leakage_power` group with its `when`, and `cell_leakage_power` is their mean, in the header's `leakage_power_unit`. The leakage deck sets the junction gmin to 1e-18 S. At ngspice's default of 1e-12 S the shunt across the drain junction of an off nfet carries more current than the nfet leaks.
+
+Internal energy comes from the transients of the delay tables. Each point integrates the VPWR current over the whole transient. Its energy is that charge times vdd, less the charge the supply put into the load on a rising output (the load times the output's final level, times vdd), less the leakage of the state before the input crosses its delay threshold up to that crossing and of the state after it for the rest of the window. Each arc has `internal_power` groups on its output pin, one per side state with the state's `when` and one default group holding the largest energy per point over the states, like its timing groups. Their `rise_power` and `fall_power` tables sit on a `power_lut_template` with the index of the delay template, in the capacitance unit times the voltage unit squared (pJ).
+
 A point fails when its output ends more than 1 percent of vdd from its rail at the stop time, when a measurement is missing or when its ngspice session exits non-zero. A failed point is run again with twice the stop time, up to the retry count, and a point that still fails leaves its cell unwritten. No point of the runs below failed after its retries. In run C4, 107 output rise points of aoi22_x1 at the two largest loads (37.5 and 88.8 fF) ended short of 1 percent of the rail and were run again. Their pull-up is two pfets in series, whose resistance comes close to the 12 kOhm of the estimate, so three output times fall short of settling within 1 percent.
 
 A cell whose points all simulate is written to a staging folder, read back and compared with its twin. Only a cell that passes is copied into `build/lib/tt_025C_1v80/`. Numbers are written at six significant digits, and index values carry no more, so the written index is the simulated one. Each pin has `max_transition` at the largest slew of the index, each output `max_capacitance` at the largest load, the cell a `cell_footprint` of its name without the drive suffix, and the supply pins their `related_bias_pin`.
@@ -62,10 +66,17 @@ Each figure below names the run that made it. The runs were made on a machine wi
 | F0, F1 | `signoff run signoff/huceff_sky130.toml --only faults` after `make` on fresh clones of commits cebf582 (F0) and 4cc5c48 (F1), on cores 4 and 5, with only PATH, PDK_ROOT, PDK, FLOW_HOME and an empty HOME in the environment | 2 |
 | CI0, CI2, CI3, CI6 | `.ci/run` on fresh clones of commits cebf582 (CI0), db6559e (CI2), fdfea36 (CI3) and dc718b2 (CI6), on cores 0 and 1, with the environment of F0 | 2 |
 | S1 | the signoff step of CI2, `signoff run signoff/huceff_sky130.toml` | signoff's own |
+| E2 | `huceff char -j6` of all eight cells on the working tree that became commit 1149d6d, on cores shared with other runs | 6 |
+| S4, S5 | `signoff run signoff/huceff_sky130.toml` on the libraries of E2, S4 before the committed samples had power groups and S5 on commit 1149d6d | signoff's own |
+| L1 | `tests/cases/char/leakage_op.sp` with its models and cells folder filled in, one ngspice session | 1 |
+| W4 | `huceff twin` with the command line of `reports/twin_tt.md`, on the staged libraries of E2 | 1 |
+| H1 | `huceff histograms` with the command line of `reports/histograms_tt.md`, after S5 | 1 |
+| N1 | the four monotonicity decks `tests/cases/char/*_delay.sp` and `*_slew.sp` with their models and netlist filled in, one ngspice session each, on cores 2 to 5 | 1 |
+| M7 | `scripts/mapping-test` on the libraries of E2, whose `sta/map_check.tcl` ends with `report_power` | 1 |
 
 ## Sign-off
 
-Runs S1, on the four first cells, S2, on six, and S3, on all eight, ended with `SIGNOFF PASS huceff_sky130`. The checks `lock`, `rebuilt`, `liberty`, `logic`, `arcs` and `faults` passed, and `reference`, `spec` and `goals` had nothing to judge. `reference` compares kit cells by name only, so our cells are compared with their twins by `huceff twin` instead.
+Runs S1, on the four first cells, S2, on six, and S3 and S5, on all eight, ended with `SIGNOFF PASS huceff_sky130`. S4 failed `rebuilt` alone, because the committed samples did not have the power groups yet. The checks `lock`, `rebuilt`, `liberty`, `logic`, `arcs` and `faults` passed, and `reference`, `spec` and `goals` had nothing to judge. `reference` compares kit cells by name only, so our cells are compared with their twins by `huceff twin` instead.
 
 signoff's `arcs` check compares each delay and slew table with ngspice at one grid point and at one point between grid points, each chosen by signoff, within 5 percent or 2 ps, whichever is larger. It judges every conditional group of aoi22_x1, mux2_x1 and xor2_x1 in its own state and every default group against the slowest state. The table below gives, per cell, the largest error over its items.
 
@@ -120,6 +131,63 @@ Runs W1, W2 and W3 compared every delay and slew entry at the twin's index point
 | xor2_x1 | sky130_fd_sc_hd__xor2_1 | 784 | 19.72 % |
 
 Every cell passes the specification's 25 percent. Our rise delays are the furthest from the twins' because our pull-up uses the standard-threshold pfet in place of the twin's high-threshold one. The largest table medians are the `cell_rise` tables, 38.89 percent for inv_x8 and 30.17 to 32.41 percent for the four arcs of aoi22_x1. inv_x8 passes with the least margin. In buf_x1 each edge passes through one pull-up, the input stage's for the output fall and the output stage's for the rise. Its `cell_fall` table is the further from the twin, at 28.28 percent against 21.45 percent for `cell_rise`. The `cell_fall` tables of mux2_x1 also lie furthest, 33.47 to 37.85 percent over its arcs and states.
+
+## Leakage and internal energy
+
+Run E2 wrote the leakage of every input state. The table gives the extremes and the mean that `cell_leakage_power` holds.
+
+| cell | states | lowest | highest | `cell_leakage_power` |
+|---|---|---|---|---|
+| inv_x1 | 2 | 0.2218 pW (!A) | 504.4 pW (A) | 252.3 pW |
+| inv_x8 | 2 | 1.773 pW (!A) | 4035 pW (A) | 2019 pW |
+| nand2_x1 | 4 | 0.05871 pW (!A&!B) | 1009 pW (A&B) | 252.3 pW |
+| nand3_x2 | 8 | 0.1112 pW (!A&!B&!C) | 3027 pW (A&B&C) | 378.6 pW |
+| aoi22_x1 | 16 | 0.1175 pW (!A1&!A2&!B1&!B2) | 1009 pW (!A1&!A2&B1&B2) | 266.8 pW |
+| buf_x1 | 2 | 337.1 pW in both states | | 337.1 pW |
+| mux2_x1 | 8 | 27.87 pW (A0&A1&!S) | 527.3 pW (A0&!A1&S) | 280.4 pW |
+| xor2_x1 | 4 | 213.3 pW (A&!B) | 504.9 pW (!A&!B) | 406.8 pW |
+
+The states with high leakage are those whose off devices are standard-threshold pfets, which leak three orders more than the off nfets. Run L1 is a second deck, written apart from `templates/leakage.sp`, that puts inv_x1 and aoi22_x1 on supplies of their own at fixed input levels and prints each supply's current times 1.8 V after one `op`. For inv_x1 with A high it gives 504.4259 pW against our 504.426 pW, and for aoi22_x1 with A1 high and the other inputs low 0.2671363 pW against our 0.267161 pW.
+
+In S5 signoff's `arcs` check simulated the lowest and the highest state of each cell again, and a third state of mux2_x1, and checked that the cell's figure lies among its states'. signoff prints each state at two settings of gmin. At 1e-15 S, the states above 1 pW agreed with ours to 0.1 percent, and the states below 1 pW lay 1.4 to 6.2 percent above ours, the remaining share of the gmin shunt. At signoff's configured gmin the states of lowest leakage read up to 60 times ours (nand3_x2 with all inputs low, 6.716 pW against 0.1112 pW).
+
+The energy hand check takes inv_x1 at the slew 10 ps and the load 0.5 fF from the results of E2. On the output rise, VPWR gave 3.65069 fC over the window of 356.7 ps, 6.571242 fJ at 1.8 V. The load took 0.5 fF times 1.8 V times 1.8 V, 1.62 fJ. The leakage was that of A high (504.426 pW) up to the input's crossing at 58.33 ps and that of A low (0.221785 pW) after it, 0.0000295 fJ together. This leaves 4.951213 fJ, and the table's `rise_power` there is 0.00495121 pJ. On the output fall VPWR took back 1.21199 fC, which is -2.181582 fJ, and the leakage of A low and then A high adds 0.000150 fJ, so the energy is -2.181732 fJ against the table's -0.00218173 pJ. The supply absorbs charge there because the rising input pulls charge through the pfet's gate capacitance into VPWR. With the load subtracted on the wrong edge, the rise would read 6.571 fJ and the fall -3.802 fJ.
+
+signoff's `arcs` check compares each output pin's `rise_power` plus `fall_power` at one point with its own simulation. In S5 all eight were at the slew 10 ps and the load 0.5 fF.
+
+| cell | related pin and group | ours | signoff's ngspice |
+|---|---|---|---|
+| inv_x1 | A | 2.769 fJ | 2.755 fJ |
+| inv_x8 | A | 19.52 fJ | 19.45 fJ |
+| nand2_x1 | A | 3.796 fJ | 3.782 fJ |
+| nand3_x2 | A | 9.190 fJ | 9.155 fJ |
+| aoi22_x1 | B1 when A1&!A2&B2 | 7.732 fJ | 7.765 fJ |
+| buf_x1 | A | 10.35 fJ | 10.33 fJ |
+| mux2_x1 | A1, default group | 14.85 fJ | 14.23 fJ |
+| xor2_x1 | B when A | 8.854 fJ | 8.876 fJ |
+
+signoff judges leakage and energy within a factor of 1.35. Our own bound on them is that comparison together with the hand checks above, and nothing tighter. The default group of mux2_x1 holds the larger energy of its two states, which is why it lies 4.4 percent above the one state that signoff simulated.
+
+OpenSTA reads every written library and the merged one without a warning. In run M7 its `report_power` gave a leakage of 3.184995 nW for parity8 and 2.469887 nW for select4. By hand, parity8's one buf_x1 and seven xor2_x1 give 0.337101 + 7 × 0.406842 = 3.184995 nW of `cell_leakage_power`, and select4's four buf_x1 and four mux2_x1 give 4 × (0.337101 + 0.280371) = 2.469888 nW. For adder4 OpenSTA gave 9.246164 nW against a sum of 7.968258 nW. OpenSTA weighs each `leakage_power` group by the probability that its `when` holds, and in adder4 most inputs of the nand2_x1 and xor2_x1 cells come from other nand2_x1 cells, whose outputs are high three times in four. A calculation outside the repository that propagates these probabilities from inputs at one half through each cell's function, and weighs every state's leakage by the product of its pins' probabilities, gave 9.246164 nW for adder4 and the sums above for the other two. In parity8 and select4 every input of a cell is high half the time, so each cell's weighted leakage is its mean.
+
+## Monotonicity
+
+`huceff twin` also walks every `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` table of ours and of the twins along the slew and along the load, and lists in `reports/monotonicity_tt.md` every step to the next larger index where the value falls by more than 0.01 percent of the larger magnitude of the two. These are findings and fail nothing. Power tables are not judged, because internal energy falls with load as the short-circuit current shrinks. In W4 our tables gave 360 findings and the twins' 457, all along the slew and none along the load. Of ours, 106 are in delay tables and 254 in slew tables. At the smallest loads a slow input lets the output cross its threshold before the input does, so the delay falls and turns negative as the slew grows, as in the inv_x1 finding below.
+
+Run N1 simulated four findings of our tables again with decks of their own at a tenth of our time step and with reltol 1e-4. Each deck gives both points of its finding.
+
+| finding | our table | N1 |
+|---|---|---|
+| inv_x1 `cell_fall` at 0.5 fF, slew 1075 to 1500 ps | 7.78076 to -5.54285 ps | 7.76746 to -5.55653 ps |
+| nand3_x2 A `fall_transition` at 1.418 fF, slew 10 to 23.05 ps | 20.1971 to 19.9188 ps | 20.1957 to 19.9176 ps |
+| xor2_x1 B `rise_transition` when !A at 0.5 fF, slew 53.13 to 87.80 ps | 36.7728 to 34.4343 ps | 36.8010 to 34.4602 ps |
+| mux2_x1 S `fall_transition` when A0&!A1 at 1.325 fF, slew 282.3 to 466.5 ps | 27.4667 to 27.4620 ps | 27.4659 to 27.4604 ps |
+
+In the first three the fall is 20 to 1000 times the difference between our table and N1, so these are the cells' behaviour. The mux2_x1 finding falls in both runs, but by 0.0047 and 0.0055 ps, only three to five times the 0.0016 ps by which single values moved between the two settings. Findings near the 0.01 percent threshold are therefore within ngspice's scatter and not shown to be the cell's.
+
+## Histograms
+
+`huceff histograms` runs after `signoff run` in `make test`. It bins the error of every delay and slew item of signoff's `arcs` check against the slowest side state that the group allows, and the error of every twin entry of `huceff twin`, by arc class, delay or slew and output edge, into `reports/histograms_tt.md` with PNG plots in `build/histograms/`. The classes come from each arc's sense and its cell's stage count in the netlist. Negative-unate arcs of one-stage cells are single-stage inverting (inv_x1, inv_x8, nand2_x1, nand3_x2 and aoi22_x1), positive-unate arcs are those of buf_x1 and of A0 and A1 of mux2_x1, and non-unate arcs are those of xor2_x1 and S of mux2_x1. An arc outside these classes, a missing or garbled `report.json`, or a delay or slew item without its figures fails the step. H1 binned 312 signoff items and 3920 twin entries. The signoff errors lie between -4 and +2 percent, and the twin errors are mostly negative, as our pull-ups with standard-threshold pfets are faster than the twins'.
 
 ## Mapping
 
