@@ -168,7 +168,7 @@ signoff's `arcs` check compares each output pin's `rise_power` plus `fall_power`
 
 signoff judges leakage and energy within a factor of 1.35. Our own bound on them is that comparison together with the hand checks above, and nothing tighter. The default group of mux2_x1 holds the larger energy of its two states, which is why it lies 4.4 percent above the one state that signoff simulated.
 
-OpenSTA reads every written library and the merged one without a warning. In run M7 its `report_power` gave a leakage of 3.184995 nW for parity8 and 2.469887 nW for select4. The sum of `cell_leakage_power` over parity8's one buf_x1 and seven xor2_x1 is 0.337101 + 7 × 0.406842 = 3.184995 nW, and over select4's four buf_x1 and four mux2_x1 is 4 × (0.337101 + 0.280371) = 2.469888 nW. For adder4 OpenSTA gave 9.246164 nW against a sum of 7.968258 nW. OpenSTA weighs each `leakage_power` group by the probability that its `when` holds, and in adder4 14 of the 48 inputs of its nand2_x1 and xor2_x1 cells come from nand2_x1 outputs, which are high three times in four when their own inputs are high half the time, so the states of those cells are not equally likely. A calculation outside the repository that propagates these probabilities from inputs at one half through each cell's function, and weighs every state's leakage by the product of its pins' probabilities, gave 9.246164 nW for adder4 and the sums above for the other two. In parity8 and select4 every input of a cell is high half the time, so each cell's weighted leakage is its mean.
+OpenSTA reads every written library and the merged one without a warning. In run M7 its `report_power` gave a leakage of 3.184995 nW for parity8 and 2.469887 nW for select4. The sum of `cell_leakage_power` over parity8's one buf_x1 and seven xor2_x1 is 0.337101 + 7 × 0.406842 = 3.184995 nW, and over select4's four buf_x1 and four mux2_x1 is 4 × (0.337101 + 0.280371) = 2.469888 nW. For adder4 OpenSTA gave 9.246164 nW against a sum of 7.968258 nW. OpenSTA weighs each `leakage_power` group by the probability that its `when` holds, and in adder4 14 of the 48 inputs of its nand2_x1 and xor2_x1 cells come from nand2_x1 outputs, which are not high half the time (a nand2_x1 whose inputs are high half the time is high three times in four), so the states of those cells are not equally likely. A calculation outside the repository that propagates these probabilities from inputs at one half through each cell's function, and weighs every state's leakage by the product of its pins' probabilities, gave 9.246164 nW for adder4 and the sums above for the other two. In parity8 and select4 every input of a cell is high half the time, so each cell's weighted leakage is its mean.
 
 ## Monotonicity
 
