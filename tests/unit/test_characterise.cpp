@@ -182,6 +182,36 @@ TEST(WrittenValue, CrossingStatesGainIndexPoint) {
 
 // Liberty cell
 
+// Unequal leakage in both orders, so a swapped state or a sum for the mean shows
+TEST(CellLibrary, LeakagePerStateInTheLibraryUnitAndTheirMean) {
+    DeckSetup setup = inverter_setup();
+    for (auto [low, high] : {std::pair{2e-13, 5e-10}, std::pair{5e-10, 2e-13}}) {
+        liberty::Library library =
+            build_cell_library(setup, small_grid, inverter_results(), {{"!A", low}, {"A", high}}, 1.25, "sky130_fd_sc_hd__inv_1");
+        const liberty::Cell& cell = library.cells.front();
+        ASSERT_EQ(cell.leakage_power.size(), 2u);
+        EXPECT_EQ(cell.leakage_power[0].when, "!A");
+        EXPECT_NEAR(cell.leakage_power[0].value, low / 1e-9, 1e-12 * low / 1e-9);
+        EXPECT_EQ(cell.leakage_power[1].when, "A");
+        EXPECT_NEAR(cell.leakage_power[1].value, high / 1e-9, 1e-12 * high / 1e-9);
+        ASSERT_TRUE(cell.cell_leakage_power.has_value());
+        EXPECT_NEAR(*cell.cell_leakage_power, (low + high) / 2 / 1e-9, 1e-12);
+    }
+}
+
+TEST(CellLibrary, UnknownPowerOrVoltageUnitFails) {
+    DeckSetup setup = inverter_setup();
+    setup.header.leakage_power_unit = "1kW";
+    EXPECT_THROW(build_cell_library(setup, small_grid, inverter_results(), uniform_leakage(setup.cell, 1e-10), 1.25,
+                                    "sky130_fd_sc_hd__inv_1"),
+                 std::runtime_error);
+    setup = inverter_setup();
+    setup.header.voltage_unit = "1mV";
+    EXPECT_THROW(build_cell_library(setup, small_grid, inverter_results(), uniform_leakage(setup.cell, 1e-10), 1.25,
+                                    "sky130_fd_sc_hd__inv_1"),
+                 std::runtime_error);
+}
+
 TEST(CellLibrary, TablesFromTheirOwnEdge) {
     DeckSetup setup = inverter_setup();
     liberty::Library library = build_cell_library(setup, small_grid, inverter_results(), uniform_leakage(setup.cell, 1e-10), 1.25, "sky130_fd_sc_hd__inv_1");
