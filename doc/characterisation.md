@@ -319,6 +319,8 @@ The costs of aoi22_x1 include its 107 points that ran a second time. C4 characte
 
 The characterisation step of CI has 14 minutes on two cores for the eight cells of the plan. The six first cells take 10.5 minutes of it in CI3, and mux2_x1 and xor2_x1 alone cost 33 minutes of one core in P4. Their points are dear because the step follows the internal edge, about 0.27 ps at fast slews, while the stop follows the slow output edge at large loads, so that the stop time of a mux2_x1 point in C8 spans 5794 step limits on average and up to 25472, against 1606 and 3550 for inv_x1. In run P4, 32 rise points of xor2_x1 at its largest load of 76.9 fF ran a second time with twice the stop time, as the two series pfets of its pull-up come close to the 12 kOhm of the estimate.
 
+The leakage sessions run after the transients, one per cell on the same workers. In E2 each took 7.6 to 9.3 s, nearly all of it the model load, as the 46 operating points of the eight cells are cheap.
+
 The medians of inv_x8, aoi22_x1, buf_x1, mux2_x1 and xor2_x1 cost over our own budget of 0.15 s per point, on which the CI time budget rests, and `signoff/pending` holds this as `miss:cost:point-seconds`. The cost model of `huceff char` puts an inv_x8 point at 0.25 s, below its median in every run above, so the estimated wall time of a split can be short for that cell.
 
 ## Fault builds
