@@ -65,6 +65,7 @@ Each figure below names the run that made it. The runs were made on a machine wi
 | M6 | `yosys` with `synth` and `abc -liberty -constr -D 1` on adder4, once on the merged committed libraries without buf_x1 and once without nand2_x1 | 1 |
 | F0, F1 | `signoff run signoff/huceff_sky130.toml --only faults` after `make` on fresh clones of commits cebf582 (F0) and 4cc5c48 (F1), on cores 4 and 5, with only PATH, PDK_ROOT, PDK, FLOW_HOME and an empty HOME in the environment | 2 |
 | CI0, CI2, CI3, CI6 | `.ci/run` on fresh clones of commits cebf582 (CI0), db6559e (CI2), fdfea36 (CI3) and dc718b2 (CI6), on cores 0 and 1, with the environment of F0 | 2 |
+| CI11 | `.ci/run` on a fresh clone of commit c8eaf51, on cores 2 and 3, with the environment of F0 | 2 |
 | S1 | the signoff step of CI2, `signoff run signoff/huceff_sky130.toml` | signoff's own |
 | E2 | `huceff char -j6` of all eight cells on the working tree that became commit 1149d6d, on cores shared with other runs | 6 |
 | S4, S5 | `signoff run signoff/huceff_sky130.toml` on the libraries of E2, S4 before the committed samples had power groups and S5 on commit 1149d6d | signoff's own |
@@ -81,7 +82,7 @@ Runs S1, on the four first cells, S2, on six, and S3 and S5, on all eight, ended
 signoff's `arcs` check compares each delay and slew table with ngspice at one grid point and at one point between grid points, each chosen by signoff, within 5 percent or 2 ps, whichever is larger. It judges every conditional group of aoi22_x1, mux2_x1 and xor2_x1 in its own state and every default group against the slowest state. The table below gives, per cell, the largest error over its items.
 
 | run | cell | delay and slew items | largest error | item | table | ngspice |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | S1 | inv_x1 | 8 | -1.23 % | slew A-Y rise, between points | 98.94 ps | 100.2 ps |
 | S1 | nand3_x2 | 24 | +1.99 % | slew B-Y rise, between points | 38.37 ps | 37.62 ps |
 | S1 | inv_x8 | 8 | -1.33 % | slew A-Y rise, between points | 511.6 ps | 518.5 ps |
@@ -353,17 +354,17 @@ Our `rise_capacitance` and `fall_capacitance` of S, the largest over its two sen
 
 ## CI on 2 cores
 
-CI0, CI2, CI3 and CI6 ran `.ci/run` on fresh clones limited to two cores, with an empty home folder so that ccache started empty. Each ended with `SIGNOFF PASS`. During CI0, CI3 and CI6 other runs used the other cores, and during CI2 the machine was quieter. CI0 and CI2 characterised four cells, CI3 six and CI6 all eight. In CI6 one unit test failed (`TwinKit.EachTwinAgainstItselfIsExact`, since fixed), so that run failed, and its other steps ran as usual.
+CI0, CI2, CI3, CI6 and CI11 ran `.ci/run` on fresh clones limited to two cores, with an empty home folder so that ccache started empty. Each ended with `SIGNOFF PASS`. During CI0, CI3, CI6 and CI11 other runs used the other cores, and during CI2 the machine was quieter. CI0 and CI2 characterised four cells, CI3 six and CI6 and CI11 all eight. CI11 ran on commit c8eaf51 on cores 2 and 3, with leakage, internal energy and the histogram step. In CI6 one unit test failed (`TwinKit.EachTwinAgainstItselfIsExact`, since fixed), so that run failed, and its other steps ran as usual.
 
-| step | CI0 | CI2 | CI3 | CI6 |
+| step | CI0 | CI2 | CI3 | CI6 | CI11 |
 |---|---|---|---|---|
-| install-deps, require-tools, configure | 7.7 s | 1.5 s | 1.2 s | 1.4 s |
-| build (ccache empty) | 251.3 s | 327.8 s | 273.1 s | 318.5 s |
-| unit-tests | 23.1 s | 67.7 s | 75.2 s | 76.9 s |
-| characterise | 468.4 s | 494.9 s | 627.9 s | 1499.7 s |
-| grid check | 1293.9 s (refinement-check, every probe) | 66.5 s (probe-check, the sample) | 82.2 s (probe-check, the sample) | 150.6 s (probe-check, the sample) |
-| twin and mapping | 1.3 s | 1.9 s | 2.2 s | 2.3 s |
-| signoff | 267.9 s (faults 261 s) | 27.4 s (faults 20 s) | 32.9 s (faults 22 s) | 34.0 s (faults 22 s) |
-| total | 38.6 minutes | 16.5 minutes | 18.3 minutes | 34.7 minutes |
+| install-deps, require-tools, configure | 7.7 s | 1.5 s | 1.2 s | 1.4 s | 1.3 s |
+| build (ccache empty) | 251.3 s | 327.8 s | 273.1 s | 318.5 s | 377.2 s |
+| unit-tests | 23.1 s | 67.7 s | 75.2 s | 76.9 s | 104.9 s |
+| characterise | 468.4 s | 494.9 s | 627.9 s | 1499.7 s | 1742.5 s |
+| grid check | 1293.9 s (refinement-check, every probe) | 66.5 s (probe-check, the sample) | 82.2 s (probe-check, the sample) | 150.6 s (probe-check, the sample) | 151.3 s (probe-check, the sample) |
+| twin, mapping and histograms | 1.3 s | 1.9 s | 2.2 s | 2.3 s | 3.4 s |
+| signoff | 267.9 s (faults 261 s) | 27.4 s (faults 20 s) | 32.9 s (faults 22 s) | 34.0 s (faults 22 s) | 38.8 s |
+| total | 38.6 minutes | 16.5 minutes | 18.3 minutes | 34.7 minutes | 40.3 minutes |
 
-Every run stays inside the 60 minutes of the CI limit. In CI6 the characterisation took 25 minutes against our own 14, because mux2_x1 ran as one chunk of 1311.3 s on one worker while the other worker took the other seven cells. The cost model of `huceff char` counts devices but not stages, so it prices a mux2_x1 point at 0.20 s against its 0.726 s median there.
+Every run stays inside the 60 minutes of the CI limit. In CI11 the flow run and the builds of other work shared the machine's other cores. In CI6 the characterisation took 25 minutes against our own 14, because mux2_x1 ran as one chunk of 1311.3 s on one worker while the other worker took the other seven cells. The cost model of `huceff char` counts devices but not stages, so it prices a mux2_x1 point at 0.20 s against its 0.726 s median there.
