@@ -154,8 +154,8 @@ Moments compute_moments(const Network& network) {
 PiModel pi_model(const Moments& moments) {
     double y1 = moments.y1, y2 = moments.y2, y3 = moments.y3;
     if (!std::isfinite(y1) || !std::isfinite(y2) || !std::isfinite(y3) || y1 < 0)
-        throw std::runtime_error(fmt::format("no pi model of y1 = {:.6g}, y2 = {:.6g}, y3 = {:.6g}, not moments of an RC network",
-                                             y1, y2, y3));
+        throw std::runtime_error(fmt::format(
+            "no pi model of y1 = {:.6g}, y2 = {:.6g}, y3 = {:.6g}, not moments of an RC network", y1, y2, y3));
 
     PiModel lumped;
     lumped.c1 = y1;
