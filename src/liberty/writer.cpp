@@ -1,14 +1,9 @@
 // Liberty writer
 #include "liberty/library.h"
+#include "common/text_file.h"
 
-#include <cerrno>
 #include <charconv>
-#include <cstdio>
-#include <cstring>
-#include <filesystem>
 #include <string_view>
-
-#include <unistd.h>
 
 namespace huceff::liberty {
 
@@ -406,35 +401,7 @@ std::string format_library(const Library& library, NumberStyle style) {
 
 void write_library(const Library& library, const std::string& path, NumberStyle style) {
     // Whole text first, so a refused model leaves an old file alone
-    const std::string text = format_library(library, style);
-
-    std::filesystem::path folder = std::filesystem::path(path).parent_path();
-    if (folder.empty())
-        folder = ".";
-    std::error_code error;
-    if (!std::filesystem::is_directory(folder, error))
-        throw std::runtime_error("cannot write " + path + ": folder " + folder.string() + " does not exist");
-
-    const std::string temporary = path + ".tmp." + std::to_string(getpid());
-    auto give_up = [&](const std::string& step, int code) {
-        std::remove(temporary.c_str());
-        throw std::runtime_error("cannot write " + path + ": " + step + ": " + std::strerror(code));
-    };
-
-    // Temporary file, then rename over the target
-    std::FILE* file = std::fopen(temporary.c_str(), "wb");
-    if (!file)
-        give_up("open " + temporary, errno);
-    bool written = std::fwrite(text.data(), 1, text.size(), file) == text.size() && std::fflush(file) == 0;
-    int write_error = errno;
-    if (std::fclose(file) != 0 && written) {
-        written = false;
-        write_error = errno;
-    }
-    if (!written)
-        give_up("write " + temporary, write_error);
-    if (std::rename(temporary.c_str(), path.c_str()) != 0)
-        give_up("rename " + temporary, errno);
+    replace_file(path, format_library(library, style));
 }
 
 }  // namespace huceff::liberty
