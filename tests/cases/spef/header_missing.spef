@@ -1,0 +1,21 @@
+// A header without *L_UNIT
+*SPEF "IEEE 1481-1998"
+*DESIGN "header_missing"
+*DATE ""
+*VENDOR "huceff"
+*PROGRAM "huceff test case"
+*VERSION "1"
+*DESIGN_FLOW "NETLIST_TYPE_VERILOG" "FULL_CONNECTIVITY"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*D_NET a 0.002
+*CONN
+*I u1:Y O
+*CAP
+1 a:1 0.002
+*END

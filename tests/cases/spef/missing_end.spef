@@ -1,0 +1,32 @@
+// The first net has no *END
+*SPEF "IEEE 1481-1998"
+*DESIGN "missing_end"
+*DATE ""
+*VENDOR "huceff"
+*PROGRAM "huceff test case"
+*VERSION "1"
+*DESIGN_FLOW "NETLIST_TYPE_VERILOG" "FULL_CONNECTIVITY"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET a 0.002
+*CONN
+*I u1:Y O
+*I u2:A I
+*CAP
+1 a:1 0.002
+*RES
+1 u1:Y a:1 10
+2 a:1 u2:A 10
+
+*D_NET b 0.001
+*CONN
+*I u2:Y O
+*CAP
+1 u2:Y 0.001
+*END

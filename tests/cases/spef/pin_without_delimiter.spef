@@ -1,0 +1,22 @@
+// An *I pin without the delimiter
+*SPEF "IEEE 1481-1998"
+*DESIGN "pin_without_delimiter"
+*DATE ""
+*VENDOR "huceff"
+*PROGRAM "huceff test case"
+*VERSION "1"
+*DESIGN_FLOW "NETLIST_TYPE_VERILOG" "FULL_CONNECTIVITY"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET a 0.002
+*CONN
+*I u1 O
+*CAP
+1 a:1 0.002
+*END
