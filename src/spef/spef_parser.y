@@ -181,8 +181,10 @@ std::uint64_t index_of(const ParseState& state, const Token& token, int line, st
     return index;
 }
 
-// A name with its leading name map index expanded
+// A name with its leading name map index expanded. A slash alone is a word only for *DIVIDER.
 std::string name_of(const ParseState& state, const Token& token, int line) {
+    if (view(token) == "/")
+        fail_at(state, line, "'/' is not a name");
     if (token.length == 0 || token.text[0] != '*')
         return std::string(view(token));
     std::size_t length = 0;

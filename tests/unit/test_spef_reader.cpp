@@ -5,6 +5,7 @@
 
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <string>
 
 namespace huceff::spef {
@@ -140,7 +141,8 @@ TEST(SpefReader, ReadsNetsAndSkipsComments) {
     EXPECT_DOUBLE_EQ(input.capacitors[2].farads, 3e-16);  // written 3E-4
 }
 
-// Two roundings of a double on each side, one for the text and one for the unit
+// Each side rounds three times (the text, the unit's factor and their product), each time within
+// 2^-53 of the value, so the two sides are within 6 * 2^-53 of each other
 TEST(SpefReader, UnitsGiveTheSameNetwork) {
     const Spef nanosecond = read_spef(cases + "good_ns_pf_ohm.spef");
     Spef picosecond = read_spef(cases + "good_ps_ff_kohm.spef");
@@ -151,7 +153,7 @@ TEST(SpefReader, UnitsGiveTheSameNetwork) {
     picosecond.header.time_scale = nanosecond.header.time_scale;
     picosecond.header.capacitance_scale = nanosecond.header.capacitance_scale;
     picosecond.header.resistance_scale = nanosecond.header.resistance_scale;
-    SpefComparison comparison(4e-16, false);
+    SpefComparison comparison(6 * std::ldexp(1.0, -53), false);
     comparison.compare(nanosecond, picosecond);
     EXPECT_TRUE(comparison.differences.empty()) << testing::PrintToString(comparison.differences);
     EXPECT_GE(comparison.values, 40u);
@@ -340,6 +342,7 @@ TEST(SpefReader, Characters) {
     EXPECT_EQ(read_error(net_with_capacitor(std::string("1 a:1 \0", 7))), "text.spef:19: unexpected byte 0x00");
     EXPECT_EQ(read_error(net_with_capacitor("1 a:1 * 2")), "text.spef:19: unexpected character '*'");
     EXPECT_EQ(read_error(net_with_capacitor("1 a:1 2 \\")), "text.spef:19: unexpected character '\\'");
+    EXPECT_EQ(read_error(net_with_capacitor("1 a:1/ 2")), "text.spef:19: '/' is not a name");
     EXPECT_EQ(read_error(header_text + "*d_net a 1\n"), "text.spef:15: unknown keyword *d_net");
     EXPECT_EQ(read_error(header_text + "*D_NET a 1 *V 2\n"),
               "text.spef:15: *V is not read, only *D_NET nets with *CONN, *CAP, *RES and *INDUC are");
