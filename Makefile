@@ -49,6 +49,7 @@ test:
 		run probe-check $(HUCEFF) char --check-probes -j$(JOBS); \
 		run twin $(HUCEFF) twin; \
 		run mapping scripts/mapping-test; \
+		run net-check scripts/net-check; \
 		run signoff signoff run signoff/huceff_sky130.toml; \
 		run histograms $(HUCEFF) histograms; \
 		run fault-builds scripts/fault-builds build/signoff/huceff_sky130/faults; \

@@ -12,6 +12,7 @@ void add_liberty_command(CLI::App& app);
 void add_pending_command(CLI::App& app);
 void add_lookup_command(CLI::App& app);
 void add_merge_command(CLI::App& app);
+void add_net_command(CLI::App& app);
 void add_histograms_command(CLI::App& app);
 
 }  // namespace huceff::app

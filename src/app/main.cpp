@@ -15,6 +15,7 @@ int main(int argc, char** argv) {
     huceff::app::add_lookup_command(app);
     huceff::app::add_merge_command(app);
     huceff::app::add_histograms_command(app);
+    huceff::app::add_net_command(app);
 
     try {
         app.parse(argc, argv);

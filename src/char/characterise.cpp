@@ -35,13 +35,6 @@ double time_unit_seconds(const std::string& unit) {
     return found->second;
 }
 
-double capacitance_unit_farads(const liberty::Header& header) {
-    std::string unit = lower(header.capacitive_load_unit);
-    if (unit == "pf") return header.capacitive_load_scale * 1e-12;
-    if (unit == "ff") return header.capacitive_load_scale * 1e-15;
-    throw std::runtime_error(fmt::format("capacitive_load_unit '{}' is not supported", header.capacitive_load_unit));
-}
-
 std::vector<CellConfig> choose_cells(const CharOptions& options) {
     auto cells = read_cell_config(options.cells);
     if (options.only.empty()) return cells;
@@ -85,7 +78,7 @@ CharRun prepare_run(const CharOptions& options, const liberty::Library& kit, con
         setup.vdd = conditions->voltage;
         setup.temperature = conditions->temperature;
         setup.time_unit = time_unit_seconds(kit.header.time_unit);
-        setup.capacitance_unit = capacitance_unit_farads(kit.header);
+        setup.capacitance_unit = liberty::capacitance_unit_farads(kit.header);
         setup.chunk_template = read_text(options.templates + "/chunk.sp");
         setup.point_template = read_text(options.templates + "/point.sp");
         setup.spiceinit = read_text(options.templates + "/spiceinit");

@@ -163,6 +163,9 @@ struct Header {
     std::string default_operating_conditions;
 };
 
+// Farads per capacitive_load_unit; throws std::runtime_error on a unit other than pf or ff
+double capacitance_unit_farads(const Header& header);
+
 struct Library {
     std::string name;
     Header header;

@@ -17,6 +17,15 @@ std::string place_text(const Location& where) {
     return where.file + ":" + std::to_string(where.line) + ": ";
 }
 
+std::string unescaped(const std::string& name) {
+    std::string text;
+    for (size_t i = 0; i < name.size(); ++i) {
+        if (name[i] == '\\' && i + 1 < name.size()) ++i;
+        text += name[i];
+    }
+    return text;
+}
+
 ReadError::ReadError(const Location& where_, const std::string& message)
     : std::runtime_error(place_text(where_) + message), where(where_) {}
 

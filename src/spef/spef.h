@@ -22,6 +22,9 @@ public:
 
 std::string place_text(const Location& where);  // "file:line: ", empty when there is no file
 
+// A name as the netlist and OpenSTA give it: each escape \c becomes c, so sample_q\[7\] is sample_q[7]
+std::string unescaped(const std::string& name);
+
 // *C x y of a port or connection, as written (the standard gives these no unit)
 struct Point {
     double x = 0;
