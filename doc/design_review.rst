@@ -7,8 +7,9 @@ built yet names the row of ``signoff/pending`` that holds it. The rows R1 to R12
 to C4 are cases worked through the plan before the design, L1 to L5 came from building
 the table lookup, F1 to F6 from the review of the first cells, N1 to N4 from building
 inv_x8 and aoi22_x1, V1 onwards from the review of the four cells, K1 onwards from adding
-nand2_x1 and buf_x1, U1 onwards from adding mux2_x1 and xor2_x1, and P1 onwards from
-adding leakage, internal energy, histograms and monotonicity findings.
+nand2_x1 and buf_x1, U1 onwards from adding mux2_x1 and xor2_x1, P1 onwards from
+adding leakage, internal energy, histograms and monotonicity findings, and S1 onwards from
+the SPEF reader, the RC networks and their pi models.
 
 .. list-table::
    :header-rows: 1
@@ -96,9 +97,10 @@ adding leakage, internal energy, histograms and monotonicity findings.
      - A zero-ohm ``*RES`` gives an infinite conductance, and a net with no ``*RES`` is
        taken as disconnected.
      - medium
-     - Resistances below 1 mOhm will merge their nodes, and a net without resistors will
-       be one lumped node.
-     - Not built yet (``plan:spef:reader``).
+     - Resistances below 1 mOhm merge their nodes, and a net without resistors is one
+       lumped node and flagged.
+     - ``NetBuilder.ShortMergesItsNodes`` (0.9 and 1.1 mOhm),
+       ``NetBuilder.NetWithoutResistorsIsOneNode``, ``RcMoments.LumpedNet``.
    * - R9
      - A ramp at the Ceff slew driving a long wire makes the stage about 23 percent short
        and the receiver slew about 50 percent short.
@@ -477,3 +479,47 @@ adding leakage, internal energy, histograms and monotonicity findings.
        buf_x1 A and mux2_x1 A0 and A1 and no other arc. A negative arc of several
        stages or a positive arc of one stage fails the step.
      - ``HistogramClasses.OurCells``, ``HistogramClasses.ArcOutsideClassesFails``.
+   * - S1
+     - Where a net's three moments do not give a positive R and C2, or the far
+       capacitance is a vanishing or an impossible share of the total, the pi model has
+       no meaning.
+     - high
+     - The pi model is lumped (C1 = y1) with its reason where R or C2 is not positive,
+       where C2 is below 1e-6 of y1, or where it is above y1 by more than a share of
+       1e-12. C2 above y1 by less is rounding and is set to y1.
+     - ``PiModel.RNotPositiveIsLumped``, ``PiModel.C2NotPositiveIsLumped``,
+       ``PiModel.FarShareJustPastTheLeastIsLumped``,
+       ``PiModel.FarShareAboveOneIsLumpedPastRounding``, ``RcMoments.LumpedNet``.
+   * - S2
+     - A receiver that no resistor path joins to the driver makes the conductance
+       matrix singular, and a solve would give NaN or a wrong delay.
+     - high
+     - The net builder refuses such a pin, naming the net and the pin, and the moment
+       solver refuses any node without a path to the driver before it factorises.
+     - ``NetBuilder.UnreachablePinFailsNamingIt``,
+       ``RcMoments.NodeWithoutPathToTheDriverThrows``.
+   * - S3
+     - OpenSTA sums each edge's pin capacitance over the net and keeps the larger sum,
+       where the larger value of each pin would be 0.13 percent high on net ``_000_`` of
+       the routed fixture, past the 0.1 percent of the comparison.
+     - medium
+     - ``huceff net --against`` builds each net at both edges and takes the pin sum of
+       the edge that OpenSTA's side picks, with the driver pin's own capacitance where
+       Liberty gives one.
+     - ``NetBuilder.PinCapacitanceOfTheEdge``, ``NetCheckScript.FixtureAgreesWithOpenSta``
+       in ``make test``.
+   * - S4
+     - The SPEF escapes bus bits (``sample_q\[7\]``) where OpenSTA names the net
+       ``sample_q[7]``, so eight nets of the fixture did not match by name.
+     - medium
+     - Names are compared after their escapes are removed.
+     - ``SpefNames.UnescapedAsTheNetlistGivesThem``,
+       ``NetCheckScript.FixtureAgreesWithOpenSta``.
+   * - S5
+     - OpenSTA reads, without a warning, a SPEF cut off right after a complete ``*END``.
+     - medium
+     - None in the readers, as SPEF has no end marker and ours takes such a file too.
+       The test of the fixture expects all of its 175 nets, and the comparison fails
+       on a net with wire capacitance in OpenSTA that our reading lacks.
+     - ``NetCheckScript.FixtureAgreesWithOpenSta``,
+       ``NetCheckComparison.MissingAndUnmatchedNetsFail``.

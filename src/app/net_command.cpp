@@ -89,7 +89,7 @@ void compare_with_sta(const spef::Spef& spef, const std::vector<liberty::Library
     for (const auto& name : comparison.missing) std::cout << fmt::format("net {}: not in OpenSTA's printout\n", name);
     for (const auto& name : comparison.unmatched)
         std::cout << fmt::format("net {}: OpenSTA gives it wire capacitance, but {} has no such net\n", name, options.spef);
-    std::cout << fmt::format("compared {} nets of {} with OpenSTA ({} side); largest difference {:+.4f} % on net {}\n",
+    std::cout << fmt::format("compared {} nets of {} with OpenSTA ({} side); largest difference {:+.6f} % on net {}\n",
                              comparison.compared, options.spef, theirs.side, 100 * comparison.largest.relative,
                              comparison.largest.net);
     if (!comparison.pass()) throw std::runtime_error("total net capacitances differ from OpenSTA's");

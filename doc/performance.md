@@ -1,4 +1,4 @@
-# Performance of the table lookup and the Liberty reader
+# Performance of the table lookup and the Liberty and SPEF readers
 
 ## Design
 
@@ -78,6 +78,17 @@ All runs were made on one machine with 8 cores (Intel Xeon at 2.0 GHz, a virtual
 We aim for our reader to be at least twice as fast as OpenSTA's on this file. The median ratio met that aim in runs A1 and M1, and narrowly in B1 before the reader changes.
 
 The instruction and allocation counts do not depend on other load, and they show the changes removing a fifth of the instructions. The later checks of index numbers, group levels, repeated attributes and the pin names of expressions add 2.5 percent (V2). The checks of units, attribute places, enumerated values, related pins, sdf_cond and repeated arcs add 3.3 percent more (V3). The wall times do depend on it. Within M1 the five repetitions of `lookup_at` on 20x20 have a coefficient of variation of 14 percent, and those of `lookup_construct` 16 to 23 percent. Before M1, with points drawn from another seed, ten runs of `lookup_benchmark` gave medians of `lookup_at` from 120 to 215 ns on 20x20. Four 15-pair runs of `scripts/read-benchmark` before M1, two before and two after the reader changes, gave median ratios from 2.08 to 2.36. A single lookup figure above may be off by up to a factor of two, and a single median ratio by about a tenth.
+
+## SPEF reading
+
+With the build of commit 19fd512, we timed the SPEF reading. The routed accumulator of `tests/fixtures/accumulator/` holds 175 nets in 95 kB of SPEF, and no larger SPEF is on this machine. We timed whole processes in pairs, A and B in turn, each pinned to core 4, with one warm-up run and 15 counted pairs each. With the SPEF, A is `huceff net tests/fixtures/accumulator/6_final.spef --lib FILE` with the tt file, which reads the Liberty and the SPEF and prints the moments and pi model of every net, and B is `sta -no_init -no_splash -exit TCL` with a Tcl file that reads the same Liberty, the fixture's Verilog, links and runs `read_spef`. Without the SPEF, A is `huceff liberty read FILE` and B the same Tcl file without `read_spef`.
+
+| run | pairs | huceff median | sta median | median ratio huceff / sta |
+|---|---|---|---|---|
+| SP1, with the SPEF | 15 | 0.380 s | 0.838 s | 0.459 |
+| SP2, without the SPEF | 15 | 0.368 s | 0.819 s | 0.471 |
+
+Reading the 12.8 MB Liberty file takes nearly all of both processes. The SPEF adds 0.012 s to ours and 0.019 s to OpenSTA's at the medians, less than the spread of either run, so this fixture cannot rank the two SPEF readers.
 
 ## What the runs did not control
 

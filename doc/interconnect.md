@@ -1,0 +1,60 @@
+# Interconnect: SPEF, RC networks and pi models
+
+## Design
+
+`huceff net SPEF --lib LIB... [--net NAME] [--edge rise|fall]` reads a SPEF file and the Liberty files of its cells, builds the RC network of every net and prints its capacitances, the moments of its driving-point admittance, its pi model and the Elmore delay to each receiver.
+
+The reader in `src/spef/` is a flex scanner and a bison parser, as the Liberty reader is. It takes the header items of IEEE 1481 with the units, `*NAME_MAP`, `*POWER_NETS`, `*GROUND_NETS`, `*PORTS` and `*D_NET` with `*CONN`, `*CAP`, `*RES` and `*INDUC`. It applies the units on reading, so every value of the model is in farad, ohm, henry or second, and it expands the name map. Names keep their escapes, so that the writer gives them back as read. Any construct it does not take, such as `*R_NET` or `*D_PNET`, is an error naming it, and every error carries the file and line. The writer in the same folder writes a model in its header's units without a name map, and what it writes reads back equal.
+
+`src/rc/net_builder.cpp` turns one `*D_NET` into a network.
+
+| part | rule |
+|---|---|
+| driver | the `*CONN` pin of direction O, or the port of direction I; none or two is an error naming the net |
+| shorts | a resistor below 1 mOhm merges its two nodes |
+| lumped net | a net without `*RES` is one node and is flagged |
+| coupling | a coupling capacitor is grounded with factor one on the net's own node, and the net is flagged |
+| receivers | each `*I` receiver's Liberty capacitance, from its `*D` cell, for the chosen edge (`rise_capacitance` or `fall_capacitance`, else `capacitance`); a cell or pin in no Liberty given is an error naming it |
+| driver pin | its own Liberty capacitance, where the cell gives one (three-state outputs) |
+| reach | a pin or node that no resistor path joins to the driver is an error naming the net and the pin |
+
+`src/rc/network.cpp` solves the conductance matrix of the nodes other than the driver with Eigen's sparse Cholesky factorisation, once per net, and takes the transfer moments m1 to m3 of every node from it. The admittance moments are y1 = ΣC, y2 = ΣC·m1 and y3 = ΣC·m2. Trees and meshes take the same path. The pi model of O'Brien and Savarino follows as C2 = y2²/y3, R = −y3²/y2³ and C1 = y1 − C2. Where R or C2 is not positive, where C2 is below 1e-6 of y1, or where C2 exceeds y1 by more than a share of 1e-12, the net is lumped (C1 = y1) and the printout gives the reason. The Elmore delay to a receiver is −m1.
+
+The printout gives values in the SPEF's own units and names them in its first line.
+
+| line | contents |
+|---|---|
+| `net NAME` | the net as the SPEF names it |
+| `wire W pin P total T` | capacitances of the net's capacitors, of its pins and their sum |
+| `y1 Y1 y2 Y2 y3 Y3` | admittance moments, in capacitance, capacitance times time and capacitance times time squared |
+| `pi C1 C1 R R C2 C2` | the pi model |
+| `flags ...` | lumped, pi model lumped with its reason, coupling capacitors grounded, shorts merged, or none |
+| `elmore PIN D` | one line per receiver |
+
+## Checks
+
+Each kind of figure is compared once with a closed form or a second calculation.
+
+| figure | compared with | test |
+|---|---|---|
+| y1, y2, y3 and the pi model | one R and one C, where y1 = C, y2 = −R·C², y3 = R²·C³ and the pi model is C1 = 0, R, C2 = C; and a two-segment ladder in closed form, whose pi model is C1 = 4.4386 fF, R = 358.53 Ohm and C2 = 22.561 fF | `RcMoments.OneResistorOneCapacitor`, `RcMoments.TwoSegmentLadder` |
+| Elmore delay | the sum of R times downstream C on a tree of three branches (2.02, 5.45 and 1.38 ps), and ngspice driving the same tree with a step, integrating 1 − v at each receiver | `RcMoments.ElmoreDelayOfABranchingTree`, `RcMoments.ElmoreDelayAgainstNgspice` |
+| mesh | parallel resistors, a ring and a balanced bridge against their series-parallel equivalents | `RcMoments.ParallelResistorsMatchTheirEquivalent`, `RcMoments.RingMatchesItsEquivalent`, `RcMoments.BalancedBridgeMatchesItsLadder` |
+| total capacitance | OpenSTA's pin and wire capacitance of every net of the routed fixture, within 0.1 percent | `scripts/net-check` in `make test`, `NetCheckScript.FixtureAgreesWithOpenSta` |
+
+In the ngspice test on commit 464656b, the integral differed from −m1 by −0.0050, −0.0018 and −0.0080 percent at the three receivers, against the test's bound of 0.5 percent.
+
+OpenSTA sums the pin capacitance of each edge over a net and keeps the larger sum, and it counts a coupling capacitor in the net whose `*CAP` lists it. `sta/net_capacitance.tcl` prints its pin, wire and total capacitance of every net after `read_spef`, and `huceff net --against` compares each net's total with ours, built at both edges and taking the pin sum of the edge that OpenSTA keeps. A net differing by more than 0.1 percent, one of ours that OpenSTA does not list, or one that OpenSTA gives wire capacitance and we lack, fails the check. SPEF escapes are removed before names are compared.
+
+## Routed fixture
+
+`tests/fixtures/accumulator/` holds an eight-bit accumulator of our own, placed and routed on sky130hd by the flow on this machine, with its netlist, constraints and SPEF. Its README gives the commands and the tools' versions. The SPEF holds 175 nets, every one with resistors and 167 with coupling capacitors. Run N1 below gave every net a pi model, none lumped, with totals from 0.215 to 105.3 fF, R from 15.3 to 71.5 Ohm and Elmore delays from 0.0018 to 8.04 ps over 313 receivers. Run N2 compared all 175 nets with OpenSTA, and the largest difference was −0.000035 percent, on net `sample_q[6]`, at the seven digits that the Tcl script prints.
+
+| run | command |
+|---|---|
+| N1 | `huceff net tests/fixtures/accumulator/6_final.spef --lib` with the kit's tt Liberty of sky130_fd_sc_hd, on commit 19fd512 |
+| N2 | `scripts/net-check` on the same commit |
+
+## Limits
+
+The reader takes one corner: values joined by the delimiter, as OpenRCX writes for several corners, are refused, and so are `*N` node coordinates. A SPEF cut off right after a whole `*END` reads without error in our reader and in OpenSTA, because the format has no end marker.
