@@ -44,7 +44,7 @@ Each kind of figure is compared once with a closed form or a second calculation.
 
 In the ngspice test on commit 464656b, the integral differed from −m1 by −0.0050, −0.0018 and −0.0080 percent at the three receivers, against the test's bound of 0.5 percent.
 
-OpenSTA sums the pin capacitance of each edge over a net and keeps the larger sum, and it counts a coupling capacitor in the net whose `*CAP` lists it. `sta/net_capacitance.tcl` prints its pin, wire and total capacitance of every net after `read_spef`, and `huceff net --against` compares each net's total with ours, built at both edges and taking the pin sum of the edge that OpenSTA keeps. A net differing by more than 0.1 percent, one of ours that OpenSTA does not list, or one that OpenSTA gives wire capacitance and we lack, fails the check. SPEF escapes are removed before names are compared.
+OpenSTA sums the pin capacitance of each edge over a net and keeps the larger sum, and it counts a coupling capacitor in the net whose `*CAP` lists it. `sta/net_capacitance.tcl` prints its pin, wire and total capacitance of every net after `read_spef`, the upper figures of each range that `report_net` prints (as `report_net -digits 7` showed on nets `_000_` and `net30` of the fixture), and `huceff net --against` compares each net's total with ours, built at both edges and taking the pin sum of the edge that OpenSTA keeps. A net differing by more than 0.1 percent, one of ours that OpenSTA does not list, or one that OpenSTA gives wire capacitance and we lack, fails the check. SPEF escapes are removed before names are compared.
 
 ## Routed fixture
 
