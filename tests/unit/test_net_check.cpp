@@ -93,15 +93,25 @@ TEST(NetCheckComparison, MissingAndUnmatchedNetsFail) {
 
 namespace {
 
-std::string net_check(const std::string& fixture) {
-    return "HUCEFF=" + quoted(HUCEFF_COMMAND) + " NET_FIXTURE=" + quoted(fixture) + " " +
-           quoted(std::string(HUCEFF_SOURCE_DIR) + "/scripts/net-check");
+// Each test writes OpenSTA's printout to a folder of its own, as ctest runs them side by side
+std::string net_check(const std::string& fixture, const std::string& output) {
+    return "HUCEFF=" + quoted(HUCEFF_COMMAND) + " NET_FIXTURE=" + quoted(fixture) + " NET_OUTPUT=" + quoted(output) +
+           " " + quoted(std::string(HUCEFF_SOURCE_DIR) + "/scripts/net-check");
+}
+
+std::string scratch_folder(const std::string& name) {
+    auto folder = std::filesystem::temp_directory_path() / ("huceff_net_check_" + std::to_string(::getpid()) + "_" + name);
+    std::filesystem::remove_all(folder);
+    std::filesystem::create_directories(folder);
+    return folder.string();
 }
 
 }  // namespace
 
 TEST(NetCheckScript, FixtureAgreesWithOpenSta) {
-    CommandResult result = run_command(net_check(std::string(HUCEFF_SOURCE_DIR) + "/tests/fixtures/accumulator"));
+    std::string output = scratch_folder("agrees");
+    CommandResult result = run_command(net_check(std::string(HUCEFF_SOURCE_DIR) + "/tests/fixtures/accumulator", output));
+    std::filesystem::remove_all(output);
     EXPECT_EQ(result.status, 0) << result.output;
     EXPECT_NE(result.output.find("compared 175 nets of"), std::string::npos) << result.output;
 }
@@ -116,9 +126,7 @@ TEST(SpefNames, UnescapedAsTheNetlistGivesThem) {
 TEST(NetCheckScript, ReceiverWithoutCellFails) {
     namespace fs = std::filesystem;
     std::string source = std::string(HUCEFF_SOURCE_DIR) + "/tests/fixtures/accumulator";
-    fs::path copy = fs::temp_directory_path() / ("huceff_net_check_" + std::to_string(::getpid()));
-    fs::remove_all(copy);
-    fs::create_directories(copy);
+    fs::path copy = scratch_folder("without_cell");
     fs::copy_file(source + "/6_final.v", copy / "6_final.v");
 
     // OpenSTA takes the cell from the netlist and still reads the net, we refuse it
@@ -131,7 +139,7 @@ TEST(NetCheckScript, ReceiverWithoutCellFails) {
     spef.replace(at, std::string("*I *278:A I *D sky130_fd_sc_hd__ha_1").size(), "*I *278:A I");
     std::ofstream(copy / "6_final.spef") << spef;
 
-    CommandResult result = run_command(net_check(copy.string()));
+    CommandResult result = run_command(net_check(copy.string(), (copy / "out").string()));
     fs::remove_all(copy);
     EXPECT_NE(result.status, 0) << result.output;
     EXPECT_NE(result.output.find("has no *D cell"), std::string::npos) << result.output;
