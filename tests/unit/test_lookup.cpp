@@ -1,5 +1,6 @@
 // NLDM table lookup
 #include "liberty/library.h"
+#include "made_table.h"
 #include "nldm/arc.h"
 #include "nldm/lookup.h"
 #include "source_dir.h"
@@ -27,20 +28,6 @@ const liberty::Library& four_corners() {
 const liberty::Table& table_of(const liberty::Library& library, const std::string& cell,
                                const std::string& from = "A", const std::string& name = "cell_rise") {
     return find_table(find_timing(library, cell, from, "Y", std::nullopt), name, cell);
-}
-
-// Slew-by-load table built in code, values f(slew, load)
-liberty::Table make_table(const std::vector<double>& slews, const std::vector<double>& loads,
-                          const std::function<double(double, double)>& f) {
-    liberty::Table table;
-    table.name = "cell_rise";
-    table.template_name = "made";
-    table.variables = {"input_net_transition", "total_output_net_capacitance"};
-    table.indexes = {slews, loads};
-    for (double slew : slews)
-        for (double load : loads)
-            table.values.push_back(f(slew, load));
-    return table;
 }
 
 std::string lookup_error(const liberty::Table& table, double slew, double load) {
