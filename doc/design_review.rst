@@ -8,8 +8,9 @@ to C4 are cases worked through the plan before the design, L1 to L5 came from bu
 the table lookup, F1 to F6 from the review of the first cells, N1 to N4 from building
 inv_x8 and aoi22_x1, V1 onwards from the review of the four cells, K1 onwards from adding
 nand2_x1 and buf_x1, U1 onwards from adding mux2_x1 and xor2_x1, P1 onwards from
-adding leakage, internal energy, histograms and monotonicity findings, and S1 onwards from
-the SPEF reader, the RC networks and their pi models.
+adding leakage, internal energy, histograms and monotonicity findings, S1 onwards from
+the SPEF reader, the RC networks and their pi models, and W1 onwards from the library of the
+Thevenin driver, the Ceff solve and the wire delay.
 
 .. list-table::
    :header-rows: 1
@@ -523,3 +524,23 @@ the SPEF reader, the RC networks and their pi models.
        on a net with wire capacitance in OpenSTA that our reading lacks.
      - ``NetCheckScript.FixtureAgreesWithOpenSta``,
        ``NetCheckComparison.MissingAndUnmatchedNetsFail``.
+   * - W1
+     - An exact double pole (1 + b1·s)/(1 + τ·s)² comes out as two complex poles from
+       rounding alone, and two nearly equal poles have residues that grow as one over
+       their distance, so such a receiver would fall back to the Elmore pole.
+     - medium
+     - Two time constants within 1e-5 of their sum are merged into a double pole at
+       a1/2, which changes a2 only by the square of that share.
+     - ``TransferFit.ExactDoublePole``, ``TransferFit.DoublePoleJustPastEachSide``,
+       ``TransferFit.ComplexDoublePoleJustPastEachSide``.
+   * - W2
+     - A Brent solve that evaluates F at C1 and Ctotal to learn signs that the theory
+       already gives spends two evaluations, and integration noise at an end whose F
+       lies within the tolerance of C could give the wrong sign.
+     - medium
+     - The ends are never evaluated. The first step bisects, and where an
+       interpolation points past three quarters of the way to an end without a value,
+       the next point lies one tolerance inside it. The test nets took 3 to 7
+       evaluations.
+     - ``FallingRoot.RootWithinToleranceOfAnEnd``, ``SolveCeff.FewEvaluationsAcrossNets``,
+       ``FallingRoot.EvaluationLimitIsAParameter``.

@@ -55,6 +55,25 @@ OpenSTA sums the pin capacitance of each edge over a net and keeps the larger su
 | N1 | `huceff net tests/fixtures/accumulator/6_final.spef --lib` with the kit's tt Liberty of sky130_fd_sc_hd, on commit 19fd512 |
 | N2 | `scripts/net-check` on the same commit |
 
+## Effective capacitance and wire delay
+
+The numerical parts of one stage are built as a library. The stage command, the stage cases, their ngspice playback and the comparison with OpenSTA's Ceff are not built yet, and `signoff/pending` holds them.
+
+`src/ceff/ceff.h` fits a Thevenin driver at a trial load C: Rd is the secant slope of the arc's slew table over [C/1.2, 1.2·C] divided by ln((1 − l)/(1 − u)), one-sided below the top of the load index, capped at 0.98·S(C)/(ln((1 − l)/(1 − u))·C) and floored at zero, each with a flag. The ramp's duration gives the table slew through Rd into C, and its start the table delay. The driver's response into the pi model is taken in closed form. F(C) is C1 + C2·v2/v1 at the pin's 50 percent time, and Ceff solves F(C) = C by Brent's method on [C1, Ctotal] to 0.01 percent of Ceff, failing after 30 evaluations by default. The solver never evaluates F at the ends, whose signs are known, and where an interpolation points past three quarters of the way to an end without a value, the next point lies one tolerance inside it.
+
+`src/rc/wire.h` fits each receiver's transfer to m1, m2 and m3 as the [1/2] Padé form. It takes the single Elmore pole with a flag where |m1² − m2| ≤ 1e-6·m1² (a one-resistor net has m2 = m1²), or where the poles are complex or not negative, and it merges two time constants within 1e-5 of their sum into a double pole, because an exact double pole comes out complex from rounding. The receiver waveform is the exact response of each pole to the piecewise-linear pin waveform, sampled until linear interpolation is within 1e-6 of the swing. The wire delay is the receiver's 50 percent time less the pin's, and the slew handed on is (t_u − t_50)·(u − l)/(u − 0.5).
+
+| figure | compared with | test |
+|---|---|---|
+| F(C) with Rd = 0 | C1 + C2·(1 − (2τ/T)·(1 − e^(−T/(2τ)))), 25.39976 fF at the test's point | `ChargeRatio.RampFormulaWithoutRd` |
+| F(C) with Rd | a fourth-order Runge-Kutta integration of the same circuit on three pi models, within 1e-5 | `ChargeRatio.MatchesIntegrationWithRd` |
+| Ceff | Ctotal on a lumped net and as R falls, C1 as R grows; an F needing exactly 13 evaluations passes at 13 and fails at 12 | `SolveCeff.LumpedNetIsCtotalWithoutASolve`, `SolveCeff.TendsToCtotalAsRFallsAndToC1AsRGrows`, `FallingRoot.EvaluationLimitIsAParameter` |
+| Rd | 4.2 ns/pF over ln 4 (3.029660 kOhm) and over ln 9 for 10 and 90 percent; the cap at 1.01 and 0.99 times its edge; the floor on slopes of ∓0.0001 ns/pF | `Thevenin.RdIsTheSlewSlopeOverTheThresholdLog`, `Thevenin.CappedWhereNoRampFits`, `Thevenin.FlooredOnAFallingSlope` |
+| slew handed on | a ramp's own slew, 2τ·ln(5/2) on a single pole (18.325816 against 18.325815 ps), and 2τ·ln 5 with 10 and 90 percent | `HandedOnSlew.RampGivesItsOwnSlew`, `HandedOnSlew.SinglePoleExponential` |
+| wire delay | ln 2 times the Elmore delay on one resistor (13.862981 against 13.862944 ps), and a two-pole ladder's step response in closed form within 2e-6 | `WireDelay.OneResistorStepIsLn2TimesElmore`, `WireDelay.TwoPoleLadderAgainstItsStepResponse` |
+
+The figures above come from runs of these tests on commits 4b43c35 and bc60f85.
+
 ## Limits
 
 The reader takes one corner: values joined by the delimiter, as OpenRCX writes for several corners, are refused, and so are `*N` node coordinates. A SPEF cut off right after a whole `*END` reads without error in our reader and in OpenSTA, because the format has no end marker.
