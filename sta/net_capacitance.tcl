@@ -2,11 +2,8 @@
 # NET_LIBERTY, NET_NETLIST, NET_TOP and NET_SPEF come from the environment, and
 # NET_MIN_MAX (min or max, max when unset) picks the side
 
-foreach name {NET_LIBERTY NET_NETLIST NET_TOP NET_SPEF} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "$name is not set"
-    }
-}
+source [file join [file dirname [info script]] reading.tcl]
+require_environment {NET_LIBERTY NET_NETLIST NET_TOP NET_SPEF}
 set min_max max
 if {[info exists env(NET_MIN_MAX)]} {
     set min_max $env(NET_MIN_MAX)
@@ -15,25 +12,11 @@ if {$min_max ni {min max}} {
     error "NET_MIN_MAX is '$min_max', expected min or max"
 }
 
-# Reading, with every message kept
-sta::redirect_string_begin
-set failed [catch {
+read_inputs net_capacitance {
     read_liberty $env(NET_LIBERTY)
     read_verilog $env(NET_NETLIST)
     link_design $env(NET_TOP)
     read_spef $env(NET_SPEF)
-} message options]
-set read_text [sta::redirect_string_end]
-puts -nonewline $read_text
-if {$failed} {
-    return -options $options $message
-}
-
-# OpenSTA only warns about a SPEF net or pin it cannot find, so a warning fails the run here
-set warnings [regexp -all -line {^Warning} $read_text]
-if {$warnings > 0} {
-    puts stderr "net_capacitance: OpenSTA warned $warnings times while reading the inputs"
-    exit 1
 }
 
 # Figures in farad. For each edge OpenSTA sums the pin capacitance of that

@@ -1,11 +1,10 @@
 // Comparison of net capacitances with OpenSTA
 #include "checks/net_check.h"
-
+#include "checks/printout.h"
 
 #include <fmt/format.h>
 
 #include <cmath>
-#include <fstream>
 #include <regex>
 #include <set>
 #include <stdexcept>
@@ -13,47 +12,23 @@
 namespace huceff::checks {
 
 StaCapacitances read_sta_capacitances(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw std::runtime_error(path + ": cannot read OpenSTA's net capacitances");
-
-    static const std::regex unit_line(R"(unit farad (min|max))");
+    Printout printout = read_printout(path, "unit farad (min|max)", "nets", {"net"});
     static const std::regex net_line(R"(net (\S+) pin (\S+) wire (\S+) total (\S+))");
-    static const std::regex end_line(R"(end of nets (\d+))");
-    auto number = [&](const std::string& text, int line) {
-        char* end = nullptr;
-        double value = std::strtod(text.c_str(), &end);
-        if (*end != '\0' || !std::isfinite(value) || value < 0)
-            throw std::runtime_error(fmt::format("{}:{}: '{}' is not a capacitance", path, line, text));
-        return value;
-    };
 
     StaCapacitances capacitances;
-    std::string text;
-    int line = 0;
-    bool ended = false;
+    capacitances.side = printout.unit[1];
     std::smatch match;
-    while (std::getline(in, text)) {
-        ++line;
-        if (ended) throw std::runtime_error(fmt::format("{}:{}: line after the end of nets", path, line));
-        if (std::regex_match(text, match, unit_line)) {
-            if (!capacitances.side.empty()) throw std::runtime_error(fmt::format("{}:{}: second unit line", path, line));
-            capacitances.side = match[1];
-        } else if (std::regex_match(text, match, net_line)) {
-            if (capacitances.side.empty()) throw std::runtime_error(fmt::format("{}:{}: net before the unit line", path, line));
-            StaNet net{number(match[2], line), number(match[3], line), number(match[4], line), line};
-            if (!capacitances.nets.emplace(match[1], net).second)
-                throw std::runtime_error(fmt::format("{}:{}: net {} is given twice", path, line, std::string(match[1])));
-        } else if (std::regex_match(text, match, end_line)) {
-            if (std::stoul(match[1]) != capacitances.nets.size())
-                throw std::runtime_error(fmt::format("{}:{}: the end line counts {} nets, but {} were read", path, line,
-                                                     std::string(match[1]), capacitances.nets.size()));
-            ended = true;
-        } else if (!capacitances.side.empty()) {
-            throw std::runtime_error(fmt::format("{}:{}: unparsed line '{}'", path, line, text));
-        }
+    for (const auto& line : printout.lines) {
+        if (!std::regex_match(line.text, match, net_line))
+            throw std::runtime_error(printout.at(line.number, "unparsed line '" + line.text + "'"));
+        auto capacitance = [&](int group) { return printout_number(printout, line.number, match[group], "a capacitance"); };
+        StaNet net{capacitance(2), capacitance(3), capacitance(4), line.number};
+        if (!capacitances.nets.emplace(match[1], net).second)
+            throw std::runtime_error(printout.at(line.number, fmt::format("net {} is given twice", std::string(match[1]))));
     }
-    if (capacitances.side.empty()) throw std::runtime_error(path + ": no 'unit farad min|max' line");
-    if (!ended) throw std::runtime_error(path + ": no 'end of nets' line, so the printout is cut off");
+    if (printout.end_count != capacitances.nets.size())
+        throw std::runtime_error(printout.at(printout.end_line, fmt::format("the end line counts {} nets, but {} were read",
+                                                                            printout.end_count, capacitances.nets.size())));
     return capacitances;
 }
 

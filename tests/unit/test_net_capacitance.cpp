@@ -1,7 +1,5 @@
 // sta/net_capacitance.tcl on the routed fixture and on loads whose edges differ
-#include "kit/kit.h"
-
-#include "command.h"
+#include "sta_script.h"
 
 #include <gtest/gtest.h>
 
@@ -17,34 +15,14 @@
 namespace {
 
 const std::string source_dir = HUCEFF_SOURCE_DIR;
-const std::string kit_liberty = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
 
-struct Inputs {
-    std::string liberty;
-    std::string netlist;
-    std::string top;
-    std::string spef;
-    std::string side;  // NET_MIN_MAX, unset when empty
-};
-
-Inputs edges_case() {
+StaInputs edges_case() {
     const std::string cases = source_dir + "/tests/cases/fixture/";
-    return {huceff::kit::kit_path(kit_liberty), cases + "edges.v", "edges", cases + "edges.spef", ""};
+    return {huceff::kit::kit_path(kit_liberty), cases + "edges.v", "edges", cases + "edges.spef", "", ""};
 }
 
-Inputs routed_fixture() {
-    const std::string fixture = source_dir + "/tests/fixtures/accumulator/";
-    return {huceff::kit::kit_path(kit_liberty), fixture + "6_final.v", "accumulator", fixture + "6_final.spef", ""};
-}
-
-// A hung sta ends after two minutes with status 124, which fails like any other non-zero status
-CommandResult run_script(const Inputs& inputs) {
-    std::string command = "timeout 120 env NET_LIBERTY=" + quoted(inputs.liberty) + " NET_NETLIST=" +
-                          quoted(inputs.netlist) + " NET_TOP=" + quoted(inputs.top) +
-                          " NET_SPEF=" + quoted(inputs.spef);
-    if (!inputs.side.empty())
-        command += " NET_MIN_MAX=" + quoted(inputs.side);
-    return run_command(command + " sta -no_init -no_splash -exit " + quoted(source_dir + "/sta/net_capacitance.tcl"));
+CommandResult run_script(const StaInputs& inputs) {
+    return run_sta_script(sta_script("net_capacitance.tcl"), inputs);
 }
 
 // The printout
@@ -92,7 +70,7 @@ Printout parse_printout(const std::string& output) {
 }
 
 // Runs the script and parses a clean printout, or fails the test
-Printout clean_printout(const Inputs& inputs) {
+Printout clean_printout(const StaInputs& inputs) {
     const CommandResult run = run_script(inputs);
     EXPECT_NE(run.status, 127) << "sta not found on PATH\n" << run.output;
     EXPECT_EQ(run.status, 0) << run.output;
@@ -121,7 +99,7 @@ void expect_figure(const Printout& printout, const std::string& net, double NetF
 // The edges case, in farad from the kit's Liberty (pF) and the case's SPEF (fF)
 
 Printout edges_printout(const std::string& side) {
-    Inputs inputs = edges_case();
+    StaInputs inputs = edges_case();
     inputs.side = side;
     return clean_printout(inputs);
 }
@@ -200,7 +178,7 @@ std::map<std::string, double> spef_totals(const std::string& path) {
 }
 
 TEST(NetCapacitance, FixtureGivesEveryNetWithItsSpefTotal) {
-    const Inputs inputs = routed_fixture();
+    const StaInputs inputs = routed_fixture();
     const Printout printout = clean_printout(inputs);
     EXPECT_EQ(printout.nets.size(), 180u);
 
@@ -244,21 +222,10 @@ std::string write_case(const std::string& name, const std::string& text) {
 }
 
 std::string edges_spef_text() {
-    std::ifstream file(edges_case().spef);
-    std::stringstream text;
-    text << file.rdbuf();
-    return text.str();
+    return text_of(edges_case().spef);
 }
 
-std::string replaced(std::string text, const std::string& from, const std::string& to) {
-    const std::size_t found = text.find(from);
-    EXPECT_NE(found, std::string::npos) << from;
-    if (found != std::string::npos)
-        text.replace(found, from.size(), to);
-    return text;
-}
-
-void expect_failure(const Inputs& inputs, const std::vector<std::string>& messages) {
+void expect_failure(const StaInputs& inputs, const std::vector<std::string>& messages) {
     const CommandResult run = run_script(inputs);
     EXPECT_NE(run.status, 0) << run.output;
     for (const std::string& message : messages)
@@ -269,24 +236,22 @@ void expect_failure(const Inputs& inputs, const std::vector<std::string>& messag
 }
 
 TEST(NetCapacitance, SpefNetMissingFromTheDesignFails) {
-    Inputs inputs = edges_case();
+    StaInputs inputs = edges_case();
     inputs.spef = write_case("unknown_net.spef", replaced(edges_spef_text(), "*D_NET b 1.5", "*D_NET nonet 1.5"));
     expect_failure(inputs, {"net nonet not found", "net_capacitance: OpenSTA warned 1 times while reading the inputs"});
 }
 
 TEST(NetCapacitance, CellMissingFromTheLibertyFails) {
-    std::ifstream file(edges_case().netlist);
-    std::stringstream text;
-    text << file.rdbuf();
-    Inputs inputs = edges_case();
-    inputs.netlist = write_case("unknown_cell.v", replaced(text.str(), "sky130_fd_sc_hd__inv_1 second_inverter",
+    StaInputs inputs = edges_case();
+    inputs.netlist = write_case("unknown_cell.v", replaced(text_of(edges_case().netlist),
+                                                           "sky130_fd_sc_hd__inv_1 second_inverter",
                                                            "sky130_fd_sc_hd__nokit_1 second_inverter"));
     expect_failure(inputs, {"module sky130_fd_sc_hd__nokit_1 not found"});
 }
 
 TEST(NetCapacitance, GarbledOrCutSpefFails) {
     const std::string text = edges_spef_text();
-    Inputs inputs = edges_case();
+    StaInputs inputs = edges_case();
     inputs.spef = write_case("garbled.spef", replaced(text, "1 b:1 1.5", "1 b:1 *RES"));
     expect_failure(inputs, {"syntax error"});
 
@@ -297,7 +262,7 @@ TEST(NetCapacitance, GarbledOrCutSpefFails) {
 // One net whose only capacitor is zero
 TEST(NetCapacitance, SpefWithoutWireCapacitanceFails) {
     const std::string text = edges_spef_text();
-    Inputs inputs = edges_case();
+    StaInputs inputs = edges_case();
     inputs.spef = write_case("zero.spef", text.substr(0, text.find("*D_NET")) +
                                               "*D_NET b 0\n*CONN\n*P b I\n*I second_inverter:A I\n"
                                               "*CAP\n1 b:1 0\n*RES\n1 b b:1 0.1\n2 b:1 second_inverter:A 0.1\n*END\n");
@@ -305,7 +270,7 @@ TEST(NetCapacitance, SpefWithoutWireCapacitanceFails) {
 }
 
 TEST(NetCapacitance, MissingFileFails) {
-    Inputs inputs = edges_case();
+    StaInputs inputs = edges_case();
     inputs.spef = "/nonexistent/nokit/edges.spef";
     expect_failure(inputs, {"cannot read file /nonexistent/nokit/edges.spef"});
 
@@ -315,7 +280,7 @@ TEST(NetCapacitance, MissingFileFails) {
 }
 
 TEST(NetCapacitance, MissingVariableOrUnknownSideFails) {
-    Inputs inputs = edges_case();
+    StaInputs inputs = edges_case();
     inputs.top = "";
     expect_failure(inputs, {"NET_TOP is not set"});
 

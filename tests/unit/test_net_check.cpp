@@ -1,7 +1,7 @@
 // OpenSTA's net capacitances: the printout reader and the comparison
 #include "checks/net_check.h"
 #include "spef/spef.h"
-#include "command.h"
+#include "sta_script.h"
 
 #include <gtest/gtest.h>
 
@@ -99,17 +99,10 @@ std::string net_check(const std::string& fixture, const std::string& output) {
            " " + quoted(std::string(HUCEFF_SOURCE_DIR) + "/scripts/net-check");
 }
 
-std::string scratch_folder(const std::string& name) {
-    auto folder = std::filesystem::temp_directory_path() / ("huceff_net_check_" + std::to_string(::getpid()) + "_" + name);
-    std::filesystem::remove_all(folder);
-    std::filesystem::create_directories(folder);
-    return folder.string();
-}
-
 }  // namespace
 
 TEST(NetCheckScript, FixtureAgreesWithOpenSta) {
-    std::string output = scratch_folder("agrees");
+    std::string output = scratch_folder("net_check_agrees");
     CommandResult result = run_command(net_check(std::string(HUCEFF_SOURCE_DIR) + "/tests/fixtures/accumulator", output));
     std::filesystem::remove_all(output);
     EXPECT_EQ(result.status, 0) << result.output;
@@ -126,7 +119,7 @@ TEST(SpefNames, UnescapedAsTheNetlistGivesThem) {
 TEST(NetCheckScript, ReceiverWithoutCellFails) {
     namespace fs = std::filesystem;
     std::string source = std::string(HUCEFF_SOURCE_DIR) + "/tests/fixtures/accumulator";
-    fs::path copy = scratch_folder("without_cell");
+    fs::path copy = scratch_folder("net_check_without_cell");
     fs::copy_file(source + "/6_final.v", copy / "6_final.v");
 
     // OpenSTA takes the cell from the netlist and still reads the net, we refuse it
