@@ -1,12 +1,14 @@
 // huceff net: RC network, moments and pi model of every net of a SPEF
 #include "app/commands.h"
 #include "checks/net_check.h"
+#include "checks/pi_check.h"
 #include "liberty/library.h"
 #include "rc/net_builder.h"
 #include "rc/network.h"
 #include "spef/spef.h"
 
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 
 #include <algorithm>
 #include <cmath>
@@ -25,6 +27,7 @@ struct NetOptions {
     std::string net;
     std::string edge = "rise";
     std::string against;  // printout of sta/net_capacitance.tcl
+    std::string against_pi;  // printout of sta/dcalc_pi.tcl
 };
 
 // A SPEF unit as text, "1 PF" for 1e-12 farad
@@ -95,12 +98,65 @@ void compare_with_sta(const spef::Spef& spef, const std::vector<liberty::Library
     if (!comparison.pass()) throw std::runtime_error("total net capacitances differ from OpenSTA's");
 }
 
+// The driver as OpenSTA names it, instance/pin without escapes
+std::string driver_name(const rc::BuiltNet& built, const std::string& delimiter) {
+    size_t split = built.driver.rfind(delimiter);
+    if (split == std::string::npos) return spef::unescaped(built.driver);
+    return spef::unescaped(built.driver.substr(0, split)) + "/" + spef::unescaped(built.driver.substr(split + delimiter.size()));
+}
+
+// Each net that a cell drives, built at each output edge, against dmp_ceff_elmore's pi model
+void compare_pi_with_sta(const spef::Spef& spef, const std::vector<liberty::Library>& libraries, const NetOptions& options) {
+    checks::StaPiModels theirs = checks::read_sta_pi_models(options.against_pi);
+    std::vector<checks::OurPiModel> ours;
+    for (const auto& net : spef.nets) {
+        for (auto [edge, name] : {std::pair{rc::Edge::rise, "rise"}, std::pair{rc::Edge::fall, "fall"}}) {
+            rc::BuiltNet built = rc::build_net(net, spef.header.delimiter, libraries, edge);
+            if (built.port_driver) break;
+            rc::PiModel pi = rc::pi_model(rc::compute_moments(built.network));
+            ours.push_back({spef::unescaped(net.name), driver_name(built, spef.header.delimiter), name, pi.c1, pi.r, pi.c2});
+        }
+    }
+    size_t nets = ours.size() / 2;
+
+    checks::PiComparison comparison = checks::compare_pi_models(ours, theirs);
+    for (const auto& difference : comparison.over) {
+        const char* unit = difference.value == checks::pi_resistance ? "Ohm" : "F";
+        std::cout << fmt::format("net {} {}: {} ours {:.7g} {}, OpenSTA {:.7g} {}, {:+.4f} %, over {:g} %\n", difference.net,
+                                 difference.edge, checks::pi_value_names[difference.value], difference.ours, unit,
+                                 difference.theirs, unit, 100 * difference.relative, 100 * checks::pi_model_limit);
+    }
+    for (const auto& [net, edge] : comparison.missing)
+        std::cout << fmt::format("net {} {}: not in OpenSTA's printout{}\n", net, edge,
+                                 theirs.unannotated.count(net) ? ", as OpenSTA read no parasitics for it" : "");
+    for (const auto& [net, edge] : comparison.unmatched)
+        std::cout << fmt::format("net {} {}: OpenSTA gives it a pi model, but {} has no such net driven by a cell\n", net,
+                                 edge, options.spef);
+    for (const auto& [key, driver] : comparison.other_driver)
+        std::cout << fmt::format("net {} {}: driven by {} in OpenSTA\n", key.first, key.second, driver);
+
+    std::vector<std::string> largest;
+    for (const auto& difference : comparison.largest)
+        largest.push_back(fmt::format("{} {:+.6f} % on {} {}", checks::pi_value_names[difference.value],
+                                      100 * difference.relative, difference.net, difference.edge));
+    std::cout << fmt::format("compared {} pi models, one an output edge, of {} nets of {} with OpenSTA's dmp_ceff_elmore; "
+                             "largest differences {}; {} nets without parasitics in OpenSTA left aside\n",
+                             comparison.compared, nets, options.spef,
+                             comparison.compared > 0 ? fmt::format("{}", fmt::join(largest, ", ")) : "none",
+                             theirs.unannotated.size());
+    if (!comparison.pass()) throw std::runtime_error("pi models differ from OpenSTA's");
+}
+
 void run_net(const NetOptions& options) {
     spef::Spef spef = spef::read_spef(options.spef);
     std::vector<liberty::Library> libraries;
     for (const auto& path : options.libraries) libraries.push_back(liberty::read_library(path));
     if (!options.against.empty()) {
         compare_with_sta(spef, libraries, options);
+        return;
+    }
+    if (!options.against_pi.empty()) {
+        compare_pi_with_sta(spef, libraries, options);
         return;
     }
     rc::Edge edge = options.edge == "fall" ? rc::Edge::fall : rc::Edge::rise;
@@ -133,8 +189,12 @@ void add_net_command(CLI::App& app) {
     command->add_option("--edge", options->edge, "pin capacitance of this edge where Liberty has both")
         ->check(CLI::IsMember({"rise", "fall"}))
         ->capture_default_str();
-    command->add_option("--against", options->against,
-                        "printout of sta/net_capacitance.tcl; compares every net's total capacitance with it instead");
+    CLI::Option* against = command->add_option(
+        "--against", options->against, "printout of sta/net_capacitance.tcl; compares every net's total capacitance with it instead");
+    command
+        ->add_option("--against-pi", options->against_pi,
+                     "printout of sta/dcalc_pi.tcl; compares the pi model of every net that a cell drives with it instead")
+        ->excludes(against);
     command->callback([options] {
         try {
             run_net(*options);

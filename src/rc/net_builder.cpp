@@ -90,6 +90,8 @@ BuiltNet build_net(const spef::Net& net, const std::string& delimiter, const std
         driver = &connection;
     }
     if (!driver) throw std::runtime_error(where + ": no driver, neither a pin of direction O nor an input port");
+    built.driver = driver->pin;
+    built.port_driver = driver->port;
 
     // Nodes of the net, then its shorts
     for (const auto& resistor : net.resistors) {

@@ -16,6 +16,8 @@ enum class Edge { rise, fall };
 
 struct BuiltNet {
     Network network;
+    std::string driver;  // the driving pin or input port, as the SPEF names it
+    bool port_driver = false;  // driven by an input port rather than a cell's output
     double wire_capacitance = 0;  // farad, grounded and coupling capacitors of the net
     double pin_capacitance = 0;  // farad, of the receivers and of a driver pin that Liberty gives one
     bool lumped = false;  // no *RES, so every node is one
