@@ -89,26 +89,6 @@ TEST(NetCheckComparison, MissingAndUnmatchedNetsFail) {
     EXPECT_FALSE(compare_net_totals({}, two_nets()).pass());
 }
 
-// scripts/net-check on the routed fixture, and on a copy whose SPEF lost a receiver's cell
-
-namespace {
-
-// Each test writes OpenSTA's printout to a folder of its own, as ctest runs them side by side
-std::string net_check(const std::string& fixture, const std::string& output) {
-    return "HUCEFF=" + quoted(HUCEFF_COMMAND) + " NET_FIXTURE=" + quoted(fixture) + " NET_OUTPUT=" + quoted(output) +
-           " " + quoted(std::string(HUCEFF_SOURCE_DIR) + "/scripts/net-check");
-}
-
-}  // namespace
-
-TEST(NetCheckScript, FixtureAgreesWithOpenSta) {
-    std::string output = scratch_folder("net_check_agrees");
-    CommandResult result = run_command(net_check(std::string(HUCEFF_SOURCE_DIR) + "/tests/fixtures/accumulator", output));
-    std::filesystem::remove_all(output);
-    EXPECT_EQ(result.status, 0) << result.output;
-    EXPECT_NE(result.output.find("compared 175 nets of"), std::string::npos) << result.output;
-}
-
 TEST(SpefNames, UnescapedAsTheNetlistGivesThem) {
     EXPECT_EQ(huceff::spef::unescaped("sample_q\\[7\\]"), "sample_q[7]");
     EXPECT_EQ(huceff::spef::unescaped("a\\/b\\\\c"), "a/b\\c");
@@ -116,24 +96,67 @@ TEST(SpefNames, UnescapedAsTheNetlistGivesThem) {
     EXPECT_EQ(huceff::spef::unescaped("end\\"), "end\\");
 }
 
-TEST(NetCheckScript, ReceiverWithoutCellFails) {
+// scripts/net-check on the routed fixture, and on copies whose SPEF gives a receiver no cell or another cell
+
+namespace {
+
+const std::string fixture = std::string(HUCEFF_SOURCE_DIR) + "/tests/fixtures/accumulator";
+
+// Each test writes OpenSTA's printouts to a folder of its own, as ctest runs them side by side
+CommandResult net_check(const std::string& fixture_folder, const std::string& output) {
+    return run_command("HUCEFF=" + quoted(HUCEFF_COMMAND) + " NET_FIXTURE=" + quoted(fixture_folder) +
+                       " NET_OUTPUT=" + quoted(output) + " " + quoted(std::string(HUCEFF_SOURCE_DIR) + "/scripts/net-check"));
+}
+
+// The fixture in a scratch folder, with one *CONN line of its SPEF replaced
+std::string fixture_copy(const std::string& name, const std::string& from, const std::string& to) {
     namespace fs = std::filesystem;
-    std::string source = std::string(HUCEFF_SOURCE_DIR) + "/tests/fixtures/accumulator";
-    fs::path copy = scratch_folder("net_check_without_cell");
-    fs::copy_file(source + "/6_final.v", copy / "6_final.v");
+    fs::path copy = scratch_folder(name);
+    fs::copy_file(fixture + "/6_final.v", copy / "6_final.v");
+    fs::copy_file(fixture + "/6_final.sdc", copy / "6_final.sdc");
+    std::ofstream(copy / "6_final.spef") << replaced(text_of(fixture + "/6_final.spef"), from, to);
+    return copy.string();
+}
 
-    // OpenSTA takes the cell from the netlist and still reads the net, we refuse it
-    std::ifstream in(source + "/6_final.spef");
-    std::stringstream text;
-    text << in.rdbuf();
-    std::string spef = text.str();
-    size_t at = spef.find("*I *278:A I *D sky130_fd_sc_hd__ha_1");
-    ASSERT_NE(at, std::string::npos);
-    spef.replace(at, std::string("*I *278:A I *D sky130_fd_sc_hd__ha_1").size(), "*I *278:A I");
-    std::ofstream(copy / "6_final.spef") << spef;
+}  // namespace
 
-    CommandResult result = run_command(net_check(copy.string(), (copy / "out").string()));
-    fs::remove_all(copy);
+TEST(NetCheckScript, FixtureAgreesWithOpenSta) {
+    std::string output = scratch_folder("net_check_agrees");
+    CommandResult result = net_check(fixture, output);
+    std::string pi_printout = text_of(output + "/accumulator.pi.txt");
+    std::filesystem::remove_all(output);
+    EXPECT_EQ(result.status, 0) << result.output;
+    EXPECT_NE(result.output.find("compared 175 nets of"), std::string::npos) << result.output;
+    EXPECT_NE(result.output.find("compared 328 pi models, one an output edge, of 164 nets of"), std::string::npos)
+        << result.output;
+    EXPECT_NE(pi_printout.find("\nend of pi 328\n"), std::string::npos) << pi_printout;
+}
+
+// OpenSTA takes the cell from the netlist and still reads the net, we refuse it
+TEST(NetCheckScript, ReceiverWithoutCellFails) {
+    std::string copy = fixture_copy("net_check_without_cell", "*I *278:A I *D sky130_fd_sc_hd__ha_1", "*I *278:A I");
+    CommandResult result = net_check(copy, copy + "/out");
+    std::filesystem::remove_all(copy);
     EXPECT_NE(result.status, 0) << result.output;
     EXPECT_NE(result.output.find("has no *D cell"), std::string::npos) << result.output;
+    EXPECT_NE(result.output.find("net-check: huceff net differs from OpenSTA in total capacitance"), std::string::npos)
+        << result.output;
+    EXPECT_NE(result.output.find("net-check: huceff net differs from OpenSTA in pi models"), std::string::npos)
+        << result.output;
 }
+
+// We take the SPEF's buf_16 at _210_/A (rise 14.308 fF, fall 12.970 fF) where OpenSTA takes the
+// netlist's ha_1 (3.105 and 2.947 fF), so net _001_ carries 11.2 fF more at the rise and 10.0 fF
+// more at the fall in our pi model
+TEST(NetCheckScript, ReceiverOfAnotherCellFailsThePiModel) {
+    std::string copy = fixture_copy("net_check_other_cell", "*I *278:A I *D sky130_fd_sc_hd__ha_1",
+                                    "*I *278:A I *D sky130_fd_sc_hd__buf_16");
+    CommandResult result = net_check(copy, copy + "/out");
+    std::filesystem::remove_all(copy);
+    EXPECT_NE(result.status, 0) << result.output;
+    for (const char* line : {"net _001_ rise: C_far ours 1.998464e-14 F, OpenSTA 9.400905e-15 F, +112.5820 %, over 1 %",
+                             "net _001_ fall: C_far ours 1.858104e-14 F, OpenSTA 9.125349e-15 F, +103.6201 %, over 1 %",
+                             "net-check: huceff net differs from OpenSTA in pi models"})
+        EXPECT_NE(result.output.find(line), std::string::npos) << line << "\n" << result.output;
+}
+

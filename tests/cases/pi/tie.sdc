@@ -1,0 +1,1 @@
+create_clock -name virtual_clock -period 5.0
