@@ -544,3 +544,14 @@ Thevenin driver, the Ceff solve and the wire delay.
        evaluations.
      - ``FallingRoot.RootWithinToleranceOfAnEnd``, ``SolveCeff.FewEvaluationsAcrossNets``,
        ``FallingRoot.EvaluationLimitIsAParameter``.
+   * - S6
+     - OpenSTA's pi model line names the near capacitor C2 and the far one C1, the
+       reverse of ours, and its near capacitor is a small difference of two moment
+       terms on a net whose load is mostly far (0.75 percent of the total on net
+       ``_005_`` of the fixture).
+     - medium
+     - The comparison maps OpenSTA's C2 to our C1 and compares C1 against the larger
+       of itself and 1 percent of OpenSTA's total.
+     - ``PiCheckComparison.SmallNearCapacitorAgainstItsFloor``,
+       ``PiCheckComparison.JustInsideAndJustPastTheLimit``,
+       ``NetCheckScript.ReceiverOfAnotherCellFailsThePiModel``.

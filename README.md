@@ -26,7 +26,7 @@ Two commands do all the work. Both install the missing apt packages of the build
 | command | what it does after the build |
 |---|---|
 | `make` | characterises the cells at tt into `build/lib/tt_025C_1v80/`, lists the written files, prints the twin medians and writes the monotonicity findings of our and the twins' tables to `reports/monotonicity_tt.md` |
-| `make test` | runs the unit tests (the lookup and the seed's and2_0 figure beside OpenSTA among them), characterises afresh on the committed grid, simulates the committed probe sample of every cell afresh and judges each probe against the specification's limit, compares with the twins, maps three small designs (an adder, a parity tree and a select) onto our cells with Yosys's default `abc -liberty` script for the input drive and output load that OpenSTA times them with, proves them equal to their source and times them with OpenSTA, compares the total capacitance of every net of the routed fixture `tests/fixtures/accumulator/` between `huceff net` and OpenSTA (`scripts/net-check`), runs `signoff run signoff/huceff_sky130.toml`, bins the errors of signoff's delay and slew items and of the twin comparison per arc class into `reports/histograms_tt.md` (plots in `build/histograms/`), prints the ccache hits of its fault builds and prints `signoff/pending`, failing when a row names an accuracy check |
+| `make test` | runs the unit tests (the lookup and the seed's and2_0 figure beside OpenSTA among them), characterises afresh on the committed grid, simulates the committed probe sample of every cell afresh and judges each probe against the specification's limit, compares with the twins, maps three small designs (an adder, a parity tree and a select) onto our cells with Yosys's default `abc -liberty` script for the input drive and output load that OpenSTA times them with, proves them equal to their source and times them with OpenSTA, compares the total capacitance and the pi model of every net of the routed fixture `tests/fixtures/accumulator/` between `huceff net` and OpenSTA (`scripts/net-check`), runs `signoff run signoff/huceff_sky130.toml`, bins the errors of signoff's delay and slew items and of the twin comparison per arc class into `reports/histograms_tt.md` (plots in `build/histograms/`), prints the ccache hits of its fault builds and prints `signoff/pending`, failing when a row names an accuracy check |
 
 `make test` runs every step after the build even after one fails, and it fails if any step failed. When the build fails, no other step runs. `make test` then prints `signoff/pending` as the file stands and fails, because the check of its accuracy rows needs the built `huceff`. Each step prints its wall time. `JOBS` sets the parallel jobs of the build and of the characterisation, and it defaults to the number of cores. CI runs `.ci/run`, which calls `make test` with an empty home folder.
 
@@ -78,7 +78,7 @@ An arc with several timing groups takes the group without `when`, or the first o
 `huceff net` reads a SPEF file with the Liberty files of its cells and prints, for every net, its wire and pin capacitance, the moments y1 to y3 of its driving-point admittance, its pi model and the Elmore delay to each receiver, in the SPEF's units. `doc/interconnect.md` describes the reader, the network and the checks.
 
 ```
-huceff net SPEF --lib LIB... [--net NAME] [--edge rise|fall] [--against STA_PRINTOUT]
+huceff net SPEF --lib LIB... [--net NAME] [--edge rise|fall] [--against STA_PRINTOUT] [--against-pi STA_PRINTOUT]
 ```
 
 ## Grids and the probe sample

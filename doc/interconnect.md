@@ -41,19 +41,23 @@ Each kind of figure is compared once with a closed form or a second calculation.
 | Elmore delay | the sum of R times downstream C on a tree of three branches (2.02, 5.45 and 1.38 ps), and ngspice driving the same tree with a step, integrating 1 − v at each receiver | `RcMoments.ElmoreDelayOfABranchingTree`, `RcMoments.ElmoreDelayAgainstNgspice` |
 | mesh | parallel resistors, a ring and a balanced bridge against their series-parallel equivalents | `RcMoments.ParallelResistorsMatchTheirEquivalent`, `RcMoments.RingMatchesItsEquivalent`, `RcMoments.BalancedBridgeMatchesItsLadder` |
 | total capacitance | OpenSTA's pin and wire capacitance of every net of the routed fixture, within 0.1 percent | `scripts/net-check` in `make test`, `NetCheckScript.FixtureAgreesWithOpenSta` |
+| pi model | OpenSTA's `dmp_ceff_elmore` pi model of every net that a cell drives in the routed fixture, at both output edges, within 1 percent | `scripts/net-check` in `make test`, `NetCheckScript.FixtureAgreesWithOpenSta` |
 
 In the ngspice test on commit 464656b, the integral differed from −m1 by −0.0050, −0.0018 and −0.0080 percent at the three receivers, against the test's bound of 0.5 percent.
 
 OpenSTA sums the pin capacitance of each edge over a net and keeps the larger sum, and it counts a coupling capacitor in the net whose `*CAP` lists it. `sta/net_capacitance.tcl` prints its pin, wire and total capacitance of every net after `read_spef`, the upper figures of each range that `report_net` prints (as `report_net -digits 7` showed on nets `_000_` and `net30` of the fixture), and `huceff net --against` compares each net's total with ours, built at both edges and taking the pin sum of the edge that OpenSTA keeps. A net differing by more than 0.1 percent, one of ours that OpenSTA does not list, or one that OpenSTA gives wire capacitance and we lack, fails the check. SPEF escapes are removed before names are compared.
 
+`sta/dcalc_pi.tcl` selects `dmp_ceff_elmore` before `read_spef` and prints OpenSTA's pi model and Ceff of every net that a cell output drives, one line per output edge, in farad and ohm. For each edge it runs `report_dcalc -digits 10` from the first input pin by name with an arc to that edge and takes the first arc of that edge. OpenSTA's C2 is our C1 at the driver, and its C1 is our far C2. `huceff net --against-pi` builds each net at the edge of the line, so that the receivers take that edge's pin capacitance, and compares C1, R and C2 within 1 percent each. C1 is compared relative to the larger of itself and 1 percent of OpenSTA's C1 + C2, because on a net whose load is mostly far it is the small difference of two moment terms. A net or edge that only one side lists, a net whose driver differs, and a net driven by a cell without a timing arc fail the check. Nets without parasitics in OpenSTA are counted and left aside. Ceff is printed but not compared, as our stage solve is not wired to the nets yet.
+
 ## Routed fixture
 
-`tests/fixtures/accumulator/` holds an eight-bit accumulator of our own, placed and routed on sky130hd by the flow on this machine, with its netlist, constraints and SPEF. Its README gives the commands and the tools' versions. The SPEF holds 175 nets, every one with resistors and 167 with coupling capacitors. Run N1 below gave every net a pi model, none lumped, with totals from 0.215 to 105.3 fF, R from 15.3 to 71.5 Ohm and Elmore delays from 0.0018 to 8.04 ps over 313 receivers. Run N2 compared all 175 nets with OpenSTA, and the largest difference was −0.000035 percent, on net `sample_q[6]`, at the seven digits that the Tcl script prints.
+`tests/fixtures/accumulator/` holds an eight-bit accumulator of our own, placed and routed on sky130hd by the flow on this machine, with its netlist, constraints and SPEF. Its README gives the commands and the tools' versions. The SPEF holds 175 nets, every one with resistors and 167 with coupling capacitors. Run N1 below gave every net a pi model, none lumped, with totals from 0.215 to 105.3 fF, R from 15.3 to 71.5 Ohm and Elmore delays from 0.0018 to 8.04 ps over 313 receivers. Run N2 compared all 175 nets with OpenSTA, and the largest difference was −0.000035 percent, on net `sample_q[6]`, at the seven digits that the Tcl script prints. Run N3 compared the 328 pi models of the 164 nets that cells drive, leaving aside five nets without a `*D_NET`. The largest differences were −0.000049 percent on C1 (net `_069_`, fall), −0.000011 percent on R (`_013_`, rise) and −0.000015 percent on C2 (`_097_`, fall), and OpenSTA's Ceff/Ctotal ranged from 0.951 (`net30`, fall) to 0.99998 (`count[3]`, fall).
 
 | run | command |
 |---|---|
 | N1 | `huceff net tests/fixtures/accumulator/6_final.spef --lib` with the kit's tt Liberty of sky130_fd_sc_hd, on commit 19fd512 |
 | N2 | `scripts/net-check` on the same commit |
+| N3 | `scripts/net-check` on commit 68ddd53, with the pi model comparison |
 
 ## Effective capacitance and wire delay
 
@@ -77,3 +81,5 @@ The figures above come from runs of these tests on commits 4b43c35 and bc60f85.
 ## Limits
 
 The reader takes one corner: values joined by the delimiter, as OpenRCX writes for several corners, are refused, and so are `*N` node coordinates. A SPEF cut off right after a whole `*END` reads without error in our reader and in OpenSTA, because the format has no end marker.
+
+The pi model comparison cannot run on a design with tie cells, whose nets have a driver without a timing arc. On a net without resistance OpenSTA puts the whole load in its far capacitor with Rpi = 0, while ours lumps it at the driver, so the comparison would fail such a net although both describe the same capacitor. The fixture has neither.
