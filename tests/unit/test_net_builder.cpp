@@ -1,6 +1,8 @@
 // SPEF nets to RC networks: drivers, shorts, lumped nets, coupling and pin capacitances
 #include "liberty/library.h"
 #include "rc/net_builder.h"
+#include "rc/network.h"
+#include "spef/spef.h"
 
 #include <gtest/gtest.h>
 
@@ -163,4 +165,48 @@ TEST(NetBuilder, UnreachablePinFailsNamingIt) {
     spef::Net net = branching_net();
     net.resistors.pop_back();
     EXPECT_NE(error_of(net).find("net n: pin u3:A is not joined to the driver u1:Y"), std::string::npos) << error_of(net);
+}
+
+// SPEF files of tests/cases/spef/net, through the reader: each error carries its file and line
+
+namespace {
+
+const std::string net_cases = source_dir + "/tests/cases/spef/net";
+
+std::string file_error(const std::string& name) {
+    spef::Spef read = spef::read_spef(net_cases + "/" + name);
+    try {
+        rc::build_net(read.nets.at(0), read.header.delimiter, inverter_library(), rc::Edge::rise);
+    } catch (const std::runtime_error& error) {
+        return error.what();
+    }
+    return "no error";
+}
+
+}  // namespace
+
+TEST(NetCases, EachErrorNamesItsFileAndLine) {
+    const std::pair<const char*, const char*> cases[] = {
+        {"no_driver.spef", ":17: net n1: no driver"},
+        {"two_drivers.spef", ":17: net n1: two drivers, u1:Y and u4:Y"},
+        {"unreachable_pin.spef", ":17: net n1: pin u3:A is not joined to the driver u1:Y"},
+        {"unknown_cell.spef", ":21: net n1: pin u3:A: cell nokit_inv_1 is in no Liberty given"},
+    };
+    for (const auto& [name, expected] : cases) {
+        std::string error = file_error(name);
+        EXPECT_NE(error.find(net_cases + "/" + name + expected), std::string::npos) << error;
+    }
+}
+
+// The good base of those cases: u2:A sees 10 Ohm times the whole 3 fF of wire and both pins,
+// and 20 Ohm times its own 1 fF and pin
+TEST(NetCases, GoodNetElmoreBySum) {
+    spef::Spef read = spef::read_spef(net_cases + "/good.spef");
+    auto libraries = inverter_library();
+    rc::BuiltNet built = rc::build_net(read.nets.at(0), read.header.delimiter, libraries, rc::Edge::rise);
+    rc::Moments moments = rc::compute_moments(built.network);
+    double pin = input_rise_farads();
+    ASSERT_EQ(built.network.receivers.at(0).pin, "u2:A");
+    EXPECT_NEAR(-moments.receivers.at(0).m1, 10 * (3e-15 + 2 * pin) + 20 * (1e-15 + pin), 1e-24);
+    EXPECT_NEAR(-moments.receivers.at(1).m1, 10 * (3e-15 + 2 * pin) + 30 * (1e-15 + pin), 1e-24);
 }

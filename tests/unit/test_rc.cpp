@@ -208,13 +208,13 @@ TEST(RcMoments, TwoSegmentLadder) {
     expect_relative(pi.r, 358.53, 1e-4, "R in ohm");
 }
 
-// Elmore delay by hand on the branching tree. Capacitance at and below n1 is
+// Elmore delay of the branching tree, summed here. Capacitance at and below n1 is
 // 4 + 6 + 5 + 9 + 2 = 26 fF, so the trunk gives 50 x 26 fF = 1.3 ps to every receiver.
 //   a: 1.3 ps + 120 x 6 fF                    = 1.3 + 0.72        = 2.02 ps
 //   b: 1.3 ps + 200 x (5 + 9) fF + 150 x 9 fF = 1.3 + 2.8 + 1.35  = 5.45 ps (largest)
 //   c: 1.3 ps + 40 x 2 fF                     = 1.3 + 0.08        = 1.38 ps (smallest)
 TEST(RcMoments, ElmoreDelayOfABranchingTree) {
-    const std::map<std::string, double> by_hand = {{"ua/A", 2.02 * ps}, {"ub/A", 5.45 * ps}, {"uc/A", 1.38 * ps}};
+    const std::map<std::string, double> summed = {{"ua/A", 2.02 * ps}, {"ub/A", 5.45 * ps}, {"uc/A", 1.38 * ps}};
 
     // Receivers and nodes in both orders, so the driver is first and then last
     for (bool reversed : {false, true}) {
@@ -226,7 +226,7 @@ TEST(RcMoments, ElmoreDelayOfABranchingTree) {
         for (size_t k = 0; k < moments.receivers.size(); ++k) {
             const std::string& pin = network.receivers[k].pin;
             delays.push_back(-moments.receivers[k].m1);
-            expect_relative(delays.back(), by_hand.at(pin), 1e-12, pin + (reversed ? " reversed" : ""));
+            expect_relative(delays.back(), summed.at(pin), 1e-12, pin + (reversed ? " reversed" : ""));
         }
         size_t largest = std::max_element(delays.begin(), delays.end()) - delays.begin();
         size_t smallest = std::min_element(delays.begin(), delays.end()) - delays.begin();
