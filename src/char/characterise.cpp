@@ -13,13 +13,11 @@
 #include <fmt/format.h>
 
 #include <algorithm>
-#include <atomic>
 #include <chrono>
 #include <filesystem>
 #include <iostream>
 #include <mutex>
 #include <stdexcept>
-#include <thread>
 
 namespace fs = std::filesystem;
 
@@ -124,36 +122,25 @@ std::map<std::string, Results> simulate_grids(const CharRun& run) {
 std::map<std::string, Leakage> simulate_leakage(const CharRun& run) {
     std::map<std::string, Leakage> leakage;
     std::mutex lock;
-    std::atomic<size_t> next{0};
-    std::string error;
-
-    auto work = [&] {
-        for (size_t i = next++; i < run.cells.size(); i = next++) {
-            const std::string& cell = run.cells[i].name;
-            std::string folder = run.corner_folder + "/" + cell + "/leakage";
-            LeakageReport report;
-            try {
-                report = run_leakage(run.setups.at(cell), folder);
-            } catch (const std::exception& e) {
-                std::lock_guard<std::mutex> guard(lock);
-                if (error.empty()) error = fmt::format("{}/leakage: {}", cell, e.what());
-                continue;
-            }
-            std::lock_guard<std::mutex> guard(lock);
-            leakage[cell] = report.values;
-            std::cout << fmt::format("[char] {}/leakage done in {:.1f} s, {} states, {} failed{}\n", cell, report.seconds,
-                                     report.values.size(), report.failed.size(),
-                                     report.error.empty() ? "" : " (" + report.error + ")")
-                      << std::flush;
-            for (const auto& when : report.failed)
-                std::cout << fmt::format("[char] failed leakage state {} {}; deck {}/deck.sp, log {}/ngspice.log\n", cell,
-                                         when, folder, folder);
+    run_pool(run.cells.size(), run.workers, [&](size_t i) {
+        const std::string& cell = run.cells[i].name;
+        std::string folder = run.corner_folder + "/" + cell + "/leakage";
+        LeakageReport report;
+        try {
+            report = run_leakage(run.setups.at(cell), folder);
+        } catch (const std::exception& e) {
+            throw std::runtime_error(fmt::format("{}/leakage: {}", cell, e.what()));
         }
-    };
-    std::vector<std::thread> threads;
-    for (int w = 0; w < std::max(1, run.workers); ++w) threads.emplace_back(work);
-    for (auto& thread : threads) thread.join();
-    if (!error.empty()) throw std::runtime_error(error);
+        std::lock_guard<std::mutex> guard(lock);
+        leakage[cell] = report.values;
+        std::cout << fmt::format("[char] {}/leakage done in {:.1f} s, {} states, {} failed{}\n", cell, report.seconds,
+                                 report.values.size(), report.failed.size(),
+                                 report.error.empty() ? "" : " (" + report.error + ")")
+                  << std::flush;
+        for (const auto& when : report.failed)
+            std::cout << fmt::format("[char] failed leakage state {} {}; deck {}/deck.sp, log {}/ngspice.log\n", cell,
+                                     when, folder, folder);
+    });
     return leakage;
 }
 

@@ -311,7 +311,8 @@ JobReport run_job(const DeckSetup& setup, const Job& job, int retries) {
 
         // A session that ended badly fails all its points, whatever lines it printed
         std::vector<std::string> failed;
-        if (WIFEXITED(status) && WEXITSTATUS(status) == 0) {
+        std::string ending = session_ending(status);
+        if (ending.empty()) {
             Results results = parse_results(log, remaining, setup.time_unit, setup.header.slew_derate_from_library,
                                             setup.vdd, failed, &report.failure_reasons);
 
@@ -325,8 +326,6 @@ JobReport run_job(const DeckSetup& setup, const Job& job, int retries) {
             }
             report.results.insert(results.begin(), results.end());
         } else {
-            std::string ending = WIFSIGNALED(status) ? fmt::format("ngspice ended on signal {}", WTERMSIG(status))
-                                                     : fmt::format("ngspice exited with status {}", WEXITSTATUS(status));
             log += "huceff: " + ending + "\n";
             for (const auto& point : remaining) {
                 failed.push_back(point.key());
@@ -357,28 +356,25 @@ JobReport run_job(const DeckSetup& setup, const Job& job, int retries) {
     return report;
 }
 
-std::vector<JobReport> run_jobs(const std::map<std::string, DeckSetup>& setups, const std::vector<Job>& jobs,
-                                int workers, int retries, const Progress& progress) {
-    std::vector<JobReport> reports(jobs.size());
+std::string session_ending(int status) {
+    if (WIFEXITED(status) && WEXITSTATUS(status) == 0) return "";
+    return WIFSIGNALED(status) ? fmt::format("ngspice ended on signal {}", WTERMSIG(status))
+                               : fmt::format("ngspice exited with status {}", WEXITSTATUS(status));
+}
+
+void run_pool(size_t count, int workers, const std::function<void(size_t)>& task) {
     std::atomic<size_t> next{0};
     std::mutex lock;
-    size_t done = 0;
     std::string error;
 
     auto work = [&] {
-        while (true) {
-            size_t i = next++;
-            if (i >= jobs.size()) return;
+        for (size_t i = next++; i < count; i = next++) {
             try {
-                reports[i] = run_job(setups.at(jobs[i].cell), jobs[i], retries);
+                task(i);
             } catch (const std::exception& e) {
                 std::lock_guard<std::mutex> guard(lock);
-                if (error.empty()) error = fmt::format("{}/{}: {}", jobs[i].cell, jobs[i].name, e.what());
-                continue;
+                if (error.empty()) error = e.what();
             }
-            std::lock_guard<std::mutex> guard(lock);
-            ++done;
-            progress(reports[i], done, jobs.size());
         }
     };
 
@@ -386,6 +382,23 @@ std::vector<JobReport> run_jobs(const std::map<std::string, DeckSetup>& setups, 
     for (int w = 0; w < std::max(1, workers); ++w) pool.emplace_back(work);
     for (auto& thread : pool) thread.join();
     if (!error.empty()) throw std::runtime_error(error);
+}
+
+std::vector<JobReport> run_jobs(const std::map<std::string, DeckSetup>& setups, const std::vector<Job>& jobs,
+                                int workers, int retries, const Progress& progress) {
+    std::vector<JobReport> reports(jobs.size());
+    std::mutex lock;
+    size_t done = 0;
+    run_pool(jobs.size(), workers, [&](size_t i) {
+        try {
+            reports[i] = run_job(setups.at(jobs[i].cell), jobs[i], retries);
+        } catch (const std::exception& e) {
+            throw std::runtime_error(fmt::format("{}/{}: {}", jobs[i].cell, jobs[i].name, e.what()));
+        }
+        std::lock_guard<std::mutex> guard(lock);
+        ++done;
+        progress(reports[i], done, jobs.size());
+    });
     return reports;
 }
 

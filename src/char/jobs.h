@@ -83,6 +83,13 @@ Results parse_results(const std::string& log, const std::vector<Point>& points, 
 // and a session that exits non-zero fails all its points.
 JobReport run_job(const DeckSetup& setup, const Job& job, int retries);
 
+// Empty for an ngspice session that exited with status 0, else how it ended
+std::string session_ending(int status);
+
+// task(0) to task(count - 1) on a pool of workers. After all have run, the first exception's
+// message is thrown again as std::runtime_error.
+void run_pool(size_t count, int workers, const std::function<void(size_t)>& task);
+
 // Jobs over a worker pool
 using Progress = std::function<void(const JobReport&, size_t done, size_t total)>;
 std::vector<JobReport> run_jobs(const std::map<std::string, DeckSetup>& setups, const std::vector<Job>& jobs,

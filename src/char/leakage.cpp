@@ -15,8 +15,6 @@
 #include <sstream>
 #include <stdexcept>
 
-#include <sys/wait.h>
-
 namespace huceff::characterise {
 
 std::vector<InputState> input_states(const CellConfig& cell) {
@@ -108,15 +106,17 @@ LeakageReport run_leakage(const DeckSetup& setup, const std::string& folder) {
     char buffer[4096];
     while (fgets(buffer, sizeof buffer, pipe)) log += buffer;
     int status = pclose(pipe);
+    if (status == -1) {
+        write_text(folder + "/ngspice.log", log);
+        throw std::runtime_error(fmt::format("{}: ngspice did not finish", folder));
+    }
 
     // A session that ended badly fails all its states
-    if (status != -1 && WIFEXITED(status) && WEXITSTATUS(status) == 0) {
+    report.error = session_ending(status);
+    if (report.error.empty()) {
         write_text(folder + "/ngspice.log", log);
         report.values = parse_leakage(log, states, report.failed);
     } else {
-        report.error = status == -1 ? "ngspice did not finish"
-                       : WIFSIGNALED(status) ? fmt::format("ngspice ended on signal {}", WTERMSIG(status))
-                                             : fmt::format("ngspice exited with status {}", WEXITSTATUS(status));
         log += "huceff: " + report.error + "\n";
         for (const auto& state : states) report.failed.push_back(state.when);
         write_text(folder + "/ngspice.log", log);

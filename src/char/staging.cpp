@@ -11,6 +11,7 @@
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
+#include <functional>
 #include <iostream>
 #include <regex>
 #include <stdexcept>
@@ -52,6 +53,20 @@ double leakage_of(const Leakage& leakage, const std::string& when) {
     return found->second;
 }
 
+// A figure of one state's result, or for state -1 the largest over the arc's states
+double largest_over_states(const Arc& arc, const std::string& output_edge, const Results& results, double slew,
+                           double load, int state, const std::function<double(const Point&, const Result&)>& figure) {
+    if (arc.states.empty() || state >= int(arc.states.size()))
+        throw std::runtime_error(fmt::format("{} to {}: no side state {}", arc.related_pin, arc.output_pin, state));
+    double value = -INFINITY;
+    for (int s = 0; s < int(arc.states.size()); ++s) {
+        if (state >= 0 && s != state) continue;
+        Point point{arc.related_pin, arc.output_pin, output_edge, s, slew, load};
+        value = std::max(value, figure(point, result_at(results, point)));
+    }
+    return value;
+}
+
 }  // namespace
 
 double internal_energy(const DeckSetup& setup, const Arc& arc, const Point& point, const Result& result,
@@ -75,28 +90,14 @@ double internal_energy(const DeckSetup& setup, const Arc& arc, const Point& poin
 
 double written_energy(const DeckSetup& setup, const Arc& arc, const std::string& output_edge, const Results& results,
                       const Leakage& leakage, double slew, double load, int state) {
-    if (arc.states.empty() || state >= int(arc.states.size()))
-        throw std::runtime_error(fmt::format("{} to {}: no side state {}", arc.related_pin, arc.output_pin, state));
-    double value = -INFINITY;
-    for (int s = 0; s < int(arc.states.size()); ++s) {
-        if (state >= 0 && s != state) continue;
-        Point point{arc.related_pin, arc.output_pin, output_edge, s, slew, load};
-        value = std::max(value, internal_energy(setup, arc, point, result_at(results, point), leakage));
-    }
-    return value / energy_unit_joules(setup);
+    auto energy = [&](const Point& point, const Result& result) { return internal_energy(setup, arc, point, result, leakage); };
+    return largest_over_states(arc, output_edge, results, slew, load, state, energy) / energy_unit_joules(setup);
 }
 
 double written_value(const Arc& arc, const std::string& output_edge, bool delay, const Results& results, double slew,
                      double load, int state) {
-    if (arc.states.empty() || state >= int(arc.states.size()))
-        throw std::runtime_error(fmt::format("{} to {}: no side state {}", arc.related_pin, arc.output_pin, state));
-    double value = -INFINITY;
-    for (int s = 0; s < int(arc.states.size()); ++s) {
-        if (state >= 0 && s != state) continue;
-        const Result& result = result_at(results, {arc.related_pin, arc.output_pin, output_edge, s, slew, load});
-        value = std::max(value, delay ? result.delay : result.slew);
-    }
-    return value;
+    auto figure = [&](const Point&, const Result& result) { return delay ? result.delay : result.slew; };
+    return largest_over_states(arc, output_edge, results, slew, load, state, figure);
 }
 
 std::vector<int> written_states(const Arc& arc) {

@@ -7,6 +7,7 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <atomic>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
@@ -903,4 +904,29 @@ TEST(KeptResults, GarbledFileFails) {
         }
     }
     EXPECT_THROW(read_results(results_cases + "/no_such_file.txt"), std::runtime_error);
+}
+
+// Worker pool
+
+TEST(RunPool, EveryTaskOnceAndAnErrorOnlyAfterAll) {
+    for (int workers : {1, 3}) {
+        std::vector<std::atomic<int>> runs(7);
+        run_pool(runs.size(), workers, [&](size_t i) { ++runs[i]; });
+        for (size_t i = 0; i < runs.size(); ++i) EXPECT_EQ(runs[i], 1) << i << " with " << workers;
+
+        // Tasks 2 and 5 fail, and the others still run
+        std::vector<std::atomic<int>> again(7);
+        try {
+            run_pool(again.size(), workers, [&](size_t i) {
+                ++again[i];
+                if (i == 2 || i == 5) throw std::runtime_error("task " + std::to_string(i));
+            });
+            ADD_FAILURE() << "no error with " << workers;
+        } catch (const std::runtime_error& error) {
+            std::string message = error.what();
+            EXPECT_TRUE(message == "task 2" || message == "task 5") << message;
+            if (workers == 1) EXPECT_EQ(message, "task 2");
+        }
+        for (size_t i = 0; i < again.size(); ++i) EXPECT_EQ(again[i], 1) << i << " with " << workers;
+    }
 }
