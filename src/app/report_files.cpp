@@ -1,13 +1,12 @@
 // Paths and file writes shared by the report commands
 #include "app/report_files.h"
 
+#include "common/text_file.h"
 #include "kit/kit.h"
 
 #include <cstdlib>
 #include <filesystem>
-#include <fstream>
 #include <stdexcept>
-#include <unistd.h>
 
 namespace huceff::app {
 
@@ -15,17 +14,7 @@ void write_report(const std::string& path, const std::string& text) {
     std::filesystem::path target(path);
     if (target.has_parent_path())
         std::filesystem::create_directories(target.parent_path());
-    std::string temporary = path + ".tmp." + std::to_string(getpid());
-    {
-        std::ofstream file(temporary);
-        file << text;
-        file.close();
-        if (!file) {
-            std::filesystem::remove(temporary);
-            throw std::runtime_error(path + ": cannot write");
-        }
-    }
-    std::filesystem::rename(temporary, path);
+    replace_file(path, text);
 }
 
 std::string shown_kit_path(const std::string& path) {

@@ -3,6 +3,7 @@
 
 #include "char/point.h"
 #include "char/toml_file.h"
+#include "common/text_file.h"
 #include "nldm/lookup.h"
 
 #include <fmt/format.h>

@@ -3,6 +3,7 @@
 
 #include "char/run.h"
 #include "char/toml_file.h"
+#include "common/text_file.h"
 #include "common/sha256.h"
 #include "common/text.h"
 

@@ -74,14 +74,4 @@ std::vector<std::string> corners_in(const std::string& path) {
     return corners;
 }
 
-void replace_file(const std::string& path, const std::string& text) {
-    std::string temporary = path + ".tmp";
-    {
-        std::ofstream out(temporary);
-        out << text;
-        if (!out) throw std::runtime_error(fmt::format("{}: cannot write", temporary));
-    }
-    std::filesystem::rename(temporary, path);
-}
-
 }  // namespace huceff::characterise

@@ -32,7 +32,4 @@ std::string format_index(const std::vector<double>& index);
 // Top-level tables of an existing file, none when there is no file
 std::vector<std::string> corners_in(const std::string& path);
 
-// Whole text first, so a refused write leaves the old file alone
-void replace_file(const std::string& path, const std::string& text);
-
 }  // namespace huceff::characterise
