@@ -17,6 +17,8 @@ void add_char_command(CLI::App& app) {
     command->add_option("--grids", options.grids, "committed grids")->capture_default_str();
     command->add_option("--probes", options.probes, "probe sample, written by --check-grid and read by --check-probes")
         ->capture_default_str();
+    command->add_option("--pinned", options.pinned, "probes that --check-probes simulates beside the sample")
+        ->capture_default_str();
     command->add_option("--templates", options.templates, "deck templates")->capture_default_str();
     command->add_option("--corner", options.corner, "kit corner")->capture_default_str();
     command->add_option("--kit-lib", options.kit_lib, "kit Liberty of the corner (default: from $PDK_ROOT)");

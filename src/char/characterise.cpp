@@ -3,6 +3,7 @@
 
 #include "char/cell_config.h"
 #include "char/leakage.h"
+#include "char/probe_sample.h"
 #include "char/refinement.h"
 #include "char/run.h"
 #include "char/staging.h"
@@ -170,7 +171,9 @@ int run_char(const CharOptions& options) {
         return status;
     }
     if (options.check_probes) {
-        int status = check_probes(run, options.limits, options.corner, options.probes);
+        std::vector<std::string> names;
+        for (const auto& cell : read_cell_config(options.cells)) names.push_back(cell.name);
+        int status = check_probes(run, options.limits, options.corner, options.probes, read_pinned(options.pinned, names));
         report();
         return status;
     }

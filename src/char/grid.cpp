@@ -102,7 +102,8 @@ Probe cell_centre(const Grid& grid, size_t i, size_t j) {
 ProbeKind probe_kind(const Grid& grid, double slew, double load) {
     if (on_index(grid.loads, load)) return ProbeKind::slew_sweep;
     if (on_index(grid.slews, slew)) return ProbeKind::load_sweep;
-    return ProbeKind::centre;
+    Probe centre = cell_centre(grid, interval(grid.slews, slew), interval(grid.loads, load));
+    return centre.slew == slew && centre.load == load ? ProbeKind::centre : ProbeKind::inside;
 }
 
 Tolerance refinement_tolerance(double time_unit) {
@@ -172,6 +173,71 @@ std::vector<ProbeError> probe_errors(const Grid& grid, const TableValue& value, 
     return probes;
 }
 
+std::vector<Crossing> crossings(const Grid& grid, const std::vector<TableValue>& states, int steps) {
+    if (states.size() < 2) throw std::invalid_argument(fmt::format("{} states cannot cross", states.size()));
+    if (steps < 2) throw std::invalid_argument(fmt::format("a mesh of {} steps has no inner point", steps));
+
+    // Every state at every grid point
+    const auto& slews = grid.slews;
+    const auto& loads = grid.loads;
+    std::vector<std::vector<std::vector<double>>> values(states.size());
+    for (size_t k = 0; k < states.size(); ++k)
+        for (double slew : slews) {
+            values[k].emplace_back();
+            for (double load : loads) values[k].back().push_back(states[k](slew, load));
+        }
+    auto largest_at = [&](size_t k, size_t i, size_t j) {
+        for (size_t other = 0; other < states.size(); ++other)
+            if (values[other][i][j] > values[k][i][j]) return false;
+        return true;
+    };
+    auto common_largest = [&](const std::vector<std::pair<size_t, size_t>>& corners) {
+        for (size_t k = 0; k < states.size(); ++k)
+            if (std::all_of(corners.begin(), corners.end(), [&](const auto& c) { return largest_at(k, c.first, c.second); }))
+                return true;
+        return false;
+    };
+
+    std::vector<Crossing> found;
+    for (size_t i = 0; i + 1 < slews.size(); ++i)
+        for (size_t j = 0; j + 1 < loads.size(); ++j) {
+            if (common_largest({{i, j}, {i + 1, j}, {i, j + 1}, {i + 1, j + 1}})) continue;
+            Crossing crossing;
+            crossing.split_slew = !common_largest({{i, j}, {i + 1, j}}) || !common_largest({{i, j + 1}, {i + 1, j + 1}});
+            crossing.split_load = !common_largest({{i, j}, {i, j + 1}}) || !common_largest({{i + 1, j}, {i + 1, j + 1}});
+            if (!crossing.split_slew && !crossing.split_load) crossing.split_slew = crossing.split_load = true;
+
+            // Largest gap on the inner mesh points, the first of equal gaps
+            bool first = true;
+            for (int u = 1; u < steps; ++u)
+                for (int v = 1; v < steps; ++v) {
+                    double slew = std::stod(format_value(slews[i] + (slews[i + 1] - slews[i]) * u / steps));
+                    double load = std::stod(format_value(loads[j] + (loads[j + 1] - loads[j]) * v / steps));
+                    double x = (slew - slews[i]) / (slews[i + 1] - slews[i]);
+                    double y = (load - loads[j]) / (loads[j + 1] - loads[j]);
+                    auto bilinear = [&](const std::function<double(size_t, size_t)>& at) {
+                        return (1 - x) * (1 - y) * at(i, j) + x * (1 - y) * at(i + 1, j) + (1 - x) * y * at(i, j + 1) +
+                               x * y * at(i + 1, j + 1);
+                    };
+                    double written = bilinear([&](size_t a, size_t b) {
+                        double top = values[0][a][b];
+                        for (const auto& state : values) top = std::max(top, state[a][b]);
+                        return top;
+                    });
+                    double largest = bilinear([&](size_t a, size_t b) { return values[0][a][b]; });
+                    for (const auto& state : values)
+                        largest = std::max(largest, bilinear([&](size_t a, size_t b) { return state[a][b]; }));
+                    if (first || written - largest > crossing.gap) {
+                        crossing.at = {slew, load};
+                        crossing.gap = written - largest;
+                        first = false;
+                    }
+                }
+            found.push_back(crossing);
+        }
+    return found;
+}
+
 LimitJudgement judge_against_limit(const std::vector<ProbeError>& probes, const Tolerance& limit) {
     LimitJudgement judgement;
     for (const auto& probe : probes) {
@@ -191,7 +257,7 @@ std::vector<Miss> refinement_misses(const Grid& grid, const std::vector<ProbeErr
     // Sweeps
     std::map<size_t, double> slew_sweep, load_sweep;
     for (const auto& probe : probes) {
-        if (probe.kind == ProbeKind::centre) continue;
+        if (probe.kind != ProbeKind::slew_sweep && probe.kind != ProbeKind::load_sweep) continue;
         double excess = error_share(probe.simulated, probe.interpolated, tolerance);
         if (!(excess > 1.0)) continue;
         bool along_slew = probe.kind == ProbeKind::slew_sweep;
@@ -214,6 +280,15 @@ std::vector<Miss> refinement_misses(const Grid& grid, const std::vector<ProbeErr
             misses.push_back({0, probe.slew, probe.simulated, probe.interpolated, excess, probe.table + " centre"});
             misses.push_back({1, probe.load, probe.simulated, probe.interpolated, excess, probe.table + " centre"});
         }
+    }
+
+    // Crossings
+    for (const auto& probe : probes) {
+        if (probe.kind != ProbeKind::crossing) continue;
+        double excess = error_share(probe.simulated, probe.interpolated, tolerance);
+        if (!(excess > 1.0)) continue;
+        if (probe.split_slew) misses.push_back({0, probe.slew, probe.simulated, probe.interpolated, excess, probe.table + " crossing"});
+        if (probe.split_load) misses.push_back({1, probe.load, probe.simulated, probe.interpolated, excess, probe.table + " crossing"});
     }
     return misses;
 }

@@ -55,9 +55,11 @@ Tolerance specification_limit(const std::string& path, double time_unit);
 // Interpolation error over the allowed error, above 1 where it fails
 double error_share(double simulated, double interpolated, const Tolerance& tolerance);
 
-enum class ProbeKind { slew_sweep, load_sweep, centre };
+// A crossing probe lies where a default group's states cross, an inside probe anywhere else off both indexes
+enum class ProbeKind { slew_sweep, load_sweep, centre, crossing, inside };
 
-// A probe on a load of the index is on a slew sweep, one on a slew of the index on a load sweep
+// A probe on a load of the index is on a slew sweep, one on a slew of the index on a load sweep, and
+// one off both at a grid cell's centre is a centre
 ProbeKind probe_kind(const Grid& grid, double slew, double load);
 
 // Simulated value of one written table at one probe off the index, and the lookup's value there
@@ -68,6 +70,8 @@ struct ProbeError {
     double simulated = 0;
     double interpolated = 0;
     std::string table;
+    bool split_slew = false;  // of a crossing, whose states change order along the slew
+    bool split_load = false;  // of a crossing, whose states change order along the load
 };
 
 // Every sweep probe along three lines per axis and every cell centre
@@ -80,6 +84,20 @@ struct LimitJudgement {
 };
 LimitJudgement judge_against_limit(const std::vector<ProbeError>& probes, const Tolerance& limit);
 
+// Where the bilinear interpolation of the largest state at each grid point, which a default group
+// writes, lies furthest above the largest of the interpolated states
+struct Crossing {
+    Probe at;  // at six significant digits
+    double gap = 0;  // in the tables' unit
+    bool split_slew = false;  // no state is the largest at both slews of one load of the interval
+    bool split_load = false;  // no state is the largest at both loads of one slew of the interval
+};
+
+// One crossing per grid cell whose four corners have no common largest state, at the largest gap
+// on the inner points of a mesh of `steps` steps per side. Where the order changes only across a
+// diagonal, both splits are set. Fewer than two states or steps below 2 throw.
+std::vector<Crossing> crossings(const Grid& grid, const std::vector<TableValue>& states, int steps);
+
 struct Miss {
     int axis = 0;  // 0 adds a slew, 1 adds a load
     double at = 0;  // index value to add
@@ -91,7 +109,8 @@ struct Miss {
 
 // Refinement candidates among the probes over the tolerance. A centre that misses no more than
 // a sweep through its slew or load interval is left out, because it would spend the other axis's
-// budget on one axis's curvature.
+// budget on one axis's curvature. A crossing is a candidate on each axis along which its states
+// change order, whatever the sweeps miss, as no sweep sees it.
 std::vector<Miss> refinement_misses(const Grid& grid, const std::vector<ProbeError>& probes, const Tolerance& tolerance);
 
 // Refinement candidates of one table

@@ -171,6 +171,42 @@ SampleProbe read_probe(const toml::node& node, const std::string& where) {
 
 }  // namespace
 
+std::vector<PinnedProbe> read_pinned(const std::string& path, const std::vector<std::string>& cells) {
+    toml::table root = parse_toml(path);
+    check_keys(root, {"probe"}, path);
+    const auto* probes = root["probe"].as_array();
+    if (!probes || probes->empty()) throw std::runtime_error(fmt::format("{}: no [[probe]] tables", path));
+
+    std::vector<PinnedProbe> pinned;
+    for (size_t i = 0; i < probes->size(); ++i) {
+        const toml::node& node = *probes->get(i);
+        std::string where = fmt::format("{}: probe[{}]", place_of(path, node), i);
+        const auto* probe = node.as_table();
+        if (!probe) throw std::runtime_error(where + " is not a table");
+        check_keys(*probe, {"corner", "cell", "table", "slew", "load", "why"}, where);
+
+        auto text = [&](const char* key) {
+            auto value = (*probe)[key].value<std::string>();
+            if (!value || value->empty()) throw std::runtime_error(fmt::format("{}: {} is missing or empty", where, key));
+            return *value;
+        };
+        PinnedProbe entry;
+        entry.corner = text("corner");
+        entry.cell = text("cell");
+        entry.table = text("table");
+        text("why");
+        for (const char* key : {"slew", "load"})
+            if (!probe->contains(key)) throw std::runtime_error(fmt::format("{}: no {}", where, key));
+        entry.slew = read_index_value(*probe->get("slew"), "slew", where);
+        entry.load = read_index_value(*probe->get("load"), "load", where);
+        if (std::find(cells.begin(), cells.end(), entry.cell) == cells.end())
+            throw std::runtime_error(fmt::format("{}: no cell {}", where, entry.cell));
+        entry.place = place_of(path, node);
+        pinned.push_back(entry);
+    }
+    return pinned;
+}
+
 std::vector<SampleProbe> select_probes(const Grid& grid, const std::vector<ProbeError>& probes, const Tolerance& limit) {
     if (probes.empty()) throw std::runtime_error("a table without probes");
 

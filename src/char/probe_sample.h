@@ -26,6 +26,10 @@ struct CellSample {
 
 using Samples = std::map<std::string, CellSample>;  // by cell
 
+// cells/pinned_probes.toml, one [[probe]] table each with corner, cell, table, slew, load and why it
+// was pinned. A missing file, a missing or unknown key and a cell not among `cells` throw.
+std::vector<PinnedProbe> read_pinned(const std::string& path, const std::vector<std::string>& cells);
+
 // Probes of one table that the sample keeps: the four of largest share, the earlier in the list
 // on equal shares, and the centre of the last slew and last load interval. A table without
 // that centre among its probes throws.

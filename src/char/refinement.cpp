@@ -10,6 +10,7 @@
 #include <algorithm>
 #include <filesystem>
 #include <iostream>
+#include <iterator>
 #include <set>
 
 namespace fs = std::filesystem;
@@ -19,6 +20,9 @@ namespace huceff::characterise {
 namespace {
 
 constexpr int sweep_density = 4;
+
+// Mesh steps per side of a grid cell in the search for a default group's largest crossing gap
+constexpr int crossing_steps = 16;
 constexpr int refinement_rounds = 6;
 constexpr size_t points_per_axis = refinement_rounds / 2;  // each axis keeps half of the rounds
 
@@ -32,8 +36,19 @@ std::string picoseconds_text(double value, double time_unit) {
     return fmt::format("{:.3g}", value * time_unit / 1e-12);
 }
 
+const char* kind_text(ProbeKind kind) {
+    switch (kind) {
+    case ProbeKind::slew_sweep: return "slew sweep";
+    case ProbeKind::load_sweep: return "load sweep";
+    case ProbeKind::centre: return "centre";
+    case ProbeKind::crossing: return "crossing";
+    case ProbeKind::inside: return "inside";
+    }
+    return "probe";
+}
+
 std::string probe_text(const ProbeError& probe) {
-    const char* kind = probe.kind == ProbeKind::centre ? "centre" : probe.kind == ProbeKind::slew_sweep ? "slew sweep" : "load sweep";
+    const char* kind = kind_text(probe.kind);
     return fmt::format("{} {} at slew {} load {}: simulated {:.6g}, interpolated {:.6g}", probe.table, kind,
                        format_value(probe.slew), format_value(probe.load), probe.simulated, probe.interpolated);
 }
@@ -80,6 +95,10 @@ bool judge_swept_cell(const DeckSetup& setup, const Grid& grid, const Grid& star
     for (const auto& probes : tables) all.insert(all.end(), probes.begin(), probes.end());
     LimitJudgement judgement = judge_against_limit(all, limit);
     print_beyond(judgement, limit, setup.time_unit);
+    std::vector<ProbeError> crossed;
+    std::copy_if(all.begin(), all.end(), std::back_inserter(crossed), [](const ProbeError& probe) { return probe.kind == ProbeKind::crossing; });
+    std::cout << fmt::format("[char] {} crossings of default groups in {}, the largest miss {:.2f} of the specification's arc limit\n",
+                             crossed.size(), name, judge_against_limit(crossed, limit).worst_share);
     std::cout << fmt::format("[char] largest miss of {} is {:.2f} of the specification's arc limit\n", name,
                              judgement.worst_share);
 
@@ -102,12 +121,12 @@ Results last_run_results(const CharRun& run, const std::string& cell) {
     return results;
 }
 
-// Points of a sample, each once
-std::vector<Point> sample_points(const DeckSetup& setup, const CellSample& sample) {
+// Points of a sample's probes, each once
+std::vector<Point> sample_points(const DeckSetup& setup, const std::vector<SampleProbe>& probes) {
     std::vector<Point> points;
     std::set<std::string> keys;
     auto tables = written_tables(setup);
-    for (const auto& probe : sample.probes)
+    for (const auto& probe : probes)
         for (const auto& table : tables)
             if (table.name == probe.table)
                 for (const auto& point : table_points(table, probe.slew, probe.load))
@@ -117,20 +136,48 @@ std::vector<Point> sample_points(const DeckSetup& setup, const CellSample& sampl
 
 // A sample's probes of every written table, the simulated value from the probe results and
 // the interpolated one from the grid results
-std::vector<ProbeError> sample_errors(const DeckSetup& setup, const Grid& grid, const CellSample& sample,
+std::vector<ProbeError> sample_errors(const DeckSetup& setup, const Grid& grid, const std::vector<SampleProbe>& probes,
                                       const Results& grid_results, const Results& probe_results) {
     std::vector<ProbeError> errors;
     for (const auto& table : written_tables(setup)) {
         auto value = [&](double slew, double load) { return table_value(table, grid_results, slew, load); };
         liberty::Table values = grid_table(grid, value, table.name);
         nldm::Lookup lookup(values);
-        for (const auto& probe : sample.probes)
+        for (const auto& probe : probes)
             if (probe.table == table.name)
                 errors.push_back({probe_kind(grid, probe.slew, probe.load), probe.slew, probe.load,
                                   table_value(table, probe_results, probe.slew, probe.load),
                                   lookup.at(probe.slew, probe.load).value, table.name});
     }
     return errors;
+}
+
+// Crossings of a default group over its states, none for a table of one state
+std::vector<Crossing> table_crossings(const WrittenTable& table, const Grid& grid, const Results& results) {
+    if (table.state >= 0 || table.arc->states.size() < 2) return {};
+    std::vector<TableValue> states;
+    for (int s = 0; s < int(table.arc->states.size()); ++s)
+        states.push_back([&table, &results, s](double slew, double load) {
+            return written_value(*table.arc, table.edge, table.delay, results, slew, load, s);
+        });
+    return crossings(grid, states, crossing_steps);
+}
+
+// The pinned probes of one cell at the run's corner, each on a table the cell writes and inside its grid
+std::vector<SampleProbe> pinned_of(const DeckSetup& setup, const Grid& grid, const std::vector<PinnedProbe>& pinned) {
+    std::vector<SampleProbe> probes;
+    auto tables = written_tables(setup);
+    for (const auto& probe : pinned) {
+        if (probe.corner != setup.corner || probe.cell != setup.cell.name) continue;
+        if (std::none_of(tables.begin(), tables.end(), [&](const WrittenTable& table) { return table.name == probe.table; }))
+            throw std::runtime_error(fmt::format("{}: {} writes no table {}", probe.place, probe.cell, probe.table));
+        if (probe.slew < grid.slews.front() || probe.slew > grid.slews.back() || probe.load < grid.loads.front() ||
+            probe.load > grid.loads.back())
+            throw std::runtime_error(fmt::format("{}: slew {} and load {} lie outside the grid of {}", probe.place,
+                                                 format_value(probe.slew), format_value(probe.load), probe.cell));
+        probes.push_back({probe.table, probe.slew, probe.load, 0});
+    }
+    return probes;
 }
 
 }  // namespace
@@ -161,11 +208,29 @@ std::vector<Point> table_points(const WrittenTable& table, double slew, double l
     return points;
 }
 
+std::vector<Probe> crossing_probes(const DeckSetup& setup, const Grid& grid, const Results& results) {
+    std::vector<Probe> probes;
+    for (const auto& table : written_tables(setup))
+        for (const auto& crossing : table_crossings(table, grid, results)) probes.push_back(crossing.at);
+    return probes;
+}
+
 std::vector<std::vector<ProbeError>> cell_probe_errors(const DeckSetup& setup, const Grid& grid, const Results& results) {
     std::vector<std::vector<ProbeError>> tables;
     for (const auto& table : written_tables(setup)) {
         auto value = [&](double slew, double load) { return table_value(table, results, slew, load); };
         tables.push_back(probe_errors(grid, value, sweep_density, table.name));
+
+        // Crossings of a default group, simulated at the largest gap
+        liberty::Table values = grid_table(grid, value, table.name);
+        nldm::Lookup lookup(values);
+        for (const auto& crossing : table_crossings(table, grid, results)) {
+            ProbeError probe{ProbeKind::crossing, crossing.at.slew, crossing.at.load, value(crossing.at.slew, crossing.at.load),
+                             lookup.at(crossing.at.slew, crossing.at.load).value, table.name};
+            probe.split_slew = crossing.split_slew;
+            probe.split_load = crossing.split_load;
+            tables.back().push_back(probe);
+        }
     }
     return tables;
 }
@@ -194,7 +259,11 @@ int check_grids(const CharRun& run, const std::map<std::string, Grid>& starts, c
                 if (entry.path().filename().string().rfind("sweep", 0) == 0) fs::remove_all(entry.path());
 
         results[cell.name] = last_run_results(run, cell.name);
-        sweeps[cell.name] = missing_points(setup, refinement_probes(run.grids.at(cell.name), sweep_density), results[cell.name]);
+        const Grid& grid = run.grids.at(cell.name);
+        auto probes = refinement_probes(grid, sweep_density);
+        auto crossing = crossing_probes(setup, grid, results[cell.name]);
+        probes.insert(probes.end(), crossing.begin(), crossing.end());
+        sweeps[cell.name] = missing_points(setup, probes, results[cell.name]);
     }
 
     // One job list for every cell
@@ -227,16 +296,18 @@ int check_grids(const CharRun& run, const std::map<std::string, Grid>& starts, c
 }
 
 int check_probes(const CharRun& run, const std::string& limits_path, const std::string& corner,
-                 const std::string& samples_path) {
+                 const std::string& samples_path, const std::vector<PinnedProbe>& pinned) {
     Samples samples = read_samples(samples_path, corner);
 
-    // Cells whose sample stands, their grid results and their probe points
+    // Cells whose sample stands, their pinned probes, grid results and probe points
     int status = 0;
     std::map<std::string, Results> grid_results, probe_results;
     std::map<std::string, std::vector<Point>> points;
+    std::map<std::string, std::vector<SampleProbe>> pinned_probes;
     std::map<std::string, Tolerance> limits;
     for (const auto& cell : run.cells) {
         const DeckSetup& setup = run.setups.at(cell.name);
+        pinned_probes[cell.name] = pinned_of(setup, run.grids.at(cell.name), pinned);
         std::string mismatch = sample_mismatch(samples, setup, run.grids.at(cell.name), samples_path);
         if (!mismatch.empty()) {
             std::cerr << fmt::format("huceff char: {}; run huceff char --check-grid all\n", mismatch);
@@ -245,7 +316,9 @@ int check_probes(const CharRun& run, const std::string& limits_path, const std::
         }
         limits[cell.name] = specification_limit(limits_path, setup.time_unit);
         grid_results[cell.name] = last_run_results(run, cell.name);
-        points[cell.name] = sample_points(setup, samples.at(cell.name));
+        auto probes = samples.at(cell.name).probes;
+        probes.insert(probes.end(), pinned_probes[cell.name].begin(), pinned_probes[cell.name].end());
+        points[cell.name] = sample_points(setup, probes);
     }
 
     // Sessions in a folder of their own, so that every probe is simulated afresh and no key
@@ -265,10 +338,11 @@ int check_probes(const CharRun& run, const std::string& limits_path, const std::
         }
 
         const DeckSetup& setup = run.setups.at(name);
+        const Grid& grid = run.grids.at(name);
         const CellSample& sample = samples.at(name);
         const Tolerance& limit = limits.at(name);
         LimitJudgement judgement = judge_against_limit(
-            sample_errors(setup, run.grids.at(name), sample, grid_results[name], probe_results[name]), limit);
+            sample_errors(setup, grid, sample.probes, grid_results[name], probe_results[name]), limit);
         print_beyond(judgement, limit, setup.time_unit);
         double drawn = 0;
         for (const auto& probe : sample.probes) drawn = std::max(drawn, probe.share);
@@ -276,6 +350,16 @@ int check_probes(const CharRun& run, const std::string& limits_path, const std::
                                  "specification's arc limit, {:.3f} in the full check\n",
                                  name, sample.probes.size(), cell_points.size(), judgement.worst_share, drawn);
         if (!judgement.beyond.empty()) status = 1;
+
+        // Pinned probes, each printed
+        for (const auto& probe : sample_errors(setup, grid, pinned_probes[name], grid_results[name], probe_results[name])) {
+            double share = judge_against_limit({probe}, limit).worst_share;
+            std::cout << fmt::format("[char] pinned probe of {} {} at slew {} load {}: simulated {:.6g}, interpolated "
+                                     "{:.6g}, {:.3f} of the specification's arc limit\n",
+                                     name, probe.table, format_value(probe.slew), format_value(probe.load),
+                                     probe.simulated, probe.interpolated, share);
+            if (share > 1) status = 1;
+        }
     }
     return status;
 }
@@ -302,6 +386,16 @@ Refinement refine_cells(CharRun& run, std::map<std::string, Grid> starts, const 
             points[name] = missing_points(run.setups.at(name), probes, results[name]);
         }
         simulate(run, plan_jobs(run, points, fmt::format("r{}j", round)), results);
+
+        // Crossings of the default groups, placed on the round's grid results
+        std::map<std::string, std::vector<Point>> crossing_points;
+        for (const auto& name : growing) {
+            const Grid& grid = run.grids.at(name);
+            if (!missing_grid_keys(run.setups.at(name), grid, results[name]).empty()) continue;
+            crossing_points[name] = missing_points(run.setups.at(name), crossing_probes(run.setups.at(name), grid, results[name]), results[name]);
+            points[name].insert(points[name].end(), crossing_points[name].begin(), crossing_points[name].end());
+        }
+        simulate(run, plan_jobs(run, crossing_points, fmt::format("r{}c", round)), results);
 
         std::set<std::string> next;
         for (const auto& name : growing) {

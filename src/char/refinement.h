@@ -28,7 +28,10 @@ double table_value(const WrittenTable& table, const Results& results, double sle
 // Points that a table's value needs at one slew and load
 std::vector<Point> table_points(const WrittenTable& table, double slew, double load);
 
-// Probe errors of every written table of a cell, one list per table
+// Where each default group's crossing is simulated, from the grid results
+std::vector<Probe> crossing_probes(const DeckSetup& setup, const Grid& grid, const Results& results);
+
+// Probe errors of every written table of a cell, one list per table, a default group's crossings after its sweeps and centres
 std::vector<std::vector<ProbeError>> cell_probe_errors(const DeckSetup& setup, const Grid& grid, const Results& results);
 
 // Refinement candidates of every written table against a tolerance in the cell's time unit
@@ -40,11 +43,22 @@ std::vector<Miss> judge_cell(const DeckSetup& setup, const Grid& grid, const Res
 int check_grids(const CharRun& run, const std::map<std::string, Grid>& starts, const std::string& limits_path,
                 const std::string& corner, const std::string& samples_path);
 
-// Each cell's committed probe sample simulated afresh and judged against the specification's
-// limit through the lookup on the grid results of the last run. A cell whose sample is missing
-// or was drawn on another index or deck fails. Returns the exit status.
+// A probe kept for good beside the sample, at a point where a check once missed the limit
+struct PinnedProbe {
+    std::string corner;
+    std::string cell;
+    std::string table;  // written table, as the checks name it
+    double slew = 0;
+    double load = 0;
+    std::string place;  // file:line
+};
+
+// Each cell's committed probe sample and its pinned probes simulated afresh and judged against the
+// specification's limit through the lookup on the grid results of the last run. A cell whose sample
+// is missing or was drawn on another index or deck fails. A pinned probe on a table that its cell
+// does not write or outside the cell's grid throws. Returns the exit status.
 int check_probes(const CharRun& run, const std::string& limits_path, const std::string& corner,
-                 const std::string& samples_path);
+                 const std::string& samples_path, const std::vector<PinnedProbe>& pinned);
 
 struct Refinement {
     std::map<std::string, Results> results;

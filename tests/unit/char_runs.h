@@ -64,11 +64,18 @@ inline DeckSetup setup_of(const std::string& name, double time_unit) {
     throw std::runtime_error("no " + name + " in cells.toml");
 }
 
-// Jobs answered from a formula per cell. A cell and key in `failing` fail as many times as its count.
+// Jobs answered from a formula per cell, or per point where a cell has one in `point_formulas`.
+// A cell and key in `failing` fail as many times as its count.
 struct FakeRunner {
     std::map<std::string, Formula> formulas;
+    std::map<std::string, std::function<double(const Point&)>> point_formulas;
     std::map<std::pair<std::string, std::string>, int> failing;
     std::vector<std::vector<Job>> calls;
+
+    double value(const std::string& cell, const Point& point) const {
+        auto by_point = point_formulas.find(cell);
+        return by_point != point_formulas.end() ? by_point->second(point) : formulas.at(cell)(point.slew, point.load);
+    }
 
     std::vector<JobReport> operator()(const std::vector<Job>& jobs) {
         calls.push_back(jobs);
@@ -85,8 +92,8 @@ struct FakeRunner {
                     report.failed.push_back(point.key());
                     continue;
                 }
-                double value = formulas.at(job.cell)(point.slew, point.load);
-                report.results[point.key()] = {value, value, 0, 0};
+                double figure = value(job.cell, point);
+                report.results[point.key()] = {figure, figure, 0, 0};
             }
             reports.push_back(report);
         }
@@ -129,11 +136,10 @@ inline CharRun run_of(const std::vector<std::string>& names, const Grid& grid, c
 // Grid results as the main run leaves them, in one job folder per cell, from the runner's formulas
 inline void place_grid_results(const CharRun& run, const FakeRunner& runner) {
     for (const auto& cell : run.cells) {
-        const Formula& formula = runner.formulas.at(cell.name);
         Results results;
         for (const auto& point : missing_points(run.setups.at(cell.name), grid_probes(run.grids.at(cell.name)), {})) {
-            double value = formula(point.slew, point.load);
-            results[point.key()] = {value, value, 0, 0};
+            double figure = runner.value(cell.name, point);
+            results[point.key()] = {figure, figure, 0, 0};
         }
         std::string folder = run.corner_folder + "/" + cell.name + "/j00";
         std::filesystem::create_directories(folder);
@@ -185,8 +191,8 @@ inline Checked full_check(const CharRun& run, const std::string& limits) {
     return captured([&] { return check_grids(run, starts, limits, corner, sample_path(run)); });
 }
 
-inline Checked probe_check(const CharRun& run, const std::string& limits) {
-    return captured([&] { return check_probes(run, limits, corner, sample_path(run)); });
+inline Checked probe_check(const CharRun& run, const std::string& limits, const std::vector<PinnedProbe>& pinned = {}) {
+    return captured([&] { return check_probes(run, limits, corner, sample_path(run), pinned); });
 }
 
 }  // namespace char_runs

@@ -691,3 +691,118 @@ TEST(Limit, EveryProbeJudged) {
     EXPECT_TRUE(refinement_misses(grid, probes, nanosecond_tolerance).empty());
     EXPECT_NEAR(judge_against_limit(probes, arc_limit).worst_share, 0.004 / (0.05 * 1.004), 1e-9);
 }
+
+// Crossings of a default group's states
+
+namespace {
+
+// Two states over slews 0.1, 0.3 and 0.7. At 0.3 the first is 0.1 above the second and at 0.7
+// the second 0.3 above the first, so they cross a quarter into the last slew interval and nowhere
+// else. Both rise with load, so the four corners of every grid cell differ.
+const Grid crossing_grid{{0.1, 0.3, 0.7}, {0.01, 0.05}};
+
+double falling_behind(double slew, double load) {
+    return 1.0 + 2.5 * (slew - 0.3) + 4 * load;
+}
+
+double overtaking(double slew, double load) {
+    return 0.9 + 3.5 * (slew - 0.3) + 4 * load;
+}
+
+// The same states with slew and load exchanged, on the transposed grid
+const Grid transposed_grid{{0.01, 0.05}, {0.1, 0.3, 0.7}};
+
+}  // namespace
+
+// The written maximum runs from 1.0 to 2.3 along slew, the states meet at 1.25 a quarter in, and
+// the gap there is 0.25 of the second's lead of 0.3, 0.075
+TEST(Crossings, LastSlewIntervalByHand) {
+    for (bool swapped : {false, true}) {
+        std::vector<TableValue> states{falling_behind, overtaking};
+        if (swapped) std::swap(states[0], states[1]);
+        auto found = crossings(crossing_grid, states, 16);
+        ASSERT_EQ(found.size(), 1u) << swapped;
+        EXPECT_DOUBLE_EQ(found[0].at.slew, 0.4) << swapped;
+        EXPECT_GT(found[0].at.load, 0.01) << swapped;
+        EXPECT_LT(found[0].at.load, 0.05) << swapped;
+        EXPECT_NEAR(found[0].gap, 0.075, 1e-12) << swapped;
+        EXPECT_TRUE(found[0].split_slew) << swapped;
+        EXPECT_FALSE(found[0].split_load) << swapped;
+    }
+}
+
+TEST(Crossings, LastLoadIntervalByHand) {
+    auto found = crossings(transposed_grid,
+                           {[](double slew, double load) { return falling_behind(load, slew); },
+                            [](double slew, double load) { return overtaking(load, slew); }},
+                           16);
+    ASSERT_EQ(found.size(), 1u);
+    EXPECT_DOUBLE_EQ(found[0].at.load, 0.4);
+    EXPECT_NEAR(found[0].gap, 0.075, 1e-12);
+    EXPECT_FALSE(found[0].split_slew);
+    EXPECT_TRUE(found[0].split_load);
+}
+
+// Away from a mesh point the search lands on the best one. States 0.12 apart at 0.3 and 0.28 the
+// other way at 0.7 meet 0.3 into the interval, with a gap of 0.084 there. The mesh point 5/16 has
+// the larger gap of its neighbours, 11/16 of 0.12.
+TEST(Crossings, OffTheMeshAtTheNearestPoint) {
+    auto behind = [](double slew, double load) { return 1.0 + 2.5 * (slew - 0.3) + 4 * load; };
+    auto ahead = [](double slew, double load) { return 0.88 + 3.5 * (slew - 0.3) + 4 * load; };
+    auto found = crossings(crossing_grid, {behind, ahead}, 16);
+    ASSERT_EQ(found.size(), 1u);
+    EXPECT_DOUBLE_EQ(found[0].at.slew, 0.425);
+    EXPECT_NEAR(found[0].gap, 0.0825, 1e-12);
+}
+
+// A state that is largest at all four corners, ties included, leaves no gap
+TEST(Crossings, NoneWithoutAChangeOfOrder) {
+    EXPECT_TRUE(crossings(crossing_grid, {falling_behind, [](double slew, double load) { return falling_behind(slew, load) - 0.5; }}, 16).empty());
+    EXPECT_TRUE(crossings(crossing_grid, {falling_behind, falling_behind}, 16).empty());
+}
+
+// States that tie at two opposite corners and lead one each at the other two change order only
+// across the diagonal, so the crossing splits either axis
+TEST(Crossings, DiagonalChangeOnBothAxes) {
+    const Grid grid{{0.1, 0.5}, {0.01, 0.05}};
+    auto first = [](double slew, double) { return 0.200 + 0.060 * (slew - 0.1) / 0.4; };
+    auto second = [](double, double load) { return 0.200 + 0.060 * (load - 0.01) / 0.04; };
+    auto found = crossings(grid, {first, second}, 16);
+    ASSERT_EQ(found.size(), 1u);
+    EXPECT_TRUE(found[0].split_slew);
+    EXPECT_TRUE(found[0].split_load);
+    EXPECT_GT(found[0].gap, 0);
+}
+
+TEST(Crossings, FewerThanTwoStatesOrNoInnerPointFails) {
+    EXPECT_THROW(crossings(crossing_grid, {falling_behind}, 16), std::invalid_argument);
+    EXPECT_THROW(crossings(crossing_grid, {}, 16), std::invalid_argument);
+    EXPECT_THROW(crossings(crossing_grid, {falling_behind, overtaking}, 1), std::invalid_argument);
+    EXPECT_EQ(crossings(crossing_grid, {falling_behind, overtaking}, 2).size(), 1u);
+}
+
+// A crossing is a refinement candidate only on the axes along which its states change order,
+// and only past the tolerance
+TEST(Crossings, CandidateOnItsSplitAxes) {
+    ProbeError probe{ProbeKind::crossing, 0.4, 0.02, 1.0, 1.0105, "crossing"};
+    probe.split_slew = true;
+    auto misses = refinement_misses(crossing_grid, {probe}, nanosecond_tolerance);
+    ASSERT_EQ(misses.size(), 1u);
+    EXPECT_EQ(misses[0].axis, 0);
+    EXPECT_DOUBLE_EQ(misses[0].at, 0.4);
+    EXPECT_NEAR(misses[0].excess, 1.05, 1e-9);
+
+    probe.split_load = true;
+    EXPECT_EQ(axes_of(refinement_misses(crossing_grid, {probe}, nanosecond_tolerance)), (std::set<int>{0, 1}));
+
+    probe.interpolated = 1.0095;
+    EXPECT_TRUE(refinement_misses(crossing_grid, {probe}, nanosecond_tolerance).empty());
+}
+
+// Off both indexes a probe is a centre only at its grid cell's centre
+TEST(Crossings, KindOfAProbeOffBothIndexes) {
+    EXPECT_EQ(probe_kind(crossing_grid, 0.5, 0.03), ProbeKind::centre);
+    EXPECT_EQ(probe_kind(crossing_grid, 0.4, 0.03), ProbeKind::inside);
+    EXPECT_EQ(probe_kind(crossing_grid, 0.4, 0.05), ProbeKind::slew_sweep);
+    EXPECT_EQ(probe_kind(crossing_grid, 0.3, 0.02), ProbeKind::load_sweep);
+}

@@ -11,6 +11,7 @@
 #include <fstream>
 #include <functional>
 #include <regex>
+#include <sstream>
 
 #include <fmt/format.h>
 
@@ -583,4 +584,197 @@ TEST(ProbeCheck, InverterThroughNgspice) {
     EXPECT_EQ(match[3], fmt::format("{:.3f}", drawn)) << probed.output;
     EXPECT_GT(drawn, 0);
     EXPECT_LT(drawn, 1);
+}
+
+// Pinned probes
+
+namespace {
+
+const std::string pinned_cases = source_dir + "/tests/cases/char/pinned";
+const std::vector<std::string> our_cells{"inv_x1", "nand3_x2"};
+
+std::string pinned_error(const std::string& path) {
+    return error_of([&] { read_pinned(path, our_cells); });
+}
+
+PinnedProbe pinned_at(const std::string& cell, const std::string& table, double slew, double load) {
+    return {corner, cell, table, slew, load, "pinned.toml:1"};
+}
+
+// The plane with a bump at one point, `share` of the 5 % arm of the bumped value
+Formula bumped_at(double slew, double load, double share, double sign) {
+    double bump = sign * share * 0.05 * plane(slew, load) / (1 - sign * 0.05 * share);
+    return [=](double s, double l) { return plane(s, l) + (s == slew && l == load ? bump : 0.0); };
+}
+
+}  // namespace
+
+TEST(PinnedFile, ReadsGoodFile) {
+    auto pinned = read_pinned(pinned_cases + "/good.toml", our_cells);
+    ASSERT_EQ(pinned.size(), 2u);
+    EXPECT_EQ(pinned[0].corner, corner);
+    EXPECT_EQ(pinned[0].cell, "inv_x1");
+    EXPECT_EQ(pinned[0].table, "A/Y cell_rise");
+    EXPECT_EQ(pinned[0].slew, 0.17);
+    EXPECT_EQ(pinned[0].load, 0.00567);
+    EXPECT_EQ(pinned[0].place, pinned_cases + "/good.toml:2");
+    EXPECT_EQ(pinned[1].corner, "ss_100C_1v60");
+    EXPECT_EQ(pinned[1].table, "B/Y fall_transition");
+}
+
+TEST(PinnedFile, BadFilesFailWithTheirPlace) {
+    const std::vector<std::pair<std::string, std::string>> expected = {
+        {"missing_key.toml", ".toml:1: probe[0]: no slew"},
+        {"unknown_key.toml", ".toml:1: probe[0]: unknown key share"},
+        {"no_why.toml", ".toml:1: probe[0]: why is missing or empty"},
+        {"negative.toml", ".toml:1: probe[0]"},
+        {"nokit_cell.toml", ".toml:9: probe[1]: no cell nokit_inv"},
+        {"garbled.toml", "garbled.toml:"},
+        {"empty.toml", "empty.toml: no [[probe]] tables"},
+        {"no_such_file.toml", "no_such_file.toml: no such file"},
+    };
+    for (const auto& [name, place] : expected) {
+        std::string error = pinned_error(pinned_cases + "/" + name);
+        EXPECT_NE(error.find(place), std::string::npos) << name << ": " << error;
+    }
+    EXPECT_NE(pinned_error(pinned_cases + "/negative.toml").find("load"), std::string::npos);
+}
+
+TEST(PinnedCheck, JustPastTheLimitFails) {
+    for (double sign : {1.0, -1.0}) {
+        CheckedRun checked("pinned_past");
+        checked.runner->formulas["nand3_x2"] = bumped_at(0.2, 0.003, 1.001, sign);
+        Checked probed = probe_check(checked.run, limits, {pinned_at("nand3_x2", "B/Y cell_fall", 0.2, 0.003)});
+        EXPECT_EQ(probed.status, 1) << sign;
+        EXPECT_NE(probed.output.find("pinned probe of nand3_x2 B/Y cell_fall at slew 0.2 load 0.003: simulated"),
+                  std::string::npos)
+            << probed.output;
+        EXPECT_NE(probed.output.find("1.001 of the specification's arc limit"), std::string::npos) << probed.output;
+
+        // The sample of the cell holds the plane
+        EXPECT_NE(probed.output.find("largest miss of nand3_x2 over its 60 sample probes (31 points) is 0.000"),
+                  std::string::npos)
+            << probed.output;
+    }
+}
+
+TEST(PinnedCheck, JustInsideTheLimitPasses) {
+    for (double sign : {1.0, -1.0}) {
+        CheckedRun checked("pinned_inside");
+        checked.runner->formulas["nand3_x2"] = bumped_at(0.2, 0.003, 0.999, sign);
+        Checked probed = probe_check(checked.run, limits, {pinned_at("nand3_x2", "B/Y cell_fall", 0.2, 0.003)});
+        EXPECT_EQ(probed.status, 0) << sign << probed.output;
+        EXPECT_NE(probed.output.find("0.999 of the specification's arc limit"), std::string::npos) << probed.output;
+    }
+}
+
+// Another corner's probe is left to that corner's run, and a cell outside the run to its own
+TEST(PinnedCheck, OtherCornerAndCellLeftOut) {
+    CheckedRun checked("pinned_other", {"inv_x1"});
+    PinnedProbe other_corner = pinned_at("inv_x1", "A/Y cell_rise", 0.2, 0.003);
+    other_corner.corner = "ss_100C_1v60";
+    Checked probed = probe_check(checked.run, limits, {other_corner, pinned_at("nand3_x2", "B/Y cell_fall", 0.2, 0.003)});
+    EXPECT_EQ(probed.status, 0) << probed.output << probed.errors;
+    EXPECT_EQ(probed.output.find("pinned probe"), std::string::npos) << probed.output;
+}
+
+TEST(PinnedCheck, UnwrittenTableOrOutsideTheGridFails) {
+    CheckedRun checked("pinned_bad");
+    std::string error = error_of([&] { probe_check(checked.run, limits, {pinned_at("inv_x1", "B/Y cell_rise", 0.2, 0.003)}); });
+    EXPECT_NE(error.find("pinned.toml:1: inv_x1 writes no table B/Y cell_rise"), std::string::npos) << error;
+    for (auto [slew, load] : {std::pair{2.0, 0.003}, std::pair{0.2, 0.0005}, std::pair{0.005, 0.003}, std::pair{0.2, 0.2}}) {
+        error = error_of([&] { probe_check(checked.run, limits, {pinned_at("inv_x1", "A/Y cell_rise", slew, load)}); });
+        EXPECT_NE(error.find("lie outside the grid of inv_x1"), std::string::npos) << slew << " " << load << ": " << error;
+    }
+}
+
+// Crossings in the full check
+
+namespace {
+
+// xor2_x1 whose two states of B raising X differ by 0.6 (slew - 0.175)(1 + 10 load) ns on a
+// constant 1 ns, so that they cross at 0.175 ns, 3/8 into the slew interval from 0.1 to 0.3.
+// Every conditional group is bilinear and exact. The default group's gap peaks at the crossing
+// at 3/8 of the second state's lead at 0.3 ns, 0.6 * 0.125 ns times the load factor. The sweeps
+// and centres, a quarter and a half into the interval, see no more than 0.8 of that share.
+std::function<double(const Point&)> crossing_states(double scale) {
+    return [scale](const Point& point) {
+        bool raised_by_b = point.related_pin == "B" && point.output_edge == "rise" && point.state == 1;
+        return 1.0 + (raised_by_b ? scale * 0.6 * (point.slew - 0.175) * (1 + 10 * point.load) : 0.0);
+    };
+}
+
+struct CrossingRun {
+    ScratchFolder folder;
+    std::shared_ptr<FakeRunner> runner = std::make_shared<FakeRunner>();
+    CharRun run;
+
+    CrossingRun(const std::string& name, double scale) : folder("probe_sample", name) {
+        runner->point_formulas["xor2_x1"] = crossing_states(scale);
+        run = run_of({"xor2_x1"}, check_grid, folder.path(), runner);
+        place_grid_results(run, *runner);
+    }
+};
+
+// At the crossing in the last load interval, 0.096875 pF, the gap is 0.028125 * 1.96875 ns times
+// the scale, against 5 % of the simulated 1 ns
+double crossing_share(double scale) {
+    return 0.028125 * 1.96875 * scale / 0.05;
+}
+
+}  // namespace
+
+TEST(CrossingCheck, JustPastTheLimitFailsAtTheCrossing) {
+    double scale = 1.001 / crossing_share(1);
+    CrossingRun crossing("crossing_past", scale);
+    Checked full = full_check(crossing.run, limits);
+    EXPECT_EQ(full.status, 1) << full.output;
+    EXPECT_NE(full.output.find("beyond the specification's 5 % or 2 ps: B/X cell_rise crossing at slew 0.175 load 0.096875"),
+              std::string::npos)
+        << full.output;
+    EXPECT_NE(full.output.find("beyond the specification's 5 % or 2 ps: B/X rise_transition crossing at slew 0.175 load 0.096875"),
+              std::string::npos)
+        << full.output;
+    EXPECT_NE(full.output.find("8 crossings of default groups in xor2_x1, the largest miss 1.00 of"), std::string::npos)
+        << full.output;
+    std::istringstream lines(full.output);
+    size_t beyond = 0;
+    for (std::string line; std::getline(lines, line);)
+        if (line.find("beyond the specification's") != std::string::npos) {
+            ++beyond;
+            EXPECT_NE(line.find("crossing at slew 0.175 load 0.096875"), std::string::npos) << line;
+        }
+    EXPECT_EQ(beyond, 2u) << full.output;
+
+    // The sample keeps the crossing, and a fresh simulation of it fails there too
+    CellSample sample = read_samples(sample_path(crossing.run), corner).at("xor2_x1");
+    EXPECT_TRUE(std::any_of(sample.probes.begin(), sample.probes.end(), [](const SampleProbe& probe) {
+        return probe.table == "B/X cell_rise" && probe.slew == 0.175 && probe.load == 0.096875 && probe.share > 1;
+    }));
+    Checked probed = probe_check(crossing.run, limits);
+    EXPECT_EQ(probed.status, 1);
+    EXPECT_NE(probed.output.find("B/X cell_rise inside at slew 0.175 load 0.096875"), std::string::npos) << probed.output;
+}
+
+TEST(CrossingCheck, JustInsideTheLimitPasses) {
+    CrossingRun crossing("crossing_inside", 0.999 / crossing_share(1));
+    Checked full = full_check(crossing.run, limits);
+    EXPECT_EQ(full.status, 0) << full.output;
+    EXPECT_NE(full.output.find("8 crossings of default groups in xor2_x1, the largest miss 1.00 of"), std::string::npos)
+        << full.output;
+}
+
+// Past the budget the refinement adds the crossing's slew and no load, which leaves no crossing
+TEST(CrossingCheck, RefinementAddsTheCrossingSlew) {
+    CrossingRun crossing("crossing_refine", 1.2 / crossing_share(1));
+    std::string grids = crossing.folder.path() + "/grids.toml";
+    Checked refined = captured([&] {
+        refine_cells(crossing.run, {{"xor2_x1", spent}}, grids, corner, limits);
+        return 0;
+    });
+    auto written = read_grids(grids, corner).at("xor2_x1");
+    EXPECT_EQ(written.slews, (std::vector<double>{0.01, 0.1, 0.175, 0.3, 0.6, 1.5})) << refined.output;
+    EXPECT_EQ(written.loads, check_grid.loads);
+    EXPECT_NE(refined.output.find("round 1 past the budget of xor2_x1"), std::string::npos) << refined.output;
+    EXPECT_EQ(refined.output.find("round 2 past the budget"), std::string::npos) << refined.output;
 }

@@ -170,6 +170,13 @@ TEST(Refinement, EveryStateAndTheDefaultGroupHaveProbes) {
         results[point.key()] = {value, value, 0, 0};
     }
 
+    // The states cross at 0.3 ns, half-way along the slew, in both load intervals
+    auto crossing = crossing_probes(setup, small_grid, results);
+    for (const auto& point : missing_points(setup, crossing, results)) {
+        double value = point.state == 0 ? plane(point.slew, point.load) : 0.11 + 0.1 * point.slew + 3 * point.load;
+        results[point.key()] = {value, value, 0, 0};
+    }
+
     // Per arc, edge and table: B low, B high, then the default group
     auto tables = cell_probe_errors(setup, small_grid, results);
     ASSERT_EQ(tables.size(), 2u * 2 * 2 * 3);
@@ -183,16 +190,26 @@ TEST(Refinement, EveryStateAndTheDefaultGroupHaveProbes) {
     const auto& low = tables[0];
     const auto& high = tables[1];
     const auto& written = tables[2];
-    ASSERT_EQ(written.size(), low.size());
-    ASSERT_EQ(written.size(), high.size());
+    ASSERT_EQ(written.size(), low.size() + 2);
+    ASSERT_EQ(low.size(), high.size());
     size_t from_low = 0, from_high = 0;
-    for (size_t p = 0; p < written.size(); ++p) {
+    for (size_t p = 0; p < low.size(); ++p) {
         EXPECT_EQ(written[p].simulated, std::max(low[p].simulated, high[p].simulated)) << p;
         from_low += low[p].simulated > high[p].simulated;
         from_high += high[p].simulated > low[p].simulated;
     }
     EXPECT_GT(from_low, 0u);
     EXPECT_GT(from_high, 0u);
+
+    // After them the crossings, where the written maximum lies 0.5 * 0.06 ns above both planes
+    for (size_t p = low.size(); p < written.size(); ++p) {
+        EXPECT_EQ(written[p].kind, ProbeKind::crossing);
+        EXPECT_EQ(written[p].slew, 0.3);
+        EXPECT_TRUE(written[p].split_slew);
+        EXPECT_FALSE(written[p].split_load);
+        EXPECT_NEAR(written[p].simulated, plane(0.3, written[p].load), 1e-12);
+        EXPECT_NEAR(written[p].interpolated - written[p].simulated, 0.03, 1e-12);
+    }
 }
 
 // Tolerance in the library's time unit

@@ -1,0 +1,6 @@
+[[probe]]
+corner = "tt_025C_1v80"
+cell = "inv_x1"
+table = "A/Y cell_rise"
+load = 0.00567
+why = "The slew is missing."

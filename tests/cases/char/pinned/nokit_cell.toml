@@ -1,0 +1,15 @@
+[[probe]]
+corner = "tt_025C_1v80"
+cell = "inv_x1"
+table = "A/Y cell_rise"
+slew = 0.17
+load = 0.00567
+why = "A cell of ours."
+
+[[probe]]
+corner = "tt_025C_1v80"
+cell = "nokit_inv"
+table = "A/Y cell_rise"
+slew = 0.17
+load = 0.00567
+why = "A cell that cells.toml does not have."

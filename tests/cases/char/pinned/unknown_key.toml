@@ -1,0 +1,8 @@
+[[probe]]
+corner = "tt_025C_1v80"
+cell = "inv_x1"
+table = "A/Y cell_rise"
+slew = 0.17
+load = 0.00567
+share = 1.02
+why = "A key that pinned probes do not have."

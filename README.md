@@ -26,7 +26,7 @@ Two commands do all the work. Both install the missing apt packages of the build
 | command | what it does after the build |
 |---|---|
 | `make` | characterises the cells at tt into `build/lib/tt_025C_1v80/`, lists the written files, prints the twin medians and writes the monotonicity findings of our and the twins' tables to `reports/monotonicity_tt.md` |
-| `make test` | runs the unit tests (the lookup and the seed's and2_0 figure beside OpenSTA among them), characterises afresh on the committed grid, simulates the committed probe sample of every cell afresh and judges each probe against the specification's limit, compares with the twins, maps three small designs (an adder, a parity tree and a select) onto our cells with Yosys's default `abc -liberty` script for the input drive and output load that OpenSTA times them with, proves them equal to their source and times them with OpenSTA, compares the total capacitance and the pi model of every net of the routed fixture `tests/fixtures/accumulator/` between `huceff net` and OpenSTA (`scripts/net-check`), runs `signoff run signoff/huceff_sky130.toml`, bins the errors of signoff's delay and slew items and of the twin comparison per arc class into `reports/histograms_tt.md` (plots in `build/histograms/`), prints the ccache hits of its fault builds and prints `signoff/pending`, failing when a row names an accuracy check |
+| `make test` | runs the unit tests (the lookup and the seed's and2_0 figure beside OpenSTA among them), characterises afresh on the committed grid, simulates the committed probe sample and the pinned probes of every cell afresh and judges each probe against the specification's limit, compares with the twins, maps three small designs (an adder, a parity tree and a select) onto our cells with Yosys's default `abc -liberty` script for the input drive and output load that OpenSTA times them with, proves them equal to their source and times them with OpenSTA, compares the total capacitance and the pi model of every net of the routed fixture `tests/fixtures/accumulator/` between `huceff net` and OpenSTA (`scripts/net-check`), runs `signoff run signoff/huceff_sky130.toml`, bins the errors of signoff's delay and slew items and of the twin comparison per arc class into `reports/histograms_tt.md` (plots in `build/histograms/`), prints the ccache hits of its fault builds and prints `signoff/pending`, failing when a row names an accuracy check |
 
 `make test` runs every step after the build even after one fails, and it fails if any step failed. When the build fails, no other step runs. `make test` then prints `signoff/pending` as the file stands and fails, because the check of its accuracy rows needs the built `huceff`. Each step prints its wall time. `JOBS` sets the parallel jobs of the build and of the characterisation, and it defaults to the number of cores. CI runs `.ci/run`, which calls `make test` with an empty home folder.
 
@@ -83,9 +83,11 @@ huceff net SPEF --lib LIB... [--net NAME] [--edge rise|fall] [--against STA_PRIN
 
 ## Grids and the probe sample
 
-The grids in `cells/grids.toml` come from `huceff char --refine`, which starts from each twin's index and adds points where the refinement sweep misses. The full grid check `huceff char --check-grid all` repeats that sweep on the committed grids, judges every probe against the specification's limit and writes a probe sample of each checked cell to `cells/probes.toml`. Per table the sample holds the four probes of largest share of the limit and the centre of the last slew and load interval. Each cell's entry also holds the index it was drawn on and a SHA-256 digest of the netlist, the transient deck templates (`chunk.sp`, `point.sp` and `spiceinit`, not the leakage deck), the model file with its section, every file that section reaches through `.include`, `.inc` and `.lib` lines, and the rendered decks of every grid point, which carry each point's time step and stop time.
+The grids in `cells/grids.toml` come from `huceff char --refine`, which starts from each twin's index and adds points where the refinement sweep misses. The full grid check `huceff char --check-grid all` repeats that sweep on the committed grids, judges every probe against the specification's limit and writes a probe sample of each checked cell to `cells/probes.toml`. Per table the sample holds the four probes of largest share of the limit and the centre of the last slew and load interval.
 
-`make test` runs `huceff char --check-probes`, which simulates the sample afresh and judges each probe through the table lookup on the grid values of the last characterisation run. It fails, naming the cell, when the cell has no entry or when the entry's index or digest differs from the cell's now. A change of grid, deck, models or netlist therefore needs a new full check, whose `cells/probes.toml` is committed with the change. The probe sessions run in `build/char/<corner>/probes/`, apart from the cells' job folders.
+A default group holds the largest state at each grid point, so where two states change order inside a grid cell, its interpolation lies above the larger interpolated state. The sweeps and centres need not pass the place where that gap is largest. In every grid cell whose four corners have no common largest state, the refinement and the full check therefore find the largest gap on a mesh of 16 steps per side, from the grid values alone, and simulate the states there as one more probe of the default group (a crossing). The refinement adds a crossing's slew, load or both, along the axes on which its states change order. Each cell's entry also holds the index it was drawn on and a SHA-256 digest of the netlist, the transient deck templates (`chunk.sp`, `point.sp` and `spiceinit`, not the leakage deck), the model file with its section, every file that section reaches through `.include`, `.inc` and `.lib` lines, and the rendered decks of every grid point, which carry each point's time step and stop time.
+
+`make test` runs `huceff char --check-probes`, which simulates the sample afresh and judges each probe through the table lookup on the grid values of the last characterisation run. It also simulates and judges the pinned probes of `cells/pinned_probes.toml`, points where an earlier check missed the limit, which no grid check rewrites. It fails, naming the cell, when the cell has no entry or when the entry's index or digest differs from the cell's now. A change of grid, deck, models or netlist therefore needs a new full check, whose `cells/probes.toml` is committed with the change. The probe sessions run in `build/char/<corner>/probes/`, apart from the cells' job folders.
 
 ## Results
 
@@ -107,7 +109,7 @@ The characterisation results and the runs that produced them are described in `d
 | `src/common/` | text and number helpers shared by every part |
 | `src/app/` | the `huceff` command and its subcommands |
 | `templates/` | ngspice deck templates |
-| `cells/` | our cell netlists (`<cell>.sp`), `cells.toml`, the committed grids `grids.toml` and their probe sample `probes.toml` |
+| `cells/` | our cell netlists (`<cell>.sp`), `cells.toml`, the committed grids `grids.toml`, their probe sample `probes.toml` and the pinned probes `pinned_probes.toml` |
 | `lib/` | small committed Liberty samples, each marked as generated and by which command |
 | `sta/` | Tcl scripts for OpenSTA |
 | `scripts/` | package set-up, tool check, step timer and the mapping test |
