@@ -17,7 +17,7 @@ void add_char_command(CLI::App& app) {
     command->add_option("--grids", options.grids, "committed grids")->capture_default_str();
     command->add_option("--probes", options.probes, "probe sample, written by --check-grid and read by --check-probes")
         ->capture_default_str();
-    command->add_option("--pinned", options.pinned, "probes that --check-probes simulates beside the sample")
+    command->add_option("--pinned", options.pinned, "probes that --refine, --check-grid and --check-probes judge beside their own")
         ->capture_default_str();
     command->add_option("--templates", options.templates, "deck templates")->capture_default_str();
     command->add_option("--corner", options.corner, "kit corner")->capture_default_str();

@@ -165,15 +165,16 @@ int run_char(const CharOptions& options) {
                                  std::chrono::duration<double>(Clock::now() - run_start).count(), options.workers);
     };
 
+    std::vector<std::string> names;
+    for (const auto& cell : read_cell_config(options.cells)) names.push_back(cell.name);
+    auto pinned = [&] { return read_pinned(options.pinned, names); };
     if (options.check_grid) {
-        int status = check_grids(run, twin_grids(run, kit), options.limits, options.corner, options.probes);
+        int status = check_grids(run, twin_grids(run, kit), options.limits, options.corner, options.probes, pinned());
         report();
         return status;
     }
     if (options.check_probes) {
-        std::vector<std::string> names;
-        for (const auto& cell : read_cell_config(options.cells)) names.push_back(cell.name);
-        int status = check_probes(run, options.limits, options.corner, options.probes, read_pinned(options.pinned, names));
+        int status = check_probes(run, options.limits, options.corner, options.probes, pinned());
         report();
         return status;
     }
@@ -194,7 +195,7 @@ int run_char(const CharOptions& options) {
             }
         }
     } else if (options.refine) {
-        Refinement refinement = refine_cells(run, twin_grids(run, kit), options.grids, options.corner, options.limits);
+        Refinement refinement = refine_cells(run, twin_grids(run, kit), options.grids, options.corner, options.limits, pinned());
         results = refinement.results;
         if (!refinement.incomplete.empty()) status = 1;
         leakage = simulate_leakage(run);

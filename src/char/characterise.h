@@ -10,7 +10,7 @@ struct CharOptions {
     std::string cells = "cells/cells.toml";
     std::string grids = "cells/grids.toml";
     std::string probes = "cells/probes.toml";  // the probe sample of the full grid check
-    std::string pinned = "cells/pinned_probes.toml";  // probes that the probe check keeps for good
+    std::string pinned = "cells/pinned_probes.toml";  // probes that the checks and the refinement keep for good
     std::string templates = "templates";
     std::string corner = "tt_025C_1v80";
     std::string kit_lib;  // the kit's Liberty of the corner when empty

@@ -282,13 +282,14 @@ std::vector<Miss> refinement_misses(const Grid& grid, const std::vector<ProbeErr
         }
     }
 
-    // Crossings
+    // Crossings and other probes inside a grid cell, on their splits
     for (const auto& probe : probes) {
-        if (probe.kind != ProbeKind::crossing) continue;
+        if (probe.kind != ProbeKind::crossing && probe.kind != ProbeKind::inside) continue;
         double excess = error_share(probe.simulated, probe.interpolated, tolerance);
         if (!(excess > 1.0)) continue;
-        if (probe.split_slew) misses.push_back({0, probe.slew, probe.simulated, probe.interpolated, excess, probe.table + " crossing"});
-        if (probe.split_load) misses.push_back({1, probe.load, probe.simulated, probe.interpolated, excess, probe.table + " crossing"});
+        std::string kind_name = probe.kind == ProbeKind::crossing ? "crossing" : "inside";
+        if (probe.split_slew) misses.push_back({0, probe.slew, probe.simulated, probe.interpolated, excess, probe.table + " " + kind_name});
+        if (probe.split_load) misses.push_back({1, probe.load, probe.simulated, probe.interpolated, excess, probe.table + " " + kind_name});
     }
     return misses;
 }

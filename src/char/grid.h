@@ -70,8 +70,9 @@ struct ProbeError {
     double simulated = 0;
     double interpolated = 0;
     std::string table;
-    bool split_slew = false;  // of a crossing, whose states change order along the slew
-    bool split_load = false;  // of a crossing, whose states change order along the load
+    bool split_slew = false;  // of a crossing or inside probe, a candidate on the slew axis
+    bool split_load = false;  // of a crossing or inside probe, a candidate on the load axis
+    bool pinned = false;  // from the pinned probes
 };
 
 // Every sweep probe along three lines per axis and every cell centre
@@ -109,8 +110,8 @@ struct Miss {
 
 // Refinement candidates among the probes over the tolerance. A centre that misses no more than
 // a sweep through its slew or load interval is left out, because it would spend the other axis's
-// budget on one axis's curvature. A crossing is a candidate on each axis along which its states
-// change order, whatever the sweeps miss, as no sweep sees it.
+// budget on one axis's curvature. A crossing or an inside probe is a candidate on each axis that
+// its splits name, whatever the sweeps miss.
 std::vector<Miss> refinement_misses(const Grid& grid, const std::vector<ProbeError>& probes, const Tolerance& tolerance);
 
 // Refinement candidates of one table

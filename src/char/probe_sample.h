@@ -10,13 +10,6 @@
 
 namespace huceff::characterise {
 
-struct SampleProbe {
-    std::string table;  // written table, as the checks name it
-    double slew = 0;
-    double load = 0;
-    double share = 0;  // of the specification's limit in the full check
-};
-
 // One cell's sample, with what it was drawn on
 struct CellSample {
     Grid index;

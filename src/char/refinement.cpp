@@ -48,7 +48,8 @@ const char* kind_text(ProbeKind kind) {
 }
 
 std::string probe_text(const ProbeError& probe) {
-    const char* kind = kind_text(probe.kind);
+    std::string kind = kind_text(probe.kind);
+    if (probe.pinned) kind = "pinned " + kind;
     return fmt::format("{} {} at slew {} load {}: simulated {:.6g}, interpolated {:.6g}", probe.table, kind,
                        format_value(probe.slew), format_value(probe.load), probe.simulated, probe.interpolated);
 }
@@ -67,10 +68,10 @@ double worst_excess(const std::vector<Miss>& misses) {
 
 // One swept cell, true when it passes
 bool judge_swept_cell(const DeckSetup& setup, const Grid& grid, const Grid& start, const Results& results,
-                      const Tolerance& limit, size_t simulated) {
+                      const Tolerance& limit, size_t simulated, const std::vector<SampleProbe>& pinned) {
     const std::string& name = setup.cell.name;
     Tolerance tolerance = refinement_tolerance(setup.time_unit);
-    auto tables = cell_probe_errors(setup, grid, results);
+    auto tables = cell_probe_errors(setup, grid, results, pinned);
 
     // Probes over the refinement tolerance
     std::vector<std::pair<double, const ProbeError*>> over;
@@ -96,14 +97,19 @@ bool judge_swept_cell(const DeckSetup& setup, const Grid& grid, const Grid& star
     LimitJudgement judgement = judge_against_limit(all, limit);
     print_beyond(judgement, limit, setup.time_unit);
     std::vector<ProbeError> crossed;
-    std::copy_if(all.begin(), all.end(), std::back_inserter(crossed), [](const ProbeError& probe) { return probe.kind == ProbeKind::crossing; });
+    std::copy_if(all.begin(), all.end(), std::back_inserter(crossed),
+                 [](const ProbeError& probe) { return probe.kind == ProbeKind::crossing && !probe.pinned; });
     std::cout << fmt::format("[char] {} crossings of default groups in {}, the largest miss {:.2f} of the specification's arc limit\n",
                              crossed.size(), name, judge_against_limit(crossed, limit).worst_share);
+    for (const auto& probe : all)
+        if (probe.pinned)
+            std::cout << fmt::format("[char] {:.3f} of the specification's arc limit: {}\n",
+                                     judge_against_limit({probe}, limit).worst_share, probe_text(probe));
     std::cout << fmt::format("[char] largest miss of {} is {:.2f} of the specification's arc limit\n", name,
                              judgement.worst_share);
 
     // Refinement candidates
-    Grid refined = refine_grid(grid, judge_cell(setup, grid, results, tolerance), start, points_per_axis);
+    Grid refined = refine_grid(grid, judge_cell(setup, grid, results, tolerance, pinned), start, points_per_axis);
     bool adds = refined.slews != grid.slews || refined.loads != grid.loads;
     std::cout << fmt::format("[char] refinement of {} {}\n", name,
                              adds ? "would add an index point: the committed grid is not the refined one"
@@ -150,6 +156,12 @@ std::vector<ProbeError> sample_errors(const DeckSetup& setup, const Grid& grid, 
                                   lookup.at(probe.slew, probe.load).value, table.name});
     }
     return errors;
+}
+
+// Both probes strictly inside one grid cell
+bool same_grid_cell(const Grid& grid, const Probe& a, const Probe& b) {
+    auto cell_of = [](const std::vector<double>& index, double x) { return std::upper_bound(index.begin(), index.end(), x) - index.begin(); };
+    return cell_of(grid.slews, a.slew) == cell_of(grid.slews, b.slew) && cell_of(grid.loads, a.load) == cell_of(grid.loads, b.load);
 }
 
 // Crossings of a default group over its states, none for a table of one state
@@ -215,7 +227,8 @@ std::vector<Probe> crossing_probes(const DeckSetup& setup, const Grid& grid, con
     return probes;
 }
 
-std::vector<std::vector<ProbeError>> cell_probe_errors(const DeckSetup& setup, const Grid& grid, const Results& results) {
+std::vector<std::vector<ProbeError>> cell_probe_errors(const DeckSetup& setup, const Grid& grid, const Results& results,
+                                                       const std::vector<SampleProbe>& pinned) {
     std::vector<std::vector<ProbeError>> tables;
     for (const auto& table : written_tables(setup)) {
         auto value = [&](double slew, double load) { return table_value(table, results, slew, load); };
@@ -224,20 +237,41 @@ std::vector<std::vector<ProbeError>> cell_probe_errors(const DeckSetup& setup, c
         // Crossings of a default group, simulated at the largest gap
         liberty::Table values = grid_table(grid, value, table.name);
         nldm::Lookup lookup(values);
-        for (const auto& crossing : table_crossings(table, grid, results)) {
+        auto crossed = table_crossings(table, grid, results);
+        for (const auto& crossing : crossed) {
             ProbeError probe{ProbeKind::crossing, crossing.at.slew, crossing.at.load, value(crossing.at.slew, crossing.at.load),
                              lookup.at(crossing.at.slew, crossing.at.load).value, table.name};
             probe.split_slew = crossing.split_slew;
             probe.split_load = crossing.split_load;
             tables.back().push_back(probe);
         }
+
+        // Pinned probes, off both indexes on the splits of their grid cell's crossing or on both axes
+        for (const auto& pin : pinned) {
+            if (pin.table != table.name) continue;
+            ProbeError probe{probe_kind(grid, pin.slew, pin.load), pin.slew, pin.load, value(pin.slew, pin.load),
+                             lookup.at(pin.slew, pin.load).value, table.name};
+            probe.pinned = true;
+            if (probe.kind == ProbeKind::centre || probe.kind == ProbeKind::inside) {
+                probe.kind = ProbeKind::inside;
+                probe.split_slew = probe.split_load = true;
+                for (const auto& crossing : crossed)
+                    if (same_grid_cell(grid, crossing.at, {pin.slew, pin.load})) {
+                        probe.kind = ProbeKind::crossing;
+                        probe.split_slew = crossing.split_slew;
+                        probe.split_load = crossing.split_load;
+                    }
+            }
+            tables.back().push_back(probe);
+        }
     }
     return tables;
 }
 
-std::vector<Miss> judge_cell(const DeckSetup& setup, const Grid& grid, const Results& results, const Tolerance& tolerance) {
+std::vector<Miss> judge_cell(const DeckSetup& setup, const Grid& grid, const Results& results, const Tolerance& tolerance,
+                             const std::vector<SampleProbe>& pinned) {
     std::vector<Miss> misses;
-    for (const auto& probes : cell_probe_errors(setup, grid, results)) {
+    for (const auto& probes : cell_probe_errors(setup, grid, results, pinned)) {
         auto found = refinement_misses(grid, probes, tolerance);
         misses.insert(misses.end(), found.begin(), found.end());
     }
@@ -245,10 +279,11 @@ std::vector<Miss> judge_cell(const DeckSetup& setup, const Grid& grid, const Res
 }
 
 int check_grids(const CharRun& run, const std::map<std::string, Grid>& starts, const std::string& limits_path,
-                const std::string& corner, const std::string& samples_path) {
-    // Grid results of the last run, the sweep points they lack and the limits
+                const std::string& corner, const std::string& samples_path, const std::vector<PinnedProbe>& pinned) {
+    // Grid results of the last run, the sweep, crossing and pinned points they lack and the limits
     std::map<std::string, Results> results;
     std::map<std::string, std::vector<Point>> sweeps;
+    std::map<std::string, std::vector<SampleProbe>> pins;
     std::map<std::string, Tolerance> limits;
     for (const auto& cell : run.cells) {
         const DeckSetup& setup = run.setups.at(cell.name);
@@ -263,6 +298,8 @@ int check_grids(const CharRun& run, const std::map<std::string, Grid>& starts, c
         auto probes = refinement_probes(grid, sweep_density);
         auto crossing = crossing_probes(setup, grid, results[cell.name]);
         probes.insert(probes.end(), crossing.begin(), crossing.end());
+        pins[cell.name] = pinned_of(setup, grid, pinned);
+        for (const auto& pin : pins[cell.name]) probes.push_back({pin.slew, pin.load});
         sweeps[cell.name] = missing_points(setup, probes, results[cell.name]);
     }
 
@@ -282,7 +319,7 @@ int check_grids(const CharRun& run, const std::map<std::string, Grid>& starts, c
             continue;
         }
         if (!judge_swept_cell(setup, grid, starts.at(cell.name), results[cell.name], limits.at(cell.name),
-                              sweeps[cell.name].size()))
+                              sweeps[cell.name].size(), pins[cell.name]))
             status = 1;
         samples[cell.name] = draw_sample(setup, grid, results[cell.name], limits.at(cell.name));
     }
@@ -365,7 +402,7 @@ int check_probes(const CharRun& run, const std::string& limits_path, const std::
 }
 
 Refinement refine_cells(CharRun& run, std::map<std::string, Grid> starts, const std::string& grids_path,
-                        const std::string& corner, const std::string& limits_path) {
+                        const std::string& corner, const std::string& limits_path, const std::vector<PinnedProbe>& pinned) {
     std::map<std::string, Tolerance> limits;
     for (const auto& cell : run.cells) limits[cell.name] = specification_limit(limits_path, run.setups.at(cell.name).time_unit);
 
@@ -383,6 +420,7 @@ Refinement refine_cells(CharRun& run, std::map<std::string, Grid> starts, const 
             auto probes = grid_probes(run.grids.at(name));
             auto sweep = refinement_probes(run.grids.at(name), sweep_density);
             probes.insert(probes.end(), sweep.begin(), sweep.end());
+            for (const auto& pin : pinned_of(run.setups.at(name), run.grids.at(name), pinned)) probes.push_back({pin.slew, pin.load});
             points[name] = missing_points(run.setups.at(name), probes, results[name]);
         }
         simulate(run, plan_jobs(run, points, fmt::format("r{}j", round)), results);
@@ -409,10 +447,11 @@ Refinement refine_cells(CharRun& run, std::map<std::string, Grid> starts, const 
             // Within the budget against the refinement tolerance
             Grid& grid = run.grids.at(name);
             const DeckSetup& setup = run.setups.at(name);
+            auto pins = pinned_of(setup, grid, pinned);
             Grid refined = grid;
             if (rounds[name] < refinement_rounds) {
                 ++rounds[name];
-                auto misses = judge_cell(setup, grid, results[name], refinement_tolerance(setup.time_unit));
+                auto misses = judge_cell(setup, grid, results[name], refinement_tolerance(setup.time_unit), pins);
                 refined = refine_grid(grid, misses, starts.at(name), points_per_axis);
                 std::cout << fmt::format("[char] refinement round {} of {}: {} misses, worst {:.2f} times the allowed error, index {}x{} -> {}x{}\n",
                                          rounds[name], name, misses.size(), worst_excess(misses), grid.slews.size(),
@@ -421,7 +460,7 @@ Refinement refine_cells(CharRun& run, std::map<std::string, Grid> starts, const 
 
             // Past the budget against the specification's limit
             bool unchanged = refined.slews == grid.slews && refined.loads == grid.loads;
-            auto beyond = unchanged ? judge_cell(setup, grid, results[name], limits.at(name)) : std::vector<Miss>{};
+            auto beyond = unchanged ? judge_cell(setup, grid, results[name], limits.at(name), pins) : std::vector<Miss>{};
             if (!beyond.empty() && past_budget[name] < limit_rounds) {
                 ++past_budget[name];
                 refined = refine_grid(grid, beyond, starts.at(name), points_per_axis + limit_rounds);

@@ -185,10 +185,10 @@ inline Checked captured(const std::function<int()>& check) {
 }
 
 // The full grid check with every refinement budget spent
-inline Checked full_check(const CharRun& run, const std::string& limits) {
+inline Checked full_check(const CharRun& run, const std::string& limits, const std::vector<PinnedProbe>& pinned = {}) {
     std::map<std::string, Grid> starts;
     for (const auto& cell : run.cells) starts[cell.name] = spent;
-    return captured([&] { return check_grids(run, starts, limits, corner, sample_path(run)); });
+    return captured([&] { return check_grids(run, starts, limits, corner, sample_path(run), pinned); });
 }
 
 inline Checked probe_check(const CharRun& run, const std::string& limits, const std::vector<PinnedProbe>& pinned = {}) {

@@ -714,7 +714,17 @@ struct CrossingRun {
         run = run_of({"xor2_x1"}, check_grid, folder.path(), runner);
         place_grid_results(run, *runner);
     }
+
+    // Both states 0.06 ns low at one point off the grid
+    void dip_at(double slew, double load) {
+        auto states = runner->point_formulas["xor2_x1"];
+        runner->point_formulas["xor2_x1"] = [=](const Point& point) {
+            return states(point) - (point.slew == slew && point.load == load ? 0.06 : 0.0);
+        };
+    }
 };
+
+const PinnedProbe dipped_pin{corner, "xor2_x1", "B/X rise_transition", 0.2, 0.09, "pinned.toml:1"};
 
 // At the crossing in the last load interval, 0.096875 pF, the gap is 0.028125 * 1.96875 ns times
 // the scale, against 5 % of the simulated 1 ns
@@ -769,7 +779,7 @@ TEST(CrossingCheck, RefinementAddsTheCrossingSlew) {
     CrossingRun crossing("crossing_refine", 1.2 / crossing_share(1));
     std::string grids = crossing.folder.path() + "/grids.toml";
     Checked refined = captured([&] {
-        refine_cells(crossing.run, {{"xor2_x1", spent}}, grids, corner, limits);
+        refine_cells(crossing.run, {{"xor2_x1", spent}}, grids, corner, limits, {});
         return 0;
     });
     auto written = read_grids(grids, corner).at("xor2_x1");
@@ -777,4 +787,55 @@ TEST(CrossingCheck, RefinementAddsTheCrossingSlew) {
     EXPECT_EQ(written.loads, check_grid.loads);
     EXPECT_NE(refined.output.find("round 1 past the budget of xor2_x1"), std::string::npos) << refined.output;
     EXPECT_EQ(refined.output.find("round 2 past the budget"), std::string::npos) << refined.output;
+}
+
+// A pinned probe inside a crossing's grid cell, where both states read 0.06 ns low, is past the
+// limit though the crossing itself holds it
+TEST(CrossingCheck, PinnedProbeFailsTheFullCheck) {
+    CrossingRun crossing("crossing_pinned", 0.9 / crossing_share(1));
+    crossing.dip_at(0.2, 0.09);
+    Checked full = full_check(crossing.run, limits, {dipped_pin});
+    EXPECT_EQ(full.status, 1) << full.output;
+    EXPECT_NE(full.output.find("beyond the specification's 5 % or 2 ps: B/X rise_transition pinned crossing at slew 0.2 load 0.09"),
+              std::string::npos)
+        << full.output;
+    EXPECT_NE(full.output.find("8 crossings of default groups in xor2_x1, the largest miss 0.90 of"), std::string::npos)
+        << full.output;
+}
+
+// Past the budget the refinement adds the pinned probe's slew alone first, along which its grid
+// cell's states change order. The pinned dip stays on the new slew line, so its load follows.
+TEST(CrossingCheck, RefinementAddsThePinnedSlewFirst) {
+    CrossingRun crossing("crossing_pinned_refine", 0.9 / crossing_share(1));
+    crossing.dip_at(0.2, 0.09);
+    std::string grids = crossing.folder.path() + "/grids.toml";
+    Checked refined = captured([&] {
+        refine_cells(crossing.run, {{"xor2_x1", spent}}, grids, corner, limits, {dipped_pin});
+        return 0;
+    });
+    auto written = read_grids(grids, corner).at("xor2_x1");
+    EXPECT_EQ(written.slews, (std::vector<double>{0.01, 0.1, 0.2, 0.3, 0.6, 1.5})) << refined.output;
+    EXPECT_EQ(written.loads, (std::vector<double>{0.001, 0.005, 0.01, 0.05, 0.09, 0.1})) << refined.output;
+    EXPECT_NE(refined.output.find("round 1 past the budget of xor2_x1: 1 misses beyond the specification's limit, worst"),
+              std::string::npos)
+        << refined.output;
+    EXPECT_NE(refined.output.find("index 5x5 -> 6x5"), std::string::npos) << refined.output;
+}
+
+// Off a crossing a pinned probe is a candidate on both axes, the slew first. The spike stays on
+// the new slew line, so its load follows.
+TEST(PinnedCheck, RefinementAddsPointsAtAPinnedMiss) {
+    ScratchFolder folder("probe_sample", "pinned_refine");
+    auto runner = std::make_shared<FakeRunner>();
+    runner->formulas["inv_x1"] = bumped_at(0.2, 0.003, 1.5, 1);
+    CharRun run = run_of({"inv_x1"}, check_grid, folder.path(), runner);
+    std::string grids = folder.path() + "/grids.toml";
+    Checked refined = captured([&] {
+        refine_cells(run, {{"inv_x1", spent}}, grids, corner, limits, {pinned_at("inv_x1", "A/Y cell_rise", 0.2, 0.003)});
+        return 0;
+    });
+    auto written = read_grids(grids, corner).at("inv_x1");
+    EXPECT_EQ(written.slews, (std::vector<double>{0.01, 0.1, 0.2, 0.3, 0.6, 1.5})) << refined.output;
+    EXPECT_EQ(written.loads, (std::vector<double>{0.001, 0.003, 0.005, 0.01, 0.05, 0.1})) << refined.output;
+    EXPECT_NE(refined.output.find("index 5x5 -> 6x5"), std::string::npos) << refined.output;
 }

@@ -30,7 +30,7 @@ TEST(Refinement, CompleteRefinementWritesGrids) {
     CharRun run = run_of({"inv_x1", "nand3_x2"}, small_grid, folder.path(), runner);
 
     std::string grids = folder.path() + "/grids.toml";
-    Refinement refinement = refine_cells(run, run.grids, grids, corner, limits);
+    Refinement refinement = refine_cells(run, run.grids, grids, corner, limits, {});
     EXPECT_TRUE(refinement.incomplete.empty());
     ASSERT_TRUE(fs::exists(grids));
     auto written = read_grids(grids, corner);
@@ -51,7 +51,7 @@ TEST(Refinement, RoundOneFailureIsNotStale) {
     runner->failing[{"nand3_x2", key}] = 1;
 
     std::string grids = folder.path() + "/grids.toml";
-    Refinement refinement = refine_cells(run, run.grids, grids, corner, limits);
+    Refinement refinement = refine_cells(run, run.grids, grids, corner, limits, {});
     ASSERT_EQ(refinement.incomplete.size(), 1u);
     EXPECT_NE(refinement.incomplete.at("nand3_x2").find("round 1"), std::string::npos);
     EXPECT_FALSE(fs::exists(grids));
@@ -77,7 +77,7 @@ TEST(Refinement, FailedSweepPointKeepsGridFile) {
 
     std::string grids = folder.path() + "/grids.toml";
     write_grids(grids, corner, {{"inv_x1", Grid{{0.2, 0.4}, {0.002, 0.02}}}}, "test");
-    Refinement refinement = refine_cells(run, run.grids, grids, corner, limits);
+    Refinement refinement = refine_cells(run, run.grids, grids, corner, limits, {});
     EXPECT_EQ(refinement.incomplete.count("inv_x1"), 1u);
     EXPECT_EQ(read_grids(grids, corner).at("inv_x1").slews, (std::vector<double>{0.2, 0.4}));
     EXPECT_TRUE(missing_grid_keys(run.setups.at("inv_x1"), run.grids.at("inv_x1"), refinement.results["inv_x1"]).empty());
@@ -93,7 +93,7 @@ TEST(Refinement, FailedGridPointStaysMissing) {
     runner->failing[{"inv_x1", key}] = 100;
 
     std::string grids = folder.path() + "/grids.toml";
-    Refinement refinement = refine_cells(run, run.grids, grids, corner, limits);
+    Refinement refinement = refine_cells(run, run.grids, grids, corner, limits, {});
     EXPECT_EQ(refinement.incomplete.count("inv_x1"), 1u);
     EXPECT_FALSE(fs::exists(grids));
     EXPECT_EQ(missing_grid_keys(run.setups.at("inv_x1"), run.grids.at("inv_x1"), refinement.results["inv_x1"]),
@@ -116,7 +116,7 @@ Refined refine_curvature(const std::string& name, double curvature) {
 
     std::string grids = folder.path() + "/grids.toml";
     testing::internal::CaptureStdout();
-    Refinement refinement = refine_cells(run, run.grids, grids, corner, limits);
+    Refinement refinement = refine_cells(run, run.grids, grids, corner, limits, {});
     Refined refined{run.grids.at("inv_x1").slews.size(), testing::internal::GetCapturedStdout()};
     EXPECT_TRUE(refinement.incomplete.empty()) << name;
     EXPECT_EQ(run.grids.at("inv_x1").loads.size(), 2u) << name;
