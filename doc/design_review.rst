@@ -9,8 +9,9 @@ the table lookup, F1 to F6 from the review of the first cells, N1 to N4 from bui
 inv_x8 and aoi22_x1, V1 onwards from the review of the four cells, K1 onwards from adding
 nand2_x1 and buf_x1, U1 onwards from adding mux2_x1 and xor2_x1, P1 onwards from
 adding leakage, internal energy, histograms and monotonicity findings, S1 onwards from
-the SPEF reader, the RC networks and their pi models, and W1 onwards from the library of the
-Thevenin driver, the Ceff solve and the wire delay.
+the SPEF reader, the RC networks and their pi models, W1 onwards from the library of the
+Thevenin driver, the Ceff solve and the wire delay, and X1 from the states of a default group
+that cross inside a grid cell.
 
 .. list-table::
    :header-rows: 1
@@ -555,3 +556,10 @@ Thevenin driver, the Ceff solve and the wire delay.
      - ``PiCheckComparison.SmallNearCapacitorAgainstItsFloor``,
        ``PiCheckComparison.JustInsideAndJustPastTheLimit``,
        ``NetCheckScript.ReceiverOfAnotherCellFailsThePiModel``.
+   * - X1
+     - A default group interpolates above both states where they cross inside a grid cell,
+       as in xor2_x1.
+     - medium
+     - Crossing and pinned probes, and the slew 170 ps from the refinement.
+     - ``CrossingCheck.*``, ``PinnedCheck.*``, runs R7 and G7 of the characterisation
+       results.

@@ -288,8 +288,10 @@ std::vector<Miss> refinement_misses(const Grid& grid, const std::vector<ProbeErr
         double excess = error_share(probe.simulated, probe.interpolated, tolerance);
         if (!(excess > 1.0)) continue;
         std::string kind_name = probe.kind == ProbeKind::crossing ? "crossing" : "inside";
-        if (probe.split_slew) misses.push_back({0, probe.slew, probe.simulated, probe.interpolated, excess, probe.table + " " + kind_name});
-        if (probe.split_load) misses.push_back({1, probe.load, probe.simulated, probe.interpolated, excess, probe.table + " " + kind_name});
+        double slew = probe.split_at.slew > 0 ? probe.split_at.slew : probe.slew;
+        double load = probe.split_at.load > 0 ? probe.split_at.load : probe.load;
+        if (probe.split_slew) misses.push_back({0, slew, probe.simulated, probe.interpolated, excess, probe.table + " " + kind_name});
+        if (probe.split_load) misses.push_back({1, load, probe.simulated, probe.interpolated, excess, probe.table + " " + kind_name});
     }
     return misses;
 }

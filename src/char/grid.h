@@ -73,6 +73,7 @@ struct ProbeError {
     bool split_slew = false;  // of a crossing or inside probe, a candidate on the slew axis
     bool split_load = false;  // of a crossing or inside probe, a candidate on the load axis
     bool pinned = false;  // from the pinned probes
+    Probe split_at{};  // where a crossing or inside probe's candidates lie, the probe itself while zero
 };
 
 // Every sweep probe along three lines per axis and every cell centre

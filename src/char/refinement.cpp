@@ -158,10 +158,15 @@ std::vector<ProbeError> sample_errors(const DeckSetup& setup, const Grid& grid, 
     return errors;
 }
 
+// Interval of an index that holds x strictly inside, counted from 1
+size_t interval_above(const std::vector<double>& index, double x) {
+    return size_t(std::upper_bound(index.begin(), index.end(), x) - index.begin());
+}
+
 // Both probes strictly inside one grid cell
 bool same_grid_cell(const Grid& grid, const Probe& a, const Probe& b) {
-    auto cell_of = [](const std::vector<double>& index, double x) { return std::upper_bound(index.begin(), index.end(), x) - index.begin(); };
-    return cell_of(grid.slews, a.slew) == cell_of(grid.slews, b.slew) && cell_of(grid.loads, a.load) == cell_of(grid.loads, b.load);
+    return interval_above(grid.slews, a.slew) == interval_above(grid.slews, b.slew) &&
+           interval_above(grid.loads, a.load) == interval_above(grid.loads, b.load);
 }
 
 // Crossings of a default group over its states, none for a table of one state
@@ -246,7 +251,8 @@ std::vector<std::vector<ProbeError>> cell_probe_errors(const DeckSetup& setup, c
             tables.back().push_back(probe);
         }
 
-        // Pinned probes, off both indexes on the splits of their grid cell's crossing or on both axes
+        // Pinned probes. One off both indexes bisects its grid cell on the splits of the cell's
+        // crossing, or on both axes, as a single point tells little of where the cell bends.
         for (const auto& pin : pinned) {
             if (pin.table != table.name) continue;
             ProbeError probe{probe_kind(grid, pin.slew, pin.load), pin.slew, pin.load, value(pin.slew, pin.load),
@@ -255,6 +261,7 @@ std::vector<std::vector<ProbeError>> cell_probe_errors(const DeckSetup& setup, c
             if (probe.kind == ProbeKind::centre || probe.kind == ProbeKind::inside) {
                 probe.kind = ProbeKind::inside;
                 probe.split_slew = probe.split_load = true;
+                probe.split_at = cell_centre(grid, interval_above(grid.slews, pin.slew) - 1, interval_above(grid.loads, pin.load) - 1);
                 for (const auto& crossing : crossed)
                     if (same_grid_cell(grid, crossing.at, {pin.slew, pin.load})) {
                         probe.kind = ProbeKind::crossing;

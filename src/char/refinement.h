@@ -51,7 +51,8 @@ std::vector<Probe> crossing_probes(const DeckSetup& setup, const Grid& grid, con
 
 // Probe errors of every written table of a cell, one list per table: the sweeps and centres, a
 // default group's crossings, then the table's pinned probes. A pinned probe off both indexes is
-// an inside probe split on both axes, or a crossing where its grid cell is one of its table.
+// an inside probe split on both axes, or a crossing where its grid cell is one of its table, and
+// its candidates lie at the centre of its grid cell.
 std::vector<std::vector<ProbeError>> cell_probe_errors(const DeckSetup& setup, const Grid& grid, const Results& results,
                                                        const std::vector<SampleProbe>& pinned = {});
 

@@ -822,6 +822,27 @@ TEST(CrossingCheck, RefinementAddsThePinnedSlewFirst) {
     EXPECT_NE(refined.output.find("index 5x5 -> 6x5"), std::string::npos) << refined.output;
 }
 
+// A pinned probe away from its grid cell's centre bisects the cell along the crossing, and in the
+// second round past the budget the half that holds it
+TEST(CrossingCheck, RefinementBisectsThePinnedGridCell) {
+    CrossingRun crossing("crossing_pinned_bisect", 0.9 / crossing_share(1));
+    crossing.dip_at(0.15, 0.09);
+    PinnedProbe pin{corner, "xor2_x1", "B/X rise_transition", 0.15, 0.09, "pinned.toml:1"};
+    std::string grids = crossing.folder.path() + "/grids.toml";
+    Checked refined = captured([&] {
+        refine_cells(crossing.run, {{"xor2_x1", spent}}, grids, corner, limits, {pin});
+        return 0;
+    });
+    auto written = read_grids(grids, corner).at("xor2_x1");
+    EXPECT_EQ(written.slews, (std::vector<double>{0.01, 0.1, 0.15, 0.2, 0.3, 0.6, 1.5})) << refined.output;
+    EXPECT_EQ(written.loads, check_grid.loads) << refined.output;
+    EXPECT_NE(refined.output.find("round 1 past the budget of xor2_x1: 1 misses beyond the specification's limit, worst"),
+              std::string::npos)
+        << refined.output;
+    EXPECT_NE(refined.output.find("index 5x5 -> 6x5"), std::string::npos) << refined.output;
+    EXPECT_NE(refined.output.find("index 6x5 -> 7x5"), std::string::npos) << refined.output;
+}
+
 // Off a crossing a pinned probe is a candidate on both axes, the slew first. The spike stays on
 // the new slew line, so its load follows.
 TEST(PinnedCheck, RefinementAddsPointsAtAPinnedMiss) {

@@ -83,11 +83,13 @@ huceff net SPEF --lib LIB... [--net NAME] [--edge rise|fall] [--against STA_PRIN
 
 ## Grids and the probe sample
 
-The grids in `cells/grids.toml` come from `huceff char --refine`, which starts from each twin's index and adds points where the refinement sweep misses. The full grid check `huceff char --check-grid all` repeats that sweep on the committed grids, judges every probe against the specification's limit and writes a probe sample of each checked cell to `cells/probes.toml`. Per table the sample holds the four probes of largest share of the limit and the centre of the last slew and load interval.
+The grids in `cells/grids.toml` come from `huceff char --refine`, which starts from each twin's index and adds points where the refinement sweep misses. The full grid check `huceff char --check-grid all` repeats that sweep on the committed grids, judges every probe against the specification's limit and writes a probe sample of each checked cell to `cells/probes.toml`. Per table the sample holds the four probes of largest share of the limit and the centre of the last slew and load interval. Each cell's entry also holds the index it was drawn on and a SHA-256 digest of the netlist, the transient deck templates (`chunk.sp`, `point.sp` and `spiceinit`, not the leakage deck), the model file with its section, every file that section reaches through `.include`, `.inc` and `.lib` lines, and the rendered decks of every grid point, which carry each point's time step and stop time.
 
-A default group holds the largest state at each grid point, so where two states change order inside a grid cell, its interpolation lies above the larger interpolated state. The sweeps and centres need not pass the place where that gap is largest. In every grid cell whose four corners have no common largest state, the refinement and the full check therefore find the largest gap on a mesh of 16 steps per side, from the grid values alone, and simulate the states there as one more probe of the default group (a crossing). The refinement adds a crossing's slew, load or both, along the axes on which its states change order. Each cell's entry also holds the index it was drawn on and a SHA-256 digest of the netlist, the transient deck templates (`chunk.sp`, `point.sp` and `spiceinit`, not the leakage deck), the model file with its section, every file that section reaches through `.include`, `.inc` and `.lib` lines, and the rendered decks of every grid point, which carry each point's time step and stop time.
+A default group holds the largest state at each grid point, so where two states change order inside a grid cell, its interpolation lies above the larger interpolated state. The sweeps and centres need not pass the place where that gap is largest. In every grid cell whose four corners have no common largest state, the refinement and the full check therefore find the largest gap on a mesh of 16 steps per side, from the grid values alone, and simulate the states there as one more probe of the default group (a crossing). The refinement adds a crossing's slew, load or both, along the axes on which its states change order.
 
-`make test` runs `huceff char --check-probes`, which simulates the sample afresh and judges each probe through the table lookup on the grid values of the last characterisation run. It also simulates and judges the pinned probes of `cells/pinned_probes.toml`, points where an earlier check missed the limit, which no grid check rewrites. It fails, naming the cell, when the cell has no entry or when the entry's index or digest differs from the cell's now. A change of grid, deck, models or netlist therefore needs a new full check, whose `cells/probes.toml` is committed with the change. The probe sessions run in `build/char/<corner>/probes/`, apart from the cells' job folders.
+`cells/pinned_probes.toml` holds points where an earlier check missed the specification's limit. No grid check rewrites it. The refinement, the full check and the probe check below simulate and judge every pinned probe, and past its budget the refinement bisects the grid cell of a pinned probe that misses, on the axes of the cell's crossing or on both.
+
+`make test` runs `huceff char --check-probes`, which simulates the sample afresh and judges each probe through the table lookup on the grid values of the last characterisation run. It also simulates and judges the pinned probes. It fails, naming the cell, when the cell has no entry or when the entry's index or digest differs from the cell's now. A change of grid, deck, models or netlist therefore needs a new full check, whose `cells/probes.toml` is committed with the change. The probe sessions run in `build/char/<corner>/probes/`, apart from the cells' job folders.
 
 ## Results
 

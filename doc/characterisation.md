@@ -214,6 +214,8 @@ ABC does not keep to `max_capacitance`. In run M4, with 200 fF on the outputs, i
 
 Refinement starts from each twin's 7 by 7 index. Each round simulates the index, sweeps along three lines per axis at four times the index density and probes the centre of every grid cell, then adds the one point of largest miss over the refinement tolerance of 1 percent or 0.5 ps. Each axis may gain three points over the twin's index, half of the six rounds. When the budget is spent and a probe still misses the specification's limit of 5 percent or 2 ps, up to two more rounds add one point each at the worst such probe. A cell already in `cells/grids.toml` refines from its committed grid, so a fresh refinement removes the cell's entry first. R1 was made before the rounds past the budget existed, and G4 shows that its cells need none.
 
+A default group holds the larger state at each grid point. Where two states change order inside a grid cell, its bilinear interpolation lies above the larger of the interpolated states, and the sweeps and centres need not pass where that gap is largest. Each round and the full check therefore find, from the grid values alone, the largest gap of every grid cell whose four corners have no common largest state, on a mesh of 16 steps per side, and simulate the states there. This crossing probe is a candidate on the axes along which its states change order. The pinned probes of `cells/pinned_probes.toml` are judged in every round and in the full check as well. Past the budget a pinned probe that misses the specification's limit bisects its grid cell on the axes of the cell's crossing, or on both where its table has none there.
+
 | run | cell | candidates after round 1 | after round 6 | largest after round 6, in allowed errors | rounds past the budget | final index |
 |---|---|---|---|---|---|---|
 | R1 | inv_x1 | 263 | 304 | 4.25 | none needed | 10 by 10 |
