@@ -560,6 +560,6 @@ that cross inside a grid cell.
      - A default group interpolates above both states where they cross inside a grid cell,
        as in xor2_x1.
      - medium
-     - Crossing and pinned probes, and the slew 170 ps from the refinement.
-     - ``CrossingCheck.*``, ``PinnedCheck.*``, runs R7 and G7 of the characterisation
+     - Crossing and pinned probes, and the slew 202 ps from the refinement.
+     - ``CrossingCheck.*``, ``PinnedCheck.*``, runs R8 and G8 of the characterisation
        results.

@@ -24,7 +24,7 @@ A cell whose points all simulate is written to a staging folder, read back and c
 
 ## Runs
 
-Each figure below names the run that made it. The runs were made on a machine with 8 cores, most of them while other runs of this revision shared it, so their times carry that load. R1 to R3, T1 and T2 were made on the commits named, before the decks set their points with `alter`. That change moved no written value by more than 0.0018 percent (see "Decks without reset"), and the grids have not changed since.
+Each figure below names the run that made it. The runs were made on a machine with 8 cores, most of them while other runs of this revision shared it, so their times carry that load. R1 to R3, T1 and T2 were made on the commits named, before the decks set their points with `alter`. That change moved no written value by more than 0.0018 percent (see "Decks without reset"), and the grids have not changed since, but for the slew 202 ps that R8 added to xor2_x1.
 
 | run | command | workers |
 |---|---|---|
@@ -74,10 +74,23 @@ Each figure below names the run that made it. The runs were made on a machine wi
 | H1 | `huceff histograms` with the command line of `reports/histograms_tt.md`, after S5 | 1 |
 | N1 | the four monotonicity decks `tests/cases/char/*_delay.sp` and `*_slew.sp` with their models and netlist filled in, one ngspice session each, on cores 2 to 5 | 1 |
 | M7 | `scripts/mapping-test` on the libraries of E2, whose `sta/map_check.tcl` ends with `report_power` | 1 |
+| C9 | `huceff char -j8` on commit f4af401, on the grids of R1 to R5 | 8 |
+| P11 | `huceff char --check-probes -j3` on commit 283d089 after C9, with the pinned probe | 3 |
+| D1 | `huceff char --check-probes xor2_x1 -j2` on commit 8ab2904 after C9, with a pinned file of 225 points of B/X `rise_transition` on a mesh of 16 steps per side over the grid cell from 122 to 282 ps and 2.68 to 6.20 fF | 2 |
+| R8 | `huceff char --refine xor2_x1 -j6 --out build-r8/char --lib-dir build-r8/lib` on commit 5e65581, from the grid of R5 | 6 |
+| C11 | `huceff char -j4 xor2_x1` on commit 5e65581 with the grid of R8 | 4 |
+| G7 | `huceff char --check-grid aoi22_x1 mux2_x1 xor2_x1 -j4` on commit 8ab2904 after C9, which wrote the entries of aoi22_x1 and mux2_x1 in `cells/probes.toml` | 4 |
+| G8 | `huceff char --check-grid xor2_x1 -j5` on commit 5e65581 after C11, which wrote its entry | 5 |
+| D2 | `huceff char --check-probes xor2_x1 -j5` on commit 5e65581 after G8, on a copy of the results of C11, with a pinned file of the 225 points of D1 and 49 points on a mesh of 8 steps per side over each grid cell where the states of B/X `rise_transition` cross | 5 |
+| D3 | `huceff char --check-probes aoi22_x1 -j3` on commit 8ab2904, on a copy of the results of C9, with a pinned file of 49 points on a mesh of 8 steps per side over each of the 16 grid cells where the states of A1/Y or A2/Y `rise_transition` cross | 3 |
+| P12 | `huceff char --check-probes -j3` of all eight cells on commit 5e65581, after G8 | 3 |
+| T8 | `huceff char -j2 --step-scale 0.5 xor2_x1` on commit 5e65581 with the grid of R8, compared with C11 | 2 |
+| P13, P14 | `huceff char -j1 xor2_x1` on commit 5e65581, P13 on the grid of R5 on core 6 and P14 on that of R8 on core 7, started together while G8 and T8 ran | 1 |
+| S6 | `signoff run signoff/huceff_sky130.toml` on the libraries of C9 and C11 | signoff's own |
 
 ## Sign-off
 
-Runs S1, on the four first cells, S2, on six, and S3 and S5, on all eight, ended with `SIGNOFF PASS huceff_sky130`. S4 failed `rebuilt` alone, because the committed samples did not have the power groups yet. The checks `lock`, `rebuilt`, `liberty`, `logic`, `arcs` and `faults` passed, and `reference`, `spec` and `goals` had nothing to judge. `reference` compares kit cells by name only, so our cells are compared with their twins by `huceff twin` instead.
+Runs S1, on the four first cells, S2, on six, and S3, S5 and S6, on all eight, ended with `SIGNOFF PASS huceff_sky130`. S6 ran on the grid of R8 for xor2_x1. S4 failed `rebuilt` alone, because the committed samples did not have the power groups yet. The checks `lock`, `rebuilt`, `liberty`, `logic`, `arcs` and `faults` passed, and `reference`, `spec` and `goals` had nothing to judge. `reference` compares kit cells by name only, so our cells are compared with their twins by `huceff twin` instead.
 
 signoff's `arcs` check compares each delay and slew table with ngspice at one grid point and at one point between grid points, each chosen by signoff, within 5 percent or 2 ps, whichever is larger. It judges every conditional group of aoi22_x1, mux2_x1 and xor2_x1 in its own state and every default group against the slowest state. The table below gives, per cell, the largest error over its items.
 
@@ -91,6 +104,7 @@ signoff's `arcs` check compares each delay and slew table with ngspice at one gr
 | S2 | buf_x1 | 8 | -1.53 % | slew A-X rise, between points | 37.11 ps | 37.69 ps |
 | S3 | mux2_x1 | 72 | -1.50 % | slew A0-X rise of the default group, between points | 27.73 ps | 22.52 to 28.16 ps over the states |
 | S3 | xor2_x1 | 48 | -3.75 % | delay A-X fall when B high, between points | 168.8 ps | 175.4 ps |
+| S6 | xor2_x1 | 48 | -3.40 % | delay A-X fall when B high, between points | 131.2 ps | 135.8 ps |
 
 The capacitance items compare within a factor of 1.35 only. Signoff's charge over the swing, over the states it tried, against our value, was as follows, in S1 unless named.
 
@@ -227,37 +241,43 @@ A default group holds the larger state at each grid point. Where two states chan
 | R5 | mux2_x1 | 857 | 265 | 2.12 | none | 10 by 10 |
 | R5 | xor2_x1 | 851 | 734 | 4.19 | none | 10 by 10 |
 
+R8 refined xor2_x1 again from the grid of R5, whose budget was spent, with the crossings and the pinned probe of `cells/pinned_probes.toml`. In its first round the pinned probe, B/X `rise_transition` at 170 ps and 5.67 fF, was 1.02 of the specification's limit, and the round added the slew 202 ps, the centre of its grid cell. No probe missed the limit in the second round, which left xor2_x1 with 11 slews by 10 loads.
+
+The largest gap need not be the largest error, because each state's own interpolation error adds to it. On the grid of R5, run D1 simulated that grid cell of B/X `rise_transition` (122 to 282 ps, 2.68 to 6.20 fF) on a mesh of 16 steps per side. Its crossing probe, at 162 ps and 5.76 fF, was 0.87 of the limit, while 4 of the 225 mesh points were past the limit, the largest 1.016 at 172 ps and 5.76 fF. In run P11 the pinned probe gave 1.024 (119.107 ps simulated against 125.206 ps interpolated). On the grid of R8, run D2 simulated the same 225 points, and the largest was 0.74 of the limit, at 152 ps and 4.44 fF. D2 also simulated 49 points of each of the 13 grid cells where the states of B/X `rise_transition` cross, on a mesh of 8 steps per side, and the largest was 0.884 of the limit, at 101 ps and 0.99 fF. Run D3 did the same for the 16 crossing grid cells of the A1/Y and A2/Y `rise_transition` of aoi22_x1, whose gaps are that cell's largest, and the largest of its 784 points was 0.302 of the limit. The other crossings of xor2_x1 and aoi22_x1 and those of mux2_x1 were not simulated on a mesh.
+
 After its budget, inv_x8 still missed the specification's limit by 1.10 times on `cell_fall` between the loads of 290 and 1036 fF at the slowest slew. R2 gave inv_x8 the same rounds and the same grid before the change of its step limit. aoi22_x1 keeps the twin's largest load of 88.8 fF, and inv_x8 the twin's 1036 fF.
 
-The refinement tolerance is not met within the budget, and `signoff/pending` holds this as `miss:refinement:tolerance`. Runs G4, G5 and G6, the last full checks of each cell, repeated the sweeps and centres on the committed grids and judged every probe of every written table on its own, the conditional and default groups of aoi22_x1 included. The decks of the first four cells have not changed since G4, as their digests in `cells/probes.toml` show.
+The refinement tolerance is not met within the budget, and `signoff/pending` holds this as `miss:refinement:tolerance`. Runs G4, G5, G7 and G8, the last full checks of each cell, repeated the sweeps and centres on the committed grids and judged every probe of every written table on its own, the conditional and default groups included. G7 and G8 also judged the crossings of the default groups and the pinned probe. The decks of the first four cells have not changed since G4, as their digests in `cells/probes.toml` show.
 
 | run | cell | table probes | over 1 % and 0.5 ps | worst, in allowed errors | largest share of the specification's limit |
 |---|---|---|---|---|---|
 | G4 | inv_x1 | 972 | 211 | 4.08 | 0.82 |
 | G4 | nand3_x2 | 2916 | 401 | 3.28 | 0.67 |
 | G4 | inv_x8 | 1044 | 248 | 4.24 | 0.85 |
-| G4 | aoi22_x1 | 15552 | 1605 | 3.27 | 0.65 |
+| G7 | aoi22_x1 | 15577 | 1606 | 3.27 | 0.65 |
 | G5 | nand2_x1 | 1944 | 318 | 3.70 | 0.74 |
 | G5 | buf_x1 | 972 | 48 | 1.87 | 0.37 |
-| G6 | mux2_x1 | 8748 | 114 | 1.61 | 0.33 |
-| G6 | xor2_x1 | 5832 | 698 | 4.16 | 0.83 |
+| G7 | mux2_x1 | 8807 | 114 | 1.61 | 0.33 |
+| G8 | xor2_x1 | 6314 | 600 | 4.05 | 0.91 |
 
-The worst probes of nand3_x2 lie on the load sweeps between 92 and 260 fF, where cell_rise bends by 3.3 percent. Those of inv_x1 are cell centres between 0.65 and 1.5 ns of slew and 25 and 68 fF of load. The worst of inv_x8 is the `cell_fall` centre at 202 ps and 59 fF, and that of aoi22_x1 the B1 `cell_fall` centre at 863 ps and 26.6 fF in the state A2 and B2 high. The worst of nand2_x1 is the A `cell_fall` centre at 863 ps and 43.7 fF, and that of buf_x1 the `cell_fall` centre at 87.8 ps and 0.69 fF. The worst of mux2_x1 is the A0 `cell_rise` centre at 87.8 ps and 0.91 fF with A1 high and S low, and that of xor2_x1 the B `rise_transition` centre of the default group at 202 ps and 7.2 fF, where the two states cross.
+G7 and G8 simulated 25 crossings of aoi22_x1, 59 of mux2_x1 and 49 of xor2_x1, and the largest of each cell was 0.34, 0.17 and 0.91 of the specification's limit. In G8 the pinned probe was 0.56 of the limit.
+
+The worst probes of nand3_x2 lie on the load sweeps between 92 and 260 fF, where cell_rise bends by 3.3 percent. Those of inv_x1 are cell centres between 0.65 and 1.5 ns of slew and 25 and 68 fF of load. The worst of inv_x8 is the `cell_fall` centre at 202 ps and 59 fF, and that of aoi22_x1 the B1 `cell_fall` centre at 863 ps and 26.6 fF in the state A2 and B2 high. The worst of nand2_x1 is the A `cell_fall` centre at 863 ps and 43.7 fF, and that of buf_x1 the `cell_fall` centre at 87.8 ps and 0.69 fF. The worst of mux2_x1 is the A0 `cell_rise` centre at 87.8 ps and 0.91 fF with A1 high and S low, and that of xor2_x1 the crossing of the B `rise_transition` default group at 103 ps and 1.12 fF.
 
 ### Probe sample
 
-G4 also wrote `cells/probes.toml`, G5 added the entries of nand2_x1 and buf_x1, and G6 those of mux2_x1 and xor2_x1. Per table it holds the four probes of largest share of the specification's limit and the centre of the last slew and load interval, with the index it was drawn on and the digest of the cell's netlist, deck templates, model files and rendered decks. CI simulates this sample afresh with `huceff char --check-probes` and judges it through the table lookup. In runs P8 and CI2 each cell's largest share was the one G4 had seen, and in P9 and P10 each cell had the share of its full check.
+G4 wrote `cells/probes.toml`, G5 added the entries of nand2_x1 and buf_x1, and G7 and G8 rewrote those of aoi22_x1, mux2_x1 and xor2_x1, whose samples now hold crossings. Per table it holds the four probes of largest share of the specification's limit and the centre of the last slew and load interval, with the index it was drawn on and the digest of the cell's netlist, deck templates, model files and rendered decks. CI simulates this sample afresh with `huceff char --check-probes` and judges it through the table lookup. In runs P8 and CI2 each cell's largest share was the one G4 had seen, and in P9, P10 and P12 each cell had the share of its full check. The table gives the sample of P12, which also judged the pinned probe at 0.563 of the limit (119.107 ps simulated against 122.461 ps interpolated).
 
 | cell | tables | probes | points simulated | largest share |
 |---|---|---|---|---|
 | inv_x1 | 4 | 19 | 16 | 0.817 |
 | nand3_x2 | 12 | 51 | 45 | 0.667 |
 | inv_x8 | 4 | 20 | 15 | 0.847 |
-| aoi22_x1 | 64 | 320 | 238 | 0.654 |
+| aoi22_x1 | 64 | 320 | 241 | 0.654 |
 | nand2_x1 | 8 | 36 | 32 | 0.739 |
 | buf_x1 | 4 | 20 | 18 | 0.374 |
-| mux2_x1 | 36 | 180 | 117 | 0.334 |
-| xor2_x1 | 24 | 117 | 88 | 0.831 |
+| mux2_x1 | 36 | 180 | 121 | 0.334 |
+| xor2_x1 | 24 | 117 | 83 | 0.906 |
 
 The probe check took 66.5 s on two workers in CI2 and 82.2 s with six cells in CI3, against our own budget of 3 minutes for that step, and 32.1 s on eight in P8. The full check G4 took 611.3 s on four workers, and CI0 spent 1293.9 s on it on two.
 
@@ -275,10 +295,11 @@ Runs T1, T2, T3 and T5 repeated the cells with the time step limit halved and we
 | T3 | buf_x1 | 400 | 0.151 % | A-X rise slew at 122 ps and 0.5 fF, 13.066 against 13.047 ps |
 | T5 | mux2_x1 | 3600 | 0.084 % | S-X rise slew when A0 high and A1 low, at 1.5 ns and 0.5 fF |
 | T5 | xor2_x1 | 2400 | 0.115 % | A-X rise slew when B low, at 122 ps and 0.5 fF, 26.711 against 26.680 ps |
+| T8 | xor2_x1 | 1760 | 0.115 % | the same point as T5, on the grid of R8 |
 
 The change of inv_x8 lies at our own bound of 0.1 percent, on a delay of 3.9 ps at the slowest slew and the smallest load, and `signoff/pending` holds it as `miss:time-step:inv_x8`. On commit 1ac2109, before the step limit followed the drive, T2 moved the fall slew of inv_x8 at 651 ps and 1036 fF by 0.42 percent. On commit 34dd828, with the estimate divided by half the drive, it moved the fall delay at 23 ps and 1036 fF by 0.12 percent. A coarser step was not studied.
 
-The changes of buf_x1 and xor2_x1 are over our bound, and `signoff/pending` holds them as `miss:time-step:buf_x1` and `miss:time-step:xor2_x1`. Both lie on the output's rise slew at the smallest load and slews from 122 to 466 ps. Run X1 simulated one such point, at 202 ps and 0.5 fF, with step limits of 0.226, 0.175, 0.113, 0.0875, 0.05, 0.025 and 0.01 ps. The slew moved between 15.149 and 15.184 ps with no trend towards the finest step, while with reltol 1e-4 it stayed within 15.176 to 15.182 ps at three of those limits. The change is therefore the scatter of ngspice's default reltol of 0.001 rather than an unresolved edge. In run T4 an output edge estimate without the ramp's share gave buf_x1 a finer step at these points, and halving that step moved the same slew by 0.22 percent, so that change was not kept.
+T8 compared the delays and slews of the grid of R8, whose new slew of 202 ps moved by 0.104 percent at most. The changes of buf_x1 and xor2_x1 are over our bound, and `signoff/pending` holds them as `miss:time-step:buf_x1` and `miss:time-step:xor2_x1`. Both lie on the output's rise slew at the smallest load and slews from 122 to 466 ps. Run X1 simulated one such point, at 202 ps and 0.5 fF, with step limits of 0.226, 0.175, 0.113, 0.0875, 0.05, 0.025 and 0.01 ps. The slew moved between 15.149 and 15.184 ps with no trend towards the finest step, while with reltol 1e-4 it stayed within 15.176 to 15.182 ps at three of those limits. The change is therefore the scatter of ngspice's default reltol of 0.001 rather than an unresolved edge. In run T4 an output edge estimate without the ramp's share gave buf_x1 a finer step at these points, and halving that step moved the same slew by 0.22 percent, so that change was not kept.
 
 ## Decks without reset
 
@@ -324,7 +345,7 @@ The characterisation step of CI has 14 minutes on two cores for the eight cells 
 
 The leakage sessions run after the transients, one per cell on the same workers. In E2 each took 7.6 to 9.3 s, nearly all of it the model load, as the 46 operating points of the eight cells are cheap.
 
-The medians of inv_x8, aoi22_x1, buf_x1, mux2_x1 and xor2_x1 cost over our own budget of 0.15 s per point, on which the CI time budget rests, and `signoff/pending` holds this as `miss:cost:point-seconds`. The cost model of `huceff char` puts an inv_x8 point at 0.25 s, below its median in every run above, so the estimated wall time of a split can be short for that cell.
+P13 and P14 ran xor2_x1 on the grids of R5 and R8 side by side on one core each, and their medians were 0.637 and 0.613 s per point, so the slew that R8 added did not raise the cost of a point. The medians of inv_x8, aoi22_x1, buf_x1, mux2_x1 and xor2_x1 cost over our own budget of 0.15 s per point, on which the CI time budget rests, and `signoff/pending` holds this as `miss:cost:point-seconds`. The cost model of `huceff char` puts an inv_x8 point at 0.25 s, below its median in every run above, so the estimated wall time of a split can be short for that cell.
 
 ## Fault builds
 
