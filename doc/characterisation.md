@@ -14,9 +14,9 @@ buf_x1 and xor2_x1 have two stages and mux2_x1 three, from S through its select 
 
 Input capacitance is the charge drawn from the driving source over the whole transient divided by vdd, at the middle slew of the index and the smallest load, taken as the largest over the arcs and states of that pin for each input edge. `capacitance` is the mean of the rise and fall values.
 
-Leakage is the power drawn from VPWR at the operating point of each input state. One ngspice session per cell, rendered from `templates/leakage.sp`, sets the inputs with `alter` and runs `op` once per state. Each state gets a `leakage_power` group with its `when`, and `cell_leakage_power` is their mean, in the header's `leakage_power_unit`. The leakage deck sets the junction gmin to 1e-18 S. At ngspice's default of 1e-12 S the shunt across the drain junction of an off nfet carries more current than the nfet leaks.
+Leakage is the power drawn from the supply that feeds VPWR and VPB, which the decks tie together, at the operating point of each input state. One ngspice session per cell, rendered from `templates/leakage.sp`, sets the inputs with `alter` and runs `op` once per state. Each state gets a `leakage_power` group with its `when`, and `cell_leakage_power` is their mean, in the header's `leakage_power_unit`. The leakage deck sets the junction gmin to 1e-18 S. At ngspice's default of 1e-12 S the shunt across the drain junction of an off nfet carries more current than the nfet leaks.
 
-Internal energy comes from the transients of the delay tables. Each point integrates the VPWR current over the whole transient. Its energy is that charge times vdd, less the charge the supply put into the load on a rising output (the load times the output's final level, times vdd), less the leakage of the state before the input crosses its delay threshold up to that crossing and of the state after it for the rest of the window. Each arc has `internal_power` groups on its output pin, one per side state with the state's `when` and one default group holding the largest energy per point over the states, like its timing groups. Their `rise_power` and `fall_power` tables sit on a `power_lut_template` with the index of the delay template, in the capacitance unit times the voltage unit squared (pJ).
+Internal energy comes from the transients of the delay tables. Each point integrates the current of that supply, VPWR and VPB together, over the whole transient. Its energy is that charge times vdd, less the charge the supply put into the load on a rising output (the load times the output's final level, times vdd), less the leakage of the state before the input crosses its delay threshold up to that crossing and of the state after it for the rest of the window. Each arc has `internal_power` groups on its output pin, one per side state with the state's `when` and one default group holding the largest energy per point over the states, like its timing groups. Their `rise_power` and `fall_power` tables sit on a `power_lut_template` with the index of the delay template, in the capacitance unit times the voltage unit squared (pJ).
 
 A point fails when its output ends more than 1 percent of vdd from its rail at the stop time, when a measurement is missing or when its ngspice session exits non-zero. A failed point is run again with twice the stop time, up to the retry count, and a point that still fails leaves its cell unwritten. No point of the runs below failed after its retries. In run C4, 107 output rise points of aoi22_x1 at the two largest loads (37.5 and 88.8 fF) ended short of 1 percent of the rail and were run again. Their pull-up is two pfets in series, whose resistance comes close to the 12 kOhm of the estimate, so three output times fall short of settling within 1 percent.
 
@@ -166,7 +166,7 @@ The states with high leakage are those whose off devices are standard-threshold 
 
 In S5 signoff's `arcs` check simulated the lowest and the highest state of each cell again, and a third state of mux2_x1, and checked that the cell's figure lies among its states'. signoff prints each state at two settings of gmin. At 1e-15 S, the states above 1 pW agreed with ours to 0.1 percent, and the states below 1 pW lay 1.4 to 6.2 percent above ours, the remaining share of the gmin shunt. At signoff's configured gmin the states of lowest leakage read up to 60 times ours (nand3_x2 with all inputs low, 6.716 pW against 0.1112 pW).
 
-The energy hand check takes inv_x1 at the slew 10 ps and the load 0.5 fF from the results of E2. On the output rise, VPWR gave 3.65069 fC over the window of 356.7 ps, 6.571242 fJ at 1.8 V. The load took 0.5 fF times 1.8 V times 1.8 V, 1.62 fJ. The leakage was that of A high (504.426 pW) up to the input's crossing at 58.33 ps and that of A low (0.221785 pW) after it, 0.0000295 fJ together. This leaves 4.951213 fJ, and the table's `rise_power` there is 0.00495121 pJ. On the output fall VPWR took back 1.21199 fC, which is -2.181582 fJ, and the leakage of A low and then A high adds 0.000150 fJ, so the energy is -2.181732 fJ against the table's -0.00218173 pJ. The supply absorbs charge there because the rising input pulls charge through the pfet's gate capacitance into VPWR. With the load subtracted on the wrong edge, the rise would read 6.571 fJ and the fall -3.802 fJ.
+The energy hand check takes inv_x1 at the slew 10 ps and the load 0.5 fF from the results of E2. On the output rise, the supply of VPWR and VPB gave 3.65069 fC over the window of 356.7 ps, 6.571242 fJ at 1.8 V. The load took 0.5 fF times 1.8 V times 1.8 V, 1.62 fJ. The leakage was that of A high (504.426 pW) up to the input's crossing at 58.33 ps and that of A low (0.221785 pW) after it, 0.0000295 fJ together. This leaves 4.951213 fJ, and the table's `rise_power` there is 0.00495121 pJ. On the output fall the supply took back 1.21199 fC, which is -2.181582 fJ, and the leakage of A low and then A high adds 0.000150 fJ, so the energy is -2.181732 fJ against the table's -0.00218173 pJ. The supply absorbs charge there because the rising input pulls charge through the pfet's gate capacitance into the supply. With the load subtracted on the wrong edge, the rise would read 6.571 fJ and the fall -3.802 fJ.
 
 signoff's `arcs` check compares each output pin's `rise_power` plus `fall_power` at one point with its own simulation. In S5 all eight were at the slew 10 ps and the load 0.5 fF.
 
