@@ -75,7 +75,6 @@ Each figure below names the run that made it. The runs were made on a machine wi
 | N1 | the four monotonicity decks `tests/cases/char/*_delay.sp` and `*_slew.sp` with their models and netlist filled in, one ngspice session each, on cores 2 to 5 | 1 |
 | M7 | `scripts/mapping-test` on the libraries of E2, whose `sta/map_check.tcl` ends with `report_power` | 1 |
 | C9 | `huceff char -j8` on commit f4af401, on the grids of R1 to R5 | 8 |
-| P11 | `huceff char --check-probes -j3` on commit 283d089 after C9, with the pinned probe | 3 |
 | D1 | `huceff char --check-probes xor2_x1 -j2` on commit 8ab2904 after C9, with a pinned file of 225 points of B/X `rise_transition` on a mesh of 16 steps per side over the grid cell from 122 to 282 ps and 2.68 to 6.20 fF | 2 |
 | R8 | `huceff char --refine xor2_x1 -j6 --out build-r8/char --lib-dir build-r8/lib` on commit 5e65581, from the grid of R5 | 6 |
 | C11 | `huceff char -j4 xor2_x1` on commit 5e65581 with the grid of R8 | 4 |
@@ -243,7 +242,7 @@ A default group holds the larger state at each grid point. Where two states chan
 
 R8 refined xor2_x1 again from the grid of R5, whose budget was spent, with the crossings and the pinned probe of `cells/pinned_probes.toml`. In its first round the pinned probe, B/X `rise_transition` at 170 ps and 5.67 fF, was 1.02 of the specification's limit, and the round added the slew 202 ps, the centre of its grid cell. No probe missed the limit in the second round, which left xor2_x1 with 11 slews by 10 loads.
 
-The largest gap need not be the largest error, because each state's own interpolation error adds to it. On the grid of R5, run D1 simulated that grid cell of B/X `rise_transition` (122 to 282 ps, 2.68 to 6.20 fF) on a mesh of 16 steps per side. Its crossing probe, at 162 ps and 5.76 fF, was 0.87 of the limit, while 4 of the 225 mesh points were past the limit, the largest 1.016 at 172 ps and 5.76 fF. In run P11 the pinned probe gave 1.024 (119.107 ps simulated against 125.206 ps interpolated). On the grid of R8, run D2 simulated the same 225 points, and the largest was 0.74 of the limit, at 152 ps and 4.44 fF. D2 also simulated 49 points of each of the 13 grid cells where the states of B/X `rise_transition` cross, on a mesh of 8 steps per side, and the largest was 0.884 of the limit, at 101 ps and 0.99 fF. Run D3 did the same for the 16 crossing grid cells of the A1/Y and A2/Y `rise_transition` of aoi22_x1, whose gaps are that cell's largest, and the largest of its 784 points was 0.302 of the limit. The other crossings of xor2_x1 and aoi22_x1 and those of mux2_x1 were not simulated on a mesh.
+The largest gap need not be the largest error, because each state's own interpolation error adds to it. On the grid of R5, run D1 simulated the grid cell of the pinned probe (122 to 282 ps, 2.68 to 6.20 fF) on a mesh of 16 steps per side, and 4 of its 225 points were past the limit, the largest 1.016 at 172 ps and 5.76 fF, where its crossing probe at 162 ps and 5.76 fF was 0.87 of it. On the grid of R8, run D2 simulated the same 225 points, and the largest was 0.74 of the limit, at 152 ps and 4.44 fF. D2 also simulated 49 points of each of the 13 grid cells where the states of B/X `rise_transition` cross, on a mesh of 8 steps per side, and the largest was 0.884 of the limit, at 101 ps and 0.99 fF. Run D3 did the same for the 16 crossing grid cells of the A1/Y and A2/Y `rise_transition` of aoi22_x1, whose gaps are that cell's largest, and the largest of its 784 points was 0.302 of the limit. The other crossings of xor2_x1 and aoi22_x1 and those of mux2_x1 were not simulated on a mesh.
 
 After its budget, inv_x8 still missed the specification's limit by 1.10 times on `cell_fall` between the loads of 290 and 1036 fF at the slowest slew. R2 gave inv_x8 the same rounds and the same grid before the change of its step limit. aoi22_x1 keeps the twin's largest load of 88.8 fF, and inv_x8 the twin's 1036 fF.
 
