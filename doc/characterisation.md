@@ -86,6 +86,7 @@ Each figure below names the run that made it. The runs were made on a machine wi
 | T8 | `huceff char -j2 --step-scale 0.5 xor2_x1` on commit 5e65581 with the grid of R8, compared with C11 | 2 |
 | P13, P14 | `huceff char -j1 xor2_x1` on commit 5e65581, P13 on the grid of R5 on core 6 and P14 on that of R8 on core 7, started together while G8 and T8 ran | 1 |
 | S6 | `signoff run signoff/huceff_sky130.toml` on the libraries of C9 and C11 | signoff's own |
+| CI20 | `.ci/run` on a fresh clone of commit b94ddf2 on the eight cores, with the environment of F0 | 8 |
 
 ## Sign-off
 
@@ -186,7 +187,7 @@ OpenSTA reads every written library and the merged one without a warning. In run
 
 ## Monotonicity
 
-`huceff twin` also walks every `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` table of ours and of the twins along the slew and along the load, and lists in `reports/monotonicity_tt.md` every step to the next larger index where the value falls by more than 0.01 percent of the larger magnitude of the two. These are findings and fail nothing. Power tables are not judged, because internal energy falls with load as the short-circuit current shrinks. In W4 our tables gave 360 findings and the twins' 457, all along the slew and none along the load. Of ours, 106 are in delay tables and 254 in slew tables. At the smallest loads a slow input lets the output cross its threshold before the input does, so the delay falls and turns negative as the slew grows, as in the inv_x1 finding below.
+`huceff twin` also walks every `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` table of ours and of the twins along the slew and along the load, and lists in `reports/monotonicity_tt.md` every step to the next larger index where the value falls by more than 0.01 percent of the larger magnitude of the two. These are findings and fail nothing. Power tables are not judged, because internal energy falls with load as the short-circuit current shrinks. In W4 our tables gave 360 findings and the twins' 457, all along the slew and none along the load. With the slew 202 ps of xor2_x1, run CI20 gave 372 of ours, 106 in delay tables and 266 in slew tables, and `reports/monotonicity_tt.md` is that run's. At the smallest loads a slow input lets the output cross its threshold before the input does, so the delay falls and turns negative as the slew grows, as in the inv_x1 finding below.
 
 Run N1 simulated four findings of our tables again with decks of their own at a tenth of our time step and with reltol 1e-4. Each deck gives both points of its finding.
 
@@ -201,7 +202,7 @@ In the first three the fall is 20 to 1000 times the difference between our table
 
 ## Histograms
 
-`huceff histograms` runs after `signoff run` in `make test`. It bins the error of every delay and slew item of signoff's `arcs` check against the slowest side state that the group allows, and the error of every twin entry of `huceff twin`, by arc class, delay or slew and output edge, into `reports/histograms_tt.md` with PNG plots in `build/histograms/`. The classes come from each arc's sense and its cell's stage count in the netlist. Negative-unate arcs of one-stage cells are single-stage inverting (inv_x1, inv_x8, nand2_x1, nand3_x2 and aoi22_x1), positive-unate arcs are those of buf_x1 and of A0 and A1 of mux2_x1, and non-unate arcs are those of xor2_x1 and S of mux2_x1. An arc outside these classes, a missing or garbled `report.json`, or a delay or slew item without its figures fails the step. H1 binned 312 signoff items and 3920 twin entries. The signoff errors lie between -4 and +2 percent, and the twin errors are mostly negative, as our pull-ups with standard-threshold pfets are faster than the twins'.
+`huceff histograms` runs after `signoff run` in `make test`. It bins the error of every delay and slew item of signoff's `arcs` check against the slowest side state that the group allows, and the error of every twin entry of `huceff twin`, by arc class, delay or slew and output edge, into `reports/histograms_tt.md` with PNG plots in `build/histograms/`. The classes come from each arc's sense and its cell's stage count in the netlist. Negative-unate arcs of one-stage cells are single-stage inverting (inv_x1, inv_x8, nand2_x1, nand3_x2 and aoi22_x1), positive-unate arcs are those of buf_x1 and of A0 and A1 of mux2_x1, and non-unate arcs are those of xor2_x1 and S of mux2_x1. An arc outside these classes, a missing or garbled `report.json`, or a delay or slew item without its figures fails the step. H1 binned 312 signoff items and 3920 twin entries, and CI20 the same counts, whose `reports/histograms_tt.md` is committed. The signoff errors lie between -4 and +2 percent, and the twin errors are mostly negative, as our pull-ups with standard-threshold pfets are faster than the twins'.
 
 ## Mapping
 

@@ -44,10 +44,10 @@ These are the 312 delay and slew items of the arcs check in build/signoff/huceff
 | positive unate | delay | fall | 0 | 0 | 1 | 3 | 0 | 6 | 4 | 0 | 0 | 0 | 0 | 0 | 14 | -0.044 % | -0.670 % | mux2_x1/tt/delay/A1-X@!A0&S/fall/between |
 | positive unate | slew | rise | 0 | 2 | 1 | 4 | 3 | 2 | 1 | 0 | 1 | 0 | 0 | 0 | 14 | -0.213 % | -1.528 % | buf_x1/tt/slew/A-X/rise/between |
 | positive unate | slew | fall | 0 | 1 | 2 | 8 | 0 | 0 | 0 | 2 | 1 | 0 | 0 | 0 | 14 | -0.402 % | -1.138 % | mux2_x1/tt/slew/A1-X/fall/between |
-| non-unate | delay | rise | 0 | 0 | 2 | 3 | 1 | 11 | 1 | 0 | 0 | 0 | 0 | 0 | 18 | -0.077 % | -0.939 % | xor2_x1/tt/delay/B-X@!A/rise/between |
-| non-unate | delay | fall | 1 | 1 | 0 | 2 | 3 | 4 | 6 | 0 | 0 | 0 | 0 | 1 | 18 | -0.019 % | -3.748 % | xor2_x1/tt/delay/A-X@B/fall/between |
-| non-unate | slew | rise | 0 | 0 | 1 | 9 | 4 | 1 | 1 | 0 | 1 | 0 | 1 | 0 | 18 | -0.213 % | +1.040 % | xor2_x1/tt/slew/A-X/rise/between |
-| non-unate | slew | fall | 2 | 0 | 4 | 4 | 7 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 18 | -0.244 % | -2.616 % | xor2_x1/tt/slew/A-X@B/fall/between |
+| non-unate | delay | rise | 0 | 0 | 0 | 3 | 3 | 11 | 1 | 0 | 0 | 0 | 0 | 0 | 18 | -0.077 % | -0.345 % | mux2_x1/tt/delay/S-X@A0&!A1/rise/between |
+| non-unate | delay | fall | 1 | 2 | 0 | 2 | 3 | 3 | 7 | 0 | 0 | 0 | 0 | 0 | 18 | -0.053 % | -3.400 % | xor2_x1/tt/delay/A-X@B/fall/between |
+| non-unate | slew | rise | 0 | 0 | 0 | 10 | 5 | 1 | 1 | 0 | 1 | 0 | 0 | 0 | 18 | -0.213 % | -0.485 % | mux2_x1/tt/slew/S-X@A0&!A1/rise |
+| non-unate | slew | fall | 2 | 1 | 4 | 5 | 5 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 18 | -0.365 % | -2.616 % | xor2_x1/tt/slew/A-X/fall/between |
 
 ## Twin tables
 

@@ -17,7 +17,7 @@ Slews and values are in units of 1ns and loads in units of 1 pf.
 | nand2_x1 | sky130_fd_sc_hd__nand2_1 | 8 | 9 | 8 | 39 |
 | buf_x1 | sky130_fd_sc_hd__buf_1 | 4 | 1 | 4 | 22 |
 | mux2_x1 | sky130_fd_sc_hd__mux2_1 | 36 | 31 | 16 | 110 |
-| xor2_x1 | sky130_fd_sc_hd__xor2_1 | 24 | 110 | 16 | 110 |
+| xor2_x1 | sky130_fd_sc_hd__xor2_1 | 24 | 122 | 16 | 110 |
 
 ## Findings of our tables
 
@@ -281,6 +281,8 @@ Slews and values are in units of 1ns and loads in units of 1 pf.
 | xor2_x1 | A->X positive_unate when !B | rise_transition | slew | 0.0380918 | 0.0005 | 0.0531329 | 0.0005 | 0.0264723 | 0.0264484 | 0.09028 % |
 | xor2_x1 | A->X positive_unate when !B | rise_transition | slew | 0.0380918 | 0.00115738 | 0.0531329 | 0.00115738 | 0.03751 | 0.037487 | 0.06132 % |
 | xor2_x1 | A->X positive_unate when !B | rise_transition | slew | 0.0380918 | 0.00267906 | 0.0531329 | 0.00267906 | 0.0628302 | 0.0628214 | 0.01401 % |
+| xor2_x1 | A->X positive_unate when !B | rise_transition | slew | 0.122474 | 0.00267906 | 0.202392 | 0.00267906 | 0.0628867 | 0.0628349 | 0.08237 % |
+| xor2_x1 | A->X positive_unate when !B | rise_transition | slew | 0.202392 | 0.00620138 | 0.282311 | 0.00620138 | 0.121047 | 0.120991 | 0.04626 % |
 | xor2_x1 | A->X negative_unate when B | fall_transition | slew | 0.01 | 0.0005 | 0.0230506 | 0.0005 | 0.0181219 | 0.0179666 | 0.857 % |
 | xor2_x1 | A->X negative_unate when B | fall_transition | slew | 0.01 | 0.00115738 | 0.0230506 | 0.00115738 | 0.0228528 | 0.0227696 | 0.3641 % |
 | xor2_x1 | A->X negative_unate when B | fall_transition | slew | 0.01 | 0.00267906 | 0.0230506 | 0.00267906 | 0.0337216 | 0.033706 | 0.04626 % |
@@ -316,15 +318,22 @@ Slews and values are in units of 1ns and loads in units of 1 pf.
 | xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.0878035 | 0.00620138 | 0.122474 | 0.00620138 | 0.131621 | 0.129937 | 1.279 % |
 | xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.0878035 | 0.00823969 | 0.122474 | 0.00823969 | 0.165256 | 0.164416 | 0.5083 % |
 | xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.0878035 | 0.010278 | 0.122474 | 0.010278 | 0.19885 | 0.198819 | 0.01559 % |
-| xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.122474 | 0.0005 | 0.282311 | 0.0005 | 0.0322777 | 0.0306883 | 4.924 % |
-| xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.122474 | 0.00115738 | 0.282311 | 0.00115738 | 0.043994 | 0.0412952 | 6.134 % |
-| xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.122474 | 0.00267906 | 0.282311 | 0.00267906 | 0.0701064 | 0.0663632 | 5.339 % |
-| xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.122474 | 0.00620138 | 0.282311 | 0.00620138 | 0.129937 | 0.125149 | 3.685 % |
-| xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.122474 | 0.00823969 | 0.282311 | 0.00823969 | 0.164416 | 0.159565 | 2.95 % |
-| xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.122474 | 0.010278 | 0.282311 | 0.010278 | 0.198819 | 0.193576 | 2.637 % |
-| xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.122474 | 0.0143547 | 0.282311 | 0.0143547 | 0.265977 | 0.261523 | 1.675 % |
-| xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.122474 | 0.0237912 | 0.282311 | 0.0237912 | 0.42123 | 0.418631 | 0.617 % |
-| xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.122474 | 0.0332277 | 0.282311 | 0.0332277 | 0.576403 | 0.575615 | 0.1367 % |
+| xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.122474 | 0.0005 | 0.202392 | 0.0005 | 0.0322777 | 0.0307561 | 4.714 % |
+| xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.122474 | 0.00115738 | 0.202392 | 0.00115738 | 0.043994 | 0.0417115 | 5.188 % |
+| xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.122474 | 0.00267906 | 0.202392 | 0.00267906 | 0.0701064 | 0.0672768 | 4.036 % |
+| xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.122474 | 0.00620138 | 0.202392 | 0.00620138 | 0.129937 | 0.126996 | 2.263 % |
+| xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.122474 | 0.00823969 | 0.202392 | 0.00823969 | 0.164416 | 0.161187 | 1.964 % |
+| xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.122474 | 0.010278 | 0.202392 | 0.010278 | 0.198819 | 0.195342 | 1.749 % |
+| xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.122474 | 0.0143547 | 0.202392 | 0.0143547 | 0.265977 | 0.263562 | 0.908 % |
+| xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.202392 | 0.0005 | 0.282311 | 0.0005 | 0.0307561 | 0.0306883 | 0.2204 % |
+| xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.202392 | 0.00115738 | 0.282311 | 0.00115738 | 0.0417115 | 0.0412952 | 0.998 % |
+| xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.202392 | 0.00267906 | 0.282311 | 0.00267906 | 0.0672768 | 0.0663632 | 1.358 % |
+| xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.202392 | 0.00620138 | 0.282311 | 0.00620138 | 0.126996 | 0.125149 | 1.454 % |
+| xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.202392 | 0.00823969 | 0.282311 | 0.00823969 | 0.161187 | 0.159565 | 1.006 % |
+| xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.202392 | 0.010278 | 0.282311 | 0.010278 | 0.195342 | 0.193576 | 0.9041 % |
+| xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.202392 | 0.0143547 | 0.282311 | 0.0143547 | 0.263562 | 0.261523 | 0.7736 % |
+| xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.202392 | 0.0237912 | 0.282311 | 0.0237912 | 0.421218 | 0.418631 | 0.6142 % |
+| xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.202392 | 0.0332277 | 0.282311 | 0.0332277 | 0.576403 | 0.575615 | 0.1367 % |
 | xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.282311 | 0.00620138 | 0.650743 | 0.00620138 | 0.125149 | 0.124109 | 0.831 % |
 | xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.282311 | 0.00823969 | 0.650743 | 0.00823969 | 0.159565 | 0.157545 | 1.266 % |
 | xor2_x1 | B->X positive_unate when !A | rise_transition | slew | 0.282311 | 0.010278 | 0.650743 | 0.010278 | 0.193576 | 0.191086 | 1.286 % |
@@ -366,9 +375,12 @@ Slews and values are in units of 1ns and loads in units of 1 pf.
 | xor2_x1 | B->X non_unate default | rise_transition | slew | 0.0878035 | 0.00620138 | 0.122474 | 0.00620138 | 0.131621 | 0.129937 | 1.279 % |
 | xor2_x1 | B->X non_unate default | rise_transition | slew | 0.0878035 | 0.00823969 | 0.122474 | 0.00823969 | 0.165256 | 0.164416 | 0.5083 % |
 | xor2_x1 | B->X non_unate default | rise_transition | slew | 0.0878035 | 0.010278 | 0.122474 | 0.010278 | 0.19885 | 0.198819 | 0.01559 % |
-| xor2_x1 | B->X non_unate default | rise_transition | slew | 0.122474 | 0.0143547 | 0.282311 | 0.0143547 | 0.265977 | 0.262116 | 1.452 % |
-| xor2_x1 | B->X non_unate default | rise_transition | slew | 0.122474 | 0.0237912 | 0.282311 | 0.0237912 | 0.42123 | 0.418631 | 0.617 % |
-| xor2_x1 | B->X non_unate default | rise_transition | slew | 0.122474 | 0.0332277 | 0.282311 | 0.0332277 | 0.576403 | 0.575615 | 0.1367 % |
+| xor2_x1 | B->X non_unate default | rise_transition | slew | 0.122474 | 0.00823969 | 0.202392 | 0.00823969 | 0.164416 | 0.161218 | 1.945 % |
+| xor2_x1 | B->X non_unate default | rise_transition | slew | 0.122474 | 0.010278 | 0.202392 | 0.010278 | 0.198819 | 0.195342 | 1.749 % |
+| xor2_x1 | B->X non_unate default | rise_transition | slew | 0.122474 | 0.0143547 | 0.202392 | 0.0143547 | 0.265977 | 0.263562 | 0.908 % |
+| xor2_x1 | B->X non_unate default | rise_transition | slew | 0.202392 | 0.0143547 | 0.282311 | 0.0143547 | 0.263562 | 0.262116 | 0.5486 % |
+| xor2_x1 | B->X non_unate default | rise_transition | slew | 0.202392 | 0.0237912 | 0.282311 | 0.0237912 | 0.421218 | 0.418631 | 0.6142 % |
+| xor2_x1 | B->X non_unate default | rise_transition | slew | 0.202392 | 0.0332277 | 0.282311 | 0.0332277 | 0.576403 | 0.575615 | 0.1367 % |
 | xor2_x1 | B->X non_unate default | rise_transition | slew | 0.282311 | 0.0769143 | 0.650743 | 0.0769143 | 1.29448 | 1.29218 | 0.1777 % |
 | xor2_x1 | B->X non_unate default | fall_transition | slew | 0.01 | 0.0005 | 0.0230506 | 0.0005 | 0.0181881 | 0.0176928 | 2.723 % |
 | xor2_x1 | B->X non_unate default | fall_transition | slew | 0.01 | 0.00115738 | 0.0230506 | 0.00115738 | 0.0229038 | 0.022637 | 1.165 % |
