@@ -17,13 +17,6 @@ namespace huceff::characterise {
 
 namespace {
 
-// Interval of the index holding x, the last one for x at the top
-size_t interval(const std::vector<double>& index, double x) {
-    auto upper = std::upper_bound(index.begin(), index.end(), x);
-    size_t i = upper == index.begin() ? 0 : size_t(upper - index.begin()) - 1;
-    return std::min(i, index.size() - 2);
-}
-
 bool on_index(const std::vector<double>& index, double x) {
     for (double v : index)
         if (std::fabs(v - x) <= 1e-9 * std::max(1.0, std::fabs(v))) return true;
@@ -31,6 +24,12 @@ bool on_index(const std::vector<double>& index, double x) {
 }
 
 }  // namespace
+
+size_t interval(const std::vector<double>& index, double x) {
+    auto upper = std::upper_bound(index.begin(), index.end(), x);
+    size_t i = upper == index.begin() ? 0 : size_t(upper - index.begin()) - 1;
+    return std::min(i, index.size() - 2);
+}
 
 std::map<std::string, Grid> read_grids(const std::string& path, const std::string& corner) {
     std::map<std::string, Grid> grids;
@@ -180,12 +179,19 @@ std::vector<Crossing> crossings(const Grid& grid, const std::vector<TableValue>&
     // Every state at every grid point
     const auto& slews = grid.slews;
     const auto& loads = grid.loads;
-    std::vector<std::vector<std::vector<double>>> values(states.size());
+    using Values = std::vector<std::vector<double>>;
+    std::vector<Values> values(states.size());
     for (size_t k = 0; k < states.size(); ++k)
         for (double slew : slews) {
             values[k].emplace_back();
             for (double load : loads) values[k].back().push_back(states[k](slew, load));
         }
+
+    // The written maximum at every grid point
+    Values written = values[0];
+    for (const auto& state : values)
+        for (size_t i = 0; i < slews.size(); ++i)
+            for (size_t j = 0; j < loads.size(); ++j) written[i][j] = std::max(written[i][j], state[i][j]);
     auto largest_at = [&](size_t k, size_t i, size_t j) {
         for (size_t other = 0; other < states.size(); ++other)
             if (values[other][i][j] > values[k][i][j]) return false;
@@ -203,6 +209,8 @@ std::vector<Crossing> crossings(const Grid& grid, const std::vector<TableValue>&
         for (size_t j = 0; j + 1 < loads.size(); ++j) {
             if (common_largest({{i, j}, {i + 1, j}, {i, j + 1}, {i + 1, j + 1}})) continue;
             Crossing crossing;
+            crossing.slew_interval = i;
+            crossing.load_interval = j;
             crossing.split_slew = !common_largest({{i, j}, {i + 1, j}}) || !common_largest({{i, j + 1}, {i + 1, j + 1}});
             crossing.split_load = !common_largest({{i, j}, {i, j + 1}}) || !common_largest({{i + 1, j}, {i + 1, j + 1}});
             if (!crossing.split_slew && !crossing.split_load) crossing.split_slew = crossing.split_load = true;
@@ -215,21 +223,16 @@ std::vector<Crossing> crossings(const Grid& grid, const std::vector<TableValue>&
                     double load = std::stod(format_value(loads[j] + (loads[j + 1] - loads[j]) * v / steps));
                     double x = (slew - slews[i]) / (slews[i + 1] - slews[i]);
                     double y = (load - loads[j]) / (loads[j + 1] - loads[j]);
-                    auto bilinear = [&](const std::function<double(size_t, size_t)>& at) {
-                        return (1 - x) * (1 - y) * at(i, j) + x * (1 - y) * at(i + 1, j) + (1 - x) * y * at(i, j + 1) +
-                               x * y * at(i + 1, j + 1);
+                    auto bilinear = [&](const Values& table) {
+                        return (1 - x) * (1 - y) * table[i][j] + x * (1 - y) * table[i + 1][j] + (1 - x) * y * table[i][j + 1] +
+                               x * y * table[i + 1][j + 1];
                     };
-                    double written = bilinear([&](size_t a, size_t b) {
-                        double top = values[0][a][b];
-                        for (const auto& state : values) top = std::max(top, state[a][b]);
-                        return top;
-                    });
-                    double largest = bilinear([&](size_t a, size_t b) { return values[0][a][b]; });
-                    for (const auto& state : values)
-                        largest = std::max(largest, bilinear([&](size_t a, size_t b) { return state[a][b]; }));
-                    if (first || written - largest > crossing.gap) {
+                    double largest = bilinear(values[0]);
+                    for (const auto& state : values) largest = std::max(largest, bilinear(state));
+                    double gap = bilinear(written) - largest;
+                    if (first || gap > crossing.gap) {
                         crossing.at = {slew, load};
-                        crossing.gap = written - largest;
+                        crossing.gap = gap;
                         first = false;
                     }
                 }
@@ -287,11 +290,9 @@ std::vector<Miss> refinement_misses(const Grid& grid, const std::vector<ProbeErr
         if (probe.kind != ProbeKind::crossing && probe.kind != ProbeKind::inside) continue;
         double excess = error_share(probe.simulated, probe.interpolated, tolerance);
         if (!(excess > 1.0)) continue;
-        std::string kind_name = probe.kind == ProbeKind::crossing ? "crossing" : "inside";
-        double slew = probe.split_at.slew > 0 ? probe.split_at.slew : probe.slew;
-        double load = probe.split_at.load > 0 ? probe.split_at.load : probe.load;
-        if (probe.split_slew) misses.push_back({0, slew, probe.simulated, probe.interpolated, excess, probe.table + " " + kind_name});
-        if (probe.split_load) misses.push_back({1, load, probe.simulated, probe.interpolated, excess, probe.table + " " + kind_name});
+        std::string name = probe.table + (probe.kind == ProbeKind::crossing ? " crossing" : " inside");
+        if (probe.split_slew) misses.push_back({0, probe.split_at.slew, probe.simulated, probe.interpolated, excess, name});
+        if (probe.split_load) misses.push_back({1, probe.split_at.load, probe.simulated, probe.interpolated, excess, name});
     }
     return misses;
 }

@@ -31,6 +31,9 @@ struct Probe {
 };
 std::vector<Probe> refinement_probes(const Grid& grid, int density);
 
+// Interval of the index holding x, counted from its first point, the last one for x at the top
+size_t interval(const std::vector<double>& index, double x);
+
 // Centre of the grid cell between slews i, i + 1 and loads j, j + 1, at six significant digits
 Probe cell_centre(const Grid& grid, size_t i, size_t j);
 
@@ -73,7 +76,7 @@ struct ProbeError {
     bool split_slew = false;  // of a crossing or inside probe, a candidate on the slew axis
     bool split_load = false;  // of a crossing or inside probe, a candidate on the load axis
     bool pinned = false;  // from the pinned probes
-    Probe split_at{};  // where a crossing or inside probe's candidates lie, the probe itself while zero
+    Probe split_at{};  // where a crossing or inside probe's candidates lie
 };
 
 // Every sweep probe along three lines per axis and every cell centre
@@ -89,6 +92,8 @@ LimitJudgement judge_against_limit(const std::vector<ProbeError>& probes, const 
 // Where the bilinear interpolation of the largest state at each grid point, which a default group
 // writes, lies furthest above the largest of the interpolated states
 struct Crossing {
+    size_t slew_interval = 0;  // the grid cell
+    size_t load_interval = 0;
     Probe at;  // at six significant digits
     double gap = 0;  // in the tables' unit
     bool split_slew = false;  // no state is the largest at both slews of one load of the interval

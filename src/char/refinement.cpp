@@ -158,17 +158,6 @@ std::vector<ProbeError> sample_errors(const DeckSetup& setup, const Grid& grid, 
     return errors;
 }
 
-// Interval of an index that holds x strictly inside, counted from 1
-size_t interval_above(const std::vector<double>& index, double x) {
-    return size_t(std::upper_bound(index.begin(), index.end(), x) - index.begin());
-}
-
-// Both probes strictly inside one grid cell
-bool same_grid_cell(const Grid& grid, const Probe& a, const Probe& b) {
-    return interval_above(grid.slews, a.slew) == interval_above(grid.slews, b.slew) &&
-           interval_above(grid.loads, a.load) == interval_above(grid.loads, b.load);
-}
-
 // Crossings of a default group over its states, none for a table of one state
 std::vector<Crossing> table_crossings(const WrittenTable& table, const Grid& grid, const Results& results) {
     if (table.state >= 0 || table.arc->states.size() < 2) return {};
@@ -248,6 +237,7 @@ std::vector<std::vector<ProbeError>> cell_probe_errors(const DeckSetup& setup, c
                              lookup.at(crossing.at.slew, crossing.at.load).value, table.name};
             probe.split_slew = crossing.split_slew;
             probe.split_load = crossing.split_load;
+            probe.split_at = crossing.at;
             tables.back().push_back(probe);
         }
 
@@ -261,9 +251,11 @@ std::vector<std::vector<ProbeError>> cell_probe_errors(const DeckSetup& setup, c
             if (probe.kind == ProbeKind::centre || probe.kind == ProbeKind::inside) {
                 probe.kind = ProbeKind::inside;
                 probe.split_slew = probe.split_load = true;
-                probe.split_at = cell_centre(grid, interval_above(grid.slews, pin.slew) - 1, interval_above(grid.loads, pin.load) - 1);
+                size_t i = interval(grid.slews, pin.slew);
+                size_t j = interval(grid.loads, pin.load);
+                probe.split_at = cell_centre(grid, i, j);
                 for (const auto& crossing : crossed)
-                    if (same_grid_cell(grid, crossing.at, {pin.slew, pin.load})) {
+                    if (crossing.slew_interval == i && crossing.load_interval == j) {
                         probe.kind = ProbeKind::crossing;
                         probe.split_slew = crossing.split_slew;
                         probe.split_load = crossing.split_load;

@@ -722,6 +722,8 @@ TEST(Crossings, LastSlewIntervalByHand) {
         if (swapped) std::swap(states[0], states[1]);
         auto found = crossings(crossing_grid, states, 16);
         ASSERT_EQ(found.size(), 1u) << swapped;
+        EXPECT_EQ(found[0].slew_interval, 1u) << swapped;
+        EXPECT_EQ(found[0].load_interval, 0u) << swapped;
         EXPECT_DOUBLE_EQ(found[0].at.slew, 0.4) << swapped;
         EXPECT_GT(found[0].at.load, 0.01) << swapped;
         EXPECT_LT(found[0].at.load, 0.05) << swapped;
@@ -781,19 +783,22 @@ TEST(Crossings, FewerThanTwoStatesOrNoInnerPointFails) {
     EXPECT_EQ(crossings(crossing_grid, {falling_behind, overtaking}, 2).size(), 1u);
 }
 
-// A crossing is a refinement candidate only on the axes along which its states change order,
-// and only past the tolerance
+// A crossing is a refinement candidate only on the axes along which its states change order, at
+// its split point, and only past the tolerance
 TEST(Crossings, CandidateOnItsSplitAxes) {
     ProbeError probe{ProbeKind::crossing, 0.4, 0.02, 1.0, 1.0105, "crossing"};
     probe.split_slew = true;
+    probe.split_at = {0.5, 0.03};
     auto misses = refinement_misses(crossing_grid, {probe}, nanosecond_tolerance);
     ASSERT_EQ(misses.size(), 1u);
     EXPECT_EQ(misses[0].axis, 0);
-    EXPECT_DOUBLE_EQ(misses[0].at, 0.4);
+    EXPECT_DOUBLE_EQ(misses[0].at, 0.5);
     EXPECT_NEAR(misses[0].excess, 1.05, 1e-9);
 
     probe.split_load = true;
-    EXPECT_EQ(axes_of(refinement_misses(crossing_grid, {probe}, nanosecond_tolerance)), (std::set<int>{0, 1}));
+    misses = refinement_misses(crossing_grid, {probe}, nanosecond_tolerance);
+    EXPECT_EQ(axes_of(misses), (std::set<int>{0, 1}));
+    EXPECT_DOUBLE_EQ(misses.back().at, 0.03);
 
     probe.interpolated = 1.0095;
     EXPECT_TRUE(refinement_misses(crossing_grid, {probe}, nanosecond_tolerance).empty());

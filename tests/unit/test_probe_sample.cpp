@@ -726,6 +726,22 @@ struct CrossingRun {
 
 const PinnedProbe dipped_pin{corner, "xor2_x1", "B/X rise_transition", 0.2, 0.09, "pinned.toml:1"};
 
+// A refinement of one cell with its budget spent, the grid it wrote and its printout
+struct SpentRefinement {
+    Grid grid;
+    std::string output;
+};
+
+SpentRefinement refine_spent(CharRun& run, const std::string& folder, const std::vector<PinnedProbe>& pinned) {
+    const std::string& cell = run.cells.front().name;
+    std::string grids = folder + "/grids.toml";
+    Checked refined = captured([&] {
+        refine_cells(run, {{cell, spent}}, grids, corner, limits, pinned);
+        return 0;
+    });
+    return {read_grids(grids, corner).at(cell), refined.output};
+}
+
 // At the crossing in the last load interval, 0.096875 pF, the gap is 0.028125 * 1.96875 ns times
 // the scale, against 5 % of the simulated 1 ns
 double crossing_share(double scale) {
@@ -777,16 +793,11 @@ TEST(CrossingCheck, JustInsideTheLimitPasses) {
 // Past the budget the refinement adds the crossing's slew and no load, which leaves no crossing
 TEST(CrossingCheck, RefinementAddsTheCrossingSlew) {
     CrossingRun crossing("crossing_refine", 1.2 / crossing_share(1));
-    std::string grids = crossing.folder.path() + "/grids.toml";
-    Checked refined = captured([&] {
-        refine_cells(crossing.run, {{"xor2_x1", spent}}, grids, corner, limits, {});
-        return 0;
-    });
-    auto written = read_grids(grids, corner).at("xor2_x1");
-    EXPECT_EQ(written.slews, (std::vector<double>{0.01, 0.1, 0.175, 0.3, 0.6, 1.5})) << refined.output;
+    auto [written, output] = refine_spent(crossing.run, crossing.folder.path(), {});
+    EXPECT_EQ(written.slews, (std::vector<double>{0.01, 0.1, 0.175, 0.3, 0.6, 1.5})) << output;
     EXPECT_EQ(written.loads, check_grid.loads);
-    EXPECT_NE(refined.output.find("round 1 past the budget of xor2_x1"), std::string::npos) << refined.output;
-    EXPECT_EQ(refined.output.find("round 2 past the budget"), std::string::npos) << refined.output;
+    EXPECT_NE(output.find("round 1 past the budget of xor2_x1"), std::string::npos) << output;
+    EXPECT_EQ(output.find("round 2 past the budget"), std::string::npos) << output;
 }
 
 // A pinned probe inside a crossing's grid cell, where both states read 0.06 ns low, is past the
@@ -808,18 +819,13 @@ TEST(CrossingCheck, PinnedProbeFailsTheFullCheck) {
 TEST(CrossingCheck, RefinementAddsThePinnedSlewFirst) {
     CrossingRun crossing("crossing_pinned_refine", 0.9 / crossing_share(1));
     crossing.dip_at(0.2, 0.09);
-    std::string grids = crossing.folder.path() + "/grids.toml";
-    Checked refined = captured([&] {
-        refine_cells(crossing.run, {{"xor2_x1", spent}}, grids, corner, limits, {dipped_pin});
-        return 0;
-    });
-    auto written = read_grids(grids, corner).at("xor2_x1");
-    EXPECT_EQ(written.slews, (std::vector<double>{0.01, 0.1, 0.2, 0.3, 0.6, 1.5})) << refined.output;
-    EXPECT_EQ(written.loads, (std::vector<double>{0.001, 0.005, 0.01, 0.05, 0.09, 0.1})) << refined.output;
-    EXPECT_NE(refined.output.find("round 1 past the budget of xor2_x1: 1 misses beyond the specification's limit, worst"),
+    auto [written, output] = refine_spent(crossing.run, crossing.folder.path(), {dipped_pin});
+    EXPECT_EQ(written.slews, (std::vector<double>{0.01, 0.1, 0.2, 0.3, 0.6, 1.5})) << output;
+    EXPECT_EQ(written.loads, (std::vector<double>{0.001, 0.005, 0.01, 0.05, 0.09, 0.1})) << output;
+    EXPECT_NE(output.find("round 1 past the budget of xor2_x1: 1 misses beyond the specification's limit, worst"),
               std::string::npos)
-        << refined.output;
-    EXPECT_NE(refined.output.find("index 5x5 -> 6x5"), std::string::npos) << refined.output;
+        << output;
+    EXPECT_NE(output.find("index 5x5 -> 6x5"), std::string::npos) << output;
 }
 
 // A pinned probe away from its grid cell's centre bisects the cell along the crossing, and in the
@@ -828,19 +834,14 @@ TEST(CrossingCheck, RefinementBisectsThePinnedGridCell) {
     CrossingRun crossing("crossing_pinned_bisect", 0.9 / crossing_share(1));
     crossing.dip_at(0.15, 0.09);
     PinnedProbe pin{corner, "xor2_x1", "B/X rise_transition", 0.15, 0.09, "pinned.toml:1"};
-    std::string grids = crossing.folder.path() + "/grids.toml";
-    Checked refined = captured([&] {
-        refine_cells(crossing.run, {{"xor2_x1", spent}}, grids, corner, limits, {pin});
-        return 0;
-    });
-    auto written = read_grids(grids, corner).at("xor2_x1");
-    EXPECT_EQ(written.slews, (std::vector<double>{0.01, 0.1, 0.15, 0.2, 0.3, 0.6, 1.5})) << refined.output;
-    EXPECT_EQ(written.loads, check_grid.loads) << refined.output;
-    EXPECT_NE(refined.output.find("round 1 past the budget of xor2_x1: 1 misses beyond the specification's limit, worst"),
+    auto [written, output] = refine_spent(crossing.run, crossing.folder.path(), {pin});
+    EXPECT_EQ(written.slews, (std::vector<double>{0.01, 0.1, 0.15, 0.2, 0.3, 0.6, 1.5})) << output;
+    EXPECT_EQ(written.loads, check_grid.loads) << output;
+    EXPECT_NE(output.find("round 1 past the budget of xor2_x1: 1 misses beyond the specification's limit, worst"),
               std::string::npos)
-        << refined.output;
-    EXPECT_NE(refined.output.find("index 5x5 -> 6x5"), std::string::npos) << refined.output;
-    EXPECT_NE(refined.output.find("index 6x5 -> 7x5"), std::string::npos) << refined.output;
+        << output;
+    EXPECT_NE(output.find("index 5x5 -> 6x5"), std::string::npos) << output;
+    EXPECT_NE(output.find("index 6x5 -> 7x5"), std::string::npos) << output;
 }
 
 // Off a crossing a pinned probe is a candidate on both axes, the slew first. The spike stays on
@@ -850,13 +851,8 @@ TEST(PinnedCheck, RefinementAddsPointsAtAPinnedMiss) {
     auto runner = std::make_shared<FakeRunner>();
     runner->formulas["inv_x1"] = bumped_at(0.2, 0.003, 1.5, 1);
     CharRun run = run_of({"inv_x1"}, check_grid, folder.path(), runner);
-    std::string grids = folder.path() + "/grids.toml";
-    Checked refined = captured([&] {
-        refine_cells(run, {{"inv_x1", spent}}, grids, corner, limits, {pinned_at("inv_x1", "A/Y cell_rise", 0.2, 0.003)});
-        return 0;
-    });
-    auto written = read_grids(grids, corner).at("inv_x1");
-    EXPECT_EQ(written.slews, (std::vector<double>{0.01, 0.1, 0.2, 0.3, 0.6, 1.5})) << refined.output;
-    EXPECT_EQ(written.loads, (std::vector<double>{0.001, 0.003, 0.005, 0.01, 0.05, 0.1})) << refined.output;
-    EXPECT_NE(refined.output.find("index 5x5 -> 6x5"), std::string::npos) << refined.output;
+    auto [written, output] = refine_spent(run, folder.path(), {pinned_at("inv_x1", "A/Y cell_rise", 0.2, 0.003)});
+    EXPECT_EQ(written.slews, (std::vector<double>{0.01, 0.1, 0.2, 0.3, 0.6, 1.5})) << output;
+    EXPECT_EQ(written.loads, (std::vector<double>{0.001, 0.003, 0.005, 0.01, 0.05, 0.1})) << output;
+    EXPECT_NE(output.find("index 5x5 -> 6x5"), std::string::npos) << output;
 }
